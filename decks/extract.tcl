@@ -1,0 +1,55 @@
+# Magic 8.3 RC extraction of one sky130_fd_sc_hd cell (architecture, section 3).
+# wotau.extract renders this template (Python string.Template: ${cell}, ${mag_path})
+# into build/extract/<cell>/extract.tcl and runs it there, one Magic a cell:
+#   magic -dnull -noconsole -rcfile $$PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc extract.tcl
+# ${mag_path} is a copy of the kit's .mag in the run folder, so that every file Magic
+# writes (.ext, .sim, .nodes, .res.ext, .spice) lands in the run folder, never in the kit.
+# Magic reads the rest of this script after a failed command, so each stage checks its
+# own output file and exits non-zero when it is missing.
+
+if {![file readable {${mag_path}}]} {
+    puts stderr "wotau extract: cannot read ${mag_path}"
+    exit 2
+}
+
+if {[catch {
+    load {${mag_path}}
+    if {[cellname list self] ne "${cell}"} {
+        puts stderr "wotau extract: loaded [cellname list self], expected ${cell}"
+        exit 3
+    }
+    select top cell
+
+    # Devices and lumped parasitics into ${cell}.ext.
+    extract all
+    if {![file exists ${cell}.ext]} {
+        puts stderr "wotau extract: extract all wrote no ${cell}.ext"
+        exit 4
+    }
+
+    # extresist in Magic 8.3 reads the .sim and .nodes files that ext2sim writes;
+    # without them it writes no resistor network.
+    ext2sim labels on
+    ext2sim
+    extresist tolerance 10
+    extresist all
+    if {![file exists ${cell}.res.ext]} {
+        puts stderr "wotau extract: extresist all wrote no ${cell}.res.ext"
+        exit 5
+    }
+
+    # "ext2spice lvs" sets cthresh and rthresh to infinity, so cthresh comes after it.
+    ext2spice lvs
+    ext2spice cthresh 0
+    ext2spice extresist on
+    ext2spice -f ngspice -o ${cell}.spice
+    if {![file exists ${cell}.spice]} {
+        puts stderr "wotau extract: ext2spice wrote no ${cell}.spice"
+        exit 6
+    }
+} msg]} {
+    puts stderr "wotau extract: $$msg"
+    exit 7
+}
+
+quit -noprompt

@@ -1,0 +1,172 @@
+"""The characterisation engine: render a deck template, run ngspice in a worker's run folder.
+
+A job is one ngspice process on one deck (architecture, section 5).  A pool of N
+workers runs jobs; each worker owns ``build/runs/<corner>/<worker>/`` and each ngspice
+runs one thread.  A job that exits non-zero, prints an error, or lacks a figure that its
+caller needs raises SimulationError naming its run folder: there is no default.
+"""
+
+from __future__ import annotations
+
+import multiprocessing as mp
+import os
+import re
+import resource
+import shutil
+import string
+import subprocess
+import sys
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from . import ROOT
+
+DECKS = ROOT / "decks"
+
+#: Lines ngspice prints that void a run.  "Error" is matched at a word boundary in any case;
+#: a failed measure prints "failed" in one of several forms.
+_ERROR = re.compile(r"\berror\b|\bfailed\b|\bfatal\b|no such vector|singular matrix|"
+                    r"timestep too small|doAnalyses|simulation\(s\) aborted|cannot|not found",
+                    re.IGNORECASE)
+#: Harmless lines that match the error pattern (ngspice's banners and notes).
+_BENIGN = re.compile(r"^\s*(Note:|Warning: .*(redefin|title)|\*\*\* |Using SPARSE|"
+                     r"Doing analysis|No compatibility mode|Circuit:|Reference value)", re.IGNORECASE)
+_FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_.]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
+
+
+class SimulationError(RuntimeError):
+    """An ngspice job failed or lacks a figure; names the run folder."""
+
+
+def render(template: str | Path, **fields) -> str:
+    """Render a deck template from decks/ with ``${name}`` fields; a missing field fails."""
+    path = Path(template)
+    if not path.is_absolute():
+        path = DECKS / path
+    try:
+        return string.Template(path.read_text()).substitute(fields)
+    except KeyError as e:
+        raise SimulationError(f"deck template {path.name}: no value for field {e}") from None
+
+
+def parse_figures(text: str) -> dict[str, float]:
+    """Every ``name = value`` line of ngspice's output; a name printed twice fails."""
+    out: dict[str, float] = {}
+    for line in text.splitlines():
+        m = _FIGURE.match(line)
+        if m:
+            name = m[1]
+            if name in out:
+                raise SimulationError(f"figure {name} printed twice")
+            out[name] = float(m[2])
+    return out
+
+
+def error_lines(text: str) -> list[str]:
+    return [ln for ln in text.splitlines() if _ERROR.search(ln) and not _BENIGN.match(ln)]
+
+
+@dataclass
+class Job:
+    """One ngspice process on one rendered deck."""
+    name: str
+    deck: str
+    needs: list[str] = field(default_factory=list)
+    #: measurements that may fail by design (not gated by the error scan)
+    may_fail: bool = False
+
+
+@dataclass
+class Result:
+    name: str
+    figures: dict[str, float]
+    folder: Path
+    transients: int
+    cpu_s: float
+    log: str
+
+
+def run_job(job: Job, folder: Path, timeout_count: int | None = None) -> Result:
+    """Run ``ngspice -b`` on the job's deck in ``folder``; raise SimulationError on any failure."""
+    exe = shutil.which("ngspice")
+    if exe is None:
+        raise SimulationError("ngspice is not on PATH")
+    folder.mkdir(parents=True, exist_ok=True)
+    deck = folder / f"{job.name}.sp"
+    deck.write_text(job.deck)
+    env = dict(os.environ, OMP_NUM_THREADS="1")
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    proc = subprocess.run([exe, "-b", deck.name], cwd=folder, capture_output=True, text=True,
+                          env=env, stdin=subprocess.DEVNULL)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+    log = proc.stdout + "\n" + proc.stderr
+    (folder / f"{job.name}.out").write_text(log)
+    if proc.returncode != 0:
+        raise SimulationError(f"{job.name}: ngspice exited {proc.returncode}; see {folder}/{job.name}.out")
+    if not job.may_fail:
+        errs = error_lines(log)
+        if errs:
+            raise SimulationError(f"{job.name}: ngspice printed {errs[0].strip()!r}; see {folder}/{job.name}.out")
+    figures = parse_figures(proc.stdout)
+    missing = [n for n in job.needs if n not in figures]
+    if missing:
+        raise SimulationError(f"{job.name}: figures missing {missing[:5]}; see {folder}/{job.name}.out")
+    ntran = len(re.findall(r"^\s*tran\s", job.deck, re.MULTILINE))
+    return Result(job.name, figures, folder, ntran, cpu, log)
+
+
+def _worker_run(args):
+    job, run_root = args
+    ident = mp.current_process()._identity
+    worker = f"w{ident[0] if ident else 0}"
+    try:
+        return run_job(job, Path(run_root) / worker)
+    except SimulationError as e:
+        return e
+
+
+class Progress:
+    """A bar on stderr: jobs done of jobs planned."""
+
+    def __init__(self, total: int, label: str):
+        self.total, self.done, self.label = total, 0, label
+        self.show()
+
+    def step(self):
+        self.done += 1
+        self.show()
+
+    def show(self):
+        width = 30
+        fill = int(width * self.done / max(self.total, 1))
+        sys.stderr.write(f"\r{self.label} [{'#' * fill}{'.' * (width - fill)}] {self.done}/{self.total}")
+        if self.done >= self.total:
+            sys.stderr.write("\n")
+        sys.stderr.flush()
+
+
+def run_jobs(jobs: list[Job], run_root: Path, workers: int | None = None,
+             label: str = "ngspice") -> list[Result | SimulationError]:
+    """Run jobs on a pool; each worker owns one run folder under run_root.
+
+    Returns, in the jobs' order, a Result or the SimulationError of each job: the
+    caller marks a failed table failed; nothing gets a default.
+    """
+    workers = max(1, min(workers or os.cpu_count() or 1, len(jobs) or 1))
+    bar = Progress(len(jobs), label)
+    results: list = [None] * len(jobs)
+    if workers == 1:
+        for i, job in enumerate(jobs):
+            try:
+                results[i] = run_job(job, Path(run_root) / "w0")
+            except SimulationError as e:
+                results[i] = e
+            bar.step()
+        return results
+    with mp.get_context("fork").Pool(workers) as pool:
+        it = pool.imap(_worker_run, [(j, str(run_root)) for j in jobs])
+        for i in range(len(jobs)):
+            results[i] = next(it)
+            bar.step()
+    return results

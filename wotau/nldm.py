@@ -1,0 +1,107 @@
+"""CK-to-Q delay and transition tables (NLDM) and input pin capacitances.
+
+Stimulus (architecture, section 6): the clock is a linear ramp whose 20-80% time is the
+table's input transition (the kit's driver waveform "ramp"); delay is clock 50% to output
+50%; transition is output 20% to 80% (80% to 20% falling), the thresholds read from the
+kit's header.  Each output is loaded by the table's load on an ideal capacitor.  One job
+a table: all (slew, load) points run in one ngspice control loop.
+"""
+
+from __future__ import annotations
+
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from . import ROOT
+from .ngspice import Job, Result, SimulationError, render
+
+
+@dataclass
+class CellPorts:
+    """How to drive a cell for an arc: its SPICE ports and the level of every other input."""
+    cell: str
+    ports: list[str]          # kit SPICE port order
+    clock: str = "CLK"
+    data: str = "D"
+    fixed: dict | None = None  # other inputs held at a level: {"SCE": 0, "DE": 1}
+
+
+@dataclass
+class Thresholds:
+    """Delay and slew thresholds as fractions of VDD (from the kit's header)."""
+    delay: float = 0.5
+    slew_lo: float = 0.2
+    slew_hi: float = 0.8
+    slew_derate: float = 1.0
+
+
+def _fixed_sources(cp: CellPorts, vdd: float) -> str:
+    lines = []
+    for pin, level in (cp.fixed or {}).items():
+        lines.append(f"V{pin} {pin} 0 {vdd if level else 0}")
+    return "\n".join(lines)
+
+
+def _ports_line(cp: CellPorts, outputs: list[str]) -> str:
+    return " ".join(cp.ports)
+
+
+def ckq_job(name: str, cp: CellPorts, corner, header: str, netlist: Path, out: str,
+            slews_ns: list[float], loads_pf: list[float], th: Thresholds,
+            other_outputs: list[str] = ()) -> tuple[Job, list[tuple[int, int]]]:
+    """One job: the rising_edge table of ``out`` on the grid slews x loads.
+
+    Both output edges come from one transient a point: edge 1 takes D=1 (out rises for
+    Q, falls for Q_N), edge 2 takes D=0.
+    """
+    vdd = corner.vdd
+    inverted = out.endswith("_N")
+    e1, e2 = ("fall", "rise") if inverted else ("rise", "fall")
+    vmid = th.delay * vdd
+    lo, hi = th.slew_lo * vdd, th.slew_hi * vdd
+    points, blocks = [], []
+    tbase = 4e-9 + 2 * 2 * max(loads_pf) * 1e-12 / 1e-4 * 0  # the clock-high phase covers the delay
+    for i, s in enumerate(slews_ns):
+        for j, c in enumerate(loads_pf):
+            k = len(points)
+            points.append((i, j))
+            tslew = s * 1e-9
+            tr = tslew / 0.6
+            tp = 4 * tr + 6e-9
+            ts = 0.2e-9
+            blocks.append(render(
+                "ckq_point.sp", k=k, tslew=f"{tslew:.6e}", cload=f"{c * 1e-12:.6e}",
+                tstep=f"{min(tr / 20, 20e-12):.3e}", tstop=f"{ts + 2.5 * tp:.6e}",
+                out=out, vmid=f"{vmid:.6g}", e1=e1, e2=e2,
+                td1=f"{ts + tp - 1e-12:.6e}", td2=f"{ts + 2 * tp - 1e-12:.6e}",
+                v1a=f"{(lo if e1 == 'rise' else hi):.6g}", v1b=f"{(hi if e1 == 'rise' else lo):.6g}",
+                v2a=f"{(lo if e2 == 'rise' else hi):.6g}", v2b=f"{(hi if e2 == 'rise' else lo):.6g}"))
+    loads = "\n".join(f"CL_{o} {o} 0 {loads_pf[0] * 1e-12:.6e}" for o in other_outputs)
+    deck = render("ckq.sp", out=out, cell=cp.cell, corner=corner.name, header=header,
+                  netlist=str(netlist), tslew0=f"{slews_ns[0] * 1e-9:.6e}",
+                  cload0=f"{loads_pf[0] * 1e-12:.6e}", tbase="6n", vdd=f"{vdd:g}",
+                  fixed_sources=_fixed_sources(cp, vdd), dpin=cp.data, d0="0", d1=f"{vdd:g}",
+                  ports=_ports_line(cp, [out]), other_loads=loads, sweep="\n".join(blocks))
+    needs = [f"ckq_{k}_{m}" for k in range(len(points)) for m in ("d1", "d2", "s1", "s2")]
+    return Job(name, deck, needs), points
+
+
+def ckq_tables(result: Result, points, shape, out: str, th: Thresholds) -> dict[str, np.ndarray]:
+    """Liberty tables (ns) from a ckq job: cell_rise, cell_fall, rise_transition, fall_transition."""
+    inverted = out.endswith("_N")
+    t = {n: np.full(shape, np.nan) for n in ("cell_rise", "cell_fall", "rise_transition", "fall_transition")}
+    f = result.figures
+    for k, (i, j) in enumerate(points):
+        d1, d2, s1, s2 = (f[f"ckq_{k}_{m}"] for m in ("d1", "d2", "s1", "s2"))
+        if inverted:
+            d1, d2, s1, s2 = d2, d1, s2, s1
+        t["cell_rise"][i, j] = d1 * 1e9
+        t["cell_fall"][i, j] = d2 * 1e9
+        t["rise_transition"][i, j] = s1 * 1e9 * th.slew_derate
+        t["fall_transition"][i, j] = s2 * 1e9 * th.slew_derate
+    for n, a in t.items():
+        if not np.all(np.isfinite(a)) or np.any(a <= 0):
+            raise SimulationError(f"{result.name}: {n} has a non-positive or missing entry")
+    return t
