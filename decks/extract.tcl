@@ -1,11 +1,35 @@
 # Magic 8.3 RC extraction of one sky130_fd_sc_hd cell (architecture, section 3).
-# wotau.extract renders this template (Python string.Template: ${cell}, ${mag_path})
-# into build/extract/<cell>/extract.tcl and runs it there, one Magic a cell:
+# wotau.extract renders this template (Python string.Template; its fields are cell and
+# mag_path) into build/extract/<cell>/extract.tcl and runs it there, one Magic a cell:
 #   magic -dnull -noconsole -rcfile $$PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc extract.tcl
-# ${mag_path} is a copy of the kit's .mag in the run folder, so that every file Magic
-# writes (.ext, .sim, .nodes, .res.ext, .spice) lands in the run folder, never in the kit.
+# The layout loaded is a copy of the kit's .mag in the run folder, so that every file
+# Magic writes (.ext, .sim, .nodes, .res.ext, .spice) lands in the run folder, never in the kit.
 # Magic reads the rest of this script after a failed command, so each stage checks its
 # own output file and exits non-zero when it is missing.
+
+# Magic writes the coupling capacitors ("cap" lines) of the .ext file in the order of a
+# hash table keyed by memory address. extresist sums them in file order, so the order
+# changes the last digit of some node capacitances from run to run. Sorting the block
+# gives the same .ext, and so the same netlist, on every run.
+proc wotau_sort_caps {path} {
+    set f [open $$path r]
+    set lines [split [read -nonewline $$f] "\n"]
+    close $$f
+    set caps [lsort [lsearch -all -inline -glob $$lines "cap *"]]
+    set out {}
+    set i 0
+    foreach line $$lines {
+        if {[string match "cap *" $$line]} {
+            lappend out [lindex $$caps $$i]
+            incr i
+        } else {
+            lappend out $$line
+        }
+    }
+    set f [open $$path w]
+    puts $$f [join $$out "\n"]
+    close $$f
+}
 
 if {![file readable {${mag_path}}]} {
     puts stderr "wotau extract: cannot read ${mag_path}"
@@ -26,6 +50,7 @@ if {[catch {
         puts stderr "wotau extract: extract all wrote no ${cell}.ext"
         exit 4
     }
+    wotau_sort_caps ${cell}.ext
 
     # extresist in Magic 8.3 reads the .sim and .nodes files that ext2sim writes;
     # without them it writes no resistor network.
