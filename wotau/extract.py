@@ -6,11 +6,13 @@ One Magic 8.3 process a cell runs ``decks/extract.tcl`` in the cell's own run fo
 fixed order, and it is written to ``netlists/<cell>.spice`` under a first line that
 names the generator.
 
-Two things make a rerun give the same bytes. Magic walks hash tables keyed by memory
-address, so the order of the coupling capacitors, and the last digit of a few summed
-values, follow the address layout: Magic runs with address-space randomisation off
-(``personality(ADDR_NO_RANDOMIZE)``, as ``setarch -R`` does), and the capacitors are
-sorted and renumbered. Magic also writes its ``.ext`` next to the ``.mag`` it loaded, so
+Magic walks hash tables keyed by memory address, so a plain rerun changes the order of
+the coupling capacitors, which terminal of each comes first, and, through extresist's
+sums, the last printed digit of a few node capacitances. Three steps make a rerun give
+the same bytes: the deck sorts the ``cap`` lines of the ``.ext`` before extresist reads
+them; the capacitors of the netlist are put in a fixed order and renumbered here; and
+Magic runs with address-space randomisation off (``personality(ADDR_NO_RANDOMIZE)``, as
+``setarch -R`` does). Magic also writes its ``.ext`` next to the ``.mag`` it loaded, so
 the kit's ``.mag`` is copied into the run folder and loaded from there.
 """
 
@@ -205,10 +207,18 @@ def header_line(cell: str, magic_version: str) -> str:
 def _canonical_body(body: list[str]) -> list[str]:
     """Devices and resistors as Magic wrote them, then capacitors sorted and renumbered.
 
-    Magic writes the capacitors in hash-table order; sorting them by terminals and
-    value, then numbering them C0, C1, ..., gives the same text on every run.
+    Magic writes the coupling capacitors in hash-table order, and either terminal of
+    one may come first. Each capacitor's two terminals are put in name order, the
+    capacitors are sorted by terminals and value and numbered C0, C1, ...: the same
+    text on every run.
     """
-    caps = [line.split()[1:] for line in body if line[:1].upper() == "C"]
+    caps = []
+    for line in body:
+        if line[:1].upper() == "C":
+            fields = line.split()[1:]
+            if len(fields) < 3:
+                raise ExtractError(f"capacitor line with fewer than three fields: {line!r}")
+            caps.append(sorted(fields[:2]) + fields[2:])
     rest = [line for line in body if line[:1].upper() != "C"]
     caps.sort()
     return rest + [f"C{i} " + " ".join(fields) for i, fields in enumerate(caps)]

@@ -695,6 +695,7 @@ class TimingStructure:
     related_output_pin: str | None
     tables: tuple[TableIndex, ...]
     other_groups: tuple[str, ...]   # subgroups that are not NLDM tables
+    other_attributes: dict[str, str]  # e.g. violation_delay_degrade_pct, sim_opt, as text
 
     @property
     def table_names(self) -> tuple[str, ...]:
@@ -761,6 +762,9 @@ def _bool(v: Any, what: str) -> bool:
     raise KitError(f"{what} is {v!r}, not true or false")
 
 
+_TIMING_NAMED = {"related_pin", "timing_type", "timing_sense", "when", "related_output_pin"}
+
+
 def _timing(t: Group, where: str) -> TimingStructure:
     related = _str(_one(t, "related_pin", where))
     if not related:
@@ -783,7 +787,9 @@ def _timing(t: Group, where: str) -> TimingStructure:
         when=_str(_one(t, "when", tw)),
         related_output_pin=_str(_one(t, "related_output_pin", tw)),
         tables=tuple(tables),
-        other_groups=tuple(others))
+        other_groups=tuple(others),
+        other_attributes={a.name: _str(a.value) for a in t.attributes
+                          if a.name not in _TIMING_NAMED})
 
 
 def cell_structure(corner: str, cell: str, lib_dir: Path | str | None = None) -> CellStructure:
