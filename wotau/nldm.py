@@ -18,6 +18,10 @@ from . import ROOT
 from .ngspice import Job, Result, SimulationError, render
 
 
+#: Clock period less four full input ramps (s); the deck's tp and the measure windows use it alike.
+TBASE_S = 6e-9
+
+
 @dataclass
 class CellPorts:
     """How to drive a cell for an arc: its SPICE ports and the level of every other input."""
@@ -44,10 +48,6 @@ def _fixed_sources(cp: CellPorts, vdd: float) -> str:
     return "\n".join(lines)
 
 
-def _ports_line(cp: CellPorts, outputs: list[str]) -> str:
-    return " ".join(cp.ports)
-
-
 def ckq_job(name: str, cp: CellPorts, corner, header: str, netlist: Path, out: str,
             slews_ns: list[float], loads_pf: list[float], th: Thresholds,
             other_outputs: list[str] = ()) -> tuple[Job, list[tuple[int, int]]]:
@@ -62,14 +62,13 @@ def ckq_job(name: str, cp: CellPorts, corner, header: str, netlist: Path, out: s
     vmid = th.delay * vdd
     lo, hi = th.slew_lo * vdd, th.slew_hi * vdd
     points, blocks = [], []
-    tbase = 4e-9 + 2 * 2 * max(loads_pf) * 1e-12 / 1e-4 * 0  # the clock-high phase covers the delay
     for i, s in enumerate(slews_ns):
         for j, c in enumerate(loads_pf):
             k = len(points)
             points.append((i, j))
             tslew = s * 1e-9
             tr = tslew / 0.6
-            tp = 4 * tr + 6e-9
+            tp = 4 * tr + TBASE_S
             ts = 0.2e-9
             blocks.append(render(
                 "ckq_point.sp", k=k, tslew=f"{tslew:.6e}", cload=f"{c * 1e-12:.6e}",
@@ -81,9 +80,9 @@ def ckq_job(name: str, cp: CellPorts, corner, header: str, netlist: Path, out: s
     loads = "\n".join(f"CL_{o} {o} 0 {loads_pf[0] * 1e-12:.6e}" for o in other_outputs)
     deck = render("ckq.sp", out=out, cell=cp.cell, corner=corner.name, header=header,
                   netlist=str(netlist), tslew0=f"{slews_ns[0] * 1e-9:.6e}",
-                  cload0=f"{loads_pf[0] * 1e-12:.6e}", tbase="6n", vdd=f"{vdd:g}",
+                  cload0=f"{loads_pf[0] * 1e-12:.6e}", tbase=f"{TBASE_S:.6e}", vdd=f"{vdd:g}",
                   fixed_sources=_fixed_sources(cp, vdd), dpin=cp.data, d0="0", d1=f"{vdd:g}",
-                  ports=_ports_line(cp, [out]), other_loads=loads, sweep="\n".join(blocks))
+                  ports=" ".join(cp.ports), other_loads=loads, sweep="\n".join(blocks))
     needs = [f"ckq_{k}_{m}" for k in range(len(points)) for m in ("d1", "d2", "s1", "s2")]
     return Job(name, deck, needs), points
 
