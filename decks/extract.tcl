@@ -1,16 +1,10 @@
-# Magic 8.3 RC extraction of one sky130_fd_sc_hd cell (architecture, section 3).
-# wotau.extract renders this template (Python string.Template; its fields are cell and
-# mag_path) into build/extract/<cell>/extract.tcl and runs it there, one Magic a cell:
-#   magic -dnull -noconsole -rcfile $$PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc extract.tcl
-# The layout loaded is a copy of the kit's .mag in the run folder, so that every file
-# Magic writes (.ext, .sim, .nodes, .res.ext, .spice) lands in the run folder, never in the kit.
-# Magic reads the rest of this script after a failed command, so each stage checks its
-# own output file and exits non-zero when it is missing.
+# Magic 8.3 RC extraction of one sky130_fd_sc_hd cell.
 
 # Magic writes the coupling capacitors ("cap" lines) of the .ext file in the order of a
 # hash table keyed by memory address. extresist sums them in file order, so the order
 # changes the last digit of some node capacitances from run to run. Sorting the block
 # gives the same .ext, and so the same netlist, on every run.
+# wotau.extract fills this file with string.Template, so Tcl dollar signs are doubled.
 proc wotau_sort_caps {path} {
     set f [open $$path r]
     set lines [split [read -nonewline $$f] "\n"]
@@ -31,12 +25,16 @@ proc wotau_sort_caps {path} {
     close $$f
 }
 
+# Magic goes on with the script after a failed command, so each stage checks the file
+# it should have written and exits non-zero without it.
 if {![file readable {${mag_path}}]} {
     puts stderr "wotau extract: cannot read ${mag_path}"
     exit 2
 }
 
 if {[catch {
+    # A copy of the kit's .mag in the run folder: Magic writes .ext, .sim, .nodes,
+    # .res.ext and .spice beside it, never in the kit.
     load {${mag_path}}
     if {[cellname list self] ne "${cell}"} {
         puts stderr "wotau extract: loaded [cellname list self], expected ${cell}"

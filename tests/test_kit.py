@@ -1,10 +1,4 @@
-"""Tests of wotau.kit: corner listing, text cutting, header facts and cell structure.
-
-Most cases run on tests/data/kit/mini.lib (a cut-down Liberty, made-up numbers),
-copied into a temporary folder under a kit file name and edited there. The tests
-marked "real kit" read the kit at $PDK_ROOT (only headers, the tt_025C_1v80 header and
-six cell groups).
-"""
+"""Tests of wotau.kit."""
 
 from __future__ import annotations
 
@@ -17,7 +11,10 @@ import pytest
 from wotau import CELLS, kit
 from wotau.kit import KitError
 
-MINI = Path(__file__).parent / "data" / "kit" / "mini.lib"
+# Most tests copy mini.lib (a cut-down Liberty, made-up numbers) into a temporary folder
+# under a kit file name and edit it there. The "real kit" tests read the kit at
+# $PDK_ROOT: only headers, the tt_025C_1v80 header and six cell groups.
+MINI = Path(__file__).parent / "cases" / "kit" / "mini.lib"
 TT = "tt_025C_1v80"
 PLAIN = "sky130_fd_sc_hd__tt_025C_1v80.lib"
 
@@ -270,10 +267,10 @@ def test_pdk_root_unset_or_without_sky130a(monkeypatch, tmp_path):
 
 
 # ---------------------------------------------------------------------------------
-# Corner listing on fixtures
+# Corner listing on mini.lib
 
 
-def test_fixture_lists_one_corner(tmp_path):
+def test_mini_lists_one_corner(tmp_path):
     d = kit_dir(tmp_path, {PLAIN: mini_text()})
     [c] = kit.shipped_corners(d)
     assert (c.name, c.process, c.vdd, c.temp, c.variants) == (TT, "tt", 1.8, 25.0, ())
@@ -377,7 +374,7 @@ def test_corner_name_garbled(tmp_path):
         kit.shipped_corners(d)
 
 
-def test_corner_table_on_fixture(tmp_path):
+def test_corner_table_on_mini(tmp_path):
     d = kit_dir(tmp_path, {PLAIN: mini_text(),
                            "sky130_fd_sc_hd__tt_025C_1v80_ccsnoise.lib": mini_text()})
     text = kit.list_corners_text(d)
@@ -388,7 +385,7 @@ def test_corner_table_on_fixture(tmp_path):
 
 
 # ---------------------------------------------------------------------------------
-# Cutting and parsing on fixtures
+# Cutting and parsing on mini.lib
 
 
 def test_header_text_removes_cells_keeps_braces_in_strings_and_comments(tmp_path):
@@ -412,7 +409,7 @@ def test_cell_text_and_group(tmp_path):
         ["CLK", "D", "RESET_B", "Q"]
 
 
-def test_fixture_header_facts(tmp_path):
+def test_mini_header_facts(tmp_path):
     d = kit_dir(tmp_path, {PLAIN: mini_text()})
     f = kit.header_facts(TT, d)
     assert f.lu_table_templates["vio_2_2_1"].variables == \
@@ -421,7 +418,7 @@ def test_fixture_header_facts(tmp_path):
     assert f.voltage_map == {"VGND": 0.0, "VPWR": 1.8}
 
 
-def test_fixture_cell_structure(tmp_path):
+def test_mini_cell_structure(tmp_path):
     d = kit_dir(tmp_path, {PLAIN: mini_text()})
     s = kit.cell_structure(TT, "sky130_fd_sc_hd__dfxtp_1", d)
     assert s.area == 11.0 and list(s.pins) == ["CLK", "D", "Q"]
@@ -520,27 +517,17 @@ def test_header_parse_error(tmp_path):
         kit.header_group(TT, d)
 
 
-def test_cell_parse_error(tmp_path):
-    d = kit_dir(tmp_path, {PLAIN: edited('direction : "output";', 'direction "output";')})
-    with pytest.raises(KitError, match=r"cannot read cell \(sky130_fd_sc_hd__dfxtp_1\)"):
-        kit.cell_structure(TT, "sky130_fd_sc_hd__dfxtp_1", d)
-
-
-def test_pin_without_direction(tmp_path):
-    d = kit_dir(tmp_path, {PLAIN: edited('            direction : "output";\n', "")})
-    with pytest.raises(KitError, match=r"pin \(Q\): direction is missing"):
-        kit.cell_structure(TT, "sky130_fd_sc_hd__dfxtp_1", d)
-
-
-def test_clock_garbled(tmp_path):
-    d = kit_dir(tmp_path, {PLAIN: edited('clock : "true";', 'clock : "maybe";')})
-    with pytest.raises(KitError, match=r"pin \(CLK\) clock is .*not true or false"):
-        kit.cell_structure(TT, "sky130_fd_sc_hd__dfxtp_1", d)
-
-
-def test_cell_without_area(tmp_path):
-    d = kit_dir(tmp_path, {PLAIN: edited("        area : 11.000000000;\n", "")})
-    with pytest.raises(KitError, match=r"cell \(sky130_fd_sc_hd__dfxtp_1\): area is missing"):
+@pytest.mark.parametrize("old,new,match", [
+    ('direction : "output";', 'direction "output";',
+     r"cannot read cell \(sky130_fd_sc_hd__dfxtp_1\)"),
+    ('            direction : "output";\n', "", r"pin \(Q\): direction is missing"),
+    ('clock : "true";', 'clock : "maybe";', r"pin \(CLK\) clock is .*not true or false"),
+    ("        area : 11.000000000;\n", "",
+     r"cell \(sky130_fd_sc_hd__dfxtp_1\): area is missing"),
+], ids=["parse_error", "pin_without_direction", "clock_garbled", "cell_without_area"])
+def test_cell_structure_garbled(tmp_path, old, new, match):
+    d = kit_dir(tmp_path, {PLAIN: edited(old, new)})
+    with pytest.raises(KitError, match=match):
         kit.cell_structure(TT, "sky130_fd_sc_hd__dfxtp_1", d)
 
 

@@ -1,20 +1,4 @@
-"""Magic RC extraction of the kit's flip-flop layouts (architecture, section 3).
-
-One Magic 8.3 process a cell runs ``decks/extract.tcl`` in the cell's own run folder
-``build/extract/<cell>/``. The netlist that Magic writes is cut down to the cell's one
-``.subckt``, its ports are put in the kit's SPICE order, its capacitors are put in a
-fixed order, and it is written to ``netlists/<cell>.spice`` under a first line that
-names the generator.
-
-Magic walks hash tables keyed by memory address, so a plain rerun changes the order of
-the coupling capacitors, which terminal of each comes first, and, through extresist's
-sums, the last printed digit of a few node capacitances. Three steps make a rerun give
-the same bytes: the deck sorts the ``cap`` lines of the ``.ext`` before extresist reads
-them; the capacitors of the netlist are put in a fixed order and renumbered here; and
-Magic runs with address-space randomisation off (``personality(ADDR_NO_RANDOMIZE)``, as
-``setarch -R`` does). Magic also writes its ``.ext`` next to the ``.mag`` it loaded, so
-the kit's ``.mag`` is copied into the run folder and loaded from there.
-"""
+"""Magic RC extraction of the flip-flops."""
 
 from __future__ import annotations
 
@@ -30,16 +14,10 @@ import time
 from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
-from . import CELLS, ROOT
+from . import CELLS, ROOT, kit
 
-#: The only process kit this project reads.
-KIT = "sky130A"
-#: The standard-cell library inside the kit.
-LIBRARY = "sky130_fd_sc_hd"
 #: Magic's executable; a test points it at another program.
 MAGIC = "magic"
-#: Seconds one Magic run may take before it counts as failed.
-MAGIC_TIMEOUT_S = 600
 
 TEMPLATE = ROOT / "decks" / "extract.tcl"
 
@@ -50,27 +28,12 @@ class ExtractError(RuntimeError):
     """An extraction that did not give a usable netlist."""
 
 
-# --------------------------------------------------------------------------- kit paths
-
-
-def pdk_root() -> Path:
-    """``$PDK_ROOT``; the kit is ``$PDK_ROOT/sky130A``."""
-    value = os.environ.get("PDK_ROOT")
-    if not value:
-        raise ExtractError("PDK_ROOT is not set; the kit is read from $PDK_ROOT/sky130A")
-    return Path(value)
-
-
-def magicrc() -> Path:
-    return pdk_root() / KIT / "libs.tech" / "magic" / f"{KIT}.magicrc"
-
-
-def kit_mag_dir() -> Path:
-    return pdk_root() / KIT / "libs.ref" / LIBRARY / "mag"
-
-
-def kit_spice() -> Path:
-    return pdk_root() / KIT / "libs.ref" / LIBRARY / "spice" / f"{LIBRARY}.spice"
+def _kit_path(path_of) -> Path:
+    """A path from kit.py; a kit that is missing is an ExtractError here too."""
+    try:
+        return path_of()
+    except kit.KitError as exc:
+        raise ExtractError(str(exc)) from exc
 
 
 def _check_cell(cell: str) -> None:
@@ -117,7 +80,7 @@ def _kit_ports(cell: str, spice_path: str) -> tuple[str, ...]:
 def kit_port_order(cell: str) -> list[str]:
     """The cell's ports in the kit's SPICE order (the ``.subckt <cell> ...`` line)."""
     _check_cell(cell)
-    return list(_kit_ports(cell, str(kit_spice())))
+    return list(_kit_ports(cell, str(_kit_path(kit.spice_library))))
 
 
 def _port_difference(found: list[str], cell: str) -> str:
@@ -247,9 +210,9 @@ def _postprocess(raw: str, cell: str, magic_version: str) -> str:
 def magic_version(magic: str = MAGIC) -> str:
     """Magic's version as ``magic --version`` prints it (e.g. 8.3.629)."""
     try:
-        done = subprocess.run([magic, "--version"], capture_output=True, text=True, timeout=60,
+        done = subprocess.run([magic, "--version"], capture_output=True, text=True,
                               stdin=subprocess.DEVNULL)
-    except (OSError, subprocess.TimeoutExpired) as exc:
+    except OSError as exc:
         raise ExtractError(f"cannot run {magic} --version: {exc}") from exc
     version = done.stdout.strip().splitlines()[0] if done.stdout.strip() else ""
     if done.returncode != 0 or not re.fullmatch(r"\d+\.\d+(\.\d+)*", version):
@@ -258,7 +221,11 @@ def magic_version(magic: str = MAGIC) -> str:
 
 
 def _no_aslr() -> None:
-    """In the child before exec: address-space randomisation off (``setarch -R``)."""
+    """In the child before exec: address-space randomisation off (``setarch -R``).
+
+    Magic walks hash tables keyed by memory address; with randomisation on, a rerun
+    orders its output otherwise, and extresist's sums change in the last digit.
+    """
     libc = ctypes.CDLL(None, use_errno=True)
     persona = libc.personality(0xFFFFFFFF)
     if persona == -1 or libc.personality(persona | _ADDR_NO_RANDOMIZE) == -1:
@@ -289,12 +256,12 @@ def extract_cell(
     ``mag_dir/<cell>.mag`` (the kit's layout unless ``mag_dir`` says otherwise).
     """
     _check_cell(cell)
-    mag = Path(mag_dir if mag_dir is not None else kit_mag_dir()) / f"{cell}.mag"
+    mag = Path(mag_dir if mag_dir is not None else _kit_path(kit.mag_dir)) / f"{cell}.mag"
     if not mag.is_file():
         raise ExtractError(f"{cell}: no layout {mag}")
     kit_port_order(cell)  # the kit's SPICE must name the cell before Magic starts
     version = magic_version(MAGIC)
-    rc = magicrc()
+    rc = _kit_path(kit.magicrc)
     if not rc.is_file():
         raise ExtractError(f"{cell}: no Magic startup file {rc}")
 
@@ -302,6 +269,7 @@ def extract_cell(
     if run.exists():
         shutil.rmtree(run)
     run.mkdir(parents=True)
+    # Magic writes its .ext beside the .mag it loads: a copy here keeps the kit clean.
     local_mag = run / mag.name
     shutil.copyfile(mag, local_mag)
     (run / "extract.tcl").write_text(render_script(cell, local_mag.name))
@@ -313,10 +281,7 @@ def extract_cell(
     try:
         with log.open("w") as out:
             done = subprocess.run(cmd, cwd=run, stdin=subprocess.DEVNULL, stdout=out,
-                                  stderr=subprocess.STDOUT, env=env, timeout=MAGIC_TIMEOUT_S,
-                                  preexec_fn=_no_aslr)
-    except subprocess.TimeoutExpired as exc:
-        raise ExtractError(f"{cell}: Magic ran over {MAGIC_TIMEOUT_S} s in {run}") from exc
+                                  stderr=subprocess.STDOUT, env=env, preexec_fn=_no_aslr)
     except (OSError, subprocess.SubprocessError) as exc:
         raise ExtractError(f"{cell}: cannot start Magic in {run}: {exc}") from exc
     if done.returncode != 0:

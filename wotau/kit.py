@@ -1,22 +1,4 @@
-"""The kit's shipped Liberty: corners, header facts and cell structure.
-
-This module reads `$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib` and nothing else
-(architecture, sections 2, 4 and 9; design review R8).
-
-- `shipped_corners` lists the corners. It reads the first `HEAD_BYTES` of each
-  `sky130_fd_sc_hd__*.lib` and scans the `operating_conditions` group from that header
-  text. Files are grouped by the corner their `operating_conditions` names: a
-  `_ccsnoise` file is a variant of its corner and is never read past its header.
-- `header_text` and `cell_text` cut the library header (every `cell` group removed)
-  and one `cell` group out of a plain file by brace matching. Braces inside quoted
-  strings and `/* */` comments do not count. liberty-parser only ever reads these cut
-  texts: a whole 12.8 MB file takes it about 7 s.
-- `header_facts` and `cell_structure` turn the parsed groups into plain records. They
-  keep structure (names, units, thresholds, pins, `ff`, table index values) and never
-  a table's values: WOTAU's numbers come from its own ngspice runs.
-
-Every failure raises `KitError` with a message that names the file or the corner.
-"""
+"""The sky130A kit: folders, corner names, shipped Liberty."""
 
 from __future__ import annotations
 
@@ -30,22 +12,30 @@ from typing import Any
 from liberty.parser import parse_liberty
 from liberty.types import EscapedString, Group
 
+#: The process kit under $PDK_ROOT and its standard-cell library.
+KIT = "sky130A"
+LIBRARY = "sky130_fd_sc_hd"
+
 #: Bytes read from the start of each file to find its operating_conditions. The kit's
 #: headers end before byte 7,400 (the first `cell` group); a 70 MB `_ccsnoise` file is
 #: read no further than this.
 HEAD_BYTES = 65536
 
 #: File names of the kit's Liberty: sky130_fd_sc_hd__<corner>[<variant suffix>].lib
-LIB_PREFIX = "sky130_fd_sc_hd__"
+LIB_PREFIX = LIBRARY + "__"
 LIB_GLOB = LIB_PREFIX + "*.lib"
 
 #: Suffixes that mark a variant file of a corner (same operating_conditions as the
 #: plain file, more data in each cell).
 VARIANT_SUFFIXES = ("_ccsnoise",)
 
-#: A corner name such as tt_025C_1v80 or ss_n40C_1v28: process, temperature in C
-#: (n for minus), VDD in V.
-CORNER_RE = re.compile(r"^([a-z]{2})_(n?)(\d+)C_(\d+)v(\d+)$")
+#: The processes of the kit's device models.
+PROCESSES = ("tt", "ss", "ff", "sf", "fs")
+
+#: A corner name: process, temperature in C (three digits, or n and two digits for
+#: minus), VDD as <volts>v<hundredths>: tt_025C_1v80, ss_n40C_1v60.
+CORNER_RE = re.compile(r"^(?P<process>[a-z]+)_(?:n(?P<minus>\d{2})|(?P<temp>\d{3}))C"
+                       r"_(?P<volts>\d)v(?P<hundredths>\d{2})$")
 
 #: A corner name's VDD and temperature must agree with its operating_conditions to
 #: within these (the name has two decimals of a volt and whole degrees).
@@ -71,30 +61,78 @@ _UNIT = re.compile(r"^\s*([0-9.eE+-]+)\s*([A-Za-z]+)\s*$")
 
 
 class KitError(Exception):
-    """The kit's Liberty is missing, garbled, or lacks what WOTAU needs."""
+    """The kit is missing, garbled, or lacks what WOTAU needs; the message names the
+    file or the corner."""
+
+
+class CornerNameError(KitError, ValueError):
+    """A corner name, or a process, VDD or temperature that no corner name can carry."""
 
 
 # ---------------------------------------------------------------------------------
 # Where the kit is
 
 
-def pdk_root() -> Path:
-    """`$PDK_ROOT`, which must hold `sky130A`."""
-    value = os.environ.get("PDK_ROOT")
-    if not value:
-        raise KitError("PDK_ROOT is not set; it must name the folder that holds sky130A")
-    root = Path(value)
-    if not (root / "sky130A").is_dir():
-        raise KitError(f"PDK_ROOT={root} has no sky130A folder")
+def pdk_root(root: Path | str | None = None) -> Path:
+    """`root`, or else `$PDK_ROOT`; it must hold `sky130A`."""
+    named = "PDK_ROOT"
+    if root is None or str(root) == "":
+        root = os.environ.get("PDK_ROOT")
+        if not root:
+            raise KitError(f"PDK_ROOT is not set; it must name the folder that holds {KIT}")
+    else:
+        named = "the kit root"
+    root = Path(root)
+    if not (root / KIT).is_dir():
+        raise KitError(f"{named} {root} has no {KIT} folder")
     return root
 
 
-def liberty_dir() -> Path:
-    """`$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib`."""
-    path = pdk_root() / "sky130A" / "libs.ref" / "sky130_fd_sc_hd" / "lib"
+def kit_dir(root: Path | str | None = None) -> Path:
+    """`$PDK_ROOT/sky130A`."""
+    return pdk_root(root) / KIT
+
+
+def _kit_folder(what: str, parts: tuple[str, ...], root: Path | str | None) -> Path:
+    path = kit_dir(root).joinpath(*parts)
     if not path.is_dir():
-        raise KitError(f"the kit's Liberty folder {path} is missing")
+        raise KitError(f"the kit's {what} folder {path} is missing")
     return path
+
+
+def liberty_dir(root: Path | str | None = None) -> Path:
+    """`$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib`."""
+    return _kit_folder("Liberty", ("libs.ref", LIBRARY, "lib"), root)
+
+
+def mag_dir(root: Path | str | None = None) -> Path:
+    """`$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/mag`: the cells' layouts."""
+    return _kit_folder("layout", ("libs.ref", LIBRARY, "mag"), root)
+
+
+def spice_dir(root: Path | str | None = None) -> Path:
+    """`$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice`."""
+    return _kit_folder("SPICE", ("libs.ref", LIBRARY, "spice"), root)
+
+
+def spice_library(root: Path | str | None = None) -> Path:
+    """The kit's SPICE netlist of the library, whose `.subckt` lines give port order."""
+    return spice_dir(root) / f"{LIBRARY}.spice"
+
+
+def magic_dir(root: Path | str | None = None) -> Path:
+    """`$PDK_ROOT/sky130A/libs.tech/magic`: Magic's technology."""
+    return _kit_folder("Magic", ("libs.tech", "magic"), root)
+
+
+def magicrc(root: Path | str | None = None) -> Path:
+    """Magic's startup file for the kit."""
+    return magic_dir(root) / f"{KIT}.magicrc"
+
+
+def combined_dir(root: Path | str | None = None) -> Path:
+    """`$PDK_ROOT/sky130A/libs.tech/combined`: the device models."""
+    return _kit_folder("device model", ("libs.tech", "combined"), root)
 
 
 def _lib_dir(lib_dir: Path | str | None) -> Path:
@@ -107,7 +145,47 @@ def _lib_dir(lib_dir: Path | str | None) -> Path:
 
 
 # ---------------------------------------------------------------------------------
-# Corners
+# Corner names
+
+
+def parse_corner_name(name: str) -> tuple[str, float, float]:
+    """(process, VDD in V, temperature in C) of a name: `ss_n40C_1v60` gives
+    ('ss', 1.6, -40.0)."""
+    form = "tt_025C_1v80 (process, temperature as 025 or n40, VDD as 1v80)"
+    m = CORNER_RE.match(name)
+    if not m:
+        raise CornerNameError(f"corner name {name!r} is not of the form {form}")
+    process = m["process"]
+    if process not in PROCESSES:
+        raise CornerNameError(f"corner name {name!r} is not of the form {form}: process "
+                              f"{process!r} is not one of {', '.join(PROCESSES)}")
+    if m["minus"] == "00":
+        raise CornerNameError(f"corner name {name!r}: n00 is not a temperature; 0 C is 000")
+    temp = -float(m["minus"]) if m["minus"] else float(m["temp"])
+    return process, float(f"{m['volts']}.{m['hundredths']}"), temp
+
+
+def format_corner_name(process: str, vdd: float, temp: float) -> str:
+    """The name of a corner: ('tt', 1.8, 25) gives `tt_025C_1v80`."""
+    if process not in PROCESSES:
+        raise CornerNameError(f"unknown process {process!r}; the kit has {', '.join(PROCESSES)}")
+    t = round(temp)
+    if abs(t - temp) > 1e-9:
+        raise CornerNameError(f"temperature {temp} C is not a whole degree")
+    if not -99 <= t <= 999:
+        raise CornerNameError(f"temperature {temp} C is outside -99 to 999 C, "
+                              "which a corner name can carry")
+    cv = round(vdd * 100)
+    if abs(cv - vdd * 100) > 1e-6:
+        raise CornerNameError(f"VDD {vdd} V is not a whole 10 mV")
+    if not 0 <= cv <= 999:
+        raise CornerNameError(f"VDD {vdd} V is outside 0 to 9.99 V, which a corner name can carry")
+    tpart = f"n{-t:02d}" if t < 0 else f"{t:03d}"
+    return f"{process}_{tpart}C_{cv // 100}v{cv % 100:02d}"
+
+
+# ---------------------------------------------------------------------------------
+# Shipped corners
 
 
 @dataclass(frozen=True)
@@ -120,16 +198,6 @@ class ShippedCorner:
     temp: float               # C, from operating_conditions
     path: Path                # the plain file
     variants: tuple[Path, ...] = ()
-
-
-def parse_corner_name(name: str) -> tuple[str, float, float]:
-    """(process, VDD in V, temperature in C) of a name such as `ss_n40C_1v28`."""
-    m = CORNER_RE.match(name)
-    if not m:
-        raise KitError(f"corner name {name!r} is not of the form tt_025C_1v80")
-    process, minus, temp, volts, hundredths = m.groups()
-    t = float(temp) * (-1.0 if minus else 1.0)
-    return process, float(f"{volts}.{hundredths}"), t
 
 
 def _file_corner(path: Path) -> tuple[str, bool]:
@@ -187,7 +255,8 @@ def _scan_operating_conditions(path: Path) -> dict[str, Any]:
 
 def shipped_corners(lib_dir: Path | str | None = None) -> list[ShippedCorner]:
     """Every corner the kit ships, sorted by name, each with its plain file and its
-    variant files (architecture, section 4)."""
+    variant files. A file's corner is the one its operating_conditions name, scanned
+    from its first HEAD_BYTES; a variant file is never read further."""
     folder = _lib_dir(lib_dir)
     files = sorted(folder.glob(LIB_GLOB))
     if not files:
@@ -254,6 +323,10 @@ def list_corners_text(lib_dir: Path | str | None = None) -> str:
 
 # ---------------------------------------------------------------------------------
 # Cutting text by brace matching
+#
+# The header (every cell group removed) and single cell groups are cut out of a plain
+# file here, and liberty-parser reads only these cuts: a whole 12.8 MB file takes it
+# about 7 s. Braces inside quoted strings and /* */ comments do not count.
 
 
 def _text(path: Path) -> str:
@@ -464,6 +537,9 @@ def cell_group(corner: str, cell: str, lib_dir: Path | str | None = None) -> Gro
 
 # ---------------------------------------------------------------------------------
 # Plain records
+#
+# Structure only (names, units, thresholds, pins, ff, table index values), never a
+# table's values: WOTAU's numbers come from its own ngspice runs.
 
 
 def _str(v: Any) -> str | None:

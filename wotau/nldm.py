@@ -1,11 +1,4 @@
-"""CK-to-Q delay and transition tables (NLDM) and input pin capacitances.
-
-Stimulus (architecture, section 6): the clock is a linear ramp whose 20-80% time is the
-table's input transition (the kit's driver waveform "ramp"); delay is clock 50% to output
-50%; transition is output 20% to 80% (80% to 20% falling), the thresholds read from the
-kit's header.  Each output is loaded by the table's load on an ideal capacitor.  One job
-a table: all (slew, load) points run in one ngspice control loop.
-"""
+"""CK-to-Q delay and transition tables."""
 
 from __future__ import annotations
 
@@ -14,7 +7,6 @@ from pathlib import Path
 
 import numpy as np
 
-from . import ROOT
 from .ngspice import Job, Result, SimulationError, render
 
 
@@ -29,16 +21,36 @@ class CellPorts:
     ports: list[str]          # kit SPICE port order
     clock: str = "CLK"
     data: str = "D"
-    fixed: dict | None = None  # other inputs held at a level: {"SCE": 0, "DE": 1}
+    fixed: dict | None = None  # other inputs held at a level, e.g. {"SCE": 0, "DE": 1}
 
 
 @dataclass
 class Thresholds:
-    """Delay and slew thresholds as fractions of VDD (from the kit's header)."""
+    """Delay and slew thresholds as fractions of VDD, from the library header."""
     delay: float = 0.5
     slew_lo: float = 0.2
     slew_hi: float = 0.8
+    #: A table transition times this derate is the time between the slew thresholds.
     slew_derate: float = 1.0
+
+    @classmethod
+    def from_header(cls, facts) -> "Thresholds":
+        """The kit's thresholds; rise and fall must agree, since one deck measures both."""
+        pairs = {
+            "delay": ("input_threshold_pct_rise", "input_threshold_pct_fall",
+                      "output_threshold_pct_rise", "output_threshold_pct_fall"),
+            "slew_lo": ("slew_lower_threshold_pct_rise", "slew_lower_threshold_pct_fall"),
+            "slew_hi": ("slew_upper_threshold_pct_rise", "slew_upper_threshold_pct_fall"),
+        }
+        values = {}
+        for key, names in pairs.items():
+            found = {getattr(facts, n) for n in names}
+            if len(found) != 1:
+                raise SimulationError(f"header thresholds {', '.join(names)} differ: {sorted(found)}")
+            values[key] = found.pop() / 100
+        derate = facts.slew_derate_from_library
+        return cls(values["delay"], values["slew_lo"], values["slew_hi"],
+                   1.0 if derate is None else derate)
 
 
 def _fixed_sources(cp: CellPorts, vdd: float) -> str:
@@ -67,7 +79,7 @@ def ckq_job(name: str, cp: CellPorts, corner, header: str, netlist: Path, out: s
             k = len(points)
             points.append((i, j))
             tslew = s * 1e-9
-            tr = tslew / 0.6
+            tr = tslew / (th.slew_hi - th.slew_lo)
             tp = 4 * tr + TBASE_S
             ts = 0.2e-9
             blocks.append(render(
@@ -81,6 +93,7 @@ def ckq_job(name: str, cp: CellPorts, corner, header: str, netlist: Path, out: s
     deck = render("ckq.sp", out=out, cell=cp.cell, corner=corner.name, header=header,
                   netlist=str(netlist), tslew0=f"{slews_ns[0] * 1e-9:.6e}",
                   cload0=f"{loads_pf[0] * 1e-12:.6e}", tbase=f"{TBASE_S:.6e}", vdd=f"{vdd:g}",
+                  swing=f"{th.slew_hi - th.slew_lo:.6g}",
                   fixed_sources=_fixed_sources(cp, vdd), dpin=cp.data, d0="0", d1=f"{vdd:g}",
                   ports=" ".join(cp.ports), other_loads=loads, sweep="\n".join(blocks))
     needs = [f"ckq_{k}_{m}" for k in range(len(points)) for m in ("d1", "d2", "s1", "s2")]
@@ -98,8 +111,8 @@ def ckq_tables(result: Result, points, shape, out: str, th: Thresholds) -> dict[
             d1, d2, s1, s2 = d2, d1, s2, s1
         t["cell_rise"][i, j] = d1 * 1e9
         t["cell_fall"][i, j] = d2 * 1e9
-        t["rise_transition"][i, j] = s1 * 1e9 * th.slew_derate
-        t["fall_transition"][i, j] = s2 * 1e9 * th.slew_derate
+        t["rise_transition"][i, j] = s1 * 1e9 / th.slew_derate
+        t["fall_transition"][i, j] = s2 * 1e9 / th.slew_derate
     for n, a in t.items():
         if not np.all(np.isfinite(a)) or np.any(a <= 0):
             raise SimulationError(f"{result.name}: {n} has a non-positive or missing entry")

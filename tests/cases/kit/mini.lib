@@ -1,4 +1,5 @@
-/* Test fixture for tests/test_kit.py: a cut-down Liberty with a header and two cells.
+/* Test input for tests/test_kit.py, written by the project: a cut-down Liberty with a
+   header and two cells.
    Its structure follows the kit's files; every number in it is made up. */
 library ("sky130_fd_sc_hd__tt_025C_1v80") {
     define(violation_delay_degrade_pct,timing,string);

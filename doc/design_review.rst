@@ -1,0 +1,141 @@
+Design review table
+===================
+
+Each row is a failing case that a review of the design found, with its severity, the
+fix, and the test or run that covers it. Where the part is not built yet, the row names
+the issue that builds it, and ``signoff/pending`` carries a row for it. The findings come
+from the design review of the plan (R1 to R12), the review of the changed plan (D1 to
+D5), and the cases filed with the issues (C1 to C4, the four cases of issue 6).
+
+Severity: *high* means a wrong figure reaches a signed-off result with no error;
+*medium* means a run fails, stalls or costs far more than its budget; *low* means a
+report or a cost is off but no figure is wrong.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Key
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - Rebuilding the whole shipped-corner Liberty in CI, metastability included, takes hours.
+     - medium
+     - CI rebuilds a cell-only sample, ``dfxtp_1`` at ``tt_025C_1v80`` (CK-to-Q tables and pin capacitances now, setup and hold when they exist), with no metastability.
+     - ``.ci/run`` builds ``build/rebuilt/``, and signoff's ``rebuilt`` check compares it with ``lib/rebuilt/``.
+   * - R2
+     - Bisecting 459 constraint points a corner costs six times the budget.
+     - medium
+     - Brent's method on the CK-to-Q push-out, seeded by the neighbouring point, at most 12 evaluations, one ngspice process a table.
+     - Not built yet (issue 9); ``part:constraint`` in ``signoff/pending``.
+   * - R3
+     - The balance bisection chases a precision that doubles cannot hold, over long runs.
+     - medium
+     - Stop at 1e-20 s (40 halvings at most) and read Q 5 ns after the edge, checked after the fit.
+     - Not built yet (issue 13); ``part:metastability``.
+   * - R4
+     - The check on unseen offsets reused the balance point in another simulator set-up.
+     - high
+     - The unseen offsets run in the steps deck's body in a separate process, after two side checks.
+     - Not built yet (issue 13); ``part:metastability-gate``.
+   * - R5
+     - A limit of 4 processes contradicted four separate unseen-offset runs.
+     - low
+     - Budgets are counted in transients: 40 balance, 29 steps in one process, 6 unseen-offset runs in one process.
+     - Not built yet (issue 13); ``part:metastability``.
+   * - R6
+     - The Python MTBF and the Tcl script counted chain length differently.
+     - high
+     - One definition: a chain of n flip-flops sums n budgets; a test compares both on ``examples/``.
+     - Not built yet; ``part:mtbf`` and ``part:sta-script``.
+   * - R7
+     - OpenSTA may time the flip-flops with the kit's tables when a kit library is read first.
+     - high
+     - The library is named ``wotau_sky130_fd_sc_hd__<corner>``; the sign-off script stops if a synchroniser flip-flop's library is not a ``wotau_`` one.
+     - The name: ``tests/test_liberty.py`` (library name and first line). The script's stop: not built yet (``part:sta-script``).
+   * - R8
+     - Listing corners fails on the kit's ``_ccsnoise`` files, which name their corner without the suffix.
+     - medium
+     - Files are grouped by the ``operating_conditions`` scanned from the header text; a ``_ccsnoise`` file is a variant and is never parsed.
+     - ``tests/test_kit.py`` (16 corners from 18 files on the kit, variants on the test library).
+   * - R9
+     - A metastability step at the numerical floor killed the cell or polluted the fit.
+     - high
+     - Each step prints its own validity flag; the fit region ends at the first failed or irregular step; at least 8 points.
+     - Not built yet (issue 13); ``part:metastability``.
+   * - R10
+     - One missed cell at one corner blocked CI.
+     - medium
+     - A cell whose CK-to-Q or capacitance run fails is left out of that corner's Liberty and listed as ``wotau:liberty:CELL/CORNER/present``; an arc that misses alone is left out alone.
+     - ``tests/test_characterise.py`` (a failed run leaves the cell out and names it).
+   * - R11
+     - The check T0 <= T_w rejected correct fits.
+     - medium
+     - Only 0 < T0 < infinity is hard; T_w, P0 and the window at 10% push-out are reported beside T0.
+     - Not built yet (issue 13); ``part:metastability``.
+   * - R12
+     - Chain and crossing rules broke on scan chains, Q_N and asynchronous pins.
+     - high
+     - Follow Q or Q_N into D of same-clock flip-flops, ignoring SCD under SCE = 0; crossings into RESET_B, SET_B, DE or SCE are printed as not modelled.
+     - Not built yet; ``part:sta-script``.
+   * - D1
+     - The other side of the balance point was run too sparsely to be fitted.
+     - medium
+     - Where the other side grows, a second job runs all 29 steps there.
+     - Not built yet (issue 13); ``part:metastability``.
+   * - D2
+     - The own constraint check stepped to the safe side of a negative hold.
+     - high
+     - Step 1 ps toward the violating side: later data for setup and recovery, an earlier change for hold and removal, whatever the sign.
+     - Not built yet (issue 9); ``part:constraint``.
+   * - D3
+     - The side checks of the unseen offsets sat below the numerical floor.
+     - medium
+     - Side checks at plus and minus the smallest fitted step.
+     - Not built yet (issue 13); ``part:metastability-gate``.
+   * - D4
+     - Removal and the non-sequential constraints have no CK-to-Q to push out.
+     - medium
+     - For arcs whose safe side has no output edge, Q must stay within 10% of the swing of its kept level.
+     - Not built yet (issues 9 and 11); ``part:constraint``.
+   * - D5
+     - Replay could not compare the capture clock's arrival.
+     - low
+     - The claim is dropped; the hand-calculated inverted and early capture-clock cases cover the capture edge.
+     - Not built yet; ``part:sta-script`` and ``part:path-replay``.
+   * - C1
+     - A pass/fail setup sits at the edge of the metastable window, so data meeting it with zero slack launches far later than the CK-to-Q table says, and STA passes a failing path.
+     - high
+     - Pass/fail is no candidate; setup and hold are chosen among CK-to-Q push-outs of 1 to 10%, and CI runs the cell at each written value.
+     - Not built yet (issue 9); ``review:C1`` and ``part:constraint``.
+   * - C2
+     - For one data edge, Q may follow the hovering master early, so the side that the plan fitted stops growing.
+     - high
+     - Both sides of the balance point are swept, Q's crossings are counted, and the side whose last crossing grows as -ln d is fitted.
+     - Not built yet (issue 13); ``review:C2``.
+   * - C3
+     - Stage budgets ignored clock arrival: an inverted capture clock halves the real budget, and skew moves it.
+     - high
+     - The stage budget is OpenSTA's setup slack of the stage path; inverted and early capture clocks among the hand-calculated cases.
+     - Not built yet; ``review:C3``.
+   * - C4
+     - A chain of different flip-flops was given one tau.
+     - high
+     - ln MTBF sums t_i/tau_i with each stage's own tau, T0 of the first flip-flop; a mixed-cell chain among the hand-calculated cases.
+     - Not built yet; ``review:C4``.
+
+Open faults of the flow
+-----------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 50 30
+
+   * - Key
+     - Case
+     - Status
+   * - extraction:port-capacitance
+     - Magic 8.3.629 with ``extresist`` and ``ext2spice extresist on`` gives the port nets more capacitance than a lumped extraction (Q +54%, D +26%, CLK +22%) and moves internal coupling to VNB. signoff's own extraction of ``dfxtp_1`` gives the same netlist, so the tables agree with signoff's benches either way.
+     - Open and listed in ``signoff/pending``; the cause is not settled.

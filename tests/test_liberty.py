@@ -1,0 +1,397 @@
+"""Tests of the Liberty writer."""
+
+from __future__ import annotations
+
+import math
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+import numpy as np
+import pytest
+from liberty.parser import parse_liberty
+
+from wotau import kit
+from wotau.kit import CellStructure, PinStructure, TableIndex, TimingStructure
+from wotau.liberty import (Arc, LibertyError, MeasuredCell, Table, header_at_corner,
+                           write_library, write_library_file)
+
+TT = "tt_025C_1v80"
+DFXTP = "sky130_fd_sc_hd__dfxtp_1"
+GENERATOR = "wotau characterise --corner tt_025C_1v80"
+
+# Every number below is made up for these tests and is not a measurement.
+SLEWS = (0.01, 0.03, 0.09, 0.27, 0.5, 0.81, 1.2, 1.5)     # eight points, one more than the kit
+LOADS = (0.0005, 0.0021, 0.0076, 0.023, 0.061, 0.16)
+CONSTRAINED = (0.01, 0.4, 1.5)
+RELATED = (0.02, 0.6, 1.4)
+
+
+def made_up_values(rows: int, columns: int, base: float) -> list[list[float]]:
+    """Values that differ at every grid point and change when transposed."""
+    return [[round(base + 0.1 * i + 0.007 * j + 0.0003 * i * j, 6) for j in range(columns)]
+            for i in range(rows)]
+
+
+def made_up_arcs(structure: CellStructure, header) -> list[Arc]:
+    """An Arc for every timing group of a cell, each table with its own values."""
+    arcs = []
+    for pin in structure.pins.values():
+        for timing in pin.timing:
+            tables = []
+            for n, index in enumerate(timing.tables):
+                base = 0.05 * (n + 1) + 0.5 * len(arcs)
+                variables = header.lu_table_templates[index.template].variables
+                if len(variables) == 1:
+                    tables.append(Table(index.table, RELATED, (),
+                                        made_up_values(1, len(RELATED), base)))
+                elif variables[0] == "input_net_transition":
+                    tables.append(Table(index.table, SLEWS, LOADS,
+                                        made_up_values(len(SLEWS), len(LOADS), base)))
+                else:
+                    tables.append(Table(index.table, RELATED, CONSTRAINED,
+                                        made_up_values(len(RELATED), len(CONSTRAINED), base)))
+            arcs.append(Arc(pin.name, timing.related_pin, timing.timing_type, None, tables))
+    return arcs
+
+
+def made_up_capacitance(structure: CellStructure) -> dict[str, tuple[float, float]]:
+    pins = [p for p in structure.pins.values() if p.direction == "input"]
+    return {p.name: (0.0015 + 0.0001 * n, 0.0019 - 0.0001 * n) for n, p in enumerate(pins)}
+
+
+@pytest.fixture(scope="module")
+def header():
+    return kit.header_facts(TT)
+
+
+@pytest.fixture(scope="module")
+def dfxtp(header):
+    structure = kit.cell_structure(TT, DFXTP)
+    return structure, MeasuredCell(DFXTP, made_up_capacitance(structure),
+                                   made_up_arcs(structure, header))
+
+
+def made_up_cell() -> CellStructure:
+    """A small flip-flop that is not in the kit."""
+    def delay(name):
+        return TableIndex(name, "del_1_7_7", None, None, None)
+
+    def vio(name):
+        return TableIndex(name, "vio_3_3_1", None, None, None)
+
+    supplies = {"related_power_pin": "VPWR", "related_ground_pin": "VGND",
+                "nextstate_type": None, "power_down_function": None}
+    setup = TimingStructure("CLK", "setup_rising", None, None, None,
+                            (vio("rise_constraint"), vio("fall_constraint")), (), {})
+    ckq = TimingStructure("CLK", "rising_edge", "non_unate", None, None,
+                          (delay("cell_rise"), delay("cell_fall"), delay("rise_transition"),
+                           delay("fall_transition")), (), {})
+    pins = {
+        "CLK": PinStructure("CLK", "input", None, True, timing=(), **supplies),
+        "D": PinStructure("D", "input", None, False, timing=(setup,), **supplies),
+        "Q": PinStructure("Q", "output", "IQ", False, timing=(ckq,), **supplies),
+    }
+    pg_pins = [{"name": "VGND", "pg_type": "primary_ground", "voltage_name": "VGND"},
+               {"name": "VPWR", "pg_type": "primary_power", "voltage_name": "VPWR"}]
+    return CellStructure("wotau_test__dff", 12.5, "wotau_test__dff", pg_pins, pins,
+                         {"names": ("IQ", "IQ_N"), "clocked_on": "CLK", "next_state": "D"},
+                         None, {})
+
+
+def floats(value) -> list[float]:
+    """Numbers of one quoted row, or of an index given as a one-row list."""
+    if isinstance(value, list):
+        (value,) = value
+    return [float(x) for x in value.value.split(",")]
+
+
+def table_rows(group) -> list[list[float]]:
+    return [floats(row) for row in group["values"]]
+
+
+def only(group, name: str, argument: str | None = None):
+    found = [g for g in group.get_groups(name)
+             if argument is None or (g.args and str(g.args[0]).strip('"') == argument)]
+    assert len(found) == 1, f"{len(found)} {name} groups named {argument}"
+    return found[0]
+
+
+def unquote(value) -> str:
+    return str(value).strip('"')
+
+
+# Round trip
+
+
+def test_made_up_cell_reads_back_value_by_value(header):
+    structure = made_up_cell()
+    tables = {
+        "cell_rise": Table("cell_rise", SLEWS[:3], LOADS[:4], made_up_values(3, 4, 0.2)),
+        "cell_fall": Table("cell_fall", SLEWS[:3], LOADS[:4], made_up_values(3, 4, 0.6)),
+        "rise_transition": Table("rise_transition", SLEWS[:3], LOADS[:4],
+                                 made_up_values(3, 4, 0.05)),
+        "fall_transition": Table("fall_transition", SLEWS[:3], LOADS[:4],
+                                 made_up_values(3, 4, 0.03)),
+        "rise_constraint": Table("rise_constraint", RELATED, CONSTRAINED,
+                                 made_up_values(3, 3, -0.04)),
+        "fall_constraint": Table("fall_constraint", RELATED, CONSTRAINED,
+                                 made_up_values(3, 3, 0.09)),
+    }
+    measured = MeasuredCell("wotau_test__dff", {"CLK": (0.0017, 0.0019), "D": (0.0014, 0.0016)}, [
+        Arc("D", "CLK", "setup_rising", None,
+            [tables["fall_constraint"], tables["rise_constraint"]]),
+        Arc("Q", "CLK", "rising_edge", "non_unate",
+            [tables[n] for n in ("fall_transition", "cell_fall", "cell_rise", "rise_transition")]),
+    ])
+    print("writing made-up cell wotau_test__dff and parsing it back")
+    text = write_library(TT, header, [(structure, measured)], GENERATOR)
+    cell = only(parse_liberty(text), "cell", "wotau_test__dff")
+
+    assert [unquote(p.args[0]) for p in cell.get_groups("pin")] == ["CLK", "D", "Q"]
+    assert float(cell["area"]) == 12.5
+    assert [unquote(a) for a in only(cell, "ff").args] == ["IQ", "IQ_N"]
+    for pin, (rise, fall) in measured.capacitance.items():
+        group = only(cell, "pin", pin)
+        assert float(group["rise_capacitance"]) == pytest.approx(rise, rel=1e-9)
+        assert float(group["fall_capacitance"]) == pytest.approx(fall, rel=1e-9)
+        assert float(group["capacitance"]) == pytest.approx((rise + fall) / 2, rel=1e-9)
+    assert unquote(only(cell, "pin", "CLK")["clock"]) == "true"
+    assert unquote(only(cell, "pin", "Q")["function"]) == "IQ"
+
+    written = 0
+    for pin in ("D", "Q"):
+        timing = only(only(cell, "pin", pin), "timing")
+        for name, table in tables.items():
+            groups = timing.get_groups(name)
+            if not groups:
+                continue
+            group = only(timing, name)
+            assert floats(group["index_1"]) == pytest.approx(table.index_1, rel=1e-9)
+            assert floats(group["index_2"]) == pytest.approx(table.index_2, rel=1e-9)
+            rows = table_rows(group)
+            assert len(rows) == len(table.values)
+            for got, want in zip(rows, table.values):
+                assert got == pytest.approx(want, rel=1e-9), f"{pin} {name}"
+            written += 1
+    assert written == 6
+    print(f"  {written} tables equal value by value")
+
+
+def test_same_input_gives_same_bytes(header, dfxtp):
+    print("writing dfxtp_1 twice")
+    first = write_library(TT, header, [dfxtp], GENERATOR)
+    assert write_library(TT, header, [dfxtp], GENERATOR) == first
+
+
+def test_first_line_and_library_name(header, dfxtp, tmp_path):
+    path = write_library_file(tmp_path / "lib" / "out.lib", TT, header, [dfxtp], GENERATOR)
+    lines = path.read_text().splitlines()
+    print(f"first line: {lines[0]}")
+    assert lines[0] == f"/* Generated by {GENERATOR} (wotau 0.1.0); do not edit */"
+    assert lines[1] == 'library ("wotau_sky130_fd_sc_hd__tt_025C_1v80") {'
+    assert not re.search(r"(?<!wotau_)sky130_fd_sc_hd__tt_025C_1v80", path.read_text())
+
+
+def test_header_equals_kit_header(header, dfxtp):
+    print(f"comparing the written header with the kit's {TT} header")
+    ours = parse_liberty(write_library(TT, header, [dfxtp], GENERATOR))
+    theirs = parse_liberty(kit.header_text(TT))
+    for key in ("input_threshold_pct_rise", "input_threshold_pct_fall",
+                "output_threshold_pct_rise", "output_threshold_pct_fall",
+                "slew_lower_threshold_pct_rise", "slew_lower_threshold_pct_fall",
+                "slew_upper_threshold_pct_rise", "slew_upper_threshold_pct_fall",
+                "slew_derate_from_library", "nom_process", "nom_voltage", "nom_temperature"):
+        assert float(ours[key]) == float(theirs[key]), key
+    for key in ("delay_model", "time_unit", "voltage_unit", "current_unit",
+                "pulling_resistance_unit", "leakage_power_unit", "default_operating_conditions"):
+        assert unquote(ours[key]) == unquote(theirs[key]), key
+    load, theirs_load = ours["capacitive_load_unit"], theirs["capacitive_load_unit"]
+    assert float(load[0]) == float(theirs_load[0]) and unquote(load[1]) == unquote(theirs_load[1])
+
+    conditions, kit_conditions = only(ours, "operating_conditions"), only(theirs, "operating_conditions")
+    assert unquote(conditions.args[0]) == TT
+    for key in ("process", "voltage", "temperature"):
+        assert float(conditions[key]) == float(kit_conditions[key]), key
+    assert unquote(conditions["tree_type"]) == unquote(kit_conditions["tree_type"])
+
+    def supplies(group):
+        return {unquote(name): float(volts) for name, volts in group.get_attributes("voltage_map")}
+    assert supplies(ours) == supplies(theirs)
+    assert not ours.defines
+
+
+def test_header_at_new_corner(header, dfxtp):
+    print("moving the kit header to ss_125C_1v62 and writing it")
+    moved = header_at_corner(header, "ss_125C_1v62", 1.62, 125.0)
+    text = write_library("ss_125C_1v62", moved, [dfxtp], "wotau characterise --corner ss_125C_1v62")
+    library = parse_liberty(text)
+    supplies = {unquote(n): float(v) for n, v in library.get_attributes("voltage_map")}
+    assert supplies["VPWR"] == supplies["VPB"] == 1.62
+    assert supplies["VGND"] == supplies["VNB"] == 0.0
+    assert float(library["nom_voltage"]) == 1.62 and float(library["nom_temperature"]) == 125
+    assert unquote(only(library, "operating_conditions").args[0]) == "ss_125C_1v62"
+    assert unquote(library.args[0]) == "wotau_sky130_fd_sc_hd__ss_125C_1v62"
+
+
+def test_header_of_another_corner_refused(header, dfxtp):
+    print("writing tt_025C_1v80 header facts as ss_125C_1v62")
+    with pytest.raises(LibertyError, match="not corner ss_125C_1v62"):
+        write_library("ss_125C_1v62", header, [dfxtp], GENERATOR)
+
+
+def test_library_without_cells_refused(header):
+    print("writing a library with no cells")
+    with pytest.raises(LibertyError, match="no cells"):
+        write_library(TT, header, [], GENERATOR)
+
+
+# Refused tables
+
+
+@pytest.mark.parametrize("bad", [math.nan, math.inf, -math.inf])
+def test_table_with_missing_figure_refused(bad):
+    print(f"building a table holding {bad}")
+    values = made_up_values(2, 3, 0.1)
+    values[1][2] = bad
+    with pytest.raises(LibertyError, match="holds"):
+        Table("cell_rise", (0.01, 0.5), (0.001, 0.01, 0.1), values)
+
+
+@pytest.mark.parametrize("rows,columns", [(2, 4), (2, 2), (3, 3), (1, 3), (3, 2)])
+def test_table_shape_unlike_its_indices_refused(rows, columns):
+    print(f"building a 2x3 table with {rows}x{columns} values")
+    with pytest.raises(LibertyError, match="indices ask for 2 rows of 3"):
+        Table("cell_fall", (0.01, 0.5), (0.001, 0.01, 0.1), made_up_values(rows, columns, 0.1))
+
+
+def test_ragged_table_refused():
+    print("building a table with one short row")
+    values = made_up_values(2, 3, 0.1)
+    values[0] = values[0][:2]
+    with pytest.raises(LibertyError, match="indices ask for"):
+        Table("cell_fall", (0.01, 0.5), (0.001, 0.01, 0.1), values)
+
+
+@pytest.mark.parametrize("index", [(0.01, 0.01, 0.1), (0.01, 0.1, 0.09)])
+def test_index_that_does_not_increase_refused(index):
+    print(f"building a table on index_2 {index}")
+    with pytest.raises(LibertyError, match="does not increase"):
+        Table("cell_rise", (0.01, 0.5), index, made_up_values(2, 3, 0.1))
+
+
+def test_numpy_table_accepted():
+    print("building a table from numpy arrays")
+    table = Table("cell_rise", np.array([0.01, 0.5]), np.array([0.001, 0.01, 0.1]),
+                  np.array(made_up_values(2, 3, 0.1)))
+    assert table.values[1][2] == made_up_values(2, 3, 0.1)[1][2]
+    assert isinstance(table.values[1][2], float)
+
+
+def test_one_dimensional_table_is_one_row():
+    print("building one-dimensional tables")
+    table = Table("rise_constraint", RELATED, (), [[0.1, 0.2, 0.3]])
+    assert table.dimensions == 1
+    with pytest.raises(LibertyError, match="indices ask for 1 rows of 3"):
+        Table("rise_constraint", RELATED, (), [[0.1], [0.2], [0.3]])
+
+
+def test_input_pin_without_capacitance_refused(header, dfxtp):
+    structure, measured = dfxtp
+    print("writing dfxtp_1 with no capacitance for D")
+    capacitance = {pin: pair for pin, pair in measured.capacitance.items() if pin != "D"}
+    lacking = MeasuredCell(DFXTP, capacitance, measured.arcs)
+    with pytest.raises(LibertyError, match="input pin D has no measured capacitance"):
+        write_library(TT, header, [(structure, lacking)], GENERATOR)
+
+
+@pytest.mark.parametrize("pair", [(0.0, 0.0016), (0.0016, 0.0), (-1e-6, 0.0016)])
+def test_capacitance_not_positive_refused(header, dfxtp, pair):
+    structure, measured = dfxtp
+    print(f"writing dfxtp_1 with D capacitance {pair}")
+    capacitance = dict(measured.capacitance, D=pair)
+    with pytest.raises(LibertyError, match="both must be positive"):
+        write_library(TT, header, [(structure, MeasuredCell(DFXTP, capacitance, measured.arcs))],
+                      GENERATOR)
+    capacitance["D"] = (1e-9, 1e-9)
+    write_library(TT, header, [(structure, MeasuredCell(DFXTP, capacitance, measured.arcs))],
+                  GENERATOR)
+
+
+def test_arc_the_kit_lacks_refused(header, dfxtp):
+    structure, measured = dfxtp
+    print("writing dfxtp_1 with a falling_edge arc on Q")
+    extra = Arc("Q", "CLK", "falling_edge", "non_unate", measured.arcs[-1].tables)
+    with pytest.raises(LibertyError, match="has no such timing group"):
+        write_library(TT, header, [(structure, MeasuredCell(DFXTP, measured.capacitance,
+                                                            measured.arcs + [extra]))], GENERATOR)
+
+
+def test_arc_lacking_a_kit_table_refused(header, dfxtp):
+    structure, measured = dfxtp
+    print("writing dfxtp_1 with CLK to Q lacking cell_rise")
+    arcs = [Arc(a.pin, a.related_pin, a.timing_type, a.timing_sense,
+                [t for t in a.tables if not (a.pin == "Q" and t.name == "cell_rise")])
+            for a in measured.arcs]
+    with pytest.raises(LibertyError, match="missing cell_rise"):
+        write_library(TT, header, [(structure, MeasuredCell(DFXTP, measured.capacitance, arcs))],
+                      GENERATOR)
+
+
+def test_timing_group_without_arc_left_out(header, dfxtp):
+    structure, measured = dfxtp
+    print("writing dfxtp_1 without its min_pulse_width arc")
+    arcs = [a for a in measured.arcs if a.timing_type != "min_pulse_width"]
+    text = write_library(TT, header, [(structure, MeasuredCell(DFXTP, measured.capacitance, arcs))],
+                         GENERATOR)
+    cell = only(parse_liberty(text), "cell", DFXTP)
+    assert not only(cell, "pin", "CLK").get_groups("timing")
+    assert len(only(cell, "pin", "D").get_groups("timing")) == 2
+
+
+# Tools
+
+
+def run(command: list[str], cwd: Path) -> str:
+    tool = shutil.which(command[0])
+    assert tool, f"{command[0]} is not on PATH"
+    print("running: " + " ".join(command))
+    done = subprocess.run(command, cwd=cwd, capture_output=True, text=True, check=False)
+    output = done.stdout + done.stderr
+    print(output)
+    assert done.returncode == 0, f"{command[0]} exited {done.returncode}"
+    return output
+
+
+def test_opensta_reads_without_warning(header, dfxtp, tmp_path):
+    lib = write_library_file(tmp_path / "dfxtp.lib", TT, header, [dfxtp], GENERATOR)
+    (tmp_path / "top.v").write_text(
+        "module top (clk, d, q);\n  input clk, d;\n  output q;\n"
+        f"  {DFXTP} ff (.CLK(clk), .D(d), .Q(q));\nendmodule\n")
+    # Probe CLK to Q at the added slew point 0.27 ns and load 0.023 pF (row 3, column 3).
+    (tmp_path / "read.tcl").write_text(
+        f"read_liberty {lib}\n"
+        "foreach cell [get_lib_cells */*] { puts \"cell [get_full_name $cell]\" }\n"
+        "read_verilog top.v\nlink_design top\n"
+        "create_clock -name clk -period 10 [get_ports clk]\n"
+        "set_clock_transition 0.27 [get_clocks clk]\n"
+        "set_load 0.023 [get_ports q]\n"
+        "report_dcalc -from [get_pins ff/CLK] -to [get_pins ff/Q] -digits 6\n")
+    output = run(["sta", "-no_init", "-no_splash", "-exit", "read.tcl"], tmp_path)
+    assert "warning" not in output.lower()
+    assert "error" not in output.lower()
+    assert f"cell wotau_sky130_fd_sc_hd__tt_025C_1v80/{DFXTP}" in output
+    ckq = next(a for a in dfxtp[1].arcs if a.pin == "Q")
+    rise = next(t for t in ckq.tables if t.name == "cell_rise").values[3][3]
+    fall = next(t for t in ckq.tables if t.name == "cell_fall").values[3][3]
+    assert rise != fall
+    assert f"Delay = {rise:.6f}" in output and f"Delay = {fall:.6f}" in output
+
+
+def test_yosys_reads_without_warning(header, dfxtp, tmp_path):
+    lib = write_library_file(tmp_path / "dfxtp.lib", TT, header, [dfxtp], GENERATOR)
+    output = run(["yosys", "-p", f"read_liberty -lib {lib}"], tmp_path)
+    assert "warning" not in output.lower()
+    assert "error" not in output.lower()
+    assert "Imported 1 cell types from liberty file." in output

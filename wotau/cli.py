@@ -1,0 +1,76 @@
+"""The wotau command."""
+
+from __future__ import annotations
+
+import argparse
+import shlex
+import sys
+from pathlib import Path
+
+from . import CELLS, __version__
+
+
+def _cells(names: list[str] | None) -> list[str]:
+    if not names:
+        return list(CELLS)
+    prefix = "sky130_fd_sc_hd__"
+    return [n if n.startswith(prefix) else prefix + n for n in names]
+
+
+def _corners(args) -> int:
+    from . import kit
+    print(kit.list_corners_text())
+    return 0
+
+
+def _extract(args) -> int:
+    from . import extract
+    paths = extract.extract_all(_cells(args.cells), jobs=args.jobs)
+    for path in paths:
+        print(f"wrote {path}")
+    return 0
+
+
+def _characterise(args) -> int:
+    from . import characterise
+    command = "wotau " + " ".join(shlex.quote(a) for a in sys.argv[1:])
+    outcome = characterise.run(args.corner, _cells(args.cells), out_dir=args.out,
+                               jobs=args.jobs, command=command)
+    characterise.report(outcome)
+    return 1 if outcome.misses else 0
+
+
+def main(argv: list[str] | None = None) -> int:
+    parser = argparse.ArgumentParser(
+        prog="wotau", description="Characterise re-extracted sky130_fd_sc_hd flip-flops in ngspice "
+                                  "and write Liberty.")
+    parser.add_argument("--version", action="version", version=f"wotau {__version__}")
+    sub = parser.add_subparsers(dest="command", required=True)
+
+    p = sub.add_parser("corners", help="list the kit's shipped corners")
+    p.set_defaults(run=_corners)
+
+    p = sub.add_parser("extract", help="extract RC netlists of the cells with Magic into netlists/")
+    p.add_argument("--cells", nargs="*", help="cells (full or short names); all six if left out")
+    p.add_argument("--jobs", type=int, default=2, help="Magic processes at a time")
+    p.set_defaults(run=_extract)
+
+    p = sub.add_parser("characterise", help="measure the cells at a corner and write its Liberty")
+    p.add_argument("--corner", required=True, help="corner name, e.g. tt_025C_1v80")
+    p.add_argument("--cells", nargs="*", help="cells (full or short names); all six if left out")
+    p.add_argument("--jobs", type=int, help="ngspice processes at a time (the core count if left out)")
+    p.add_argument("--out", type=Path, help="folder for the Liberty (lib/ if left out)")
+    p.set_defaults(run=_characterise)
+
+    args = parser.parse_args(argv)
+    try:
+        return args.run(args)
+    except Exception as error:
+        if type(error).__name__.endswith("Error"):
+            print(f"wotau {args.command}: {error}", file=sys.stderr)
+            return 2
+        raise
+
+
+if __name__ == "__main__":
+    sys.exit(main())

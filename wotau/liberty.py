@@ -1,0 +1,484 @@
+"""Liberty writer."""
+
+from __future__ import annotations
+
+import dataclasses
+import math
+import os
+import re
+from dataclasses import dataclass, field
+from pathlib import Path
+from typing import Iterable, Sequence
+
+from liberty.types import Attribute, EscapedString, Group
+
+from . import __version__
+from .kit import CellStructure, HeaderFacts, PinStructure, TimingStructure
+
+LIBRARY_PREFIX = "wotau_sky130_fd_sc_hd__"
+
+TABLE_NAMES = (
+    "cell_rise", "cell_fall", "rise_transition", "fall_transition",
+    "rise_constraint", "fall_constraint",
+)
+
+THRESHOLDS = (
+    "input_threshold_pct_rise", "input_threshold_pct_fall",
+    "output_threshold_pct_rise", "output_threshold_pct_fall",
+    "slew_lower_threshold_pct_rise", "slew_lower_threshold_pct_fall",
+    "slew_upper_threshold_pct_rise", "slew_upper_threshold_pct_fall",
+)
+
+UNITS = (
+    "time_unit", "voltage_unit", "current_unit", "pulling_resistance_unit",
+    "leakage_power_unit",
+)
+
+_PLAIN_NAME = re.compile(r"^[A-Za-z0-9_]+$")
+
+
+class LibertyError(Exception):
+    """A library cannot be written from what it was given."""
+
+
+def _number(value: float) -> str:
+    """Ten significant digits, with -0 written as 0."""
+    text = format(float(value), ".10g")
+    return "0" if text == "-0" else text
+
+
+def _numbers(values: Iterable[float]) -> str:
+    return ", ".join(_number(v) for v in values)
+
+
+def _finite(values: Iterable[float], what: str) -> tuple[float, ...]:
+    try:
+        items = list(values)
+    except TypeError as e:
+        raise LibertyError(f"{what}: {values!r} is not a list of numbers") from e
+    out = []
+    for v in items:
+        try:
+            x = float(v)
+        except (TypeError, ValueError) as e:
+            raise LibertyError(f"{what}: {v!r} is not a number") from e
+        if not math.isfinite(x):
+            raise LibertyError(f"{what}: holds {x}")
+        out.append(x)
+    return tuple(out)
+
+
+# Measured input
+
+
+@dataclass(frozen=True)
+class Table:
+    """One NLDM table in library units (ns, pF). values[i][j] belongs to index_1[i]
+    and index_2[j]. A one-dimensional table has an empty index_2 and a single row of
+    len(index_1) values, as Liberty writes it."""
+
+    name: str
+    index_1: tuple[float, ...]
+    index_2: tuple[float, ...]
+    values: tuple[tuple[float, ...], ...]
+
+    def __post_init__(self) -> None:
+        if self.name not in TABLE_NAMES:
+            raise LibertyError(f"table {self.name!r} is not one of {', '.join(TABLE_NAMES)}")
+        where = f"table {self.name}"
+        index_1 = _finite(self.index_1, f"{where} index_1")
+        index_2 = _finite(self.index_2, f"{where} index_2")
+        if not index_1:
+            raise LibertyError(f"{where}: index_1 is empty")
+        for axis, index in (("index_1", index_1), ("index_2", index_2)):
+            if any(b <= a for a, b in zip(index, index[1:])):
+                raise LibertyError(f"{where}: {axis} {index} does not increase")
+        try:
+            given = list(self.values)
+        except TypeError as e:
+            raise LibertyError(f"{where}: values {self.values!r} are not rows") from e
+        rows = tuple(_finite(row, f"{where} values row {n}") for n, row in enumerate(given))
+        shape = (len(index_1), len(index_2)) if index_2 else (1, len(index_1))
+        if len(rows) != shape[0] or any(len(row) != shape[1] for row in rows):
+            lengths = ", ".join(str(len(row)) for row in rows) or "none"
+            raise LibertyError(f"{where}: values have rows of length {lengths} where its "
+                               f"indices ask for {shape[0]} rows of {shape[1]}")
+        object.__setattr__(self, "index_1", index_1)
+        object.__setattr__(self, "index_2", index_2)
+        object.__setattr__(self, "values", rows)
+
+    @property
+    def dimensions(self) -> int:
+        return 2 if self.index_2 else 1
+
+
+@dataclass
+class Arc:
+    """The measured tables of one timing group, found in the kit's cell by pin,
+    related pin and timing type."""
+
+    pin: str
+    related_pin: str
+    timing_type: str | None
+    timing_sense: str | None
+    tables: list[Table] = field(default_factory=list)
+
+
+@dataclass
+class MeasuredCell:
+    """A cell's measured figures: (rise, fall) capacitance in pF per input pin, and
+    its arcs."""
+
+    name: str
+    capacitance: dict[str, tuple[float, float]]
+    arcs: list[Arc] = field(default_factory=list)
+
+
+# Header
+
+
+def library_name(corner_name: str) -> str:
+    return LIBRARY_PREFIX + corner_name
+
+
+def header_at_corner(header: HeaderFacts, corner_name: str, voltage: float,
+                     temperature: float) -> HeaderFacts:
+    """The kit's header facts moved to another corner: its operating conditions,
+    nominal voltage and temperature, and every supply that the kit holds at its VDD."""
+    kit_vdd = header.operating_conditions.voltage
+    supplies = {}
+    for name, volts in header.voltage_map.items():
+        if volts == 0.0:
+            supplies[name] = 0.0
+        elif volts == kit_vdd:
+            supplies[name] = float(voltage)
+        else:
+            raise LibertyError(f"voltage_map {name} is {volts} V, neither 0 nor the kit's "
+                               f"VDD of {kit_vdd} V, so it has no value at {corner_name}")
+    conditions = dataclasses.replace(header.operating_conditions, name=corner_name,
+                                     voltage=float(voltage), temperature=float(temperature))
+    return dataclasses.replace(
+        header, operating_conditions=conditions, voltage_map=supplies,
+        nom_voltage=float(voltage), nom_temperature=float(temperature),
+        default_operating_conditions=corner_name)
+
+
+def _unit_text(unit: tuple[float, str]) -> str:
+    value, name = unit
+    return f"{_number(value)}{name}"
+
+
+def _check_header(corner_name: str, header: HeaderFacts) -> None:
+    conditions = header.operating_conditions
+    if conditions.name != corner_name:
+        raise LibertyError(f"header facts are for operating conditions {conditions.name}, "
+                           f"not corner {corner_name}")
+    if header.delay_model != "table_lookup":
+        raise LibertyError(f"delay_model is {header.delay_model!r}; the tables written "
+                           "are table_lookup")
+    if header.default_operating_conditions not in (None, corner_name):
+        raise LibertyError(f"default_operating_conditions is "
+                           f"{header.default_operating_conditions}, not {corner_name}")
+    nominal = (("nom_voltage", header.nom_voltage, conditions.voltage),
+               ("nom_temperature", header.nom_temperature, conditions.temperature),
+               ("nom_process", header.nom_process, conditions.process))
+    for key, value, expected in nominal:
+        if value is not None and value != expected:
+            raise LibertyError(f"{key} is {value} but operating conditions "
+                               f"{corner_name} say {expected}")
+    for name, volts in header.voltage_map.items():
+        if volts not in (0.0, conditions.voltage):
+            raise LibertyError(f"voltage_map {name} is {volts} V, neither 0 nor "
+                               f"{corner_name}'s {conditions.voltage} V")
+
+
+def _header_attributes(corner_name: str, header: HeaderFacts) -> list[Attribute]:
+    attrs = [Attribute("delay_model", header.delay_model)]
+
+    # Add units
+    for key in UNITS:
+        unit = getattr(header, key)
+        if unit is not None:
+            attrs.append(Attribute(key, EscapedString(_unit_text(unit))))
+    load_value, load_unit = header.capacitive_load_unit
+    attrs.append(Attribute("capacitive_load_unit", [_number(load_value), load_unit]))
+
+    # Add thresholds and derate
+    for key in THRESHOLDS:
+        attrs.append(Attribute(key, _number(getattr(header, key))))
+    if header.slew_derate_from_library is not None:
+        attrs.append(Attribute("slew_derate_from_library",
+                               _number(header.slew_derate_from_library)))
+
+    # Add nominal corner
+    for key in ("nom_process", "nom_voltage", "nom_temperature"):
+        value = getattr(header, key)
+        if value is not None:
+            attrs.append(Attribute(key, _number(value)))
+    attrs.append(Attribute("default_operating_conditions", EscapedString(corner_name)))
+
+    # Add supplies
+    for name, volts in header.voltage_map.items():
+        attrs.append(Attribute("voltage_map", [name, _number(volts)]))
+    return attrs
+
+
+def _operating_conditions(header: HeaderFacts) -> Group:
+    conditions = header.operating_conditions
+    attrs = [Attribute("process", _number(conditions.process)),
+             Attribute("voltage", _number(conditions.voltage)),
+             Attribute("temperature", _number(conditions.temperature))]
+    if conditions.tree_type is not None:
+        attrs.append(Attribute("tree_type", EscapedString(conditions.tree_type)))
+    return Group("operating_conditions", [EscapedString(conditions.name)], attrs)
+
+
+def _template_group(header: HeaderFacts, name: str) -> Group:
+    template = header.lu_table_templates.get(name)
+    if template is None:
+        raise LibertyError(f"lu_table_template {name} is not in the kit's header")
+    attrs = [Attribute(f"variable_{n}", variable)
+             for n, variable in enumerate(template.variables, start=1)]
+    return Group("lu_table_template", [EscapedString(name)], attrs)
+
+
+def _driver_waveform(header: HeaderFacts) -> Group:
+    waveform = header.normalized_driver_waveform
+    attrs = []
+    if waveform.name is not None:
+        attrs.append(Attribute("driver_waveform_name", EscapedString(waveform.name)))
+    attrs.append(Attribute("index_1", [EscapedString(_numbers(waveform.index_1))]))
+    attrs.append(Attribute("index_2", [EscapedString(_numbers(waveform.index_2))]))
+    attrs.append(Attribute("values", [EscapedString(_numbers(row)) for row in waveform.values]))
+    return Group("normalized_driver_waveform", [EscapedString(waveform.template)], attrs)
+
+
+# Cells
+
+
+def _kit_groups(pin: PinStructure) -> dict[tuple[str, str | None], list[int]]:
+    keys: dict[tuple[str, str | None], list[int]] = {}
+    for n, timing in enumerate(pin.timing):
+        keys.setdefault((timing.related_pin, timing.timing_type), []).append(n)
+    return keys
+
+
+def _match_arcs(structure: CellStructure, measured: MeasuredCell) -> dict[tuple[str, int], Arc]:
+    """Each measured arc against the one kit timing group it belongs to."""
+    where = f"cell {structure.name}"
+    matched: dict[tuple[str, int], Arc] = {}
+    for arc in measured.arcs:
+        what = f"{where} arc {arc.pin}-{arc.related_pin} {arc.timing_type}"
+        pin = structure.pins.get(arc.pin)
+        if pin is None:
+            raise LibertyError(f"{what}: the kit's cell has no pin {arc.pin}")
+        hits = _kit_groups(pin).get((arc.related_pin, arc.timing_type), [])
+        if not hits:
+            raise LibertyError(f"{what}: the kit's pin {arc.pin} has no such timing group")
+        if len(hits) > 1:
+            raise LibertyError(f"{what}: the kit's pin {arc.pin} has {len(hits)} such timing "
+                               "groups, which an arc cannot tell apart")
+        key = (arc.pin, hits[0])
+        if key in matched:
+            raise LibertyError(f"{what}: measured twice")
+        matched[key] = arc
+    return matched
+
+
+def _table_group(table: Table, template_name: str, header: HeaderFacts, what: str) -> Group:
+    template = header.lu_table_templates.get(template_name)
+    if template is None:
+        raise LibertyError(f"{what}: lu_table_template {template_name} is not in the "
+                           "kit's header")
+    if len(template.variables) != table.dimensions:
+        raise LibertyError(f"{what}: template {template_name} has "
+                           f"{len(template.variables)} variables but the table has "
+                           f"{table.dimensions} dimensions")
+    attrs = [Attribute("index_1", [EscapedString(_numbers(table.index_1))])]
+    if table.index_2:
+        attrs.append(Attribute("index_2", [EscapedString(_numbers(table.index_2))]))
+    attrs.append(Attribute("values", [EscapedString(_numbers(row)) for row in table.values]))
+    return Group(table.name, [EscapedString(template_name)], attrs)
+
+
+def _timing_group(kit_timing: TimingStructure, arc: Arc, header: HeaderFacts,
+                  what: str, templates: set[str]) -> Group:
+    if arc.timing_sense is not None and arc.timing_sense != kit_timing.timing_sense:
+        raise LibertyError(f"{what}: measured as {arc.timing_sense} but the kit's timing "
+                           f"group is {kit_timing.timing_sense}")
+    tables: dict[str, Table] = {}
+    for table in arc.tables:
+        if not isinstance(table, Table):
+            raise LibertyError(f"{what}: {table!r} is not a Table")
+        if table.name in tables:
+            raise LibertyError(f"{what}: table {table.name} given twice")
+        tables[table.name] = table
+    kit_tables = kit_timing.table_names
+    missing = [name for name in kit_tables if name not in tables]
+    extra = [name for name in tables if name not in kit_tables]
+    if missing or extra:
+        raise LibertyError(f"{what}: the kit's timing group holds {', '.join(kit_tables)}; "
+                           f"missing {', '.join(missing) or 'none'}, not in the kit "
+                           f"{', '.join(extra) or 'none'}")
+
+    attrs = [Attribute("related_pin", EscapedString(kit_timing.related_pin))]
+    if kit_timing.related_output_pin is not None:
+        attrs.append(Attribute("related_output_pin",
+                               EscapedString(kit_timing.related_output_pin)))
+    if kit_timing.timing_type is not None:
+        attrs.append(Attribute("timing_type", kit_timing.timing_type))
+    if kit_timing.timing_sense is not None:
+        attrs.append(Attribute("timing_sense", kit_timing.timing_sense))
+    if kit_timing.when is not None:
+        attrs.append(Attribute("when", EscapedString(kit_timing.when)))
+
+    groups = []
+    for index in kit_timing.tables:
+        groups.append(_table_group(tables[index.table], index.template, header,
+                                   f"{what} {index.table}"))
+        templates.add(index.template)
+    return Group("timing", [], attrs, groups)
+
+
+def _capacitance(measured: MeasuredCell, pin: str, where: str) -> tuple[float, float]:
+    if pin not in measured.capacitance:
+        raise LibertyError(f"{where}: input pin {pin} has no measured capacitance")
+    pair = _finite(measured.capacitance[pin], f"{where} capacitance of {pin}")
+    if len(pair) != 2:
+        raise LibertyError(f"{where}: capacitance of {pin} is {pair!r}, not (rise, fall)")
+    rise, fall = pair
+    if rise <= 0 or fall <= 0:
+        raise LibertyError(f"{where}: capacitance of {pin} is {pair!r}; both must be positive")
+    return rise, fall
+
+
+def _pin_group(pin: PinStructure, measured: MeasuredCell, arcs: dict[tuple[str, int], Arc],
+               header: HeaderFacts, where: str, templates: set[str]) -> Group:
+    attrs = [Attribute("direction", EscapedString(pin.direction))]
+    if pin.direction in ("input", "inout"):
+        rise, fall = _capacitance(measured, pin.name, where)
+        attrs += [Attribute("capacitance", _number((rise + fall) / 2)),
+                  Attribute("rise_capacitance", _number(rise)),
+                  Attribute("fall_capacitance", _number(fall))]
+    if pin.clock:
+        attrs.append(Attribute("clock", "true"))
+    if pin.function is not None:
+        attrs.append(Attribute("function", EscapedString(pin.function)))
+    if pin.related_power_pin is not None:
+        attrs.append(Attribute("related_power_pin", EscapedString(pin.related_power_pin)))
+    if pin.related_ground_pin is not None:
+        attrs.append(Attribute("related_ground_pin", EscapedString(pin.related_ground_pin)))
+
+    groups = []
+    for n, timing in enumerate(pin.timing):
+        arc = arcs.get((pin.name, n))
+        if arc is None:
+            continue
+        what = f"{where} pin {pin.name} timing {timing.related_pin} {timing.timing_type}"
+        groups.append(_timing_group(timing, arc, header, what, templates))
+    return Group("pin", [EscapedString(pin.name)], attrs, groups)
+
+
+def _cell_group(structure: CellStructure, measured: MeasuredCell, header: HeaderFacts,
+                templates: set[str]) -> Group:
+    where = f"cell {structure.name}"
+    if measured.name != structure.name:
+        raise LibertyError(f"{where}: measured figures are for {measured.name}")
+    unknown = sorted(set(measured.capacitance) - {
+        p.name for p in structure.pins.values() if p.direction in ("input", "inout")})
+    if unknown:
+        raise LibertyError(f"{where}: capacitance given for {', '.join(unknown)}, "
+                           "which the kit's cell has as no input pin")
+    arcs = _match_arcs(structure, measured)
+
+    attrs = [Attribute("area", _number(structure.area))]
+    if structure.cell_footprint is not None:
+        attrs.append(Attribute("cell_footprint", EscapedString(structure.cell_footprint)))
+
+    # Refuse a driver waveform name that the header does not define, because tools
+    # would then drive the cell with a ramp of unknown shape.
+    waveform = header.normalized_driver_waveform
+    for key in ("driver_waveform_rise", "driver_waveform_fall"):
+        name = structure.attributes.get(key)
+        if name is None:
+            continue
+        if waveform is None or waveform.name != name:
+            raise LibertyError(f"{where}: {key} names waveform {name}, which the header "
+                               "does not hold")
+        attrs.append(Attribute(key, EscapedString(name)))
+
+    groups = []
+    if structure.ff is not None:
+        ff = structure.ff
+        ff_attrs = [Attribute(key, EscapedString(ff[key]))
+                    for key in ("clocked_on", "next_state", "clear", "preset",
+                                "clear_preset_var1", "clear_preset_var2") if key in ff]
+        groups.append(Group("ff", [EscapedString(n) for n in ff["names"]], ff_attrs))
+
+    for pg in structure.pg_pins:
+        if pg["voltage_name"] not in header.voltage_map:
+            raise LibertyError(f"{where}: pg_pin {pg['name']} is on supply "
+                               f"{pg['voltage_name']}, which voltage_map lacks")
+        pg_attrs = [Attribute("pg_type", pg["pg_type"]),
+                    Attribute("voltage_name", EscapedString(pg["voltage_name"]))]
+        if "related_bias_pin" in pg:
+            pg_attrs.append(Attribute("related_bias_pin", EscapedString(pg["related_bias_pin"])))
+        groups.append(Group("pg_pin", [EscapedString(pg["name"])], pg_attrs))
+
+    for pin in structure.pins.values():
+        groups.append(_pin_group(pin, measured, arcs, header, where, templates))
+    return Group("cell", [EscapedString(structure.name)], attrs, groups)
+
+
+# Library
+
+
+def library_group(corner_name: str, header: HeaderFacts,
+                  cells: Sequence[tuple[CellStructure, MeasuredCell]]) -> Group:
+    """The corner's library as a liberty-parser group tree."""
+    if not _PLAIN_NAME.match(corner_name or ""):
+        raise LibertyError(f"corner name {corner_name!r} is not a plain name")
+    _check_header(corner_name, header)
+    if not cells:
+        raise LibertyError(f"no cells to write at {corner_name}")
+    names = [structure.name for structure, _ in cells]
+    twice = sorted({n for n in names if names.count(n) > 1})
+    if twice:
+        raise LibertyError(f"cell(s) given twice: {', '.join(twice)}")
+
+    templates: set[str] = set()
+    cell_groups = [_cell_group(structure, measured, header, templates)
+                   for structure, measured in cells]
+
+    groups = [_operating_conditions(header)]
+    if header.normalized_driver_waveform is not None:
+        templates.add(header.normalized_driver_waveform.template)
+    groups += [_template_group(header, name) for name in sorted(templates)]
+    if header.normalized_driver_waveform is not None:
+        groups.append(_driver_waveform(header))
+    groups += cell_groups
+    return Group("library", [EscapedString(library_name(corner_name))],
+                 _header_attributes(corner_name, header), groups)
+
+
+def write_library(corner_name: str, header: HeaderFacts,
+                  cells: list[tuple[CellStructure, MeasuredCell]], generator: str) -> str:
+    """The corner's Liberty text. generator is the command that made it."""
+    if not generator or "*/" in generator or "\n" in generator:
+        raise LibertyError(f"generator {generator!r} cannot go in a one-line comment")
+    tree = library_group(corner_name, header, cells)
+    first = f"/* Generated by {generator} (wotau {__version__}); do not edit */"
+    return first + "\n" + str(tree) + "\n"
+
+
+def write_library_file(path: Path | str, corner_name: str, header: HeaderFacts,
+                       cells: list[tuple[CellStructure, MeasuredCell]],
+                       generator: str) -> Path:
+    """Write the corner's Liberty to path, replacing any earlier file whole."""
+    path = Path(path)
+    text = write_library(corner_name, header, cells, generator)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    partial = path.with_name(path.name + ".partial")
+    partial.write_text(text)
+    os.replace(partial, path)
+    return path
