@@ -1,0 +1,73 @@
+"""Characterise: what is written and what is left out."""
+
+from pathlib import Path
+
+import pytest
+
+from wotau import characterise, nldm
+from wotau.ngspice import Result, SimulationError
+
+CELL = "sky130_fd_sc_hd__dfxtp_1"
+CORNER = "tt_025C_1v80"
+
+
+def _no_ngspice(*args, **kwargs):
+    raise AssertionError("ngspice was started")
+
+
+def test_missing_netlist_fails_before_ngspice(monkeypatch, tmp_path):
+    print("characterise with no netlist on disk")
+    monkeypatch.setattr(characterise, "netlist_path", lambda cell: tmp_path / f"{cell}.spice")
+    monkeypatch.setattr(characterise, "run_jobs", _no_ngspice)
+    with pytest.raises(characterise.CharacteriseError, match="no extracted netlist"):
+        characterise.run(CORNER, [CELL], out_dir=tmp_path)
+
+
+def test_unknown_cell_refused(tmp_path):
+    with pytest.raises(characterise.CharacteriseError, match="unknown cells"):
+        characterise.run(CORNER, ["sky130_fd_sc_hd__inv_1"], out_dir=tmp_path)
+
+
+def test_failed_ckq_leaves_the_cell_out(monkeypatch, tmp_path):
+    print("every job fails: the cell and the corner are listed, no Liberty is written")
+    monkeypatch.setattr(characterise, "run_jobs",
+                        lambda jobs, *a, **k: [SimulationError(f"{j.name}: made to fail") for j in jobs])
+    outcome = characterise.run(CORNER, [CELL], out_dir=tmp_path)
+    keys = [m.key for m in outcome.misses]
+    assert f"arc:{CELL}/{CORNER}/Q-CLK/rising_edge" in keys
+    assert f"wotau:liberty:{CELL}/{CORNER}/present" in keys
+    assert f"wotau:liberty:{CORNER}/present" in keys
+    assert outcome.library is None
+    assert not list(tmp_path.glob("*.lib"))
+
+
+def test_table_with_a_missing_figure_is_never_written(monkeypatch, tmp_path):
+    print("the CK-to-Q job returns all figures but one")
+
+    def partial(jobs, *a, **k):
+        out = []
+        for job in jobs:
+            figures = {name: 1e-10 for name in job.needs}
+            if "ckq" in job.name:
+                figures.pop(job.needs[-1])
+            out.append(Result(job.name, figures, Path(tmp_path), 1, 0.0, ""))
+        return out
+
+    monkeypatch.setattr(characterise, "run_jobs", partial)
+    outcome = characterise.run(CORNER, [CELL], out_dir=tmp_path)
+    assert outcome.library is None
+    assert f"wotau:liberty:{CELL}/{CORNER}/present" in [m.key for m in outcome.misses]
+
+
+def test_thresholds_from_the_kit_header():
+    from wotau import kit
+    th = nldm.Thresholds.from_header(kit.header_facts(CORNER))
+    assert (th.delay, th.slew_lo, th.slew_hi, th.slew_derate) == (0.5, 0.2, 0.8, 1.0)
+
+
+def test_thresholds_that_differ_rise_and_fall_fail():
+    from dataclasses import replace
+    from wotau import kit
+    facts = replace(kit.header_facts(CORNER), slew_lower_threshold_pct_fall=10.0)
+    with pytest.raises(SimulationError, match="differ"):
+        nldm.Thresholds.from_header(facts)
