@@ -1,0 +1,101 @@
+# WOTAU
+
+WOTAU (Window-Offset Tau) characterises six `sky130_fd_sc_hd` flip-flops at corners the
+sky130A kit does not ship, and writes what it measures as Liberty that OpenSTA and Yosys
+read. Every number comes from its own ngspice runs on RC netlists that its own Magic run
+extracted from the kit's layouts. Nothing is copied from a shipped table, and a run that
+fails leaves a hole that is listed in `signoff/pending`, never a default.
+
+The cells are `sky130_fd_sc_hd__dfxtp_1`, `dfxtp_4`, `dfrtp_2`, `dfbbp_1`, `sdfxtp_2` and
+`edfxtp_1`. Today the flow writes `dfxtp_1` at the shipped corner `tt_025C_1v80`, where
+the kit's own tables can judge it: its CLK-to-Q delay and transition tables and its input
+pin capacitances. Setup and hold, the other five cells, the new corners, the
+metastability constants (tau and T0) and the MTBF sign-off script are not built yet;
+`signoff/pending` lists each of them.
+
+## Set-up on a fresh machine
+
+You need Python 3.11, ngspice, Magic 8.3, OpenSTA (`sta`), Yosys, the sky130A kit under
+`$PDK_ROOT`, and `signoff`, the sign-off tool that judges the written Liberty against
+fresh ngspice runs. Only a `signoff` run whose last line is `SIGNOFF PASS` is signed off.
+
+Run the main job on the bundled default (dfxtp_1 at tt_025C_1v80, into `lib/`):
+
+    python3 -m pip install -e . && wotau characterise --corner tt_025C_1v80 --cells sky130_fd_sc_hd__dfxtp_1
+
+Pass the tests:
+
+    python3 -m pip install -e . && python3 -m pytest
+
+## Commands
+
+| command | does |
+|---|---|
+| `wotau corners` | lists the kit's shipped corners, grouped by their operating conditions |
+| `wotau extract [--cells ...]` | extracts the RC netlists into `netlists/` with Magic |
+| `wotau characterise --corner C [--cells ...] [--jobs N] [--out DIR]` | measures the cells at corner C and writes `lib/wotau_sky130_fd_sc_hd__C.lib` |
+| `signoff run signoff/wotau.toml` | signs off the written Liberty (`liberty`, `logic`, `arcs`, `reference`, `rebuilt`) |
+
+`python3 -m wotau` is the same command as `wotau`. Use it where the copy of the package
+in the current folder must be the one that runs (the sign-off faults do).
+
+`wotau characterise` runs one ngspice process a job, one thread each, on a pool as large
+as the core count unless `--jobs` says less. Each worker has its own run folder under
+`build/runs/<corner>/`. The command prints a progress bar, then what it wrote, what
+missed, and for each job its ngspice processes, transients and CPU time. It exits 1 when
+anything missed, and a cell that missed is left out of the Liberty.
+
+## What is measured
+
+The clock is a linear ramp whose 20-80% time is the table's input transition, the shape
+of the kit's `ramp` driver waveform. Delay runs from clock 50% to output 50%, and
+transition from output 20% to 80%, with the thresholds read from the kit's header. Each
+output is loaded by an ideal capacitor. All points of a table run in one ngspice control
+loop, and each point gives both output edges.
+
+The index is the kit's 7 x 7 with midpoints added in the three slowest input-transition
+intervals and the three lightest load intervals, because the kit's grid is too coarse
+for signoff's between-point check. On the kit grid the worst interpolation error reached
+1.49 times the bound of 5% or 2 ps (rise transition), and on the written 10 x 10 grid 0.17
+times (`reports/index-study/`).
+
+Pin capacitance is the charge into the pin over a full swing, divided by VDD, measured
+with the clock low (for D) or D low (for CLK).
+
+## Figures of record
+
+Kit median error of delays and slews of `dfxtp_1` at `tt_025C_1v80` against the kit's
+tables, as `signoff run signoff/wotau.toml` computed it (`reference`, bound 10%):
+FIGURE_MEDIAN.
+
+Benchmark of `wotau characterise --corner tt_025C_1v80 --cells sky130_fd_sc_hd__dfxtp_1`
+at commit FIGURE_COMMIT on this machine:
+
+FIGURE_BENCH
+
+## Sign-off and CI
+
+`signoff/wotau.toml` names the corner, the cell, the extracted netlists (`netlists/`, so
+the netlist that is characterised is the one that is judged), the rebuilt sample and the
+faults. `signoff/wotau.limits.toml` is the locked specification and must stay equal to
+its source. `.ci/run` installs the Python packages, checks the tools, runs the tests,
+rebuilds the `dfxtp_1` sample into `build/rebuilt/`, runs signoff, prints
+`signoff/pending`, and fails unless the verdict is `SIGNOFF PASS` or `SIGNOFF OPEN`, or if
+a pending row names an accuracy gate.
+
+The faults under `tests/faults/` are deliberate test bugs, each planted by signoff in a
+copy of the project: CLK-to-Q rise and fall tables swapped by the writer, and the
+transition measured from 10% to 90% instead of the header's thresholds. Each must make
+signoff's `arcs` fail.
+
+## Layout
+
+| folder | holds |
+|---|---|
+| `wotau/` | the package: `kit.py`, `corner.py`, `extract.py`, `ngspice.py`, `nldm.py`, `capacitance.py`, `liberty.py`, `characterise.py`, `cli.py` |
+| `decks/` | ngspice deck templates and Magic's extraction script |
+| `netlists/` | the extracted RC netlists, one a cell |
+| `lib/` | the written Liberty; `lib/rebuilt/` is the sample that CI rebuilds |
+| `signoff/` | the sign-off configuration, the locked limits and the pending list |
+| `doc/` | the user guide and the review table |
+| `tests/` | tests; `tests/cases/` holds inputs written here, `tests/faults/` the planted faults |
