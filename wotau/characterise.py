@@ -9,7 +9,7 @@ from pathlib import Path
 from . import CELLS, ROOT, capacitance, kit, liberty, nldm
 from .corner import parse_name
 from .extract import kit_port_order
-from .ngspice import Job, Result, SimulationError, run_jobs
+from .ngspice import SimulationError, run_jobs
 
 #: Input transition (ns) and output load (pF) of the pin capacitance runs.
 CAPACITANCE_SLEW_NS = 0.05
@@ -96,9 +96,9 @@ def _plan(corner, header: kit.HeaderFacts, cells, thresholds):
         for out, timing in outputs:
             slews, loads = _grid(timing, header)
             others = [name for name, _ in outputs if name != out]
-            job, points = nldm.ckq_job(f"{cell}__ckq_{out}", cell_ports, corner, model_header,
-                                       netlist, out, slews, loads, thresholds, others)
-            plan.append(("ckq", cell, out, timing, (slews, loads, points), job))
+            jobs = nldm.ckq_row_jobs(f"{cell}__ckq_{out}", cell_ports, corner, model_header,
+                                     netlist, out, slews, loads, thresholds, others)
+            plan.append(("ckq", cell, out, timing, (slews, loads), jobs))
         inputs = [p.name for p in structure.pins.values() if p.direction == "input"]
         levels = {pin: {other: RESTING_LEVELS[other] for other in inputs if other != pin}
                   for pin in inputs}
@@ -106,7 +106,7 @@ def _plan(corner, header: kit.HeaderFacts, cells, thresholds):
             cell, ports, corner, model_header, netlist, inputs, levels,
             CAPACITANCE_SLEW_NS, CAPACITANCE_LOAD_PF)
         job.name = f"{cell}__capacitance"
-        plan.append(("capacitance", cell, None, None, inputs, job))
+        plan.append(("capacitance", cell, None, None, inputs, [job]))
     return plan
 
 
@@ -122,32 +122,40 @@ def run(corner_name: str, cells=CELLS, out_dir: Path | None = None, jobs: int | 
     plan = _plan(corner, header, cells, thresholds)
 
     run_root = ROOT / "build" / "runs" / corner.name
-    results = run_jobs([entry[-1] for entry in plan], run_root, jobs, label=f"characterise {corner.name}")
+    flat = [job for entry in plan for job in entry[-1]]
+    results = run_jobs(flat, run_root, jobs, label=f"characterise {corner.name}")
 
     outcome = Outcome(corner.name, None)
     arcs: dict[str, list[liberty.Arc]] = {c: [] for c in cells}
     caps: dict[str, dict] = {}
     failed_cells: set[str] = set()
-    for (kind, cell, out, timing, extra, job), result in zip(plan, results):
-        if isinstance(result, SimulationError):
-            what = f"{cell}/{corner.name}/{out}-CLK/rising_edge" if kind == "ckq" else f"{cell}/{corner.name}/capacitance"
-            outcome.misses.append(Miss(f"arc:{what}", str(result)))
+    start = 0
+    for kind, cell, out, timing, extra, entry_jobs in plan:
+        entry_results = results[start:start + len(entry_jobs)]
+        start += len(entry_jobs)
+        what = (f"{cell}/{corner.name}/{out}-CLK/rising_edge" if kind == "ckq"
+                else f"{cell}/{corner.name}/capacitance")
+        errors = [r for r in entry_results if isinstance(r, SimulationError)]
+        if errors:
+            outcome.misses.append(Miss(f"arc:{what}", "; ".join(str(e) for e in errors)))
             failed_cells.add(cell)
             continue
-        outcome.bench.append(Benchmark(job.name, 1, result.transients, result.cpu_s))
+        outcome.bench.append(Benchmark(what, len(entry_jobs),
+                                       sum(r.transients for r in entry_results),
+                                       sum(r.cpu_s for r in entry_results)))
         try:
             if kind == "ckq":
-                slews, loads, points = extra
-                tables = nldm.ckq_tables(result, points, (len(slews), len(loads)), out, thresholds)
+                slews, loads = extra
+                tables = nldm.ckq_rows(entry_results, loads, out, thresholds)
                 arcs[cell].append(liberty.Arc(
                     pin=out, related_pin=timing.related_pin, timing_type="rising_edge",
                     timing_sense=timing.timing_sense,
                     tables=[liberty.Table(name, tuple(slews), tuple(loads), tables[name].tolist())
                             for name in ("cell_rise", "cell_fall", "rise_transition", "fall_transition")]))
             else:
-                caps[cell] = capacitance.pin_capacitances(result, extra)
+                caps[cell] = capacitance.pin_capacitances(entry_results[0], extra)
         except (SimulationError, KeyError) as error:
-            outcome.misses.append(Miss(f"arc:{cell}/{corner.name}/{job.name}", str(error)))
+            outcome.misses.append(Miss(f"arc:{what}", f"{type(error).__name__}: {error}"))
             failed_cells.add(cell)
 
     # A cell whose CK-to-Q or capacitance failed cannot be written at all.
@@ -181,9 +189,10 @@ def report(outcome: Outcome, stream=sys.stdout) -> None:
         print(f"  written  {cell}", file=stream)
     for miss in outcome.misses:
         print(f"  missed   {miss.key}  {miss.reason}", file=stream)
-    print(f"{'job':56s} {'processes':>9s} {'transients':>10s} {'cpu_s':>8s}", file=stream)
+    print(f"{'table':60s} {'processes':>9s} {'transients':>10s} {'cpu_s':>8s}", file=stream)
     for b in outcome.bench:
-        print(f"{b.job:56s} {b.processes:9d} {b.transients:10d} {b.cpu_s:8.1f}", file=stream)
-    total_cpu = sum(b.cpu_s for b in outcome.bench)
-    total_tran = sum(b.transients for b in outcome.bench)
-    print(f"{'total':56s} {len(outcome.bench):9d} {total_tran:10d} {total_cpu:8.1f}", file=stream)
+        print(f"{b.job:60s} {b.processes:9d} {b.transients:10d} {b.cpu_s:8.1f}", file=stream)
+    processes = sum(b.processes for b in outcome.bench)
+    transients = sum(b.transients for b in outcome.bench)
+    cpu = sum(b.cpu_s for b in outcome.bench)
+    print(f"{'total':60s} {processes:9d} {transients:10d} {cpu:8.1f}", file=stream)

@@ -13,6 +13,10 @@ from .ngspice import Job, Result, SimulationError, render
 #: Clock period less four full input ramps (s); the deck's tp and the measure windows use it alike.
 TBASE_S = 6e-9
 
+#: Largest time step (s). meas interpolates linearly between time points, and with the
+#: 20 ps step of earlier runs the 20-80% output transition came out up to 13% long.
+MAX_STEP_S = 2e-12
+
 
 @dataclass
 class CellPorts:
@@ -101,7 +105,7 @@ def ckq_job(name: str, cp: CellPorts, corner, header: str, netlist: Path, out: s
             ts = 0.2e-9
             blocks.append(render(
                 "ckq_point.sp", k=k, tslew=f"{tslew:.6e}", cload=f"{c * 1e-12:.6e}",
-                tstep=f"{min(tr / 20, 20e-12):.3e}", tstop=f"{ts + 2.5 * tp:.6e}",
+                tstep=f"{min(tr / 20, MAX_STEP_S):.3e}", tstop=f"{ts + 2.5 * tp:.6e}",
                 out=out, vmid=f"{vmid:.6g}", e1=e1, e2=e2,
                 td1=f"{ts + tp - 1e-12:.6e}", td2=f"{ts + 2 * tp - 1e-12:.6e}",
                 v1a=f"{(lo if e1 == 'rise' else hi):.6g}", v1b=f"{(hi if e1 == 'rise' else lo):.6g}",
@@ -115,6 +119,23 @@ def ckq_job(name: str, cp: CellPorts, corner, header: str, netlist: Path, out: s
                   ports=" ".join(cp.ports), other_loads=loads, sweep="\n".join(blocks))
     needs = [f"ckq_{k}_{m}" for k in range(len(points)) for m in ("d1", "d2", "s1", "s2")]
     return Job(name, deck, needs), points
+
+
+def ckq_row_jobs(name: str, cp: CellPorts, corner, header: str, netlist: Path, out: str,
+                 slews_ns: list[float], loads_pf: list[float], th: Thresholds,
+                 other_outputs: list[str] = ()) -> list[Job]:
+    """One job a slew row of the table, so that the rows of one table run side by side."""
+    return [ckq_job(f"{name}_row{i}", cp, corner, header, netlist, out, [slew], loads_pf, th,
+                    other_outputs)[0]
+            for i, slew in enumerate(slews_ns)]
+
+
+def ckq_rows(results: list[Result], loads_pf: list[float], out: str,
+             th: Thresholds) -> dict[str, np.ndarray]:
+    """Tables (ns) from the results of ckq_row_jobs, in row order."""
+    points = [(0, j) for j in range(len(loads_pf))]
+    rows = [ckq_tables(result, points, (1, len(loads_pf)), out, th) for result in results]
+    return {name: np.vstack([row[name] for row in rows]) for name in rows[0]}
 
 
 def ckq_tables(result: Result, points, shape, out: str, th: Thresholds) -> dict[str, np.ndarray]:
