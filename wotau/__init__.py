@@ -1,5 +1,4 @@
-"""WOTAU (Window-Offset Tau): sky130_fd_sc_hd flip-flops re-extracted with Magic,
-characterised in ngspice, and written as Liberty."""
+"""WOTAU (Window-Offset Tau)."""
 
 from pathlib import Path
 
@@ -8,7 +7,7 @@ __version__ = "0.1.0"
 #: The project's root: decks/, netlists/, lib/ and signoff/ live here.
 ROOT = Path(__file__).resolve().parent.parent
 
-#: The six flip-flops of the design (architecture, section 1).
+#: The six flip-flops
 CELLS = (
     "sky130_fd_sc_hd__dfxtp_1",
     "sky130_fd_sc_hd__dfxtp_4",

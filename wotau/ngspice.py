@@ -1,10 +1,4 @@
-"""The characterisation engine: render a deck template, run ngspice in a worker's run folder.
-
-A job is one ngspice process on one deck (architecture, section 5).  A pool of N
-workers runs jobs; each worker owns ``build/runs/<corner>/<worker>/`` and each ngspice
-runs one thread.  A job that exits non-zero, prints an error, or lacks a figure that its
-caller needs raises SimulationError naming its run folder: there is no default.
-"""
+"""ngspice job engine."""
 
 from __future__ import annotations
 
@@ -86,7 +80,7 @@ class Result:
     log: str
 
 
-def run_job(job: Job, folder: Path, timeout_count: int | None = None) -> Result:
+def run_job(job: Job, folder: Path) -> Result:
     """Run ``ngspice -b`` on the job's deck in ``folder``; raise SimulationError on any failure."""
     exe = shutil.which("ngspice")
     if exe is None:
@@ -148,10 +142,10 @@ class Progress:
 
 def run_jobs(jobs: list[Job], run_root: Path, workers: int | None = None,
              label: str = "ngspice") -> list[Result | SimulationError]:
-    """Run jobs on a pool; each worker owns one run folder under run_root.
+    """Run jobs on a pool of workers, each with its own run folder under run_root.
 
-    Returns, in the jobs' order, a Result or the SimulationError of each job: the
-    caller marks a failed table failed; nothing gets a default.
+    Returns a Result or a SimulationError for each job, in the jobs' order.  Every
+    ngspice runs one thread.
     """
     workers = max(1, min(workers or os.cpu_count() or 1, len(jobs) or 1))
     bar = Progress(len(jobs), label)

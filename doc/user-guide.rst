@@ -1,0 +1,101 @@
+WOTAU user guide
+================
+
+WOTAU writes Liberty for six ``sky130_fd_sc_hd`` flip-flops from its own ngspice runs
+on netlists that Magic extracts from the kit's layouts. You use it to get timing models
+at corners the sky130A kit does not ship, and later to sign off clock-domain crossings
+with an MTBF in OpenSTA. Today it writes ``sky130_fd_sc_hd__dfxtp_1`` at ``tt_025C_1v80``,
+a shipped corner, so that the kit's own tables can judge every number it writes.
+
+Installing
+----------
+
+You need Python 3.11, ngspice, Magic 8.3, OpenSTA (``sta``), Yosys, ``patch``, the sky130A
+kit under ``$PDK_ROOT`` and the ``signoff`` tool. Install the package from the checkout:
+
+.. code-block:: sh
+
+   python3 -m pip install -e .
+
+Characterising a corner
+-----------------------
+
+List the corners the kit ships, with their process, supply and temperature:
+
+.. code-block:: sh
+
+   wotau corners
+
+Characterise cells at one corner:
+
+.. code-block:: sh
+
+   wotau characterise --corner tt_025C_1v80 --cells sky130_fd_sc_hd__dfxtp_1
+
+Short cell names (``dfxtp_1``) are accepted. The command runs one ngspice process a job
+with one thread each, on a pool as large as the core count unless you give ``--jobs``.
+Each worker keeps its decks and logs in its own folder under ``build/runs/<corner>/``,
+which is where you look when a job fails. When it ends, the command prints the Liberty it
+wrote, every table or cell that missed, and for each job its ngspice processes,
+transients and CPU time.
+
+The Liberty goes to ``lib/wotau_sky130_fd_sc_hd__<corner>.lib`` unless you give
+``--out``. Its header (units, thresholds, slew derate, operating conditions,
+``voltage_map`` and driver waveform) is read from the kit's Liberty of the same corner.
+
+What is written
+---------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Group
+     - Contents
+   * - pins
+     - ``CLK``, ``D`` and ``Q`` with ``direction``, ``function`` on ``Q``, and the four
+       ``pg_pin`` groups
+   * - ``ff``
+     - ``next_state`` and ``clocked_on`` as in the kit
+   * - ``capacitance``
+     - ``capacitance``, ``rise_capacitance`` and ``fall_capacitance`` of ``CLK`` and ``D``
+   * - timing of ``Q``
+     - ``rising_edge`` on ``CLK`` with ``cell_rise``, ``cell_fall``, ``rise_transition``
+       and ``fall_transition``
+
+The delay tables use the kit's 7 x 7 index with midpoints added in the three slowest
+input-transition intervals and the three lightest load intervals. An arc or cell whose
+measurement fails is left out of the Liberty, and the command exits 1. Nothing is ever
+filled with a default value.
+
+Extracting netlists
+-------------------
+
+The RC netlists in ``netlists/`` are committed. To extract them again with Magic:
+
+.. code-block:: sh
+
+   wotau extract --cells dfxtp_1
+
+Signing off
+-----------
+
+Run the sign-off tool on the project's configuration:
+
+.. code-block:: sh
+
+   signoff run signoff/wotau.toml
+
+Only a run whose last line is ``SIGNOFF PASS`` is signed off. ``SIGNOFF OPEN`` means every
+check ran and passed, but ``signoff/pending`` still lists parts of the design that are
+not built. Each row of that file gives a key and its reason. Accuracy gates, such as the
+median error against the kit's tables, are never listed there. They fail the run when
+missed.
+
+``.ci/run`` runs the tests, rebuilds the ``dfxtp_1`` sample into ``build/rebuilt/``, runs
+``signoff`` and prints the pending list. It needs no files in your home folder.
+
+Reviewing the design
+--------------------
+
+``doc/design_review.rst`` lists each case found by the reviews of the design, its
+severity, its fix and the test or run that covers it.
