@@ -67,7 +67,7 @@ def _clocked_outputs(structure: kit.CellStructure) -> list[tuple[str, kit.Timing
 
 
 def _grid(timing: kit.TimingStructure, header: kit.HeaderFacts) -> tuple[list[float], list[float]]:
-    """Slew and load index of a delay table (the table's own, else its template's), refined."""
+    """Slew and load index of a delay table (the table's own, else its template's)."""
     table = next(t for t in timing.tables if t.table == "cell_rise")
     index_1, index_2 = table.index_1, table.index_2
     template = header.lu_table_templates.get(table.template)
@@ -76,7 +76,7 @@ def _grid(timing: kit.TimingStructure, header: kit.HeaderFacts) -> tuple[list[fl
             raise CharacteriseError(f"table template {table.template} has no index to take")
         index_1 = index_1 or template.indices[0]
         index_2 = index_2 or template.indices[1]
-    return nldm.refine_index(list(index_1), list(index_2))
+    return list(index_1), list(index_2)
 
 
 def _plan(corner, header: kit.HeaderFacts, cells, thresholds):

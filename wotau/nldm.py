@@ -57,23 +57,6 @@ class Thresholds:
                    1.0 if derate is None else derate)
 
 
-#: Intervals of the kit's delay index that get a midpoint: the three slowest input
-#: transitions, where the output slew bends, and the three lightest loads.
-ADDED_SLEW_INTERVALS = 3
-ADDED_LOAD_INTERVALS = 3
-
-
-def refine_index(slews: list[float], loads: list[float]) -> tuple[list[float], list[float]]:
-    """The kit's index with midpoints added where its grid is too coarse to interpolate."""
-    def with_midpoints(values, intervals):
-        added = [(values[i] + values[i + 1]) / 2 for i in intervals]
-        return sorted(list(values) + added)
-
-    slow = range(max(len(slews) - 1 - ADDED_SLEW_INTERVALS, 0), len(slews) - 1)
-    light = range(min(ADDED_LOAD_INTERVALS, len(loads) - 1))
-    return with_midpoints(slews, slow), with_midpoints(loads, light)
-
-
 def _fixed_sources(cp: CellPorts, vdd: float) -> str:
     lines = []
     for pin, level in (cp.fixed or {}).items():
