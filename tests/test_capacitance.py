@@ -3,11 +3,12 @@
 from pathlib import Path
 
 import pytest
+from liberty.parser import parse_liberty
 
 from wotau import ROOT
 from wotau.capacitance import capacitance_job, measure, pin_capacitances, subckt_ports
 from wotau.corner import parse_name
-from wotau.ngspice import Result, SimulationError, run_job
+from wotau.ngspice import Job, Result, SimulationError, render, run_job
 
 DFF = "sky130_fd_sc_hd__dfxtp_1"
 CORNER = "tt_025C_1v80"
@@ -108,3 +109,21 @@ def test_dfxtp_1_pins_are_between_1_and_3_ff(tmp_path):
         rise, fall = caps[pin]
         assert 0.001 < rise < 0.003
         assert 0.001 < fall < 0.003
+
+
+def test_written_dfxtp_1_pins_agree_with_an_ac_sweep(tmp_path):
+    print("second simulation: small-signal C of each pin over its DC level, integrated and divided by VDD")
+    library = parse_liberty((ROOT / "lib" / f"wotau_sky130_fd_sc_hd__{CORNER}.lib").read_text())
+    cell = next(c for c in library.get_groups("cell") if str(c.args[0]).strip('"') == DFF)
+    corner = parse_name(CORNER)
+    netlist = ROOT / "netlists" / f"{DFF}.spice"
+    for pin, held in (("CLK", "D"), ("D", "CLK")):
+        deck = render(ROOT / "tests" / "cases" / "ac_capacitance.sp", pin=pin, held=held, cell=DFF,
+                      header=corner.model_header(), netlist=str(netlist), vdd=f"{corner.vdd:g}",
+                      steps=180, ports=" ".join(subckt_ports(netlist, DFF)))
+        sweep = run_job(Job(f"ac_{pin}", deck, ["c_ac"]), tmp_path).figures["c_ac"] * 1e12
+        group = next(g for g in cell.get_groups("pin") if str(g.args[0]).strip('"') == pin)
+        for attribute in ("rise_capacitance", "fall_capacitance"):
+            written = float(group[attribute])
+            print(f"  {pin} {attribute}: Liberty {written * 1e3:.4f} fF, ac sweep {sweep * 1e3:.4f} fF")
+            assert written == pytest.approx(sweep, rel=0.01)

@@ -13,8 +13,8 @@ from .ngspice import Job, Result, SimulationError, render
 #: Clock period less four full input ramps (s); the deck's tp and the measure windows use it alike.
 TBASE_S = 6e-9
 
-#: Largest time step (s). meas interpolates linearly between time points, and with the
-#: 20 ps step of earlier runs the 20-80% output transition came out up to 13% long.
+#: Largest time step (s). meas interpolates linearly between time points, so a coarser
+#: step stretches the output transition (by up to 13% at a 20 ps step).
 MAX_STEP_S = 2e-12
 
 
@@ -82,7 +82,7 @@ def ckq_job(name: str, cp: CellPorts, corner, header: str, netlist: Path, out: s
         for j, c in enumerate(loads_pf):
             k = len(points)
             points.append((i, j))
-            tslew = s * 1e-9
+            tslew = s * 1e-9 * th.slew_derate
             tr = tslew / (th.slew_hi - th.slew_lo)
             tp = 4 * tr + TBASE_S
             ts = 0.2e-9

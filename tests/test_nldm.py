@@ -1,0 +1,179 @@
+"""CK-to-Q tables: the deck, the figure reader and a second simulation."""
+
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from wotau import kit, nldm
+from wotau.characterise import netlist_path
+from wotau.corner import parse_name
+from wotau.extract import kit_port_order
+from wotau.ngspice import Result, SimulationError, run_job
+
+CELL = "sky130_fd_sc_hd__dfxtp_1"
+CORNER = "tt_025C_1v80"
+TH = nldm.Thresholds(0.5, 0.2, 0.8, 1.0)
+
+
+class _Corner:
+    name = CORNER
+    vdd = 1.8
+
+
+def _job(slews, loads, th=TH, out="Q"):
+    cp = nldm.CellPorts(CELL, ["CLK", "D", "VGND", "VNB", "VPB", "VPWR", out])
+    return nldm.ckq_job("t", cp, _Corner(), "* no models", Path("cell.spice"), out, slews, loads, th)
+
+
+def _figures(points, value):
+    return {f"ckq_{k}_{m}": value(k, m) for k in range(len(points)) for m in ("d1", "d2", "s1", "s2")}
+
+
+def _lines(deck, word):
+    return [line for line in deck.splitlines() if line.startswith(word)]
+
+
+# deck
+def test_measures_use_the_header_thresholds():
+    print("thresholds 30/70 with delay at 40%: every meas level is one of them")
+    job, _ = _job([0.1], [0.01], nldm.Thresholds(0.4, 0.3, 0.7, 1.0))
+    meas = _lines(job.deck, "meas")
+    assert len(meas) == 4
+    assert all("val=0.72 " in m for m in meas[:2])
+    for m in meas[2:]:
+        levels = [float(w.split("=")[1]) for w in m.split() if w.startswith("val=")]
+        assert sorted(levels) == pytest.approx([0.54, 1.26])
+
+
+def test_first_edge_rises_for_q_and_falls_for_q_n():
+    for out, e1, e2 in (("Q", "rise", "fall"), ("Q_N", "fall", "rise")):
+        meas = _lines(_job([0.1], [0.01], out=out)[0].deck, "meas")
+        assert f" {e1}=1 " in meas[0] and f" {e2}=1 " in meas[1]
+        assert meas[2].count(f" {e1}=1 ") == 2 and meas[3].count(f" {e2}=1 ") == 2
+
+
+def test_time_step_limit():
+    print("a slow ramp is held to the largest step; a fast one takes a twentieth of its ramp")
+    full_ramp_at_limit = 20 * nldm.MAX_STEP_S
+    slew_at_limit_ns = full_ramp_at_limit * (TH.slew_hi - TH.slew_lo) * 1e9
+    steps = []
+    for slew in (slew_at_limit_ns * 0.99, slew_at_limit_ns * 1.01, 1.5):
+        tran = _lines(_job([slew], [0.01])[0].deck, "tran")[0]
+        steps.append(float(tran.split()[1]))
+    assert steps[0] < nldm.MAX_STEP_S
+    assert steps[1] == pytest.approx(nldm.MAX_STEP_S)
+    assert steps[2] == pytest.approx(nldm.MAX_STEP_S)
+
+
+def test_input_ramp_follows_the_slew_derate():
+    print("derate 0.5: a table transition of 0.2 ns is a 0.1 ns ramp between the thresholds")
+    job, _ = _job([0.2], [0.01], nldm.Thresholds(0.5, 0.2, 0.8, 0.5))
+    assert "alterparam tslew=1.000000e-10" in job.deck
+
+
+def test_grid_order_of_points():
+    job, points = _job([0.1, 0.2], [0.01, 0.02, 0.03])
+    assert points == [(0, 0), (0, 1), (0, 2), (1, 0), (1, 1), (1, 2)]
+    tslews = [line.split("=")[1] for line in _lines(job.deck, "alterparam tslew")]
+    cloads = [line.split("=")[1] for line in _lines(job.deck, "alterparam cload")]
+    assert tslews == ["1.000000e-10"] * 3 + ["2.000000e-10"] * 3
+    assert cloads == ["1.000000e-14", "2.000000e-14", "3.000000e-14"] * 2
+
+
+# figure reader
+def _read(out="Q", th=TH, drop=None, value=None):
+    points = [(i, j) for i in range(2) for j in range(3)]
+    codes = {"d1": 1, "d2": 2, "s1": 3, "s2": 4}
+    figures = _figures(points, value or (lambda k, m: (codes[m] * 100 + k) * 1e-12))
+    if drop:
+        figures.pop(drop)
+    return nldm.ckq_tables(Result("t", figures, Path("."), 1, 0.0, ""), points, (2, 3), out, th)
+
+
+def test_reader_places_each_figure():
+    print("figure d1 of point 4 is row 1, column 1 of cell_rise, and so on")
+    tables = _read()
+    assert tables["cell_rise"][1, 1] == pytest.approx(0.104)
+    assert tables["cell_fall"][0, 2] == pytest.approx(0.202)
+    assert tables["rise_transition"][1, 0] == pytest.approx(0.303)
+    assert tables["fall_transition"][1, 2] == pytest.approx(0.405)
+
+
+def test_reader_swaps_edges_for_q_n():
+    tables = _read(out="Q_N")
+    assert tables["cell_rise"][1, 1] == pytest.approx(0.204)
+    assert tables["cell_fall"][1, 1] == pytest.approx(0.104)
+    assert tables["rise_transition"][1, 1] == pytest.approx(0.404)
+    assert tables["fall_transition"][1, 1] == pytest.approx(0.304)
+
+
+def test_reader_divides_transitions_by_the_derate():
+    tables = _read(th=nldm.Thresholds(0.5, 0.2, 0.8, 0.5))
+    assert tables["rise_transition"][0, 0] == pytest.approx(0.6)
+    assert tables["cell_rise"][0, 0] == pytest.approx(0.1)
+
+
+def test_reader_fails_on_a_missing_figure():
+    with pytest.raises(KeyError):
+        _read(drop="ckq_5_s2")
+
+
+def test_reader_fails_on_a_non_positive_figure():
+    with pytest.raises(SimulationError, match="fall_transition"):
+        _read(value=lambda k, m: -1e-12 if (k, m) == (3, "s2") else 1e-10)
+    with pytest.raises(SimulationError, match="cell_rise"):
+        _read(value=lambda k, m: 0.0 if (k, m) == (0, "d1") else 1e-10)
+
+
+# second simulation
+def _crossings(time, volts, level, rising):
+    above = volts >= level
+    index = np.nonzero(above[1:] != above[:-1])[0]
+    out = []
+    for i in index:
+        if bool(above[i + 1]) != rising:
+            continue
+        fraction = (level - volts[i]) / (volts[i + 1] - volts[i])
+        out.append(time[i] + fraction * (time[i + 1] - time[i]))
+    return np.array(out)
+
+
+def test_table_point_agrees_with_a_fine_step_simulation(tmp_path, monkeypatch):
+    print("dfxtp_1, fastest ramp and lightest load: 2 ps step with meas against 0.2 ps step measured here")
+    corner = parse_name(CORNER)
+    th = nldm.Thresholds.from_header(kit.header_facts(CORNER))
+    cp = nldm.CellPorts(CELL, kit_port_order(CELL))
+    header = corner.model_header()
+    slew, load = 0.01, 0.0005
+
+    job, points = nldm.ckq_job("coarse", cp, corner, header, netlist_path(CELL), "Q", [slew], [load], th)
+    table = nldm.ckq_tables(run_job(job, tmp_path / "coarse"), points, (1, 1), "Q", th)
+
+    monkeypatch.setattr(nldm, "MAX_STEP_S", 0.2e-12)
+    job, _ = nldm.ckq_job("fine", cp, corner, header, netlist_path(CELL), "Q", [slew], [load], th)
+    job.deck = job.deck.replace("\nquit\n", "\nset wr_singlescale\nwrdata wave.txt v(CLK) v(Q)\nquit\n")
+    run_job(job, tmp_path / "fine")
+    wave = np.loadtxt(tmp_path / "fine" / "wave.txt")
+    time, clk, q = wave[:, 0], wave[:, 1], wave[:, 2]
+
+    vdd = corner.vdd
+    clock = _crossings(time, clk, th.delay * vdd, True)
+    assert len(clock) == 3
+    q_rise = _crossings(time, q, th.delay * vdd, True)
+    q_fall = _crossings(time, q, th.delay * vdd, False)
+    rise_lo = _crossings(time, q, th.slew_lo * vdd, True)
+    rise_hi = _crossings(time, q, th.slew_hi * vdd, True)
+    fall_hi = _crossings(time, q, th.slew_hi * vdd, False)
+    fall_lo = _crossings(time, q, th.slew_lo * vdd, False)
+    assert len(q_rise) == 1 and len(q_fall) == 1
+    expected = {
+        "cell_rise": q_rise[0] - clock[1],
+        "cell_fall": q_fall[0] - clock[2],
+        "rise_transition": rise_hi[0] - rise_lo[0],
+        "fall_transition": fall_lo[0] - fall_hi[0],
+    }
+    for name, seconds in expected.items():
+        got = table[name][0, 0]
+        print(f"  {name}: table {got * 1e3:.2f} ps, fine step {seconds * 1e12:.2f} ps")
+        assert got == pytest.approx(seconds * 1e9, rel=0.005)
