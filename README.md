@@ -53,25 +53,39 @@ transition from output 20% to 80%, with the thresholds read from the kit's heade
 output is loaded by an ideal capacitor. All points of a table run in one ngspice control
 loop, and each point gives both output edges.
 
-The index is the kit's 7 x 7 with midpoints added in the three slowest input-transition
-intervals and the three lightest load intervals, because the kit's grid is too coarse
-for signoff's between-point check. On the kit grid the worst interpolation error reached
-1.49 times the bound of 5% or 2 ps (rise transition), and on the written 10 x 10 grid 0.17
-times (`reports/index-study/`).
+The tables use the kit's own 7 x 7 index. The transient's largest step is 2 ps, because
+ngspice's `meas` interpolates between time points and a coarser step stretches the
+measured transitions. On this index the worst bilinear interpolation error at the
+midpoints is 0.33 times signoff's between-point bound of 5% or 2 ps (`cell_fall`), as
+`python3 scripts/index_study.py` found at commit deb8caf (`reports/index-study/`).
 
 Pin capacitance is the charge into the pin over a full swing, divided by VDD, measured
 with the clock low (for D) or D low (for CLK).
 
+Two tests check these measurements against a second simulation of their own.
+`tests/test_nldm.py` runs one table point (fastest input transition, lightest load) again
+with a 0.2 ps step and measures the saved waveform in Python, and
+`tests/test_capacitance.py` integrates each pin's small-signal capacitance over its DC
+level. At commit 3b76e16, `python3 -m pytest -s tests/test_nldm.py tests/test_capacitance.py`
+printed agreement within 0.1% for all four CLK-to-Q figures and all four pin
+capacitances. The tests fail beyond 0.5% and 1% respectively.
+
 ## Figures of record
 
 Kit median error of delays and slews of `dfxtp_1` at `tt_025C_1v80` against the kit's
-tables, as `signoff run signoff/wotau.toml` computed it (`reference`, bound 10%):
-FIGURE_MEDIAN.
+tables, as `signoff run signoff/wotau.toml` computed it (`reference`, bound 10%) at commit
+deb8caf: 9.16%. The margin is thin. The extracted netlist gives the port nets more
+capacitance than a lumped extraction would, and the measured transitions are slower than
+the kit's, which is an open item in `signoff/pending` (`extraction:port-capacitance`).
 
 Benchmark of `wotau characterise --corner tt_025C_1v80 --cells sky130_fd_sc_hd__dfxtp_1`
-at commit FIGURE_COMMIT on this machine:
+at commit deb8caf, with 8 workers on an 8-core machine, 41 s wall time:
 
-FIGURE_BENCH
+| table | ngspice processes | transients | CPU s |
+|---|---|---|---|
+| `Q-CLK/rising_edge` | 7 | 49 | 187.3 |
+| `capacitance` | 1 | 1 | 2.4 |
+| total | 8 | 50 | 189.6 |
 
 ## Sign-off and CI
 
