@@ -62,10 +62,9 @@ What is written
      - ``rising_edge`` on ``CLK`` with ``cell_rise``, ``cell_fall``, ``rise_transition``
        and ``fall_transition``
 
-The delay tables use the kit's 7 x 7 index with midpoints added in the three slowest
-input-transition intervals and the three lightest load intervals. An arc or cell whose
-measurement fails is left out of the Liberty, and the command exits 1. Nothing is ever
-filled with a default value.
+The delay and transition tables use the index of the kit's table of the same arc. An
+arc or cell whose measurement fails is left out of the Liberty, and the command exits 1.
+Nothing is ever filled with a default value.
 
 Extracting netlists
 -------------------
