@@ -126,8 +126,8 @@ report or a cost is off but no figure is wrong.
      - ln MTBF sums t_i/tau_i with each stage's own tau, T0 of the first flip-flop; a mixed-cell chain among the hand-calculated cases.
      - Not built yet; ``review:C4``.
 
-Open faults of the flow
------------------------
+Faults found while building the flow
+------------------------------------
 
 .. list-table::
    :header-rows: 1
@@ -139,3 +139,6 @@ Open faults of the flow
    * - extraction:port-capacitance
      - Magic 8.3.629 with ``extresist`` and ``ext2spice extresist on`` gives the port nets more capacitance than a lumped extraction (Q +54%, D +26%, CLK +22%) and moves internal coupling to VNB. signoff's own extraction of ``dfxtp_1`` gives the same netlist, so the tables agree with signoff's benches either way.
      - Open and listed in ``signoff/pending``; the cause is not settled.
+   * - CK-to-Q time step
+     - With a 20 ps largest step, ``meas`` interpolated across so few points that the 20-80% output transition came out up to 13% long (slew 0.65 ns, load 1.3 fF: 43.6 ps against 38.4 ps at a 0.2 ps step), and the kit's 7 x 7 grid seemed too coarse to interpolate.
+     - Fixed: the largest step is 2 ps. ``tests/test_nldm.py`` compares one point with a 0.2 ps run, and ``reports/index-study/`` shows the kit grid within a third of the arcs bound.
