@@ -48,10 +48,6 @@ class Outcome:
     bench: list[Benchmark] = field(default_factory=list)
 
 
-def library_name(corner: str) -> str:
-    return f"wotau_sky130_fd_sc_hd__{corner}"
-
-
 def netlist_path(cell: str) -> Path:
     return ROOT / "netlists" / f"{cell}.spice"
 
@@ -79,15 +75,14 @@ def _grid(timing: kit.TimingStructure, header: kit.HeaderFacts) -> tuple[list[fl
     return list(index_1), list(index_2)
 
 
-def _plan(corner, header: kit.HeaderFacts, cells, thresholds):
+def _plan(corner, header: kit.HeaderFacts, structures: dict[str, kit.CellStructure], thresholds):
     """Jobs for every cell, with how to read each back."""
     model_header = corner.model_header()
     plan = []
-    for cell in cells:
+    for cell, structure in structures.items():
         netlist = netlist_path(cell)
         if not netlist.is_file():
             raise CharacteriseError(f"{cell}: no extracted netlist at {netlist}; run wotau extract first")
-        structure = kit.cell_structure(corner.name, cell)
         ports = kit_port_order(cell)
         cell_ports = nldm.CellPorts(cell, ports)
         outputs = _clocked_outputs(structure)
@@ -119,7 +114,8 @@ def run(corner_name: str, cells=CELLS, out_dir: Path | None = None, jobs: int | 
         raise CharacteriseError(f"unknown cells {unknown}; the cells are {', '.join(CELLS)}")
     header = kit.header_facts(corner.name)
     thresholds = nldm.Thresholds.from_header(header)
-    plan = _plan(corner, header, cells, thresholds)
+    structures = {cell: kit.cell_structure(corner.name, cell) for cell in cells}
+    plan = _plan(corner, header, structures, thresholds)
 
     run_root = ROOT / "build" / "runs" / corner.name
     flat = [job for entry in plan for job in entry[-1]]
@@ -165,19 +161,15 @@ def run(corner_name: str, cells=CELLS, out_dir: Path | None = None, jobs: int | 
             outcome.misses.append(Miss(f"wotau:liberty:{cell}/{corner.name}/present",
                                        "left out: a table it needs failed"))
             continue
-        structure = kit.cell_structure(corner.name, cell)
-        written.append((structure, liberty.MeasuredCell(cell, caps[cell], arcs[cell])))
+        written.append((structures[cell], liberty.MeasuredCell(cell, caps[cell], arcs[cell])))
     if not written:
         outcome.misses.append(Miss(f"wotau:liberty:{corner.name}/present", "no cell passed"))
         return outcome
 
     out_dir = Path(out_dir or ROOT / "lib")
-    out_dir.mkdir(parents=True, exist_ok=True)
     generator = command or f"wotau characterise --corner {corner.name}"
-    text = liberty.write_library(corner.name, header, written, generator)
-    path = out_dir / f"{library_name(corner.name)}.lib"
-    path.write_text(text)
-    outcome.library = path
+    outcome.library = liberty.write_library_file(
+        out_dir / f"{liberty.library_name(corner.name)}.lib", corner.name, header, written, generator)
     outcome.written = [m.name for _, m in written]
     return outcome
 
