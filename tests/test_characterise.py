@@ -47,6 +47,9 @@ def test_table_with_a_missing_figure_is_never_written(monkeypatch, tmp_path):
     def partial(jobs, *a, **k):
         out = []
         for job in jobs:
+            if not hasattr(job, "needs"):
+                out.append(SimulationError(f"{job.name}: not run here"))
+                continue
             figures = {name: 1e-10 for name in job.needs}
             if "ckq" in job.name:
                 figures.pop(job.needs[-1])
@@ -57,6 +60,22 @@ def test_table_with_a_missing_figure_is_never_written(monkeypatch, tmp_path):
     outcome = characterise.run(CORNER, [CELL], out_dir=tmp_path)
     assert outcome.library is None
     assert f"wotau:liberty:{CELL}/{CORNER}/present" in [m.key for m in outcome.misses]
+
+
+def test_failed_constraint_table_leaves_out_its_arc_alone(monkeypatch, tmp_path):
+    print("every constraint search fails: the cell is written without setup and hold")
+
+    def constraints_fail(jobs, *a, **k):
+        return [Result(job.name, {name: 1e-10 for name in job.needs}, Path(tmp_path), 1, 0.0, "")
+                if hasattr(job, "needs") else SimulationError(f"{job.name}: made to fail")
+                for job in jobs]
+
+    monkeypatch.setattr(characterise, "run_jobs", constraints_fail)
+    outcome = characterise.run(CORNER, [CELL], out_dir=tmp_path)
+    keys = [m.key for m in outcome.misses]
+    assert keys == [f"arc:{CELL}/{CORNER}/D-CLK/setup_rising", f"arc:{CELL}/{CORNER}/D-CLK/hold_rising"]
+    text = outcome.library.read_text()
+    assert "rising_edge" in text and "setup_rising" not in text and "hold_rising" not in text
 
 
 def test_thresholds_from_the_kit_header():

@@ -6,7 +6,7 @@ import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from . import CELLS, ROOT, capacitance, kit, liberty, nldm
+from . import CELLS, ROOT, capacitance, constraint, kit, liberty, nldm
 from .corner import parse_name
 from .extract import kit_port_order
 from .ngspice import SimulationError, run_jobs
@@ -46,6 +46,7 @@ class Outcome:
     written: list[str] = field(default_factory=list)
     misses: list[Miss] = field(default_factory=list)
     bench: list[Benchmark] = field(default_factory=list)
+    constraints: dict[str, constraint.TableResult] = field(default_factory=dict)
 
 
 def netlist_path(cell: str) -> Path:
@@ -75,7 +76,36 @@ def _grid(timing: kit.TimingStructure, header: kit.HeaderFacts) -> tuple[list[fl
     return list(index_1), list(index_2)
 
 
-def _plan(corner, header: kit.HeaderFacts, structures: dict[str, kit.CellStructure], thresholds):
+def _constraint_groups(structure: kit.CellStructure, pin: str) -> list[kit.TimingStructure]:
+    """The kit's setup_rising and hold_rising groups of an input pin against the clock."""
+    found = structure.pins.get(pin)
+    if found is None:
+        return []
+    return [t for t in found.timing if t.timing_type in constraint.TIMING_TYPES]
+
+
+def _constraint_grid(timing: kit.TimingStructure, header: kit.HeaderFacts):
+    """Related and constrained pin transitions (ns) of a constraint group's tables."""
+    grids = set()
+    for table in timing.tables:
+        template = header.lu_table_templates.get(table.template)
+        index_1 = table.index_1 or (template.indices[0] if template else None)
+        index_2 = table.index_2 or (template.indices[1] if template and len(template.indices) > 1 else None)
+        if template is None or template.variables != ("related_pin_transition",
+                                                      "constrained_pin_transition"):
+            raise CharacteriseError(f"{timing.timing_type} table {table.table} uses template "
+                                    f"{table.template}, not related by constrained pin transition")
+        if index_1 is None or index_2 is None:
+            raise CharacteriseError(f"template {table.template} has no index to take")
+        grids.add((tuple(index_1), tuple(index_2)))
+    if len(grids) != 1:
+        raise CharacteriseError(f"{timing.timing_type} tables differ in index: {sorted(grids)}")
+    related, constrained = grids.pop()
+    return list(related), list(constrained)
+
+
+def _plan(corner, header: kit.HeaderFacts, structures: dict[str, kit.CellStructure], thresholds,
+          pushout: tuple[float, float]):
     """Jobs for every cell, with how to read each back."""
     model_header = corner.model_header()
     plan = []
@@ -88,6 +118,17 @@ def _plan(corner, header: kit.HeaderFacts, structures: dict[str, kit.CellStructu
         outputs = _clocked_outputs(structure)
         if not outputs:
             raise CharacteriseError(f"{cell}: the kit gives no rising_edge arc")
+        # Constraint tables go first, since each is one long process.
+        q_loads = _grid(dict(outputs)["Q"], header)[1]
+        for timing in _constraint_groups(structure, cell_ports.data):
+            related, constrained = _constraint_grid(timing, header)
+            pct = pushout[0] if timing.timing_type == "setup_rising" else pushout[1]
+            jobs = [constraint.TableJob(
+                f"{cell}__{timing.timing_type}_{edge}", constraint.Arc(timing.timing_type, edge),
+                cell_ports, corner, model_header, netlist, "Q", related, constrained,
+                q_loads[0], thresholds, pct, tuple(name for name, _ in outputs if name != "Q"))
+                for edge in constraint.EDGES]
+            plan.append(("constraint", cell, cell_ports.data, timing, (related, constrained), jobs))
         for out, timing in outputs:
             slews, loads = _grid(timing, header)
             others = [name for name, _ in outputs if name != out]
@@ -106,8 +147,13 @@ def _plan(corner, header: kit.HeaderFacts, structures: dict[str, kit.CellStructu
 
 
 def run(corner_name: str, cells=CELLS, out_dir: Path | None = None, jobs: int | None = None,
-        command: str | None = None) -> Outcome:
-    """Characterise cells at a shipped corner and write its Liberty."""
+        command: str | None = None, pushout: tuple[float, float] | None = None) -> Outcome:
+    """Characterise cells at a shipped corner and write its Liberty.
+
+    pushout is the (setup, hold) CK-to-Q push-out in percent; the chosen definition if
+    left out.
+    """
+    pushout = pushout or (constraint.SETUP_PUSHOUT_PCT, constraint.HOLD_PUSHOUT_PCT)
     corner = parse_name(corner_name)
     unknown = [c for c in cells if c not in CELLS]
     if unknown:
@@ -115,7 +161,7 @@ def run(corner_name: str, cells=CELLS, out_dir: Path | None = None, jobs: int | 
     header = kit.header_facts(corner.name)
     thresholds = nldm.Thresholds.from_header(header)
     structures = {cell: kit.cell_structure(corner.name, cell) for cell in cells}
-    plan = _plan(corner, header, structures, thresholds)
+    plan = _plan(corner, header, structures, thresholds, pushout)
 
     run_root = ROOT / "build" / "runs" / corner.name
     flat = [job for entry in plan for job in entry[-1]]
@@ -129,12 +175,18 @@ def run(corner_name: str, cells=CELLS, out_dir: Path | None = None, jobs: int | 
     for kind, cell, out, timing, extra, entry_jobs in plan:
         entry_results = results[start:start + len(entry_jobs)]
         start += len(entry_jobs)
-        what = (f"{cell}/{corner.name}/{out}-CLK/rising_edge" if kind == "ckq"
-                else f"{cell}/{corner.name}/capacitance")
+        if kind == "ckq":
+            what = f"{cell}/{corner.name}/{out}-CLK/rising_edge"
+        elif kind == "constraint":
+            what = f"{cell}/{corner.name}/{out}-{timing.related_pin}/{timing.timing_type}"
+        else:
+            what = f"{cell}/{corner.name}/capacitance"
         errors = [r for r in entry_results if isinstance(r, SimulationError)]
         if errors:
             outcome.misses.append(Miss(f"arc:{what}", "; ".join(str(e) for e in errors)))
-            failed_cells.add(cell)
+            # A constraint that misses is left out alone; the cell needs its CK-to-Q.
+            if kind != "constraint":
+                failed_cells.add(cell)
             continue
         outcome.bench.append(Benchmark(what, len(entry_jobs),
                                        sum(r.transients for r in entry_results),
@@ -148,11 +200,23 @@ def run(corner_name: str, cells=CELLS, out_dir: Path | None = None, jobs: int | 
                     timing_sense=timing.timing_sense,
                     tables=[liberty.Table(name, tuple(slews), tuple(loads), tables[name].tolist())
                             for name in ("cell_rise", "cell_fall", "rise_transition", "fall_transition")]))
+            elif kind == "constraint":
+                related, constrained = extra
+                tables = []
+                for result in entry_results:
+                    outcome.constraints[result.name] = result
+                    values = [[v / 1000 for v in row] for row in result.values_ps]
+                    tables.append(liberty.Table(result.arc.table, tuple(related),
+                                                tuple(constrained), values))
+                arcs[cell].append(liberty.Arc(
+                    pin=out, related_pin=timing.related_pin, timing_type=timing.timing_type,
+                    timing_sense=timing.timing_sense, tables=tables))
             else:
                 caps[cell] = capacitance.pin_capacitances(entry_results[0], extra)
-        except (SimulationError, KeyError) as error:
+        except (SimulationError, KeyError, liberty.LibertyError) as error:
             outcome.misses.append(Miss(f"arc:{what}", f"{type(error).__name__}: {error}"))
-            failed_cells.add(cell)
+            if kind != "constraint":
+                failed_cells.add(cell)
 
     # A cell whose CK-to-Q or capacitance failed cannot be written at all.
     written = []
@@ -188,3 +252,37 @@ def report(outcome: Outcome, stream=sys.stdout) -> None:
     transients = sum(b.transients for b in outcome.bench)
     cpu = sum(b.cpu_s for b in outcome.bench)
     print(f"{'total':60s} {processes:9d} {transients:10d} {cpu:8.1f}", file=stream)
+
+
+def check_constraints(corner_name: str, library: Path, jobs: int | None = None):
+    """The own check of every setup and hold table in a written Liberty, one grid point each.
+
+    Returns a CheckResult or a SimulationError for each table.
+    """
+    corner = parse_name(corner_name)
+    tables = constraint.library_constraints(library)
+    if not tables:
+        raise CharacteriseError(f"{library} holds no setup_rising or hold_rising table")
+    unknown = sorted({t.cell for t in tables} - set(CELLS))
+    if unknown:
+        raise CharacteriseError(f"{library} holds cells {unknown}, which WOTAU does not build")
+    header = kit.header_facts(corner.name)
+    thresholds = nldm.Thresholds.from_header(header)
+    model_header = corner.model_header()
+    checks = []
+    for table in tables:
+        structure = kit.cell_structure(corner.name, table.cell)
+        outputs = _clocked_outputs(structure)
+        loads = _grid(dict(outputs)["Q"], header)[1]
+        cell_ports = nldm.CellPorts(table.cell, kit_port_order(table.cell))
+        if (table.pin, table.related_pin) != (cell_ports.data, cell_ports.clock):
+            raise CharacteriseError(f"{table.key}: only {cell_ports.data} against "
+                                    f"{cell_ports.clock} is built")
+        pct = (constraint.SETUP_PUSHOUT_PCT if table.arc.setup else constraint.HOLD_PUSHOUT_PCT)
+        checks.append(constraint.CheckJob(
+            f"{table.cell}__check_{table.arc.timing_type}_{table.arc.edge}", table,
+            constraint.check_point(table), cell_ports, corner, model_header,
+            netlist_path(table.cell), "Q", loads[0], thresholds, pct,
+            tuple(name for name, _ in outputs if name != "Q")))
+    run_root = ROOT / "build" / "runs" / corner.name / "check"
+    return run_jobs(checks, run_root, jobs, label=f"check constraints {corner.name}")

@@ -40,6 +40,22 @@ def _characterise(args) -> int:
     return 1 if outcome.misses else 0
 
 
+def _check_constraints(args) -> int:
+    from . import characterise, liberty
+    path = args.lib or characterise.ROOT / "lib" / f"{liberty.library_name(args.corner)}.lib"
+    print(f"own check of the setup and hold tables in {path}")
+    failed = 0
+    for outcome in characterise.check_constraints(args.corner, path, jobs=args.jobs):
+        if isinstance(outcome, Exception):
+            print(f"FAIL  {outcome}")
+            failed += 1
+        else:
+            print(outcome.line())
+            failed += not outcome.passed
+    print(f"{failed} table(s) failed" if failed else "every table passed")
+    return 1 if failed else 0
+
+
 def main(argv: list[str] | None = None) -> int:
     parser = argparse.ArgumentParser(
         prog="wotau", description="Characterise re-extracted sky130_fd_sc_hd flip-flops in ngspice "
@@ -61,6 +77,13 @@ def main(argv: list[str] | None = None) -> int:
     p.add_argument("--jobs", type=int, help="ngspice processes at a time (the core count if left out)")
     p.add_argument("--out", type=Path, help="folder for the Liberty (lib/ if left out)")
     p.set_defaults(run=_characterise)
+
+    p = sub.add_parser("check-constraints",
+                       help="run each written setup and hold table again at one grid point")
+    p.add_argument("--corner", required=True, help="corner name, e.g. tt_025C_1v80")
+    p.add_argument("--lib", type=Path, help="Liberty to check (the corner's file in lib/ if left out)")
+    p.add_argument("--jobs", type=int, help="ngspice processes at a time (the core count if left out)")
+    p.set_defaults(run=_check_constraints)
 
     args = parser.parse_args(argv)
     try:

@@ -110,11 +110,83 @@ def run_job(job: Job, folder: Path) -> Result:
     return Result(job.name, figures, folder, ntran, cpu, log)
 
 
+class Session:
+    """One interactive ngspice process (pipe mode) on one circuit, driven a command at a time.
+
+    Every command's output is checked for error lines; ``may_fail`` names the measures
+    whose failure is an outcome rather than an error.
+    """
+
+    _PROMPT = re.compile(r"^ngspice \d+ -> ")
+    _DONE = "@@end"
+
+    def __init__(self, name: str, deck: str, folder: Path):
+        exe = shutil.which("ngspice")
+        if exe is None:
+            raise SimulationError("ngspice is not on PATH")
+        folder.mkdir(parents=True, exist_ok=True)
+        self.name, self.folder = name, folder
+        (folder / f"{name}.sp").write_text(deck)
+        self.log_path = folder / f"{name}.out"
+        self.log = self.log_path.open("w")
+        self.transients = 0
+        self.cpu_s = 0.0
+        self._before = resource.getrusage(resource.RUSAGE_CHILDREN)
+        env = dict(os.environ, OMP_NUM_THREADS="1")
+        self.proc = subprocess.Popen([exe, "-p", f"{name}.sp"], cwd=folder, env=env,
+                                     stdin=subprocess.PIPE, stdout=subprocess.PIPE,
+                                     stderr=subprocess.STDOUT, text=True, bufsize=1)
+        self.send("set num_threads=1\nset wotau_tag=end")
+
+    def send(self, commands: str, may_fail: tuple[str, ...] = ()) -> list[str]:
+        """Run commands; return the lines they printed, prompts left out."""
+        # The marker is echoed through a variable so that ngspice's echo of the
+        # command line itself never matches it.
+        self.proc.stdin.write(commands + "\necho @@$wotau_tag\n")
+        self.proc.stdin.flush()
+        self.transients += len(re.findall(r"^\s*tran\s", commands, re.MULTILINE))
+        lines = []
+        while True:
+            line = self.proc.stdout.readline()
+            if not line:
+                self.close()
+                raise SimulationError(f"{self.name}: ngspice ended early; see {self.log_path}")
+            self.log.write(line)
+            if line.strip() == self._DONE:
+                break
+            if not self._PROMPT.match(line):
+                lines.append(line.rstrip("\n"))
+        allowed = [re.compile(rf"\b{re.escape(m)}\b", re.IGNORECASE) for m in may_fail]
+        errors = [ln for ln in error_lines("\n".join(lines))
+                  if not any(a.search(ln) for a in allowed)]
+        if errors:
+            self.close()
+            raise SimulationError(f"{self.name}: ngspice printed {errors[0].strip()!r}; "
+                                  f"see {self.log_path}")
+        return lines
+
+    def close(self) -> None:
+        if self.proc.poll() is None:
+            try:
+                self.proc.stdin.write("quit\n")
+                self.proc.stdin.close()
+            except BrokenPipeError:
+                pass
+            self.proc.wait()
+        after = resource.getrusage(resource.RUSAGE_CHILDREN)
+        self.cpu_s = ((after.ru_utime - self._before.ru_utime)
+                      + (after.ru_stime - self._before.ru_stime))
+        if not self.log.closed:
+            self.log.close()
+
+
 def _worker_run(args):
     job, run_root = args
     ident = mp.current_process()._identity
     worker = f"w{ident[0] if ident else 0}"
     try:
+        if hasattr(job, "run"):
+            return job.run(Path(run_root) / worker)
         return run_job(job, Path(run_root) / worker)
     except SimulationError as e:
         return e
@@ -152,10 +224,7 @@ def run_jobs(jobs: list[Job], run_root: Path, workers: int | None = None,
     results: list = [None] * len(jobs)
     if workers == 1:
         for i, job in enumerate(jobs):
-            try:
-                results[i] = run_job(job, Path(run_root) / "w0")
-            except SimulationError as e:
-                results[i] = e
+            results[i] = _worker_run((job, str(run_root)))
             bar.step()
         return results
     with mp.get_context("fork").Pool(workers) as pool:

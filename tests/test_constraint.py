@@ -1,0 +1,253 @@
+"""Constraint search, criteria, study choice and own check, without ngspice."""
+
+import math
+
+import pytest
+
+from wotau import constraint as C
+from wotau.ngspice import SimulationError
+
+
+def _curve(window_ps=46.0, nominal_ps=278.0, tau_ps=30.0):
+    """A synthetic CK-to-Q against setup: infinite inside the window, a log rise near it."""
+    def ckq(value_ps):
+        if value_ps <= window_ps:
+            return math.inf
+        return nominal_ps + tau_ps * math.log(1 + 40.0 / (value_ps - window_ps))
+    return ckq
+
+
+def _root(ckq, limit_ps, lo, hi):
+    for _ in range(200):
+        mid = (lo + hi) / 2
+        lo, hi = (lo, mid) if ckq(mid) <= limit_ps else (mid, hi)
+    return hi
+
+
+# Brent's method
+
+
+def test_root_found_within_the_evaluation_count():
+    print("push-out search on a synthetic curve, bracket of 600 ps")
+    ckq = _curve()
+    score = lambda v: C.pushout_score(ckq(v), 278.0, 10.0)
+    search = C.brent(score, 300.0, -300.0)
+    root = _root(ckq, C.pushout_limit_ps(278.0, 10.0), 47.0, 300.0)
+    print(f"  root {root:.3f} ps, written {search.value:.3f} ps, "
+          f"{len(search.evaluations)} evaluations")
+    assert len(search.evaluations) <= C.MAX_EVALUATIONS
+    assert search.unsafe < root <= search.value
+    assert search.value - search.unsafe <= C.TOLERANCE_PS
+    assert score(search.value) <= 0 < score(search.unsafe)
+
+
+def test_one_evaluation_short_fails():
+    ckq = _curve()
+    score = lambda v: C.pushout_score(ckq(v), 278.0, 10.0)
+    needed = len(C.brent(score, 300.0, -300.0).evaluations)
+    print(f"  the search needs {needed} evaluations; it is given {needed - 1}")
+    with pytest.raises(C.SearchError, match="within"):
+        C.brent(score, 300.0, -300.0, max_evaluations=needed - 1)
+
+
+def test_safe_end_that_misses_fails():
+    ckq = _curve()
+    score = lambda v: C.pushout_score(ckq(v), 278.0, 10.0)
+    with pytest.raises(C.SearchError, match="safe end"):
+        C.brent(score, 60.0, -300.0)
+
+
+def test_unsafe_end_that_meets_fails():
+    ckq = _curve()
+    score = lambda v: C.pushout_score(ckq(v), 278.0, 10.0)
+    with pytest.raises(C.SearchError, match="unsafe end"):
+        C.brent(score, 300.0, 200.0)
+
+
+def test_undecided_criterion_fails():
+    with pytest.raises(C.SearchError, match="undecided"):
+        C.brent(lambda v: math.nan if v < 0 else -1.0, 10.0, -10.0)
+
+
+def test_written_value_is_the_safe_end_with_the_safe_side_either_way():
+    print("safe side above the root, then below it")
+    search = C.brent(lambda v: 3.0 - v, 10.0, -10.0)
+    assert search.value >= 3.0 > search.unsafe
+    search = C.brent(lambda v: v - 3.0, -10.0, 10.0)
+    assert search.value <= 3.0 < search.unsafe
+
+
+def test_pass_fail_edge_by_bisection():
+    ckq = _curve(window_ps=46.0)
+    search = C.brent(lambda v: C.pass_fail_score(ckq(v)), 100.0, 0.0, max_evaluations=16)
+    print(f"  edge {search.value:.3f} ps in {len(search.evaluations)} evaluations")
+    assert 46.0 < search.value <= 46.0 + C.TOLERANCE_PS
+
+
+# Scores and criteria
+
+
+def test_score_changes_sign_at_the_limit():
+    limit = C.pushout_limit_ps(300.0, 5.0)
+    assert limit == pytest.approx(315.0)
+    assert C.pushout_score(limit - 1e-6, 300.0, 5.0) < 0 < C.pushout_score(limit + 1e-6, 300.0, 5.0)
+
+
+def test_score_falls_smoothly_below_the_nominal_and_caps_at_infinity():
+    scores = [C.pushout_score(ckq, 300.0, 5.0) for ckq in (290, 299, 300, 300.75, 301, 330, 1e6)]
+    assert scores == sorted(scores)
+    assert C.pushout_score(math.inf, 300.0, 5.0) == C.CEILING
+
+
+def test_output_edge_of_each_arc():
+    print("setup takes the new value, hold keeps the old one")
+    assert C.Arc("setup_rising", "rise").output_edge == "rise"
+    assert C.Arc("setup_rising", "fall").output_edge == "fall"
+    assert C.Arc("hold_rising", "rise").output_edge == "fall"
+    assert C.Arc("hold_rising", "fall").output_edge == "rise"
+    with pytest.raises(ValueError):
+        C.Arc("removal_rising", "rise")
+
+
+# Own check
+
+
+def test_violating_side_of_a_negative_hold_and_a_positive_setup():
+    point = C.Point(1e-10, 1e-10)
+    hold, setup = C.Arc("hold_rising", "rise"), C.Arc("setup_rising", "rise")
+    print("hold -35.6 ps is run again at -36.6 ps, an earlier data change")
+    assert C.violating_value(-35.6) == pytest.approx(-36.6)
+    assert C.data_time(hold, point, -36.6) < C.data_time(hold, point, -35.6)
+    print("setup 50 ps is run again at 49 ps, later data")
+    assert C.violating_value(50.0) == pytest.approx(49.0)
+    assert C.data_time(setup, point, 49.0) > C.data_time(setup, point, 50.0)
+
+
+def _check(at_value, past, nominal=300.0, pct=10.0):
+    return C.CheckResult("t", (1, 1), 50.0, nominal, pct, at_value, past)
+
+
+def test_check_limits_just_either_side():
+    limit = C.pushout_limit_ps(300.0, 10.0)
+    bound = limit + C.CHECK_MARGIN_PS
+    assert _check(bound - 1e-6, limit + 1e-6).passed
+    assert not _check(bound + 1e-6, limit + 1e-6).passed
+    assert not _check(bound - 1e-6, limit).passed
+    assert not _check(bound - 1e-6, limit - 1e-6).passed
+    assert _check(limit, math.inf).passed
+    assert not _check(math.inf, math.inf).passed
+
+
+def test_check_catches_a_value_at_the_window_edge_and_one_twice_too_safe():
+    print("at the window's edge CK-to-Q is far beyond the bound")
+    assert not _check(600.0, math.inf).passed
+    print("a value twice too safe meets the push-out one step past it as well")
+    assert not _check(300.5, 301.0).passed
+
+
+def test_check_point_is_the_middle():
+    table = C.WrittenTable("c", "D", "CLK", C.Arc("setup_rising", "rise"),
+                           (0.01, 0.5, 1.5), (0.01, 0.5, 1.5), ((1, 2, 3),) * 3)
+    assert C.check_point(table) == (1, 1)
+
+
+# Brackets
+
+
+def _points(n=3):
+    ramps = [1e-11, 5e-10, 1.5e-9]
+    return [[C.Point(ramps[i], ramps[j]) for j in range(n)] for i in range(n)]
+
+
+def test_first_point_bracket_spans_the_nominal():
+    points = _points()
+    safe, unsafe = C.bracket(0, 0, [[math.nan] * 3] * 3, points, 300.0)
+    assert safe > 300.0 and unsafe < -300.0
+
+
+def test_second_and_third_points_of_the_first_row():
+    points = _points()
+    values = [[80.0, math.nan, math.nan], [math.nan] * 3, [math.nan] * 3]
+    safe, unsafe = C.bracket(0, 1, values, points, 300.0)
+    print(f"  (0, 1): {unsafe:.1f} .. {safe:.1f}")
+    assert unsafe < 80.0 - 100 and safe > 80.0 + 100
+    values[0][1] = 190.0
+    safe, unsafe = C.bracket(0, 2, values, points, 300.0)
+    print(f"  (0, 2): {unsafe:.1f} .. {safe:.1f}")
+    assert unsafe < 300.0 - 80 and safe > 300.0 + 80
+
+
+def test_inner_point_adds_the_row_above_step():
+    points = _points()
+    values = [[80.0, 190.0, 260.0], [0.0, math.nan, math.nan], [math.nan] * 3]
+    safe, unsafe = C.bracket(1, 1, values, points, 400.0)
+    assert (safe + unsafe) / 2 == pytest.approx(110.0)
+    assert safe - unsafe == pytest.approx(2 * (10.0 + 0.25 * 110.0))
+
+
+# Definition study
+
+
+def test_choice_takes_the_least_median_in_both_orders():
+    assert C.choose({1.0: 40.0, 10.0: 20.0}, {1.0, 10.0}) == 10.0
+    assert C.choose({1.0: 20.0, 10.0: 40.0}, {1.0, 10.0}) == 1.0
+
+
+def test_choice_skips_candidates_not_found_working():
+    assert C.choose({1.0: 10.0, 2.0: 30.0, 5.0: 20.0}, {2.0, 5.0}) == 5.0
+    with pytest.raises(ValueError, match="no candidate"):
+        C.choose({1.0: 10.0}, set())
+
+
+def test_median_error_by_hand():
+    print("errors 10%, 50% and 20%: the median is 20%")
+    assert C.median_error_pct([110.0, -15.0, 60.0], [100.0, -10.0, 50.0]) == pytest.approx(20.0)
+    with pytest.raises(ValueError):
+        C.median_error_pct([1.0], [1.0, 2.0])
+    with pytest.raises(ValueError, match="zero"):
+        C.median_error_pct([1.0], [0.0])
+
+
+# Written tables
+
+
+LIB = """library (x) {
+  cell ("sky130_fd_sc_hd__dfxtp_1") {
+    pin ("D") {
+      direction : "input";
+      timing () {
+        related_pin : "CLK";
+        timing_type : "setup_rising";
+        rise_constraint ("vio_3_3_1") {
+          index_1 ("0.01, 0.5, 1.5");
+          index_2 ("0.01, 0.5, 1.5");
+          values ("0.07, 0.18, 0.26", "0.0, 0.1, 0.16", "-0.01, 0.08, 0.13");
+        }
+      }
+    }
+  }
+}
+"""
+
+
+def test_written_tables_are_read(tmp_path):
+    path = tmp_path / "x.lib"
+    path.write_text(LIB)
+    (table,) = C.library_constraints(path)
+    assert table.key == "sky130_fd_sc_hd__dfxtp_1/D-CLK/setup_rising/rise_constraint"
+    assert table.values[2][0] == pytest.approx(-0.01)
+
+
+def test_garbled_table_fails(tmp_path):
+    path = tmp_path / "x.lib"
+    path.write_text(LIB.replace('"0.0, 0.1, 0.16", ', ""))
+    with pytest.raises(SimulationError, match="do not fit"):
+        C.library_constraints(path)
+    path.write_text(LIB.replace("0.18", "x18"))
+    with pytest.raises(SimulationError, match="not a list of numbers"):
+        C.library_constraints(path)
+
+
+def test_missing_library_fails(tmp_path):
+    with pytest.raises(SimulationError, match="cannot read"):
+        C.library_constraints(tmp_path / "none.lib")

@@ -1,0 +1,47 @@
+"""Interactive ngspice session on a small RC circuit."""
+
+import pytest
+
+from wotau.constraint import _figure
+from wotau.ngspice import Session, SimulationError
+
+RC = """* RC step
+V1 in 0 PWL(0 0 1n 0 1.01n 1)
+R1 in out 1k
+C1 out 0 1p
+.end
+"""
+
+
+def test_measure_and_a_measure_that_may_fail(tmp_path):
+    print("one transient, a measure that holds and one that may fail")
+    session = Session("rc", RC, tmp_path)
+    try:
+        lines = session.send("tran 10p 10n\n"
+                             "meas tran t50 trig v(in) val=0.5 rise=1 targ v(out) val=0.5 rise=1\n"
+                             "meas tran never trig v(in) val=0.5 rise=1 targ v(out) val=2 rise=1",
+                             may_fail=("never",))
+        delay = _figure(lines, "t50")
+        print(f"  RC delay to 50%: {delay * 1e12:.1f} ps (ln 2 x 1 ns = 693.1 ps)")
+        assert delay == pytest.approx(0.6931e-9 + 5e-12, rel=0.01)
+        assert _figure(lines, "never") is None
+        assert session.transients == 1
+    finally:
+        session.close()
+
+
+def test_an_unexpected_error_fails(tmp_path):
+    session = Session("rc", RC, tmp_path)
+    try:
+        session.send("tran 10p 10n")
+        with pytest.raises(SimulationError, match="ngspice printed"):
+            session.send("meas tran bad trig v(in) val=0.5 rise=1 targ v(out) val=2 rise=1")
+    finally:
+        session.close()
+
+
+def test_ngspice_ending_early_fails(tmp_path):
+    session = Session("rc", RC, tmp_path)
+    with pytest.raises(SimulationError, match="ended early"):
+        session.send("quit")
+    session.close()

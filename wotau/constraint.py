@@ -1,0 +1,573 @@
+"""Setup and hold search."""
+
+from __future__ import annotations
+
+import math
+import re
+from dataclasses import dataclass, field
+from pathlib import Path
+from statistics import median
+from typing import Callable
+
+from .ngspice import Session, SimulationError, render
+from .nldm import MAX_STEP_S, TBASE_S, CellPorts, Thresholds, _fixed_sources
+
+#: Push-out candidates of the definition study (% of CK-to-Q with the data far away)
+CANDIDATES_PCT = (1.0, 2.0, 5.0, 10.0)
+
+#: The chosen push-outs, one for setup and one for hold
+SETUP_PUSHOUT_PCT = 10.0
+HOLD_PUSHOUT_PCT = 10.0
+
+MAX_EVALUATIONS = 12
+TOLERANCE_PS = 0.1
+
+#: Own check: the bound at the written value is the push-out plus this margin, and the
+#: second run sits this far toward the violating side.
+CHECK_MARGIN_PS = 1.0
+CHECK_STEP_PS = 1.0
+
+#: Clock edge and data settle time around the measured edge (s)
+SETTLE_S = 1e-9
+
+#: Search score: the push-out's share of its limit below which the log turns linear, and
+#: the score of a value never taken or lost. A low ceiling keeps Brent's interpolation
+#: from being thrown far to the safe side by a failed run.
+TANGENT_AT = 0.05
+CEILING = math.log(3.0)
+
+TIMING_TYPES = ("setup_rising", "hold_rising")
+EDGES = ("rise", "fall")
+
+
+class SearchError(SimulationError):
+    """A constraint point whose bracket does not hold or whose search ran out of evaluations."""
+
+
+# Root search
+
+
+@dataclass
+class Search:
+    """A finished search: the written value is the safe end of the last bracket."""
+    safe: float
+    unsafe: float
+    evaluations: list[tuple[float, float]] = field(default_factory=list)
+
+    @property
+    def value(self) -> float:
+        return self.safe
+
+
+def brent(fn: Callable[[float], float], safe: float, unsafe: float,
+          tolerance: float = TOLERANCE_PS, max_evaluations: int = MAX_EVALUATIONS) -> Search:
+    """Brent's method (zeroin) on fn, which is <= 0 where the criterion is met.
+
+    Both ends are evaluated first: the safe end must meet the criterion and the unsafe
+    end miss it. Stops when the bracket is at most ``tolerance`` wide, and fails past
+    ``max_evaluations`` evaluations, the two ends included.
+    """
+    trace: list[tuple[float, float]] = []
+
+    def f(x: float) -> float:
+        if len(trace) >= max_evaluations:
+            raise SearchError(f"no bracket of {tolerance:g} within {max_evaluations} "
+                              f"evaluations; last {trace[-2:]}")
+        y = fn(x)
+        if math.isnan(y):
+            raise SearchError(f"criterion undecided at {x:g}")
+        trace.append((x, y))
+        return y
+
+    fs = f(safe)
+    if not fs <= 0:
+        raise SearchError(f"the safe end {safe:g} misses the criterion ({fs:g})")
+    fu = f(unsafe)
+    if not fu > 0:
+        raise SearchError(f"the unsafe end {unsafe:g} meets the criterion ({fu:g})")
+
+    eps = 2.0 ** -52
+    a, fa, b, fb = unsafe, fu, safe, fs
+    c, fc = a, fa
+    d = e = b - a
+    while True:
+        if abs(fc) < abs(fb):
+            a, b, c = b, c, b
+            fa, fb, fc = fb, fc, fb
+        tol1 = 2 * eps * abs(b) + 0.5 * tolerance
+        xm = 0.5 * (c - b)
+        if abs(xm) <= tol1 or fb == 0:
+            break
+        if abs(e) >= tol1 and abs(fa) > abs(fb):
+            s = fb / fa
+            if a == c:
+                p, q = 2 * xm * s, 1 - s
+            else:
+                q, r = fa / fc, fb / fc
+                p = s * (2 * xm * q * (q - r) - (b - a) * (r - 1))
+                q = (q - 1) * (r - 1) * (s - 1)
+            if p > 0:
+                q = -q
+            p = abs(p)
+            if 2 * p < 3 * xm * q - abs(tol1 * q) and p < abs(0.5 * e * q):
+                e, d = d, p / q
+            else:
+                d = e = xm
+        else:
+            d = e = xm
+        a, fa = b, fb
+        b = b + d if abs(d) > tol1 else b + math.copysign(tol1, xm)
+        fb = f(b)
+        if (fb > 0) == (fc > 0):
+            c, fc = a, fa
+            d = e = b - a
+
+    if fb <= 0:
+        return Search(b, c, trace)
+    return Search(c, b, trace)
+
+
+# Criteria
+
+
+def pushout_limit_ps(nominal_ps: float, pct: float) -> float:
+    return nominal_ps * (1 + pct / 100)
+
+
+def pushout_score(ckq_ps: float, nominal_ps: float, pct: float) -> float:
+    """Logarithm of the push-out over its limit: <= 0 where the criterion is met.
+
+    The log makes the push-out near its limit close to linear in the data time, which
+    is what Brent's interpolation needs. Below a twentieth of the limit, where CK-to-Q
+    may even dip under the nominal, the log goes on as its tangent so that the score
+    stays smooth and falling. An infinite CK-to-Q (the value never taken, or lost)
+    scores a fixed ceiling.
+    """
+    if not math.isfinite(ckq_ps):
+        return CEILING
+    ratio = (ckq_ps - nominal_ps) / (pct / 100 * nominal_ps)
+    if ratio >= TANGENT_AT:
+        return min(math.log(ratio), CEILING)
+    return math.log(TANGENT_AT) + (ratio - TANGENT_AT) / TANGENT_AT
+
+
+def pass_fail_score(ckq_ps: float) -> float:
+    return 1.0 if not math.isfinite(ckq_ps) else -1.0
+
+
+# Deck geometry
+
+
+@dataclass(frozen=True)
+class Arc:
+    """One constraint table: D against a rising CLK, by timing type and data edge."""
+    timing_type: str
+    edge: str
+
+    def __post_init__(self):
+        if self.timing_type not in TIMING_TYPES:
+            raise ValueError(f"timing type {self.timing_type!r} is not one of {TIMING_TYPES}")
+        if self.edge not in EDGES:
+            raise ValueError(f"data edge {self.edge!r} is not one of {EDGES}")
+
+    @property
+    def setup(self) -> bool:
+        return self.timing_type == "setup_rising"
+
+    @property
+    def table(self) -> str:
+        return f"{self.edge}_constraint"
+
+    @property
+    def output_edge(self) -> str:
+        """Q's edge at the measured clock: the new value for setup, the old one kept for hold."""
+        rising_data = self.edge == "rise"
+        return "rise" if rising_data == self.setup else "fall"
+
+
+@dataclass(frozen=True)
+class Point:
+    """Times of one table point (s): full-swing ramps, clock period and the measured edge."""
+    trc: float
+    trd: float
+
+    @classmethod
+    def at(cls, related_ns: float, constrained_ns: float, th: Thresholds) -> "Point":
+        swing = th.slew_hi - th.slew_lo
+        return cls(related_ns * 1e-9 * th.slew_derate / swing,
+                   constrained_ns * 1e-9 * th.slew_derate / swing)
+
+    @property
+    def tp(self) -> float:
+        return 4 * max(self.trc, self.trd) + TBASE_S
+
+    @property
+    def t1(self) -> float:
+        return 0.2e-9 + self.tp + self.trc / 2
+
+    @property
+    def far_ps(self) -> float:
+        """Offset of the data far on the safe side; also the widest offset the deck allows."""
+        return (SETTLE_S + (self.trc + self.trd) / 2) * 1e12
+
+    @property
+    def tstop(self) -> float:
+        return self.t1 + self.far_ps * 1e-12 + self.trd / 2 + SETTLE_S
+
+
+def data_time(arc: Arc, point: Point, value_ps: float) -> float:
+    """When the constrained transition crosses 50% for a written value (s)."""
+    offset = value_ps * 1e-12
+    return point.t1 - offset if arc.setup else point.t1 + offset
+
+
+def violating_value(value_ps: float) -> float:
+    """The value one check step toward the violating side: later data for setup, an
+    earlier data change for hold. Both move the value down, whatever its sign."""
+    return value_ps - CHECK_STEP_PS
+
+
+def data_pwl(arc: Arc, vdd: float) -> str:
+    """The data source: level a is stored first for setup, b first for hold."""
+    a, b = (0.0, vdd) if arc.edge == "rise" else (vdd, 0.0)
+    if arc.setup:
+        return f"0 {a:g} {{t1-off-trd/2}} {a:g} {{t1-off+trd/2}} {b:g}"
+    return (f"0 {b:g} {{ts+tp/2+trc}} {b:g} {{ts+tp/2+trc+trd}} {a:g} "
+            f"{{t1+off-trd/2}} {a:g} {{t1+off+trd/2}} {b:g}")
+
+
+# Table search in one ngspice process
+
+
+@dataclass
+class TableResult:
+    name: str
+    arc: Arc
+    values_ps: list[list[float]]
+    nominal_ps: list[list[float]]
+    evaluations: list[list[int]]
+    transients: int
+    cpu_s: float
+    folder: Path
+
+
+class Bench:
+    """One interactive ngspice process on one constraint deck, a transient a call."""
+
+    def __init__(self, name: str, arc: Arc, cp: CellPorts, corner, header: str, netlist: Path,
+                 out: str, load_pf: float, th: Thresholds, folder: Path,
+                 other_outputs: tuple[str, ...] = ()):
+        self.arc, self.th, self.vdd = arc, th, corner.vdd
+        self.out, self.clock_pin = out, cp.clock
+        self.count = 0
+        first = Point(1e-11, 1e-11)
+        loads = "\n".join(f"CL_{o} {o} 0 {load_pf * 1e-12:.6e}" for o in other_outputs)
+        deck = render(
+            "constraint.sp", timing_type=arc.timing_type, edge=arc.edge, dpin=cp.data,
+            cpin=cp.clock, cell=cp.cell, corner=corner.name, header=header,
+            netlist=str(netlist), trc0=f"{first.trc:.6e}", trd0=f"{first.trd:.6e}",
+            tp0=f"{first.tp:.6e}", off0="0", vdd=f"{corner.vdd:g}",
+            fixed_sources=_fixed_sources(cp, corner.vdd), data_pwl=data_pwl(arc, corner.vdd),
+            ports=" ".join(cp.ports), out=out, cload=f"{load_pf * 1e-12:.6e}",
+            other_loads=loads)
+        self.session = Session(name, deck, folder)
+        self.point: Point | None = None
+
+    def move(self, point: Point) -> None:
+        self.point = point
+        self.session.send(f"alterparam trc={point.trc!r}\nalterparam trd={point.trd!r}\n"
+                          f"alterparam tp={point.tp!r}")
+
+    def ckq_ps(self, value_ps: float) -> float:
+        """CK-to-Q (ps) with the data at value_ps; infinite where Q misses its final level."""
+        point = self.point
+        if abs(value_ps) > point.far_ps:
+            raise SearchError(f"offset {value_ps:g} ps is beyond the deck's {point.far_ps:.1f} ps")
+        self.count += 1
+        n = self.count
+        vmid = self.th.delay * self.vdd
+        step = min(min(point.trc, point.trd) / 20, MAX_STEP_S)
+        lines = self.session.send(
+            f"alterparam off={value_ps * 1e-12!r}\nreset\n"
+            f"tran {step:.3e} {point.tstop!r}\n"
+            f"meas tran ckq_e{n} trig v({self.clock_pin}) val={vmid:g} rise=2 "
+            f"targ v({self.out}) val={vmid:g} {self.arc.output_edge}=1 td={point.t1 - point.trc / 2!r}\n"
+            f"meas tran level_e{n} find v({self.out}) at={point.tstop - 1e-12!r}\n"
+            "destroy all",
+            may_fail=(f"ckq_e{n}",))
+        ckq = _figure(lines, f"ckq_e{n}")
+        level = _figure(lines, f"level_e{n}")
+        if level is None:
+            raise SimulationError(f"{self.session.name}: no final level at offset {value_ps:g} ps")
+        want = (self.vdd if self.arc.output_edge == "rise" else 0.0)
+        if ckq is None or abs(level - want) > 0.1 * self.vdd:
+            return math.inf
+        return ckq * 1e12
+
+    def close(self) -> float:
+        self.session.close()
+        return self.session.cpu_s
+
+
+def _figure(lines: list[str], name: str) -> float | None:
+    pattern = re.compile(rf"^\s*{name}\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)")
+    found = [float(m[1]) for m in map(pattern.match, lines) if m]
+    if len(found) > 1:
+        raise SimulationError(f"figure {name} printed {len(found)} times")
+    return found[0] if found else None
+
+
+def bracket(i: int, j: int, values: list[list[float]], points: list[list[Point]],
+            nominal_ps: float) -> tuple[float, float]:
+    """(safe, unsafe) ends of point (i, j), seeded by the points searched before it.
+
+    The table's first point has no neighbour and takes the nominal CK-to-Q either side
+    of zero. Along the first row and column the seed carries the last step on, or, for
+    the second point, stays at the neighbour's value with room for the ramp's move.
+    Inner points add the row above's step to their left neighbour.
+    """
+    point = points[i][j]
+    if i == 0 and j == 0:
+        seed, half = 0.0, nominal_ps + (point.trc + point.trd) / 2 * 1e12
+    elif i == 0 or j == 0:
+        line = [values[0][k] for k in range(j)] if i == 0 else [values[k][0] for k in range(i)]
+        if len(line) == 1:
+            before = points[0][j - 1] if i == 0 else points[i - 1][0]
+            moved = 0.3 * abs(point.trd - before.trd) + 0.15 * abs(point.trc - before.trc)
+            seed, half = line[0], 20.0 + moved * 1e12
+        else:
+            step = line[-1] - line[-2]
+            seed, half = line[-1] + step, 20.0 + 0.8 * abs(step)
+    else:
+        step = values[i - 1][j] - values[i - 1][j - 1]
+        seed, half = values[i][j - 1] + step, 10.0 + 0.25 * abs(step)
+    far = point.far_ps
+    return min(seed + half, far), max(seed - half, -far)
+
+
+@dataclass
+class TableJob:
+    """The search of one constraint table, all its points in one ngspice process.
+
+    ``pct`` is the push-out criterion; None searches the pass/fail edge instead.
+    """
+    name: str
+    arc: Arc
+    cp: CellPorts
+    corner: object
+    header: str
+    netlist: Path
+    out: str
+    related_ns: list[float]
+    constrained_ns: list[float]
+    load_pf: float
+    th: Thresholds
+    pct: float | None
+    other_outputs: tuple[str, ...] = ()
+    max_evaluations: int = MAX_EVALUATIONS
+
+    def run(self, folder: Path) -> TableResult:
+        bench = Bench(self.name, self.arc, self.cp, self.corner, self.header, self.netlist,
+                      self.out, self.load_pf, self.th, folder, self.other_outputs)
+        shape = (len(self.related_ns), len(self.constrained_ns))
+        values = [[math.nan] * shape[1] for _ in range(shape[0])]
+        nominal = [[math.nan] * shape[1] for _ in range(shape[0])]
+        counts = [[0] * shape[1] for _ in range(shape[0])]
+        points = [[Point.at(r, c, self.th) for c in self.constrained_ns] for r in self.related_ns]
+        try:
+            for i in range(shape[0]):
+                for j in range(shape[1]):
+                    self._search(bench, i, j, points, values, nominal, counts)
+        finally:
+            cpu = bench.close()
+        return TableResult(self.name, self.arc, values, nominal, counts,
+                           bench.session.transients, cpu, folder)
+
+    def _search(self, bench, i, j, points, values, nominal, counts) -> None:
+        point = points[i][j]
+        bench.move(point)
+        nominal[i][j] = bench.ckq_ps(point.far_ps)
+        if not math.isfinite(nominal[i][j]):
+            raise SearchError(f"{self.name} point ({i}, {j}): the data far from the edge "
+                              "is not stored")
+        safe, unsafe = bracket(i, j, values, points, nominal[i][j])
+        if self.pct is None:
+            def score(v):
+                return pass_fail_score(bench.ckq_ps(v))
+        else:
+            def score(v, nom=nominal[i][j], pct=self.pct):
+                return pushout_score(bench.ckq_ps(v), nom, pct)
+        try:
+            search = brent(score, safe, unsafe, max_evaluations=self.max_evaluations)
+        except SearchError as error:
+            raise SearchError(f"{self.name} point ({i}, {j}): {error}") from None
+        values[i][j] = search.value
+        counts[i][j] = len(search.evaluations)
+
+
+# Definition study
+
+
+def choose(medians: dict[float, float], working: set[float]) -> float:
+    """The candidate with the least median error among those that signoff's arcs finds working."""
+    eligible = {pct: m for pct, m in medians.items() if pct in working}
+    if not eligible:
+        raise ValueError("no candidate is found working")
+    if any(not math.isfinite(m) for m in eligible.values()):
+        raise ValueError(f"a median is not a number: {eligible}")
+    return min(sorted(eligible), key=lambda pct: eligible[pct])
+
+
+def median_error_pct(own: list[float], kit: list[float]) -> float:
+    """Median of |own - kit| / |kit| in percent over paired entries."""
+    if len(own) != len(kit) or not own:
+        raise ValueError(f"{len(own)} entries against {len(kit)} of the kit's")
+    if any(k == 0 for k in kit):
+        raise ValueError("a kit entry is zero, so its relative error is undefined")
+    return median(abs(o - k) / abs(k) * 100 for o, k in zip(own, kit))
+
+
+# Written tables
+
+
+@dataclass(frozen=True)
+class WrittenTable:
+    """A setup or hold table as a Liberty file holds it (ns)."""
+    cell: str
+    pin: str
+    related_pin: str
+    arc: Arc
+    index_1: tuple[float, ...]
+    index_2: tuple[float, ...]
+    values: tuple[tuple[float, ...], ...]
+
+    @property
+    def key(self) -> str:
+        return f"{self.cell}/{self.pin}-{self.related_pin}/{self.arc.timing_type}/{self.arc.table}"
+
+
+def _text(value) -> str:
+    if isinstance(value, list):
+        return ", ".join(_text(v) for v in value)
+    return str(getattr(value, "value", value)).strip('"')
+
+
+def _numbers(value, what: str) -> tuple[float, ...]:
+    try:
+        return tuple(float(x) for x in _text(value).replace("\\", " ").split(",") if x.strip())
+    except ValueError:
+        raise SimulationError(f"{what}: {_text(value)!r} is not a list of numbers") from None
+
+
+def cell_constraints(cell_group) -> list[WrittenTable]:
+    """Every setup_rising and hold_rising table of a parsed Liberty cell group."""
+    cell = _text(cell_group.args[0])
+    found = []
+    for pin in cell_group.get_groups("pin"):
+        for timing in pin.get_groups("timing"):
+            kind = timing.get_attributes("timing_type")
+            if len(kind) != 1 or _text(kind[0]) not in TIMING_TYPES:
+                continue
+            related = _text(timing.get_attributes("related_pin")[0])
+            for edge in EDGES:
+                for table in timing.get_groups(f"{edge}_constraint"):
+                    where = f"{cell} pin {_text(pin.args[0])} {_text(kind[0])} {edge}_constraint"
+                    index_1 = _numbers(table.get_attributes("index_1")[0], f"{where} index_1")
+                    index_2 = _numbers(table.get_attributes("index_2")[0], f"{where} index_2")
+                    rows = table.get_attributes("values")[0]
+                    rows = rows if isinstance(rows, list) else [rows]
+                    values = tuple(_numbers(row, f"{where} values") for row in rows)
+                    if len(values) != len(index_1) or any(len(r) != len(index_2) for r in values):
+                        raise SimulationError(f"{where}: values do not fit the index")
+                    found.append(WrittenTable(cell, _text(pin.args[0]), related,
+                                              Arc(_text(kind[0]), edge), index_1, index_2, values))
+    return found
+
+
+def library_constraints(path: Path) -> list[WrittenTable]:
+    """Every setup_rising and hold_rising table of a Liberty file."""
+    from liberty.parser import parse_liberty
+    try:
+        library = parse_liberty(Path(path).read_text())
+    except OSError as error:
+        raise SimulationError(f"cannot read {path}: {error}") from None
+    except Exception as error:  # liberty-parser raises several kinds
+        raise SimulationError(f"liberty-parser cannot read {path}: {error}") from None
+    return [t for cell in library.get_groups("cell") for t in cell_constraints(cell)]
+
+
+# Own check
+
+
+@dataclass
+class CheckResult:
+    """One written value run again: at the value, and one step toward the violating side."""
+    key: str
+    point: tuple[int, int]
+    value_ps: float
+    nominal_ps: float
+    pct: float
+    at_value_ps: float
+    past_ps: float
+
+    @property
+    def limit_ps(self) -> float:
+        return pushout_limit_ps(self.nominal_ps, self.pct)
+
+    @property
+    def meets(self) -> bool:
+        return self.at_value_ps <= self.limit_ps + CHECK_MARGIN_PS
+
+    @property
+    def misses_past(self) -> bool:
+        return self.past_ps > self.limit_ps
+
+    @property
+    def passed(self) -> bool:
+        return self.meets and self.misses_past
+
+    def line(self) -> str:
+        verdict = "pass" if self.passed else "FAIL"
+        return (f"{verdict}  {self.key} at {self.point}: value {self.value_ps:.2f} ps, "
+                f"CK-to-Q {self.at_value_ps:.2f} ps (bound {self.limit_ps + CHECK_MARGIN_PS:.2f}); "
+                f"at {violating_value(self.value_ps):.2f} ps {self.past_ps:.2f} ps "
+                f"(must exceed {self.limit_ps:.2f})")
+
+
+@dataclass
+class CheckJob:
+    """The own check of one written table at one grid point, in its own ngspice process."""
+    name: str
+    table: WrittenTable
+    point: tuple[int, int]
+    cp: CellPorts
+    corner: object
+    header: str
+    netlist: Path
+    out: str
+    load_pf: float
+    th: Thresholds
+    pct: float
+    other_outputs: tuple[str, ...] = ()
+
+    def run(self, folder: Path) -> CheckResult:
+        i, j = self.point
+        value = self.table.values[i][j] * 1000
+        bench = Bench(self.name, self.table.arc, self.cp, self.corner, self.header,
+                      self.netlist, self.out, self.load_pf, self.th, folder, self.other_outputs)
+        try:
+            point = Point.at(self.table.index_1[i], self.table.index_2[j], self.th)
+            bench.move(point)
+            nominal = bench.ckq_ps(point.far_ps)
+            if not math.isfinite(nominal):
+                raise SimulationError(f"{self.name}: the data far from the edge is not stored")
+            at_value = bench.ckq_ps(value)
+            past = bench.ckq_ps(violating_value(value))
+        finally:
+            bench.close()
+        return CheckResult(self.table.key, self.point, value, nominal, self.pct, at_value, past)
+
+
+def check_point(table: WrittenTable) -> tuple[int, int]:
+    """The grid point that the own check runs: the middle of the table."""
+    return len(table.index_1) // 2, len(table.index_2) // 2
