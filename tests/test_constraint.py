@@ -36,9 +36,10 @@ def test_root_found_within_the_evaluation_count():
     print(f"  root {root:.3f} ps, written {search.value:.3f} ps, "
           f"{len(search.evaluations)} evaluations")
     assert len(search.evaluations) <= C.MAX_EVALUATIONS
+    assert score(search.value) <= 0, "the written value misses the push-out"
     assert search.unsafe < root <= search.value
-    assert search.value - search.unsafe <= C.TOLERANCE_PS
-    assert score(search.value) <= 0 < score(search.unsafe)
+    assert 0 < search.value - search.unsafe <= C.TOLERANCE_PS
+    assert score(search.unsafe) > 0
 
 
 def test_one_evaluation_short_fails():
@@ -159,10 +160,11 @@ def _points(n=3):
     return [[C.Point(ramps[i], ramps[j]) for j in range(n)] for i in range(n)]
 
 
-def test_first_point_bracket_spans_the_nominal():
+def test_first_point_bracket_from_half_a_nominal_below_to_one_above():
     points = _points()
     safe, unsafe = C.bracket(0, 0, [[math.nan] * 3] * 3, points, 300.0)
-    assert safe > 300.0 and unsafe < -300.0
+    assert safe == pytest.approx(300.0 + 1e-11 * 1e12)
+    assert unsafe == pytest.approx(-150.0 - 1e-11 * 1e12)
 
 
 def test_second_and_third_points_of_the_first_row():

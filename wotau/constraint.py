@@ -31,10 +31,9 @@ CHECK_STEP_PS = 1.0
 SETTLE_S = 1e-9
 
 #: Search score: the push-out's share of its limit below which the log turns linear, and
-#: the score of a value never taken or lost. A low ceiling keeps Brent's interpolation
-#: from being thrown far to the safe side by a failed run.
+#: the score of a value never taken or lost.
 TANGENT_AT = 0.05
-CEILING = math.log(3.0)
+CEILING = math.log(1e3)
 
 TIMING_TYPES = ("setup_rising", "hold_rising")
 EDGES = ("rise", "fall")
@@ -321,15 +320,20 @@ def bracket(i: int, j: int, values: list[list[float]], points: list[list[Point]]
             nominal_ps: float) -> tuple[float, float]:
     """(safe, unsafe) ends of point (i, j), seeded by the points searched before it.
 
-    The table's first point has no neighbour and takes the nominal CK-to-Q either side
-    of zero. Along the first row and column the seed carries the last step on, or, for
-    the second point, stays at the neighbour's value with room for the ramp's move.
-    Inner points add the row above's step to their left neighbour.
+    The table's first point has no neighbour. Its bracket runs from half the nominal
+    CK-to-Q below zero to a whole one above it, which holds every candidate's setup and
+    hold at the fastest transitions in the probes. Along the first row and column the
+    seed carries the last step on, or, for the second point, stays at the neighbour's
+    value with room for the ramps' move (setup and hold moved by up to about a quarter
+    of the data ramp's change and an eighth of the clock ramp's in the probes). Inner
+    points add the row above's step to their left neighbour.
     """
     point = points[i][j]
+    far = point.far_ps
     if i == 0 and j == 0:
-        seed, half = 0.0, nominal_ps + (point.trc + point.trd) / 2 * 1e12
-    elif i == 0 or j == 0:
+        ramps = (point.trc + point.trd) / 2 * 1e12
+        return min(nominal_ps + ramps, far), max(-nominal_ps / 2 - ramps, -far)
+    if i == 0 or j == 0:
         line = [values[0][k] for k in range(j)] if i == 0 else [values[k][0] for k in range(i)]
         if len(line) == 1:
             before = points[0][j - 1] if i == 0 else points[i - 1][0]
@@ -341,7 +345,6 @@ def bracket(i: int, j: int, values: list[list[float]], points: list[list[Point]]
     else:
         step = values[i - 1][j] - values[i - 1][j - 1]
         seed, half = values[i][j - 1] + step, 10.0 + 0.25 * abs(step)
-    far = point.far_ps
     return min(seed + half, far), max(seed - half, -far)
 
 

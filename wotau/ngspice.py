@@ -181,7 +181,7 @@ class Session:
 
 
 def _worker_run(args):
-    job, run_root = args
+    job, run_root = args[:2]
     ident = mp.current_process()._identity
     worker = f"w{ident[0] if ident else 0}"
     try:
@@ -228,8 +228,12 @@ def run_jobs(jobs: list[Job], run_root: Path, workers: int | None = None,
             bar.step()
         return results
     with mp.get_context("fork").Pool(workers) as pool:
-        it = pool.imap(_worker_run, [(j, str(run_root)) for j in jobs])
-        for i in range(len(jobs)):
-            results[i] = next(it)
+        for i, result in pool.imap_unordered(_indexed_run, [(j, str(run_root), i)
+                                                            for i, j in enumerate(jobs)]):
+            results[i] = result
             bar.step()
     return results
+
+
+def _indexed_run(args):
+    return args[2], _worker_run(args)
