@@ -3,7 +3,7 @@ ${header}
 .include "${netlist}"
 .option method=gear reltol=1e-4 seed=1
 .param trc=${trc0} trd=${trd0} tp=${tp0} off=${off0}
-.param ts=0.2n
+.param ts=${ts}
 .param t1={ts+tp+trc/2}
 
 * supplies and held inputs

@@ -23,13 +23,13 @@ report or a cost is off but no figure is wrong.
    * - R1
      - Rebuilding the whole shipped-corner Liberty in CI, metastability included, takes hours.
      - medium
-     - CI rebuilds a cell-only sample, ``dfxtp_1`` at ``tt_025C_1v80`` (CK-to-Q tables and pin capacitances now, setup and hold when they exist), with no metastability.
+     - CI rebuilds a cell-only sample, ``dfxtp_1`` at ``tt_025C_1v80`` (CK-to-Q tables, setup, hold and pin capacitances), with no metastability.
      - ``.ci/run`` builds ``build/rebuilt/``, and signoff's ``rebuilt`` check compares it with ``lib/rebuilt/``.
    * - R2
      - Bisecting 459 constraint points a corner costs six times the budget.
      - medium
      - Brent's method on the CK-to-Q push-out, seeded by the neighbouring point, at most 12 evaluations, one ngspice process a table.
-     - Not built yet (issue 9); ``part:constraint`` in ``signoff/pending``.
+     - ``tests/test_constraint.py`` (the search on a synthetic push-out curve, the evaluation limit and the bracket check); the evaluation counts of every table are in ``reports/constraint-study/``.
    * - R3
      - The balance bisection chases a precision that doubles cannot hold, over long runs.
      - medium
@@ -89,7 +89,7 @@ report or a cost is off but no figure is wrong.
      - The own constraint check stepped to the safe side of a negative hold.
      - high
      - Step 1 ps toward the violating side: later data for setup and recovery, an earlier change for hold and removal, whatever the sign.
-     - Not built yet (issue 9); ``part:constraint``.
+     - Setup and hold: ``tests/test_constraint.py`` (a negative hold and a positive setup) and ``tests/test_constraint_check.py`` (the written tables in ngspice). Recovery and removal: not built yet (issue 11).
    * - D3
      - The side checks of the unseen offsets sat below the numerical floor.
      - medium
@@ -99,7 +99,7 @@ report or a cost is off but no figure is wrong.
      - Removal and the non-sequential constraints have no CK-to-Q to push out.
      - medium
      - For arcs whose safe side has no output edge, Q must stay within 10% of the swing of its kept level.
-     - Not built yet (issues 9 and 11); ``part:constraint``.
+     - The criterion is stated in ``doc/constraint-definition.md``; the arcs are not built yet (issue 11); ``part:constraint``.
    * - D5
      - Replay could not compare the capture clock's arrival.
      - low
@@ -109,7 +109,7 @@ report or a cost is off but no figure is wrong.
      - A pass/fail setup sits at the edge of the metastable window, so data meeting it with zero slack launches far later than the CK-to-Q table says, and STA passes a failing path.
      - high
      - Pass/fail is no candidate; setup and hold are chosen among CK-to-Q push-outs of 1 to 10%, and CI runs the cell at each written value.
-     - Not built yet (issue 9); ``review:C1`` and ``part:constraint``.
+     - ``tests/test_constraint_check.py`` runs each written table at its middle point in ngspice; ``doc/constraint-definition.md`` gives the pass/fail values beside the chosen ones.
    * - C2
      - For one data edge, Q may follow the hovering master early, so the side that the plan fitted stops growing.
      - high
@@ -142,3 +142,12 @@ Faults found while building the flow
    * - CK-to-Q time step
      - With a 20 ps largest step, ``meas`` interpolated across so few points that the 20-80% output transition came out up to 13% long (slew 0.65 ns, load 1.3 fF: 43.6 ps against 38.4 ps at a 0.2 ps step), and the kit's 7 x 7 grid seemed too coarse to interpolate.
      - Fixed: the largest step is 2 ps. ``tests/test_nldm.py`` compares one point with a 0.2 ps run, and ``reports/index-study/`` shows the kit grid within a third of the arcs bound.
+   * - constraint search budget
+     - With a first bracket spanning the deck's whole range (about 1 ns either side), the first point of the 1% hold table (D rising) took 13 evaluations and failed. CK-to-Q there wanders by up to 0.6% on the safe side, so Brent's interpolation helps little until the bracket is small.
+     - Fixed: the first bracket runs from half a nominal CK-to-Q below zero to one above it, and the seeds follow the neighbouring points (``doc/constraint-definition.md``). The chosen tables took at most 11 evaluations a point (``reports/constraint-study/``).
+   * - small push-outs at slow clocks
+     - With a 1.5 ns clock transition, CK-to-Q stays 2.2 to 2.3% above its far-data value over 175 ps of setup, so a 1% or 2% setup lies hundreds of picoseconds from the window on a near-flat curve, and the seeded bracket missed it.
+     - Recorded in the definition study: the 1% and 2% setup tables missed and were not scored. The chosen 10% is not affected.
+   * - failed measure read as a node
+     - In a probe deck, a ``meas`` named ``q`` failed and ``$&q`` then printed the waveform of node Q, which a reader could have taken as the measure.
+     - Fixed: each evaluation's measures have their own names and are read from the ``meas`` line itself; a measure that may fail is named to the session, and any other error fails the run (``tests/test_session.py``).

@@ -61,10 +61,30 @@ What is written
    * - timing of ``Q``
      - ``rising_edge`` on ``CLK`` with ``cell_rise``, ``cell_fall``, ``rise_transition``
        and ``fall_transition``
+   * - timing of ``D``
+     - ``setup_rising`` and ``hold_rising`` on ``CLK``, each with ``rise_constraint`` and
+       ``fall_constraint``
 
 The delay and transition tables use the index of the kit's table of the same arc. An
 arc or cell whose measurement fails is left out of the Liberty, and the command exits 1.
-Nothing is ever filled with a default value.
+Nothing is ever filled with a default value. A setup or hold table that fails is left out
+alone; a cell whose CK-to-Q or capacitance fails is left out whole.
+
+Setup and hold
+--------------
+
+A written setup or hold is the data time at which CK-to-Q has grown by 10% over its value
+with the data far from the edge. Data that meets the setup with zero slack therefore
+launches at most 10% later than the CK-to-Q table says. ``doc/constraint-definition.md``
+gives the definition, the study that chose it, how each point is searched, and what the
+own check of the written tables catches. To run that check on a Liberty you have written:
+
+.. code-block:: sh
+
+   wotau check-constraints --corner tt_025C_1v80 --lib lib/wotau_sky130_fd_sc_hd__tt_025C_1v80.lib
+
+It runs each setup and hold table again at the middle of its grid, at the written value
+and 1 ps toward the violating side, and exits 1 when a table fails.
 
 Extracting netlists
 -------------------

@@ -269,10 +269,10 @@ def check_constraints(corner_name: str, library: Path, jobs: int | None = None):
     header = kit.header_facts(corner.name)
     thresholds = nldm.Thresholds.from_header(header)
     model_header = corner.model_header()
+    structures = {cell: kit.cell_structure(corner.name, cell) for cell in {t.cell for t in tables}}
     checks = []
     for table in tables:
-        structure = kit.cell_structure(corner.name, table.cell)
-        outputs = _clocked_outputs(structure)
+        outputs = _clocked_outputs(structures[table.cell])
         loads = _grid(dict(outputs)["Q"], header)[1]
         cell_ports = nldm.CellPorts(table.cell, kit_port_order(table.cell))
         if (table.pin, table.related_pin) != (cell_ports.data, cell_ports.clock):

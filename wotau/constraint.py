@@ -30,6 +30,9 @@ CHECK_STEP_PS = 1.0
 #: Clock edge and data settle time around the measured edge (s)
 SETTLE_S = 1e-9
 
+#: Start of the first clock edge (s)
+TSTART_S = 0.2e-9
+
 #: Search score: the push-out's share of its limit below which the log turns linear, and
 #: the score of a value never taken or lost.
 TANGENT_AT = 0.05
@@ -202,7 +205,7 @@ class Point:
 
     @property
     def t1(self) -> float:
-        return 0.2e-9 + self.tp + self.trc / 2
+        return TSTART_S + self.tp + self.trc / 2
 
     @property
     def far_ps(self) -> float:
@@ -227,7 +230,12 @@ def violating_value(value_ps: float) -> float:
 
 
 def data_pwl(arc: Arc, vdd: float) -> str:
-    """The data source: level a is stored first for setup, b first for hold."""
+    """The data source, as ngspice PWL pairs.
+
+    Setup keeps the old level until the constrained edge. Hold stores the new level at
+    edge 0, goes back to the old one while the clock is low, and changes again at the
+    constrained edge.
+    """
     a, b = (0.0, vdd) if arc.edge == "rise" else (vdd, 0.0)
     if arc.setup:
         return f"0 {a:g} {{t1-off-trd/2}} {a:g} {{t1-off+trd/2}} {b:g}"
@@ -265,7 +273,7 @@ class Bench:
             "constraint.sp", timing_type=arc.timing_type, edge=arc.edge, dpin=cp.data,
             cpin=cp.clock, cell=cp.cell, corner=corner.name, header=header,
             netlist=str(netlist), trc0=f"{first.trc:.6e}", trd0=f"{first.trd:.6e}",
-            tp0=f"{first.tp:.6e}", off0="0", vdd=f"{corner.vdd:g}",
+            tp0=f"{first.tp:.6e}", off0="0", ts=f"{TSTART_S:.6e}", vdd=f"{corner.vdd:g}",
             fixed_sources=_fixed_sources(cp, corner.vdd), data_pwl=data_pwl(arc, corner.vdd),
             ports=" ".join(cp.ports), out=out, cload=f"{load_pf * 1e-12:.6e}",
             other_loads=loads)

@@ -8,10 +8,10 @@ fails leaves a hole that is listed in `signoff/pending`, never a default.
 
 The cells are `sky130_fd_sc_hd__dfxtp_1`, `dfxtp_4`, `dfrtp_2`, `dfbbp_1`, `sdfxtp_2` and
 `edfxtp_1`. Today the flow writes `dfxtp_1` at the shipped corner `tt_025C_1v80`, where
-the kit's own tables can judge it: its CLK-to-Q delay and transition tables and its input
-pin capacitances. Setup and hold, the other five cells, the new corners, the
-metastability constants (tau and T0) and the MTBF sign-off script are not built yet;
-`signoff/pending` lists each of them.
+the kit's own tables can judge it: its CLK-to-Q delay and transition tables, its setup
+and hold tables for D, and its input pin capacitances. The other five cells, the
+asynchronous arcs and pulse width, the new corners, the metastability constants (tau and
+T0) and the MTBF sign-off script are not built yet; `signoff/pending` lists each of them.
 
 ## Set-up on a fresh machine
 
@@ -34,6 +34,7 @@ Pass the tests:
 | `wotau corners` | lists the kit's shipped corners, grouped by their operating conditions |
 | `wotau extract [--cells ...]` | extracts the RC netlists into `netlists/` with Magic |
 | `wotau characterise --corner C [--cells ...] [--jobs N] [--out DIR]` | measures the cells at corner C and writes `lib/wotau_sky130_fd_sc_hd__C.lib` |
+| `wotau check-constraints --corner C [--lib FILE]` | runs each written setup and hold table again in ngspice at one grid point |
 | `signoff run signoff/wotau.toml` | signs off the written Liberty (`liberty`, `logic`, `arcs`, `reference`, `rebuilt`) |
 
 `python3 -m wotau` is the same command as `wotau`. Use it where the copy of the package
@@ -62,6 +63,12 @@ midpoints is 0.33 times signoff's between-point bound of 5% or 2 ps (`cell_fall`
 Pin capacitance is the charge into the pin over a full swing, divided by VDD, measured
 with the clock low (for D) or D low (for CLK).
 
+Setup and hold are the data times at which CK-to-Q has grown by 10% over its value with
+the data far from the edge, found by Brent's method to 0.1 ps on the kit's 3 x 3 index,
+one ngspice process a table. `doc/constraint-definition.md` gives the definition, the
+study that chose it among push-outs of 1, 2, 5 and 10%, the search and the own check that
+CI runs on every written table (`tests/test_constraint_check.py`).
+
 Two tests check these measurements against a second simulation of their own.
 `tests/test_nldm.py` runs one table point (fastest input transition, lightest load) again
 with a 0.2 ps step and measures the saved waveform in Python, and
@@ -78,14 +85,24 @@ deb8caf: 9.16%. The margin is thin. The extracted netlist gives the port nets mo
 capacitance than a lumped extraction would, and the measured transitions are slower than
 the kit's, which is an open item in `signoff/pending` (`extraction:port-capacitance`).
 
+Constraints median of `dfxtp_1` at `tt_025C_1v80`, which signoff records with no bound
+(`kit_median_error_tt_025C_1v80_constraints_pct`), at commit ba3adc9: 18.455% over the 36
+setup and hold entries. The kit's setup tables lie near the pass/fail edge, which is no
+candidate here; `doc/constraint-definition.md` explains the difference.
+
 Benchmark of `wotau characterise --corner tt_025C_1v80 --cells sky130_fd_sc_hd__dfxtp_1`
-at commit deb8caf, with 8 workers on an 8-core machine, 41 s wall time:
+at commit ba3adc9, with 8 workers on an 8-core machine:
 
 | table | ngspice processes | transients | CPU s |
 |---|---|---|---|
-| `Q-CLK/rising_edge` | 7 | 49 | 187.3 |
-| `capacitance` | 1 | 1 | 2.4 |
-| total | 8 | 50 | 189.6 |
+| `D-CLK/setup_rising` | 2 | 172 | 563.2 |
+| `D-CLK/hold_rising` | 2 | 156 | 521.0 |
+| `Q-CLK/rising_edge` | 7 | 49 | 148.4 |
+| `capacitance` | 1 | 1 | 1.5 |
+| total | 12 | 378 | 1234.2 |
+
+The constraint tables are the long pole: each is one process of 70 to 95 transients,
+so the run takes about as long as its slowest table.
 
 ## Sign-off and CI
 
@@ -98,18 +115,23 @@ rebuilds the `dfxtp_1` sample into `build/rebuilt/`, runs signoff, prints
 a pending row names an accuracy gate.
 
 The faults under `tests/faults/` are deliberate test bugs, each planted by signoff in a
-copy of the project: CLK-to-Q rise and fall tables swapped by the writer, and the
-transition measured from 10% to 90% instead of the header's thresholds. Each must make
-signoff's `arcs` fail.
+copy of the project. Three must make signoff's `arcs` fail: CLK-to-Q rise and fall tables
+swapped by the writer, the transition measured from 10% to 90% instead of the header's
+thresholds, and the setup and hold tables swapped by the writer. The fourth, the
+constraint search writing the unsafe end of its last bracket, moves each value by at most
+0.1 ps, under any check of the written tables, so it must make `tests/test_constraint.py`
+fail instead.
 
 ## Layout
 
 | folder | holds |
 |---|---|
-| `wotau/` | the package: `kit.py`, `corner.py`, `extract.py`, `ngspice.py`, `nldm.py`, `capacitance.py`, `liberty.py`, `characterise.py`, `cli.py` |
+| `wotau/` | the package: `kit.py`, `corner.py`, `extract.py`, `ngspice.py`, `nldm.py`, `constraint.py`, `capacitance.py`, `liberty.py`, `characterise.py`, `cli.py` |
 | `decks/` | ngspice deck templates and Magic's extraction script |
 | `netlists/` | the extracted RC netlists, one a cell |
 | `lib/` | the written Liberty; `lib/rebuilt/` is the sample that CI rebuilds |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `doc/` | the user guide and the review table |
+| `doc/` | the user guide, the setup and hold definition and the review table |
+| `reports/` | short reports of studies, each with the command and commit that made it |
+| `scripts/` | the index study, the constraint definition study and the CK-to-Q scan |
 | `tests/` | tests; `tests/cases/` holds inputs written here, `tests/faults/` the planted faults |

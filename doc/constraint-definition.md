@@ -1,0 +1,145 @@
+# Setup and hold definition
+
+WOTAU writes `setup_rising` and `hold_rising` tables of D against a rising CLK. A written
+value is the data time at which the flip-flop's CK-to-Q has grown by 10% over the same
+arc's CK-to-Q with the data far from the clock edge. Setup and hold share this one
+criterion, for both data edges, and every later pin, cell and corner takes it unchanged.
+You can therefore read a written setup as a promise to STA: data that meets it with zero
+slack launches the next stage at most 10% later than the CK-to-Q table says.
+
+## What a value means
+
+| quantity | definition |
+|---|---|
+| setup | time from D's 50% crossing to CLK's 50% crossing (data before the clock is positive) |
+| hold | time from CLK's 50% crossing to D's 50% crossing (a data change after the clock is positive) |
+| nominal CK-to-Q | CLK 50% to Q 50% with the data 1 ns plus half the two input ramps away, on the safe side |
+| push-out | CK-to-Q at the written value over the nominal, less one |
+| `rise_constraint`, `fall_constraint` | D rising, D falling |
+| index | the kit's 3 x 3 grid, `related_pin_transition` (CLK) by `constrained_pin_transition` (D) |
+
+For setup, the new value must be taken: Q leaves its old level at the measured edge. For
+hold, the old value must be kept: Q takes the value that D held before its change. A run
+in which Q does not end within 10% of the swing of the level it should reach counts as
+an infinite push-out. Q is loaded by 0.5 fF, the lightest load of the kit's CK-to-Q
+index. The inputs are linear ramps timed by their 20-80% transition, the shape of the
+kit's `ramp` driver waveform, and the thresholds come from the kit's header.
+
+The safe side is earlier data for setup and a later data change for hold, so in both
+tables a larger value is safer, whatever its sign.
+
+## The definition study
+
+The candidates were fixed before any was scored: CK-to-Q push-outs of 1, 2, 5 and 10%,
+for setup and for hold apart. Each was scored by its median error against the kit's
+tables at `tt_025C_1v80` (the median of |own - kit| / |kit| over the 18 entries of the
+rise and fall tables). The least among the candidates with which signoff's `arcs` finds
+the cell working was chosen.
+
+| candidate | setup median | hold median | signoff `arcs` |
+|---|---|---|---|
+| 1% | table missed | 51.5% | hold works (setup not written) |
+| 2% | table missed | 34.4% | hold works (setup not written) |
+| 5% | 31.2% | 18.3% | setup and hold work |
+| 10% | **19.0%** | **14.8%** | setup and hold work |
+| pass/fail, the window's edge (not a candidate) | 9.6% | 29.3% | not run |
+
+The choice is 10% for setup and 10% for hold. This is also the push-out that the kit's
+timing groups name in `violation_delay_degrade_pct`, although its setup tables lie near
+the pass/fail edge rather than at 10% (at CLK 10 ps and D 10 ps, D rising: 50.8 ps in the
+kit, 46.1 ps pass/fail, 76.6 ps at 10%). Pass/fail is no candidate, because data that
+meets a pass/fail setup with zero slack launches with a CK-to-Q far beyond the table.
+
+The 1% and 2% setup tables missed. At CLK 1.5 ns and D 10 ps (D falling), the bracket
+seeded from the points above did not hold the root, and the search stopped with no value,
+as it must. A scan of that point shows why. With a 1.5 ns clock transition, CK-to-Q stays
+2.2 to 2.3% above the nominal for every setup from 0 to 175 ps and falls under 1% only
+between 375 and 400 ps, so a 1% or 2% setup there sits hundreds of picoseconds from the window on a
+near-flat curve. The two candidates were not scored. By reasoning, not measurement, they
+could not have won. Coming from the safe side, CK-to-Q reaches a 1% or 2% push-out no
+nearer the window than a 5% one, so their setups are no smaller than the 5% setups, and
+every 5% setup already lies above the kit's.
+
+Runs:
+
+- The study, `python3 scripts/constraint_study.py` at commit 82611b0, wrote every table,
+  the pass/fail values and the medians to `reports/constraint-study/dfxtp_1-tt_025C_1v80.md`.
+- The scan, `python3 scripts/constraint_scan.py setup_rising fall --related 1.5
+  --constrained 0.01 --start -100 --stop 500 --step 25` at commit ba3adc9, is
+  `reports/constraint-study/scan-setup-fall-clk1500-d10.md`.
+- signoff's `arcs` on each candidate's library from that study run, for N in 1, 2, 5
+  and 10: `signoff run signoff/wotau.toml --only arcs -D libdir=build/constraint-study/pN
+  --out build/study-signoff/pN -v` (signoff 1.6c). Each item passed. signoff checks one
+  grid point a table, with the cell working at the written value moved 5% toward the
+  safe side and disturbed 30% toward the violating side.
+- The choice, `python3 scripts/constraint_study.py --report-only --setup-working 5,10
+  --hold-working 1,2,5,10`, printed 10% for both.
+
+## The search
+
+Each point is a root search of the push-out over the data time by Brent's method, to a
+bracket of 0.1 ps and at most 12 evaluations. Both ends of the bracket are run first. The
+safe end must meet the push-out and the unsafe end must exceed it, or the point fails
+with no value. The value written is the safe end of the last bracket. The search works
+on the logarithm of the push-out over its limit, which is close to linear in the data
+time near the limit.
+
+| point | bracket |
+|---|---|
+| first (fastest transitions) | from half the nominal CK-to-Q below zero to one nominal above it |
+| second of the first row or column | the neighbour's value, widened by 0.3 of the D ramp's change and 0.15 of the CLK ramp's |
+| later points of the first row or column | the last step carried on, widened by 0.8 of that step |
+| inner points | the left neighbour plus the row above's step, widened by 10 ps and a quarter of that step |
+
+All points of a table run in one interactive ngspice process. Each point first runs the
+nominal CK-to-Q, which is not counted as an evaluation. A table whose search fails at
+any point is left out of the Liberty and listed in `signoff/pending` under
+`arc:CELL/CORNER/D-CLK/setup_rising` (or `hold_rising`). The rest of the cell is written.
+
+Cost of the chosen tables in the study run (commit 82611b0), with the first point's
+evaluations apart from the median of the other eight:
+
+| table | evaluations a point | transients | CPU s |
+|---|---|---|---|
+| setup, D rising | 10 first, median 8 (max 9) | 78 | 251 |
+| setup, D falling | 7 first, median 10 (max 11) | 94 | 315 |
+| hold, D rising | 11 first, median 8 (max 10) | 84 | 280 |
+| hold, D falling | 8 first, median 7 (max 8) | 72 | 244 |
+
+Seeded points take a median of 7 to 10 evaluations against the budget's 7, because the
+brackets along the first row and column must be wide enough for the large moves between
+the 10 ps and 1.5 ns transitions. `wotau characterise --corner tt_025C_1v80 --cells
+sky130_fd_sc_hd__dfxtp_1` at commit ba3adc9 ran the four tables in 4 processes and 328
+transients, 1084 CPU-s, and wrote the same values as the study.
+
+## The own check
+
+`tests/test_constraint_check.py` runs every written table again in CI, in a separate
+ngspice process, at the middle of its grid (CLK 500 ps, D 500 ps). It runs the nominal,
+the written value, and the value moved 1 ps toward the violating side (later data for
+setup, an earlier data change for hold, whatever the sign). A table passes when CK-to-Q
+at the written value is within the push-out plus 1 ps and CK-to-Q 1 ps past it exceeds
+the push-out. You can run the same check on any written Liberty:
+
+    wotau check-constraints --corner tt_025C_1v80
+
+The check catches a value at the window's edge, a value a factor of 2 off (the test plants
+a doubled setup table) and a swapped edge. It cannot see a value at most 0.1 ps to the
+unsafe side, such as the unsafe end of the last bracket, because that stays within the
+1 ps margin. `tests/test_constraint.py` catches that case on a synthetic push-out curve,
+and signoff plants it as the fault `constraint_unsafe_end`.
+
+## Arcs with no output edge on the safe side
+
+Removal of RESET_B or SET_B keeps the reset value through the clock edge, and the
+non-sequential constraints between SET_B and RESET_B have no clock edge. On their safe
+side Q does not move, so there is no CK-to-Q to push out. For these arcs the criterion is
+that Q stays within 10% of the swing of its kept level, the level at which signoff's
+`arcs` judges a cell to work. Recovery takes the push-out criterion, like setup. These
+arcs are built with issue 11.
+
+## The constraints median
+
+signoff records `kit_median_error_tt_025C_1v80_constraints_pct` at every run, with no
+bound. `signoff run signoff/wotau.toml` at commit ba3adc9, with the chosen tables in
+`lib/`, gave 18.455% over the 36 setup and hold entries of `dfxtp_1`.
