@@ -104,9 +104,11 @@ Run the sign-off tool on the project's configuration:
 
    signoff run signoff/wotau.toml
 
-Only a run whose last line is ``SIGNOFF PASS`` is signed off. ``SIGNOFF OPEN`` means every
-check ran and passed, but ``signoff/pending`` still lists parts of the design that are
-not built. Each row of that file gives a key and its reason. Accuracy gates, such as the
+Only a run whose last line is ``SIGNOFF PASS`` is signed off. ``SIGNOFF OPEN`` means that
+every check that failed is listed in ``signoff/pending``. A ``SIGNOFF PASS`` covers what
+the written Liberty holds, which today is ``dfxtp_1`` at ``tt_025C_1v80``. The rows of
+``signoff/pending`` are the cells, arcs, corners and parts not built yet, and no release
+is cut while the file holds a row. Each row gives a key and its reason. Accuracy gates, such as the
 median error against the kit's tables, are never listed there. They fail the run when
 missed.
 

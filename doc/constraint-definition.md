@@ -106,6 +106,11 @@ evaluations apart from the median of the other eight:
 | hold, D rising | 11 first, median 8 (max 10) | 84 | 280 |
 | hold, D falling | 8 first, median 7 (max 8) | 72 | 244 |
 
+In the whole study, the 18 tables that completed (14 candidate tables and the 4 pass/fail
+searches, which bisect with up to 16 evaluations a point) ran 1458 transients, 5043 CPU-s,
+one process each. The four 1% and 2% setup processes are not counted there, because their
+tables were not written (the D-falling ones stopped at the missed point).
+
 Seeded points take a median of 7 to 10 evaluations against the budget's 7, because the
 brackets along the first row and column must be wide enough for the large moves between
 the 10 ps and 1.5 ns transitions. `wotau characterise --corner tt_025C_1v80 --cells
