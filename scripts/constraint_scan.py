@@ -8,7 +8,6 @@ import sys
 
 from wotau import ROOT, characterise, constraint, kit, nldm
 from wotau.corner import parse_name
-from wotau.extract import kit_port_order
 
 CELL = "sky130_fd_sc_hd__dfxtp_1"
 
@@ -28,13 +27,12 @@ def main() -> int:
     corner = parse_name(args.corner)
     header = kit.header_facts(corner.name)
     th = nldm.Thresholds.from_header(header)
-    structure = kit.cell_structure(corner.name, CELL)
-    loads = characterise._grid(dict(characterise._clocked_outputs(structure))["Q"], header)[1]
+    load = characterise.constraint_load(CELL, kit.cell_structure(corner.name, CELL), header)
     arc = constraint.Arc(args.timing_type, args.edge)
     name = f"scan_{arc.timing_type}_{arc.edge}"
-    bench = constraint.Bench(name, arc, nldm.CellPorts(CELL, kit_port_order(CELL)), corner,
-                             corner.model_header(), characterise.netlist_path(CELL), "Q",
-                             loads[0], th, ROOT / "build" / "runs" / corner.name / "scan")
+    bench = constraint.Bench(name, arc, load.cell_ports, corner, corner.model_header(),
+                             characterise.netlist_path(CELL), "Q", load.load_pf, th,
+                             ROOT / "build" / "runs" / corner.name / "scan", load.other_outputs)
     point = constraint.Point.at(args.related, args.constrained, th)
     count = int(round((args.stop - args.start) / args.step)) + 1
     try:
@@ -56,7 +54,7 @@ def main() -> int:
     print()
     print(f"Run: `python3 {' '.join(shlex.quote(a) for a in sys.argv)}` at commit {commit}.")
     print(f"CLK transition {args.related:g} ns, D transition {args.constrained:g} ns, "
-          f"load {loads[0]:g} pF. CK-to-Q with the data far away ({point.far_ps:.0f} ps): "
+          f"load {load.load_pf:g} pF. CK-to-Q with the data far away ({point.far_ps:.0f} ps): "
           f"{nominal:.2f} ps.")
     print()
     print("| value (ps) | CK-to-Q (ps) | push-out |")

@@ -10,7 +10,6 @@ from statistics import median
 
 from wotau import ROOT, characterise, constraint, kit, nldm
 from wotau.corner import parse_name
-from wotau.extract import kit_port_order
 from wotau.ngspice import SimulationError, run_jobs
 
 CELL = "sky130_fd_sc_hd__dfxtp_1"
@@ -52,20 +51,17 @@ def simulate(jobs: int | None) -> dict:
     header = kit.header_facts(CORNER)
     th = nldm.Thresholds.from_header(header)
     structure = kit.cell_structure(CORNER, CELL)
-    outputs = characterise._clocked_outputs(structure)
-    loads = characterise._grid(dict(outputs)["Q"], header)[1]
-    cp = nldm.CellPorts(CELL, kit_port_order(CELL))
+    load = characterise.constraint_load(CELL, structure, header)
     table_jobs = []
-    for timing in characterise._constraint_groups(structure, cp.data):
-        related, constrained = characterise._constraint_grid(timing, header)
+    for timing, related, constrained in characterise.constraint_arcs(structure, load, header):
         for edge in constraint.EDGES:
             arc = constraint.Arc(timing.timing_type, edge)
             # The edge search is a bisection on a step, so it is given more evaluations
             # than a push-out point.
             table_jobs.append(constraint.TableJob(
-                f"{CELL}__passfail_{arc.timing_type}_{edge}", arc, cp, corner,
+                f"{CELL}__passfail_{arc.timing_type}_{edge}", arc, load.cell_ports, corner,
                 corner.model_header(), characterise.netlist_path(CELL), "Q", related,
-                constrained, loads[0], th, None, max_evaluations=16))
+                constrained, load.load_pf, th, None, load.other_outputs, max_evaluations=16))
     results = run_jobs(table_jobs, ROOT / "build" / "runs" / CORNER / "study", jobs,
                        label="pass/fail")
     for job, result in zip(table_jobs, results):

@@ -104,6 +104,31 @@ def _constraint_grid(timing: kit.TimingStructure, header: kit.HeaderFacts):
     return list(related), list(constrained)
 
 
+@dataclass
+class ConstraintLoad:
+    """How a cell's constraint decks drive and load it."""
+    cell_ports: nldm.CellPorts
+    load_pf: float
+    other_outputs: tuple[str, ...]
+
+
+def constraint_load(cell: str, structure: kit.CellStructure,
+                    header: kit.HeaderFacts) -> ConstraintLoad:
+    """Q is loaded by the lightest load of its CK-to-Q index, other outputs alike."""
+    outputs = _clocked_outputs(structure)
+    loads = _grid(dict(outputs)["Q"], header)[1]
+    return ConstraintLoad(nldm.CellPorts(cell, kit_port_order(cell)), loads[0],
+                          tuple(name for name, _ in outputs if name != "Q"))
+
+
+def constraint_arcs(structure: kit.CellStructure, load: ConstraintLoad,
+                    header: kit.HeaderFacts):
+    """(timing group, related transitions, constrained transitions) of each setup or hold
+    group of the data pin."""
+    return [(timing, *_constraint_grid(timing, header))
+            for timing in _constraint_groups(structure, load.cell_ports.data)]
+
+
 def _plan(corner, header: kit.HeaderFacts, structures: dict[str, kit.CellStructure], thresholds,
           pushout: tuple[float, float]):
     """Jobs for every cell, with how to read each back."""
@@ -119,14 +144,13 @@ def _plan(corner, header: kit.HeaderFacts, structures: dict[str, kit.CellStructu
         if not outputs:
             raise CharacteriseError(f"{cell}: the kit gives no rising_edge arc")
         # Constraint tables go first, since each is one long process.
-        q_loads = _grid(dict(outputs)["Q"], header)[1]
-        for timing in _constraint_groups(structure, cell_ports.data):
-            related, constrained = _constraint_grid(timing, header)
+        load = constraint_load(cell, structure, header)
+        for timing, related, constrained in constraint_arcs(structure, load, header):
             pct = pushout[0] if timing.timing_type == "setup_rising" else pushout[1]
             jobs = [constraint.TableJob(
                 f"{cell}__{timing.timing_type}_{edge}", constraint.Arc(timing.timing_type, edge),
-                cell_ports, corner, model_header, netlist, "Q", related, constrained,
-                q_loads[0], thresholds, pct, tuple(name for name, _ in outputs if name != "Q"))
+                load.cell_ports, corner, model_header, netlist, "Q", related, constrained,
+                load.load_pf, thresholds, pct, load.other_outputs)
                 for edge in constraint.EDGES]
             plan.append(("constraint", cell, cell_ports.data, timing, (related, constrained), jobs))
         for out, timing in outputs:
@@ -269,20 +293,18 @@ def check_constraints(corner_name: str, library: Path, jobs: int | None = None):
     header = kit.header_facts(corner.name)
     thresholds = nldm.Thresholds.from_header(header)
     model_header = corner.model_header()
-    structures = {cell: kit.cell_structure(corner.name, cell) for cell in {t.cell for t in tables}}
+    loads = {cell: constraint_load(cell, kit.cell_structure(corner.name, cell), header)
+             for cell in {t.cell for t in tables}}
     checks = []
     for table in tables:
-        outputs = _clocked_outputs(structures[table.cell])
-        loads = _grid(dict(outputs)["Q"], header)[1]
-        cell_ports = nldm.CellPorts(table.cell, kit_port_order(table.cell))
-        if (table.pin, table.related_pin) != (cell_ports.data, cell_ports.clock):
-            raise CharacteriseError(f"{table.key}: only {cell_ports.data} against "
-                                    f"{cell_ports.clock} is built")
+        load = loads[table.cell]
+        if (table.pin, table.related_pin) != (load.cell_ports.data, load.cell_ports.clock):
+            raise CharacteriseError(f"{table.key}: only {load.cell_ports.data} against "
+                                    f"{load.cell_ports.clock} is built")
         pct = (constraint.SETUP_PUSHOUT_PCT if table.arc.setup else constraint.HOLD_PUSHOUT_PCT)
         checks.append(constraint.CheckJob(
             f"{table.cell}__check_{table.arc.timing_type}_{table.arc.edge}", table,
-            constraint.check_point(table), cell_ports, corner, model_header,
-            netlist_path(table.cell), "Q", loads[0], thresholds, pct,
-            tuple(name for name, _ in outputs if name != "Q")))
+            constraint.check_point(table), load.cell_ports, corner, model_header,
+            netlist_path(table.cell), "Q", load.load_pf, thresholds, pct, load.other_outputs))
     run_root = ROOT / "build" / "runs" / corner.name / "check"
     return run_jobs(checks, run_root, jobs, label=f"check constraints {corner.name}")
