@@ -1,4 +1,5 @@
 * ${timing_type} ${edge}_constraint of ${dpin} against rising ${cpin} of ${cell} at ${corner}
+* case: ${case}
 ${header}
 .include "${netlist}"
 .option method=gear reltol=1e-4 seed=1
@@ -6,19 +7,19 @@ ${header}
 .param ts=${ts}
 .param t1={ts+tp+trc/2}
 
-* supplies and held inputs
+* supplies
 VPWR VPWR 0 ${vdd}
 VPB VPB 0 ${vdd}
 VGND VGND 0 0
 VNB VNB 0 0
-${fixed_sources}
 
 * edge 0 stores the starting state, edge 1 is the measured edge (50% at t1)
 V${cpin} ${cpin} 0 PWL(0 0 {ts} 0 {ts+trc} ${vdd} {ts+tp/2} ${vdd} {ts+tp/2+trc} 0
 + {ts+tp} 0 {ts+tp+trc} ${vdd} {ts+1.5*tp} ${vdd} {ts+1.5*tp+trc} 0)
 
-* data: the constrained transition has its 50% point off before t1 (setup) or after it (hold)
-V${dpin} ${dpin} 0 PWL(${data_pwl})
+* other inputs: asynchronous pins held inactive, side pins set while the clock is low,
+* and the constrained transition with its 50% point off before t1 (setup) or after it (hold)
+${input_sources}
 
 Xdut ${ports} ${cell}
 CL ${out} 0 ${cload}

@@ -6,7 +6,7 @@ import shlex
 import subprocess
 import sys
 
-from wotau import ROOT, characterise, constraint, kit, nldm
+from wotau import ROOT, characterise, constraint, kit, nldm, stimulus
 from wotau.corner import parse_name
 
 CELL = "sky130_fd_sc_hd__dfxtp_1"
@@ -30,7 +30,8 @@ def main() -> int:
     load = characterise.constraint_load(CELL, kit.cell_structure(corner.name, CELL), header)
     arc = constraint.Arc(args.timing_type, args.edge)
     name = f"scan_{arc.timing_type}_{arc.edge}"
-    bench = constraint.Bench(name, arc, load.cell_ports, corner, corner.model_header(),
+    (case,) = stimulus.constraint_cases(load.flop, "D", arc.setup, arc.edge)
+    bench = constraint.Bench(name, arc, case, load.cell_ports, corner, corner.model_header(),
                              characterise.netlist_path(CELL), "Q", load.load_pf, th,
                              ROOT / "build" / "runs" / corner.name / "scan", load.other_outputs)
     point = constraint.Point.at(args.related, args.constrained, th)

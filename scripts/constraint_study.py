@@ -8,7 +8,7 @@ import sys
 from pathlib import Path
 from statistics import median
 
-from wotau import ROOT, characterise, constraint, kit, nldm
+from wotau import ROOT, characterise, constraint, kit, nldm, stimulus
 from wotau.corner import parse_name
 from wotau.ngspice import SimulationError, run_jobs
 
@@ -53,13 +53,14 @@ def simulate(jobs: int | None) -> dict:
     structure = kit.cell_structure(CORNER, CELL)
     load = characterise.constraint_load(CELL, structure, header)
     table_jobs = []
-    for timing, related, constrained in characterise.constraint_arcs(structure, load, header):
+    for timing, pin, related, constrained in characterise.constraint_arcs(structure, load, header):
         for edge in constraint.EDGES:
             arc = constraint.Arc(timing.timing_type, edge)
+            (case,) = stimulus.constraint_cases(load.flop, pin, arc.setup, edge)
             # The edge search is a bisection on a step, so it is given more evaluations
             # than a push-out point.
             table_jobs.append(constraint.TableJob(
-                f"{CELL}__passfail_{arc.timing_type}_{edge}", arc, load.cell_ports, corner,
+                f"{CELL}__passfail_{arc.timing_type}_{edge}", arc, case, load.cell_ports, corner,
                 corner.model_header(), characterise.netlist_path(CELL), "Q", related,
                 constrained, load.load_pf, th, None, load.other_outputs, max_evaluations=16))
     results = run_jobs(table_jobs, ROOT / "build" / "runs" / CORNER / "study", jobs,

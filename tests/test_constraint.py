@@ -100,12 +100,9 @@ def test_score_falls_smoothly_below_the_nominal_and_caps_at_infinity():
     assert C.pushout_score(math.inf, 300.0, 5.0) == C.CEILING
 
 
-def test_output_edge_of_each_arc():
-    print("setup takes the new value, hold keeps the old one")
-    assert C.Arc("setup_rising", "rise").output_edge == "rise"
-    assert C.Arc("setup_rising", "fall").output_edge == "fall"
-    assert C.Arc("hold_rising", "rise").output_edge == "fall"
-    assert C.Arc("hold_rising", "fall").output_edge == "rise"
+def test_arc_names_its_table_and_refuses_other_types():
+    assert C.Arc("setup_rising", "rise").table == "rise_constraint"
+    assert C.Arc("hold_rising", "fall").table == "fall_constraint"
     with pytest.raises(ValueError):
         C.Arc("removal_rising", "rise")
 
@@ -125,7 +122,7 @@ def test_violating_side_of_a_negative_hold_and_a_positive_setup():
 
 
 def _check(at_value, past, nominal=300.0, pct=10.0):
-    return C.CheckResult("t", (1, 1), 50.0, nominal, pct, at_value, past)
+    return C.CheckResult.pushout("t", (1, 1), 50.0, nominal, pct, at_value, past)
 
 
 def test_check_limits_just_either_side():
@@ -253,3 +250,43 @@ def test_garbled_table_fails(tmp_path):
 def test_missing_library_fails(tmp_path):
     with pytest.raises(SimulationError, match="cannot read"):
         C.library_constraints(tmp_path / "none.lib")
+
+
+# Bracket moves
+
+
+def test_an_unsafe_end_that_meets_is_moved_out():
+    print("root at -250 ps; the first bracket ends at -180 ps")
+    search = C.brent(lambda v: -250.0 - v, 300.0, -180.0, reach=1000.0)
+    assert search.unsafe < -250.0 <= search.value
+    assert search.evaluations[2][0] == pytest.approx(-180.0 - 480.0)
+
+
+def test_a_safe_end_that_misses_is_moved_out():
+    search = C.brent(lambda v: 320.0 - v, 300.0, -180.0, reach=1000.0)
+    assert search.value >= 320.0 > search.unsafe
+    assert search.evaluations[1][0] == pytest.approx(780.0)
+
+
+def test_a_move_stops_at_the_reach():
+    print("root at -990 ps: reachable; at -1010 ps: beyond the deck")
+    assert C.brent(lambda v: -990.0 - v, 300.0, -180.0, reach=1000.0,
+                   max_evaluations=30).value >= -990.0
+    with pytest.raises(C.SearchError, match="unsafe end -1000 meets"):
+        C.brent(lambda v: -1010.0 - v, 300.0, -180.0, reach=1000.0, max_evaluations=30)
+
+
+def test_glitch_score_just_either_side_of_the_bound():
+    bound = 0.18
+    assert C.glitch_score(bound - 0.001, bound) < 0 < C.glitch_score(bound + 0.001, bound)
+    assert C.glitch_score(0.0, bound) < C.glitch_score(0.005, bound) < 0
+    assert C.glitch_score(float("inf"), bound) == C.CEILING
+
+
+def test_glitch_check_just_either_side():
+    vdd = 1.8
+    bound, margin = C.GLITCH_BOUND * vdd, C.CHECK_MARGIN_SWING * vdd
+    check = lambda at, past: C.CheckResult.glitch("t", (1, 1), -120.0, vdd, at, past)
+    assert check(bound + margin - 1e-3, bound + 1e-3).passed
+    assert not check(bound + margin + 1e-3, bound + 1e-3).passed
+    assert not check(bound, bound - 1e-3).passed

@@ -6,7 +6,7 @@ import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from . import CELLS, ROOT, capacitance, constraint, kit, liberty, nldm
+from . import CELLS, ROOT, capacitance, constraint, kit, liberty, nldm, stimulus
 from .corner import parse_name
 from .extract import kit_port_order
 from .ngspice import SimulationError, run_jobs
@@ -76,14 +76,6 @@ def _grid(timing: kit.TimingStructure, header: kit.HeaderFacts) -> tuple[list[fl
     return list(index_1), list(index_2)
 
 
-def _constraint_groups(structure: kit.CellStructure, pin: str) -> list[kit.TimingStructure]:
-    """The kit's setup_rising and hold_rising groups of an input pin against the clock."""
-    found = structure.pins.get(pin)
-    if found is None:
-        return []
-    return [t for t in found.timing if t.timing_type in constraint.TIMING_TYPES]
-
-
 def _constraint_grid(timing: kit.TimingStructure, header: kit.HeaderFacts):
     """Related and constrained pin transitions (ns) of a constraint group's tables."""
     grids = set()
@@ -110,23 +102,66 @@ class ConstraintLoad:
     cell_ports: nldm.CellPorts
     load_pf: float
     other_outputs: tuple[str, ...]
+    flop: stimulus.FlipFlop
 
 
 def constraint_load(cell: str, structure: kit.CellStructure,
                     header: kit.HeaderFacts) -> ConstraintLoad:
-    """Q is loaded by the lightest load of its CK-to-Q index, other outputs alike."""
+    """Q is loaded by the lightest load of its CK-to-Q index, other outputs alike, and
+    the asynchronous pins rest inactive."""
     outputs = _clocked_outputs(structure)
     loads = _grid(dict(outputs)["Q"], header)[1]
-    return ConstraintLoad(nldm.CellPorts(cell, kit_port_order(cell)), loads[0],
-                          tuple(name for name, _ in outputs if name != "Q"))
+    flop = stimulus.FlipFlop.from_structure(structure)
+    ports = nldm.CellPorts(cell, kit_port_order(cell), clock=flop.clock, fixed=flop.inactive())
+    return ConstraintLoad(ports, loads[0], tuple(name for name, _ in outputs if name != "Q"), flop)
 
 
 def constraint_arcs(structure: kit.CellStructure, load: ConstraintLoad,
                     header: kit.HeaderFacts):
-    """(timing group, related transitions, constrained transitions) of each setup or hold
-    group of the data pin."""
-    return [(timing, *_constraint_grid(timing, header))
-            for timing in _constraint_groups(structure, load.cell_ports.data)]
+    """(timing group, pin, related transitions, constrained transitions) of each setup
+    or hold group of a synchronous input against the clock."""
+    arcs = []
+    for pin in structure.pins.values():
+        if pin.direction != "input" or pin.name not in load.flop.synchronous:
+            continue
+        for timing in pin.timing:
+            if timing.timing_type in constraint.TIMING_TYPES:
+                if timing.related_pin != load.flop.clock:
+                    raise CharacteriseError(f"{structure.name}: {pin.name} "
+                                            f"{timing.timing_type} is related to "
+                                            f"{timing.related_pin}, not the clock")
+                arcs.append((timing, pin.name, *_constraint_grid(timing, header)))
+    return arcs
+
+
+def constraint_jobs(cell: str, load: ConstraintLoad, timing: kit.TimingStructure, pin: str,
+                    related: list[float], constrained: list[float], corner, model_header: str,
+                    thresholds, pct: float | None, prefix: str = "") -> list[constraint.TableJob]:
+    """One search a data edge and case of a setup or hold group, both edges."""
+    jobs = []
+    for edge in constraint.EDGES:
+        arc = constraint.Arc(timing.timing_type, edge)
+        cases = stimulus.constraint_cases(load.flop, pin, arc.setup, edge)
+        for n, case in enumerate(cases):
+            suffix = f"_case{n}" if len(cases) > 1 else ""
+            jobs.append(constraint.TableJob(
+                f"{cell}__{prefix}{pin}_{timing.timing_type}_{edge}{suffix}", arc, case,
+                load.cell_ports, corner, model_header, netlist_path(cell), "Q", related,
+                constrained, load.load_pf, thresholds, pct, load.other_outputs))
+    return jobs
+
+
+def worst_tables(results: list[constraint.TableResult]) -> dict[str, list[list[float]]]:
+    """Each data edge's table (ps), the greatest value of its cases at every point."""
+    tables: dict[str, list[list[float]]] = {}
+    for result in results:
+        name = result.arc.table
+        if name not in tables:
+            tables[name] = [list(row) for row in result.values_ps]
+            continue
+        tables[name] = [[max(a, b) for a, b in zip(row, other)]
+                        for row, other in zip(tables[name], result.values_ps)]
+    return tables
 
 
 def _plan(corner, header: kit.HeaderFacts, structures: dict[str, kit.CellStructure], thresholds,
@@ -139,20 +174,19 @@ def _plan(corner, header: kit.HeaderFacts, structures: dict[str, kit.CellStructu
         if not netlist.is_file():
             raise CharacteriseError(f"{cell}: no extracted netlist at {netlist}; run wotau extract first")
         ports = kit_port_order(cell)
-        cell_ports = nldm.CellPorts(cell, ports)
         outputs = _clocked_outputs(structure)
         if not outputs:
             raise CharacteriseError(f"{cell}: the kit gives no rising_edge arc")
-        # Constraint tables go first, since each is one long process.
         load = constraint_load(cell, structure, header)
-        for timing, related, constrained in constraint_arcs(structure, load, header):
+        cell_ports = nldm.CellPorts(cell, ports, clock=load.flop.clock,
+                                    fixed=stimulus.clocked_levels(load.flop, "D"))
+
+        # Constraint tables go first, since each is one long process.
+        for timing, pin, related, constrained in constraint_arcs(structure, load, header):
             pct = pushout[0] if timing.timing_type == "setup_rising" else pushout[1]
-            jobs = [constraint.TableJob(
-                f"{cell}__{timing.timing_type}_{edge}", constraint.Arc(timing.timing_type, edge),
-                load.cell_ports, corner, model_header, netlist, "Q", related, constrained,
-                load.load_pf, thresholds, pct, load.other_outputs)
-                for edge in constraint.EDGES]
-            plan.append(("constraint", cell, cell_ports.data, timing, (related, constrained), jobs))
+            jobs = constraint_jobs(cell, load, timing, pin, related, constrained, corner,
+                                   model_header, thresholds, pct)
+            plan.append(("constraint", cell, pin, timing, (related, constrained), jobs))
         for out, timing in outputs:
             slews, loads = _grid(timing, header)
             others = [name for name, _ in outputs if name != out]
@@ -167,6 +201,9 @@ def _plan(corner, header: kit.HeaderFacts, structures: dict[str, kit.CellStructu
             CAPACITANCE_SLEW_NS, CAPACITANCE_LOAD_PF)
         job.name = f"{cell}__capacitance"
         plan.append(("capacitance", cell, None, None, inputs, [job]))
+
+    # Start every cell's constraint searches before the short tables.
+    plan.sort(key=lambda entry: entry[0] != "constraint")
     return plan
 
 
@@ -226,12 +263,11 @@ def run(corner_name: str, cells=CELLS, out_dir: Path | None = None, jobs: int | 
                             for name in ("cell_rise", "cell_fall", "rise_transition", "fall_transition")]))
             elif kind == "constraint":
                 related, constrained = extra
-                tables = []
                 for result in entry_results:
                     outcome.constraints[result.name] = result
-                    values = [[v / 1000 for v in row] for row in result.values_ps]
-                    tables.append(liberty.Table(result.arc.table, tuple(related),
-                                                tuple(constrained), values))
+                tables = [liberty.Table(name, tuple(related), tuple(constrained),
+                                        [[v / 1000 for v in row] for row in values])
+                          for name, values in worst_tables(entry_results).items()]
                 arcs[cell].append(liberty.Arc(
                     pin=out, related_pin=timing.related_pin, timing_type=timing.timing_type,
                     timing_sense=timing.timing_sense, tables=tables))
@@ -298,13 +334,17 @@ def check_constraints(corner_name: str, library: Path, jobs: int | None = None):
     checks = []
     for table in tables:
         load = loads[table.cell]
-        if (table.pin, table.related_pin) != (load.cell_ports.data, load.cell_ports.clock):
-            raise CharacteriseError(f"{table.key}: only {load.cell_ports.data} against "
-                                    f"{load.cell_ports.clock} is built")
+        if table.related_pin != load.flop.clock or table.pin not in load.flop.synchronous:
+            raise CharacteriseError(f"{table.key}: only synchronous inputs against "
+                                    f"{load.flop.clock} are built")
         pct = (constraint.SETUP_PUSHOUT_PCT if table.arc.setup else constraint.HOLD_PUSHOUT_PCT)
-        checks.append(constraint.CheckJob(
-            f"{table.cell}__check_{table.arc.timing_type}_{table.arc.edge}", table,
-            constraint.check_point(table), load.cell_ports, corner, model_header,
-            netlist_path(table.cell), "Q", load.load_pf, thresholds, pct, load.other_outputs))
+        cases = stimulus.constraint_cases(load.flop, table.pin, table.arc.setup, table.arc.edge)
+        for n, case in enumerate(cases):
+            suffix = f"_case{n}" if len(cases) > 1 else ""
+            checks.append(constraint.CheckJob(
+                f"{table.cell}__check_{table.pin}_{table.arc.timing_type}_{table.arc.edge}{suffix}",
+                table, case, constraint.check_point(table), load.cell_ports, corner,
+                model_header, netlist_path(table.cell), "Q", load.load_pf, thresholds, pct,
+                load.other_outputs))
     run_root = ROOT / "build" / "runs" / corner.name / "check"
     return run_jobs(checks, run_root, jobs, label=f"check constraints {corner.name}")

@@ -10,7 +10,7 @@ from statistics import median
 from typing import Callable
 
 from .ngspice import Session, SimulationError, render
-from .nldm import MAX_STEP_S, TBASE_S, CellPorts, Thresholds, _fixed_sources
+from .nldm import MAX_STEP_S, TBASE_S, CellPorts, Thresholds
 
 #: Push-out candidates of the definition study (% of CK-to-Q with the data far away)
 CANDIDATES_PCT = (1.0, 2.0, 5.0, 10.0)
@@ -22,10 +22,19 @@ HOLD_PUSHOUT_PCT = 10.0
 MAX_EVALUATIONS = 12
 TOLERANCE_PS = 0.1
 
+#: Q's excursion steps from millivolts to the full swing within a fraction of a
+#: picosecond, so a glitch-bound search is a bisection and needs more evaluations.
+GLITCH_MAX_EVALUATIONS = 18
+
 #: Own check: the bound at the written value is the push-out plus this margin, and the
 #: second run sits this far toward the violating side.
 CHECK_MARGIN_PS = 1.0
 CHECK_STEP_PS = 1.0
+
+#: Glitch bound of a case whose safe side has no output edge: Q stays within this share
+#: of the swing of its stored level. The own check allows the second share on top.
+GLITCH_BOUND = 0.1
+CHECK_MARGIN_SWING = 0.01
 
 #: Clock edge and data settle time around the measured edge (s)
 SETTLE_S = 1e-9
@@ -62,12 +71,15 @@ class Search:
 
 
 def brent(fn: Callable[[float], float], safe: float, unsafe: float,
-          tolerance: float = TOLERANCE_PS, max_evaluations: int = MAX_EVALUATIONS) -> Search:
+          tolerance: float = TOLERANCE_PS, max_evaluations: int = MAX_EVALUATIONS,
+          reach: float | None = None) -> Search:
     """Brent's method (zeroin) on fn, which is <= 0 where the criterion is met.
 
     Both ends are evaluated first: the safe end must meet the criterion and the unsafe
-    end miss it. Stops when the bracket is at most ``tolerance`` wide, and fails past
-    ``max_evaluations`` evaluations, the two ends included.
+    end miss it. With ``reach``, an end that fails its check is moved out by the
+    bracket's width, no further than ``reach`` from zero, and the end it leaves becomes
+    the other end. Stops when the bracket is at most ``tolerance`` wide, and fails past
+    ``max_evaluations`` evaluations, the ends and their moves included.
     """
     trace: list[tuple[float, float]] = []
 
@@ -81,12 +93,29 @@ def brent(fn: Callable[[float], float], safe: float, unsafe: float,
         trace.append((x, y))
         return y
 
+    def moved(end: float, other: float) -> float | None:
+        target = end + (end - other)
+        if reach is not None:
+            target = max(-reach, min(reach, target))
+        return None if reach is None or target == end else target
+
     fs = f(safe)
-    if not fs <= 0:
-        raise SearchError(f"the safe end {safe:g} misses the criterion ({fs:g})")
-    fu = f(unsafe)
-    if not fu > 0:
-        raise SearchError(f"the unsafe end {unsafe:g} meets the criterion ({fu:g})")
+    fu = f(unsafe) if fs <= 0 or reach is None else math.nan
+    while not (fs <= 0 and fu > 0):
+        if fs > 0:
+            further = moved(safe, unsafe)
+            if further is None:
+                raise SearchError(f"the safe end {safe:g} misses the criterion ({fs:g})")
+            unsafe, fu = safe, fs
+            safe = further
+            fs = f(safe)
+        else:
+            further = moved(unsafe, safe)
+            if further is None:
+                raise SearchError(f"the unsafe end {unsafe:g} meets the criterion ({fu:g})")
+            safe, fs = unsafe, fu
+            unsafe = further
+            fu = f(unsafe)
 
     eps = 2.0 ** -52
     a, fa, b, fb = unsafe, fu, safe, fs
@@ -153,6 +182,17 @@ def pushout_score(ckq_ps: float, nominal_ps: float, pct: float) -> float:
     return math.log(TANGENT_AT) + (ratio - TANGENT_AT) / TANGENT_AT
 
 
+def glitch_score(deviation_v: float, bound_v: float) -> float:
+    """Logarithm of Q's excursion over its bound, with the push-out score's tangent and
+    ceiling: <= 0 where Q stays within the bound."""
+    if not math.isfinite(deviation_v):
+        return CEILING
+    ratio = deviation_v / bound_v
+    if ratio >= TANGENT_AT:
+        return min(math.log(ratio), CEILING)
+    return math.log(TANGENT_AT) + (ratio - TANGENT_AT) / TANGENT_AT
+
+
 def pass_fail_score(ckq_ps: float) -> float:
     return 1.0 if not math.isfinite(ckq_ps) else -1.0
 
@@ -179,12 +219,6 @@ class Arc:
     @property
     def table(self) -> str:
         return f"{self.edge}_constraint"
-
-    @property
-    def output_edge(self) -> str:
-        """Q's edge at the measured clock: the new value for setup, the old one kept for hold."""
-        rising_data = self.edge == "rise"
-        return "rise" if rising_data == self.setup else "fall"
 
 
 @dataclass(frozen=True)
@@ -229,18 +263,40 @@ def violating_value(value_ps: float) -> float:
     return value_ps - CHECK_STEP_PS
 
 
-def data_pwl(arc: Arc, vdd: float) -> str:
-    """The data source, as ngspice PWL pairs.
+def _between_edges(first: float, then: float) -> str:
+    """A level changed right after the clock falls between edge 0 and the measured edge."""
+    return f"{first:g} {{ts+tp/2+trc}} {first:g} {{ts+tp/2+trc+trd}} {then:g}"
 
-    Setup keeps the old level until the constrained edge. Hold stores the new level at
-    edge 0, goes back to the old one while the clock is low, and changes again at the
-    constrained edge.
+
+def data_pwl(arc: Arc, vdd: float, stored_level: int | None = None) -> str:
+    """The constrained pin's source, as ngspice PWL pairs.
+
+    The pin holds its level of edge 0 (``stored_level``; the old level if None), takes
+    the old level while the clock is low where that differs, and changes at the
+    constrained edge: before t1 for setup, after it for hold.
     """
     a, b = (0.0, vdd) if arc.edge == "rise" else (vdd, 0.0)
-    if arc.setup:
-        return f"0 {a:g} {{t1-off-trd/2}} {a:g} {{t1-off+trd/2}} {b:g}"
-    return (f"0 {b:g} {{ts+tp/2+trc}} {b:g} {{ts+tp/2+trc+trd}} {a:g} "
-            f"{{t1+off-trd/2}} {a:g} {{t1+off+trd/2}} {b:g}")
+    start = a if stored_level is None else stored_level * vdd
+    at = "t1-off" if arc.setup else "t1+off"
+    ramp = f"{{{at}-trd/2}} {a:g} {{{at}+trd/2}} {b:g}"
+    if start == a:
+        return f"0 {a:g} {ramp}"
+    return f"0 {_between_edges(start, a)} {ramp}"
+
+
+def input_sources(arc: Arc, case, inactive: dict[str, int], vdd: float) -> str:
+    """Sources of every input but the clock for one case of a constraint table."""
+    store = dict(case.store)
+    lines = []
+    for pin, level in inactive.items():
+        lines.append(f"V{pin} {pin} 0 {level * vdd:g}")
+    for pin, level in case.side:
+        if store[pin] == level:
+            lines.append(f"V{pin} {pin} 0 {level * vdd:g}")
+        else:
+            lines.append(f"V{pin} {pin} 0 PWL(0 {_between_edges(store[pin] * vdd, level * vdd)})")
+    lines.append(f"V{case.pin} {case.pin} 0 PWL({data_pwl(arc, vdd, store[case.pin])})")
+    return "\n".join(lines)
 
 
 # Table search in one ngspice process
@@ -256,25 +312,26 @@ class TableResult:
     transients: int
     cpu_s: float
     folder: Path
+    case: object = None
 
 
 class Bench:
     """One interactive ngspice process on one constraint deck, a transient a call."""
 
-    def __init__(self, name: str, arc: Arc, cp: CellPorts, corner, header: str, netlist: Path,
-                 out: str, load_pf: float, th: Thresholds, folder: Path,
+    def __init__(self, name: str, arc: Arc, case, cp: CellPorts, corner, header: str,
+                 netlist: Path, out: str, load_pf: float, th: Thresholds, folder: Path,
                  other_outputs: tuple[str, ...] = ()):
-        self.arc, self.th, self.vdd = arc, th, corner.vdd
+        self.arc, self.case, self.th, self.vdd = arc, case, th, corner.vdd
         self.out, self.clock_pin = out, cp.clock
         self.count = 0
         first = Point(1e-11, 1e-11)
         loads = "\n".join(f"CL_{o} {o} 0 {load_pf * 1e-12:.6e}" for o in other_outputs)
         deck = render(
-            "constraint.sp", timing_type=arc.timing_type, edge=arc.edge, dpin=cp.data,
+            "constraint.sp", timing_type=arc.timing_type, edge=arc.edge, dpin=case.pin,
             cpin=cp.clock, cell=cp.cell, corner=corner.name, header=header,
             netlist=str(netlist), trc0=f"{first.trc:.6e}", trd0=f"{first.trd:.6e}",
             tp0=f"{first.tp:.6e}", off0="0", ts=f"{TSTART_S:.6e}", vdd=f"{corner.vdd:g}",
-            fixed_sources=_fixed_sources(cp, corner.vdd), data_pwl=data_pwl(arc, corner.vdd),
+            case=case.label(), input_sources=input_sources(arc, case, cp.fixed or {}, corner.vdd),
             ports=" ".join(cp.ports), out=out, cload=f"{load_pf * 1e-12:.6e}",
             other_loads=loads)
         self.session = Session(name, deck, folder)
@@ -285,31 +342,56 @@ class Bench:
         self.session.send(f"alterparam trc={point.trc!r}\nalterparam trd={point.trd!r}\n"
                           f"alterparam tp={point.tp!r}")
 
-    def ckq_ps(self, value_ps: float) -> float:
-        """CK-to-Q (ps) with the data at value_ps; infinite where Q misses its final level."""
+    def _run(self, value_ps: float, measures: list[str], may_fail: tuple[str, ...]) -> list[str]:
         point = self.point
         if abs(value_ps) > point.far_ps:
             raise SearchError(f"offset {value_ps:g} ps is beyond the deck's {point.far_ps:.1f} ps")
+        step = min(min(point.trc, point.trd) / 20, MAX_STEP_S)
+        return self.session.send(
+            f"alterparam off={value_ps * 1e-12!r}\nreset\n"
+            f"tran {step:.3e} {point.tstop!r}\n" + "\n".join(measures) + "\ndestroy all",
+            may_fail=may_fail)
+
+    def ckq_ps(self, value_ps: float, flipped: bool = False) -> float:
+        """CK-to-Q (ps) with the data at value_ps; infinite where Q misses its final level.
+
+        Q goes from the stored level to the expected one, or with ``flipped`` to the
+        other level, which is where the violating side of a case without an output edge
+        takes it.
+        """
         self.count += 1
         n = self.count
+        point = self.point
         vmid = self.th.delay * self.vdd
-        step = min(min(point.trc, point.trd) / 20, MAX_STEP_S)
-        lines = self.session.send(
-            f"alterparam off={value_ps * 1e-12!r}\nreset\n"
-            f"tran {step:.3e} {point.tstop!r}\n"
+        final = 1 - self.case.stored if flipped else self.case.expected
+        edge = "rise" if final else "fall"
+        lines = self._run(value_ps, [
             f"meas tran ckq_e{n} trig v({self.clock_pin}) val={vmid:g} rise=2 "
-            f"targ v({self.out}) val={vmid:g} {self.arc.output_edge}=1 td={point.t1 - point.trc / 2!r}\n"
-            f"meas tran level_e{n} find v({self.out}) at={point.tstop - 1e-12!r}\n"
-            "destroy all",
+            f"targ v({self.out}) val={vmid:g} {edge}=1 td={point.t1 - point.trc / 2!r}",
+            f"meas tran level_e{n} find v({self.out}) at={point.tstop - 1e-12!r}"],
             may_fail=(f"ckq_e{n}",))
         ckq = _figure(lines, f"ckq_e{n}")
         level = _figure(lines, f"level_e{n}")
         if level is None:
             raise SimulationError(f"{self.session.name}: no final level at offset {value_ps:g} ps")
-        want = (self.vdd if self.arc.output_edge == "rise" else 0.0)
-        if ckq is None or abs(level - want) > 0.1 * self.vdd:
+        if ckq is None or abs(level - final * self.vdd) > 0.1 * self.vdd:
             return math.inf
         return ckq * 1e12
+
+    def deviation(self, value_ps: float) -> float:
+        """Q's furthest excursion (V) from its stored level after the measured edge begins."""
+        self.count += 1
+        n = self.count
+        point = self.point
+        kind = "max" if self.case.stored == 0 else "min"
+        lines = self._run(value_ps, [
+            f"meas tran dev_e{n} {kind} v({self.out}) from={point.t1 - point.trc / 2!r} "
+            f"to={point.tstop!r}"], may_fail=())
+        extreme = _figure(lines, f"dev_e{n}")
+        if extreme is None:
+            raise SimulationError(f"{self.session.name}: no excursion of {self.out} at "
+                                  f"offset {value_ps:g} ps")
+        return extreme if self.case.stored == 0 else self.vdd - extreme
 
     def close(self) -> float:
         self.session.close()
@@ -360,10 +442,14 @@ def bracket(i: int, j: int, values: list[list[float]], points: list[list[Point]]
 class TableJob:
     """The search of one constraint table, all its points in one ngspice process.
 
-    ``pct`` is the push-out criterion; None searches the pass/fail edge instead.
+    ``pct`` is the push-out criterion; None searches the pass/fail edge instead. A case
+    without an output edge on its safe side takes the glitch bound in place of the
+    push-out, and its nominal is the CK-to-Q with the data far on the violating side,
+    which only sets the first bracket's scale.
     """
     name: str
     arc: Arc
+    case: object
     cp: CellPorts
     corner: object
     header: str
@@ -378,8 +464,8 @@ class TableJob:
     max_evaluations: int = MAX_EVALUATIONS
 
     def run(self, folder: Path) -> TableResult:
-        bench = Bench(self.name, self.arc, self.cp, self.corner, self.header, self.netlist,
-                      self.out, self.load_pf, self.th, folder, self.other_outputs)
+        bench = Bench(self.name, self.arc, self.case, self.cp, self.corner, self.header,
+                      self.netlist, self.out, self.load_pf, self.th, folder, self.other_outputs)
         shape = (len(self.related_ns), len(self.constrained_ns))
         values = [[math.nan] * shape[1] for _ in range(shape[0])]
         nominal = [[math.nan] * shape[1] for _ in range(shape[0])]
@@ -392,24 +478,37 @@ class TableJob:
         finally:
             cpu = bench.close()
         return TableResult(self.name, self.arc, values, nominal, counts,
-                           bench.session.transients, cpu, folder)
+                           bench.session.transients, cpu, folder, self.case)
 
     def _search(self, bench, i, j, points, values, nominal, counts) -> None:
         point = points[i][j]
         bench.move(point)
-        nominal[i][j] = bench.ckq_ps(point.far_ps)
+        if self.case.pushout:
+            nominal[i][j] = bench.ckq_ps(point.far_ps)
+        else:
+            nominal[i][j] = bench.ckq_ps(-point.far_ps, flipped=True)
         if not math.isfinite(nominal[i][j]):
-            raise SearchError(f"{self.name} point ({i}, {j}): the data far from the edge "
-                              "is not stored")
+            side = "safe" if self.case.pushout else "violating"
+            raise SearchError(f"{self.name} point ({i}, {j}): the data far on the {side} "
+                              "side is not stored")
         safe, unsafe = bracket(i, j, values, points, nominal[i][j])
-        if self.pct is None:
+        bound = GLITCH_BOUND * self.corner.vdd
+        if not self.case.pushout:
+            if self.pct is None:
+                def score(v):
+                    return 1.0 if bench.deviation(v) > bound * 5 else -1.0
+            else:
+                def score(v):
+                    return glitch_score(bench.deviation(v), bound)
+        elif self.pct is None:
             def score(v):
                 return pass_fail_score(bench.ckq_ps(v))
         else:
             def score(v, nom=nominal[i][j], pct=self.pct):
                 return pushout_score(bench.ckq_ps(v), nom, pct)
+        count = self.max_evaluations if self.case.pushout else GLITCH_MAX_EVALUATIONS
         try:
-            search = brent(score, safe, unsafe, max_evaluations=self.max_evaluations)
+            search = brent(score, safe, unsafe, max_evaluations=count, reach=point.far_ps)
         except SearchError as error:
             raise SearchError(f"{self.name} point ({i}, {j}): {error}") from None
         values[i][j] = search.value
@@ -512,26 +611,39 @@ def library_constraints(path: Path) -> list[WrittenTable]:
 
 @dataclass
 class CheckResult:
-    """One written value run again: at the value, and one step toward the violating side."""
+    """One written value run again: at the value, and one step toward the violating side.
+
+    ``limit`` and the figures are CK-to-Q in ps for a push-out, or Q's excursion from its
+    stored level in V for a glitch bound.
+    """
     key: str
     point: tuple[int, int]
     value_ps: float
-    nominal_ps: float
-    pct: float
-    at_value_ps: float
-    past_ps: float
+    criterion: str
+    limit: float
+    margin: float
+    at_value: float
+    past: float
+    unit: str
+    case: str = ""
 
-    @property
-    def limit_ps(self) -> float:
-        return pushout_limit_ps(self.nominal_ps, self.pct)
+    @classmethod
+    def pushout(cls, key, point, value_ps, nominal_ps, pct, at_value_ps, past_ps, case=""):
+        return cls(key, point, value_ps, f"{pct:g}% push-out", pushout_limit_ps(nominal_ps, pct),
+                   CHECK_MARGIN_PS, at_value_ps, past_ps, "ps", case)
+
+    @classmethod
+    def glitch(cls, key, point, value_ps, vdd, at_value_v, past_v, case=""):
+        return cls(key, point, value_ps, "glitch bound", GLITCH_BOUND * vdd,
+                   CHECK_MARGIN_SWING * vdd, at_value_v, past_v, "V", case)
 
     @property
     def meets(self) -> bool:
-        return self.at_value_ps <= self.limit_ps + CHECK_MARGIN_PS
+        return self.at_value <= self.limit + self.margin
 
     @property
     def misses_past(self) -> bool:
-        return self.past_ps > self.limit_ps
+        return self.past > self.limit
 
     @property
     def passed(self) -> bool:
@@ -539,17 +651,22 @@ class CheckResult:
 
     def line(self) -> str:
         verdict = "pass" if self.passed else "FAIL"
-        return (f"{verdict}  {self.key} at {self.point}: value {self.value_ps:.2f} ps, "
-                f"CK-to-Q {self.at_value_ps:.2f} ps (bound {self.limit_ps + CHECK_MARGIN_PS:.2f}); "
-                f"at {violating_value(self.value_ps):.2f} ps {self.past_ps:.2f} ps "
-                f"(must exceed {self.limit_ps:.2f})")
+        figure = "CK-to-Q" if self.unit == "ps" else "excursion"
+        digits = 2 if self.unit == "ps" else 4
+        case = f" [{self.case}]" if self.case else ""
+        return (f"{verdict}  {self.key}{case} at {self.point}: value {self.value_ps:.2f} ps, "
+                f"{figure} {self.at_value:.{digits}f} {self.unit} (bound "
+                f"{self.limit + self.margin:.{digits}f}); at {violating_value(self.value_ps):.2f} ps "
+                f"{self.past:.{digits}f} {self.unit} (must exceed {self.limit:.{digits}f})")
 
 
 @dataclass
 class CheckJob:
-    """The own check of one written table at one grid point, in its own ngspice process."""
+    """The own check of one case of a written table at one grid point, in its own ngspice
+    process."""
     name: str
     table: WrittenTable
+    case: object
     point: tuple[int, int]
     cp: CellPorts
     corner: object
@@ -564,11 +681,16 @@ class CheckJob:
     def run(self, folder: Path) -> CheckResult:
         i, j = self.point
         value = self.table.values[i][j] * 1000
-        bench = Bench(self.name, self.table.arc, self.cp, self.corner, self.header,
+        bench = Bench(self.name, self.table.arc, self.case, self.cp, self.corner, self.header,
                       self.netlist, self.out, self.load_pf, self.th, folder, self.other_outputs)
         try:
             point = Point.at(self.table.index_1[i], self.table.index_2[j], self.th)
             bench.move(point)
+            if not self.case.pushout:
+                at_value = bench.deviation(value)
+                past = bench.deviation(violating_value(value))
+                return CheckResult.glitch(self.table.key, self.point, value, self.corner.vdd,
+                                          at_value, past, self.case.label())
             nominal = bench.ckq_ps(point.far_ps)
             if not math.isfinite(nominal):
                 raise SimulationError(f"{self.name}: the data far from the edge is not stored")
@@ -576,7 +698,8 @@ class CheckJob:
             past = bench.ckq_ps(violating_value(value))
         finally:
             bench.close()
-        return CheckResult(self.table.key, self.point, value, nominal, self.pct, at_value, past)
+        return CheckResult.pushout(self.table.key, self.point, value, nominal, self.pct,
+                                   at_value, past, self.case.label())
 
 
 def check_point(table: WrittenTable) -> tuple[int, int]:
