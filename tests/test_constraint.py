@@ -290,3 +290,16 @@ def test_glitch_check_just_either_side():
     assert check(bound + margin - 1e-3, bound + 1e-3).passed
     assert not check(bound + margin + 1e-3, bound + 1e-3).passed
     assert not check(bound, bound - 1e-3).passed
+
+
+def test_table_of_two_cases_needs_one_to_miss_past_and_both_to_meet():
+    print("the governing case misses 1 ps past; the other still meets there")
+    governing, other = _check(330.0, 331.0), _check(310.0, 320.0)
+    assert C.TableCheck("t", [governing, other]).passed
+    assert C.TableCheck("t", [other, governing]).passed
+    assert not C.TableCheck("t", [other, other]).passed
+    print("a case that misses at the value fails the table, in either order")
+    missing = _check(340.0, 341.0)
+    assert not C.TableCheck("t", [governing, missing]).passed
+    assert not C.TableCheck("t", [missing, governing]).passed
+    assert not C.TableCheck("t", []).passed

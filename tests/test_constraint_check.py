@@ -4,10 +4,21 @@ import re
 
 import pytest
 
-from wotau import ROOT, characterise, liberty
+from wotau import ROOT, characterise, constraint, liberty
 
 CORNER = "tt_025C_1v80"
 LIBRARY = ROOT / "lib" / f"{liberty.library_name(CORNER)}.lib"
+DFXTP = "sky130_fd_sc_hd__dfxtp_1"
+
+
+def _dfxtp_only() -> str:
+    """The written Liberty cut to dfxtp_1, which keeps the planted cases short."""
+    text = LIBRARY.read_text()
+    for cell in re.findall(r'^  cell \("([^"]+)"\) \{$', text, re.M):
+        if cell != DFXTP:
+            start = text.index(f'  cell ("{cell}") {{')
+            text = text[:start] + text[text.index("\n  }\n", start) + len("\n  }\n"):]
+    return text
 
 
 def _run(path):
@@ -19,16 +30,17 @@ def _run(path):
 
 def test_every_written_table_passes():
     print(f"own check of {LIBRARY.name}, one ngspice process a table")
+    tables = constraint.library_constraints(LIBRARY)
     outcomes = _run(LIBRARY)
-    assert len(outcomes) == 4
     errors = [o for o in outcomes if isinstance(o, Exception)]
     assert not errors, errors
+    assert {o.key for o in outcomes} == {t.key for t in tables}
     assert all(o.passed for o in outcomes)
 
 
 def test_a_doubled_setup_fails(tmp_path):
     print("the setup rise table written twice as large: the step past it still meets the push-out")
-    text = LIBRARY.read_text()
+    text = _dfxtp_only()
     start = text.index('timing_type : "setup_rising"') if 'timing_type : "setup_rising"' in text \
         else text.index("timing_type : setup_rising")
     group = text.rfind("timing", 0, start)
@@ -41,12 +53,12 @@ def test_a_doubled_setup_fails(tmp_path):
     path.write_text(text[:values + len("values")] + doubled + text[end:])
     outcomes = _run(path)
     failed = [o.key for o in outcomes if not isinstance(o, Exception) and not o.passed]
-    assert failed == ["sky130_fd_sc_hd__dfxtp_1/D-CLK/setup_rising/rise_constraint"]
+    assert failed == [f"{DFXTP}/D-CLK/setup_rising/rise_constraint"]
 
 
 def test_swapped_data_edges_fail(tmp_path):
     print("rise_constraint and fall_constraint swapped in every table: each table fails")
-    text = LIBRARY.read_text().replace("rise_constraint", "@").replace("fall_constraint", "rise_constraint")
+    text = _dfxtp_only().replace("rise_constraint", "@").replace("fall_constraint", "rise_constraint")
     path = tmp_path / LIBRARY.name
     path.write_text(text.replace("@", "fall_constraint"))
     outcomes = _run(path)

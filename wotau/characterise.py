@@ -208,11 +208,13 @@ def _plan(corner, header: kit.HeaderFacts, structures: dict[str, kit.CellStructu
 
 
 def run(corner_name: str, cells=CELLS, out_dir: Path | None = None, jobs: int | None = None,
-        command: str | None = None, pushout: tuple[float, float] | None = None) -> Outcome:
+        command: str | None = None, pushout: tuple[float, float] | None = None,
+        update: bool = False) -> Outcome:
     """Characterise cells at a shipped corner and write its Liberty.
 
     pushout is the (setup, hold) CK-to-Q push-out in percent; the chosen definition if
-    left out.
+    left out. With update, the other cells of the corner's existing file are kept as
+    they stand; otherwise the file is replaced whole.
     """
     pushout = pushout or (constraint.SETUP_PUSHOUT_PCT, constraint.HOLD_PUSHOUT_PCT)
     corner = parse_name(corner_name)
@@ -291,9 +293,10 @@ def run(corner_name: str, cells=CELLS, out_dir: Path | None = None, jobs: int | 
         return outcome
 
     out_dir = Path(out_dir or ROOT / "lib")
+    path = out_dir / f"{liberty.library_name(corner.name)}.lib"
+    kept = liberty.Kept.read(path, cells, CELLS) if update and path.is_file() else None
     generator = command or f"wotau characterise --corner {corner.name}"
-    outcome.library = liberty.write_library_file(
-        out_dir / f"{liberty.library_name(corner.name)}.lib", corner.name, header, written, generator)
+    outcome.library = liberty.write_library_file(path, corner.name, header, written, generator, kept)
     outcome.written = [m.name for _, m in written]
     return outcome
 
@@ -308,6 +311,13 @@ def report(outcome: Outcome, stream=sys.stdout) -> None:
     print(f"{'table':60s} {'processes':>9s} {'transients':>10s} {'cpu_s':>8s}", file=stream)
     for b in outcome.bench:
         print(f"{b.job:60s} {b.processes:9d} {b.transients:10d} {b.cpu_s:8.1f}", file=stream)
+    cells: dict[str, list[Benchmark]] = {}
+    for b in outcome.bench:
+        cells.setdefault(b.job.split("/", 1)[0], []).append(b)
+    for cell, marks in cells.items():
+        print(f"{cell + ' in all':60s} {sum(b.processes for b in marks):9d} "
+              f"{sum(b.transients for b in marks):10d} {sum(b.cpu_s for b in marks):8.1f}",
+              file=stream)
     processes = sum(b.processes for b in outcome.bench)
     transients = sum(b.transients for b in outcome.bench)
     cpu = sum(b.cpu_s for b in outcome.bench)
@@ -317,7 +327,7 @@ def report(outcome: Outcome, stream=sys.stdout) -> None:
 def check_constraints(corner_name: str, library: Path, jobs: int | None = None):
     """The own check of every setup and hold table in a written Liberty, one grid point each.
 
-    Returns a CheckResult or a SimulationError for each table.
+    Returns a TableCheck or a SimulationError for each table.
     """
     corner = parse_name(corner_name)
     tables = constraint.library_constraints(library)
@@ -347,4 +357,12 @@ def check_constraints(corner_name: str, library: Path, jobs: int | None = None):
                 model_header, netlist_path(table.cell), "Q", load.load_pf, thresholds, pct,
                 load.other_outputs))
     run_root = ROOT / "build" / "runs" / corner.name / "check"
-    return run_jobs(checks, run_root, jobs, label=f"check constraints {corner.name}")
+    results = run_jobs(checks, run_root, jobs, label=f"check constraints {corner.name}")
+    by_table: dict[str, list] = {}
+    for job, result in zip(checks, results):
+        by_table.setdefault(job.table.key, []).append(result)
+    outcomes = []
+    for key, found in by_table.items():
+        errors = [r for r in found if isinstance(r, SimulationError)]
+        outcomes.append(errors[0] if errors else constraint.TableCheck(key, found))
+    return outcomes

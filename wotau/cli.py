@@ -35,7 +35,7 @@ def _characterise(args) -> int:
     from . import characterise
     command = "wotau " + " ".join(shlex.quote(a) for a in sys.argv[1:])
     outcome = characterise.run(args.corner, _cells(args.cells), out_dir=args.out,
-                               jobs=args.jobs, command=command)
+                               jobs=args.jobs, command=command, update=args.update)
     characterise.report(outcome)
     return 1 if outcome.misses else 0
 
@@ -54,6 +54,21 @@ def _check_constraints(args) -> int:
             failed += not outcome.passed
     print(f"{failed} table(s) failed" if failed else "every table passed")
     return 1 if failed else 0
+
+
+def _compare(args) -> int:
+    from . import ROOT, compare, liberty
+    path = args.lib or ROOT / "lib" / f"{liberty.library_name(args.corner)}.lib"
+    command = ["wotau", "compare", "--corner", args.corner]
+    for option, value in (("--lib", args.lib), ("--out", args.out), ("--beside", args.beside),
+                          ("--signoff-report", args.signoff_report)):
+        if value is not None:
+            command += [option, str(value)]
+    result = compare.compare(args.corner, path)
+    compare.write_report(result, args.out or ROOT / "reports" / "flow-check",
+                         " ".join(shlex.quote(word) for word in command),
+                         beside=args.beside, signoff_report=args.signoff_report)
+    return 0
 
 
 def main(argv: list[str] | None = None) -> int:
@@ -76,6 +91,8 @@ def main(argv: list[str] | None = None) -> int:
     p.add_argument("--cells", nargs="*", help="cells (full or short names); all six if left out")
     p.add_argument("--jobs", type=int, help="ngspice processes at a time (the core count if left out)")
     p.add_argument("--out", type=Path, help="folder for the Liberty (lib/ if left out)")
+    p.add_argument("--update", action="store_true",
+                   help="keep the other cells of the corner's existing Liberty as they stand")
     p.set_defaults(run=_characterise)
 
     p = sub.add_parser("check-constraints",
@@ -84,6 +101,15 @@ def main(argv: list[str] | None = None) -> int:
     p.add_argument("--lib", type=Path, help="Liberty to check (the corner's file in lib/ if left out)")
     p.add_argument("--jobs", type=int, help="ngspice processes at a time (the core count if left out)")
     p.set_defaults(run=_check_constraints)
+
+    p = sub.add_parser("compare", help="compare a corner's Liberty with the kit's, per arc class")
+    p.add_argument("--corner", required=True, help="corner name, e.g. tt_025C_1v80")
+    p.add_argument("--lib", type=Path, help="Liberty to compare (the corner's file in lib/ if left out)")
+    p.add_argument("--out", type=Path, help="report folder (reports/flow-check if left out)")
+    p.add_argument("--beside", help="the signoff run the report sits beside, printed in the summary")
+    p.add_argument("--signoff-report", type=Path,
+                   help="signoff's report.json, whose kit medians are printed beside ours")
+    p.set_defaults(run=_compare)
 
     args = parser.parse_args(argv)
     try:

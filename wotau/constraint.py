@@ -661,6 +661,30 @@ class CheckResult:
 
 
 @dataclass
+class TableCheck:
+    """The own check of a table whose value is the greatest of its cases: every case
+    meets its criterion at the value, and at least one misses it one step past."""
+    key: str
+    cases: list[CheckResult]
+
+    @property
+    def passed(self) -> bool:
+        return (bool(self.cases) and all(c.meets for c in self.cases)
+                and any(c.misses_past for c in self.cases))
+
+    def line(self) -> str:
+        verdict = "pass" if self.passed else "FAIL"
+        if len(self.cases) == 1:
+            return self.cases[0].line()
+        lines = [f"{verdict}  {self.key}, {len(self.cases)} cases"]
+        for case in self.cases:
+            meets = "meets" if case.meets else "MISSES"
+            past = "missed past" if case.misses_past else "still met past"
+            lines.append(f"      {meets}, {past}: " + case.line().split("  ", 1)[1])
+        return "\n".join(lines)
+
+
+@dataclass
 class CheckJob:
     """The own check of one case of a written table at one grid point, in its own ngspice
     process."""

@@ -1,6 +1,7 @@
 # Setup and hold definition
 
-WOTAU writes `setup_rising` and `hold_rising` tables of D against a rising CLK. A written
+WOTAU writes `setup_rising` and `hold_rising` tables of every data pin (D, SCD, SCE and
+DE) against a rising CLK. A written
 value is the data time at which the flip-flop's CK-to-Q has grown by 10% over the same
 arc's CK-to-Q with the data far from the clock edge. Setup and hold share this one
 criterion, for both data edges, and every later pin, cell and corner takes it unchanged.
@@ -134,14 +135,57 @@ unsafe side, such as the unsafe end of the last bracket, because that stays with
 1 ps margin. `tests/test_constraint.py` catches that case on a synthetic push-out curve,
 and signoff plants it as the fault `constraint_unsafe_end`.
 
+## Stimulus from the cell's function
+
+Every pin that the kit gives a `setup_rising` or `hold_rising` group is searched with the
+levels that the kit's `ff` group implies. The asynchronous pins (those in `clear` and
+`preset`) rest where neither acts, so RESET_B and SET_B are held high. The other
+synchronous inputs, the side pins, take levels at which the constrained pin decides what
+the measured clock edge stores. A side pin on which that does not depend rests low.
+
+| cell | constrained pin | side pins |
+|---|---|---|
+| `dfxtp_1`, `dfxtp_4`, `dfrtp_2`, `dfbbp_1` | D | none |
+| `sdfxtp_2` | D | SCE low, SCD low |
+| `sdfxtp_2` | SCD | SCE high, D low |
+| `sdfxtp_2` | SCE | D and SCD apart, both ways |
+| `edfxtp_1` | D | DE high |
+| `edfxtp_1` | DE | D at either level, with the stored state the other |
+
+The clock edge before the measured one stores the level opposite to the one the safe
+side should leave, so that Q has an edge to push out. It is stored with the fewest pins
+moved from their levels at the measured edge, the constrained pin first, and the pins
+that moved go back while the clock is low. A select pin (SCE, DE) has two cases, one for
+each level that it makes the cell store, and each is searched as a table of its own. The
+written table is the greater of the two at every point, which makes it safe for both,
+and the own check runs both cases.
+
 ## Arcs with no output edge on the safe side
 
-Removal of RESET_B or SET_B keeps the reset value through the clock edge, and the
-non-sequential constraints between SET_B and RESET_B have no clock edge. On their safe
-side Q does not move, so there is no CK-to-Q to push out. For these arcs the criterion is
-that Q stays within 10% of the swing of its kept level, the level at which signoff's
-`arcs` judges a cell to work. Recovery takes the push-out criterion, like setup. These
-arcs are built with issue 11.
+DE falling before the clock (setup, `fall_constraint`) and DE rising after it (hold,
+`rise_constraint`) keep the stored value on their safe side, so there is no CK-to-Q to
+push out. The same holds for removal of RESET_B or SET_B and for the non-sequential
+constraints between SET_B and RESET_B, which come with the asynchronous arcs. For these
+arcs the criterion is that Q stays within 10% of the swing of its kept level from the
+start of the clock edge to the end of the run, the level at which signoff's `arcs`
+judges a cell to work. Recovery takes the push-out criterion, like setup.
+
+The search scores the logarithm of Q's largest excursion over that bound, in the same
+way as the push-out. Q's excursion steps from a few millivolts to the full swing within
+a fraction of a picosecond, so the search is in effect a bisection, and it is given 18
+evaluations instead of 12. The first bracket is scaled by the CK-to-Q that the cell
+shows with the pin far on the violating side. The own check runs the value and the
+value 1 ps toward the violating side; Q must stay within the bound plus 1% of the swing
+at the value and leave the bound 1 ps past it.
+
+## Moving a bracket
+
+Where an end of a bracket fails its check, the bracket is moved out by its own width,
+no further than the deck's range (1 ns plus half the two input ramps either side), and
+the end it leaves becomes the other end. Each move counts as an evaluation. The first
+point of the DE and SCE tables needs this, because their windows lie further from the
+clock edge than a nominal CK-to-Q. A point whose bracket reaches the deck's range
+without holding the root still fails with no value.
 
 ## The constraints median
 
