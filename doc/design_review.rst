@@ -69,7 +69,7 @@ report or a cost is off but no figure is wrong.
      - One missed cell at one corner blocked CI.
      - medium
      - A cell whose CK-to-Q or capacitance run fails is left out of that corner's Liberty and listed as ``wotau:liberty:CELL/CORNER/present``; an arc that misses alone is left out alone.
-     - ``tests/test_characterise.py`` (a failed run leaves the cell out and names it).
+     - ``tests/test_characterise.py`` (a failed run leaves the cell out and names it). In the run of the six cells at commit 428d3cf, the hold table of D on ``dfbbp_1`` missed and was left out alone, with the rest of the cell written.
    * - R11
      - The check T0 <= T_w rejected correct fits.
      - medium
@@ -99,7 +99,7 @@ report or a cost is off but no figure is wrong.
      - Removal and the non-sequential constraints have no CK-to-Q to push out.
      - medium
      - For arcs whose safe side has no output edge, Q must stay within 10% of the swing of its kept level.
-     - The criterion is stated in ``doc/constraint-definition.md``; the arcs are not built yet (issue 11); ``part:constraint``.
+     - Built for DE of ``edfxtp_1`` (setup falling, hold rising): ``tests/test_constraint.py`` (the bound just either side, the check's margin) and ``tests/test_constraint_check.py`` (each written table in ngspice). Removal and the non-sequential constraints: not built yet (issue 11); ``part:constraint``.
    * - D5
      - Replay could not compare the capture clock's arrival.
      - low
@@ -151,3 +151,21 @@ Faults found while building the flow
    * - failed measure read as a node
      - In a probe deck, a ``meas`` named ``q`` failed and ``$&q`` then printed the waveform of node Q, which a reader could have taken as the measure.
      - Fixed: each evaluation's measures have their own names and are read from the ``meas`` line itself; a measure that may fail is named to the session, and any other error fails the run (``tests/test_session.py``).
+   * - select-pin windows beyond the first bracket
+     - On ``edfxtp_1`` the first point of the DE hold tables lies beyond the first bracket (DE falling at -184 ps still met the push-out), because DE's window sits further from the clock edge than a nominal CK-to-Q.
+     - Fixed: an end that fails its check moves the bracket out by its width, up to the deck's range (``doc/constraint-definition.md``). ``tests/test_constraint.py`` covers both ends and the range.
+   * - glitch-bound search on a step
+     - Q's excursion steps from millivolts to the full swing within a fraction of a picosecond, so the glitch-bound search is a bisection, and the first point of DE's setup (DE falling) ran out of 12 evaluations.
+     - Fixed: a glitch-bound search has 18 evaluations; the first points took 14 to 16 in a probe at commit 428d3cf.
+   * - own check of a table with two cases
+     - A select pin's table is the greater of its two cases, so 1 ps past the value the other case can still meet its criterion, and a check of each case alone would fail a correct table.
+     - Fixed: a table passes when every case meets its criterion at the value and one misses it 1 ps past (``tests/test_constraint.py``, both orders).
+   * - fault builds rebuilt one cell only
+     - With six cells listed, a fault whose build characterised one cell would have left the others out of the copy's Liberty, and signoff could count their absence as the catch.
+     - Fixed: ``wotau characterise --update`` keeps the other cells of the existing file as they stand; every fault build uses it (``tests/test_liberty.py``).
+   * - Brent from one side
+     - At CLK 10 ps and D 10 ps (D falling) on ``dfbbp_1`` the hold search approached the root from the met side in ever smaller steps and ran out of its 12 evaluations 0.01 ps from the root.
+     - Open: the hold table of D on ``dfbbp_1`` is left out and listed in ``signoff/pending`` with the scanned value.
+   * - cost of a corner
+     - The clocked arcs of the six cells took 333 CPU-minutes at ``tt_025C_1v80``, three times the plan's budget for the whole corner.
+     - Open and listed in ``signoff/pending`` (``budget:tt_025C_1v80-cpu``).
