@@ -157,11 +157,11 @@ def _points(n=3):
     return [[C.Point(ramps[i], ramps[j]) for j in range(n)] for i in range(n)]
 
 
-def test_first_point_bracket_from_half_a_nominal_below_to_one_above():
+def test_first_point_bracket_from_a_quarter_nominal_below_to_half_above():
     points = _points()
     safe, unsafe = C.bracket(0, 0, [[math.nan] * 3] * 3, points, 300.0)
-    assert safe == pytest.approx(300.0 + 1e-11 * 1e12)
-    assert unsafe == pytest.approx(-150.0 - 1e-11 * 1e12)
+    assert safe == pytest.approx(150.0 + 1e-11 * 1e12)
+    assert unsafe == pytest.approx(-75.0 - 1e-11 * 1e12)
 
 
 def test_second_and_third_points_of_the_first_row():

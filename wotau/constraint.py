@@ -410,9 +410,10 @@ def bracket(i: int, j: int, values: list[list[float]], points: list[list[Point]]
             nominal_ps: float) -> tuple[float, float]:
     """(safe, unsafe) ends of point (i, j), seeded by the points searched before it.
 
-    The table's first point has no neighbour. Its bracket runs from half the nominal
-    CK-to-Q below zero to a whole one above it, which holds every candidate's setup and
-    hold at the fastest transitions in the probes. Along the first row and column the
+    The table's first point has no neighbour. Its bracket runs from a quarter of the
+    nominal CK-to-Q below zero to half of one above it, each widened by the mean of the
+    two ramps. Where the root lies outside, the search moves the bracket out, so a narrow
+    first bracket costs at most a move and saves bisections on slow cells. Along the first row and column the
     seed carries the last step on, or, for the second point, stays at the neighbour's
     value with room for the ramps' move (setup and hold moved by up to about a quarter
     of the data ramp's change and an eighth of the clock ramp's in the probes). Inner
@@ -422,7 +423,7 @@ def bracket(i: int, j: int, values: list[list[float]], points: list[list[Point]]
     far = point.far_ps
     if i == 0 and j == 0:
         ramps = (point.trc + point.trd) / 2 * 1e12
-        return min(nominal_ps + ramps, far), max(-nominal_ps / 2 - ramps, -far)
+        return min(nominal_ps / 2 + ramps, far), max(-nominal_ps / 4 - ramps, -far)
     if i == 0 or j == 0:
         line = [values[0][k] for k in range(j)] if i == 0 else [values[k][0] for k in range(i)]
         if len(line) == 1:
@@ -475,8 +476,15 @@ class TableJob:
             for i in range(shape[0]):
                 for j in range(shape[1]):
                     self._search(bench, i, j, points, values, nominal, counts)
-        finally:
-            cpu = bench.close()
+        except SimulationError as error:
+            # Keep the cost of a table that missed for the benchmark.
+            error.cpu_s = bench.close()
+            error.transients = bench.session.transients
+            raise
+        except BaseException:
+            bench.close()
+            raise
+        cpu = bench.close()
         return TableResult(self.name, self.arc, values, nominal, counts,
                            bench.session.transients, cpu, folder, self.case)
 
