@@ -76,6 +76,29 @@ def test_failed_constraint_table_leaves_out_its_arc_alone(monkeypatch, tmp_path)
     assert keys == [f"arc:{CELL}/{CORNER}/D-CLK/setup_rising", f"arc:{CELL}/{CORNER}/D-CLK/hold_rising"]
     text = outcome.library.read_text()
     assert "rising_edge" in text and "setup_rising" not in text and "hold_rising" not in text
+    missed = [b.job for b in outcome.bench if "missed" in b.job]
+    assert missed == [f"{CELL}/{CORNER}/D-CLK/setup_rising (missed; 2 process(es) not counted)",
+                      f"{CELL}/{CORNER}/D-CLK/hold_rising (missed; 2 process(es) not counted)"]
+
+
+def test_a_missed_table_keeps_its_cost(monkeypatch, tmp_path):
+    print("a search that fails carries its transients and CPU time to the benchmark")
+
+    def constraints_fail(jobs, *a, **k):
+        out = []
+        for job in jobs:
+            if hasattr(job, "needs"):
+                out.append(Result(job.name, {name: 1e-10 for name in job.needs}, Path(tmp_path), 1, 0.0, ""))
+            else:
+                error = SimulationError(f"{job.name}: made to fail")
+                error.transients, error.cpu_s = 7, 2.5
+                out.append(error)
+        return out
+
+    monkeypatch.setattr(characterise, "run_jobs", constraints_fail)
+    outcome = characterise.run(CORNER, [CELL], out_dir=tmp_path)
+    (setup,) = [b for b in outcome.bench if "setup_rising (missed" in b.job]
+    assert (setup.processes, setup.transients, setup.cpu_s) == (2, 14, 5.0)
 
 
 def test_thresholds_from_the_kit_header():

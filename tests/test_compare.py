@@ -172,3 +172,16 @@ def test_signoff_report_without_the_figure_fails(tmp_path):
     signoff.write_text(json.dumps({"checks": {"reference": {"figures": {}}}}))
     with pytest.raises(C.CompareError, match="extracted_pct"):
         C.signoff_figures(signoff, CORNER)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_median_abs_ps_of_a_class_by_hand(order):
+    print("setup errors -3, +1 and +10 ps: the median of their sizes is 3 ps")
+    arc = C.BY_TABLE[("setup_rising", "rise_constraint")]
+    entries = [C.Entry(arc, ("testcell_a", "D", "CLK", arc.timing_type, arc.table), (0.1, k),
+                       0.2, 0.2 + ps / 1000, "compared")
+               for k, ps in enumerate([-3.0, 1.0, 10.0][::order])]
+    result = C.Comparison(CORNER, OWN, REFERENCE, "reference", "first", ("testcell_a",), entries)
+    text = C.summary_text(result, "wotau compare", git=("abc1234", False), bound_pct=10.0)
+    (row,) = [line for line in text.splitlines() if line.startswith("| `setup_rise`")]
+    assert row.split("|")[10].strip() == "3.0", row

@@ -247,6 +247,10 @@ def run(corner_name: str, cells=CELLS, out_dir: Path | None = None, jobs: int | 
         errors = [r for r in entry_results if isinstance(r, SimulationError)]
         if errors:
             outcome.misses.append(Miss(f"arc:{what}", "; ".join(str(e) for e in errors)))
+            costed = [r for r in entry_results if hasattr(r, "cpu_s")]
+            outcome.bench.append(Benchmark(
+                f"{what} (missed; {len(entry_jobs) - len(costed)} process(es) not counted)",
+                len(costed), sum(r.transients for r in costed), sum(r.cpu_s for r in costed)))
             # A constraint that misses is left out alone; the cell needs its CK-to-Q.
             if kind != "constraint":
                 failed_cells.add(cell)

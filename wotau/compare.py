@@ -455,7 +455,13 @@ def write_histogram(path: Path, arc: ArcClass, entries: list[Entry]) -> None:
     from matplotlib.backends.backend_agg import FigureCanvasAgg
     from matplotlib.figure import Figure
 
-    errors = [e.error_pct for e in entries if e.error_pct is not None]
+    # Constraints near zero make percentages explode, so their histogram is in ps.
+    if arc.pool == "constraint":
+        errors = [e.error_ps for e in entries if e.error_ps is not None]
+        label = "signed error own - kit (ps)"
+    else:
+        errors = [e.error_pct for e in entries if e.error_pct is not None]
+        label = "signed error (own - kit) / |kit| (%)"
     figure = Figure(figsize=(6.4, 4.0))
     FigureCanvasAgg(figure)
     axes = figure.subplots()
@@ -465,7 +471,7 @@ def write_histogram(path: Path, arc: ArcClass, entries: list[Entry]) -> None:
     else:
         axes.text(0.5, 0.5, "no entries compared", ha="center", va="center",
                   transform=axes.transAxes)
-    axes.set_xlabel("signed error (own - kit) / |kit| (%)")
+    axes.set_xlabel(label)
     axes.set_ylabel("entries")
     axes.set_title(f"{arc.name} ({arc.timing_type} {arc.table}): {len(errors)} entries")
     figure.tight_layout()
@@ -548,21 +554,25 @@ def summary_text(result: Comparison, command: str, beside: str | None = None,
               "interpolated there. The signed error is (own - kit) / |kit| in percent "
               "and own - kit in ps. An entry whose kit value is zero has no relative "
               "error, so it is left out of the percent figures and counted as kit zero. "
-              "A kit index point outside our table's range is not compared.", ""]
+              "A kit index point outside our table's range is not compared. The "
+              "histograms of delays and transitions are in percent, those of setup and "
+              "hold in ps, because constraints near zero make percentages large.", ""]
 
     # Per class
     lines += ["## Errors by arc class", "",
               "| class | timing type | table | compared | missing | outside our index "
-              "| kit zero | median signed % | median abs % | worst abs % | worst at |",
-              "|---|---|---|---|---|---|---|---|---|---|---|"]
+              "| kit zero | median signed % | median abs % | median abs ps | worst abs % | worst at |",
+              "|---|---|---|---|---|---|---|---|---|---|---|---|"]
     for arc in CLASSES:
         f = class_figures(arc, result.of_class(arc))
         at = f.worst.where() if f.worst else "n/a"
         worst_pct = abs(f.worst.error_pct) if f.worst else None
+        ps = [abs(e.error_ps) for e in result.of_class(arc) if e.error_ps is not None]
         lines.append(f"| `{arc.name}` | {arc.timing_type} | {arc.table} | {f.compared} "
                      f"| {f.missing} | {f.counts['outside our index']} "
                      f"| {f.counts['kit zero']} | {_number(f.median_signed_pct)} "
-                     f"| {_number(f.median_abs_pct)} | {_number(worst_pct)} | {at} |")
+                     f"| {_number(f.median_abs_pct)} | {_number(_median(ps), 1)} "
+                     f"| {_number(worst_pct)} | {at} |")
     lines.append("")
 
     # Delays and slews
