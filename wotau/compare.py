@@ -140,20 +140,12 @@ class Template:
 
 
 def _templates(library, where: str) -> dict[str, Template]:
-    found = {}
-    for group in library.get_groups("lu_table_template"):
-        name = _text(group.args[0]) if group.args else ""
-        tw = f"{where} lu_table_template ({name})"
-        variables, indices = [], []
-        for n in (1, 2, 3):
-            variable = _one(group, f"variable_{n}", tw)
-            if variable is None:
-                break
-            variables.append(_text(variable))
-            index = _one(group, f"index_{n}", tw)
-            indices.append(None if index is None else _numbers(_text(index), f"{tw} index_{n}"))
-        found[name] = Template(tuple(variables), tuple(indices))
-    return found
+    try:
+        found = kit.table_templates(library, where)
+    except kit.KitError as error:
+        raise CompareError(str(error)) from None
+    return {name: Template(t.variables, tuple(index or None for index in t.indices))
+            for name, t in found.items()}
 
 
 def _cell_tables(cell_group, cell: str, side: str) -> dict[Key, object]:

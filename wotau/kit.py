@@ -631,6 +631,24 @@ THRESHOLDS = (
 )
 
 
+def table_templates(group: Group, where: str) -> dict[str, TableTemplate]:
+    """The lu_table_template groups of a library group; an index it does not state is ()."""
+    templates: dict[str, TableTemplate] = {}
+    for t in group.get_groups("lu_table_template"):
+        name = _str(t.args[0]) if t.args else ""
+        tw = f"{where} lu_table_template ({name})"
+        variables, indices = [], []
+        for n in (1, 2, 3):
+            var = _one(t, f"variable_{n}", tw)
+            if var is None:
+                break
+            variables.append(_str(var))
+            idx = _one(t, f"index_{n}", tw)
+            indices.append(_floats(idx, f"{tw} index_{n}") if idx is not None else ())
+        templates[name] = TableTemplate(name, tuple(variables), tuple(indices))
+    return templates
+
+
 @dataclass(frozen=True)
 class HeaderFacts:
     """What a Liberty writer takes from the kit's header. Units are (value, unit);
@@ -711,19 +729,7 @@ def header_facts(corner: str, lib_dir: Path | str | None = None) -> HeaderFacts:
             index_2=_floats(_one(wf, "index_2", ww), f"{ww} index_2"),
             values=tuple(_floats(r, f"{ww} values") for r in _one(wf, "values", ww)))
 
-    templates: dict[str, TableTemplate] = {}
-    for t in g.get_groups("lu_table_template"):
-        name = _str(t.args[0]) if t.args else ""
-        tw = f"{where} lu_table_template ({name})"
-        variables, indices = [], []
-        for n in (1, 2, 3):
-            var = _one(t, f"variable_{n}", tw)
-            if var is None:
-                break
-            variables.append(_str(var))
-            idx = _one(t, f"index_{n}", tw)
-            indices.append(_floats(idx, f"{tw} index_{n}") if idx is not None else ())
-        templates[name] = TableTemplate(name, tuple(variables), tuple(indices))
+    templates = table_templates(g, where)
 
     thresholds = {k: _float(g, k, where, True) for k in THRESHOLDS}
     doc = _one(g, "default_operating_conditions", where)
