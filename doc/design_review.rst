@@ -69,7 +69,7 @@ report or a cost is off but no figure is wrong.
      - One missed cell at one corner blocked CI.
      - medium
      - A cell whose CK-to-Q or capacitance run fails is left out of that corner's Liberty and listed as ``wotau:liberty:CELL/CORNER/present``; an arc that misses alone is left out alone.
-     - ``tests/test_characterise.py`` (a failed run leaves the cell out and names it). In the run of the six cells at commit 428d3cf, the hold table of D on ``dfbbp_1`` missed and was left out alone, with the rest of the cell written.
+     - ``tests/test_characterise.py`` (a failed run leaves the cell out and names it). In the first run of the six cells (commit 428d3cf), the hold table of D on ``dfbbp_1`` missed and was left out alone, with the rest of the cell written.
    * - R11
      - The check T0 <= T_w rejected correct fits.
      - medium
@@ -144,7 +144,7 @@ Faults found while building the flow
      - Fixed: the largest step is 2 ps. ``tests/test_nldm.py`` compares one point with a 0.2 ps run, and ``reports/index-study/`` shows the kit grid within a third of the arcs bound.
    * - constraint search budget
      - With a first bracket spanning the deck's whole range (about 1 ns either side), the first point of the 1% hold table (D rising) took 13 evaluations and failed. CK-to-Q there wanders by up to 0.6% on the safe side, so Brent's interpolation helps little until the bracket is small.
-     - Fixed: the first bracket runs from half a nominal CK-to-Q below zero to one above it, and the seeds follow the neighbouring points (``doc/constraint-definition.md``). The chosen tables took at most 11 evaluations a point (``reports/constraint-study/``).
+     - Fixed: the first bracket is scaled by the nominal CK-to-Q (now a quarter of it below zero to half above, with bracket moves where that misses), and the seeds follow the neighbouring points (``doc/constraint-definition.md``). The chosen tables of the study took at most 11 evaluations a point (``reports/constraint-study/``).
    * - small push-outs at slow clocks
      - With a 1.5 ns clock transition, CK-to-Q stays 2.2 to 2.3% above its far-data value over 175 ps of setup, so a 1% or 2% setup lies hundreds of picoseconds from the window on a near-flat curve, and the seeded bracket missed it.
      - Recorded in the definition study: the 1% and 2% setup tables missed and were not scored. The chosen 10% is not affected.
@@ -165,7 +165,7 @@ Faults found while building the flow
      - Fixed: ``wotau characterise --update`` keeps the other cells of the existing file as they stand; every fault build uses it (``tests/test_liberty.py``).
    * - Brent from one side
      - At CLK 10 ps and D 10 ps (D falling) on ``dfbbp_1`` the hold search approached the root from the met side in ever smaller steps and ran out of its 12 evaluations 0.01 ps from the root.
-     - Open: the hold table of D on ``dfbbp_1`` is left out and listed in ``signoff/pending`` with the scanned value.
+     - Fixed: the first bracket is half as wide (a quarter of the nominal CK-to-Q below zero to half above), and bracket moves cover roots outside it. The point took 9 evaluations in a probe, and the run at commit d090365 wrote the table (``doc/constraint-definition.md``, Moving a bracket).
    * - cost of a corner
-     - The clocked arcs of the six cells took 333 CPU-minutes at ``tt_025C_1v80``, three times the plan's budget for the whole corner.
+     - The clocked arcs of the six cells took 345 CPU-minutes at ``tt_025C_1v80``, three times the plan's budget for the whole corner.
      - Open and listed in ``signoff/pending`` (``budget:tt_025C_1v80-cpu``).

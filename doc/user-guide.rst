@@ -4,8 +4,8 @@ WOTAU user guide
 WOTAU writes Liberty for six ``sky130_fd_sc_hd`` flip-flops from its own ngspice runs
 on netlists that Magic extracts from the kit's layouts. You use it to get timing models
 at corners the sky130A kit does not ship, and later to sign off clock-domain crossings
-with an MTBF in OpenSTA. Today it writes ``sky130_fd_sc_hd__dfxtp_1`` at ``tt_025C_1v80``,
-a shipped corner, so that the kit's own tables can judge every number it writes.
+with an MTBF in OpenSTA. Today it writes all six cells at ``tt_025C_1v80``, a shipped
+corner, so that the kit's own tables can judge every number it writes.
 
 Installing
 ----------
@@ -40,7 +40,14 @@ wrote, every table or cell that missed, and for each job its ngspice processes,
 transients and CPU time.
 
 The Liberty goes to ``lib/wotau_sky130_fd_sc_hd__<corner>.lib`` unless you give
-``--out``. Its header (units, thresholds, slew derate, operating conditions,
+``--out``. The file is replaced whole. To characterise one cell again and keep the other
+cells of the existing file as they stand, add ``--update``:
+
+.. code-block:: sh
+
+   wotau characterise --corner tt_025C_1v80 --cells sdfxtp_2 --update
+
+The file's second line then names the kept cells and the command that made them. Its header (units, thresholds, slew derate, operating conditions,
 ``voltage_map`` and driver waveform) is read from the kit's Liberty of the same corner.
 
 What is written
@@ -52,18 +59,22 @@ What is written
    * - Group
      - Contents
    * - pins
-     - ``CLK``, ``D`` and ``Q`` with ``direction``, ``function`` on ``Q``, and the four
-       ``pg_pin`` groups
+     - every pin of the kit's cell with ``direction``, ``function`` on ``Q`` and ``Q_N``,
+       ``clock`` on ``CLK``, and the ``pg_pin`` groups
    * - ``ff``
-     - ``next_state`` and ``clocked_on`` as in the kit
+     - ``next_state``, ``clocked_on``, ``clear``, ``preset`` and
+       ``clear_preset_var1/2`` as in the kit
    * - ``capacitance``
-     - ``capacitance``, ``rise_capacitance`` and ``fall_capacitance`` of ``CLK`` and ``D``
-   * - timing of ``Q``
+     - ``capacitance``, ``rise_capacitance`` and ``fall_capacitance`` of every input
+   * - timing of ``Q`` and ``Q_N``
      - ``rising_edge`` on ``CLK`` with ``cell_rise``, ``cell_fall``, ``rise_transition``
        and ``fall_transition``
-   * - timing of ``D``
+   * - timing of ``D``, ``SCD``, ``SCE`` and ``DE``
      - ``setup_rising`` and ``hold_rising`` on ``CLK``, each with ``rise_constraint`` and
        ``fall_constraint``
+
+The ``clear`` and ``preset`` arcs, recovery, removal, the non-sequential constraints
+and ``min_pulse_width`` are not written yet, and ``signoff/pending`` lists them.
 
 The delay and transition tables use the index of the kit's table of the same arc. An
 arc or cell whose measurement fails is left out of the Liberty, and the command exits 1.
@@ -74,7 +85,11 @@ Setup and hold
 --------------
 
 A written setup or hold is the data time at which CK-to-Q has grown by 10% over its value
-with the data far from the edge. Data that meets the setup with zero slack therefore
+with the data far from the edge. Where the safe side leaves Q unchanged (DE falling
+before the clock, or rising after it), Q must instead stay within 10% of the swing. The
+other inputs take the levels that the kit's function implies: RESET_B and SET_B inactive,
+SCE high while SCD is searched and low for D, DE high for D. SCE and DE are searched for
+both levels that they make the cell store, and the greater value is written. Data that meets the setup with zero slack therefore
 launches at most 10% later than the CK-to-Q table says. ``doc/constraint-definition.md``
 gives the definition, the study that chose it, how each point is searched, and what the
 own check of the written tables catches. To run that check on a Liberty you have written:
@@ -85,6 +100,24 @@ own check of the written tables catches. To run that check on a Liberty you have
 
 It runs each setup and hold table again at the middle of its grid, at the written value
 and 1 ps toward the violating side, and exits 1 when a table fails.
+
+Comparing with the kit
+----------------------
+
+At a shipped corner you can compare the written Liberty with the kit's:
+
+.. code-block:: sh
+
+   wotau compare --corner tt_025C_1v80 --signoff-report build/signoff/wotau/report.json \
+       --beside "signoff run signoff/wotau.toml at commit <commit>"
+
+Every kit entry is taken at the kit's index point, and the written table is interpolated
+there; a point outside the written table's range is not compared. For each arc class
+(CK-to-Q delay and transition, rise and fall; setup and hold, rise and fall) the command
+writes the signed errors as CSV and a histogram as PNG, and ``summary.md`` gives the
+medians by class, by cell, and the constraint median with and without ``dfxtp_1``. A kit
+table that the written Liberty lacks is reported as missing, never as zero error.
+``reports/flow-check/`` holds the committed report.
 
 Extracting netlists
 -------------------
@@ -106,7 +139,7 @@ Run the sign-off tool on the project's configuration:
 
 Only a run whose last line is ``SIGNOFF PASS`` is signed off. ``SIGNOFF OPEN`` means that
 every check that failed is listed in ``signoff/pending``. A ``SIGNOFF PASS`` covers what
-the written Liberty holds, which today is ``dfxtp_1`` at ``tt_025C_1v80``. The rows of
+the written Liberty holds, which today is the six cells at ``tt_025C_1v80``. The rows of
 ``signoff/pending`` are the cells, arcs, corners and parts not built yet, and no release
 is cut while the file holds a row. Each row gives a key and its reason. Accuracy gates, such as the
 median error against the kit's tables, are never listed there. They fail the run when

@@ -7,11 +7,12 @@ extracted from the kit's layouts. Nothing is copied from a shipped table, and a 
 fails leaves a hole that is listed in `signoff/pending`, never a default.
 
 The cells are `sky130_fd_sc_hd__dfxtp_1`, `dfxtp_4`, `dfrtp_2`, `dfbbp_1`, `sdfxtp_2` and
-`edfxtp_1`. Today the flow writes `dfxtp_1` at the shipped corner `tt_025C_1v80`, where
-the kit's own tables can judge it: its CLK-to-Q delay and transition tables, its setup
-and hold tables for D, and its input pin capacitances. The other five cells, the
-asynchronous arcs and pulse width, the new corners, the metastability constants (tau and
-T0) and the MTBF sign-off script are not built yet; `signoff/pending` lists each of them.
+`edfxtp_1`. Today the flow writes all six at the shipped corner `tt_025C_1v80`, where the
+kit's own tables can judge them: the CLK-to-Q delay and transition tables of Q (and Q_N of
+`dfbbp_1`), the setup and hold tables of D, SCD, SCE and DE, and the input pin
+capacitances. The asynchronous
+arcs and pulse widths, the new corners, the metastability constants (tau and T0) and
+the MTBF sign-off script are not built yet. `signoff/pending` lists each of them.
 
 ## Set-up on a fresh machine
 
@@ -19,9 +20,13 @@ You need Python 3.11, ngspice, Magic 8.3, OpenSTA (`sta`), Yosys, the sky130A ki
 `$PDK_ROOT`, and `signoff`, the sign-off tool that judges the written Liberty against
 fresh ngspice runs. Only a `signoff` run whose last line is `SIGNOFF PASS` is signed off.
 
-Run the main job on the bundled default (dfxtp_1 at tt_025C_1v80, into `lib/`):
+Run the main job on the bundled default (dfxtp_1 at tt_025C_1v80, into `lib/`, keeping the
+other five cells of the committed Liberty):
 
-    python3 -m pip install -e . && wotau characterise --corner tt_025C_1v80 --cells sky130_fd_sc_hd__dfxtp_1
+    python3 -m pip install -e . && wotau characterise --corner tt_025C_1v80 --cells sky130_fd_sc_hd__dfxtp_1 --update
+
+Leave out `--cells` and `--update` to characterise all six cells, which takes about 40
+minutes on 8 cores.
 
 Pass the tests:
 
@@ -33,8 +38,9 @@ Pass the tests:
 |---|---|
 | `wotau corners` | lists the kit's shipped corners, grouped by their operating conditions |
 | `wotau extract [--cells ...]` | extracts the RC netlists into `netlists/` with Magic |
-| `wotau characterise --corner C [--cells ...] [--jobs N] [--out DIR]` | measures the cells at corner C and writes `lib/wotau_sky130_fd_sc_hd__C.lib` |
+| `wotau characterise --corner C [--cells ...] [--jobs N] [--out DIR] [--update]` | measures the cells at corner C and writes `lib/wotau_sky130_fd_sc_hd__C.lib`; `--update` keeps the file's other cells as they stand |
 | `wotau check-constraints --corner C [--lib FILE]` | runs each written setup and hold table again in ngspice at one grid point |
+| `wotau compare --corner C [--lib FILE] [--out DIR]` | compares the written Liberty with the kit's at the kit's index points and writes the flow-check report (`reports/flow-check/`) |
 | `signoff run signoff/wotau.toml` | signs off the written Liberty (`liberty`, `logic`, `arcs`, `reference`, `rebuilt`) |
 
 `python3 -m wotau` is the same command as `wotau`. Use it where the copy of the package
@@ -61,52 +67,84 @@ midpoints is 0.33 times signoff's between-point bound of 5% or 2 ps (`cell_fall`
 `python3 scripts/index_study.py` found at commit deb8caf (`reports/index-study/`).
 
 Pin capacitance is the charge into the pin over a full swing, divided by VDD, measured
-with the clock low (for D) or D low (for CLK).
+with the clock low and the other inputs at rest (D, SCD and SCE low, DE, RESET_B and
+SET_B high).
+
+The other inputs take the levels that the kit's `ff` group implies. RESET_B and SET_B
+rest inactive, SCE is low and DE high for the CK-to-Q tables, and a side pin on which the
+stored value does not depend rests low.
 
 Setup and hold are the data times at which CK-to-Q has grown by 10% over its value with
 the data far from the edge, found by Brent's method to 0.1 ps on the kit's 3 x 3 index,
-one ngspice process a table. `doc/constraint-definition.md` gives the definition, the
-study that chose it among push-outs of 1, 2, 5 and 10%, the search and the own check that
+one ngspice process a table. Where the safe side leaves Q where it was (DE falling before
+the clock, DE rising after it), Q must instead stay within 10% of the swing. SCE and DE
+are searched for both levels they make the cell store, and the greater value is written.
+`doc/constraint-definition.md` gives the definition, the study that chose it among
+push-outs of 1, 2, 5 and 10%, the stimulus of each pin, the search and the own check that
 CI runs on every written table (`tests/test_constraint_check.py`).
 
-Two tests check these measurements against a second simulation of their own.
+Three tests check these measurements against a second simulation of their own.
 `tests/test_nldm.py` runs one table point (fastest input transition, lightest load) again
 with a 0.2 ps step and measures the saved waveform in Python, and
 `tests/test_capacitance.py` integrates each pin's small-signal capacitance over its DC
 level. At commit 3b76e16, `python3 -m pytest -s tests/test_nldm.py tests/test_capacitance.py`
 printed agreement within 0.1% for all four CLK-to-Q figures and all four pin
-capacitances. The tests fail beyond 0.5% and 1% respectively.
+capacitances. The tests fail beyond 0.5% and 1% respectively. `tests/test_scd_setup.py`
+searches the SCD setup of `sdfxtp_2` (SCD rising, CLK and SCD at 10 ps) with the product's
+code and runs the cell again in a deck of its own at nine setups around the result. At
+commit 1226528 the product wrote 171.32 ps and the second simulation crossed the 10%
+push-out at 171.26 ps. The test fails beyond 1 ps.
 
 ## Figures of record
 
-Kit median error of delays and slews of `dfxtp_1` at `tt_025C_1v80` against the kit's
-tables, as `signoff run signoff/wotau.toml` computed it (`reference`, bound 10%) at commit
-deb8caf: 9.16%. The margin is thin. The extracted netlist gives the port nets more
-capacitance than a lumped extraction would, and the measured transitions are slower than
-the kit's, which is an open item in `signoff/pending` (`extraction:port-capacitance`).
+All figures below are of the Liberty that `wotau characterise --corner tt_025C_1v80` wrote
+at commit d090365, with 8 workers on an 8-core machine.
+`signoff run signoff/wotau.toml --only liberty,logic,arcs,reference` at commit 1226528
+judged it, and `reports/flow-check/` holds the comparison beside that run.
 
-Constraints median of `dfxtp_1` at `tt_025C_1v80`, which signoff records with no bound
-(`kit_median_error_tt_025C_1v80_constraints_pct`), at commit ba3adc9: 18.455% over the 36
-setup and hold entries. The kit's setup tables lie near the pass/fail edge, which is no
-candidate here; `doc/constraint-definition.md` explains the difference.
+Kit median error of delays and slews against the kit's tables (`reference`, bound 10%):
+9.08% over 1372 entries of the six cells. The margin is thin, and one cell is above the
+bound on its own:
 
-Benchmark of `wotau characterise --corner tt_025C_1v80 --cells sky130_fd_sc_hd__dfxtp_1`
-at commit ba3adc9, with 8 workers on an 8-core machine:
+| cell | delay and slew median | setup and hold median |
+|---|---|---|
+| `dfxtp_1` | 9.16% | 18.45% |
+| `dfxtp_4` | 8.00% | 18.34% |
+| `dfrtp_2` | 9.73% | 21.14% |
+| `dfbbp_1` | 8.32% | 18.81% |
+| `sdfxtp_2` | 11.06% | 13.93% |
+| `edfxtp_1` | 6.99% | 16.85% |
 
-| table | ngspice processes | transients | CPU s |
+The measured output transitions are slower than the kit's (rise +26% at the median). The
+extracted netlist gives the port nets more capacitance than a lumped extraction would,
+which is an open item in `signoff/pending` (`extraction:port-capacitance`).
+
+Constraints median, which signoff records with no bound
+(`kit_median_error_tt_025C_1v80_constraints_pct`): 17.39% over the 324 setup and hold
+entries of the six cells, and 17.16% over the five cells other than `dfxtp_1`, on which
+the definition was chosen. The kit's setup tables lie near the pass/fail edge, which is no
+candidate here, and `doc/constraint-definition.md` explains the difference.
+
+Benchmark of that run (ngspice processes, transients and CPU time of each cell):
+
+| cell | processes | transients | CPU s |
 |---|---|---|---|
-| `D-CLK/setup_rising` | 2 | 172 | 563.2 |
-| `D-CLK/hold_rising` | 2 | 156 | 521.0 |
-| `Q-CLK/rising_edge` | 7 | 49 | 148.4 |
-| `capacitance` | 1 | 1 | 1.5 |
-| total | 12 | 378 | 1234.2 |
+| `dfxtp_1` | 12 | 374 | 1269 |
+| `dfxtp_4` | 12 | 371 | 1724 |
+| `dfrtp_2` | 12 | 367 | 1610 |
+| `dfbbp_1` | 19 | 434 | 2775 |
+| `sdfxtp_2` | 24 | 1306 | 6620 |
+| `edfxtp_1` | 20 | 1255 | 6702 |
+| total | 99 | 4107 | 20701 |
 
-The constraint tables are the long pole: each is one process of 70 to 95 transients,
-so the run takes about as long as its slowest table.
+The corner took 345 CPU-minutes and about 47 minutes on 8 cores. That is three times the
+plan's budget of 75 to 110 CPU-minutes for a whole corner with the asynchronous arcs, and
+an open item in `signoff/pending`. The 16 searches of SCE and DE, two cases for each of
+their 8 tables, took 132 CPU-minutes of it.
 
 ## Sign-off and CI
 
-`signoff/wotau.toml` names the corner, the cell, the extracted netlists (`netlists/`, so
+`signoff/wotau.toml` names the corner, the six cells, the extracted netlists (`netlists/`, so
 the netlist that is characterised is the one that is judged), the rebuilt sample and the
 faults. `signoff/wotau.limits.toml` is the locked specification and must stay equal to
 its source. `.ci/run` installs the Python packages, checks the tools, runs the tests,
@@ -115,23 +153,25 @@ rebuilds the `dfxtp_1` sample into `build/rebuilt/`, runs signoff, prints
 a pending row names an accuracy gate.
 
 The faults under `tests/faults/` are deliberate test bugs, each planted by signoff in a
-copy of the project. Three must make signoff's `arcs` fail: CLK-to-Q rise and fall tables
-swapped by the writer, the transition measured from 10% to 90% instead of the header's
-thresholds, and the setup and hold tables swapped by the writer. The fourth, the
-constraint search writing the unsafe end of its last bracket, moves each value by at most
-0.1 ps, under any check of the written tables, so it must make `tests/test_constraint.py`
-fail instead.
+copy of the project, whose build characterises the cell again with `--update`. Four must
+make signoff's `arcs` fail: CLK-to-Q rise and fall tables swapped by the writer, the
+transition measured from 10% to 90% instead of the header's thresholds, the setup and
+hold tables swapped by the writer, and the CK-to-Q tables of Q_N written under Q on
+`dfbbp_1`. Two must make an own test fail. The constraint search writing the unsafe end
+of its last bracket moves each value by at most 0.1 ps, under any check of the written
+tables, so `tests/test_constraint.py` must catch it. SCE driven low while SCD is searched
+must make `tests/test_scd_setup.py` fail.
 
 ## Layout
 
 | folder | holds |
 |---|---|
-| `wotau/` | the package: `kit.py`, `corner.py`, `extract.py`, `ngspice.py`, `nldm.py`, `constraint.py`, `capacitance.py`, `liberty.py`, `characterise.py`, `cli.py` |
+| `wotau/` | the package: `kit.py`, `corner.py`, `extract.py`, `ngspice.py`, `nldm.py`, `stimulus.py`, `constraint.py`, `capacitance.py`, `liberty.py`, `characterise.py`, `table.py`, `compare.py`, `cli.py` |
 | `decks/` | ngspice deck templates and Magic's extraction script |
 | `netlists/` | the extracted RC netlists, one a cell |
 | `lib/` | the written Liberty; `lib/rebuilt/` is the sample that CI rebuilds |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `doc/` | the user guide, the setup and hold definition and the review table |
-| `reports/` | short reports of studies, each with the command and commit that made it |
+| `reports/` | short reports of studies and the flow check, each with the command and commit that made it |
 | `scripts/` | the index study, the constraint definition study and the CK-to-Q scan |
 | `tests/` | tests; `tests/cases/` holds inputs written here, `tests/faults/` the planted faults |

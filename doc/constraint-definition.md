@@ -87,7 +87,7 @@ time near the limit.
 
 | point | bracket |
 |---|---|
-| first (fastest transitions) | from half the nominal CK-to-Q below zero to one nominal above it |
+| first (fastest transitions) | from a quarter of the nominal CK-to-Q below zero to half of one above it, each end widened by the mean of the two ramps |
 | second of the first row or column | the neighbour's value, widened by 0.3 of the D ramp's change and 0.15 of the CLK ramp's |
 | later points of the first row or column | the last step carried on, widened by 0.8 of that step |
 | inner points | the left neighbour plus the row above's step, widened by 10 ps and a quarter of that step |
@@ -125,9 +125,13 @@ ngspice process, at the middle of its grid (CLK 500 ps, D 500 ps). It runs the n
 the written value, and the value moved 1 ps toward the violating side (later data for
 setup, an earlier data change for hold, whatever the sign). A table passes when CK-to-Q
 at the written value is within the push-out plus 1 ps and CK-to-Q 1 ps past it exceeds
-the push-out. You can run the same check on any written Liberty:
+the push-out. A table of a select pin passes when both of its cases meet their criterion
+at the value and at least one misses it 1 ps past, because the other case has its own,
+smaller value. You can run the same check on any written Liberty:
 
     wotau check-constraints --corner tt_025C_1v80
+
+At commit 1226528 this check passed all 36 written tables of the six cells (44 cases).
 
 The check catches a value at the window's edge, a value a factor of 2 off (the test plants
 a doubled setup table) and a swapped edge. It cannot see a value at most 0.1 ps to the
@@ -183,12 +187,38 @@ at the value and leave the bound 1 ps past it.
 Where an end of a bracket fails its check, the bracket is moved out by its own width,
 no further than the deck's range (1 ns plus half the two input ramps either side), and
 the end it leaves becomes the other end. Each move counts as an evaluation. The first
-point of the DE and SCE tables needs this, because their windows lie further from the
-clock edge than a nominal CK-to-Q. A point whose bracket reaches the deck's range
-without holding the root still fails with no value.
+points of several DE, SCE and SCD tables need this, because their windows lie further
+from the clock edge than the first bracket reaches. A point whose bracket reaches the
+deck's range without holding the root still fails with no value.
+
+With the moves in place the first bracket is narrow. The study of the definition and
+the first six-cell run (commit 428d3cf) used a first bracket from half a nominal below
+zero to a whole one above it. On `dfbbp_1`, whose nominal CK-to-Q at the first point is
+500 ps, that bracket was 770 ps wide, and the first point of the hold table (D falling)
+ran out of its 12 evaluations 0.01 ps from the root. A probe of the first point of all
+44 searches of the six cells with each bracket gave values within 0.05 ps of each other;
+the narrow one held or moved every root, took at most 11 evaluations for a push-out and
+16 for a glitch bound, and found that hold at -110.58 ps in 9. The whole run with it
+(commit d090365) wrote every table of the six cells.
 
 ## The constraints median
 
 signoff records `kit_median_error_tt_025C_1v80_constraints_pct` at every run, with no
-bound. `signoff run signoff/wotau.toml` at commit ba3adc9, with the chosen tables in
-`lib/`, gave 18.455% over the 36 setup and hold entries of `dfxtp_1`.
+bound. `signoff run signoff/wotau.toml` at commit ba3adc9, with `dfxtp_1` alone in `lib/`,
+gave 18.455% over its 36 setup and hold entries. At commit 1226528, with the six cells
+written by `wotau characterise --corner tt_025C_1v80` at commit d090365, it gave 17.39%
+over 324 entries. Over the five cells that did not choose the definition the median is
+17.16% (`reports/flow-check/`).
+
+| cell | pins | setup and hold median |
+|---|---|---|
+| `dfxtp_1` | D | 18.45% |
+| `dfxtp_4` | D | 18.34% |
+| `dfrtp_2` | D | 21.14% |
+| `dfbbp_1` | D | 18.81% |
+| `sdfxtp_2` | D, SCD, SCE | 13.93% |
+| `edfxtp_1` | D, DE | 16.85% |
+
+In that run the 36 constraint tables took 44 searches, one process each, with 3758
+transients and 19150 CPU-s (319 CPU-minutes). A select pin's table costs twice as much,
+since both cases are searched.
