@@ -113,3 +113,17 @@ def test_thresholds_that_differ_rise_and_fall_fail():
     facts = replace(kit.header_facts(CORNER), slew_lower_threshold_pct_fall=10.0)
     with pytest.raises(SimulationError, match="differ"):
         nldm.Thresholds.from_header(facts)
+
+
+def test_two_cases_give_the_greater_value_at_each_point_in_either_order():
+    print("case values 10/20 and 15/5 ps: the table holds 15 and 20, whichever comes first")
+    from wotau import constraint
+    arc = constraint.Arc("setup_rising", "rise")
+
+    def result(values):
+        return constraint.TableResult("t", arc, [values], [[300.0, 300.0]], [[8, 8]], 16, 1.0,
+                                      Path("."))
+
+    first, second = result([10.0, 20.0]), result([15.0, 5.0])
+    for order in ([first, second], [second, first]):
+        assert characterise.worst_tables(order) == {"rise_constraint": [[15.0, 20.0]]}

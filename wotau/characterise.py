@@ -136,7 +136,7 @@ def constraint_arcs(structure: kit.CellStructure, load: ConstraintLoad,
 
 def constraint_jobs(cell: str, load: ConstraintLoad, timing: kit.TimingStructure, pin: str,
                     related: list[float], constrained: list[float], corner, model_header: str,
-                    thresholds, pct: float | None, prefix: str = "") -> list[constraint.TableJob]:
+                    thresholds, pct: float | None) -> list[constraint.TableJob]:
     """One search a data edge and case of a setup or hold group, both edges."""
     jobs = []
     for edge in constraint.EDGES:
@@ -145,7 +145,7 @@ def constraint_jobs(cell: str, load: ConstraintLoad, timing: kit.TimingStructure
         for n, case in enumerate(cases):
             suffix = f"_case{n}" if len(cases) > 1 else ""
             jobs.append(constraint.TableJob(
-                f"{cell}__{prefix}{pin}_{timing.timing_type}_{edge}{suffix}", arc, case,
+                f"{cell}__{pin}_{timing.timing_type}_{edge}{suffix}", arc, case,
                 load.cell_ports, corner, model_header, netlist_path(cell), "Q", related,
                 constrained, load.load_pf, thresholds, pct, load.other_outputs))
     return jobs
