@@ -156,8 +156,8 @@ The faults under `tests/faults/` are deliberate test bugs, each planted by signo
 copy of the project, whose build characterises the cell again with `--update`. Four must
 make signoff's `arcs` fail: CLK-to-Q rise and fall tables swapped by the writer, the
 transition measured from 10% to 90% instead of the header's thresholds, the setup and
-hold tables swapped by the writer, and the CK-to-Q tables of Q_N written under Q on
-`dfbbp_1`. Two must make an own test fail. The constraint search writing the unsafe end
+hold tables swapped by the writer, and the CK-to-Q tables of Q and Q_N written under
+each other's pin on `dfbbp_1`. Two must make an own test fail. The constraint search writing the unsafe end
 of its last bracket moves each value by at most 0.1 ps, under any check of the written
 tables, so `tests/test_constraint.py` must catch it. SCE driven low while SCD is searched
 must make `tests/test_scd_setup.py` fail.
