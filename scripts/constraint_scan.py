@@ -31,7 +31,7 @@ def main() -> int:
     arc = constraint.Arc(args.timing_type, args.edge)
     name = f"scan_{arc.timing_type}_{arc.edge}"
     (case,) = stimulus.constraint_cases(load.flop, "D", arc.setup, arc.edge)
-    bench = constraint.Bench(name, arc, case, load.cell_ports, corner, corner.model_header(),
+    bench = constraint.Bench.open(name, arc, case, load.cell_ports, corner, corner.model_header(),
                              characterise.netlist_path(CELL), "Q", load.load_pf, th,
                              ROOT / "build" / "runs" / corner.name / "scan", load.other_outputs)
     point = constraint.Point.at(args.related, args.constrained, th)

@@ -167,13 +167,29 @@ def test_first_point_bracket_from_a_quarter_nominal_below_to_half_above():
 def test_second_and_third_points_of_the_first_row():
     points = _points()
     values = [[80.0, math.nan, math.nan], [math.nan] * 3, [math.nan] * 3]
-    safe, unsafe = C.bracket(0, 1, values, points, 300.0)
-    print(f"  (0, 1): {unsafe:.1f} .. {safe:.1f}")
-    assert unsafe < 80.0 - 100 and safe > 80.0 + 100
+    change = C.CONSTRAINED_SLOPE * (5e-10 - 1e-11) * 1e12
+    print(f"  setup (0, 1): the seed moves {change:.1f} ps up, hold the same down")
+    safe, unsafe = C.bracket(0, 1, values, points, 300.0, setup=True)
+    assert (safe + unsafe) / 2 == pytest.approx(80.0 + change)
+    assert safe - unsafe == pytest.approx(2 * (10.0 + 0.5 * change))
+    safe, unsafe = C.bracket(0, 1, values, points, 300.0, setup=False)
+    assert (safe + unsafe) / 2 == pytest.approx(80.0 - change)
     values[0][1] = 190.0
     safe, unsafe = C.bracket(0, 2, values, points, 300.0)
-    print(f"  (0, 2): {unsafe:.1f} .. {safe:.1f}")
-    assert unsafe < 300.0 - 80 and safe > 300.0 + 80
+    carried = 0.5 * 110.0 / 490.0 * 1000.0
+    print(f"  (0, 2): {unsafe:.1f} .. {safe:.1f}, half the last slope carries {carried:.1f} ps")
+    assert (safe + unsafe) / 2 == pytest.approx(190.0 + carried)
+    assert safe - unsafe == pytest.approx(2 * (10.0 + 0.5 * carried))
+
+
+def test_second_point_of_the_first_column_moves_against_the_row():
+    points = _points()
+    values = [[80.0, 190.0, 260.0], [math.nan] * 3, [math.nan] * 3]
+    change = C.RELATED_SLOPE * (5e-10 - 1e-11) * 1e12
+    safe, unsafe = C.bracket(1, 0, values, points, 300.0, setup=True)
+    assert change < 0 and (safe + unsafe) / 2 == pytest.approx(80.0 + change)
+    safe, unsafe = C.bracket(1, 0, values, points, 300.0, setup=False)
+    assert (safe + unsafe) / 2 == pytest.approx(80.0 - change)
 
 
 def test_inner_point_adds_the_row_above_step():
@@ -181,7 +197,18 @@ def test_inner_point_adds_the_row_above_step():
     values = [[80.0, 190.0, 260.0], [0.0, math.nan, math.nan], [math.nan] * 3]
     safe, unsafe = C.bracket(1, 1, values, points, 400.0)
     assert (safe + unsafe) / 2 == pytest.approx(110.0)
-    assert safe - unsafe == pytest.approx(2 * (10.0 + 0.25 * 110.0))
+    assert safe - unsafe == pytest.approx(2 * (4.0 + 0.03 * 110.0))
+
+
+def test_bracket_stays_within_the_deck():
+    points = _points()
+    far = points[0][1].far_ps
+    values = [[far - 5.0, math.nan, math.nan], [math.nan] * 3, [math.nan] * 3]
+    safe, unsafe = C.bracket(0, 1, values, points, 300.0)
+    assert safe == pytest.approx(far)
+    values = [[-far + 5.0, math.nan, math.nan], [math.nan] * 3, [math.nan] * 3]
+    safe, unsafe = C.bracket(0, 1, values, points, 300.0, setup=False)
+    assert unsafe == pytest.approx(-far)
 
 
 # Definition study
@@ -257,15 +284,16 @@ def test_missing_library_fails(tmp_path):
 
 def test_an_unsafe_end_that_meets_is_moved_out():
     print("root at -250 ps; the first bracket ends at -180 ps")
-    search = C.brent(lambda v: -250.0 - v, 300.0, -180.0, reach=1000.0)
+    search = C.brent(lambda v: -250.0 - v, 300.0, -180.0, reach=2000.0)
     assert search.unsafe < -250.0 <= search.value
-    assert search.evaluations[2][0] == pytest.approx(-180.0 - 480.0)
+    print(f"  moved to {search.evaluations[2][0]:.0f} ps: the bracket doubled")
+    assert search.evaluations[2][0] == pytest.approx(-180.0 - 2 * 480.0)
 
 
 def test_a_safe_end_that_misses_is_moved_out():
-    search = C.brent(lambda v: 320.0 - v, 300.0, -180.0, reach=1000.0)
+    search = C.brent(lambda v: 320.0 - v, 300.0, -180.0, reach=2000.0)
     assert search.value >= 320.0 > search.unsafe
-    assert search.evaluations[1][0] == pytest.approx(780.0)
+    assert search.evaluations[1][0] == pytest.approx(300.0 + 2 * 480.0)
 
 
 def test_a_move_stops_at_the_reach():

@@ -10,7 +10,7 @@ from statistics import median
 from typing import Callable
 
 from .ngspice import Session, SimulationError, render
-from .nldm import MAX_STEP_S, TBASE_S, CellPorts, Thresholds
+from .nldm import MAX_STEP_S, CellPorts, Thresholds
 
 #: Push-out candidates of the definition study (% of CK-to-Q with the data far away)
 CANDIDATES_PCT = (1.0, 2.0, 5.0, 10.0)
@@ -39,8 +39,21 @@ CHECK_MARGIN_SWING = 0.01
 #: Clock edge and data settle time around the measured edge (s)
 SETTLE_S = 1e-9
 
-#: Start of the first clock edge (s)
+#: Start of the storing clock edge (s)
 TSTART_S = 0.2e-9
+
+#: The storing edge takes a fast full-swing ramp, and the clock stays high long enough
+#: after it for the slave to take the stored level. A deck checks Q's level just before
+#: the measured edge, so a short high time fails loudly instead of moving a value.
+STORE_RAMP_S = 20e-12
+STORE_HIGH_S = 1e-9
+
+#: The pins move to their levels for the measured edge this long after the storing edge,
+#: with the constrained pin's own ramp, as data launched by that edge would.
+MOVE_DELAY_S = 0.1e-9
+
+#: Quiet time between the pins' moves and the earliest constrained transition (s)
+GAP_S = 0.1e-9
 
 #: Search score: the push-out's share of its limit below which the log turns linear, and
 #: the score of a value never taken or lost.
@@ -76,10 +89,11 @@ def brent(fn: Callable[[float], float], safe: float, unsafe: float,
     """Brent's method (zeroin) on fn, which is <= 0 where the criterion is met.
 
     Both ends are evaluated first: the safe end must meet the criterion and the unsafe
-    end miss it. With ``reach``, an end that fails its check is moved out by the
+    end miss it. With ``reach``, an end that fails its check is moved out by twice the
     bracket's width, no further than ``reach`` from zero, and the end it leaves becomes
-    the other end. Stops when the bracket is at most ``tolerance`` wide, and fails past
-    ``max_evaluations`` evaluations, the ends and their moves included.
+    the other end, so the bracket doubles with each move. Stops when the bracket is at
+    most ``tolerance`` wide, and fails past ``max_evaluations`` evaluations, the ends and
+    their moves included.
     """
     trace: list[tuple[float, float]] = []
 
@@ -94,7 +108,7 @@ def brent(fn: Callable[[float], float], safe: float, unsafe: float,
         return y
 
     def moved(end: float, other: float) -> float | None:
-        target = end + (end - other)
+        target = end + 2 * (end - other)
         if reach is not None:
             target = max(-reach, min(reach, target))
         return None if reach is None or target == end else target
@@ -223,7 +237,7 @@ class Arc:
 
 @dataclass(frozen=True)
 class Point:
-    """Times of one table point (s): full-swing ramps, clock period and the measured edge."""
+    """Times of one table point (s): full-swing ramps and the measured edge."""
     trc: float
     trd: float
 
@@ -234,21 +248,25 @@ class Point:
                    constrained_ns * 1e-9 * th.slew_derate / swing)
 
     @property
-    def tp(self) -> float:
-        return 4 * max(self.trc, self.trd) + TBASE_S
-
-    @property
-    def t1(self) -> float:
-        return TSTART_S + self.tp + self.trc / 2
-
-    @property
     def far_ps(self) -> float:
         """Offset of the data far on the safe side; also the widest offset the deck allows."""
         return (SETTLE_S + (self.trc + self.trd) / 2) * 1e12
 
     @property
-    def tstop(self) -> float:
-        return self.t1 + self.far_ps * 1e-12 + self.trd / 2 + SETTLE_S
+    def settled(self) -> float:
+        """When the clock is low again and the pins' moves after the storing edge are done (s)."""
+        low = TSTART_S + 2 * STORE_RAMP_S + STORE_HIGH_S
+        return max(low, TSTART_S + STORE_RAMP_S + MOVE_DELAY_S + self.trd)
+
+    @property
+    def t1(self) -> float:
+        """The measured clock edge's 50% point: the earliest constrained transition
+        starts a quiet gap after the pins settled."""
+        return self.settled + GAP_S + self.far_ps * 1e-12 + self.trd / 2
+
+    def tstop(self, data_s: float) -> float:
+        """End of a run whose constrained transition crosses 50% at data_s."""
+        return max(self.t1 + self.trc / 2, data_s + self.trd / 2) + SETTLE_S
 
 
 def data_time(arc: Arc, point: Point, value_ps: float) -> float:
@@ -264,8 +282,8 @@ def violating_value(value_ps: float) -> float:
 
 
 def _between_edges(first: float, then: float) -> str:
-    """A level changed right after the clock falls between edge 0 and the measured edge."""
-    return f"{first:g} {{ts+tp/2+trc}} {first:g} {{ts+tp/2+trc+trd}} {then:g}"
+    """A level changed after the storing edge, with the constrained pin's ramp."""
+    return f"{first:g} {{tmove}} {first:g} {{tmove+trd}} {then:g}"
 
 
 def data_pwl(arc: Arc, vdd: float, stored_level: int | None = None) -> str:
@@ -318,39 +336,63 @@ class TableResult:
 class Bench:
     """One interactive ngspice process on one constraint deck, a transient a call."""
 
-    def __init__(self, name: str, arc: Arc, case, cp: CellPorts, corner, header: str,
-                 netlist: Path, out: str, load_pf: float, th: Thresholds, folder: Path,
-                 other_outputs: tuple[str, ...] = ()):
-        self.arc, self.case, self.th, self.vdd = arc, case, th, corner.vdd
-        self.out, self.clock_pin = out, cp.clock
+    def __init__(self, arc: Arc, case, clock_pin: str, out: str, vdd: float, th: Thresholds,
+                 session):
+        self.arc, self.case, self.th, self.vdd = arc, case, th, vdd
+        self.out, self.clock_pin = out, clock_pin
+        self.session = session
         self.count = 0
+        self.point: Point | None = None
+
+    @classmethod
+    def open(cls, name: str, arc: Arc, case, cp: CellPorts, corner, header: str,
+             netlist: Path, out: str, load_pf: float, th: Thresholds, folder: Path,
+             other_outputs: tuple[str, ...] = ()) -> "Bench":
         first = Point(1e-11, 1e-11)
         loads = "\n".join(f"CL_{o} {o} 0 {load_pf * 1e-12:.6e}" for o in other_outputs)
         deck = render(
             "constraint.sp", timing_type=arc.timing_type, edge=arc.edge, dpin=case.pin,
             cpin=cp.clock, cell=cp.cell, corner=corner.name, header=header,
             netlist=str(netlist), trc0=f"{first.trc:.6e}", trd0=f"{first.trd:.6e}",
-            tp0=f"{first.tp:.6e}", off0="0", ts=f"{TSTART_S:.6e}", vdd=f"{corner.vdd:g}",
-            case=case.label(), input_sources=input_sources(arc, case, cp.fixed or {}, corner.vdd),
+            t10=f"{first.t1:.6e}", off0="0", ts=f"{TSTART_S:.6e}", tr0=f"{STORE_RAMP_S:.6e}",
+            thigh=f"{STORE_HIGH_S:.6e}", tmove=f"{MOVE_DELAY_S:.6e}", vdd=f"{corner.vdd:g}",
+            case=case.label(),
+            input_sources=input_sources(arc, case, cp.fixed or {}, corner.vdd),
             ports=" ".join(cp.ports), out=out, cload=f"{load_pf * 1e-12:.6e}",
             other_loads=loads)
-        self.session = Session(name, deck, folder)
-        self.point: Point | None = None
+        return cls(arc, case, cp.clock, out, corner.vdd, th, Session(name, deck, folder))
 
     def move(self, point: Point) -> None:
         self.point = point
         self.session.send(f"alterparam trc={point.trc!r}\nalterparam trd={point.trd!r}\n"
-                          f"alterparam tp={point.tp!r}")
+                          f"alterparam t1={point.t1!r}")
 
     def _run(self, value_ps: float, measures: list[str], may_fail: tuple[str, ...]) -> list[str]:
         point = self.point
         if abs(value_ps) > point.far_ps:
             raise SearchError(f"offset {value_ps:g} ps is beyond the deck's {point.far_ps:.1f} ps")
-        step = min(min(point.trc, point.trd) / 20, MAX_STEP_S)
+        tstop = point.tstop(data_time(self.arc, point, value_ps))
+        n = self.count
         return self.session.send(
             f"alterparam off={value_ps * 1e-12!r}\nreset\n"
-            f"tran {step:.3e} {point.tstop!r}\n" + "\n".join(measures) + "\ndestroy all",
-            may_fail=may_fail)
+            f"tran {MAX_STEP_S:.3e} {tstop!r}\n"
+            f"meas tran start_e{n} find v({self.out}) at={point.t1 - point.trc / 2!r}\n"
+            f"meas tran level_e{n} find v({self.out}) at={tstop - 1e-12!r}\n"
+            + "\n".join(measures) + "\ndestroy all", may_fail=may_fail)
+
+    def _levels(self, lines: list[str], value_ps: float) -> float:
+        """Q's final level (V), after checking that Q held the stored level up to the
+        measured edge."""
+        n = self.count
+        start = _figure(lines, f"start_e{n}")
+        level = _figure(lines, f"level_e{n}")
+        if start is None or level is None:
+            raise SimulationError(f"{self.session.name}: no level of {self.out} at offset "
+                                  f"{value_ps:g} ps")
+        if abs(start - self.case.stored * self.vdd) > GLITCH_BOUND * self.vdd:
+            raise SimulationError(f"{self.session.name}: {self.out} is at {start:.3f} V before "
+                                  f"the measured edge, not at the stored {self.case.stored}")
+        return level
 
     def ckq_ps(self, value_ps: float, flipped: bool = False) -> float:
         """CK-to-Q (ps) with the data at value_ps; infinite where Q misses its final level.
@@ -367,26 +409,29 @@ class Bench:
         edge = "rise" if final else "fall"
         lines = self._run(value_ps, [
             f"meas tran ckq_e{n} trig v({self.clock_pin}) val={vmid:g} rise=2 "
-            f"targ v({self.out}) val={vmid:g} {edge}=1 td={point.t1 - point.trc / 2!r}",
-            f"meas tran level_e{n} find v({self.out}) at={point.tstop - 1e-12!r}"],
+            f"targ v({self.out}) val={vmid:g} {edge}=1 td={point.t1 - point.trc / 2!r}"],
             may_fail=(f"ckq_e{n}",))
+        level = self._levels(lines, value_ps)
         ckq = _figure(lines, f"ckq_e{n}")
-        level = _figure(lines, f"level_e{n}")
-        if level is None:
-            raise SimulationError(f"{self.session.name}: no final level at offset {value_ps:g} ps")
-        if ckq is None or abs(level - final * self.vdd) > 0.1 * self.vdd:
+        if ckq is None or abs(level - final * self.vdd) > GLITCH_BOUND * self.vdd:
             return math.inf
         return ckq * 1e12
 
     def deviation(self, value_ps: float) -> float:
-        """Q's furthest excursion (V) from its stored level after the measured edge begins."""
+        """Q's furthest excursion (V) from its stored level after the measured edge begins.
+
+        Near the root the master can hover past the end of the run, and Q with it; Q's
+        level there is part of the excursion, so a hovering Q counts as a miss.
+        """
         self.count += 1
         n = self.count
         point = self.point
         kind = "max" if self.case.stored == 0 else "min"
+        tstop = point.tstop(data_time(self.arc, point, value_ps))
         lines = self._run(value_ps, [
             f"meas tran dev_e{n} {kind} v({self.out}) from={point.t1 - point.trc / 2!r} "
-            f"to={point.tstop!r}"], may_fail=())
+            f"to={tstop!r}"], may_fail=())
+        self._levels(lines, value_ps)
         extreme = _figure(lines, f"dev_e{n}")
         if extreme is None:
             raise SimulationError(f"{self.session.name}: no excursion of {self.out} at "
@@ -399,25 +444,40 @@ class Bench:
 
 
 def _figure(lines: list[str], name: str) -> float | None:
-    pattern = re.compile(rf"^\s*{name}\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)")
-    found = [float(m[1]) for m in map(pattern.match, lines) if m]
+    """The figure ``name`` that a measure printed, or None where the measure failed; a
+    figure printed twice or with a value that is no number fails."""
+    pattern = re.compile(rf"^\s*{re.escape(name)}\s*=\s*(\S*)")
+    found = [m[1] for m in map(pattern.match, lines) if m]
     if len(found) > 1:
         raise SimulationError(f"figure {name} printed {len(found)} times")
-    return found[0] if found else None
+    if not found:
+        return None
+    try:
+        return float(found[0])
+    except ValueError:
+        raise SimulationError(f"figure {name} = {found[0]!r} is not a number") from None
+
+
+#: Seeds of the first row and column (ps of value a ps of full-swing ramp): how setup
+#: moves as the constrained and the related ramp slow down; hold moves the other way.
+#: Taken from the six cells' tables at tt_025C_1v80, where they lay between 0.10 and
+#: 0.27 and between -0.15 and -0.07.
+CONSTRAINED_SLOPE = 0.2
+RELATED_SLOPE = -0.1
 
 
 def bracket(i: int, j: int, values: list[list[float]], points: list[list[Point]],
-            nominal_ps: float) -> tuple[float, float]:
+            nominal_ps: float, setup: bool = True) -> tuple[float, float]:
     """(safe, unsafe) ends of point (i, j), seeded by the points searched before it.
 
     The table's first point has no neighbour. Its bracket runs from a quarter of the
     nominal CK-to-Q below zero to half of one above it, each widened by the mean of the
-    two ramps. Where the root lies outside, the search moves the bracket out, so a narrow
-    first bracket costs at most a move and saves bisections on slow cells. Along the first row and column the
-    seed carries the last step on, or, for the second point, stays at the neighbour's
-    value with room for the ramps' move (setup and hold moved by up to about a quarter
-    of the data ramp's change and an eighth of the clock ramp's in the probes). Inner
-    points add the row above's step to their left neighbour.
+    two ramps. Along the first row and column the second point moves from the first by
+    the seed slopes, and each later point carries on half the slope of the two points
+    before it, because setup and hold flatten as the ramps slow down. Inner points add
+    the row above's step to their left neighbour, which the cells follow to a few ps.
+    Each bracket is half its seed's move wide on either side, plus a margin. Where the
+    root lies outside, the search moves the bracket out.
     """
     point = points[i][j]
     far = point.far_ps
@@ -425,17 +485,22 @@ def bracket(i: int, j: int, values: list[list[float]], points: list[list[Point]]
         ramps = (point.trc + point.trd) / 2 * 1e12
         return min(nominal_ps / 2 + ramps, far), max(-nominal_ps / 4 - ramps, -far)
     if i == 0 or j == 0:
-        line = [values[0][k] for k in range(j)] if i == 0 else [values[k][0] for k in range(i)]
-        if len(line) == 1:
-            before = points[0][j - 1] if i == 0 else points[i - 1][0]
-            moved = 0.3 * abs(point.trd - before.trd) + 0.15 * abs(point.trc - before.trc)
-            seed, half = line[0], 20.0 + moved * 1e12
+        if i == 0:
+            line = [(points[0][k].trd, values[0][k]) for k in range(j)]
+            ramp, slope = point.trd, CONSTRAINED_SLOPE
         else:
-            step = line[-1] - line[-2]
-            seed, half = line[-1] + step, 20.0 + 0.8 * abs(step)
+            line = [(points[k][0].trc, values[k][0]) for k in range(i)]
+            ramp, slope = point.trc, RELATED_SLOPE
+        if len(line) == 1:
+            slope = slope if setup else -slope
+        else:
+            (x0, y0), (x1, y1) = line[-2:]
+            slope = 0.5 * (y1 - y0) / ((x1 - x0) * 1e12)
+        change = slope * (ramp - line[-1][0]) * 1e12
+        seed, half = line[-1][1] + change, 10.0 + 0.5 * abs(change)
     else:
         step = values[i - 1][j] - values[i - 1][j - 1]
-        seed, half = values[i][j - 1] + step, 10.0 + 0.25 * abs(step)
+        seed, half = values[i][j - 1] + step, 4.0 + 0.03 * abs(step)
     return min(seed + half, far), max(seed - half, -far)
 
 
@@ -465,8 +530,9 @@ class TableJob:
     max_evaluations: int = MAX_EVALUATIONS
 
     def run(self, folder: Path) -> TableResult:
-        bench = Bench(self.name, self.arc, self.case, self.cp, self.corner, self.header,
-                      self.netlist, self.out, self.load_pf, self.th, folder, self.other_outputs)
+        bench = Bench.open(self.name, self.arc, self.case, self.cp, self.corner, self.header,
+                           self.netlist, self.out, self.load_pf, self.th, folder,
+                           self.other_outputs)
         shape = (len(self.related_ns), len(self.constrained_ns))
         values = [[math.nan] * shape[1] for _ in range(shape[0])]
         nominal = [[math.nan] * shape[1] for _ in range(shape[0])]
@@ -474,8 +540,10 @@ class TableJob:
         points = [[Point.at(r, c, self.th) for c in self.constrained_ns] for r in self.related_ns]
         try:
             for i in range(shape[0]):
+                row_nominal = self._nominal(bench, points[i][0], i)
                 for j in range(shape[1]):
-                    self._search(bench, i, j, points, values, nominal, counts)
+                    nominal[i][j] = row_nominal
+                    self._search(bench, i, j, points, values, row_nominal, counts)
         except SimulationError as error:
             # Keep the cost of a table that missed for the benchmark.
             error.cpu_s = bench.close()
@@ -488,32 +556,34 @@ class TableJob:
         return TableResult(self.name, self.arc, values, nominal, counts,
                            bench.session.transients, cpu, folder, self.case)
 
-    def _search(self, bench, i, j, points, values, nominal, counts) -> None:
+    def _nominal(self, bench: Bench, point: Point, row: int) -> float:
+        """CK-to-Q of a clock-transition row, with the data far from the edge."""
+        bench.move(point)
+        found = row_nominal(bench, self.case)
+        if not math.isfinite(found):
+            side = "safe" if self.case.pushout else "violating"
+            raise SearchError(f"{self.name} row {row}: the data far on the {side} side "
+                              "is not stored")
+        return found
+
+    def _search(self, bench, i, j, points, values, nominal_ps, counts) -> None:
         point = points[i][j]
         bench.move(point)
-        if self.case.pushout:
-            nominal[i][j] = bench.ckq_ps(point.far_ps)
-        else:
-            nominal[i][j] = bench.ckq_ps(-point.far_ps, flipped=True)
-        if not math.isfinite(nominal[i][j]):
-            side = "safe" if self.case.pushout else "violating"
-            raise SearchError(f"{self.name} point ({i}, {j}): the data far on the {side} "
-                              "side is not stored")
-        safe, unsafe = bracket(i, j, values, points, nominal[i][j])
+        safe, unsafe = bracket(i, j, values, points, nominal_ps, self.arc.setup)
         bound = GLITCH_BOUND * self.corner.vdd
         if not self.case.pushout:
             if self.pct is None:
-                def score(v):
-                    return 1.0 if bench.deviation(v) > bound * 5 else -1.0
-            else:
-                def score(v):
-                    return glitch_score(bench.deviation(v), bound)
+                raise SearchError(f"{self.name}: a case without an output edge has no "
+                                  "pass/fail edge to search")
+
+            def score(v):
+                return glitch_score(bench.deviation(v), bound)
         elif self.pct is None:
             def score(v):
                 return pass_fail_score(bench.ckq_ps(v))
         else:
-            def score(v, nom=nominal[i][j], pct=self.pct):
-                return pushout_score(bench.ckq_ps(v), nom, pct)
+            def score(v, pct=self.pct):
+                return pushout_score(bench.ckq_ps(v), nominal_ps, pct)
         count = self.max_evaluations if self.case.pushout else GLITCH_MAX_EVALUATIONS
         try:
             search = brent(score, safe, unsafe, max_evaluations=count, reach=point.far_ps)
@@ -521,6 +591,16 @@ class TableJob:
             raise SearchError(f"{self.name} point ({i}, {j}): {error}") from None
         values[i][j] = search.value
         counts[i][j] = len(search.evaluations)
+
+
+def row_nominal(bench: Bench, case) -> float:
+    """CK-to-Q (ps) with the data far from the edge at the bench's point: on the safe
+    side for a push-out, and on the violating side for a case without an output edge,
+    where it only sets the first bracket's scale."""
+    far = bench.point.far_ps
+    if case.pushout:
+        return bench.ckq_ps(far)
+    return bench.ckq_ps(-far, flipped=True)
 
 
 # Definition study
@@ -713,19 +793,25 @@ class CheckJob:
     def run(self, folder: Path) -> CheckResult:
         i, j = self.point
         value = self.table.values[i][j] * 1000
-        bench = Bench(self.name, self.table.arc, self.case, self.cp, self.corner, self.header,
-                      self.netlist, self.out, self.load_pf, self.th, folder, self.other_outputs)
+        bench = Bench.open(self.name, self.table.arc, self.case, self.cp, self.corner,
+                           self.header, self.netlist, self.out, self.load_pf, self.th, folder,
+                           self.other_outputs)
         try:
             point = Point.at(self.table.index_1[i], self.table.index_2[j], self.th)
-            bench.move(point)
             if not self.case.pushout:
+                bench.move(point)
                 at_value = bench.deviation(value)
                 past = bench.deviation(violating_value(value))
                 return CheckResult.glitch(self.table.key, self.point, value, self.corner.vdd,
                                           at_value, past, self.case.label())
-            nominal = bench.ckq_ps(point.far_ps)
+
+            # Take the nominal where the table took it, at the row's first constrained
+            # transition.
+            bench.move(Point.at(self.table.index_1[i], self.table.index_2[0], self.th))
+            nominal = row_nominal(bench, self.case)
             if not math.isfinite(nominal):
                 raise SimulationError(f"{self.name}: the data far from the edge is not stored")
+            bench.move(point)
             at_value = bench.ckq_ps(value)
             past = bench.ckq_ps(violating_value(value))
         finally:
