@@ -50,6 +50,50 @@ cells of the existing file as they stand, add ``--update``:
 The file's second line then names the kept cells and the command that made them. Its header (units, thresholds, slew derate, operating conditions,
 ``voltage_map`` and driver waveform) is read from the kit's Liberty of the same corner.
 
+To measure only some kinds of table again, add ``--tables`` after ``--update``:
+
+.. code-block:: sh
+
+   wotau characterise --corner tt_025C_1v80 --cells dfxtp_1 --update --tables ckq
+
+.. list-table::
+   :header-rows: 1
+
+   * - Kind
+     - Jobs run
+   * - ``ckq``
+     - the ``rising_edge`` tables of ``Q`` and ``Q_N``
+   * - ``constraint``
+     - the ``setup_rising`` and ``hold_rising`` searches
+   * - ``capacitance``
+     - the input pin capacitances
+
+The named cells' other tables and capacitances are read from the existing Liberty, and
+the other cells are kept as text. The command refuses ``--tables`` without ``--update``,
+and refuses it when the file is missing or lacks one of the cells, before any ngspice
+process starts. A table that misses is left out as in a whole run, never taken from the
+old file.
+
+Writing the Liberty again
+-------------------------
+
+After a change to the Liberty writer alone, you can write a corner's file again from the
+figures it already holds, with no ngspice:
+
+.. code-block:: sh
+
+   wotau liberty --corner tt_025C_1v80
+
+The command reads ``lib/wotau_sky130_fd_sc_hd__<corner>.lib`` unless you give ``--lib``,
+and writes to ``lib/`` unless you give ``--out``. Every timing table is read by pin,
+related pin and timing type, and every input's rise and fall capacitance, and the writer
+puts them in the kit's header and cell structure as ``wotau characterise`` does. With
+an unchanged writer the file is the same as before but for its first line, which names
+the command. The second line that ``--update`` writes is dropped, because no cell is kept
+as text. A file that is missing, cannot be parsed, was not written by wotau, is of
+another corner or holds a cell outside the six fails with a one-line message, and
+nothing is written.
+
 What is written
 ---------------
 

@@ -127,3 +127,167 @@ def test_two_cases_give_the_greater_value_at_each_point_in_either_order():
     first, second = result([10.0, 20.0]), result([15.0, 5.0])
     for order in ([first, second], [second, first]):
         assert characterise.worst_tables(order) == {"rise_constraint": [[15.0, 20.0]]}
+
+
+# Some kinds of table measured again
+
+
+def _committed():
+    from wotau import ROOT, liberty
+    return ROOT / "lib" / f"{liberty.library_name(CORNER)}.lib"
+
+
+def _canned(ran, folder):
+    """A stand-in for ngspice: CK-to-Q 125 ps, pin capacitance 2.5 fF, setup or hold 42 ps.
+    dfxtp_1 has 7 CK-to-Q rows, 4 constraint searches and 1 capacitance job."""
+    from wotau import constraint
+
+    def run_jobs(jobs, *args, **kwargs):
+        ran.extend(jobs)
+        out = []
+        for job in jobs:
+            if isinstance(job, constraint.TableJob):
+                rows, columns = len(job.related_ns), len(job.constrained_ns)
+                out.append(constraint.TableResult(job.name, job.arc, [[42.0] * columns] * rows,
+                                                  [[300.0] * columns] * rows,
+                                                  [[8] * columns] * rows, 16, 1.0, folder))
+            else:
+                value = 2.5e-15 if job.name.endswith("__capacitance") else 1.25e-10
+                out.append(Result(job.name, {name: value for name in job.needs}, folder, 1, 1.0, ""))
+        return out
+    return run_jobs
+
+
+def _kind(job) -> str:
+    from wotau import constraint
+    if isinstance(job, constraint.TableJob):
+        return "constraint"
+    return "capacitance" if job.name.endswith("__capacitance") else "ckq"
+
+
+def _cells(text):
+    import re
+    starts = [m.start() for m in re.finditer(r'^  cell \("', text, re.M)] + [text.rindex("\n}")]
+    return {text[a:b].split('"')[1]: text[a:b] for a, b in zip(starts, starts[1:])}
+
+
+def _parts(cell_text):
+    """Timing groups by pin and type, and each pin's three capacitance lines."""
+    import re
+    parts = {}
+    for pin in re.finditer(r'^    pin \("([^"]+)"\) \{\n(.*?)^    \}\n', cell_text, re.M | re.S):
+        caps = re.findall(r"^ +(?:rise_|fall_)?capacitance : .*$", pin[2], re.M)
+        if caps:
+            parts[(pin[1], "capacitance")] = caps
+        for timing in re.finditer(r"^      timing \(\) \{\n.*?^      \}\n", pin[2], re.M | re.S):
+            kind = re.search(r"timing_type : (\w+);", timing[0])[1]
+            parts[(pin[1], kind)] = timing[0]
+    return parts
+
+
+def _kind_of_part(key) -> str:
+    return {"capacitance": "capacitance", "rising_edge": "ckq"}.get(key[1], "constraint")
+
+
+@pytest.mark.parametrize("kind", ["ckq", "constraint", "capacitance"])
+def test_tables_runs_only_its_kind_and_keeps_the_rest(monkeypatch, tmp_path, kind):
+    print(f"--tables {kind} on {CELL}, with a stand-in for ngspice")
+    before = _committed().read_text()
+    (tmp_path / _committed().name).write_text(before)
+    ran = []
+    monkeypatch.setattr(characterise, "run_jobs", _canned(ran, tmp_path))
+    outcome = characterise.run(CORNER, [CELL], out_dir=tmp_path, update=True, tables=[kind])
+    print(f"  {len(ran)} jobs ran, all of kind {sorted({_kind(job) for job in ran})}")
+    assert {_kind(job) for job in ran} == {kind}
+    assert len(ran) == {"ckq": 7, "constraint": 4, "capacitance": 1}[kind]
+    assert not outcome.misses and outcome.written == [CELL]
+
+    # Compare the cell part by part and the others whole
+    after = outcome.library.read_text()
+    old, new = _cells(before), _cells(after)
+    assert list(new) == list(old)
+    for cell in old:
+        if cell != CELL:
+            assert new[cell] == old[cell], cell
+    old_parts, new_parts = _parts(old[CELL]), _parts(new[CELL])
+    assert list(new_parts) == list(old_parts)
+    remade = [key for key in old_parts if _kind_of_part(key) == kind]
+    kept = [key for key in old_parts if _kind_of_part(key) != kind]
+    print(f"  remade {remade}; kept {kept}")
+    assert remade and kept
+    for key in kept:
+        assert new_parts[key] == old_parts[key], key
+    for key in remade:
+        assert new_parts[key] != old_parts[key], key
+    canned = {"ckq": '"0.125, 0.125', "constraint": '"0.042, 0.042, 0.042"',
+              "capacitance": "rise_capacitance : 0.0025"}[kind]
+    assert all(canned in str(new_parts[key]) for key in remade)
+    assert after.splitlines()[1].startswith("/* Kept unchanged from an earlier file: ")
+
+
+def test_tables_of_every_kind_equal_a_whole_run(monkeypatch, tmp_path):
+    print("--tables with all three kinds writes what a whole run of the same figures writes")
+    (tmp_path / _committed().name).write_text(_committed().read_text())
+    monkeypatch.setattr(characterise, "run_jobs", _canned([], tmp_path))
+    some = characterise.run(CORNER, [CELL], out_dir=tmp_path, update=True,
+                            tables=["ckq", "constraint", "capacitance"]).library.read_text()
+    (tmp_path / _committed().name).write_text(_committed().read_text())
+    whole = characterise.run(CORNER, [CELL], out_dir=tmp_path, update=True).library.read_text()
+    assert some == whole
+
+
+def test_unknown_table_kind_refused_by_the_command(monkeypatch, capsys):
+    from wotau import cli
+    print("wotau characterise --tables power")
+    monkeypatch.setattr(characterise, "run_jobs", _no_ngspice)
+    with pytest.raises(SystemExit) as exit:
+        cli.main(["characterise", "--corner", CORNER, "--cells", CELL, "--update",
+                  "--tables", "ckq", "power"])
+    error = capsys.readouterr().err
+    with capsys.disabled():
+        print(f"  exit {exit.value.code}: {error.strip().splitlines()[-1]}")
+    assert exit.value.code == 2 and "invalid choice: 'power'" in error
+
+
+@pytest.mark.parametrize("tables", [["power"], []])
+def test_unknown_table_kind_refused_by_run(monkeypatch, tmp_path, tables):
+    print(f"characterise.run with tables {tables}")
+    (tmp_path / _committed().name).write_text(_committed().read_text())
+    monkeypatch.setattr(characterise, "run_jobs", _no_ngspice)
+    with pytest.raises(characterise.CharacteriseError, match="are not among"):
+        characterise.run(CORNER, [CELL], out_dir=tmp_path, update=True, tables=tables)
+
+
+def test_tables_without_update_refused(monkeypatch, tmp_path):
+    print("--tables ckq without --update")
+    (tmp_path / _committed().name).write_text(_committed().read_text())
+    monkeypatch.setattr(characterise, "run_jobs", _no_ngspice)
+    with pytest.raises(characterise.CharacteriseError, match="needs --update"):
+        characterise.run(CORNER, [CELL], out_dir=tmp_path, tables=["ckq"])
+
+
+def test_tables_without_a_liberty_refused(monkeypatch, tmp_path):
+    print("--tables ckq --update into an empty folder")
+    monkeypatch.setattr(characterise, "run_jobs", _no_ngspice)
+    with pytest.raises(characterise.CharacteriseError, match="needs an existing Liberty"):
+        characterise.run(CORNER, [CELL], out_dir=tmp_path, update=True, tables=["ckq"])
+
+
+def test_tables_with_a_garbled_liberty_refused(monkeypatch, tmp_path):
+    from wotau import liberty
+    print("--tables ckq --update on a Liberty cut short")
+    text = _committed().read_text()
+    (tmp_path / _committed().name).write_text(text[:len(text) // 2])
+    monkeypatch.setattr(characterise, "run_jobs", _no_ngspice)
+    with pytest.raises(liberty.LibertyError, match="cannot read"):
+        characterise.run(CORNER, [CELL], out_dir=tmp_path, update=True, tables=["ckq"])
+
+
+def test_tables_of_a_cell_the_liberty_lacks_refused(monkeypatch, tmp_path):
+    print("--tables ckq --update for dfxtp_1 on a Liberty that holds only the other cells")
+    text = _committed().read_text()
+    cell = _cells(text)[CELL]
+    (tmp_path / _committed().name).write_text(text.replace(cell, ""))
+    monkeypatch.setattr(characterise, "run_jobs", _no_ngspice)
+    with pytest.raises(characterise.CharacteriseError, match=f"holds no figures of {CELL}"):
+        characterise.run(CORNER, [CELL], out_dir=tmp_path, update=True, tables=["ckq"])

@@ -16,3 +16,6 @@ CELLS = (
     "sky130_fd_sc_hd__sdfxtp_2",
     "sky130_fd_sc_hd__edfxtp_1",
 )
+
+#: Kinds of job that characterise --tables runs again
+TABLE_KINDS = ("ckq", "constraint", "capacitance")

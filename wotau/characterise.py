@@ -6,7 +6,7 @@ import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from . import CELLS, ROOT, capacitance, constraint, kit, liberty, nldm, stimulus
+from . import CELLS, ROOT, TABLE_KINDS, capacitance, constraint, kit, liberty, nldm, stimulus
 from .corner import parse_name
 from .extract import kit_port_order
 from .ngspice import SimulationError, run_jobs
@@ -207,14 +207,41 @@ def _plan(corner, header: kit.HeaderFacts, structures: dict[str, kit.CellStructu
     return plan
 
 
+def _earlier_figures(path: Path, corner_name: str, cells, plan, tables, update: bool):
+    """Arcs and capacitances of the named cells in the existing Liberty, less those that
+    the plan measures again."""
+    unknown = sorted(set(tables) - set(TABLE_KINDS))
+    if unknown or not tables:
+        raise CharacteriseError(f"table kinds {list(tables)} are not among "
+                                f"{', '.join(TABLE_KINDS)}")
+    if not update:
+        raise CharacteriseError("--tables takes the other tables from the existing Liberty, "
+                                "so it needs --update")
+    if not path.is_file():
+        raise CharacteriseError(f"--tables needs an existing Liberty at {path}")
+    read = {m.name: m for m in liberty.read_measured(path, corner_name, CELLS)}
+    absent = [cell for cell in cells if cell not in read]
+    if absent:
+        raise CharacteriseError(f"{path} holds no figures of {', '.join(absent)}")
+
+    remade = {(cell, pin, timing.related_pin, timing.timing_type)
+              for kind, cell, pin, timing, *_ in plan if kind != "capacitance"}
+    arcs = {cell: [arc for arc in read[cell].arcs
+                   if (cell, arc.pin, arc.related_pin, arc.timing_type) not in remade]
+            for cell in cells}
+    caps = {} if "capacitance" in tables else {cell: read[cell].capacitance for cell in cells}
+    return arcs, caps
+
+
 def run(corner_name: str, cells=CELLS, out_dir: Path | None = None, jobs: int | None = None,
         command: str | None = None, pushout: tuple[float, float] | None = None,
-        update: bool = False) -> Outcome:
+        update: bool = False, tables=None) -> Outcome:
     """Characterise cells at a shipped corner and write its Liberty.
 
     pushout is the (setup, hold) CK-to-Q push-out in percent; the chosen definition if
     left out. With update, the other cells of the corner's existing file are kept as
-    they stand; otherwise the file is replaced whole.
+    they stand; otherwise the file is replaced whole. tables names the kinds of job to
+    run (TABLE_KINDS), and the named cells' other figures are then read from that file.
     """
     pushout = pushout or (constraint.SETUP_PUSHOUT_PCT, constraint.HOLD_PUSHOUT_PCT)
     corner = parse_name(corner_name)
@@ -225,14 +252,20 @@ def run(corner_name: str, cells=CELLS, out_dir: Path | None = None, jobs: int | 
     thresholds = nldm.Thresholds.from_header(header)
     structures = {cell: kit.cell_structure(corner.name, cell) for cell in cells}
     plan = _plan(corner, header, structures, thresholds, pushout)
+    path = Path(out_dir or ROOT / "lib") / f"{liberty.library_name(corner.name)}.lib"
+
+    # Run only the kinds asked for and take the rest from the existing file
+    arcs: dict[str, list[liberty.Arc]] = {c: [] for c in cells}
+    caps: dict[str, dict] = {}
+    if tables is not None:
+        plan = [entry for entry in plan if entry[0] in tables]
+        arcs, caps = _earlier_figures(path, corner.name, cells, plan, tables, update)
 
     run_root = ROOT / "build" / "runs" / corner.name
     flat = [job for entry in plan for job in entry[-1]]
     results = run_jobs(flat, run_root, jobs, label=f"characterise {corner.name}")
 
     outcome = Outcome(corner.name, None)
-    arcs: dict[str, list[liberty.Arc]] = {c: [] for c in cells}
-    caps: dict[str, dict] = {}
     failed_cells: set[str] = set()
     start = 0
     for kind, cell, out, timing, extra, entry_jobs in plan:
@@ -296,13 +329,26 @@ def run(corner_name: str, cells=CELLS, out_dir: Path | None = None, jobs: int | 
         outcome.misses.append(Miss(f"wotau:liberty:{corner.name}/present", "no cell passed"))
         return outcome
 
-    out_dir = Path(out_dir or ROOT / "lib")
-    path = out_dir / f"{liberty.library_name(corner.name)}.lib"
     kept = liberty.Kept.read(path, cells, CELLS) if update and path.is_file() else None
     generator = command or f"wotau characterise --corner {corner.name}"
     outcome.library = liberty.write_library_file(path, corner.name, header, written, generator, kept)
     outcome.written = [m.name for _, m in written]
     return outcome
+
+
+def rewrite(corner_name: str, library: Path | None = None, out_dir: Path | None = None,
+            command: str | None = None) -> tuple[Path, list[str]]:
+    """Write a corner's Liberty again from the measured figures of a written one, with
+    the kit's header and cell structure. Returns the path and the cells written."""
+    corner = parse_name(corner_name)
+    name = f"{liberty.library_name(corner.name)}.lib"
+    measured = liberty.read_measured(Path(library or ROOT / "lib" / name), corner.name, CELLS)
+    header = kit.header_facts(corner.name)
+    cells = [(kit.cell_structure(corner.name, m.name), m) for m in measured]
+    generator = command or f"wotau liberty --corner {corner.name}"
+    path = liberty.write_library_file(Path(out_dir or ROOT / "lib") / name, corner.name, header,
+                                      cells, generator)
+    return path, [m.name for m in measured]
 
 
 def report(outcome: Outcome, stream=sys.stdout) -> None:

@@ -7,7 +7,7 @@ import shlex
 import sys
 from pathlib import Path
 
-from . import CELLS, __version__
+from . import CELLS, TABLE_KINDS, __version__
 
 
 def _cells(names: list[str] | None) -> list[str]:
@@ -35,9 +35,24 @@ def _characterise(args) -> int:
     from . import characterise
     command = "wotau " + " ".join(shlex.quote(a) for a in sys.argv[1:])
     outcome = characterise.run(args.corner, _cells(args.cells), out_dir=args.out,
-                               jobs=args.jobs, command=command, update=args.update)
+                               jobs=args.jobs, command=command, update=args.update,
+                               tables=args.tables)
     characterise.report(outcome)
     return 1 if outcome.misses else 0
+
+
+def _liberty(args) -> int:
+    from . import characterise
+    command = ["wotau", "liberty", "--corner", args.corner]
+    for option, value in (("--lib", args.lib), ("--out", args.out)):
+        if value is not None:
+            command += [option, str(value)]
+    path, cells = characterise.rewrite(args.corner, args.lib, args.out,
+                                       " ".join(shlex.quote(word) for word in command))
+    print(f"wrote {path} from the figures of {len(cells)} cell(s)")
+    for cell in cells:
+        print(f"  written  {cell}")
+    return 0
 
 
 def _check_constraints(args) -> int:
@@ -93,7 +108,18 @@ def main(argv: list[str] | None = None) -> int:
     p.add_argument("--out", type=Path, help="folder for the Liberty (lib/ if left out)")
     p.add_argument("--update", action="store_true",
                    help="keep the other cells of the corner's existing Liberty as they stand")
+    p.add_argument("--tables", nargs="+", choices=TABLE_KINDS, metavar="KIND",
+                   help="with --update, run only these kinds of job (ckq, constraint, "
+                        "capacitance) and take the named cells' other figures from the "
+                        "existing Liberty")
     p.set_defaults(run=_characterise)
+
+    p = sub.add_parser("liberty", help="write a corner's Liberty again from the figures of a "
+                                       "written one, with no ngspice")
+    p.add_argument("--corner", required=True, help="corner name, e.g. tt_025C_1v80")
+    p.add_argument("--lib", type=Path, help="Liberty to read (the corner's file in lib/ if left out)")
+    p.add_argument("--out", type=Path, help="folder for the Liberty (lib/ if left out)")
+    p.set_defaults(run=_liberty)
 
     p = sub.add_parser("check-constraints",
                        help="run each written setup and hold table again at one grid point")

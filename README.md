@@ -38,7 +38,8 @@ Pass the tests:
 |---|---|
 | `wotau corners` | lists the kit's shipped corners, grouped by their operating conditions |
 | `wotau extract [--cells ...]` | extracts the RC netlists into `netlists/` with Magic |
-| `wotau characterise --corner C [--cells ...] [--jobs N] [--out DIR] [--update]` | measures the cells at corner C and writes `lib/wotau_sky130_fd_sc_hd__C.lib`; `--update` keeps the file's other cells as they stand |
+| `wotau characterise --corner C [--cells ...] [--jobs N] [--out DIR] [--update [--tables KIND ...]]` | measures the cells at corner C and writes `lib/wotau_sky130_fd_sc_hd__C.lib`; `--update` keeps the file's other cells as they stand, and `--tables` runs only the named kinds of table (`ckq`, `constraint`, `capacitance`) |
+| `wotau liberty --corner C [--lib FILE] [--out DIR]` | writes the corner's Liberty again from the figures of a written one, with no ngspice |
 | `wotau check-constraints --corner C [--lib FILE]` | runs each written setup and hold table again in ngspice at one grid point |
 | `wotau compare --corner C [--lib FILE] [--out DIR]` | compares the written Liberty with the kit's at the kit's index points and writes the flow-check report (`reports/flow-check/`) |
 | `signoff run signoff/wotau.toml` | signs off the written Liberty (`liberty`, `logic`, `arcs`, `reference`, `rebuilt`) |
@@ -51,6 +52,16 @@ as the core count unless `--jobs` says less. Each worker has its own run folder 
 `build/runs/<corner>/`. The command prints a progress bar, then what it wrote, what
 missed, and for each job its ngspice processes, transients and CPU time. It exits 1 when
 anything missed, and a cell that missed is left out of the Liberty.
+
+With `--update`, `--tables` runs only the jobs of the kinds it names for the given cells.
+The cells' other tables and capacitances are read from the existing Liberty, so the file
+must be there and must hold those cells. `wotau liberty` reads every timing table and
+input capacitance of a Liberty that wotau wrote and writes them again through the same
+writer, with the kit's header and cell structure. It is the build to use after a change
+to the writer alone. On an unchanged writer the new file equals the old one but for its
+first line, which names the command. The second line that `--update` adds is not written
+again, because no cell is kept as text. A file that is missing, cannot be parsed, was not
+written by wotau or holds a cell outside the six fails, and nothing is written.
 
 ## What is measured
 
@@ -153,11 +164,13 @@ rebuilds the `dfxtp_1` sample into `build/rebuilt/`, runs signoff, prints
 a pending row names an accuracy gate.
 
 The faults under `tests/faults/` are deliberate test bugs, each planted by signoff in a
-copy of the project, whose build characterises the cell again with `--update`. Four must
-make signoff's `arcs` fail: CLK-to-Q rise and fall tables swapped by the writer, the
-transition measured from 10% to 90% instead of the header's thresholds, the setup and
-hold tables swapped by the writer, and the CK-to-Q tables of Q and Q_N written under
-each other's pin on `dfbbp_1`. Two must make an own test fail. The constraint search writing the unsafe end
+copy of the project, whose build remakes only what the patch touches. Four must make
+signoff's `arcs` fail. Three of them are in the writer and are built with `wotau liberty`
+from the committed figures: CLK-to-Q rise and fall tables swapped, setup and hold tables
+swapped, and the CK-to-Q tables of Q and Q_N written under each other's pin on
+`dfbbp_1`. The fourth measures the transition from 10% to 90% instead of the header's
+thresholds, and its build runs the CK-to-Q tables of `dfxtp_1` again with
+`--update --tables ckq`. Two must make an own test fail. The constraint search writing the unsafe end
 of its last bracket moves each value by at most 0.1 ps, under any check of the written
 tables, so `tests/test_constraint.py` must catch it. SCE driven low while SCD is searched
 must make `tests/test_scd_setup.py` fail.
