@@ -83,7 +83,7 @@ are searched for both levels they make the cell store, and the greater value is 
 push-outs of 1, 2, 5 and 10%, the stimulus of each pin, the search and the own check that
 CI runs on every written table (`tests/test_constraint_check.py`).
 
-Three tests check these measurements against a second simulation of their own.
+Five tests check these measurements against a second simulation of their own.
 `tests/test_nldm.py` runs one table point (fastest input transition, lightest load) again
 with a 0.2 ps step and measures the saved waveform in Python, and
 `tests/test_capacitance.py` integrates each pin's small-signal capacitance over its DC
@@ -93,7 +93,12 @@ capacitances. The tests fail beyond 0.5% and 1% respectively. `tests/test_scd_se
 searches the SCD setup of `sdfxtp_2` (SCD rising, CLK and SCD at 10 ps) with the product's
 code and runs the cell again in a deck of its own at nine setups around the result. At
 commit 1226528 the product wrote 171.32 ps and the second simulation crossed the 10%
-push-out at 171.26 ps. The test fails beyond 1 ps.
+push-out at 171.26 ps. `tests/test_dfxtp_hold.py` does the same for the D hold of
+`dfxtp_1` (D rising, nine holds), and `tests/test_edfxtp_glitch.py` for the DE setup of
+`edfxtp_1` against the glitch bound (DE falling with D low and Q stored high, the first of
+that table's two cases, seven setups). At commit eca4a8c the product wrote -35.65 ps and
+190.68 ps, and the second simulations crossed at -35.64 ps and 190.64 ps. Each of the
+three tests fails beyond 1 ps.
 
 ## Figures of record
 
