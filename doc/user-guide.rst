@@ -33,15 +33,32 @@ Characterise cells at one corner:
    wotau characterise --corner tt_025C_1v80 --cells sky130_fd_sc_hd__dfxtp_1
 
 Short cell names (``dfxtp_1``) are accepted. The command runs one ngspice process a job
-with one thread each, on a pool as large as the core count unless you give ``--jobs``.
-Each worker keeps its decks and logs in its own folder under ``build/runs/<corner>/``,
-which is where you look when a job fails. When it ends, the command prints the Liberty it
-wrote, every table or cell that missed, and for each job its ngspice processes,
-transients and CPU time.
+with one thread each, on a pool with a worker for each core it may run on unless you give
+``--jobs``, which must be at least 1.
+
+Each run of the command gets a folder of its own, ``build/runs/<corner>/<invocation>/``,
+where the invocation is the UTC start time and the process id
+(``<yyyymmdd>T<hhmmss>Z-<pid>``). The command prints this folder when it starts. Each worker
+keeps its decks and logs in a subfolder (``w1``, ``w2``, ...), which is where you look
+when a job fails, and two runs at one corner never share a folder.
+
+The progress bar counts transients rather than jobs. A batch job counts the ``tran``
+lines of its deck. A setup or hold search counts, for each table point, its evaluation
+limit and one nominal run, and the bar moves as each of its transients ends. A point that
+is found in fewer evaluations moves the bar on by what it left unused, so the bar ends
+exactly full. When the command ends, it prints the Liberty it wrote, every table or cell
+that missed, and for each job its ngspice processes, transients and CPU time. A miss
+names the job's log and the first error line that ngspice printed in it.
+
+You can stop the command with Ctrl-C. Every worker and its ngspice processes are ended,
+one line is printed, and the command exits 130. No Liberty is written in that case, and
+no ``.partial`` file is left behind.
 
 The Liberty goes to ``lib/wotau_sky130_fd_sc_hd__<corner>.lib`` unless you give
-``--out``. The file is replaced whole. To characterise one cell again and keep the other
-cells of the existing file as they stand, add ``--update``:
+``--out``. The output folder is made, if need be, before the first simulation, and an
+``--out`` that is a file or cannot be made is refused at that point. The file is replaced
+whole. To characterise one cell again and keep the other cells of the existing file as
+they stand, add ``--update``:
 
 .. code-block:: sh
 
@@ -99,7 +116,11 @@ own check of the written tables catches. To run that check on a Liberty you have
    wotau check-constraints --corner tt_025C_1v80 --lib lib/wotau_sky130_fd_sc_hd__tt_025C_1v80.lib
 
 It runs each setup and hold table again at the middle of its grid, at the written value
-and 1 ps toward the violating side, and exits 1 when a table fails.
+and 1 ps toward the violating side, and exits 1 when a table fails. It takes ``--jobs``
+like ``characterise`` and keeps its decks and logs in a run folder of its own in the
+same way. A timing group of the Liberty without a ``timing_type``, or with one that the
+Liberty format does not define, fails the check. Groups of the other defined types are
+passed over.
 
 Comparing with the kit
 ----------------------

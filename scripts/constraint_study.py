@@ -8,7 +8,11 @@ import sys
 from pathlib import Path
 from statistics import median
 
+# Import this checkout's package, not an installed copy of another checkout
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
 from wotau import ROOT, characterise, constraint, kit, nldm, stimulus
+from wotau.cli import job_count
 from wotau.corner import parse_name
 from wotau.ngspice import SimulationError, run_jobs
 
@@ -146,9 +150,24 @@ def report(records: dict, kit_values: dict, found: dict, run: str) -> str:
     return "\n".join(lines)
 
 
+def head_commit() -> str:
+    """This checkout's short commit; the script ends when git cannot name it."""
+    try:
+        done = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT,
+                              capture_output=True, text=True, check=True)
+    except (OSError, subprocess.CalledProcessError) as error:
+        detail = getattr(error, "stderr", None) or error
+        sys.exit(f"{Path(__file__).name}: git cannot name the commit in {ROOT}: "
+                 f"{str(detail).strip()}")
+    commit = done.stdout.strip()
+    if not commit:
+        sys.exit(f"{Path(__file__).name}: git printed no commit in {ROOT}")
+    return commit
+
+
 def main() -> int:
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--jobs", type=int, help="ngspice processes at a time")
+    parser.add_argument("--jobs", type=job_count, help="ngspice processes at a time")
     parser.add_argument("--report-only", action="store_true",
                         help="write the report from the last run's records")
     parser.add_argument("--setup-working", help="candidates (%%) that signoff's arcs finds working, for setup")
@@ -159,10 +178,9 @@ def main() -> int:
     if args.report_only:
         records = json.loads(records_path.read_text())
     else:
+        commit = head_commit()
         records = simulate(args.jobs)
         STUDY.mkdir(parents=True, exist_ok=True)
-        commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT,
-                                capture_output=True, text=True).stdout.strip()
         records["run"] = f"`python3 {' '.join(shlex.quote(a) for a in sys.argv)}` at commit {commit}"
         records_path.write_text(json.dumps(records, indent=1))
 

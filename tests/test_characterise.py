@@ -1,10 +1,12 @@
 """Characterise: what is written and what is left out."""
 
+import os
+import re
 from pathlib import Path
 
 import pytest
 
-from wotau import characterise, nldm
+from wotau import ROOT, characterise, cli, liberty, nldm
 from wotau.ngspice import Result, SimulationError
 
 CELL = "sky130_fd_sc_hd__dfxtp_1"
@@ -13,6 +15,12 @@ CORNER = "tt_025C_1v80"
 
 def _no_ngspice(*args, **kwargs):
     raise AssertionError("ngspice was started")
+
+
+@pytest.fixture(autouse=True)
+def runs_in_tmp(monkeypatch, tmp_path):
+    """Keep the run folders that these tests make out of build/."""
+    monkeypatch.setattr(characterise, "RUNS", tmp_path / "runs")
 
 
 def test_missing_netlist_fails_before_ngspice(monkeypatch, tmp_path):
@@ -127,3 +135,75 @@ def test_two_cases_give_the_greater_value_at_each_point_in_either_order():
     first, second = result([10.0, 20.0]), result([15.0, 5.0])
     for order in ([first, second], [second, first]):
         assert characterise.worst_tables(order) == {"rise_constraint": [[15.0, 20.0]]}
+
+
+# Run folders
+
+
+def _all_miss(roots):
+    def stand_in(jobs, run_root, *args, **kwargs):
+        roots.append(run_root)
+        return [SimulationError(f"{job.name}: not run here") for job in jobs]
+    return stand_in
+
+
+def test_two_invocations_get_separate_run_folders(monkeypatch, tmp_path):
+    print("characterise twice at one corner, then check-constraints twice")
+    roots = []
+    monkeypatch.setattr(characterise, "run_jobs", _all_miss(roots))
+    characterise.run(CORNER, [CELL], out_dir=tmp_path / "lib")
+    characterise.run(CORNER, [CELL], out_dir=tmp_path / "lib")
+    library = ROOT / "lib" / f"{liberty.library_name(CORNER)}.lib"
+    characterise.check_constraints(CORNER, library)
+    characterise.check_constraints(CORNER, library)
+    for root in roots:
+        print(f"  {root}")
+    assert len(set(roots)) == 4
+    assert all(root.parent == tmp_path / "runs" / CORNER and root.is_dir() for root in roots)
+    assert all(re.fullmatch(rf"\d{{8}}T\d{{6}}Z-{os.getpid()}(-\d+)?", root.name) for root in roots)
+
+
+# Options
+
+
+@pytest.mark.parametrize("command", ["characterise", "check-constraints", "extract"])
+@pytest.mark.parametrize("jobs", ["0", "-1"])
+def test_fewer_than_one_job_is_refused(command, jobs, capsys):
+    print(f"wotau {command} --jobs {jobs}")
+    argv = [command, "--jobs", jobs] + ([] if command == "extract" else ["--corner", CORNER])
+    with pytest.raises(SystemExit) as caught:
+        cli.main(argv)
+    err = capsys.readouterr().err
+    print(f"  {err.strip().splitlines()[-1]}")
+    assert caught.value.code == 2
+    assert f"--jobs: must be at least 1, not {jobs}" in err
+
+
+def test_one_job_is_taken():
+    assert cli.job_count("1") == 1
+    with pytest.raises(Exception, match="not a whole number"):
+        cli.job_count("two")
+
+
+def test_an_out_that_is_a_file_is_refused_before_ngspice(monkeypatch, tmp_path, capsys):
+    print("--out names a file, then a folder under that file")
+    monkeypatch.setattr(characterise, "run_jobs", _no_ngspice)
+    file = tmp_path / "taken"
+    file.write_text("not a folder\n")
+    with pytest.raises(characterise.CharacteriseError, match="is a file"):
+        characterise.run(CORNER, [CELL], out_dir=file)
+    with pytest.raises(characterise.CharacteriseError, match="cannot be made"):
+        characterise.run(CORNER, [CELL], out_dir=file / "lib")
+    assert cli.main(["characterise", "--corner", CORNER, "--cells", "dfxtp_1",
+                     "--out", str(file)]) == 2
+    err = capsys.readouterr().err
+    print(f"  {err.strip()}")
+    assert f"output folder {file} is a file" in err
+    assert not (tmp_path / "runs").exists()
+
+
+def test_a_liberty_path_that_is_a_folder_is_refused(monkeypatch, tmp_path):
+    monkeypatch.setattr(characterise, "run_jobs", _no_ngspice)
+    (tmp_path / f"{liberty.library_name(CORNER)}.lib").mkdir()
+    with pytest.raises(characterise.CharacteriseError, match="is a folder"):
+        characterise.run(CORNER, [CELL], out_dir=tmp_path)

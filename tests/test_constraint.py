@@ -303,3 +303,62 @@ def test_table_of_two_cases_needs_one_to_miss_past_and_both_to_meet():
     assert not C.TableCheck("t", [governing, missing]).passed
     assert not C.TableCheck("t", [missing, governing]).passed
     assert not C.TableCheck("t", []).passed
+
+
+def test_a_timing_group_without_a_known_timing_type_fails(tmp_path):
+    print("timing_type left out, misspelt, given twice, and another Liberty type")
+    path = tmp_path / "x.lib"
+    path.write_text(LIB.replace('        timing_type : "setup_rising";\n', ""))
+    with pytest.raises(SimulationError, match="0 timing_type attributes"):
+        C.library_constraints(path)
+    path.write_text(LIB.replace('"setup_rising"', '"setup_risng"'))
+    with pytest.raises(SimulationError, match="'setup_risng' is not one the Liberty format defines"):
+        C.library_constraints(path)
+    path.write_text(LIB.replace('timing_type : "setup_rising";',
+                                'timing_type : "setup_rising";\n        timing_type : "hold_rising";'))
+    with pytest.raises(SimulationError, match="2 timing_type attributes"):
+        C.library_constraints(path)
+    path.write_text(LIB.replace('"setup_rising"', '"recovery_rising"'))
+    assert C.library_constraints(path) == []
+
+
+# Progress of a table search
+
+
+def _table_job(pushout, related=(0.01, 0.5), constrained=(0.01, 0.5, 1.5)):
+    from types import SimpleNamespace
+    from wotau.nldm import Thresholds
+    return C.TableJob("t", C.Arc("setup_rising", "rise"), SimpleNamespace(pushout=pushout),
+                      None, None, "", None, "Q", list(related), list(constrained), 0.001,
+                      Thresholds(), 10.0)
+
+
+def test_a_table_plans_its_evaluation_limit_and_a_nominal_a_point():
+    print("2 x 3 points: 13 transients a point for a push-out, 19 for a glitch bound")
+    assert _table_job(True).planned() == 6 * (C.MAX_EVALUATIONS + 1) == 78
+    assert _table_job(False).planned() == 6 * (C.GLITCH_MAX_EVALUATIONS + 1) == 114
+
+
+def test_a_table_moves_the_bar_past_what_each_point_left(monkeypatch, tmp_path):
+    print("points that take 5, 13 and 1 transients of their 13")
+    from types import SimpleNamespace
+    used = iter([5, 13, 1])
+    moved = []
+
+    class Bench:
+        def __init__(self, *args):
+            self.session = SimpleNamespace(transients=0)
+
+        def close(self):
+            return 0.0
+
+    def search(job, bench, *args):
+        bench.session.transients += next(used)
+
+    monkeypatch.setattr(C, "Bench", Bench)
+    monkeypatch.setattr(C.TableJob, "_search", search)
+    monkeypatch.setattr(C, "advance", moved.append)
+    result = _table_job(True, related=(0.01,)).run(tmp_path)
+    print(f"  moved {moved}")
+    assert result.transients == 19
+    assert moved == [8, 0, 12]

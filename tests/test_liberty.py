@@ -194,6 +194,19 @@ def test_first_line_and_library_name(header, dfxtp, tmp_path):
     assert not re.search(r"(?<!wotau_)sky130_fd_sc_hd__tt_025C_1v80", path.read_text())
 
 
+def test_a_write_that_fails_leaves_no_partial_file(header, dfxtp, tmp_path, monkeypatch):
+    print("the rename into place is interrupted: neither the Liberty nor .partial is left")
+    import wotau.liberty
+
+    def interrupted(*args):
+        raise KeyboardInterrupt
+
+    monkeypatch.setattr(wotau.liberty.os, "replace", interrupted)
+    with pytest.raises(KeyboardInterrupt):
+        write_library_file(tmp_path / "out.lib", TT, header, [dfxtp], GENERATOR)
+    assert list(tmp_path.iterdir()) == []
+
+
 def test_header_equals_kit_header(header, dfxtp):
     print(f"comparing the written header with the kit's {TT} header")
     ours = parse_liberty(write_library(TT, header, [dfxtp], GENERATOR))

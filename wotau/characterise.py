@@ -2,6 +2,7 @@
 
 from __future__ import annotations
 
+import os
 import sys
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -9,7 +10,10 @@ from pathlib import Path
 from . import CELLS, ROOT, capacitance, constraint, kit, liberty, nldm, stimulus
 from .corner import parse_name
 from .extract import kit_port_order
-from .ngspice import SimulationError, run_jobs
+from .ngspice import SimulationError, run_folder, run_jobs
+
+#: Each invocation keeps its decks and logs in a folder of its own under RUNS/<corner>/.
+RUNS = ROOT / "build" / "runs"
 
 #: Input transition (ns) and output load (pF) of the pin capacitance runs.
 CAPACITANCE_SLEW_NS = 0.05
@@ -164,6 +168,27 @@ def worst_tables(results: list[constraint.TableResult]) -> dict[str, list[list[f
     return tables
 
 
+def output_folder(out_dir: Path) -> Path:
+    """The Liberty's folder, made if need be; one that is a file or cannot be made fails."""
+    out_dir = Path(out_dir)
+    if out_dir.exists() and not out_dir.is_dir():
+        raise CharacteriseError(f"output folder {out_dir} is a file")
+    try:
+        out_dir.mkdir(parents=True, exist_ok=True)
+    except OSError as error:
+        raise CharacteriseError(f"output folder {out_dir} cannot be made: {error}") from None
+    if not os.access(out_dir, os.W_OK | os.X_OK):
+        raise CharacteriseError(f"output folder {out_dir} is not writable")
+    return out_dir
+
+
+def start_runs(corner_name: str) -> Path:
+    """This invocation's run folder, announced on stdout."""
+    run_root = run_folder(RUNS / corner_name)
+    print(f"run folder {run_root}", flush=True)
+    return run_root
+
+
 def _plan(corner, header: kit.HeaderFacts, structures: dict[str, kit.CellStructure], thresholds,
           pushout: tuple[float, float]):
     """Jobs for every cell, with how to read each back."""
@@ -221,14 +246,20 @@ def run(corner_name: str, cells=CELLS, out_dir: Path | None = None, jobs: int | 
     unknown = [c for c in cells if c not in CELLS]
     if unknown:
         raise CharacteriseError(f"unknown cells {unknown}; the cells are {', '.join(CELLS)}")
+
+    # Check the output folder before any simulation
+    out_dir = output_folder(out_dir or ROOT / "lib")
+    path = out_dir / f"{liberty.library_name(corner.name)}.lib"
+    if path.is_dir():
+        raise CharacteriseError(f"{path} is a folder, so the Liberty cannot be written there")
+
     header = kit.header_facts(corner.name)
     thresholds = nldm.Thresholds.from_header(header)
     structures = {cell: kit.cell_structure(corner.name, cell) for cell in cells}
     plan = _plan(corner, header, structures, thresholds, pushout)
 
-    run_root = ROOT / "build" / "runs" / corner.name
     flat = [job for entry in plan for job in entry[-1]]
-    results = run_jobs(flat, run_root, jobs, label=f"characterise {corner.name}")
+    results = run_jobs(flat, start_runs(corner.name), jobs, label=f"characterise {corner.name}")
 
     outcome = Outcome(corner.name, None)
     arcs: dict[str, list[liberty.Arc]] = {c: [] for c in cells}
@@ -296,8 +327,6 @@ def run(corner_name: str, cells=CELLS, out_dir: Path | None = None, jobs: int | 
         outcome.misses.append(Miss(f"wotau:liberty:{corner.name}/present", "no cell passed"))
         return outcome
 
-    out_dir = Path(out_dir or ROOT / "lib")
-    path = out_dir / f"{liberty.library_name(corner.name)}.lib"
     kept = liberty.Kept.read(path, cells, CELLS) if update and path.is_file() else None
     generator = command or f"wotau characterise --corner {corner.name}"
     outcome.library = liberty.write_library_file(path, corner.name, header, written, generator, kept)
@@ -360,8 +389,8 @@ def check_constraints(corner_name: str, library: Path, jobs: int | None = None):
                 table, case, constraint.check_point(table), load.cell_ports, corner,
                 model_header, netlist_path(table.cell), "Q", load.load_pf, thresholds, pct,
                 load.other_outputs))
-    run_root = ROOT / "build" / "runs" / corner.name / "check"
-    results = run_jobs(checks, run_root, jobs, label=f"check constraints {corner.name}")
+    results = run_jobs(checks, start_runs(corner.name), jobs,
+                       label=f"check constraints {corner.name}")
     by_table: dict[str, list] = {}
     for job, result in zip(checks, results):
         by_table.setdefault(job.table.key, []).append(result)

@@ -10,6 +10,17 @@ from pathlib import Path
 from . import CELLS, __version__
 
 
+def job_count(text: str) -> int:
+    """A --jobs value: a whole number of at least 1."""
+    try:
+        count = int(text)
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"{text!r} is not a whole number") from None
+    if count < 1:
+        raise argparse.ArgumentTypeError(f"must be at least 1, not {count}")
+    return count
+
+
 def _cells(names: list[str] | None) -> list[str]:
     if not names:
         return list(CELLS)
@@ -83,13 +94,14 @@ def main(argv: list[str] | None = None) -> int:
 
     p = sub.add_parser("extract", help="extract RC netlists of the cells with Magic into netlists/")
     p.add_argument("--cells", nargs="*", help="cells (full or short names); all six if left out")
-    p.add_argument("--jobs", type=int, default=2, help="Magic processes at a time")
+    p.add_argument("--jobs", type=job_count, default=2, help="Magic processes at a time")
     p.set_defaults(run=_extract)
 
     p = sub.add_parser("characterise", help="measure the cells at a corner and write its Liberty")
     p.add_argument("--corner", required=True, help="corner name, e.g. tt_025C_1v80")
     p.add_argument("--cells", nargs="*", help="cells (full or short names); all six if left out")
-    p.add_argument("--jobs", type=int, help="ngspice processes at a time (the core count if left out)")
+    p.add_argument("--jobs", type=job_count,
+                   help="ngspice processes at a time (one a usable core if left out)")
     p.add_argument("--out", type=Path, help="folder for the Liberty (lib/ if left out)")
     p.add_argument("--update", action="store_true",
                    help="keep the other cells of the corner's existing Liberty as they stand")
@@ -99,7 +111,8 @@ def main(argv: list[str] | None = None) -> int:
                        help="run each written setup and hold table again at one grid point")
     p.add_argument("--corner", required=True, help="corner name, e.g. tt_025C_1v80")
     p.add_argument("--lib", type=Path, help="Liberty to check (the corner's file in lib/ if left out)")
-    p.add_argument("--jobs", type=int, help="ngspice processes at a time (the core count if left out)")
+    p.add_argument("--jobs", type=job_count,
+                   help="ngspice processes at a time (one a usable core if left out)")
     p.set_defaults(run=_check_constraints)
 
     p = sub.add_parser("compare", help="compare a corner's Liberty with the kit's, per arc class")
@@ -114,6 +127,10 @@ def main(argv: list[str] | None = None) -> int:
     args = parser.parse_args(argv)
     try:
         return args.run(args)
+    except KeyboardInterrupt:
+        # Print one line, since run_jobs has ended every worker and its ngspice by now
+        print(f"wotau {args.command}: interrupted", file=sys.stderr)
+        return 130
     except Exception as error:
         if type(error).__name__.endswith("Error"):
             print(f"wotau {args.command}: {error}", file=sys.stderr)

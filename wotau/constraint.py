@@ -9,7 +9,7 @@ from pathlib import Path
 from statistics import median
 from typing import Callable
 
-from .ngspice import Session, SimulationError, render
+from .ngspice import Session, SimulationError, advance, render
 from .nldm import MAX_STEP_S, TBASE_S, CellPorts, Thresholds
 
 #: Push-out candidates of the definition study (% of CK-to-Q with the data far away)
@@ -464,6 +464,14 @@ class TableJob:
     other_outputs: tuple[str, ...] = ()
     max_evaluations: int = MAX_EVALUATIONS
 
+    def planned(self) -> int:
+        return len(self.related_ns) * len(self.constrained_ns) * self._point_plan()
+
+    def _point_plan(self) -> int:
+        """Transients one point may take: its evaluation limit and its nominal run."""
+        limit = self.max_evaluations if self.case.pushout else GLITCH_MAX_EVALUATIONS
+        return limit + 1
+
     def run(self, folder: Path) -> TableResult:
         bench = Bench(self.name, self.arc, self.case, self.cp, self.corner, self.header,
                       self.netlist, self.out, self.load_pf, self.th, folder, self.other_outputs)
@@ -475,7 +483,11 @@ class TableJob:
         try:
             for i in range(shape[0]):
                 for j in range(shape[1]):
+                    before = bench.session.transients
                     self._search(bench, i, j, points, values, nominal, counts)
+
+                    # Move the bar past what the point left of its plan
+                    advance(self._point_plan() - (bench.session.transients - before))
         except SimulationError as error:
             # Keep the cost of a table that missed for the benchmark.
             error.cpu_s = bench.close()
@@ -577,14 +589,40 @@ def _numbers(value, what: str) -> tuple[float, ...]:
         raise SimulationError(f"{what}: {_text(value)!r} is not a list of numbers") from None
 
 
+#: The timing_type values that the Liberty Reference Manual lists (timing group, timing_type)
+LIBERTY_TIMING_TYPES = frozenset((
+    "combinational", "combinational_rise", "combinational_fall",
+    "three_state_disable", "three_state_disable_rise", "three_state_disable_fall",
+    "three_state_enable", "three_state_enable_rise", "three_state_enable_fall",
+    "rising_edge", "falling_edge", "preset", "clear",
+    "hold_rising", "hold_falling", "setup_rising", "setup_falling",
+    "recovery_rising", "recovery_falling", "skew_rising", "skew_falling",
+    "removal_rising", "removal_falling", "min_pulse_width", "minimum_period",
+    "max_clock_tree_path", "min_clock_tree_path",
+    "non_seq_setup_rising", "non_seq_setup_falling", "non_seq_hold_rising", "non_seq_hold_falling",
+    "nochange_high_high", "nochange_high_low", "nochange_low_high", "nochange_low_low",
+))
+
+
 def cell_constraints(cell_group) -> list[WrittenTable]:
-    """Every setup_rising and hold_rising table of a parsed Liberty cell group."""
+    """Every setup_rising and hold_rising table of a parsed Liberty cell group.
+
+    A timing group without exactly one timing_type, or with one the Liberty format does
+    not define, fails. Liberty reads a missing timing_type as combinational, but a
+    garbled setup or hold group would then be passed over unseen.
+    """
     cell = _text(cell_group.args[0])
     found = []
     for pin in cell_group.get_groups("pin"):
         for timing in pin.get_groups("timing"):
             kind = timing.get_attributes("timing_type")
-            if len(kind) != 1 or _text(kind[0]) not in TIMING_TYPES:
+            if len(kind) != 1:
+                raise SimulationError(f"{cell} pin {_text(pin.args[0])}: a timing group has "
+                                      f"{len(kind)} timing_type attributes, not one")
+            if _text(kind[0]) not in LIBERTY_TIMING_TYPES:
+                raise SimulationError(f"{cell} pin {_text(pin.args[0])}: timing_type "
+                                      f"{_text(kind[0])!r} is not one the Liberty format defines")
+            if _text(kind[0]) not in TIMING_TYPES:
                 continue
             related = _text(timing.get_attributes("related_pin")[0])
             for edge in EDGES:
@@ -709,6 +747,9 @@ class CheckJob:
     th: Thresholds
     pct: float
     other_outputs: tuple[str, ...] = ()
+
+    def planned(self) -> int:
+        return 3 if self.case.pushout else 2
 
     def run(self, folder: Path) -> CheckResult:
         i, j = self.point

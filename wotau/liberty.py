@@ -487,8 +487,12 @@ def write_library_file(path: Path | str, corner_name: str, header: HeaderFacts,
     text = write_library(corner_name, header, cells, generator, kept)
     path.parent.mkdir(parents=True, exist_ok=True)
     partial = path.with_name(path.name + ".partial")
-    partial.write_text(text)
-    os.replace(partial, path)
+    try:
+        partial.write_text(text)
+        os.replace(partial, path)
+    except BaseException:
+        partial.unlink(missing_ok=True)
+        raise
     return path
 
 

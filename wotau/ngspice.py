@@ -2,14 +2,19 @@
 
 from __future__ import annotations
 
+import itertools
 import multiprocessing as mp
+import multiprocessing.connection
 import os
 import re
 import resource
 import shutil
+import signal
 import string
 import subprocess
 import sys
+import time
+import traceback
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -26,6 +31,7 @@ _ERROR = re.compile(r"\berror\b|\bfailed\b|\bfatal\b|no such vector|singular mat
 _BENIGN = re.compile(r"^\s*(Note:|Warning: .*(redefin|title)|\*\*\* |Using SPARSE|"
                      r"Doing analysis|No compatibility mode|Circuit:|Reference value)", re.IGNORECASE)
 _FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_.]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
+_TRAN = re.compile(r"^\s*tran\s", re.MULTILINE)
 
 
 class SimulationError(RuntimeError):
@@ -60,14 +66,74 @@ def error_lines(text: str) -> list[str]:
     return [ln for ln in text.splitlines() if _ERROR.search(ln) and not _BENIGN.match(ln)]
 
 
+def first_error(text: str) -> str:
+    """The first error line of a log, quoted, for a miss's message."""
+    found = error_lines(text)
+    return repr(found[0].strip()) if found else "no error line"
+
+
+def run_folder(parent: Path) -> Path:
+    """A new folder under parent named for this invocation (UTC time and process id)."""
+    name = time.strftime("%Y%m%dT%H%M%SZ", time.gmtime()) + f"-{os.getpid()}"
+    for n in itertools.count(1):
+        folder = Path(parent) / (name if n == 1 else f"{name}-{n}")
+        try:
+            folder.mkdir(parents=True)
+        except FileExistsError:
+            continue
+        return folder
+
+
+# ngspice processes of this process
+
+_live: set[subprocess.Popen] = set()
+_starting = False
+_stop_signal: int | None = None
+
+
+def _start(command: list[str], **options) -> subprocess.Popen:
+    """Popen that a worker's stop cannot miss: a stop that arrives meanwhile waits for it."""
+    global _starting
+    _starting = True
+    try:
+        process = subprocess.Popen(command, **options)
+        _live.add(process)
+    finally:
+        _starting = False
+        if _stop_signal is not None:
+            _stop_worker(_stop_signal, None)
+    return process
+
+
+def _stop_worker(signum, frame) -> None:
+    """Kill and reap this worker's ngspice processes, then end the worker."""
+    global _stop_signal
+    if _starting:
+        _stop_signal = signum
+        return
+
+    # Reap with os.waitpid, since Popen.wait may hold its lock in the code this interrupts.
+    for process in list(_live):
+        if process.returncode is not None:
+            continue
+        try:
+            os.kill(process.pid, signal.SIGKILL)
+            os.waitpid(process.pid, 0)
+        except (ProcessLookupError, ChildProcessError):
+            pass
+    os._exit(128 + signum)
+
+
 @dataclass
 class Job:
     """One ngspice process on one rendered deck."""
     name: str
     deck: str
     needs: list[str] = field(default_factory=list)
-    #: measurements that may fail by design (not gated by the error scan)
-    may_fail: bool = False
+
+    def planned(self) -> int:
+        """Transients the deck runs, one a ``tran`` line."""
+        return len(_TRAN.findall(self.deck))
 
 
 @dataclass
@@ -90,31 +156,39 @@ def run_job(job: Job, folder: Path) -> Result:
     deck.write_text(job.deck)
     env = dict(os.environ, OMP_NUM_THREADS="1")
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    proc = subprocess.run([exe, "-b", deck.name], cwd=folder, capture_output=True, text=True,
-                          env=env, stdin=subprocess.DEVNULL)
+    with _start([exe, "-b", deck.name], cwd=folder, stdout=subprocess.PIPE,
+                stderr=subprocess.PIPE, text=True, env=env, stdin=subprocess.DEVNULL) as proc:
+        try:
+            stdout, stderr = proc.communicate()
+        except BaseException:
+            proc.kill()
+            raise
+        finally:
+            _live.discard(proc)
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
-    log = proc.stdout + "\n" + proc.stderr
-    (folder / f"{job.name}.out").write_text(log)
+    log = stdout + "\n" + stderr
+    log_path = folder / f"{job.name}.out"
+    log_path.write_text(log)
     if proc.returncode != 0:
-        raise SimulationError(f"{job.name}: ngspice exited {proc.returncode}; see {folder}/{job.name}.out")
-    if not job.may_fail:
-        errs = error_lines(log)
-        if errs:
-            raise SimulationError(f"{job.name}: ngspice printed {errs[0].strip()!r}; see {folder}/{job.name}.out")
-    figures = parse_figures(proc.stdout)
+        raise SimulationError(f"{job.name}: ngspice exited {proc.returncode}, first error "
+                              f"{first_error(log)}; see {log_path}")
+    errs = error_lines(log)
+    if errs:
+        raise SimulationError(f"{job.name}: ngspice printed {errs[0].strip()!r}; see {log_path}")
+    figures = parse_figures(stdout)
     missing = [n for n in job.needs if n not in figures]
     if missing:
-        raise SimulationError(f"{job.name}: figures missing {missing[:5]}; see {folder}/{job.name}.out")
-    ntran = len(re.findall(r"^\s*tran\s", job.deck, re.MULTILINE))
-    return Result(job.name, figures, folder, ntran, cpu, log)
+        raise SimulationError(f"{job.name}: figures missing {missing[:5]}; see {log_path}")
+    return Result(job.name, figures, folder, job.planned(), cpu, log)
 
 
 class Session:
     """One interactive ngspice process (pipe mode) on one circuit, driven a command at a time.
 
     Every command's output is checked for error lines; ``may_fail`` names the measures
-    whose failure is an outcome rather than an error.
+    whose failure is an outcome rather than an error. Each transient that ends moves the
+    progress bar of run_jobs by one.
     """
 
     _PROMPT = re.compile(r"^ngspice \d+ -> ")
@@ -133,9 +207,9 @@ class Session:
         self.cpu_s = 0.0
         self._before = resource.getrusage(resource.RUSAGE_CHILDREN)
         env = dict(os.environ, OMP_NUM_THREADS="1")
-        self.proc = subprocess.Popen([exe, "-p", f"{name}.sp"], cwd=folder, env=env,
-                                     stdin=subprocess.PIPE, stdout=subprocess.PIPE,
-                                     stderr=subprocess.STDOUT, text=True, bufsize=1)
+        self.proc = _start([exe, "-p", f"{name}.sp"], cwd=folder, env=env,
+                           stdin=subprocess.PIPE, stdout=subprocess.PIPE,
+                           stderr=subprocess.STDOUT, text=True, bufsize=1)
         self.send("set num_threads=1\nset wotau_tag=end")
 
     def send(self, commands: str, may_fail: tuple[str, ...] = ()) -> list[str]:
@@ -144,13 +218,16 @@ class Session:
         # command line itself never matches it.
         self.proc.stdin.write(commands + "\necho @@$wotau_tag\n")
         self.proc.stdin.flush()
-        self.transients += len(re.findall(r"^\s*tran\s", commands, re.MULTILINE))
+        transients = len(_TRAN.findall(commands))
+        self.transients += transients
         lines = []
         while True:
             line = self.proc.stdout.readline()
             if not line:
                 self.close()
-                raise SimulationError(f"{self.name}: ngspice ended early; see {self.log_path}")
+                raise SimulationError(f"{self.name}: ngspice ended early, first error "
+                                      f"{first_error(self.log_path.read_text())}; "
+                                      f"see {self.log_path}")
             self.log.write(line)
             if line.strip() == self._DONE:
                 break
@@ -163,6 +240,7 @@ class Session:
             self.close()
             raise SimulationError(f"{self.name}: ngspice printed {errors[0].strip()!r}; "
                                   f"see {self.log_path}")
+        advance(transients)
         return lines
 
     def close(self) -> None:
@@ -173,6 +251,7 @@ class Session:
             except BrokenPipeError:
                 pass
             self.proc.wait()
+        _live.discard(self.proc)
         after = resource.getrusage(resource.RUSAGE_CHILDREN)
         self.cpu_s = ((after.ru_utime - self._before.ru_utime)
                       + (after.ru_stime - self._before.ru_stime))
@@ -180,60 +259,173 @@ class Session:
             self.log.close()
 
 
-def _worker_run(args):
-    job, run_root = args[:2]
-    ident = mp.current_process()._identity
-    worker = f"w{ident[0] if ident else 0}"
-    try:
-        if hasattr(job, "run"):
-            return job.run(Path(run_root) / worker)
-        return run_job(job, Path(run_root) / worker)
-    except SimulationError as e:
-        return e
+# Progress
+
+#: The worker's end of its pipe to run_jobs; None outside a worker.
+_sender: mp.connection.Connection | None = None
+
+
+def advance(transients: int = 1) -> None:
+    """Move the bar of the job that this worker runs; nothing outside run_jobs."""
+    if _sender is not None and transients > 0:
+        _sender.send(("ran", transients))
 
 
 class Progress:
-    """A bar on stderr: jobs done of jobs planned."""
+    """A bar on stderr: transients run of transients planned.
 
-    def __init__(self, total: int, label: str):
-        self.total, self.done, self.label = total, 0, label
+    A job moves its share of the bar no further than its plan, and its end takes up what
+    it planned but did not run, so the bar ends exactly full.
+    """
+
+    def __init__(self, plans: list[int], label: str):
+        self.plans, self.label = list(plans), label
+        self.runs = [0] * len(self.plans)
+        self.total = sum(self.plans)
+        self.ended = False
         self.show()
 
-    def step(self):
-        self.done += 1
-        self.show()
+    @property
+    def done(self) -> int:
+        return sum(self.runs)
 
-    def show(self):
+    def advance(self, index: int, transients: int) -> None:
+        self._set(index, min(self.plans[index], self.runs[index] + transients))
+
+    def finish(self, index: int) -> None:
+        self._set(index, self.plans[index])
+
+    def _set(self, index: int, runs: int) -> None:
+        if runs != self.runs[index]:
+            self.runs[index] = runs
+            self.show()
+
+    def show(self) -> None:
+        if self.ended:
+            return
         width = 30
         fill = int(width * self.done / max(self.total, 1))
-        sys.stderr.write(f"\r{self.label} [{'#' * fill}{'.' * (width - fill)}] {self.done}/{self.total}")
+        sys.stderr.write(f"\r{self.label} [{'#' * fill}{'.' * (width - fill)}] "
+                         f"{self.done}/{self.total}")
         if self.done >= self.total:
-            sys.stderr.write("\n")
+            self.end()
         sys.stderr.flush()
 
+    def end(self) -> None:
+        if not self.ended:
+            sys.stderr.write("\n")
+            sys.stderr.flush()
+            self.ended = True
 
-def run_jobs(jobs: list[Job], run_root: Path, workers: int | None = None,
-             label: str = "ngspice") -> list[Result | SimulationError]:
-    """Run jobs on a pool of workers, each with its own run folder under run_root.
 
-    Returns a Result or a SimulationError for each job, in the jobs' order.  Every
-    ngspice runs one thread.
+# Pool
+
+
+def _worker(job, folder: Path, sender) -> None:
+    """Run one job in a child process and send its result, or its error, to run_jobs."""
+    global _sender
+    _sender = sender
+
+    # Leave Ctrl-C to the parent, which stops the workers with SIGTERM
+    signal.signal(signal.SIGINT, signal.SIG_IGN)
+    signal.signal(signal.SIGTERM, _stop_worker)
+    signal.pthread_sigmask(signal.SIG_UNBLOCK, {signal.SIGINT})
+
+    try:
+        result = job.run(folder) if hasattr(job, "run") else run_job(job, folder)
+        message = ("result", result)
+    except SimulationError as error:
+        message = ("result", error)
+    except Exception as error:
+        error.add_note(f"in the worker of {job.name}:\n{traceback.format_exc()}")
+        message = ("raise", error)
+    try:
+        sender.send(message)
+    except Exception:
+        sender.send(("raise", RuntimeError(f"{job.name}: the worker's result cannot be "
+                                           f"sent: {message[1]!r}")))
+
+
+def run_jobs(jobs: list, run_root: Path, workers: int | None = None,
+             label: str = "ngspice") -> list:
+    """Run jobs on a pool of worker processes, each with its own folder under run_root.
+
+    Returns a Result or a SimulationError for each job, in the jobs' order. A job has
+    ``planned()``, its transient count for the bar, and either is a Job or has
+    ``run(folder)``. Every ngspice runs one thread. On any exception, Ctrl-C included,
+    every worker and its ngspice processes are ended before the exception goes on.
     """
-    workers = max(1, min(workers or os.cpu_count() or 1, len(jobs) or 1))
-    bar = Progress(len(jobs), label)
+    if workers is not None and workers < 1:
+        raise ValueError(f"workers must be at least 1, not {workers}")
+    workers = max(1, min(workers or len(os.sched_getaffinity(0)), len(jobs)))
+    bar = Progress([job.planned() for job in jobs], label)
     results: list = [None] * len(jobs)
-    if workers == 1:
-        for i, job in enumerate(jobs):
-            results[i] = _worker_run((job, str(run_root)))
-            bar.step()
-        return results
-    with mp.get_context("fork").Pool(workers) as pool:
-        for i, result in pool.imap_unordered(_indexed_run, [(j, str(run_root), i)
-                                                            for i, j in enumerate(jobs)]):
-            results[i] = result
-            bar.step()
+    context = mp.get_context("fork")
+    waiting = list(enumerate(jobs))
+    free = list(range(workers, 0, -1))
+    running: dict = {}
+    try:
+        while waiting or running:
+
+            # Start jobs on free workers
+            while waiting and free:
+                index, job = waiting.pop(0)
+                slot = free.pop()
+                receiver, sender = context.Pipe(duplex=False)
+                sys.stdout.flush()
+                sys.stderr.flush()
+                process = context.Process(target=_worker, args=(job, Path(run_root) / f"w{slot}",
+                                                                sender), daemon=True)
+
+                # Hold Ctrl-C until the worker is on the list that a stop ends
+                signal.pthread_sigmask(signal.SIG_BLOCK, {signal.SIGINT})
+                try:
+                    process.start()
+                    running[receiver] = (index, process, slot)
+                finally:
+                    signal.pthread_sigmask(signal.SIG_UNBLOCK, {signal.SIGINT})
+                sender.close()
+
+            # Read progress and results
+            for receiver in mp.connection.wait(list(running)):
+                index, process, slot = running[receiver]
+                try:
+                    kind, value = receiver.recv()
+                except EOFError:
+                    process.join()
+                    kind, value = "result", SimulationError(
+                        f"{jobs[index].name}: the worker ended without a result (exit code "
+                        f"{process.exitcode})")
+                if kind == "ran":
+                    bar.advance(index, value)
+                    continue
+                del running[receiver]
+                receiver.close()
+                process.join()
+                free.append(slot)
+                bar.finish(index)
+                if kind == "raise":
+                    raise value
+                results[index] = value
+    except BaseException:
+        _stop(running)
+        bar.end()
+        raise
     return results
 
 
-def _indexed_run(args):
-    return args[2], _worker_run(args)
+def _stop(running: dict) -> None:
+    """End every running worker, and so its ngspice, and wait for each."""
+    try:
+        previous = signal.signal(signal.SIGINT, signal.SIG_IGN)
+    except ValueError:
+        previous = None
+    try:
+        for _, process, _ in running.values():
+            process.terminate()
+        for receiver, (_, process, _) in running.items():
+            process.join()
+            receiver.close()
+    finally:
+        if previous is not None:
+            signal.signal(signal.SIGINT, previous)

@@ -39,18 +39,33 @@ Pass the tests:
 | `wotau corners` | lists the kit's shipped corners, grouped by their operating conditions |
 | `wotau extract [--cells ...]` | extracts the RC netlists into `netlists/` with Magic |
 | `wotau characterise --corner C [--cells ...] [--jobs N] [--out DIR] [--update]` | measures the cells at corner C and writes `lib/wotau_sky130_fd_sc_hd__C.lib`; `--update` keeps the file's other cells as they stand |
-| `wotau check-constraints --corner C [--lib FILE]` | runs each written setup and hold table again in ngspice at one grid point |
+| `wotau check-constraints --corner C [--lib FILE] [--jobs N]` | runs each written setup and hold table again in ngspice at one grid point |
 | `wotau compare --corner C [--lib FILE] [--out DIR]` | compares the written Liberty with the kit's at the kit's index points and writes the flow-check report (`reports/flow-check/`) |
 | `signoff run signoff/wotau.toml` | signs off the written Liberty (`liberty`, `logic`, `arcs`, `reference`, `rebuilt`) |
 
 `python3 -m wotau` is the same command as `wotau`. Use it where the copy of the package
 in the current folder must be the one that runs (the sign-off faults do).
 
-`wotau characterise` runs one ngspice process a job, one thread each, on a pool as large
-as the core count unless `--jobs` says less. Each worker has its own run folder under
-`build/runs/<corner>/`. The command prints a progress bar, then what it wrote, what
-missed, and for each job its ngspice processes, transients and CPU time. It exits 1 when
-anything missed, and a cell that missed is left out of the Liberty.
+`wotau characterise` runs one ngspice process a job, one thread each, on a pool with a
+worker for each core it may run on unless `--jobs` (at least 1) says less. Each run of the command keeps
+its decks and logs in a folder of its own, `build/runs/<corner>/<invocation>/`, named by
+the UTC start time and the process id and printed at the start, with a subfolder for each
+worker (`w1`, `w2`, ...). Two runs at one corner never share a folder. The output folder
+is checked before the first simulation, and an `--out` that is a file or cannot be made
+is refused at once.
+
+The progress bar counts transients. A batch job counts the `tran` lines of its deck, and a
+setup or hold search counts its evaluation limit and one nominal run for each table
+point. The bar moves as each transient of a search ends, and a point that needs fewer
+evaluations than its limit moves it on by the rest, so the bar ends exactly full. After
+the bar the command prints what it wrote, what missed, and for each job its ngspice
+processes, transients and CPU time. It exits 1 when anything missed, and a cell that
+missed is left out of the Liberty. A miss names the log and the first error line that
+ngspice printed.
+
+Ctrl-C ends every worker and its ngspice processes, prints one line and exits 130. The
+Liberty is written to a `.partial` file and renamed, so an interrupted command leaves
+neither a half-written Liberty nor a `.partial` file behind.
 
 ## What is measured
 
