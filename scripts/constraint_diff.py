@@ -2,12 +2,17 @@
 
 import argparse
 import shlex
+import subprocess
 import sys
+import tempfile
 from pathlib import Path
 from statistics import median
 
+# Import this checkout's package, not an installed copy of another checkout
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+import wotau
 from wotau import ROOT, constraint
-from wotau.compare import git_state
 
 
 def differences(old: Path, new: Path) -> dict[str, list[tuple[tuple[int, int], float, float]]]:
@@ -28,17 +33,33 @@ def differences(old: Path, new: Path) -> dict[str, list[tuple[tuple[int, int], f
     return found
 
 
+def committed(old: str, folder: Path) -> Path:
+    """A Liberty file, or one taken from git where it is given as REV:PATH."""
+    if ":" not in old:
+        return Path(old)
+    done = subprocess.run(["git", "show", old], cwd=ROOT, capture_output=True, text=True)
+    if done.returncode != 0 or not done.stdout:
+        sys.exit(f"constraint_diff.py: git cannot show {old}: {done.stderr.strip()}")
+    path = folder / "old.lib"
+    path.write_text(done.stdout)
+    return path
+
+
 def main() -> int:
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("old", type=Path, help="Liberty written before")
+    parser.add_argument("old", help="Liberty written before, or REV:PATH for a committed one")
     parser.add_argument("new", type=Path, help="Liberty written after")
     parser.add_argument("--beyond", type=float, default=0.5,
                         help="list entries that moved by more than this (ps)")
     args = parser.parse_args()
 
     print(f"reading {args.old} and {args.new}", file=sys.stderr)
-    found = differences(args.old, args.new)
-    commit, _ = git_state(ROOT)
+    with tempfile.TemporaryDirectory() as folder:
+        found = differences(committed(args.old, Path(folder)), args.new)
+    try:
+        commit = wotau.head_commit(ROOT)
+    except RuntimeError as error:
+        sys.exit(f"constraint_diff.py: {error}")
     moves = [new - old for entries in found.values() for _, old, new in entries]
     if not moves:
         raise SystemExit("constraint_diff: no setup or hold entries to compare")

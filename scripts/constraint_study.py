@@ -3,7 +3,6 @@
 import argparse
 import json
 import shlex
-import subprocess
 import sys
 from pathlib import Path
 from statistics import median
@@ -11,6 +10,7 @@ from statistics import median
 # Import this checkout's package, not an installed copy of another checkout
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
+import wotau
 from wotau import ROOT, characterise, constraint, kit, nldm, stimulus
 from wotau.cli import job_count
 from wotau.corner import parse_name
@@ -153,16 +153,9 @@ def report(records: dict, kit_values: dict, found: dict, run: str) -> str:
 def head_commit() -> str:
     """This checkout's short commit; the script ends when git cannot name it."""
     try:
-        done = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT,
-                              capture_output=True, text=True, check=True)
-    except (OSError, subprocess.CalledProcessError) as error:
-        detail = getattr(error, "stderr", None) or error
-        sys.exit(f"{Path(__file__).name}: git cannot name the commit in {ROOT}: "
-                 f"{str(detail).strip()}")
-    commit = done.stdout.strip()
-    if not commit:
-        sys.exit(f"{Path(__file__).name}: git printed no commit in {ROOT}")
-    return commit
+        return wotau.head_commit(ROOT)
+    except RuntimeError as error:
+        sys.exit(f"{Path(__file__).name}: {error}")
 
 
 def main() -> int:

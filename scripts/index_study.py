@@ -1,7 +1,6 @@
 """Index density study of a CK-to-Q table."""
 
 import argparse
-import subprocess
 import sys
 from pathlib import Path
 
@@ -10,6 +9,7 @@ import numpy as np
 # Import this checkout's package, not an installed copy of another checkout
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
+import wotau
 from wotau import ROOT, kit, nldm
 from wotau.characterise import netlist_path
 from wotau.cli import job_count
@@ -55,16 +55,9 @@ def worst_ratio(fine, slews, loads, grid_slews, grid_loads):
 def head_commit() -> str:
     """This checkout's short commit; the script ends when git cannot name it."""
     try:
-        done = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT,
-                              capture_output=True, text=True, check=True)
-    except (OSError, subprocess.CalledProcessError) as error:
-        detail = getattr(error, "stderr", None) or error
-        sys.exit(f"{Path(__file__).name}: git cannot name the commit in {ROOT}: "
-                 f"{str(detail).strip()}")
-    commit = done.stdout.strip()
-    if not commit:
-        sys.exit(f"{Path(__file__).name}: git printed no commit in {ROOT}")
-    return commit
+        return wotau.head_commit(ROOT)
+    except RuntimeError as error:
+        sys.exit(f"{Path(__file__).name}: {error}")
 
 
 def main():

@@ -1,5 +1,6 @@
 """WOTAU (Window-Offset Tau)."""
 
+import subprocess
 from pathlib import Path
 
 __version__ = "0.1.0"
@@ -19,3 +20,18 @@ CELLS = (
 
 #: Kinds of job that characterise --tables runs again
 TABLE_KINDS = ("ckq", "constraint", "capacitance")
+
+
+def head_commit(root: Path = ROOT) -> str:
+    """The checkout's short commit; RuntimeError where git cannot name it."""
+    try:
+        done = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=root,
+                              capture_output=True, text=True, check=True)
+    except (OSError, subprocess.CalledProcessError) as error:
+        detail = getattr(error, "stderr", None) or error
+        raise RuntimeError(f"git cannot name the commit in {root}: "
+                           f"{str(detail).strip()}") from None
+    commit = done.stdout.strip()
+    if not commit:
+        raise RuntimeError(f"git printed no commit in {root}")
+    return commit

@@ -13,7 +13,7 @@ from pathlib import Path
 from statistics import median
 from typing import Callable
 
-from . import CELLS, ROOT, __version__, kit
+from . import CELLS, ROOT, __version__, head_commit, kit
 from .table import OutsideIndex, Table, TableError
 
 
@@ -502,12 +502,13 @@ def signoff_figures(path: Path, corner: str) -> dict[str, float]:
 def git_state(root: Path = ROOT) -> tuple[str, bool]:
     """The short commit and whether lib/ has changes in the work tree."""
     try:
-        commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=root,
-                                capture_output=True, text=True, check=True).stdout.strip()
+        commit = head_commit(root)
         status = subprocess.run(["git", "status", "--porcelain", "--", "lib/"], cwd=root,
                                 capture_output=True, text=True, check=True).stdout
+    except RuntimeError as error:
+        raise CompareError(str(error)) from None
     except (OSError, subprocess.CalledProcessError) as error:
-        raise CompareError(f"git cannot name the commit in {root}: {error}") from None
+        raise CompareError(f"git cannot read the state of {root}: {error}") from None
     return commit, bool(status.strip())
 
 
