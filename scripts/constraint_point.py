@@ -20,17 +20,18 @@ KNOBS = ("TSTART_S", "STORE_RAMP_S", "STORE_HIGH_S", "MOVE_DELAY_S", "GAP_S", "S
 
 
 class Variant:
-    """A table job run with one deck time set in its own worker."""
+    """A table job run with deck times set in its own worker."""
 
-    def __init__(self, job, knob: str, value: float):
-        self.job, self.knob, self.value = job, knob, value
-        self.name = f"{job.name}_{knob}_{value:g}"
+    def __init__(self, job, times: dict[str, float]):
+        self.job, self.times = job, times
+        self.name = job.name + "".join(f"_{k}_{v:g}" for k, v in times.items())
 
     def planned(self) -> int:
         return self.job.planned()
 
     def run(self, folder: Path):
-        setattr(constraint, self.knob, self.value)
+        for knob, value in self.times.items():
+            setattr(constraint, knob, value)
         return self.job.run(folder)
 
 
@@ -62,16 +63,21 @@ def main() -> int:
                         help="constrained pin's transitions (ns), a table's columns")
     parser.add_argument("--case", type=int, default=0, help="case of a select pin")
     parser.add_argument("--vary", required=True, help="KNOB=VALUE,VALUE,... (s)")
+    parser.add_argument("--set", action="append", default=[], metavar="KNOB=VALUE",
+                        help="a deck time held at another value in every run (s)")
     parser.add_argument("--jobs", type=job_count, help="ngspice processes at a time")
     args = parser.parse_args()
 
     knob, _, values = args.vary.partition("=")
-    if knob not in KNOBS:
-        parser.error(f"--vary names {knob!r}, not one of {', '.join(KNOBS)}")
+    held = dict(item.partition("=")[::2] for item in args.set)
+    for name in [knob, *held]:
+        if name not in KNOBS:
+            parser.error(f"{name!r} is not one of {', '.join(KNOBS)}")
     try:
         values = [float(v) for v in values.split(",")]
+        held = {name: float(value) for name, value in held.items()}
     except ValueError:
-        parser.error(f"--vary {args.vary!r} does not list numbers")
+        parser.error(f"--vary {args.vary!r} or --set {args.set} does not give numbers")
     commit = head_commit()
 
     # Plan the point's search for each value
@@ -93,7 +99,7 @@ def main() -> int:
         if job.arc.edge == args.edge]
     if not 0 <= args.case < len(jobs):
         sys.exit(f"constraint_point.py: there are {len(jobs)} cases, not case {args.case}")
-    variants = [Variant(jobs[args.case], knob, value) for value in values]
+    variants = [Variant(jobs[args.case], {**held, knob: value}) for value in values]
 
     # Search
     folder = run_folder(characterise.RUNS / corner.name / "point")
@@ -105,19 +111,20 @@ def main() -> int:
     print(f"Run: `python3 {' '.join(shlex.quote(a) for a in sys.argv)}` at commit {commit}.")
     print(f"{cell} {args.pin} {args.timing_type} {args.edge}_constraint, case "
           f"{args.case} ({jobs[args.case].case.label()}) at {corner.name}, searched as a "
-          "table in the order given, the first point from the first bracket.")
+          "table in the order given, the first point from the first bracket"
+          + "".join(f", {name} = {value:g} s" for name, value in held.items()) + ".")
     print()
     print(f"| {knob} (s) | CLK (ns) | {args.pin} (ns) | value (ps) | evaluations |")
     print("|---|---|---|---|---|")
     missed = 0
     for variant, result in zip(variants, results):
         if isinstance(result, SimulationError):
-            print(f"| {variant.value:g} | | | missed: {result} | |")
+            print(f"| {variant.times[knob]:g} | | | missed: {result} | |")
             missed += 1
             continue
         for i, related in enumerate(args.related):
             for j, constrained in enumerate(args.constrained):
-                print(f"| {variant.value:g} | {related:g} | {constrained:g} | "
+                print(f"| {variant.times[knob]:g} | {related:g} | {constrained:g} | "
                       f"{result.values_ps[i][j]:.2f} | {result.evaluations[i][j]} |")
     return 1 if missed else 0
 
