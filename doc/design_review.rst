@@ -5,7 +5,9 @@ Each row is a failing case that a review of the design found, with its severity,
 fix, and the test or run that covers it. Where the part is not built yet, the row names
 the issue that builds it, and ``signoff/pending`` carries a row for it. The findings come
 from the design review of the plan (R1 to R12), the review of the changed plan (D1 to
-D5), and the cases filed with the issues (C1 to C4, the four cases of issue 6).
+D5), the cases filed with the issues (C1 to C4, the four cases of issue 6), and the
+third review after the flow check landed (E1 to E9; the rows of E4, E5, E7 and E8 are
+here, the others come with the extraction issue).
 
 Severity: *high* means a wrong figure reaches a signed-off result with no error;
 *medium* means a run fails, stalls or costs far more than its budget; *low* means a
@@ -125,6 +127,26 @@ report or a cost is off but no figure is wrong.
      - high
      - ln MTBF sums t_i/tau_i with each stage's own tau, T0 of the first flip-flop; a mixed-cell chain among the hand-calculated cases.
      - Not built yet; ``review:C4``.
+   * - E4
+     - Fault builds rebuilt whole cells: a writer fault acts only on measured tables, yet its build characterised a whole cell again (1,200 to 2,800 CPU-s), and a header fault would have needed the whole corner.
+     - medium
+     - ``wotau liberty --corner C`` writes the corner's Liberty again from the committed figures with no ngspice, and builds the writer faults; ``wotau characterise --update --tables ckq|constraint|capacitance`` rebuilds only those tables of one cell, and builds the measurement fault (10-90% transition). The tau fit and T0 faults come with ``--refit`` in the metastability issue.
+     - ``tests/test_liberty.py`` (the committed Liberty written again is the same file but for its first line; a missing and garbled files fail) and ``tests/test_characterise.py`` (each kind runs only its own jobs and keeps every other table byte for byte); signoff's ``faults`` in CI, whose builds are listed in the README.
+   * - E5
+     - The corner cost three times its budget (345 CPU-minutes for the clocked arcs at ``tt_025C_1v80``), because every constraint evaluation simulated a clock period sized for the largest CK-to-Q load and an extra edge, at a step tied to the fastest ramp.
+     - medium
+     - The constraint deck is sized to its own edges: a storing pulse of 1 ns, the pins moved as data launched by it, a 1 ns quiet gap, the run ended 1 ns after the last input move, a 2 ps step, one nominal a clock row, and seeded brackets that double when they miss.
+     - ``wotau characterise --corner tt_025C_1v80`` at commit 1077aee: 101.5 CPU-minutes for the six cells (README, Benchmark); ``reports/constraint-rewrite/`` compares every setup and hold with the earlier tables and names the cause of each move beyond 0.5 ps; the clean-clone CI time under ``taskset -c 0,1`` is in the README.
+   * - E7
+     - Two runs of one checkout at one corner shared run folders and wrote into each other's decks and logs.
+     - medium
+     - Each invocation has its own folder, ``build/runs/<corner>/<UTC time>-<pid>/``, with a subfolder a worker.
+     - ``tests/test_characterise.py`` (two invocations at one corner get separate folders).
+   * - E8
+     - A planted fault was caught by a crash: with SCE driven low the SCD search found no value, and the test printed its expected text.
+     - medium
+     - The fault is replaced by one that moves every setup and hold by half a data ramp while the cell still works (``tests/faults/data_ramp_from_data_time.patch``), and the SCD test fails with a message of its own where the product finds no value.
+     - signoff's ``faults`` in CI: the SCD second simulation must print its disagreement on a value.
 
 Faults found while building the flow
 ------------------------------------
@@ -162,10 +184,16 @@ Faults found while building the flow
      - Fixed: a table passes when every case meets its criterion at the value and one misses it 1 ps past (``tests/test_constraint.py``, both orders).
    * - fault builds rebuilt one cell only
      - With six cells listed, a fault whose build characterised one cell would have left the others out of the copy's Liberty, and signoff could count their absence as the catch.
-     - Fixed: ``wotau characterise --update`` keeps the other cells of the existing file as they stand; every fault build uses it (``tests/test_liberty.py``).
+     - Fixed: ``wotau characterise --update`` keeps the other cells of the existing file as they stand, and ``wotau liberty`` writes all six again from their committed figures; every fault build uses one of the two (``tests/test_liberty.py``).
    * - Brent from one side
      - At CLK 10 ps and D 10 ps (D falling) on ``dfbbp_1`` the hold search approached the root from the met side in ever smaller steps and ran out of its 12 evaluations 0.01 ps from the root.
      - Fixed: the first bracket is half as wide (a quarter of the nominal CK-to-Q below zero to half above), and bracket moves cover roots outside it. The point took 9 evaluations in a probe, and the run at commit d090365 wrote the table (``doc/constraint-definition.md``, Moving a bracket).
    * - cost of a corner
      - The clocked arcs of the six cells took 345 CPU-minutes at ``tt_025C_1v80``, three times the plan's budget for the whole corner.
-     - Open and listed in ``signoff/pending`` (``budget:tt_025C_1v80-cpu``).
+     - Fixed (E5): 101.5 CPU-minutes at commit 1077aee. The asynchronous arcs are not built yet and must fit in what is left of the 110.
+   * - memory of the constraint deck
+     - A setup or hold depends on the cell's recent past. Shortened too far, the deck moved the DE glitch bound of ``edfxtp_1`` by 0.9 ps (a 0.1 ns quiet gap), and the hold of ``dfxtp_1`` (D falling, D 1.5 ns) by 1.7 ps (pins moved with a 20 ps ramp).
+     - Fixed: a 1 ns quiet gap and the pins moved with their own ramp. What remains is stated in ``doc/constraint-definition.md`` (The testbench) and measured in ``reports/constraint-rewrite/``: the clock's high time moves some values by up to 1.5 ps.
+   * - undecided glitch read as an error
+     - A first form of the shorter deck failed a glitch-bound point whose Q still hovered at the end of the run (``edfxtp_1``, DE hold, DE rising, 0.54 V), although a hovering Q already lies outside the 10% bound.
+     - Fixed: Q's level at the end is part of the excursion, so a hovering Q counts as a miss of the bound (``tests/test_constraint_bench.py``).

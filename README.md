@@ -25,8 +25,8 @@ other five cells of the committed Liberty):
 
     python3 -m pip install -e . && wotau characterise --corner tt_025C_1v80 --cells sky130_fd_sc_hd__dfxtp_1 --update
 
-Leave out `--cells` and `--update` to characterise all six cells, which takes about 40
-minutes on 8 cores.
+Leave out `--cells` and `--update` to characterise all six cells, which took 18 minutes
+with 6 workers on an 8-core machine (Benchmark, below).
 
 Pass the tests:
 
@@ -156,22 +156,35 @@ entries of the six cells, and 17.16% over the five cells other than `dfxtp_1`, o
 the definition was chosen. The kit's setup tables lie near the pass/fail edge, which is no
 candidate here, and `doc/constraint-definition.md` explains the difference.
 
-Benchmark of that run (ngspice processes, transients and CPU time of each cell):
+## Benchmark
 
-| cell | processes | transients | CPU s |
-|---|---|---|---|
-| `dfxtp_1` | 12 | 374 | 1269 |
-| `dfxtp_4` | 12 | 371 | 1724 |
-| `dfrtp_2` | 12 | 367 | 1610 |
-| `dfbbp_1` | 19 | 434 | 2775 |
-| `sdfxtp_2` | 24 | 1306 | 6620 |
-| `edfxtp_1` | 20 | 1255 | 6702 |
-| total | 99 | 4107 | 20701 |
+`wotau characterise --corner tt_025C_1v80 --jobs 6 --out build/full2` at commit 1077aee
+wrote the Liberty in `lib/` (copied from `build/full2`). It ran 99 ngspice processes
+and 3338 transients in 6091 CPU-s, 101.5 CPU-minutes, and took 18 minutes with 6
+workers on an 8-core machine that was running other work beside it. CPU-minutes of
+each cell and arc class:
 
-The corner took 345 CPU-minutes and about 47 minutes on 8 cores. That is three times the
-plan's budget of 75 to 110 CPU-minutes for a whole corner with the asynchronous arcs, and
-an open item in `signoff/pending`. The 16 searches of SCE and DE, two cases for each of
-their 8 tables, took 132 CPU-minutes of it.
+| cell | CK-to-Q | setup | hold | capacitance | all | transients |
+|---|---|---|---|---|---|---|
+| `dfxtp_1` | 2.3 | 2.1 | 2.1 | 0.02 | 6.5 | 305 |
+| `dfxtp_4` | 3.7 | 2.7 | 2.6 | 0.04 | 9.1 | 298 |
+| `dfrtp_2` | 4.0 | 2.5 | 2.7 | 0.06 | 9.3 | 298 |
+| `dfbbp_1` | 10.5 | 3.7 | 4.5 | 0.08 | 18.8 | 360 |
+| `sdfxtp_2` | 3.5 | 11.4 | 12.2 | 0.07 | 27.2 | 1037 |
+| `edfxtp_1` | 4.0 | 13.2 | 13.4 | 0.05 | 30.6 | 1040 |
+| total | 28.0 | 35.7 | 37.5 | 0.32 | 101.5 | 3338 |
+
+That is within the plan's budget of 110 CPU-minutes for a corner, against 345
+CPU-minutes (4107 transients) at commit d090365. The constraint searches went from 19150
+to 4393 CPU-s: each transient now simulates the cell's own edges and no more (see the
+testbench in `doc/constraint-definition.md`), one nominal runs for each clock row instead
+of each point, and seeded brackets are narrower. The asynchronous arcs are not built yet
+and must fit in the 8.5 CPU-minutes that are left. `reports/flow-check/benchmark.md`
+holds the command's own table of every job.
+
+Every setup and hold was written again by this run. Against the tables of commit
+5b23443 the median move is 0.14 ps and the largest 1.55 ps (`reports/constraint-rewrite/`,
+which names the cause of each move beyond 0.5 ps).
 
 ## Sign-off and CI
 
@@ -192,8 +205,10 @@ swapped, and the CK-to-Q tables of Q and Q_N written under each other's pin on
 thresholds, and its build runs the CK-to-Q tables of `dfxtp_1` again with
 `--update --tables ckq`. Two must make an own test fail. The constraint search writing the unsafe end
 of its last bracket moves each value by at most 0.1 ps, under any check of the written
-tables, so `tests/test_constraint.py` must catch it. SCE driven low while SCD is searched
-must make `tests/test_scd_setup.py` fail.
+tables, so `tests/test_constraint.py` must catch it. A data ramp that starts at the data
+time instead of crossing 50% there moves every setup and hold by half a ramp while the
+cell still works, and the product's own check runs the same deck, so
+`tests/test_scd_setup.py` must catch it against its second simulation.
 
 ## Layout
 

@@ -14,7 +14,7 @@ slack launches the next stage at most 10% later than the CK-to-Q table says.
 |---|---|
 | setup | time from D's 50% crossing to CLK's 50% crossing (data before the clock is positive) |
 | hold | time from CLK's 50% crossing to D's 50% crossing (a data change after the clock is positive) |
-| nominal CK-to-Q | CLK 50% to Q 50% with the data 1 ns plus half the two input ramps away, on the safe side |
+| nominal CK-to-Q | CLK 50% to Q 50% with the data 1 ns plus half the two input ramps away, on the safe side, measured once for each CLK transition at the fastest D transition |
 | push-out | CK-to-Q at the written value over the nominal, less one |
 | `rise_constraint`, `fall_constraint` | D rising, D falling |
 | index | the kit's 3 x 3 grid, `related_pin_transition` (CLK) by `constrained_pin_transition` (D) |
@@ -28,6 +28,41 @@ kit's `ramp` driver waveform, and the thresholds come from the kit's header.
 
 The safe side is earlier data for setup and a later data change for hold, so in both
 tables a larger value is safer, whatever its sign.
+
+## The testbench
+
+Each evaluation is one transient of the cell with every pin driven by a linear ramp.
+
+| time | event |
+|---|---|
+| 0.2 ns | storing edge: CLK rises in 20 ps (full swing) and stays high for 1 ns |
+| 0.1 ns after that edge | the pins move from the levels that stored Q's old state to their levels for the measured edge, each with the constrained pin's own ramp |
+| after the moves and the clock's fall | a quiet gap of 1 ns, then the earliest data transition the deck allows (the nominal's) |
+| t1 | the measured edge's 50% point, 1 ns plus half the two ramps after that transition |
+| 1 ns after the last input move | end of the run |
+
+The pins move while the clock is high, as data launched by the storing edge would. Q's
+level is read at the start of the measured edge, and a run in which Q does not hold the
+stored level there fails with no value. The largest time step is 2 ps for every point.
+
+A value depends a little on the cell's recent past. Each row below searches one point
+again with one deck time changed (`scripts/constraint_point.py`, at `tt_025C_1v80`); the
+runs and their commands are in `reports/constraint-rewrite/`.
+
+| deck time | point | values |
+|---|---|---|
+| quiet gap 0.1, 0.5, 1, 2 ns | `edfxtp_1` DE setup, DE falling, Q held high, CLK and DE 10 ps | 189.81, 190.47, 190.57, 190.66 ps |
+| clock high 0.5, 1, 2, 4, 8 ns | `dfxtp_1` D setup, D falling, CLK and D 10 ps | 118.19, 118.37, 118.53, 118.67, 118.79 ps |
+| clock high 1, 8 ns | `dfbbp_1` D setup, D falling, CLK and D 1.5 ns | 562.09, 563.36 ps |
+| pins moved while the clock is high, or after it falls | `dfrtp_2` D hold, D falling, CLK 1.5 ns, D 0.5 ns | -83.07, -83.98 ps |
+| largest step a twentieth of the faster ramp (0.83 ps), or 2 ps | `dfxtp_1` D setup, D falling, CLK and D 10 ps | 118.30, 118.37 ps |
+
+A quiet gap of 0.1 ns left the master too little time to forget its last move, so the
+deck waits 1 ns. The clock's high time has no end point: the setup kept growing by about
+0.15 ps for each doubling up to 8 ns, and by more at slow ramps, so a value measured
+after a longer high phase comes out up to a picosecond or two larger. When the pins move
+counts for up to a picosecond at slow clocks. The 2 ps step moved that point by 0.07 ps,
+which the search's own tolerance of 0.1 ps covers.
 
 ## The definition study
 
@@ -88,12 +123,20 @@ time near the limit.
 | point | bracket |
 |---|---|
 | first (fastest transitions) | from a quarter of the nominal CK-to-Q below zero to half of one above it, each end widened by the mean of the two ramps |
-| second of the first row or column | the neighbour's value, widened by 0.3 of the D ramp's change and 0.15 of the CLK ramp's |
-| later points of the first row or column | the last step carried on, widened by 0.8 of that step |
-| inner points | the left neighbour plus the row above's step, widened by 10 ps and a quarter of that step |
+| second of the first row | the first value moved by 0.2 ps for each ps that the D ramp (full swing) grows, up for setup and down for hold |
+| second of the first column | the first value moved by 0.1 ps for each ps that the CLK ramp grows, down for setup and up for hold |
+| later points of the first row or column | half the slope between the two points before, carried on |
+| inner points | the left neighbour plus the row above's step |
 
-All points of a table run in one interactive ngspice process. Each point first runs the
-nominal CK-to-Q, which is not counted as an evaluation. A table whose search fails at
+Each bracket of a seeded point reaches half of its seed's move to either side, plus 10 ps
+along the first row and column and 4 ps and 3% of the row above's step at inner points.
+The seed slopes were read off the six cells' tables at `tt_025C_1v80`, where the first
+steps of a row lay between 0.10 and 0.27 ps a ps and those of a column between -0.15 and
+-0.07.
+
+All points of a table run in one interactive ngspice process. Each row of the table
+first runs the nominal CK-to-Q at its fastest D transition, which is not counted as an
+evaluation; the nominal depends on the CLK transition and hardly on the D ramp. A table whose search fails at
 any point is left out of the Liberty and listed in `signoff/pending` under
 `arc:CELL/CORNER/D-CLK/setup_rising` (or `hold_rising`). The rest of the cell is written.
 
@@ -112,11 +155,13 @@ searches, which bisect with up to 16 evaluations a point) ran 1458 transients, 5
 one process each. The four 1% and 2% setup processes are not counted there, because their
 tables were not written (the D-falling ones stopped at the missed point).
 
-Seeded points take a median of 7 to 10 evaluations against the budget's 7, because the
-brackets along the first row and column must be wide enough for the large moves between
-the 10 ps and 1.5 ns transitions. `wotau characterise --corner tt_025C_1v80 --cells
-sky130_fd_sc_hd__dfxtp_1` at commit ba3adc9 ran the four tables in 4 processes and 328
-transients, 1084 CPU-s, and wrote the same values as the study.
+In that study seeded points took a median of 7 to 10 evaluations against the budget's 7,
+because the brackets along the first row and column had to be wide enough for the large
+moves between the 10 ps and 1.5 ns transitions. With the seed slopes, the narrower inner
+brackets and one nominal a row, `wotau characterise --corner tt_025C_1v80 --jobs 6 --out
+build/full2` at commit 1077aee ran the four tables of `dfxtp_1` in 255 transients and
+252 CPU-s, about 7 evaluations a point; across the six cells a push-out table took 6 to
+8 evaluations a point, and a DE table, whose glitch-bound case bisects, about 10.
 
 ## The own check
 
@@ -131,7 +176,9 @@ smaller value. You can run the same check on any written Liberty:
 
     wotau check-constraints --corner tt_025C_1v80
 
-At commit 1226528 this check passed all 36 written tables of the six cells (44 cases).
+The whole test suite, `python3 -m pytest -v -s -p no:cacheprovider` at commit 12981d1,
+ran this check and passed all 36 written tables of the six cells (44 cases). The check runs the nominal where the table
+took it, at the row's fastest D transition.
 
 The check catches a value at the window's edge, a value a factor of 2 off (the test plants
 a doubled setup table) and a swapped edge. It cannot see a value at most 0.1 ps to the
@@ -184,9 +231,10 @@ at the value and leave the bound 1 ps past it.
 
 ## Moving a bracket
 
-Where an end of a bracket fails its check, the bracket is moved out by its own width,
-no further than the deck's range (1 ns plus half the two input ramps either side), and
-the end it leaves becomes the other end. Each move counts as an evaluation. The first
+Where an end of a bracket fails its check, that end is moved out by twice the bracket's
+width, no further than the deck's range (1 ns plus half the two input ramps either
+side), and the end it leaves becomes the other end, so the bracket doubles with each
+move. Each move counts as an evaluation. The first
 points of several DE, SCE and SCD tables need this, because their windows lie further
 from the clock edge than the first bracket reaches. A point whose bracket reaches the
 deck's range without holding the root still fails with no value.
