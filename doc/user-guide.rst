@@ -43,8 +43,9 @@ keeps its decks and logs in a subfolder (``w1``, ``w2``, ...), which is where yo
 when a job fails, and two runs at one corner never share a folder.
 
 The progress bar counts transients rather than jobs. A batch job counts the ``tran``
-lines of its deck. A setup or hold search counts, for each table point, its evaluation
-limit and one nominal run, and the bar moves as each of its transients ends. A point that
+lines of its deck. A setup or hold search counts one nominal run for each row of its
+table and the evaluation limit of each point, and the bar moves as each of its
+transients ends. A point that
 is found in fewer evaluations moves the bar on by what it left unused, so the bar ends
 exactly full. When the command ends, it prints the Liberty it wrote, every table or cell
 that missed, and for each job its ngspice processes, transients and CPU time. A miss

@@ -13,6 +13,10 @@ SCRIPTS = {
                            "--start", "0", "--stop", "1", "--step", "1"],
     "constraint_study.py": ["--jobs", "1"],
     "index_study.py": ["--jobs", "1"],
+    "constraint_point.py": ["dfxtp_1", "D", "setup_rising", "rise", "--related", "0.01",
+                            "--constrained", "0.01", "--vary", "GAP_S=1e-9", "--jobs", "1"],
+    "constraint_diff.py": [str(ROOT / "lib" / "wotau_sky130_fd_sc_hd__tt_025C_1v80.lib"),
+                           str(ROOT / "lib" / "wotau_sky130_fd_sc_hd__tt_025C_1v80.lib")],
 }
 
 

@@ -56,8 +56,8 @@ is checked before the first simulation, and an `--out` that is a file or cannot 
 is refused at once.
 
 The progress bar counts transients. A batch job counts the `tran` lines of its deck, and a
-setup or hold search counts its evaluation limit and one nominal run for each table
-point. The bar moves as each transient of a search ends, and a point that needs fewer
+setup or hold search counts one nominal run for each row of its table and the evaluation
+limit of each point. The bar moves as each transient of a search ends, and a point that needs fewer
 evaluations than its limit moves it on by the rest, so the bar ends exactly full. After
 the bar the command prints what it wrote, what missed, and for each job its ngspice
 processes, transients and CPU time. It exits 1 when anything missed, and a cell that
@@ -105,6 +105,9 @@ the data far from the edge, found by Brent's method to 0.1 ps on the kit's 3 x 3
 one ngspice process a table. Where the safe side leaves Q where it was (DE falling before
 the clock, DE rising after it), Q must instead stay within 10% of the swing. SCE and DE
 are searched for both levels they make the cell store, and the greater value is written.
+Each evaluation stores Q's old level with a 1 ns clock pulse, moves the other pins as data
+launched by that pulse would move, leaves the cell quiet for 1 ns, and ends 1 ns after the
+measured edge's last input move, at a 2 ps largest step.
 `doc/constraint-definition.md` gives the definition, the study that chose it among
 push-outs of 1, 2, 5 and 10%, the stimulus of each pin, the search and the own check that
 CI runs on every written table (`tests/test_constraint_check.py`).
@@ -117,14 +120,21 @@ level. At commit 3b76e16, `python3 -m pytest -s tests/test_nldm.py tests/test_ca
 printed agreement within 0.1% for all four CLK-to-Q figures and all four pin
 capacitances. The tests fail beyond 0.5% and 1% respectively. `tests/test_scd_setup.py`
 searches the SCD setup of `sdfxtp_2` (SCD rising, CLK and SCD at 10 ps) with the product's
-code and runs the cell again in a deck of its own at nine setups around the result. At
-commit 1226528 the product wrote 171.32 ps and the second simulation crossed the 10%
-push-out at 171.26 ps. `tests/test_dfxtp_hold.py` does the same for the D hold of
-`dfxtp_1` (D rising, nine holds), and `tests/test_edfxtp_glitch.py` for the DE setup of
-`edfxtp_1` against the glitch bound (DE falling with D low and Q stored high, the first of
-that table's two cases, seven setups). At commit eca4a8c the product wrote -35.65 ps and
-190.68 ps, and the second simulations crossed at -35.64 ps and 190.64 ps. Each of the
-three tests fails beyond 1 ps.
+code and runs the cell again in a deck of its own at nine setups around the result.
+`tests/test_dfxtp_hold.py` does the same for the D hold of `dfxtp_1` (D rising, nine
+holds), and `tests/test_edfxtp_glitch.py` for the DE setup of `edfxtp_1` against the
+glitch bound (DE falling with D low and Q stored high, the first of that table's two
+cases, seven setups). Each of the three tests fails beyond 1 ps. In the whole suite at
+commit 12981d1 (`python3 -m pytest -v -s -p no:cacheprovider`):
+
+| test | product | second simulation |
+|---|---|---|
+| SCD setup of `sdfxtp_2` | 171.28 ps | 171.26 ps |
+| D hold of `dfxtp_1` | -35.66 ps | -35.64 ps |
+| DE setup of `edfxtp_1` (glitch bound) | 190.57 ps | 190.52 ps |
+
+Before the constraint deck was shortened (commits 1226528 and eca4a8c) the product wrote
+171.32, -35.65 and 190.68 ps at these points.
 
 ## Figures of record
 
