@@ -1,5 +1,6 @@
 """Second simulations of constraint values."""
 
+import math
 import re
 import shutil
 import subprocess
@@ -86,6 +87,20 @@ def figures(text):
         assert name not in found, f"figure {name} printed twice"
         found[name] = float(value)
     return found
+
+
+def push_outs(found, count, reached):
+    """CK-to-Q (ps) of runs ckq0, end0 ... of a deck; a run whose Q did not reach its
+    level (``reached`` of its final level is false) counts as never taking it."""
+    ckq = []
+    for n in range(count):
+        assert f"end{n}" in found, f"run {n}: no final level of Q in the second simulation"
+        if not reached(found[f"end{n}"]):
+            ckq.append(math.inf)
+            continue
+        assert f"ckq{n}" in found, f"run {n}: Q reached its level but no CK-to-Q was printed"
+        ckq.append(found[f"ckq{n}"] * 1e12)
+    return ckq
 
 
 def crossing(values, measured, limit):

@@ -4,8 +4,8 @@ import math
 
 import pytest
 
-from second_simulation import (CORNER, agree, crossing, ports, product_search, ramp,
-                               run_deck)
+from second_simulation import (CORNER, agree, crossing, ports, product_search, push_outs,
+                               ramp, run_deck)
 from wotau import characterise
 from wotau.corner import parse_name
 
@@ -68,14 +68,7 @@ def _second_simulation(setups_ps, folder):
     found = run_deck(deck, folder, "scd_setup")
 
     # Count a run whose Q did not take the high as never taking it
-    ckq = []
-    for n in range(len(setups)):
-        assert f"end{n}" in found, f"run {n}: no final level of Q in the second simulation"
-        if found[f"end{n}"] <= TAKEN_HIGH_V:
-            ckq.append(math.inf)
-            continue
-        assert f"ckq{n}" in found, f"run {n}: Q took the high but no CK-to-Q was printed"
-        ckq.append(found[f"ckq{n}"] * 1e12)
+    ckq = push_outs(found, len(setups), lambda level: level > TAKEN_HIGH_V)
     return ckq[0], ckq[1:]
 
 
