@@ -138,10 +138,13 @@ Before the constraint deck was shortened (commits 1226528 and eca4a8c) the produ
 
 ## Figures of record
 
-All figures below are of the Liberty that `wotau characterise --corner tt_025C_1v80` wrote
-at commit d090365, with 8 workers on an 8-core machine.
-`signoff run signoff/wotau.toml --only liberty,logic,arcs,reference` at commit 1226528
-judged it, and `reports/flow-check/` holds the comparison beside that run.
+All figures below are of the Liberty in `lib/`, which `wotau characterise --corner
+tt_025C_1v80 --jobs 6 --out build/full2` wrote at commit 1077aee. Its CK-to-Q tables and
+capacitances are the same, to every written digit, as those of commit d090365; its setup
+and hold tables came from the shorter constraint deck. `signoff run signoff/wotau.toml`
+(every check, no `--only`) at commit 8a0b28c judged it and ended `SIGNOFF PASS wotau: 7
+passed; not applicable: spec, goals`, and `reports/flow-check/` holds the comparison
+beside that run.
 
 Kit median error of delays and slews against the kit's tables (`reference`, bound 10%):
 9.08% over 1372 entries of the six cells. The margin is thin, and one cell is above the
@@ -149,20 +152,20 @@ bound on its own:
 
 | cell | delay and slew median | setup and hold median |
 |---|---|---|
-| `dfxtp_1` | 9.16% | 18.45% |
-| `dfxtp_4` | 8.00% | 18.34% |
-| `dfrtp_2` | 9.73% | 21.14% |
-| `dfbbp_1` | 8.32% | 18.81% |
-| `sdfxtp_2` | 11.06% | 13.93% |
-| `edfxtp_1` | 6.99% | 16.85% |
+| `dfxtp_1` | 9.16% | 18.35% |
+| `dfxtp_4` | 8.00% | 18.22% |
+| `dfrtp_2` | 9.73% | 20.92% |
+| `dfbbp_1` | 8.32% | 18.82% |
+| `sdfxtp_2` | 11.06% | 13.99% |
+| `edfxtp_1` | 6.99% | 16.71% |
 
 The measured output transitions are slower than the kit's (rise +26% at the median). The
 extracted netlist gives the port nets more capacitance than a lumped extraction would,
 which is an open item in `signoff/pending` (`extraction:port-capacitance`).
 
 Constraints median, which signoff records with no bound
-(`kit_median_error_tt_025C_1v80_constraints_pct`): 17.39% over the 324 setup and hold
-entries of the six cells, and 17.16% over the five cells other than `dfxtp_1`, on which
+(`kit_median_error_tt_025C_1v80_constraints_pct`): 17.23% over the 324 setup and hold
+entries of the six cells, and 17.02% over the five cells other than `dfxtp_1`, on which
 the definition was chosen. The kit's setup tables lie near the pass/fail edge, which is no
 candidate here, and `doc/constraint-definition.md` explains the difference.
 
@@ -219,6 +222,23 @@ tables, so `tests/test_constraint.py` must catch it. A data ramp that starts at 
 time instead of crossing 50% there moves every setup and hold by half a ramp while the
 cell still works, and the product's own check runs the same deck, so
 `tests/test_scd_setup.py` must catch it against its second simulation.
+
+`signoff run signoff/wotau.toml` (no `--only`) at commit 8a0b28c took 4 minutes 20
+seconds on 8 cores and ended `SIGNOFF PASS wotau: 7 passed; not applicable: spec,
+goals`: lock, rebuilt, liberty (22 items), reference, logic (7), arcs (110) and faults
+(6 of 6) passed. Each fault was caught on a value:
+
+| fault | build | caught by |
+|---|---|---|
+| `ckq_rise_fall_swapped` | `wotau liberty` | `arcs`: `dfxtp_1` CLK-Q fall slew, table 61.68 ps, ngspice 35.19 ps |
+| `transition_10_90` | `--update --tables ckq` on `dfxtp_1` | `arcs`: `dfxtp_1` CLK-Q fall slew, table 51.85 ps, ngspice 35.19 ps |
+| `setup_hold_swapped` | `wotau liberty` | `arcs`: `dfxtp_1` setup CLK-D fall, table -238.1 ps, the cell still fails at -226.2 ps |
+| `qn_under_q` | `wotau liberty` | `arcs`: `dfbbp_1` CLK-Q fall delay, table 1037 ps, ngspice 974.2 ps (+6.4%, 48.7 ps allowed) |
+| `constraint_unsafe_end` | none | `tests/test_constraint.py`: the written value misses the push-out |
+| `data_ramp_from_data_time` | none | `tests/test_scd_setup.py`: the product wrote 179.68 ps, and the second simulation found no crossing within 6 ps of it |
+
+The catch of `qn_under_q` is thin: one point at the largest load, 6.4% against the 5%
+bound.
 
 ## Layout
 

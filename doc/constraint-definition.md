@@ -255,18 +255,20 @@ signoff records `kit_median_error_tt_025C_1v80_constraints_pct` at every run, wi
 bound. `signoff run signoff/wotau.toml` at commit ba3adc9, with `dfxtp_1` alone in `lib/`,
 gave 18.455% over its 36 setup and hold entries. At commit 1226528, with the six cells
 written by `wotau characterise --corner tt_025C_1v80` at commit d090365, it gave 17.39%
-over 324 entries. Over the five cells that did not choose the definition the median is
-17.16% (`reports/flow-check/`).
+over 324 entries. `signoff run signoff/wotau.toml` at commit 8a0b28c, on the tables that
+the shorter deck wrote at commit 1077aee, gave 17.23% over the same 324 entries, and
+17.02% over the five cells that did not choose the definition (`reports/flow-check/`).
 
-| cell | pins | setup and hold median |
-|---|---|---|
-| `dfxtp_1` | D | 18.45% |
-| `dfxtp_4` | D | 18.34% |
-| `dfrtp_2` | D | 21.14% |
-| `dfbbp_1` | D | 18.81% |
-| `sdfxtp_2` | D, SCD, SCE | 13.93% |
-| `edfxtp_1` | D, DE | 16.85% |
+| cell | pins | setup and hold median, d090365 | 1077aee |
+|---|---|---|---|
+| `dfxtp_1` | D | 18.45% | 18.35% |
+| `dfxtp_4` | D | 18.34% | 18.22% |
+| `dfrtp_2` | D | 21.14% | 20.92% |
+| `dfbbp_1` | D | 18.81% | 18.82% |
+| `sdfxtp_2` | D, SCD, SCE | 13.93% | 13.99% |
+| `edfxtp_1` | D, DE | 16.85% | 16.71% |
 
-In that run the 36 constraint tables took 44 searches, one process each, with 3758
-transients and 19150 CPU-s (319 CPU-minutes). A select pin's table costs twice as much,
+At commit d090365 the 36 constraint tables took 44 searches, one process each, with 3758
+transients and 19150 CPU-s (319 CPU-minutes); at commit 1077aee they took 2989
+transients and 4393 CPU-s (73 CPU-minutes). A select pin's table costs twice as much,
 since both cases are searched.
