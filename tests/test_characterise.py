@@ -371,3 +371,19 @@ def test_a_liberty_path_that_is_a_folder_is_refused(monkeypatch, tmp_path):
     (tmp_path / f"{liberty.library_name(CORNER)}.lib").mkdir()
     with pytest.raises(characterise.CharacteriseError, match="is a folder"):
         characterise.run(CORNER, [CELL], out_dir=tmp_path)
+
+
+def test_first_line_names_the_words_given_to_main(monkeypatch):
+    print("wotau.cli.main called from Python with its own words, not the process's")
+    from wotau import cli
+    seen = {}
+
+    def stand_in(corner, cells, **options):
+        seen.update(options)
+        return characterise.Outcome(corner, None)
+
+    monkeypatch.setattr(characterise, "run", stand_in)
+    monkeypatch.setattr(characterise, "report", lambda outcome: None)
+    cli.main(["characterise", "--corner", CORNER, "--cells", "dfxtp_1", "--jobs", "1"])
+    print(f"  command {seen['command']!r}")
+    assert seen["command"] == f"wotau characterise --corner {CORNER} --cells dfxtp_1 --jobs 1"

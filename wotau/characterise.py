@@ -284,7 +284,6 @@ def run(corner_name: str, cells=CELLS, out_dir: Path | None = None, jobs: int | 
     thresholds = nldm.Thresholds.from_header(header)
     structures = {cell: kit.cell_structure(corner.name, cell) for cell in cells}
     plan = _plan(corner, header, structures, thresholds, pushout)
-    path = Path(out_dir or ROOT / "lib") / f"{liberty.library_name(corner.name)}.lib"
 
     # Run only the kinds asked for and take the rest from the existing file
     arcs: dict[str, list[liberty.Arc]] = {c: [] for c in cells}

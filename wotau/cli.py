@@ -44,7 +44,7 @@ def _extract(args) -> int:
 
 def _characterise(args) -> int:
     from . import characterise
-    command = "wotau " + " ".join(shlex.quote(a) for a in sys.argv[1:])
+    command = "wotau " + " ".join(shlex.quote(a) for a in args.words)
     outcome = characterise.run(args.corner, _cells(args.cells), out_dir=args.out,
                                jobs=args.jobs, command=command, update=args.update,
                                tables=args.tables)
@@ -151,6 +151,7 @@ def main(argv: list[str] | None = None) -> int:
     p.set_defaults(run=_compare)
 
     args = parser.parse_args(argv)
+    args.words = sys.argv[1:] if argv is None else list(argv)
     try:
         return args.run(args)
     except KeyboardInterrupt:
