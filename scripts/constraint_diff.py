@@ -56,10 +56,7 @@ def main() -> int:
     print(f"reading {args.old} and {args.new}", file=sys.stderr)
     with tempfile.TemporaryDirectory() as folder:
         found = differences(committed(args.old, Path(folder)), args.new)
-    try:
-        commit = wotau.head_commit(ROOT)
-    except RuntimeError as error:
-        sys.exit(f"constraint_diff.py: {error}")
+    commit = wotau.script_commit(__file__)
     moves = [new - old for entries in found.values() for _, old, new in entries]
     if not moves:
         raise SystemExit("constraint_diff: no setup or hold entries to compare")

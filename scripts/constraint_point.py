@@ -35,14 +35,6 @@ class Variant:
         return self.job.run(folder)
 
 
-def head_commit() -> str:
-    """This checkout's short commit; the script ends when git cannot name it."""
-    try:
-        return wotau.head_commit(ROOT)
-    except RuntimeError as error:
-        sys.exit(f"{Path(__file__).name}: {error}")
-
-
 def numbers(text: str) -> list[float]:
     try:
         return [float(v) for v in text.split(",")]
@@ -78,7 +70,7 @@ def main() -> int:
         held = {name: float(value) for name, value in held.items()}
     except ValueError:
         parser.error(f"--vary {args.vary!r} or --set {args.set} does not give numbers")
-    commit = head_commit()
+    commit = wotau.script_commit(__file__)
 
     # Plan the point's search for each value
     cell = args.cell if args.cell.startswith("sky130_") else f"sky130_fd_sc_hd__{args.cell}"

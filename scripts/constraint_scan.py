@@ -16,14 +16,6 @@ from wotau.corner import parse_name
 CELL = "sky130_fd_sc_hd__dfxtp_1"
 
 
-def head_commit() -> str:
-    """This checkout's short commit; the script ends when git cannot name it."""
-    try:
-        return wotau.head_commit(ROOT)
-    except RuntimeError as error:
-        sys.exit(f"{Path(__file__).name}: {error}")
-
-
 def main() -> int:
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("timing_type", choices=constraint.TIMING_TYPES)
@@ -35,7 +27,7 @@ def main() -> int:
     parser.add_argument("--stop", type=float, required=True, help="last value (ps)")
     parser.add_argument("--step", type=float, required=True, help="value step (ps)")
     args = parser.parse_args()
-    commit = head_commit()
+    commit = wotau.script_commit(__file__)
 
     corner = parse_name(args.corner)
     header = kit.header_facts(corner.name)

@@ -150,14 +150,6 @@ def report(records: dict, kit_values: dict, found: dict, run: str) -> str:
     return "\n".join(lines)
 
 
-def head_commit() -> str:
-    """This checkout's short commit; the script ends when git cannot name it."""
-    try:
-        return wotau.head_commit(ROOT)
-    except RuntimeError as error:
-        sys.exit(f"{Path(__file__).name}: {error}")
-
-
 def main() -> int:
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--jobs", type=job_count, help="ngspice processes at a time")
@@ -171,7 +163,7 @@ def main() -> int:
     if args.report_only:
         records = json.loads(records_path.read_text())
     else:
-        commit = head_commit()
+        commit = wotau.script_commit(__file__)
         records = simulate(args.jobs)
         STUDY.mkdir(parents=True, exist_ok=True)
         records["run"] = f"`python3 {' '.join(shlex.quote(a) for a in sys.argv)}` at commit {commit}"

@@ -52,21 +52,13 @@ def worst_ratio(fine, slews, loads, grid_slews, grid_loads):
     return worst
 
 
-def head_commit() -> str:
-    """This checkout's short commit; the script ends when git cannot name it."""
-    try:
-        return wotau.head_commit(ROOT)
-    except RuntimeError as error:
-        sys.exit(f"{Path(__file__).name}: {error}")
-
-
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", default="tt_025C_1v80")
     parser.add_argument("--cell", default="sky130_fd_sc_hd__dfxtp_1")
     parser.add_argument("--jobs", type=job_count)
     args = parser.parse_args()
-    commit = head_commit()
+    commit = wotau.script_commit(__file__)
 
     corner = parse_name(args.corner)
     facts = kit.header_facts(corner.name)

@@ -35,3 +35,12 @@ def head_commit(root: Path = ROOT) -> str:
     if not commit:
         raise RuntimeError(f"git printed no commit in {root}")
     return commit
+
+
+def script_commit(script: str) -> str:
+    """head_commit for a script, which ends with a one-line message where git cannot name
+    the commit."""
+    try:
+        return head_commit(ROOT)
+    except RuntimeError as error:
+        raise SystemExit(f"{Path(script).name}: {error}") from None
