@@ -251,5 +251,5 @@ bound.
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `doc/` | the user guide, the setup and hold definition and the review table |
 | `reports/` | short reports of studies and the flow check, each with the command and commit that made it |
-| `scripts/` | the index study, the constraint definition study and the CK-to-Q scan |
+| `scripts/` | the index study, the constraint definition study, the CK-to-Q scan, the constraint point study (`constraint_point.py`, which searches points again with a deck time changed) and the setup and hold comparison of two Liberty files (`constraint_diff.py`) |
 | `tests/` | tests; `tests/cases/` holds inputs written here, `tests/faults/` the planted faults |
