@@ -209,6 +209,11 @@ rebuilds the `dfxtp_1` sample into `build/rebuilt/`, runs signoff, prints
 `signoff/pending`, and fails unless the verdict is `SIGNOFF PASS` or `SIGNOFF OPEN`, or if
 a pending row names an accuracy gate.
 
+On a clean clone of commit a3c756f, with a copy of the shared folder beside it, an empty
+`HOME` and `taskset -c 0,1` (two cores), `.ci/run` passed in 1030 s (17 minutes), within
+the plan's 45 minutes: 365 tests in 346 s, the rebuilt sample in 432 CPU-s, and signoff
+ending `SIGNOFF PASS wotau: 7 passed; not applicable: spec, goals`, its faults in 419 s.
+
 The faults under `tests/faults/` are deliberate test bugs, each planted by signoff in a
 copy of the project, whose build remakes only what the patch touches. Four must make
 signoff's `arcs` fail. Three of them are in the writer and are built with `wotau liberty`
