@@ -54,8 +54,8 @@ MOVE_DELAY_S = 0.1e-9
 
 #: Quiet time between the pins' moves and the earliest constrained transition (s). The
 #: master keeps a memory of its last move for about a nanosecond: on edfxtp_1 the DE
-#: glitch bound at the first grid point came out 0.9 ps low with 0.1 ns, and within
-#: 0.1 ps of a 2 ns gap with 1 ns.
+#: glitch bound at the first grid point came out 0.85 ps below its value with a 2 ns
+#: gap when the gap was 0.1 ns, and within 0.1 ps of it with 1 ns.
 GAP_S = 1e-9
 
 #: Search score: the push-out's share of its limit below which the log turns linear, and
