@@ -48,17 +48,18 @@ Pass the tests:
 in the current folder must be the one that runs (the sign-off faults do).
 
 `wotau characterise` runs one ngspice process a job, one thread each, on a pool with a
-worker for each core it may run on unless `--jobs` (at least 1) says less. Each run of the command keeps
-its decks and logs in a folder of its own, `build/runs/<corner>/<invocation>/`, named by
-the UTC start time and the process id and printed at the start, with a subfolder for each
-worker (`w1`, `w2`, ...). Two runs at one corner never share a folder. The output folder
+worker for each core it may run on unless `--jobs` (at least 1) says less. Each run of
+the command keeps its decks and logs in a folder of its own,
+`build/runs/<corner>/<invocation>/`, named by the UTC start time and the process id and
+printed at the start, with a subfolder for each worker (`w1`, `w2`, ...). Two runs at one corner never share a folder. The output folder
 is checked before the first simulation, and an `--out` that is a file or cannot be made
 is refused at once.
 
 The progress bar counts transients. A batch job counts the `tran` lines of its deck, and a
 setup or hold search counts one nominal run for each row of its table and the evaluation
-limit of each point. The bar moves as each transient of a search ends, and a point that needs fewer
-evaluations than its limit moves it on by the rest, so the bar ends exactly full. After
+limit of each point. The bar moves as each transient of a search ends, and a point that
+needs fewer evaluations than its limit moves it on by the rest, so the bar ends exactly
+full. After
 the bar the command prints what it wrote, what missed, and for each job its ngspice
 processes, transients and CPU time. It exits 1 when anything missed, and a cell that
 missed is left out of the Liberty. A miss names the log and the first error line that
