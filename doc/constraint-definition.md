@@ -54,14 +54,17 @@ runs and their commands are in `reports/constraint-rewrite/`.
 | quiet gap 0.1, 0.5, 1, 2 ns | `edfxtp_1` DE setup, DE falling, Q held high, CLK and DE 10 ps | 189.81, 190.47, 190.57, 190.66 ps |
 | clock high 0.5, 1, 2, 4, 8 ns | `dfxtp_1` D setup, D falling, CLK and D 10 ps | 118.19, 118.37, 118.53, 118.67, 118.79 ps |
 | clock high 1, 8 ns | `dfbbp_1` D setup, D falling, CLK and D 1.5 ns | 562.09, 563.36 ps |
+| clock high 1, 8 ns | `dfrtp_2` D hold, D falling, CLK 10 ps, D 1.5 ns | -484.96, -480.70 ps |
 | pins moved while the clock is high, or after it falls | `dfrtp_2` D hold, D falling, CLK 1.5 ns, D 0.5 ns | -83.07, -83.98 ps |
 | largest step a twentieth of the faster ramp (0.83 ps), or 2 ps | `dfxtp_1` D setup, D falling, CLK and D 10 ps | 118.30, 118.37 ps |
 
 A quiet gap of 0.1 ns left the master too little time to forget its last move, so the
 deck waits 1 ns. The clock's high time has no end point: the setup kept growing by about
 0.15 ps for each doubling up to 8 ns, and by more at slow ramps, so a value measured
-after a longer high phase comes out up to a picosecond or two larger. When the pins move
-counts for up to a picosecond at slow clocks. The 2 ps step moved that point by 0.07 ps,
+after a longer high phase comes out larger. The largest effect measured is on a hold with
+a slow D ramp, 4.3 ps between a 1 ns and an 8 ns high phase, where the D ramp of the
+move still runs when a 1 ns pulse ends. When the pins move counts for up to a
+picosecond at slow clocks. The 2 ps step moved that point by 0.07 ps,
 which the search's own tolerance of 0.1 ps covers.
 
 ## The definition study

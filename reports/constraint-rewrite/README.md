@@ -28,7 +28,10 @@ files named hold the commands, commits and every value.
 | D hold, D falling, of `dfrtp_2`, at CLK 10 ps and D 1.5 ns | -0.51 ps | one nominal a row, taken at D 10 ps | `nominal-dfrtp_2-d-hold-fall-point.md` and `-row.md`: -484.57 ps with the point's own nominal, -484.96 ps with the row's |
 
 The other files (`gap-…`, `move-…`, `step-…`, `nominal-dfbbp_1-…`) show what the deck's
-other times and the 2 ps step do to single points. Two searches of a slow-clock point as a
+other times and the 2 ps step do to single points. `high-dfrtp_2-d-hold-fall.md` shows
+the largest effect found: at CLK 10 ps and D 1.5 ns the hold (D falling) is -484.96 ps
+with a 1 ns high phase and -480.70 ps with 8 ns, although the earlier deck, whose high
+phase there was 8 ns but whose D moved after the clock fell, wrote -484.45 ps. Two searches of a slow-clock point as a
 table's first point ran out of their evaluations in runs of this script at commit
 92d423f, whose output was not kept (`edfxtp_1` D hold, D falling, and `sdfxtp_2` SCE hold,
 second case, at CLK 1.5 ns); searched as a table from the fastest point, as the product
