@@ -193,7 +193,7 @@ Faults found while building the flow
      - Fixed (E5): 101.5 CPU-minutes at commit 1077aee. The asynchronous arcs are not built yet and must fit in what is left of the 110.
    * - memory of the constraint deck
      - A setup or hold depends on the cell's recent past. With a quiet gap of 0.1 ns before the constrained transition, the DE glitch bound of ``edfxtp_1`` (DE falling, CLK and DE 10 ps) came out at 189.81 ps, against 190.57 ps with 1 ns and 190.66 ps with 2 ns.
-     - Fixed: a 1 ns quiet gap, and the pins move with their own ramp. What remains is stated in ``doc/constraint-definition.md`` (The testbench) and measured in ``reports/constraint-rewrite/``: against the earlier deck the tables moved by 1.55 ps at most, and the point studies found the clock's high time worth up to 4.3 ps on a hold with a slow D ramp.
+     - Fixed in part: a 1 ns quiet gap, and the pins move with their own ramp. Open and listed in ``signoff/pending`` (``constraint:memory``) for the clock's high time. What remains is stated in ``doc/constraint-definition.md`` (The testbench) and measured in ``reports/constraint-rewrite/``: against the earlier deck the tables moved by 1.55 ps at most, and the point studies found the clock's high time worth up to 4.3 ps on a hold with a slow D ramp.
    * - undecided glitch read as an error
      - A first form of the shorter deck failed a glitch-bound point whose Q still hovered at mid-rail at the end of the run (``edfxtp_1``, DE hold, DE rising), although a hovering Q already lies outside the 10% bound.
      - Fixed: Q's level at the end is part of the excursion, so a hovering Q counts as a miss of the bound (``tests/test_constraint_bench.py``).
