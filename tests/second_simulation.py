@@ -80,6 +80,17 @@ def run_deck(deck, folder, name):
     return figures(done.stdout)
 
 
+def run_offsets(deck, run, cell, offsets_ps, folder, name, **fields):
+    """Figures of one batch run of a deck, the run template repeated for each offset (ps,
+    its ``offset`` field) and numbered by its ``n`` field; ``fields`` fill the deck."""
+    runs = "\n".join(run.format(offset=f"{offset * 1e-12:.6e}", n=n)
+                     for n, offset in enumerate(offsets_ps))
+    text = deck.format(header=parse_name(CORNER).model_header(),
+                       netlist=characterise.netlist_path(cell), ports=ports(cell), cell=cell,
+                       runs=runs, **fields)
+    return run_deck(text, folder, name)
+
+
 def figures(text):
     """The ``name = value`` lines of ngspice's output; a name printed twice fails."""
     found = {}

@@ -4,10 +4,8 @@ import math
 
 import pytest
 
-from second_simulation import (CORNER, agree, crossing, ports, product_search, push_outs,
-                               ramp, run_deck)
-from wotau import characterise
-from wotau.corner import parse_name
+from second_simulation import (agree, crossing, product_search, push_outs, ramp,
+                               run_offsets)
 
 CELL = "sky130_fd_sc_hd__dfxtp_1"
 
@@ -51,7 +49,7 @@ quit
 .end
 """
 
-RUN = """alterparam hold={hold}
+RUN = """alterparam hold={offset}
 reset
 tran 0.5p 4n
 meas tran ckq{n} trig v(CLK) val=0.9 rise=2 targ v(Q) val=0.9 fall=1 td=2.4n
@@ -61,13 +59,9 @@ destroy all"""
 
 def _second_simulation(holds_ps, folder):
     """CK-to-Q (ps) at each hold, and with D's change far after the edge."""
-    corner = parse_name(CORNER)
     holds = [FAR_PS] + list(holds_ps)
-    runs = "\n".join(RUN.format(hold=f"{h * 1e-12:.6e}", n=n) for n, h in enumerate(holds))
-    deck = DECK.format(header=corner.model_header(), netlist=characterise.netlist_path(CELL),
-                       ports=ports(CELL), cell=CELL, clk=ramp(CLK_NS), d=ramp(D_NS),
-                       load=f"{LOAD_PF}p", runs=runs)
-    found = run_deck(deck, folder, "dfxtp_hold")
+    found = run_offsets(DECK, RUN, CELL, holds, folder, "dfxtp_hold", clk=ramp(CLK_NS),
+                        d=ramp(D_NS), load=f"{LOAD_PF}p")
 
     # Count a run whose Q did not keep the low as never taking it
     ckq = push_outs(found, len(holds), lambda level: level < KEPT_LOW_V)

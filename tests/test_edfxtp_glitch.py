@@ -2,10 +2,9 @@
 
 import pytest
 
-from second_simulation import (CORNER, FULL_SWING, agree, crossing, ports, product_search,
-                               ramp, run_deck)
-from wotau import characterise, kit, stimulus
-from wotau.corner import parse_name
+from second_simulation import (CORNER, FULL_SWING, agree, crossing, product_search, ramp,
+                               run_offsets)
+from wotau import kit, stimulus
 
 CELL = "sky130_fd_sc_hd__edfxtp_1"
 
@@ -56,10 +55,10 @@ quit
 .end
 """
 
-RUN = """alterparam setup={setup}
+RUN = f"""alterparam setup={{offset}}
 reset
 tran 0.5p 4n
-meas tran low{n} min v(Q) from={start:.6e} to=4n
+meas tran low{{n}} min v(Q) from={EDGE_START_S:.6e} to=4n
 destroy all"""
 
 
@@ -77,13 +76,8 @@ def _case():
 
 def _second_simulation(setups_ps, folder):
     """Q's largest excursion (V) below its stored high at each setup."""
-    corner = parse_name(CORNER)
-    runs = "\n".join(RUN.format(setup=f"{s * 1e-12:.6e}", n=n, start=EDGE_START_S)
-                     for n, s in enumerate(setups_ps))
-    deck = DECK.format(header=corner.model_header(), netlist=characterise.netlist_path(CELL),
-                       ports=ports(CELL), cell=CELL, clk=ramp(CLK_NS), d=ramp(DE_NS),
-                       de=ramp(DE_NS), load=f"{LOAD_PF}p", runs=runs)
-    found = run_deck(deck, folder, "edfxtp_glitch")
+    found = run_offsets(DECK, RUN, CELL, setups_ps, folder, "edfxtp_glitch", clk=ramp(CLK_NS),
+                        d=ramp(DE_NS), de=ramp(DE_NS), load=f"{LOAD_PF}p")
 
     excursions = []
     for n in range(len(setups_ps)):

@@ -4,10 +4,8 @@ import math
 
 import pytest
 
-from second_simulation import (CORNER, agree, crossing, ports, product_search, push_outs,
-                               ramp, run_deck)
-from wotau import characterise
-from wotau.corner import parse_name
+from second_simulation import (agree, crossing, product_search, push_outs, ramp,
+                               run_offsets)
 
 CELL = "sky130_fd_sc_hd__sdfxtp_2"
 
@@ -49,7 +47,7 @@ quit
 .end
 """
 
-RUN = """alterparam setup={setup}
+RUN = """alterparam setup={offset}
 reset
 tran 0.5p 14n
 meas tran ckq{n} trig v(CLK) val=0.9 rise=2 targ v(Q) val=0.9 rise=1 td=10n
@@ -59,13 +57,9 @@ destroy all"""
 
 def _second_simulation(setups_ps, folder):
     """CK-to-Q (ps) at each setup, and with SCD far ahead."""
-    corner = parse_name(CORNER)
     setups = [FAR_PS] + list(setups_ps)
-    runs = "\n".join(RUN.format(setup=f"{s * 1e-12:.6e}", n=n) for n, s in enumerate(setups))
-    deck = DECK.format(header=corner.model_header(), netlist=characterise.netlist_path(CELL),
-                       ports=ports(CELL), cell=CELL, clk=ramp(CLK_NS), scd=ramp(SCD_NS),
-                       load=f"{LOAD_PF}p", runs=runs)
-    found = run_deck(deck, folder, "scd_setup")
+    found = run_offsets(DECK, RUN, CELL, setups, folder, "scd_setup", clk=ramp(CLK_NS),
+                        scd=ramp(SCD_NS), load=f"{LOAD_PF}p")
 
     # Count a run whose Q did not take the high as never taking it
     ckq = push_outs(found, len(setups), lambda level: level > TAKEN_HIGH_V)
