@@ -267,7 +267,7 @@ def test_written_tables_are_read(tmp_path):
 def test_garbled_table_fails(tmp_path):
     path = tmp_path / "x.lib"
     path.write_text(LIB.replace('"0.0, 0.1, 0.16", ', ""))
-    with pytest.raises(SimulationError, match="do not fit"):
+    with pytest.raises(SimulationError, match="where its indices ask for"):
         C.library_constraints(path)
     path.write_text(LIB.replace("0.18", "x18"))
     with pytest.raises(SimulationError, match="not a list of numbers"):

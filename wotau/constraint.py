@@ -9,6 +9,7 @@ from pathlib import Path
 from statistics import median
 from typing import Callable
 
+from .liberty import LibertyError, read_table
 from .ngspice import Session, SimulationError, advance, render
 from .nldm import MAX_STEP_S, CellPorts, Thresholds
 
@@ -430,10 +431,9 @@ class Bench:
         n = self.count
         point = self.point
         kind = "max" if self.case.stored == 0 else "min"
-        tstop = point.tstop(data_time(self.arc, point, value_ps))
         lines = self._run(value_ps, [
-            f"meas tran dev_e{n} {kind} v({self.out}) from={point.t1 - point.trc / 2!r} "
-            f"to={tstop!r}"], may_fail=())
+            f"meas tran dev_e{n} {kind} v({self.out}) from={point.t1 - point.trc / 2!r}"],
+            may_fail=())
         self._levels(lines, value_ps)
         extreme = _figure(lines, f"dev_e{n}")
         if extreme is None:
@@ -664,13 +664,6 @@ def _text(value) -> str:
     return str(getattr(value, "value", value)).strip('"')
 
 
-def _numbers(value, what: str) -> tuple[float, ...]:
-    try:
-        return tuple(float(x) for x in _text(value).replace("\\", " ").split(",") if x.strip())
-    except ValueError:
-        raise SimulationError(f"{what}: {_text(value)!r} is not a list of numbers") from None
-
-
 #: The timing_type values that the Liberty Reference Manual lists (timing group, timing_type)
 LIBERTY_TIMING_TYPES = frozenset((
     "combinational", "combinational_rise", "combinational_fall",
@@ -708,17 +701,17 @@ def cell_constraints(cell_group) -> list[WrittenTable]:
                 continue
             related = _text(timing.get_attributes("related_pin")[0])
             for edge in EDGES:
-                for table in timing.get_groups(f"{edge}_constraint"):
-                    where = f"{cell} pin {_text(pin.args[0])} {_text(kind[0])} {edge}_constraint"
-                    index_1 = _numbers(table.get_attributes("index_1")[0], f"{where} index_1")
-                    index_2 = _numbers(table.get_attributes("index_2")[0], f"{where} index_2")
-                    rows = table.get_attributes("values")[0]
-                    rows = rows if isinstance(rows, list) else [rows]
-                    values = tuple(_numbers(row, f"{where} values") for row in rows)
-                    if len(values) != len(index_1) or any(len(r) != len(index_2) for r in values):
-                        raise SimulationError(f"{where}: values do not fit the index")
+                for group in timing.get_groups(f"{edge}_constraint"):
+                    where = f"{cell} pin {_text(pin.args[0])} {_text(kind[0])}"
+                    try:
+                        table = read_table(group, where)
+                    except LibertyError as error:
+                        raise SimulationError(str(error)) from None
+                    if not table.index_2:
+                        raise SimulationError(f"{where} {group.group_name}: no index_2")
                     found.append(WrittenTable(cell, _text(pin.args[0]), related,
-                                              Arc(_text(kind[0]), edge), index_1, index_2, values))
+                                              Arc(_text(kind[0]), edge), table.index_1,
+                                              table.index_2, table.values))
     return found
 
 

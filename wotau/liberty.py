@@ -614,7 +614,8 @@ def _row(value, what: str) -> tuple[float, ...]:
         raise LibertyError(f"{what}: {text!r} is not a list of numbers") from None
 
 
-def _read_table(group: Group, what: str) -> Table:
+def read_table(group: Group, what: str) -> Table:
+    """One table group of a parsed Liberty, as wotau writes it."""
     what = f"{what} {group.group_name}"
     if group.group_name not in TABLE_NAMES:
         raise LibertyError(f"{what}: not a table that wotau writes")
@@ -639,7 +640,7 @@ def _read_arc(pin: str, group: Group, what: str) -> Arc:
         raise LibertyError(f"{what}: a timing group has more than one type or sense")
     kind = _text(kinds[0]) if kinds else None
     where = f"{what} timing {related} {kind}"
-    tables = [_read_table(table, where) for table in group.groups]
+    tables = [read_table(table, where) for table in group.groups]
     if not tables:
         raise LibertyError(f"{where}: holds no table")
     return Arc(pin, related, kind, _text(senses[0]) if senses else None, tables)
