@@ -50,6 +50,16 @@ if {[catch {
     }
     wotau_sort_caps ${cell}.ext
 
+    # The lumped netlist, whose capacitors the RC netlist takes.
+    ext2spice lvs
+    ext2spice cthresh 0
+    ext2spice extresist off
+    ext2spice -f ngspice -o ${cell}.conly.spice
+    if {![file exists ${cell}.conly.spice]} {
+        puts stderr "wotau extract: ext2spice wrote no ${cell}.conly.spice"
+        exit 8
+    }
+
     # extresist in Magic 8.3 reads the .sim and .nodes files that ext2sim writes;
     # without them it writes no resistor network.
     ext2sim labels on

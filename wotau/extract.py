@@ -187,20 +187,376 @@ def _canonical_body(body: list[str]) -> list[str]:
     return rest + [f"C{i} " + " ".join(fields) for i, fields in enumerate(caps)]
 
 
-def _postprocess(raw: str, cell: str, magic_version: str) -> str:
-    """Magic's netlist cut to the cell's one .subckt, kit port order, fixed order."""
-    lines = _logical_lines(raw)
+#: How the written netlist gives each kind of net its resistors
+NETWORKS = {
+    "extracted": "Magic's extresist network",
+    "ideal metal": "extresist network extracted with metal of no resistance",
+    "shorted": "one node, no resistor",
+}
+
+
+def header_lines(cell: str, magic_version: str, rule=None) -> list[str]:
+    """The netlist's first lines: its generator, then how its parts were made."""
+    rule = RULE if rule is None else rule
+    return [
+        header_line(cell, magic_version),
+        f"* Signal nets: {NETWORKS[rule['signal']]}.",
+        f"* VPWR and VGND: {NETWORKS[rule['rail']]}.",
+        f"* VPB and VNB: {NETWORKS[rule['well']]}.",
+        "* Capacitors: Magic's C-only extraction, each net's share spread over its subnodes",
+        "* by extresist's substrate capacitance, couplings between signal nets kept.",
+    ]
+
+
+def _postprocess(runs: dict[str, tuple[str, str]], conly: str, cell: str, magic_version: str,
+                 rule=None) -> str:
+    """The written netlist: header, the .subckt line in kit port order, a fixed order."""
+    lines = _logical_lines(runs["extracted"][0])
     starts = [i for i in _subckt_lines(lines) if lines[i].split()[1:2] == [cell]]
     if not starts:
         raise ExtractError(f"{cell}: Magic's netlist has no .subckt {cell}")
-    start = starts[0]
-    stop = next((i for i in range(start + 1, len(lines)) if lines[i].lower().startswith(".ends")), None)
-    if stop is None:
-        raise ExtractError(f"{cell}: Magic's .subckt {cell} has no .ends")
-    body = [line for line in lines[start + 1 : stop] if line.strip() and not line.startswith("*")]
-    subckt = reorder_ports(lines[start], cell).strip()
-    out = [header_line(cell, magic_version), subckt, *_canonical_body(body), f".ends {cell}"]
+    body, _ = rc_netlist(runs, conly, cell, RULE if rule is None else rule)
+    subckt = reorder_ports(lines[starts[0]], cell).strip()
+    out = [*header_lines(cell, magic_version, rule), subckt, *_canonical_body(body), f".ends {cell}"]
     return "\n".join(out) + "\n"
+
+
+# ------------------------------------------------------------------ resistor classes
+
+#: Resistor classes, in the order reports list them
+CLASSES = ("diffusion contact", "diffusion", "poly", "local interconnect", "metal contact",
+           "metal", "well", "substrate")
+
+#: Supply nets, and the nets whose pin is a well
+RAILS = ("VPWR", "VGND")
+WELLS = ("VPB", "VNB")
+
+#: Each net kind and the network the written netlist gives it: Magic's as extracted,
+#: Magic's with metal of no resistance, or one node
+RULE = {"signal": "extracted", "rail": "ideal metal", "well": "shorted"}
+
+#: The resistor classes that the ideal-metal run sets to zero
+IDEAL = ("metal",)
+
+
+def net_kind(net: str) -> str:
+    if net in RAILS:
+        return "rail"
+    if net in WELLS:
+        return "well"
+    return "signal"
+
+
+def tech_class(keyword: str, types: str) -> str:
+    """The class of one ``resist`` or ``contact`` line of the technology file."""
+    if keyword == "contact":
+        names = set(types.split(","))
+        if names & {"pc", "xpc"}:
+            return "poly"
+        if all(re.fullmatch(r"(mv)?[np](d|s|di|dilvt|dihvt|ndi)c|nndic", n) for n in names):
+            return "diffusion contact"
+        if names <= {"mcon", "m2c", "m3c", "mimcc", "mim2cc", "via3", "via4", "mrdlc"}:
+            return "metal contact"
+    else:
+        layers, _, plane = types.partition("/")
+        if plane == "well":
+            return "substrate" if ("pwell" in layers or "rpw" in layers) else "well"
+        if plane == "dwell":
+            return "well"
+        if plane == "locali":
+            return "local interconnect"
+        if plane.startswith("metal"):
+            return "metal"
+        if plane == "active":
+            if "diff" in layers or re.search(r"\b[np]sd\b", layers):
+                return "diffusion"
+            if "poly" in layers or layers in ("rmp", "mrp1"):
+                return "poly"
+    raise ExtractError(f"technology file: no resistor class for '{keyword} {types}'")
+
+
+def scaled_tech(text: str, scaled: str, factor: float) -> str:
+    """The technology file with every resistance of class ``scaled`` times ``factor``."""
+    lines = text.splitlines(keepends=True)
+    start = next((i for i, line in enumerate(lines) if line.strip() == "extract"), None)
+    if start is None:
+        raise ExtractError("technology file has no extract section")
+    stop = next(i for i in range(start + 1, len(lines)) if lines[i].strip() == "end")
+    found = 0
+    for i in range(start + 1, stop):
+        fields = lines[i].split()
+        if len(fields) < 3 or fields[0] not in ("resist", "contact") or not fields[2].isdigit():
+            continue
+        if tech_class(fields[0], fields[1]) != scaled:
+            continue
+        # Magic reads these values as integers
+        value = int(fields[2]) * factor
+        if value != int(value):
+            raise ExtractError(f"technology file: {fields[2]} times {factor} is not an integer")
+        lines[i] = lines[i].replace(fields[2], str(int(value)), 1)
+        found += 1
+    if not found:
+        raise ExtractError(f"technology file has no resistance of class {scaled}")
+    return "".join(lines)
+
+
+# ------------------------------------------------------------------ capacitors
+
+def _number(text: str, line: str) -> float:
+    try:
+        value = float(text)
+    except ValueError:
+        raise ExtractError(f"garbled value {text!r} in {line!r}") from None
+    if value != value or value in (float("inf"), float("-inf")):
+        raise ExtractError(f"garbled value {text!r} in {line!r}")
+    return value
+
+
+def _femtofarads(text: str, line: str) -> float:
+    """A capacitor value as Magic writes it (``0.1234f`` or ``0``) in fF."""
+    if text.endswith("f"):
+        text = text[:-1]
+    elif text != "0":
+        raise ExtractError(f"capacitor value {text!r} is not in fF: {line!r}")
+    value = _number(text, line)
+    if value < 0:
+        raise ExtractError(f"negative capacitor in {line!r}")
+    return value
+
+
+def _net_name(node: str) -> str:
+    return node[:-1] if node.endswith("#") else node
+
+
+def lumped_capacitors(text: str, cell: str) -> dict[tuple[str, str], float]:
+    """Capacitors of the C-only netlist by net pair (names in order, without ``#``)."""
+    lines = _logical_lines(text)
+    starts = [i for i in _subckt_lines(lines) if lines[i].split()[1:2] == [cell]]
+    if not starts:
+        raise ExtractError(f"{cell}: the C-only netlist has no .subckt {cell}")
+    caps: dict[tuple[str, str], float] = {}
+    for line in lines[starts[0] + 1:]:
+        if line.lower().startswith(".ends"):
+            break
+        if line[:1].upper() != "C":
+            continue
+        fields = line.split()
+        if len(fields) < 4:
+            raise ExtractError(f"capacitor line with fewer than three fields: {line!r}")
+        a, b = _net_name(fields[1]), _net_name(fields[2])
+        if a == b:
+            continue
+        key = tuple(sorted((a, b)))
+        caps[key] = caps.get(key, 0.0) + _femtofarads(fields[3], line)
+    if not caps:
+        raise ExtractError(f"{cell}: the C-only netlist has no capacitor")
+    return caps
+
+
+def net_totals(caps: dict[tuple[str, str], float]) -> dict[str, float]:
+    total: dict[str, float] = {}
+    for (a, b), value in caps.items():
+        total[a] = total.get(a, 0.0) + value
+        total[b] = total.get(b, 0.0) + value
+    return total
+
+
+def _node_weights(res_ext: str) -> dict[str, float]:
+    """Each subnode's substrate capacitance in aF, as extresist gave it."""
+    weights: dict[str, float] = {}
+    for line in res_ext.splitlines():
+        if line.startswith("rnode "):
+            m = re.fullmatch(r'rnode "([^"]+)" \S+ (\S+) \S+ \S+ \S+', line.strip())
+            if not m:
+                raise ExtractError(f"unreadable .res.ext line: {line!r}")
+            weights[m[1]] = weights.get(m[1], 0.0) + _number(m[2], line)
+    return weights
+
+
+def node_net(node: str, nets: set[str]) -> str:
+    """The net of an RC netlist node (``Q``, ``Q.t0``, ``a_27_47.n3`` or ``a_5_7#``)."""
+    if _net_name(node) in nets:
+        return _net_name(node)
+    m = re.fullmatch(r"(.+)\.[tn]\d+", node)
+    if m and m[1] in nets:
+        return m[1]
+    raise ExtractError(f"node {node} belongs to no net of the C-only extraction")
+
+
+def _rank(net: str) -> int:
+    return {"signal": 0, "rail": 1, "well": 2}[net_kind(net)] + (net == "VNB")
+
+
+def place_capacitors(caps: dict[tuple[str, str], float], nodes: dict[str, list[str]],
+                     weights: dict[str, float]) -> list[tuple[str, str, float]]:
+    """The C-only capacitors placed on the RC netlist's nodes.
+
+    ``nodes`` maps each net to its nodes. A capacitor is spread over the nodes of its
+    lower-ranked net (signal, then rail, then well, VNB last) in proportion to their
+    weights, and its other end goes to the other net's heaviest node, which for a supply
+    is the port itself when that node exists.
+    """
+    placed: list[tuple[str, str, float]] = []
+    for (a, b), value in sorted(caps.items()):
+        if value == 0:
+            continue
+        for net in (a, b):
+            if net not in nodes:
+                raise ExtractError(f"net {net} of the C-only extraction is not in the RC netlist")
+        spread, other = sorted((a, b), key=lambda n: (_rank(n), n))
+        shares = {node: weights.get(node, 0.0) for node in nodes[spread]}
+        total = sum(shares.values())
+        if total <= 0:
+            anchor = spread if spread in nodes[spread] else heaviest(nodes[spread], weights)
+            shares, total = {anchor: 1.0}, 1.0
+        end = other if (net_kind(other) != "signal" and other in nodes[other]) else \
+            heaviest(nodes[other], weights)
+        for node, weight in sorted(shares.items()):
+            if weight > 0:
+                placed.append((node, end, value * weight / total))
+    return placed
+
+
+def heaviest(nodes: list[str], weights: dict[str, float]) -> str:
+    return max(sorted(nodes), key=lambda node: weights.get(node, 0.0))
+
+
+def capacitance_misses(written: list[tuple[str, str, float]], node_nets: dict[str, str],
+                       caps: dict[tuple[str, str], float]) -> list[str]:
+    """Every net total and coupling of ``written`` off the C-only figure.
+
+    The bound is 0.5% of the C-only figure or 0.005 fF, whichever is larger.
+    """
+    got: dict[tuple[str, str], float] = {}
+    for a, b, value in written:
+        if a not in node_nets or b not in node_nets:
+            return [f"capacitor {a} to {b} on a node of no net"]
+        net_a, net_b = node_nets[a], node_nets[b]
+        if net_a == net_b:
+            continue
+        key = tuple(sorted((net_a, net_b)))
+        got[key] = got.get(key, 0.0) + value
+    misses = []
+
+    def judge(what: str, want: float, have: float) -> None:
+        if abs(have - want) > max(0.005 * want, 0.005):
+            misses.append(f"{what}: {have:.5f} fF written, {want:.5f} fF in the C-only extraction")
+
+    for key in sorted(set(caps) | set(got)):
+        judge(f"coupling {key[0]} to {key[1]}", caps.get(key, 0.0), got.get(key, 0.0))
+    want_total, have_total = net_totals(caps), net_totals(got)
+    for net in sorted(set(want_total) | set(have_total)):
+        judge(f"total of {net}", want_total.get(net, 0.0), have_total.get(net, 0.0))
+    return misses
+
+
+# ------------------------------------------------------------------ the RC netlist
+
+def _subckt_body(text: str, cell: str, what: str) -> tuple[list[str], list[str]]:
+    """The ports and the body lines of ``.subckt cell`` in ``text``."""
+    lines = _logical_lines(text)
+    starts = [i for i in _subckt_lines(lines) if lines[i].split()[1:2] == [cell]]
+    if not starts:
+        raise ExtractError(f"{cell}: {what} has no .subckt {cell}")
+    stop = next((i for i in range(starts[0] + 1, len(lines))
+                 if lines[i].lower().startswith(".ends")), None)
+    if stop is None:
+        raise ExtractError(f"{cell}: the .subckt {cell} of {what} has no .ends")
+    body = [line for line in lines[starts[0] + 1:stop] if line.strip() and not line.startswith("*")]
+    return _ports(lines[starts[0]]), body
+
+
+def _devices_and_resistors(body: list[str]):
+    devices, resistors = [], []
+    for line in body:
+        kind = line[:1].upper()
+        fields = line.split()
+        if kind == "X":
+            model = next((i for i, f in enumerate(fields) if f.startswith("sky130_fd_pr__")), None)
+            if model is None or model < 2:
+                raise ExtractError(f"device line without a sky130_fd_pr model: {line!r}")
+            devices.append((fields[:model], fields[model:]))
+        elif kind == "R":
+            if len(fields) < 4:
+                raise ExtractError(f"resistor line with fewer than three fields: {line!r}")
+            resistors.append((fields[1], fields[2], _number(fields[3], line)))
+        elif kind != "C":
+            raise ExtractError(f"unexpected line in Magic's netlist: {line!r}")
+    return devices, resistors
+
+
+def rc_netlist(runs: dict[str, tuple[str, str]], conly: str, cell: str,
+               rule=RULE) -> tuple[list[str], dict]:
+    """The written netlist's body: devices, each net's resistors by the rule, C-only capacitors.
+
+    ``runs`` holds Magic's RC netlist and .res.ext of the run ``extracted`` and of each
+    other run the rule names. Returns the body lines and figures for the report.
+    """
+    caps = lumped_capacitors(conly, cell)
+    ports, body = _subckt_body(runs["extracted"][0], cell, "Magic's netlist")
+    nets = {net for pair in caps for net in pair} | set(ports)
+    devices, _ = _devices_and_resistors(body)
+    kinds = {net: rule[net_kind(net)] for net in nets}
+
+    # Each net's resistors, subnode weights and device terminals from the run its kind names
+    resistors, weights = [], {}
+    terminal_runs = {}
+    for run in sorted(set(kinds.values()) - {"shorted"}):
+        if run not in runs:
+            raise ExtractError(f"{cell}: the rule needs the {run} run")
+        _, run_body = _subckt_body(runs[run][0], cell, f"the {run} netlist")
+        run_devices, run_resistors = _devices_and_resistors(run_body)
+        same = len(run_devices) == len(devices) and all(
+            a[1] == b[1] and a[0][0] == b[0][0]
+            and [node_net(n, nets) for n in a[0][1:]] == [node_net(n, nets) for n in b[0][1:]]
+            for a, b in zip(run_devices, devices))
+        if not same:
+            raise ExtractError(f"{cell}: the {run} run gave other devices")
+        terminal_runs[run] = run_devices
+        resistors += [r for r in run_resistors if kinds[node_net(r[0], nets)] == run]
+        weights.update({node: w for node, w in _node_weights(runs[run][1]).items()
+                        if kinds[node_net(node, nets)] == run})
+    devices = [
+        ([terminals[0], *(terminal_runs.get(kinds[node_net(node, nets)], devices)[d][0][k + 1]
+                          for k, node in enumerate(terminals[1:]))], rest)
+        for d, (terminals, rest) in enumerate(devices)
+    ]
+
+    node_nets = {}
+    for terminals, _ in devices:
+        for node in terminals[1:]:
+            node_nets[node] = node_net(node, nets)
+    for a, b, _ in resistors:
+        node_nets[a], node_nets[b] = node_net(a, nets), node_net(b, nets)
+        if node_nets[a] != node_nets[b]:
+            raise ExtractError(f"resistor {a} to {b} joins two nets")
+
+    # Nodes of a shorted net become its port
+    name = {node: (node_nets[node] if kinds[node_nets[node]] == "shorted" else node)
+            for node in node_nets}
+    merged: dict[str, float] = {}
+    for node in node_nets:
+        merged[name[node]] = merged.get(name[node], 0.0) + weights.get(node, 0.0)
+    nodes: dict[str, list[str]] = {}
+    for node in sorted(set(name.values())):
+        nodes.setdefault(node_nets[node] if node in node_nets else node, []).append(node)
+    missing = sorted(set(nodes) - {net for pair in caps for net in pair})
+    if missing:
+        raise ExtractError(f"{cell}: nets {' '.join(missing)} are missing from the C-only extraction")
+
+    placed = place_capacitors(caps, nodes, merged)
+    node_nets.update({net: net for net in nets})
+    misses = capacitance_misses(placed, node_nets, caps)
+    if misses:
+        raise ExtractError(f"{cell}: capacitors off the C-only extraction:\n  " + "\n  ".join(misses))
+
+    out = [" ".join([terminals[0], *(name[n] for n in terminals[1:]), *rest])
+           for terminals, rest in devices]
+    kept = [(name[a], name[b], ohms) for a, b, ohms in resistors if name[a] != name[b]]
+    out += [f"R{i} {a} {b} {ohms:.6g}" for i, (a, b, ohms) in enumerate(kept)]
+    out += [f"C {a} {b} {value:.6g}f" for a, b, value in placed]
+    figures = {"caps": caps, "node_nets": node_nets, "placed": placed, "resistors": kept}
+    return out, figures
 
 
 # ------------------------------------------------------------------------ Magic runs
@@ -244,28 +600,8 @@ def _log_tail(log: Path, lines: int = 15) -> str:
     return "\n  " + "\n  ".join(tail)
 
 
-def extract_cell(
-    cell: str,
-    out_dir: Path = ROOT / "netlists",
-    run_root: Path = ROOT / "build" / "extract",
-    mag_dir: Path | None = None,
-) -> Path:
-    """Extract ``cell`` with Magic and write ``out_dir/<cell>.spice``; return its path.
-
-    Magic runs in ``run_root/<cell>/`` (emptied first) on a copy of
-    ``mag_dir/<cell>.mag`` (the kit's layout unless ``mag_dir`` says otherwise).
-    """
-    _check_cell(cell)
-    mag = Path(mag_dir if mag_dir is not None else _kit_path(kit.mag_dir)) / f"{cell}.mag"
-    if not mag.is_file():
-        raise ExtractError(f"{cell}: no layout {mag}")
-    kit_port_order(cell)  # the kit's SPICE must name the cell before Magic starts
-    version = magic_version(MAGIC)
-    rc = _kit_path(kit.magicrc)
-    if not rc.is_file():
-        raise ExtractError(f"{cell}: no Magic startup file {rc}")
-
-    run = Path(run_root) / cell
+def _run_magic(cell: str, run: Path, mag: Path, rc: Path) -> None:
+    """Magic with decks/extract.tcl on a copy of ``mag`` in ``run`` (emptied first)."""
     if run.exists():
         shutil.rmtree(run)
     run.mkdir(parents=True)
@@ -288,18 +624,85 @@ def extract_cell(
         raise ExtractError(
             f"{cell}: Magic exited with status {done.returncode} in {run} (log {log}){_log_tail(log)}"
         )
+    for suffix in (".spice", ".conly.spice", ".res.ext"):
+        path = run / f"{cell}{suffix}"
+        if not path.is_file() or not path.read_text().strip():
+            raise ExtractError(f"{cell}: Magic wrote no {path.name} in {run}{_log_tail(log)}")
 
-    raw_path = run / f"{cell}.spice"
-    if not raw_path.is_file():
-        raise ExtractError(f"{cell}: Magic wrote no {raw_path.name} in {run}{_log_tail(log)}")
-    raw = raw_path.read_text()
-    if not raw.strip():
-        raise ExtractError(f"{cell}: Magic's netlist {raw_path} is empty")
+
+def tech_rc(rc: Path, tech: Path, run: Path, classes, factor: float) -> Path:
+    """A startup file that loads the technology file with ``classes`` scaled."""
+    text = rc.read_text()
+    if not re.search(r"^tech load .*$", text, flags=re.M):
+        raise ExtractError(f"Magic startup file {rc} has no 'tech load' line")
+    run.mkdir(parents=True, exist_ok=True)
+    local = tech.read_text()
+    for name in classes:
+        local = scaled_tech(local, name, factor)
+    local_tech = run / tech.name
+    local_tech.write_text(local)
+    local_rc = run / rc.name
+    local_rc.write_text(re.sub(r"^tech load .*$", f"tech load {local_tech}", text, flags=re.M))
+    return local_rc
+
+
+def kit_setup(cell: str) -> tuple[Path, Path]:
+    """The kit's Magic startup file and technology file."""
+    rc = _kit_path(kit.magicrc)
+    if not rc.is_file():
+        raise ExtractError(f"{cell}: no Magic startup file {rc}")
+    tech = rc.with_name(rc.name.replace(".magicrc", ".tech"))
+    if not tech.is_file():
+        raise ExtractError(f"{cell}: no technology file {tech}")
+    return rc, tech
+
+
+def extraction_runs(cell: str, run_root: Path, mag: Path) -> dict[str, Path]:
+    """Magic on ``mag`` as the kit sets it up, and again with metal of no resistance."""
+    rc, tech = kit_setup(cell)
+    base = Path(run_root) / cell
+    _run_magic(cell, base, mag, rc)
+    ideal = base / "ideal-metal"
+    setup = base / "setup-ideal-metal"
+    if setup.exists():
+        shutil.rmtree(setup)
+    _run_magic(cell, ideal, mag, tech_rc(rc, tech, setup, IDEAL, 0))
+    return {"extracted": base, "ideal metal": ideal}
+
+
+def read_runs(cell: str, folders: dict[str, Path]) -> tuple[dict[str, tuple[str, str]], str]:
+    """Each run's RC netlist and .res.ext, and the base run's C-only netlist."""
+    runs = {run: ((folder / f"{cell}.spice").read_text(), (folder / f"{cell}.res.ext").read_text())
+            for run, folder in folders.items()}
+    return runs, (folders["extracted"] / f"{cell}.conly.spice").read_text()
+
+
+def extract_cell(
+    cell: str,
+    out_dir: Path = ROOT / "netlists",
+    run_root: Path = ROOT / "build" / "extract",
+    mag_dir: Path | None = None,
+) -> Path:
+    """Extract ``cell`` with Magic and write ``out_dir/<cell>.spice``; return its path.
+
+    Magic runs in ``run_root/<cell>/`` on a copy of ``mag_dir/<cell>.mag`` (the kit's
+    layout unless ``mag_dir`` says otherwise), and once more with ideal metal in a folder
+    below it.
+    """
+    _check_cell(cell)
+    mag = Path(mag_dir if mag_dir is not None else _kit_path(kit.mag_dir)) / f"{cell}.mag"
+    if not mag.is_file():
+        raise ExtractError(f"{cell}: no layout {mag}")
+    kit_port_order(cell)  # the kit's SPICE must name the cell before Magic starts
+    version = magic_version(MAGIC)
+    folders = extraction_runs(cell, run_root, mag)
+    base = folders["extracted"]
     try:
-        text = _postprocess(raw, cell, version)
+        runs, conly = read_runs(cell, folders)
+        text = _postprocess(runs, conly, cell, version)
         check_netlist(text, cell)
     except ExtractError as exc:
-        raise ExtractError(f"{exc} (run folder {run})") from exc
+        raise ExtractError(f"{exc} (run folder {base})") from exc
 
     out_dir = Path(out_dir)
     out_dir.mkdir(parents=True, exist_ok=True)
