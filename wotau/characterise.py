@@ -53,8 +53,8 @@ class Outcome:
     constraints: dict[str, constraint.TableResult] = field(default_factory=dict)
 
 
-def netlist_path(cell: str) -> Path:
-    return ROOT / "netlists" / f"{cell}.spice"
+def netlist_path(cell: str, folder: Path | None = None) -> Path:
+    return Path(folder if folder is not None else ROOT / "netlists") / f"{cell}.spice"
 
 
 def _clocked_outputs(structure: kit.CellStructure) -> list[tuple[str, kit.TimingStructure]]:
@@ -140,7 +140,8 @@ def constraint_arcs(structure: kit.CellStructure, load: ConstraintLoad,
 
 def constraint_jobs(cell: str, load: ConstraintLoad, timing: kit.TimingStructure, pin: str,
                     related: list[float], constrained: list[float], corner, model_header: str,
-                    thresholds, pct: float | None) -> list[constraint.TableJob]:
+                    thresholds, pct: float | None,
+                    netlists: Path | None = None) -> list[constraint.TableJob]:
     """One search a data edge and case of a setup or hold group, both edges."""
     jobs = []
     for edge in constraint.EDGES:
@@ -150,7 +151,7 @@ def constraint_jobs(cell: str, load: ConstraintLoad, timing: kit.TimingStructure
             suffix = f"_case{n}" if len(cases) > 1 else ""
             jobs.append(constraint.TableJob(
                 f"{cell}__{pin}_{timing.timing_type}_{edge}{suffix}", arc, case,
-                load.cell_ports, corner, model_header, netlist_path(cell), "Q", related,
+                load.cell_ports, corner, model_header, netlist_path(cell, netlists), "Q", related,
                 constrained, load.load_pf, thresholds, pct, load.other_outputs))
     return jobs
 
@@ -190,12 +191,12 @@ def start_runs(corner_name: str) -> Path:
 
 
 def _plan(corner, header: kit.HeaderFacts, structures: dict[str, kit.CellStructure], thresholds,
-          pushout: tuple[float, float]):
+          pushout: tuple[float, float], netlists: Path | None = None):
     """Jobs for every cell, with how to read each back."""
     model_header = corner.model_header()
     plan = []
     for cell, structure in structures.items():
-        netlist = netlist_path(cell)
+        netlist = netlist_path(cell, netlists)
         if not netlist.is_file():
             raise CharacteriseError(f"{cell}: no extracted netlist at {netlist}; run wotau extract first")
         ports = kit_port_order(cell)
@@ -210,7 +211,7 @@ def _plan(corner, header: kit.HeaderFacts, structures: dict[str, kit.CellStructu
         for timing, pin, related, constrained in constraint_arcs(structure, load, header):
             pct = pushout[0] if timing.timing_type == "setup_rising" else pushout[1]
             jobs = constraint_jobs(cell, load, timing, pin, related, constrained, corner,
-                                   model_header, thresholds, pct)
+                                   model_header, thresholds, pct, netlists)
             plan.append(("constraint", cell, pin, timing, (related, constrained), jobs))
         for out, timing in outputs:
             slews, loads = _grid(timing, header)
@@ -260,13 +261,14 @@ def _earlier_figures(path: Path, corner_name: str, cells, plan, tables, update: 
 
 def run(corner_name: str, cells=CELLS, out_dir: Path | None = None, jobs: int | None = None,
         command: str | None = None, pushout: tuple[float, float] | None = None,
-        update: bool = False, tables=None) -> Outcome:
+        update: bool = False, tables=None, netlists: Path | None = None) -> Outcome:
     """Characterise cells at a shipped corner and write its Liberty.
 
     pushout is the (setup, hold) CK-to-Q push-out in percent; the chosen definition if
     left out. With update, the other cells of the corner's existing file are kept as
     they stand; otherwise the file is replaced whole. tables names the kinds of job to
     run (TABLE_KINDS), and the named cells' other figures are then read from that file.
+    netlists is the folder of extracted netlists (netlists/ if left out).
     """
     pushout = pushout or (constraint.SETUP_PUSHOUT_PCT, constraint.HOLD_PUSHOUT_PCT)
     corner = parse_name(corner_name)
@@ -283,7 +285,7 @@ def run(corner_name: str, cells=CELLS, out_dir: Path | None = None, jobs: int | 
     header = kit.header_facts(corner.name)
     thresholds = nldm.Thresholds.from_header(header)
     structures = {cell: kit.cell_structure(corner.name, cell) for cell in cells}
-    plan = _plan(corner, header, structures, thresholds, pushout)
+    plan = _plan(corner, header, structures, thresholds, pushout, netlists)
 
     # Run only the kinds asked for and take the rest from the existing file
     arcs: dict[str, list[liberty.Arc]] = {c: [] for c in cells}

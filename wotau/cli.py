@@ -47,7 +47,7 @@ def _characterise(args) -> int:
     command = "wotau " + " ".join(shlex.quote(a) for a in args.words)
     outcome = characterise.run(args.corner, _cells(args.cells), out_dir=args.out,
                                jobs=args.jobs, command=command, update=args.update,
-                               tables=args.tables)
+                               tables=args.tables, netlists=args.netlists)
     characterise.report(outcome)
     return 1 if outcome.misses else 0
 
@@ -124,6 +124,8 @@ def main(argv: list[str] | None = None) -> int:
                    help="with --update, run only these kinds of job (ckq, constraint, "
                         "capacitance) and take the named cells' other figures from the "
                         "existing Liberty")
+    p.add_argument("--netlists", type=Path,
+                   help="folder of extracted netlists (netlists/ if left out)")
     p.set_defaults(run=_characterise)
 
     p = sub.add_parser("liberty", help="write a corner's Liberty again from the figures of a "
