@@ -170,16 +170,83 @@ def test_committed_netlist_passes_and_names_its_generator(cell):
     assert str(kit.pdk_root()) not in text  # no absolute path
 
 
+# ------------------------------------------------------------ capacitor placement
+
+CASES = ROOT / "tests" / "cases" / "extraction"
+PAIR_RULE = {"signal": "extracted", "rail": "extracted", "well": "shorted"}
+
+
+def pair_inputs(conly: str | None = None):
+    runs = {"extracted": ((CASES / "pair.spice").read_text(), (CASES / "pair.res.ext").read_text())}
+    return runs, conly if conly is not None else (CASES / "pair.conly.spice").read_text()
+
+
+def test_placement_of_the_pair_matches_a_hand_calculation():
+    runs, conly = pair_inputs()
+    body, figures = extract.rc_netlist(runs, conly, "pair", PAIR_RULE)
+    placed = {(a, b): round(value, 9) for a, b, value in figures["placed"]}
+    print("placed", placed)
+    # A has subnode weights 10, 60 and 30 aF; B has 5 and 15; VGND has 0 and 8.
+    assert placed == {
+        ("A", "VGND"): 0.02, ("A.n0", "VGND"): 0.12, ("A.t0", "VGND"): 0.06,
+        ("A", "B.t1"): 0.01, ("A.n0", "B.t1"): 0.06, ("A.t0", "B.t1"): 0.03,
+        ("B.t0", "VNB"): 0.0125, ("B.t1", "VNB"): 0.0375,
+        ("VGND.t0", "VNB"): 2.0,
+    }
+    assert body[0].split()[:5] == ["X0", "A.t0", "B.t0", "VGND.t0", "VNB"]
+    assert [line for line in body if line.startswith("R")] == [
+        "R0 A A.n0 10", "R1 A.n0 A.t0 20", "R2 B.t0 B.t1 30", "R3 VGND VGND.t0 5"]
+    assert not [line for line in body if line.startswith("C") and "0.9f" in line]
+
+
+def test_heaviest_subnode_in_both_orders():
+    assert extract.heaviest(["B.t0", "B.t1"], {"B.t0": 5, "B.t1": 15}) == "B.t1"
+    assert extract.heaviest(["B.t1", "B.t0"], {"B.t0": 15, "B.t1": 5}) == "B.t0"
+
+
+def test_capacitance_check_bound_just_inside_and_just_past():
+    runs, conly = pair_inputs()
+    _, figures = extract.rc_netlist(runs, conly, "pair", PAIR_RULE)
+    caps, nets = figures["caps"], figures["node_nets"]
+
+    def with_extra(a: str, b: str, extra: float):
+        return [*figures["placed"], (a, b, extra)]
+
+    # 0.2 fF coupling: the 0.005 fF floor is the larger bound
+    assert not extract.capacitance_misses(with_extra("A", "VGND", 0.0049), nets, caps)
+    misses = extract.capacitance_misses(with_extra("A", "VGND", 0.0051), nets, caps)
+    print("\n".join(misses))
+    assert any(m.startswith("coupling A to VGND") for m in misses)
+    # 2 fF coupling: 0.5% (0.01 fF) is the larger bound
+    assert not extract.capacitance_misses(with_extra("VGND.t0", "VNB", 0.0099), nets, caps)
+    assert any(m.startswith("coupling VGND to VNB")
+               for m in extract.capacitance_misses(with_extra("VGND.t0", "VNB", 0.0101), nets, caps))
+    assert any(m.startswith("coupling VGND to VNB")
+               for m in extract.capacitance_misses(with_extra("VGND.t0", "VNB", -0.0101), nets, caps))
+
+
+def test_a_net_missing_from_the_c_only_netlist_fails():
+    runs, conly = pair_inputs()
+    without_b = "\n".join(line for line in conly.splitlines() if "B#" not in line)
+    with pytest.raises(ExtractError, match="B.t0 belongs to no net of the C-only extraction"):
+        extract.rc_netlist(runs, without_b, "pair", PAIR_RULE)
+
+
+def test_a_garbled_capacitor_value_fails():
+    runs, conly = pair_inputs()
+    with pytest.raises(ExtractError, match="garbled"):
+        extract.rc_netlist(runs, conly.replace("0.1f", "0.1xf"), "pair", PAIR_RULE)
+    with pytest.raises(ExtractError, match="not in fF"):
+        extract.rc_netlist(runs, conly.replace("0.1f", "0.1p"), "pair", PAIR_RULE)
+
+
 def test_capacitor_order_and_terminal_order_do_not_change_the_netlist():
-    head = [f".subckt {DFF} Q VPWR D VNB CLK VGND VPB",
-            "X0 Q.t0 a_1#.t0 VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15",
-            "R0 Q.t0 Q 10.5"]
-    one = head + ["C0 VPWR Q 0.11f", "C1 Q VNB 0.12f", "C2 a_1#.t0 VNB 0.02f", ".ends"]
-    two = head + ["C0 a_1#.t0 VNB 0.02f", "C1 Q VPWR 0.11f", "C2 Q VNB 0.12f", ".ends"]
-    a = extract._postprocess("\n".join(one) + "\n", DFF, "8.3.629")
-    b = extract._postprocess("\n".join(two) + "\n", DFF, "8.3.629")
-    assert a == b
-    assert a.splitlines()[1] == f".subckt {DFF} {KIT_PORTS}"
-    assert a.splitlines()[-4:] == ["C0 Q VNB 0.12f", "C1 Q VPWR 0.11f", "C2 VNB a_1#.t0 0.02f",
-                                   f".ends {DFF}"]
-    extract.check_netlist(a, DFF)
+    runs, conly = pair_inputs()
+    lines = conly.splitlines()
+    caps = [line for line in lines if line.startswith("C")]
+    swapped = [" ".join([f.split()[0], f.split()[2], f.split()[1], f.split()[3]]) for f in caps]
+    other = [line for line in lines if not line.startswith("C")]
+    shuffled = "\n".join(other[:-1] + swapped[::-1] + other[-1:]) + "\n"
+    one = extract._canonical_body(extract.rc_netlist(runs, conly, "pair", PAIR_RULE)[0])
+    two = extract._canonical_body(extract.rc_netlist(runs, shuffled, "pair", PAIR_RULE)[0])
+    assert one == two
