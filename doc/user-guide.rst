@@ -170,20 +170,25 @@ passed over.
 Comparing with the kit
 ----------------------
 
-At a shipped corner you can compare the written Liberty with the kit's:
+The flow-check report is made from signoff's own comparison with the kit. At a shipped
+corner, signoff's ``reference`` check writes every entry of the kit's tables, with the
+written Liberty's value beside the kit's, to
+``build/signoff/wotau/models/reference.<corner>.csv``. After a ``signoff run`` (see
+Signing off), you write the report with:
 
 .. code-block:: sh
 
-   wotau compare --corner tt_025C_1v80 --signoff-report build/signoff/wotau/report.json \
-       --beside "signoff run signoff/wotau.toml at commit <commit>"
+   wotau compare --corner tt_025C_1v80
 
-Every kit entry is taken at the kit's index point, and the written table is interpolated
-there; a point outside the written table's range is not compared. For each arc class
-(CK-to-Q delay and transition, rise and fall; setup and hold, rise and fall) the command
-writes the signed errors as CSV and a histogram as PNG, and ``summary.md`` gives the
-medians by class, by cell, and the constraint median with and without ``dfxtp_1``. A kit
-table that the written Liberty lacks is reported as missing, never as zero error.
-``reports/flow-check/`` holds the committed report.
+The command reads those pairs and the run's ``report.json`` beside them, and nothing of
+the kit's Liberty. ``--reference`` and ``--signoff-report`` name other files, and
+``--out`` a folder other than ``reports/flow-check/``. For each arc class (CK-to-Q delay
+and transition, rise and fall; setup and hold, rise and fall) it writes the signed errors
+as CSV and a histogram as PNG. ``summary.md`` gives the medians of each class and sets
+three medians side by side: signoff's gated median of delays and transitions, quoted with
+its bound, the setup and hold median with and without ``dfxtp_1``, and the median of all
+four classes pooled. A missing file or column, an empty file or a value that is not a
+number stops the command with a message.
 
 Extracting netlists
 -------------------

@@ -1,188 +1,275 @@
-"""Comparison with a reference Liberty, on made-up libraries."""
+"""Flow check from signoff's reference pairs."""
 
 import csv
 import json
+import shutil
 from pathlib import Path
 
 import pytest
 
+from wotau import cli
 from wotau import compare as C
 
 CASES = Path(__file__).parent / "cases" / "compare"
-REFERENCE = CASES / "reference.lib"
-OWN = CASES / "own.lib"
 CORNER = "tt_025C_1v80"
+PAIRS = CASES / f"reference.{CORNER}.csv"
+REPORT = CASES / "report.json"
+DFXTP_1, DFXTP_4 = "sky130_fd_sc_hd__dfxtp_1", "sky130_fd_sc_hd__dfxtp_4"
+DELAY_RISE = C.BY_TABLE[("rising_edge", "cell_rise")]
+SETUP_RISE = C.BY_TABLE[("setup_rising", "rise_constraint")]
 
 
-def _run(own=OWN, reference=REFERENCE):
-    return C.compare(CORNER, own, reference=reference, log=lambda line: print(" ", line))
+def _read(path=PAIRS):
+    return C.read_reference(CORNER, path, log=lambda line: print(" ", line))
 
 
-def _entry(arc, error_pct, cell="testcell_a", point=(0.1, 0.1)):
-    kit_ns = 0.2
-    own_ns = kit_ns * (1 + error_pct / 100)
-    return C.Entry(arc, (cell, "Q", "CLK", arc.timing_type, arc.table), point, kit_ns, own_ns,
-                   "compared")
+def _lines():
+    return PAIRS.read_text().splitlines()
 
 
-def _find(result, table, point):
-    found = [e for e in result.entries
-             if e.cell == "testcell_a" and e.key[4] == table and e.point == point]
-    assert len(found) == 1, f"{table} at {point}: {len(found)} entries"
-    return found[0]
+def _write(tmp_path, lines, name=f"reference.{CORNER}.csv"):
+    path = tmp_path / name
+    path.write_text("\n".join(lines) + "\n")
+    return path
 
 
-# Medians and worst
+def _pairs(tmp_path, order):
+    header, *rows = _lines()
+    return _write(tmp_path, [header, *rows[::order]])
+
+
+def _bins(edges, counts):
+    return {edges[k]: n for k, n in enumerate(counts) if n}
+
+
+# Figures by hand, rows in both orders
 
 
 @pytest.mark.parametrize("order", [1, -1])
-def test_worst_and_medians_in_both_orders(order):
-    arc = C.CLASSES[0]
-    entries = [_entry(arc, pct, point=(i, 0.0)) for i, pct in enumerate((5.0, -20.0, 10.0, 1.0))]
-    figures = C.class_figures(arc, entries[::order])
-    print(f"  order {order}: worst {figures.worst.error_pct:.3f}% at {figures.worst.point}, "
-          f"medians {figures.median_signed_pct:.3f} and {figures.median_abs_pct:.3f}")
-    assert figures.worst.point == (1, 0.0)
-    assert figures.median_signed_pct == pytest.approx(3.0)
-    assert figures.median_abs_pct == pytest.approx(7.5)
+def test_delay_class_by_hand(tmp_path, order):
+    print(f"delay_rise, rows in order {order}")
+    entries = _read(_pairs(tmp_path, order)).of_class(DELAY_RISE)
+    edges, counts, unit = C.histogram(DELAY_RISE, entries)
+    print(f"  histogram ({unit}): {_bins(edges, counts)}")
+
+    # By hand, kit 200 ps: +3.4%, -2.5%, +3.6%, +10.5% and -12.3% in 1% bins
+    assert unit == "%"
+    assert _bins(edges, counts) == {-13.0: 1, -3.0: 1, 3.0: 2, 10.0: 1}
+    assert (edges[0], edges[-1], len(counts)) == (-13.0, 11.0, 24)
+
+    figures = C.class_figures(DELAY_RISE, entries)
+    print(f"  medians {figures.median_signed_pct:.3f}% and {figures.median_abs_pct:.3f}%, "
+          f"{figures.median_abs_ps:.3f} ps; worst {figures.worst.where()}")
+    assert figures.median_signed_pct == pytest.approx(3.4)
+    assert figures.median_abs_pct == pytest.approx(3.6)
+    assert figures.median_abs_ps == pytest.approx(7.2)
+    assert (figures.worst.cell, figures.worst.index) == (DFXTP_4, (1, 0))
+    assert figures.worst.error_pct == pytest.approx(-12.3)
 
 
 @pytest.mark.parametrize("order", [1, -1])
-def test_pooled_median_by_cell_in_both_orders(order):
-    delay, setup = C.CLASSES[0], C.CLASSES[4]
-    entries = [_entry(delay, 2.0, "one"), _entry(delay, -8.0, "two"),
-               _entry(delay, 4.0, "two"), _entry(setup, 50.0, "one")][::order]
-    assert C.pooled(entries, "delay")[0] == pytest.approx(4.0)
-    assert C.pooled(entries, "delay", ("two",))[0] == pytest.approx(6.0)
-    assert C.pooled(entries, "constraint", ("two",)) == (None, 0, [])
+def test_setup_class_by_hand(tmp_path, order):
+    print(f"setup_rise, rows in order {order}")
+    entries = _read(_pairs(tmp_path, order)).of_class(SETUP_RISE)
+    edges, counts, unit = C.histogram(SETUP_RISE, entries)
+    print(f"  histogram ({unit}): {_bins(edges, counts)}")
+
+    # By hand: +12, +4 (kit zero), -14, +12 and +17 ps in 5 ps bins
+    assert unit == "ps"
+    assert _bins(edges, counts) == {-15.0: 1, 0.0: 1, 10.0: 2, 15.0: 1}
+
+    # By hand: +24%, -28%, +60% (kit -20 ps) and +21.25%; the kit zero has no percent
+    figures = C.class_figures(SETUP_RISE, entries)
+    print(f"  medians {figures.median_signed_pct:.3f}% and {figures.median_abs_pct:.3f}%, "
+          f"{figures.kit_zero} kit zero; worst {figures.worst.where()}")
+    assert (figures.entries, figures.kit_zero) == (5, 1)
+    assert figures.median_signed_pct == pytest.approx(22.625)
+    assert figures.median_abs_pct == pytest.approx(26.0)
+    assert figures.median_abs_ps == pytest.approx(12.0)
+    assert (figures.worst.cell, figures.worst.index) == (DFXTP_4, (0, 1))
+    assert figures.worst.error_pct == pytest.approx(60.0)
 
 
-# Reading both libraries
+def test_wide_spread_takes_wider_bins():
+    entries = [C.Entry(SETUP_RISE, DFXTP_4, "CLK-D", (k, 0), own, 0.0)
+               for k, own in enumerate((-3.0, 4000.0))]
+    edges, counts, unit = C.histogram(SETUP_RISE, entries)
+    print(f"  -3 and +4000 ps: {len(counts)} bins of {edges[1] - edges[0]:g} {unit}")
+    assert (edges[1] - edges[0], edges[0], edges[-1]) == (50.0, -50.0, 4050.0)
+    assert len(counts) <= C.MOST_BINS and sum(counts) == 2
 
 
-def test_grid_that_differs_is_interpolated():
-    result = _run()
-    rise = _find(result, "cell_rise", (0.05, 0.01))
-    # By hand: rows 0 and 0.1 give 0.25 and 0.39 at 0.01 pF, and 0.32 midway
-    print(f"  cell_rise at (0.05, 0.01): own {rise.own_ns:.6f} ns, by hand 0.32")
-    assert rise.own_ns == pytest.approx(0.32, abs=1e-12)
-    assert rise.error_pct == pytest.approx((0.32 - 0.30) / 0.30 * 100)
-    assert rise.error_ps == pytest.approx(20.0)
-    # By hand in the last interval: rows 0.1 and 0.3 at 2/3 of 0.02..0.05 pF, then midway
-    far = _find(result, "cell_rise", (0.2, 0.04))
-    assert far.own_ns == pytest.approx((0.46 + 0.14 * 2 / 3 + 0.55 + 0.15 * 2 / 3) / 2)
+@pytest.mark.parametrize("order", [1, -1])
+def test_pooled_medians_by_hand(tmp_path, order):
+    print(f"pooled medians, rows in order {order}")
+    result = _read(_pairs(tmp_path, order))
+
+    # By hand: setup and hold |errors| 24, 28, 60, 21.25 and 10%, of which 24 is dfxtp_1's
+    assert C.pooled(result.entries, ("constraint",)) == (pytest.approx(24.0), 5)
+    assert C.pooled(result.entries, ("constraint",), (DFXTP_4,)) == (pytest.approx(24.625), 4)
+    assert C.pooled(result.entries, ("delay",)) == (pytest.approx(7.05), 6)
+    assert C.pooled(result.entries, ("delay", "constraint")) == (pytest.approx(12.3), 11)
+    print("  setup and hold 24.0% and 24.625% without dfxtp_1, delay 7.05%, all 12.3%")
 
 
-def test_cell_missing_from_ours_is_missing_not_zero():
-    result = _run()
-    missing = [e for e in result.entries if e.cell == "testcell_b"]
-    assert result.missing_cells == ["testcell_b"]
-    assert len(missing) == 4
-    assert all(e.status == "missing cell" and e.own_ns is None and e.error_pct is None
-               for e in missing)
-    delay = C.class_figures(C.CLASSES[0], result.of_class(C.CLASSES[0]))
-    print(f"  delay_rise: {delay.compared} compared, {delay.missing} missing")
-    assert (delay.compared, delay.missing) == (4, 4)
+def test_kit_zero_and_other_classes():
+    result = _read()
+    (zero,) = [e for e in result.entries if e.kit_ps == 0]
+    print(f"  {zero.where()}: {zero.status}, {zero.error_ps:g} ps")
+    assert zero.status == "kit zero" and zero.error_pct is None
+    assert zero.error_ps == pytest.approx(4.0)
+    assert result.not_compared == {("min_pulse_width", "rise_constraint"): 1,
+                                   ("recovery_rising", "rise_constraint"): 1}
+    assert result.cells == (DFXTP_1, DFXTP_4)
 
 
-def test_zero_reference_entry_has_no_relative_error():
-    result = _run()
-    zero = _find(result, "rise_constraint", (0.1, 0.4))
-    assert zero.status == "kit zero"
-    assert zero.error_pct is None
-    assert zero.error_ps == pytest.approx(10.0)
-    figures = C.class_figures(C.CLASSES[4], result.of_class(C.CLASSES[4]))
-    # 10%, 0% and 20% once the zero entry is left out
-    assert figures.counts["kit zero"] == 1 and figures.compared == 4
-    assert figures.median_abs_pct == pytest.approx(10.0)
+def test_default_paths():
+    path = C.reference_path(CORNER)
+    print(f"  {path}")
+    assert path == C.ROOT / "build" / "signoff" / "wotau" / "models" / f"reference.{CORNER}.csv"
+    assert C.run_report_path(path) == C.ROOT / "build" / "signoff" / "wotau" / "report.json"
 
 
-def test_outside_our_index_and_classes_not_built():
-    result = _run()
-    fall = [e for e in result.entries if e.cell == "testcell_a" and e.key[4] == "cell_fall"]
-    outside = [e for e in fall if e.status == "outside our index"]
-    assert [e.point for e in outside] == [(0.05, 0.04), (0.2, 0.04)]
-    assert all(e.own_ns is None for e in outside)
-    assert result.not_built == {("min_pulse_width", "rise_constraint"): 1}
+# Inputs that must fail
 
 
-@pytest.mark.parametrize("side", ["own", "reference"])
-@pytest.mark.parametrize("garbled", ['"0.22", "0.25, 0.06"', '"0.22, 0.0x1", "0.25, 0.06"'])
-def test_garbled_table_fails(tmp_path, side, garbled):
-    source = OWN if side == "own" else REFERENCE
-    good = '"0.22, 0.01", "0.25, 0.06"' if side == "own" else '"0.2, 0.0", "0.25, 0.05"'
-    text = source.read_text()
-    assert good in text
-    path = tmp_path / source.name
-    path.write_text(text.replace(good, garbled))
-    paths = {"own": OWN, "reference": REFERENCE, side: path}
-    with pytest.raises(C.CompareError, match=r"testcell_a pin D \(CLK, setup_rising\) "
-                                             r"rise_constraint"):
-        _run(paths["own"], paths["reference"])
+def test_missing_pairs_fail(tmp_path):
+    with pytest.raises(C.CompareError, match="cannot read signoff's reference pairs"):
+        _read(tmp_path / "none.csv")
 
 
-@pytest.mark.parametrize("line, message", [('time_unit : "1ns";', "time_unit is 1ps"),
-                                           ("capacitive_load_unit (1, pf);",
-                                            "capacitive_load_unit is 1ff")])
-def test_unit_other_than_ns_or_pf_fails(tmp_path, line, message):
-    path = tmp_path / "own.lib"
-    path.write_text(OWN.read_text().replace(line, line.replace("1ns", "1ps")
-                                            .replace("pf", "ff")))
+@pytest.mark.parametrize("column", C.COLUMNS)
+def test_missing_column_fails(tmp_path, column):
+    kept = [c for c in C.COLUMNS if c != column]
+    with open(PAIRS, newline="") as f:
+        rows = list(csv.DictReader(f))
+    path = tmp_path / "pairs.csv"
+    with open(path, "w", newline="") as f:
+        writer = csv.DictWriter(f, kept, extrasaction="ignore")
+        writer.writeheader()
+        writer.writerows(rows)
+    print(f"  without {column}")
+    with pytest.raises(C.CompareError, match=f"have no column {column}$"):
+        _read(path)
+
+
+@pytest.mark.parametrize("column, text", [("own_ps", "206.8x"), ("kit_ps", ""),
+                                          ("own_ps", "nan"), ("index", "0 x"), ("index", ""),
+                                          ("cell", " ")])
+def test_garbled_value_fails(tmp_path, column, text):
+    header, first, *rows = _lines()
+    fields = first.split(",")
+    fields[C.COLUMNS.index(column)] = text
+    path = _write(tmp_path, [header, ",".join(fields), *rows])
+    print(f"  {column} = {text!r} on line 2")
+    with pytest.raises(C.CompareError, match=f"line 2: {column} is"):
+        _read(path)
+
+
+def test_short_row_fails(tmp_path):
+    header, first, *rows = _lines()
+    path = _write(tmp_path, [header, first.rsplit(",", 1)[0], *rows])
+    with pytest.raises(C.CompareError, match="line 2 has 6 fields, not the 7"):
+        _read(path)
+
+
+def test_empty_file_fails(tmp_path):
+    path = tmp_path / "pairs.csv"
+    path.write_text("")
+    with pytest.raises(C.CompareError, match="are empty"):
+        _read(path)
+    print("  an empty file fails")
+    path.write_text(_lines()[0] + "\n")
+    with pytest.raises(C.CompareError, match="hold a header and no rows"):
+        _read(path)
+    print("  a header alone fails")
+
+
+def test_repeated_entry_fails(tmp_path):
+    header, first, *rows = _lines()
+    path = _write(tmp_path, [header, first, *rows, first.replace("206.8", "207")])
+    with pytest.raises(C.CompareError, match="repeats an entry"):
+        _read(path)
+
+
+@pytest.mark.parametrize("fault, message", [
+    (None, "cannot read signoff's report"),
+    (lambda r: r["checks"]["reference"]["figures"].pop(
+        f"kit_median_error_{CORNER}_extracted_pct"), "extracted_pct"),
+    (lambda r: r["checks"]["reference"].pop("items"), f"no single item {CORNER}/extracted"),
+    (lambda r: r.pop("verdict"), "holds no verdict"),
+])
+def test_signoff_report_that_cannot_be_quoted_fails(tmp_path, fault, message):
+    path = tmp_path / "report.json"
+    if fault is not None:
+        report = json.loads(REPORT.read_text())
+        fault(report)
+        path.write_text(json.dumps(report))
     with pytest.raises(C.CompareError, match=message):
-        _run(path)
-
-
-def test_missing_own_liberty_fails(tmp_path):
-    with pytest.raises(C.CompareError, match="cannot read our Liberty"):
-        _run(tmp_path / "none.lib")
+        C.read_signoff_run(path, CORNER)
+    print(f"  fails with {message!r}")
 
 
 # Report
 
 
+def _checkout(tmp_path):
+    (tmp_path / "checkout" / "lib").mkdir(parents=True)
+    (tmp_path / "checkout" / "lib" / f"wotau_sky130_fd_sc_hd__{CORNER}.lib").write_text(
+        "made-up Liberty\n")
+    return tmp_path / "checkout"
+
+
 def test_report_files(tmp_path):
-    result = _run()
-    signoff = tmp_path / "report.json"
-    figures = {f"kit_median_error_{CORNER}_{name}_pct": {"value": value}
-               for name, value in (("extracted", 7.25), ("constraints", 12.5))}
-    signoff.write_text(json.dumps({"checks": {"reference": {"figures": figures}}}))
-    paths = C.write_report(result, tmp_path / "out", "wotau compare --corner x",
-                           beside="signoff run test.toml at commit abc1234",
-                           signoff_report=signoff, log=lambda line: print(" ", line),
-                           git=("abc1234", True), bound_pct=10.0)
+    run = C.read_signoff_run(REPORT, CORNER)
+    paths = C.write_report(_read(), run, tmp_path / "out", "wotau compare --corner x",
+                           log=lambda line: print(" ", line), bound_pct=10.0,
+                           checkout=_checkout(tmp_path))
     assert len(paths) == 2 * len(C.CLASSES) + 1 and all(p.stat().st_size for p in paths)
 
-    summary = (tmp_path / "out" / "summary.md").read_text().splitlines()
-    assert summary[0].startswith("Generated by `wotau compare --corner x`")
-    text = "\n".join(summary)
-    for expected in ("abc1234", "changes to lib/", "Made-up own library",
-                     "signoff run test.toml", "| 7.25 |", "| 12.50 |", "`testcell_b`"):
-        assert expected in text, expected
+    summary = (tmp_path / "out" / "summary.md").read_text()
+    assert summary.startswith("Generated by `wotau compare --corner x`")
+    for expected in (f"`{PAIRS.relative_to(C.ROOT)}`", f"`{REPORT.relative_to(C.ROOT)}`",
+                     "signoff 1.6c, verdict PASS",
+                     "which is the same as the file",
+                     "| delays and transitions, signoff's `reference` check | quoted below "
+                     "| 7.05% | 10% |",
+                     "| setup and hold, all 2 cells | 5 | 24.00% | none |",
+                     f"| setup and hold, the 1 cells other than `{DFXTP_1}` | 4 | 24.62% |",
+                     "| CK-to-Q delay, transition, setup and hold pooled | 11 | 12.30% |",
+                     "tt_025C_1v80/extracted: pass, 7.0500 % (at most 10)",
+                     "inside the metastable window",
+                     "| min_pulse_width | rise_constraint | 1 |",
+                     "Cells of the project with no entry: `sky130_fd_sc_hd__dfrtp_2`"):
+        assert expected in summary, expected
 
-    with open(tmp_path / "out" / "delay_rise.csv") as f:
+    with open(tmp_path / "out" / "setup_rise.csv") as f:
         assert f.readline().startswith("# Generated by wotau compare --corner x")
         rows = list(csv.DictReader(f))
-    assert tuple(rows[0]) == C.CSV_COLUMNS
-    missing = [r for r in rows if r["cell"] == "testcell_b"]
-    assert missing and all(r["error_pct"] == "" and r["status"] == "missing cell"
-                           for r in missing)
+    assert tuple(rows[0]) == C.CSV_COLUMNS and len(rows) == 5
+    (zero,) = [r for r in rows if r["status"] == "kit zero"]
+    assert zero["error_pct"] == "" and float(zero["error_ps"]) == pytest.approx(4.0)
+    print("  summary and CSV read back")
 
 
-def test_signoff_report_without_the_figure_fails(tmp_path):
-    signoff = tmp_path / "report.json"
-    signoff.write_text(json.dumps({"checks": {"reference": {"figures": {}}}}))
-    with pytest.raises(C.CompareError, match="extracted_pct"):
-        C.signoff_figures(signoff, CORNER)
+def test_command_reads_the_run_folder(tmp_path, capsys):
+    run = tmp_path / "signoff" / "wotau"
+    (run / "models").mkdir(parents=True)
+    pairs = shutil.copy(PAIRS, run / "models" / PAIRS.name)
+    shutil.copy(REPORT, run / "report.json")
+    out = tmp_path / "out"
+    assert cli.main(["compare", "--corner", CORNER, "--reference", str(pairs),
+                     "--out", str(out)]) == 0
+    summary = (out / "summary.md").read_text()
+    print(summary.splitlines()[0])
+    assert summary.splitlines()[0] == (f"Generated by `wotau compare --corner {CORNER} "
+                                       f"--reference {pairs} --out {out}` (wotau "
+                                       f"{C.__version__}); do not edit.")
+    assert str(run / "report.json") in summary
 
-
-@pytest.mark.parametrize("order", [1, -1])
-def test_median_abs_ps_of_a_class_by_hand(order):
-    print("setup errors -3, +1 and +10 ps: the median of their sizes is 3 ps")
-    arc = C.BY_TABLE[("setup_rising", "rise_constraint")]
-    entries = [C.Entry(arc, ("testcell_a", "D", "CLK", arc.timing_type, arc.table), (0.1, k),
-                       0.2, 0.2 + ps / 1000, "compared")
-               for k, ps in enumerate([-3.0, 1.0, 10.0][::order])]
-    result = C.Comparison(CORNER, OWN, REFERENCE, "reference", "first", ("testcell_a",), entries)
-    text = C.summary_text(result, "wotau compare", git=("abc1234", False), bound_pct=10.0)
-    (row,) = [line for line in text.splitlines() if line.startswith("| `setup_rise`")]
-    assert row.split("|")[10].strip() == "3.0", row
+    (run / "report.json").unlink()
+    assert cli.main(["compare", "--corner", CORNER, "--reference", str(pairs),
+                     "--out", str(out)]) == 2
+    error = capsys.readouterr().err
+    print(error.strip())
+    assert "wotau compare: cannot read signoff's report" in error

@@ -83,17 +83,18 @@ def _check_constraints(args) -> int:
 
 
 def _compare(args) -> int:
-    from . import ROOT, compare, liberty
-    path = args.lib or ROOT / "lib" / f"{liberty.library_name(args.corner)}.lib"
+    from . import ROOT, compare
+    reference = args.reference or compare.reference_path(args.corner)
+    signoff_report = args.signoff_report or compare.run_report_path(reference)
     command = ["wotau", "compare", "--corner", args.corner]
-    for option, value in (("--lib", args.lib), ("--out", args.out), ("--beside", args.beside),
-                          ("--signoff-report", args.signoff_report)):
+    for option, value in (("--reference", args.reference), ("--signoff-report", args.signoff_report),
+                          ("--out", args.out)):
         if value is not None:
             command += [option, str(value)]
-    result = compare.compare(args.corner, path)
-    compare.write_report(result, args.out or ROOT / "reports" / "flow-check",
-                         " ".join(shlex.quote(word) for word in command),
-                         beside=args.beside, signoff_report=args.signoff_report)
+    result = compare.read_reference(args.corner, reference)
+    run = compare.read_signoff_run(signoff_report, args.corner)
+    compare.write_report(result, run, args.out or ROOT / "reports" / "flow-check",
+                         " ".join(shlex.quote(word) for word in command))
     return 0
 
 
@@ -141,13 +142,16 @@ def main(argv: list[str] | None = None) -> int:
                    help="ngspice processes at a time (one a usable core if left out)")
     p.set_defaults(run=_check_constraints)
 
-    p = sub.add_parser("compare", help="compare a corner's Liberty with the kit's, per arc class")
+    p = sub.add_parser("compare", help="report signoff's comparison of a corner's Liberty with "
+                                       "the kit's, per arc class")
     p.add_argument("--corner", required=True, help="corner name, e.g. tt_025C_1v80")
-    p.add_argument("--lib", type=Path, help="Liberty to compare (the corner's file in lib/ if left out)")
-    p.add_argument("--out", type=Path, help="report folder (reports/flow-check if left out)")
-    p.add_argument("--beside", help="the signoff run the report sits beside, printed in the summary")
+    p.add_argument("--reference", type=Path,
+                   help="signoff's reference pairs (build/signoff/wotau/models/"
+                        "reference.CORNER.csv if left out)")
     p.add_argument("--signoff-report", type=Path,
-                   help="signoff's report.json, whose kit medians are printed beside ours")
+                   help="report.json of the signoff run that wrote them (the run folder's "
+                        "if left out)")
+    p.add_argument("--out", type=Path, help="report folder (reports/flow-check if left out)")
     p.set_defaults(run=_compare)
 
     args = parser.parse_args(argv)

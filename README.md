@@ -41,7 +41,7 @@ Pass the tests:
 | `wotau characterise --corner C [--cells ...] [--jobs N] [--out DIR] [--update [--tables KIND ...]]` | measures the cells at corner C and writes `lib/wotau_sky130_fd_sc_hd__C.lib`; `--update` keeps the file's other cells as they stand, and `--tables` runs only the named kinds of table (`ckq`, `constraint`, `capacitance`) |
 | `wotau liberty --corner C [--lib FILE] [--out DIR]` | writes the corner's Liberty again from the figures of a written one, with no ngspice |
 | `wotau check-constraints --corner C [--lib FILE] [--jobs N]` | runs each written setup and hold table again in ngspice at one grid point |
-| `wotau compare --corner C [--lib FILE] [--out DIR]` | compares the written Liberty with the kit's at the kit's index points and writes the flow-check report (`reports/flow-check/`) |
+| `wotau compare --corner C [--reference CSV] [--signoff-report JSON] [--out DIR]` | writes the flow-check report (`reports/flow-check/`) from the kit comparison of the last `signoff run` |
 | `signoff run signoff/wotau.toml` | signs off the written Liberty (`liberty`, `logic`, `arcs`, `reference`, `rebuilt`) |
 
 `python3 -m wotau` is the same command as `wotau`. Use it where the copy of the package
