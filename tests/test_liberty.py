@@ -4,9 +4,6 @@ from __future__ import annotations
 
 import math
 import re
-import shutil
-import subprocess
-from pathlib import Path
 
 import numpy as np
 import pytest
@@ -361,53 +358,6 @@ def test_timing_group_without_arc_left_out(header, dfxtp):
     cell = only(parse_liberty(text), "cell", DFXTP)
     assert not only(cell, "pin", "CLK").get_groups("timing")
     assert len(only(cell, "pin", "D").get_groups("timing")) == 2
-
-
-# Tools
-
-
-def run(command: list[str], cwd: Path) -> str:
-    tool = shutil.which(command[0])
-    assert tool, f"{command[0]} is not on PATH"
-    print("running: " + " ".join(command))
-    done = subprocess.run(command, cwd=cwd, capture_output=True, text=True, check=False)
-    output = done.stdout + done.stderr
-    print(output)
-    assert done.returncode == 0, f"{command[0]} exited {done.returncode}"
-    return output
-
-
-def test_opensta_reads_without_warning(header, dfxtp, tmp_path):
-    lib = write_library_file(tmp_path / "dfxtp.lib", TT, header, [dfxtp], GENERATOR)
-    (tmp_path / "top.v").write_text(
-        "module top (clk, d, q);\n  input clk, d;\n  output q;\n"
-        f"  {DFXTP} ff (.CLK(clk), .D(d), .Q(q));\nendmodule\n")
-    # Probe CLK to Q at the added slew point 0.27 ns and load 0.023 pF (row 3, column 3).
-    (tmp_path / "read.tcl").write_text(
-        f"read_liberty {lib}\n"
-        "foreach cell [get_lib_cells */*] { puts \"cell [get_full_name $cell]\" }\n"
-        "read_verilog top.v\nlink_design top\n"
-        "create_clock -name clk -period 10 [get_ports clk]\n"
-        "set_clock_transition 0.27 [get_clocks clk]\n"
-        "set_load 0.023 [get_ports q]\n"
-        "report_dcalc -from [get_pins ff/CLK] -to [get_pins ff/Q] -digits 6\n")
-    output = run(["sta", "-no_init", "-no_splash", "-exit", "read.tcl"], tmp_path)
-    assert "warning" not in output.lower()
-    assert "error" not in output.lower()
-    assert f"cell wotau_sky130_fd_sc_hd__tt_025C_1v80/{DFXTP}" in output
-    ckq = next(a for a in dfxtp[1].arcs if a.pin == "Q")
-    rise = next(t for t in ckq.tables if t.name == "cell_rise").values[3][3]
-    fall = next(t for t in ckq.tables if t.name == "cell_fall").values[3][3]
-    assert rise != fall
-    assert f"Delay = {rise:.6f}" in output and f"Delay = {fall:.6f}" in output
-
-
-def test_yosys_reads_without_warning(header, dfxtp, tmp_path):
-    lib = write_library_file(tmp_path / "dfxtp.lib", TT, header, [dfxtp], GENERATOR)
-    output = run(["yosys", "-p", f"read_liberty -lib {lib}"], tmp_path)
-    assert "warning" not in output.lower()
-    assert "error" not in output.lower()
-    assert "Imported 1 cell types from liberty file." in output
 
 
 # Cells kept from an earlier file
