@@ -237,6 +237,18 @@ def pooled(entries: list[Entry], pools: tuple[str, ...],
     return _median(errors), len(errors)
 
 
+def cell_medians(result: "Comparison") -> list[tuple[str, tuple, tuple]]:
+    """Each cell's (median, entries) of delays and transitions, and of constraints."""
+    return [(cell, pooled(result.entries, ("delay",), (cell,)),
+             pooled(result.entries, ("constraint",), (cell,))) for cell in result.cells]
+
+
+def cells_past(result: "Comparison", bound_pct: float) -> list[tuple[str, float]]:
+    """Cells whose median |error| of delays and transitions is past ``bound_pct``."""
+    return [(cell, delay[0]) for cell, delay, _ in cell_medians(result)
+            if delay[0] is not None and delay[0] > bound_pct]
+
+
 def histogram(arc: ArcClass, entries: list[Entry]
               ) -> tuple[list[float], list[int], str]:
     """Bin edges, counts and unit of a class's signed errors. Each bin holds its lower
@@ -449,6 +461,19 @@ def summary_text(result: Comparison, run: SignoffRun, command: str,
               "unsafe, and matching them would mean writing setups inside the metastable "
               f"window. Signoff records {run.constraints_pct:.2f}% as "
               f"`kit_median_error_{result.corner}_constraints_pct` of the same run.", ""]
+
+    # Per cell
+    lines += ["## By cell", "",
+              "Each cell's median |error| of its delays and transitions, and of its setup and "
+              f"hold. A cell whose delays and transitions are more than {bound:g}% from the "
+              "kit's at the median is past the bound of signoff's gate.", "",
+              "| cell | delay and transition entries | median | past the bound | setup and hold "
+              "entries | median |", "|---|---|---|---|---|---|"]
+    for cell, delay, constraint in cell_medians(result):
+        past = "yes" if delay[0] is not None and delay[0] > bound else "no"
+        lines.append(f"| `{cell}` | {delay[1]} | {_number(delay[0])}% | {past} "
+                     f"| {constraint[1]} | {_number(constraint[0])}% |")
+    lines.append("")
 
     # Per class
     lines += ["## Errors by arc class", "",
