@@ -56,6 +56,40 @@ def test_a_doubled_setup_fails(tmp_path):
     assert failed == [f"{DFXTP}/D-CLK/setup_rising/rise_constraint"]
 
 
+def _with_values(text: str, timing_type: str, table: str, rows_ps) -> str:
+    """text with one table of dfxtp_1's D pin given other values (ps)."""
+    group = text.index(f"timing_type : {timing_type};")
+    values = text.index("values", text.index(table, group))
+    end = text.index(";", values)
+    lines = ", \\\n".join(
+        "            \"" + ", ".join(repr(v / 1000) for v in row) + "\"" for row in rows_ps)
+    return text[:values] + "values ( \\\n" + lines + " \\\n          )" + text[end:]
+
+
+#: The pass/fail edge of the setup tables of dfxtp_1 (ps), from the definition study
+#: (reports/constraint-study/dfxtp_1-tt_025C_1v80.md, commit 82611b0). That study ran the
+#: earlier constraint deck, whose tables lie within 1.55 ps of today's.
+PASS_FAIL_SETUP_PS = {
+    "rise_constraint": [[46.1, 152.6, 211.6], [-12.6, 83.0, 134.8], [-18.3, 72.8, 121.6]],
+    "fall_constraint": [[104.0, 323.4, 639.3], [2.4, 217.4, 530.4], [-57.8, 155.3, 465.4]],
+}
+
+
+def test_a_setup_at_the_pass_fail_edge_fails(tmp_path):
+    print("both setup tables written at the pass/fail edge: CK-to-Q at the value is beyond "
+          "the push-out")
+    text = _dfxtp_only()
+    for table, rows in PASS_FAIL_SETUP_PS.items():
+        text = _with_values(text, "setup_rising", table, rows)
+    path = tmp_path / LIBRARY.name
+    path.write_text(text)
+    outcomes = _run(path)
+    assert not any(isinstance(o, Exception) for o in outcomes), outcomes
+    failed = {o.key: o for o in outcomes if not o.passed}
+    assert sorted(failed) == [f"{DFXTP}/D-CLK/setup_rising/{t}" for t in sorted(PASS_FAIL_SETUP_PS)]
+    assert not any(case.meets for o in failed.values() for case in o.cases)
+
+
 def test_swapped_data_edges_fail(tmp_path):
     print("rise_constraint and fall_constraint swapped in every table: each table fails")
     text = _dfxtp_only().replace("rise_constraint", "@").replace("fall_constraint", "rise_constraint")
