@@ -16,17 +16,18 @@ the MTBF sign-off script are not built yet. `signoff/pending` lists each of them
 
 ## Set-up on a fresh machine
 
-You need Python 3.11, ngspice, Magic 8.3, OpenSTA (`sta`), Yosys, the sky130A kit under
-`$PDK_ROOT`, and `signoff`, the sign-off tool that judges the written Liberty against
-fresh ngspice runs. Only a `signoff` run whose last line is `SIGNOFF PASS` is signed off.
+You need Python 3.11, ngspice, Magic 8.3, OpenSTA (`sta`), Yosys, `patch`, the sky130A
+kit under `$PDK_ROOT`, and `signoff`, the sign-off tool that judges the written Liberty
+against fresh ngspice runs. signoff plants the faults of `tests/faults/` with `patch`.
+Only a `signoff` run whose last line is `SIGNOFF PASS` is signed off.
 
 Run the main job on the bundled default (dfxtp_1 at tt_025C_1v80, into `lib/`, keeping the
 other five cells of the committed Liberty):
 
     python3 -m pip install -e . && wotau characterise --corner tt_025C_1v80 --cells sky130_fd_sc_hd__dfxtp_1 --update
 
-Leave out `--cells` and `--update` to characterise all six cells, which took 18 minutes
-with 6 workers on an 8-core machine (Benchmark, below).
+Leave out `--cells` and `--update` to characterise all six cells. With `--jobs 6` on an
+8-core machine that took 18 minutes at commit 1077aee (Benchmark, below).
 
 Pass the tests:
 
@@ -79,6 +80,48 @@ first line, which names the command. The second line that `--update` adds is not
 again, because no cell is kept as text. A file that is missing, cannot be parsed, was not
 written by wotau or holds a cell outside the six fails, and nothing is written.
 
+## Using the Liberty in Yosys and OpenSTA
+
+The library is named `wotau_sky130_fd_sc_hd__tt_025C_1v80`, which tells it apart from the
+kit's library of the same corner. Its cells keep the kit's cell and pin names, and it
+holds the six flip-flops only. Map the flip-flops of a design with Yosys's `dfflibmap`:
+
+    mkdir -p build
+    yosys -p 'read_verilog examples/sync2.v; synth -top sync2; dfflibmap -liberty lib/wotau_sky130_fd_sc_hd__tt_025C_1v80.lib; opt_clean; stat; write_verilog -noattr build/sync2_mapped.v'
+
+On the two-flop synchroniser of `examples/sync2.v`, Yosys 0.69 at commit b3b8ce8 printed:
+
+    Mapping DFF/DLATCH cells in module `\sync2':
+      mapped 2 $_DFF_P_ cells to \sky130_fd_sc_hd__dfxtp_1 cells.
+    ...
+            2 cells
+            2   sky130_fd_sc_hd__dfxtp_1
+
+OpenSTA reads structural Verilog, so it times the netlist that Yosys wrote, not the RTL.
+Put the Liberty, the netlist and a clock in a script, for example `build/sync2_sta.tcl`. `examples/` has no SDC yet, so the
+script makes the clock itself:
+
+    read_liberty lib/wotau_sky130_fd_sc_hd__tt_025C_1v80.lib
+    read_verilog build/sync2_mapped.v
+    link_design sync2
+    create_clock -name clk_dst -period 10 [get_ports clk_dst]
+    report_checks
+
+Run it with `sta -no_init -exit build/sync2_sta.tcl`. OpenSTA 3.1.0 at commit b3b8ce8
+reported the path from the first flip-flop to the second (times in ns):
+
+       0.00    0.00 ^ _0_/CLK (sky130_fd_sc_hd__dfxtp_1)
+       0.28    0.28 v _0_/Q (sky130_fd_sc_hd__dfxtp_1)
+       0.00    0.28 v _1_/D (sky130_fd_sc_hd__dfxtp_1)
+    ...
+      -0.13    9.87   library setup time
+    ...
+               9.59   slack (MET)
+
+Do not read the kit's Liberty of the same corner in the same session. With both read,
+OpenSTA 3.1.0 linked each instance to the library read first and timed it with the
+tables of the library read last, in either order.
+
 ## What is measured
 
 The clock is a linear ramp whose 20-80% time is the table's input transition, the shape
@@ -91,7 +134,8 @@ The tables use the kit's own 7 x 7 index. The transient's largest step is 2 ps, 
 ngspice's `meas` interpolates between time points and a coarser step stretches the
 measured transitions. On this index the worst bilinear interpolation error at the
 midpoints is 0.33 times signoff's between-point bound of 5% or 2 ps (`cell_fall`), as
-`python3 scripts/index_study.py` found at commit deb8caf (`reports/index-study/`).
+`python3 scripts/index_study.py --corner tt_025C_1v80 --cell sky130_fd_sc_hd__dfxtp_1`
+found at commit deb8caf (`reports/index-study/`).
 
 Pin capacitance is the charge into the pin over a full swing, divided by VDD, measured
 with the clock low and the other inputs at rest (D, SCD and SCE low, DE, RESET_B and
@@ -108,10 +152,11 @@ the clock, DE rising after it), Q must instead stay within 10% of the swing. SCE
 are searched for both levels they make the cell store, and the greater value is written.
 Each evaluation stores Q's old level with a 1 ns clock pulse, moves the other pins as data
 launched by that pulse would move, leaves the cell quiet for 1 ns, and ends 1 ns after the
-measured edge's last input move, at a 2 ps largest step.
-`doc/constraint-definition.md` gives the definition, the study that chose it among
-push-outs of 1, 2, 5 and 10%, the stimulus of each pin, the search and the own check that
-CI runs on every written table (`tests/test_constraint_check.py`).
+measured edge's last input move, at a 2 ps largest step. The document *Setup and hold
+definition* gives the definition, the study that chose it among push-outs of 1, 2, 5 and
+10% (section The definition study), the stimulus of each pin, the search and the own
+check that CI runs on every written table (section The own check,
+`tests/test_constraint_check.py`).
 
 Five tests check these measurements against a second simulation of their own.
 `tests/test_nldm.py` runs one table point (fastest input transition, lightest load) again
@@ -134,8 +179,10 @@ commit 12981d1 (`python3 -m pytest -v -s -p no:cacheprovider`):
 | D hold of `dfxtp_1` | -35.66 ps | -35.64 ps |
 | DE setup of `edfxtp_1` (glitch bound) | 190.57 ps | 190.52 ps |
 
-Before the constraint deck was shortened (commits 1226528 and eca4a8c) the product wrote
-171.32, -35.65 and 190.68 ps at these points.
+With the earlier constraint deck, `wotau characterise --corner tt_025C_1v80` at commit
+d090365 wrote 171.32 and -35.65 ps at the first two points (the Liberty as committed at
+1226528). The DE case is not written on its own, because the table holds the greater of
+its two cases.
 
 ## Figures of record
 
@@ -149,7 +196,8 @@ beside that run.
 
 Kit median error of delays and slews against the kit's tables (`reference`, bound 10%):
 9.08% over 1372 entries of the six cells. The margin is thin, and one cell is above the
-bound on its own:
+bound on its own. The medians of each cell come from `wotau compare` at commit 86de5ed
+(`reports/flow-check/summary.md`, whose first line gives the whole command):
 
 | cell | delay and slew median | setup and hold median |
 |---|---|---|
@@ -160,15 +208,17 @@ bound on its own:
 | `sdfxtp_2` | 11.06% | 13.99% |
 | `edfxtp_1` | 6.99% | 16.71% |
 
-The measured output transitions are slower than the kit's (rise +26% at the median). The
-extracted netlist gives the port nets more capacitance than a lumped extraction would,
-which is an open item in `signoff/pending` (`extraction:port-capacitance`).
+The measured output transitions are slower than the kit's (rise +26% at the median in
+that report). The extracted netlist gives the port nets more capacitance than a lumped
+extraction would, which is an open item in `signoff/pending`
+(`extraction:port-capacitance`).
 
 Constraints median, which signoff records with no bound
 (`kit_median_error_tt_025C_1v80_constraints_pct`): 17.23% over the 324 setup and hold
 entries of the six cells, and 17.02% over the five cells other than `dfxtp_1`, on which
 the definition was chosen. The kit's setup tables lie near the pass/fail edge, which is no
-candidate here, and `doc/constraint-definition.md` explains the difference.
+candidate here. *Setup and hold definition*, section The definition study, explains the
+difference.
 
 ## Benchmark
 
@@ -188,17 +238,22 @@ each cell and arc class:
 | `edfxtp_1` | 4.0 | 13.2 | 13.4 | 0.05 | 30.6 | 1040 |
 | total | 28.0 | 35.7 | 37.5 | 0.32 | 101.5 | 3338 |
 
-That is within the plan's budget of 110 CPU-minutes for a corner, against 345
-CPU-minutes (4107 transients) at commit d090365. The constraint searches went from 19150
-to 4393 CPU-s: each transient now simulates the cell's own edges and no more (see the
-testbench in `doc/constraint-definition.md`), one nominal runs for each clock row instead
-of each point, and seeded brackets are narrower. The asynchronous arcs are not built yet
+That is within the budget of 110 CPU-minutes for a corner (*WOTAU: the plan*, section
+15). `wotau characterise --corner tt_025C_1v80` at commit d090365 took 345 CPU-minutes
+(4107 transients), and `reports/flow-check/benchmark.md` as committed at 0be9f6a holds its
+table. The constraint searches went from 19150 to 4393 CPU-s. Each transient now
+simulates the cell's own edges and no more (*Setup and hold definition*, section The
+testbench), one nominal runs for each clock row instead of each point, and seeded brackets
+are narrower. The asynchronous arcs are not built yet
 and must fit in the 8.5 CPU-minutes that are left. `reports/flow-check/benchmark.md`
 holds the command's own table of every job.
 
 Every setup and hold was written again by this run. Against the tables of commit
-5b23443 the median move is 0.14 ps and the largest 1.55 ps (`reports/constraint-rewrite/`,
-which names the cause of each move beyond 0.5 ps).
+5b23443, `python3 scripts/constraint_diff.py
+5b23443:lib/wotau_sky130_fd_sc_hd__tt_025C_1v80.lib
+lib/wotau_sky130_fd_sc_hd__tt_025C_1v80.lib` at commit 12981d1 found a median move of
+0.14 ps and a largest move of 1.55 ps (`reports/constraint-rewrite/diff.md`).
+`reports/constraint-rewrite/README.md` names the cause of each move beyond 0.5 ps.
 
 ## Sign-off and CI
 
@@ -208,12 +263,15 @@ faults. `signoff/wotau.limits.toml` is the locked specification and must stay eq
 its source. `.ci/run` installs the Python packages, checks the tools, runs the tests,
 rebuilds the `dfxtp_1` sample into `build/rebuilt/`, runs signoff, prints
 `signoff/pending`, and fails unless the verdict is `SIGNOFF PASS` or `SIGNOFF OPEN`, or if
-a pending row names an accuracy gate.
+a pending row names an accuracy gate. `build/rebuilt/` is what CI rebuilds from ngspice,
+and `lib/rebuilt/` is the committed sample that signoff's `rebuilt` check compares it
+with.
 
 On a clean clone of commit a3c756f, with a copy of the shared folder beside it, an empty
 `HOME` and `taskset -c 0,1` (two cores), `.ci/run` passed in 1030 s (17 minutes), within
-the plan's 45 minutes: 365 tests in 346 s, the rebuilt sample in 432 CPU-s, and signoff
-ending `SIGNOFF PASS wotau: 7 passed; not applicable: spec, goals`, its faults in 419 s.
+the 45 minutes that *WOTAU: the plan* (section 15) allows on two cores. The tests took
+346 s (365 tests), the rebuilt sample 432 CPU-s and the faults 419 s, and signoff ended
+`SIGNOFF PASS wotau: 7 passed; not applicable: spec, goals`.
 
 The faults under `tests/faults/` are deliberate test bugs, each planted by signoff in a
 copy of the project, whose build remakes only what the patch touches. Four must make
@@ -253,7 +311,7 @@ bound.
 | `wotau/` | the package: `kit.py`, `corner.py`, `extract.py`, `ngspice.py`, `nldm.py`, `stimulus.py`, `constraint.py`, `capacitance.py`, `liberty.py`, `characterise.py`, `table.py`, `compare.py`, `cli.py` |
 | `decks/` | ngspice deck templates and Magic's extraction script |
 | `netlists/` | the extracted RC netlists, one a cell |
-| `lib/` | the written Liberty; `lib/rebuilt/` is the sample that CI rebuilds |
+| `lib/` | the written Liberty, and in `lib/rebuilt/` the committed sample that CI compares with its rebuild in `build/rebuilt/` |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `doc/` | the user guide, the setup and hold definition and the review table |
 | `reports/` | short reports of studies and the flow check, each with the command and commit that made it |
