@@ -46,17 +46,18 @@ level is read at the start of the measured edge, and a run in which Q does not h
 stored level there fails with no value. The largest time step is 2 ps for every point.
 
 A value depends a little on the cell's recent past. Each row below searches one point
-again with one deck time changed (`scripts/constraint_point.py`, at `tt_025C_1v80`); the
-runs and their commands are in `reports/constraint-rewrite/`.
+again at `tt_025C_1v80` with one deck time changed, by `scripts/constraint_point.py`. Each
+report named in the last column is under `reports/constraint-rewrite/` and gives the
+command and the commit it ran at.
 
-| deck time | point | values |
-|---|---|---|
-| quiet gap 0.1, 0.5, 1, 2 ns | `edfxtp_1` DE setup, DE falling, Q held high, CLK and DE 10 ps | 189.81, 190.47, 190.57, 190.66 ps |
-| clock high 0.5, 1, 2, 4, 8 ns | `dfxtp_1` D setup, D falling, CLK and D 10 ps | 118.19, 118.37, 118.53, 118.67, 118.79 ps |
-| clock high 1, 8 ns | `dfbbp_1` D setup, D falling, CLK and D 1.5 ns | 562.09, 563.36 ps |
-| clock high 1, 8 ns | `dfrtp_2` D hold, D falling, CLK 10 ps, D 1.5 ns | -484.96, -480.70 ps |
-| pins moved while the clock is high, or after it falls | `dfrtp_2` D hold, D falling, CLK 1.5 ns, D 0.5 ns | -83.07, -83.98 ps |
-| largest step a twentieth of the faster ramp (0.83 ps), or 2 ps | `dfxtp_1` D setup, D falling, CLK and D 10 ps | 118.30, 118.37 ps |
+| deck time | point | values | report |
+|---|---|---|---|
+| quiet gap 0.1, 0.5, 1, 2 ns | `edfxtp_1` DE setup, DE falling, Q held high, CLK and DE 10 ps | 189.81, 190.47, 190.57, 190.66 ps | `gap-edfxtp_1-de-setup-fall.md` |
+| clock high 0.5, 1, 2, 4, 8 ns | `dfxtp_1` D setup, D falling, CLK and D 10 ps | 118.19, 118.37, 118.53, 118.67, 118.79 ps | `high-dfxtp_1-d-setup-fall.md` |
+| clock high 1, 8 ns | `dfbbp_1` D setup, D falling, CLK and D 1.5 ns | 562.09, 563.36 ps | `high-dfbbp_1-d-setup-fall.md` |
+| clock high 1, 8 ns | `dfrtp_2` D hold, D falling, CLK 10 ps, D 1.5 ns | -484.96, -480.70 ps | `high-dfrtp_2-d-hold-fall.md` |
+| pins moved while the clock is high, or after it falls | `dfrtp_2` D hold, D falling, CLK 1.5 ns, D 0.5 ns | -83.07, -83.98 ps | `move-dfrtp_2-d-hold-fall.md` |
+| largest step a twentieth of the faster ramp (0.83 ps), or 2 ps | `dfxtp_1` D setup, D falling, CLK and D 10 ps | 118.30, 118.37 ps | `step-dfxtp_1-d-setup-fall.md` |
 
 A quiet gap of 0.1 ns left the master too little time to forget its last move, so the
 deck waits 1 ns. The clock's high time has no end point: the setup kept growing by about
@@ -82,6 +83,9 @@ the cell working was chosen.
 | 5% | 31.2% | 18.3% | setup and hold work |
 | 10% | **19.0%** | **14.8%** | setup and hold work |
 | pass/fail, the window's edge (not a candidate) | 9.6% | 29.3% | not run |
+
+The study's report gives the medians of the four candidates. The pass/fail medians are
+taken from the pass/fail and kit rows of the same report, by the same median.
 
 The choice is 10% for setup and 10% for hold. This is also the push-out that the kit's
 timing groups name in `violation_delay_degrade_pct`, although its setup tables lie near
@@ -133,9 +137,7 @@ time near the limit.
 
 Each bracket of a seeded point reaches half of its seed's move to either side, plus 10 ps
 along the first row and column and 4 ps and 3% of the row above's step at inner points.
-The seed slopes were read off the six cells' tables at `tt_025C_1v80`, where the first
-steps of a row lay between 0.10 and 0.27 ps a ps and those of a column between -0.15 and
--0.07.
+The seed slopes were read off the six cells' tables at `tt_025C_1v80`.
 
 All points of a table run in one interactive ngspice process. Each row of the table
 first runs the nominal CK-to-Q at its fastest D transition, which is not counted as an
@@ -153,18 +155,20 @@ evaluations apart from the median of the other eight:
 | hold, D rising | 11 first, median 8 (max 10) | 84 | 280 |
 | hold, D falling | 8 first, median 7 (max 8) | 72 | 244 |
 
-In the whole study, the 18 tables that completed (14 candidate tables and the 4 pass/fail
+In the whole study, the 16 tables that completed (12 candidate tables and the 4 pass/fail
 searches, which bisect with up to 16 evaluations a point) ran 1458 transients, 5043 CPU-s,
 one process each. The four 1% and 2% setup processes are not counted there, because their
 tables were not written (the D-falling ones stopped at the missed point).
 
-In that study seeded points took a median of 7 to 10 evaluations against the budget's 7,
-because the brackets along the first row and column had to be wide enough for the large
-moves between the 10 ps and 1.5 ns transitions. With the seed slopes, the narrower inner
-brackets and one nominal a row, `wotau characterise --corner tt_025C_1v80 --jobs 6 --out
-build/full2` at commit 1077aee ran the four tables of `dfxtp_1` in 255 transients and
-252 CPU-s, about 7 evaluations a point; across the six cells a push-out table took 6 to
-8 evaluations a point, and a DE table, whose glitch-bound case bisects, about 10.
+In that study seeded points took a median of 7 to 10 evaluations, against the 7 that
+the budget assumes (*WOTAU: the plan*, section 15), because the brackets along the first
+row and column had to be wide enough for the large moves between the 10 ps and 1.5 ns
+transitions. With the seed slopes, the narrower inner brackets and one nominal a row,
+`wotau characterise --corner tt_025C_1v80 --jobs 6 --out build/full2` at commit 1077aee
+ran the four tables of `dfxtp_1` in 255 transients and 252 CPU-s
+(`reports/flow-check/benchmark.md`). Less one nominal a row, that is about 7 evaluations
+a point. Counted the same way, a push-out table of the six cells took 6.3 to 7.6
+evaluations a point, and the DE tables, whose glitch-bound cases bisect, 9.4 and 9.9.
 
 ## The own check
 
@@ -179,15 +183,22 @@ smaller value. You can run the same check on any written Liberty:
 
     wotau check-constraints --corner tt_025C_1v80
 
+The check runs the nominal where the table took it, at the row's fastest D transition.
 The whole test suite, `python3 -m pytest -v -s -p no:cacheprovider` at commit 12981d1,
-ran this check and passed all 36 written tables of the six cells (44 cases). The check runs the nominal where the table
-took it, at the row's fastest D transition.
+ran this check and passed all 36 written tables of the six cells (44 cases).
 
-The check catches a value at the window's edge, a value a factor of 2 off (the test plants
-a doubled setup table) and a swapped edge. It cannot see a value at most 0.1 ps to the
-unsafe side, such as the unsafe end of the last bracket, because that stays within the
-1 ps margin. `tests/test_constraint.py` catches that case on a synthetic push-out curve,
-and signoff plants it as the fault `constraint_unsafe_end`.
+The check catches a setup written at the pass/fail edge. The test plants the pass/fail
+setup tables of `dfxtp_1` from the definition study in place of the written ones, and
+both tables must fail because CK-to-Q at the value is beyond the bound. `python3 -m
+pytest -s -p no:cacheprovider tests/test_constraint_check.py -k pass_fail` at commit
+b3b8ce8 printed CK-to-Q 703.65 ps at the planted 83.00 ps (D rising, bound 444.08 ps),
+and no stored value 1 ps later. The study ran the earlier deck, so the planted values
+show that its edge still lies within 1 ps of today's at the middle point of both tables.
+The check also catches a value a factor of 2 off (the test plants a doubled setup table)
+and a swapped edge. It cannot see a value at most 0.1 ps to the unsafe side, such as the
+unsafe end of the last bracket, because that stays within the 1 ps margin.
+`tests/test_constraint.py` catches that case on a synthetic push-out curve, and signoff
+plants it as the fault `constraint_unsafe_end`.
 
 ## Stimulus from the cell's function
 
@@ -243,14 +254,13 @@ from the clock edge than the first bracket reaches. A point whose bracket reache
 deck's range without holding the root still fails with no value.
 
 With the moves in place the first bracket is narrow. The study of the definition and
-the first six-cell run (commit 428d3cf) used a first bracket from half a nominal below
-zero to a whole one above it. On `dfbbp_1`, whose nominal CK-to-Q at the first point is
-500 ps, that bracket was 770 ps wide, and the first point of the hold table (D falling)
-ran out of its 12 evaluations 0.01 ps from the root. A probe of the first point of all
-44 searches of the six cells with each bracket gave values within 0.05 ps of each other;
-the narrow one held or moved every root, took at most 11 evaluations for a push-out and
-16 for a glitch bound, and found that hold at -110.58 ps in 9. The whole run with it
-(commit d090365) wrote every table of the six cells.
+the first six-cell run (`wotau characterise --corner tt_025C_1v80` at commit 428d3cf) used
+a first bracket from half a nominal below zero to a whole one above it. In that run the
+hold table of D on `dfbbp_1` missed at its first point (D falling), where the search ran
+out of its 12 evaluations next to the root, and the Liberty committed from the run
+(b16b8ab) has no hold group on that pin. `signoff/pending` as committed at 91170fb records
+the miss. The same command at commit d090365, with the narrow bracket, wrote every table
+of the six cells, and that hold at -110.58 ps (the Liberty as committed at 1226528).
 
 ## The constraints median
 
@@ -258,9 +268,14 @@ signoff records `kit_median_error_tt_025C_1v80_constraints_pct` at every run, wi
 bound. `signoff run signoff/wotau.toml` at commit ba3adc9, with `dfxtp_1` alone in `lib/`,
 gave 18.455% over its 36 setup and hold entries. At commit 1226528, with the six cells
 written by `wotau characterise --corner tt_025C_1v80` at commit d090365, it gave 17.39%
-over 324 entries. `signoff run signoff/wotau.toml` at commit 8a0b28c, on the tables that
-the shorter deck wrote at commit 1077aee, gave 17.23% over the same 324 entries, and
-17.02% over the five cells that did not choose the definition (`reports/flow-check/`).
+over 324 entries (`reports/flow-check/summary.md` as committed at 0be9f6a).
+`signoff run signoff/wotau.toml` at commit 8a0b28c, on the tables that the shorter deck
+wrote at commit 1077aee, gave 17.23% over the same 324 entries, and `wotau compare`
+gave 17.02% over the five cells that did not choose the definition
+(`reports/flow-check/summary.md`). The cell medians below come from `wotau compare` at
+commit 4f97a90 (d090365's tables, the report as committed at 0be9f6a) and at commit
+86de5ed (1077aee's tables, the report as it stands). Each report gives its whole command
+in its first line.
 
 | cell | pins | setup and hold median, d090365 | 1077aee |
 |---|---|---|---|
@@ -272,6 +287,7 @@ the shorter deck wrote at commit 1077aee, gave 17.23% over the same 324 entries,
 | `edfxtp_1` | D, DE | 16.85% | 16.71% |
 
 At commit d090365 the 36 constraint tables took 44 searches, one process each, with 3758
-transients and 19150 CPU-s (319 CPU-minutes); at commit 1077aee they took 2989
-transients and 4393 CPU-s (73 CPU-minutes). A select pin's table costs twice as much,
-since both cases are searched.
+transients and 19150 CPU-s (319 CPU-minutes). At commit 1077aee they took 2989
+transients and 4393 CPU-s (73 CPU-minutes). Both are the sums over the constraint jobs of
+`reports/flow-check/benchmark.md`, as committed at 0be9f6a and as it stands. A select
+pin's table costs twice as much, since both cases are searched.
