@@ -4,10 +4,10 @@ Design review table
 Each row is a failing case that a review of the design found, with its severity, the
 fix, and the test or run that covers it. Where the part is not built yet, the row names
 the issue that builds it, and ``signoff/pending`` carries a row for it. The findings come
-from the design review of the plan (R1 to R12), the review of the changed plan (D1 to
-D5), the cases filed with the issues (C1 to C4, the four cases of issue 6), and the
-third review after the flow check landed (E1 to E9; the rows of E4, E5, E7 and E8 are
-here, the others come with the extraction issue).
+from *Design review of the plan*: its first table (R1 to R12), section Cases filed with
+the issues (C1 to C4, the four cases of issue 6), section Review of the changed plan (D1
+to D5) and section Third review (E1 to E9). The rows of E4, E5, E7 and E8 are here, and
+the others come with the extraction issue.
 
 Severity: *high* means a wrong figure reaches a signed-off result with no error;
 *medium* means a run fails, stalls or costs far more than its budget; *low* means a
@@ -31,7 +31,7 @@ report or a cost is off but no figure is wrong.
      - Bisecting 459 constraint points a corner costs six times the budget.
      - medium
      - Brent's method on the CK-to-Q push-out, seeded by the neighbouring point, at most 12 evaluations, one ngspice process a table.
-     - ``tests/test_constraint.py`` (the search on a synthetic push-out curve, the evaluation limit and the bracket check); the evaluation counts of every table are in ``reports/constraint-study/``.
+     - ``tests/test_constraint.py`` (the search on a synthetic push-out curve, the evaluation limit and the bracket check). ``reports/constraint-study/`` holds the evaluations a point of the 16 tables that the definition study wrote for ``dfxtp_1`` alone (``python3 scripts/constraint_study.py`` at commit 82611b0, with the earlier deck and first bracket). A push-out point took at most 12 evaluations there, the first point of the 1% hold table (D rising), and a point of the four chosen tables at most 11. The 1% and 2% setup tables missed and have no counts. The folder holds no counts of the other five cells, whose transients a table are in ``reports/flow-check/benchmark.md``.
    * - R3
      - The balance bisection chases a precision that doubles cannot hold, over long runs.
      - medium
@@ -71,7 +71,7 @@ report or a cost is off but no figure is wrong.
      - One missed cell at one corner blocked CI.
      - medium
      - A cell whose CK-to-Q or capacitance run fails is left out of that corner's Liberty and listed as ``wotau:liberty:CELL/CORNER/present``; an arc that misses alone is left out alone.
-     - ``tests/test_characterise.py`` (a failed run leaves the cell out and names it). In the first run of the six cells (commit 428d3cf), the hold table of D on ``dfbbp_1`` missed and was left out alone, with the rest of the cell written.
+     - ``tests/test_characterise.py`` (a failed run leaves the cell out and names it). In the first run of the six cells (``wotau characterise --corner tt_025C_1v80`` at commit 428d3cf), the hold table of D on ``dfbbp_1`` missed and was left out alone, with the rest of the cell written (the Liberty as committed at b16b8ab).
    * - R11
      - The check T0 <= T_w rejected correct fits.
      - medium
@@ -111,7 +111,7 @@ report or a cost is off but no figure is wrong.
      - A pass/fail setup sits at the edge of the metastable window, so data meeting it with zero slack launches far later than the CK-to-Q table says, and STA passes a failing path.
      - high
      - Pass/fail is no candidate; setup and hold are chosen among CK-to-Q push-outs of 1 to 10%, and CI runs the cell at each written value.
-     - ``tests/test_constraint_check.py`` runs each written table at its middle point in ngspice; ``doc/constraint-definition.md`` gives the pass/fail values beside the chosen ones.
+     - ``tests/test_constraint_check.py`` runs each written table at its middle point in ngspice, and fails the pass/fail setup tables of ``dfxtp_1`` planted in place of the written ones. ``reports/constraint-study/`` gives the pass/fail values beside the candidates', and *Setup and hold definition*, section The definition study, their medians against the kit.
    * - C2
      - For one data edge, Q may follow the hovering master early, so the side that the plan fitted stops growing.
      - high
@@ -128,15 +128,15 @@ report or a cost is off but no figure is wrong.
      - ln MTBF sums t_i/tau_i with each stage's own tau, T0 of the first flip-flop; a mixed-cell chain among the hand-calculated cases.
      - Not built yet; ``review:C4``.
    * - E4
-     - Fault builds rebuilt whole cells: a writer fault acts only on measured tables, yet its build characterised a whole cell again (1,200 to 2,800 CPU-s), and a header fault would have needed the whole corner.
+     - Fault builds rebuilt whole cells: a writer fault acts only on measured tables, yet its build characterised a whole cell again, and a header fault would have needed the whole corner. The writer faults were on ``dfxtp_1`` and ``dfbbp_1``, which took 1269 and 2775 CPU-s in ``wotau characterise --corner tt_025C_1v80`` at commit d090365 (``reports/flow-check/benchmark.md`` as committed at 0be9f6a).
      - medium
      - ``wotau liberty --corner C`` writes the corner's Liberty again from the committed figures with no ngspice, and builds the writer faults; ``wotau characterise --update --tables ckq|constraint|capacitance`` rebuilds only those tables of one cell, and builds the measurement fault (10-90% transition). The tau fit and T0 faults come with ``--refit`` in the metastability issue.
-     - ``tests/test_liberty.py`` (the committed Liberty written again is the same file but for its first line; a missing and garbled files fail) and ``tests/test_characterise.py`` (each kind runs only its own jobs and keeps every other table byte for byte); signoff's ``faults`` in CI, whose builds are listed in the README.
+     - ``tests/test_liberty.py`` (the committed Liberty written again is the same file but for its first line; a missing and garbled files fail) and ``tests/test_characterise.py`` (each kind runs only its own jobs and keeps every other table byte for byte); signoff's ``faults`` in CI, whose builds are listed in *WOTAU*, section Sign-off and CI.
    * - E5
-     - The corner cost three times its budget (345 CPU-minutes for the clocked arcs at ``tt_025C_1v80``), because every constraint evaluation simulated a clock period sized for the largest CK-to-Q load and an extra edge, at a step tied to the fastest ramp.
+     - The corner cost three times its budget (345 CPU-minutes for the clocked arcs at ``tt_025C_1v80`` at commit d090365, in the same report), because every constraint evaluation simulated a clock period sized for the largest CK-to-Q load and an extra edge, at a step tied to the fastest ramp.
      - medium
      - The constraint deck is sized to its own edges: a storing pulse of 1 ns, the pins moved as data launched by it, a 1 ns quiet gap, the run ended 1 ns after the last input move, a 2 ps step, one nominal a clock row, and seeded brackets that double when they miss.
-     - ``wotau characterise --corner tt_025C_1v80`` at commit 1077aee: 101.5 CPU-minutes for the six cells (README, Benchmark); ``reports/constraint-rewrite/`` compares every setup and hold with the earlier tables and names the cause of each move beyond 0.5 ps; the clean-clone CI time under ``taskset -c 0,1`` is in the README.
+     - ``wotau characterise --corner tt_025C_1v80 --jobs 6 --out build/full2`` at commit 1077aee: 101.5 CPU-minutes for the six cells (*WOTAU*, section Benchmark, and ``reports/flow-check/benchmark.md``); ``reports/constraint-rewrite/`` compares every setup and hold with the earlier tables and names the cause of each move beyond 0.5 ps; the clean-clone CI time under ``taskset -c 0,1`` is in *WOTAU*, section Sign-off and CI.
    * - E7
      - Two runs of one checkout at one corner shared run folders and wrote into each other's decks and logs.
      - medium
@@ -159,26 +159,26 @@ Faults found while building the flow
      - Case
      - Status
    * - extraction:port-capacitance
-     - Magic 8.3.629 with ``extresist`` and ``ext2spice extresist on`` gives the port nets more capacitance than a lumped extraction (Q +54%, D +26%, CLK +22%) and moves internal coupling to VNB. signoff's own extraction of ``dfxtp_1`` gives the same netlist, so the tables agree with signoff's benches either way.
+     - Magic 8.3.629 with ``extresist`` and ``ext2spice extresist on`` gives the port nets more capacitance than a lumped extraction and moves internal coupling to VNB. signoff's own extraction of ``dfxtp_1`` gives the same netlist, so the tables agree with signoff's benches either way.
      - Open and listed in ``signoff/pending``; the cause is not settled.
    * - CK-to-Q time step
-     - With a 20 ps largest step, ``meas`` interpolated across so few points that the 20-80% output transition came out up to 13% long (slew 0.65 ns, load 1.3 fF: 43.6 ps against 38.4 ps at a 0.2 ps step), and the kit's 7 x 7 grid seemed too coarse to interpolate.
-     - Fixed: the largest step is 2 ps. ``tests/test_nldm.py`` compares one point with a 0.2 ps run, and ``reports/index-study/`` shows the kit grid within a third of the arcs bound.
+     - With a 20 ps largest step, ``meas`` interpolated across so few points that the 20-80% output transition came out long, and the kit's 7 x 7 grid seemed too coarse to interpolate.
+     - Fixed: the largest step is 2 ps. ``tests/test_nldm.py`` compares one point with a 0.2 ps run, and ``reports/index-study/`` (``python3 scripts/index_study.py`` at commit deb8caf) shows the kit grid within a third of the arcs bound.
    * - constraint search budget
-     - With a first bracket spanning the deck's whole range (about 1 ns either side), the first point of the 1% hold table (D rising) took 13 evaluations and failed. CK-to-Q there wanders by up to 0.6% on the safe side, so Brent's interpolation helps little until the bracket is small.
-     - Fixed: the first bracket is scaled by the nominal CK-to-Q (now a quarter of it below zero to half above, with bracket moves where that misses), and the seeds follow the neighbouring points (``doc/constraint-definition.md``). The chosen tables of the study took at most 11 evaluations a point (``reports/constraint-study/``).
+     - With a first bracket spanning the deck's whole range, the first point of the 1% hold table (D rising) ran out of its evaluations and failed. CK-to-Q there wanders a little on the safe side, so Brent's interpolation helps little until the bracket is small.
+     - Fixed: the first bracket is scaled by the nominal CK-to-Q (now a quarter of it below zero to half above, with bracket moves where that misses), and the seeds follow the neighbouring points (*Setup and hold definition*, section The search). The chosen tables of the study took at most 11 evaluations a point (``reports/constraint-study/``, ``python3 scripts/constraint_study.py`` at commit 82611b0).
    * - small push-outs at slow clocks
-     - With a 1.5 ns clock transition, CK-to-Q stays 2.2 to 2.3% above its far-data value over 175 ps of setup, so a 1% or 2% setup lies hundreds of picoseconds from the window on a near-flat curve, and the seeded bracket missed it.
+     - With a 1.5 ns clock transition, CK-to-Q stays 2.2 to 2.3% above its far-data value from 0 to 175 ps of setup (``reports/constraint-study/scan-setup-fall-clk1500-d10.md``, ``python3 scripts/constraint_scan.py`` at commit ba3adc9), so a 1% or 2% setup lies hundreds of picoseconds from the window on a near-flat curve, and the seeded bracket missed it.
      - Recorded in the definition study: the 1% and 2% setup tables missed and were not scored. The chosen 10% is not affected.
    * - failed measure read as a node
      - In a probe deck, a ``meas`` named ``q`` failed and ``$&q`` then printed the waveform of node Q, which a reader could have taken as the measure.
      - Fixed: each evaluation's measures have their own names and are read from the ``meas`` line itself; a measure that may fail is named to the session, and any other error fails the run (``tests/test_session.py``).
    * - select-pin windows beyond the first bracket
-     - On ``edfxtp_1`` the first point of the DE hold tables lies beyond the first bracket (DE falling at -184 ps still met the push-out), because DE's window sits further from the clock edge than a nominal CK-to-Q.
-     - Fixed: an end that fails its check moves the bracket out by its width, up to the deck's range (``doc/constraint-definition.md``). ``tests/test_constraint.py`` covers both ends and the range.
+     - On ``edfxtp_1`` the first point of the DE hold tables lies beyond the first bracket, because DE's window sits further from the clock edge than a nominal CK-to-Q.
+     - Fixed: an end that fails its check moves the bracket out, up to the deck's range (*Setup and hold definition*, section Moving a bracket). ``tests/test_constraint.py`` covers both ends and the range.
    * - glitch-bound search on a step
      - Q's excursion steps from millivolts to the full swing within a fraction of a picosecond, so the glitch-bound search is a bisection, and the first point of DE's setup (DE falling) ran out of 12 evaluations.
-     - Fixed: a glitch-bound search has 18 evaluations; the first points took 14 to 16 in a probe at commit 428d3cf.
+     - Fixed: a glitch-bound search has 18 evaluations.
    * - own check of a table with two cases
      - A select pin's table is the greater of its two cases, so 1 ps past the value the other case can still meet its criterion, and a check of each case alone would fail a correct table.
      - Fixed: a table passes when every case meets its criterion at the value and one misses it 1 ps past (``tests/test_constraint.py``, both orders).
@@ -186,14 +186,14 @@ Faults found while building the flow
      - With six cells listed, a fault whose build characterised one cell would have left the others out of the copy's Liberty, and signoff could count their absence as the catch.
      - Fixed: ``wotau characterise --update`` keeps the other cells of the existing file as they stand, and ``wotau liberty`` writes all six again from their committed figures; every fault build uses one of the two (``tests/test_liberty.py``).
    * - Brent from one side
-     - At CLK 10 ps and D 10 ps (D falling) on ``dfbbp_1`` the hold search approached the root from the met side in ever smaller steps and ran out of its 12 evaluations 0.01 ps from the root.
-     - Fixed: the first bracket is half as wide (a quarter of the nominal CK-to-Q below zero to half above), and bracket moves cover roots outside it. The point took 9 evaluations in a probe, and the run at commit d090365 wrote the table (``doc/constraint-definition.md``, Moving a bracket).
+     - At CLK 10 ps and D 10 ps (D falling) on ``dfbbp_1`` the hold search of the run at commit 428d3cf approached the root from the met side in ever smaller steps and ran out of its 12 evaluations next to the root (``signoff/pending`` as committed at 91170fb).
+     - Fixed: the first bracket is half as wide (a quarter of the nominal CK-to-Q below zero to half above), and bracket moves cover roots outside it. ``wotau characterise --corner tt_025C_1v80`` at commit d090365 wrote the table (*Setup and hold definition*, section Moving a bracket).
    * - cost of a corner
-     - The clocked arcs of the six cells took 345 CPU-minutes at ``tt_025C_1v80``, three times the plan's budget for the whole corner.
-     - Fixed (E5): 101.5 CPU-minutes at commit 1077aee. The asynchronous arcs are not built yet and must fit in what is left of the 110.
+     - The clocked arcs of the six cells took 345 CPU-minutes at ``tt_025C_1v80`` at commit d090365 (``reports/flow-check/benchmark.md`` as committed at 0be9f6a), three times the budget for the whole corner (*WOTAU: the plan*, section 15).
+     - Fixed (E5): 101.5 CPU-minutes at commit 1077aee (``reports/flow-check/benchmark.md``). The asynchronous arcs are not built yet and must fit in what is left of the 110.
    * - memory of the constraint deck
-     - A setup or hold depends on the cell's recent past. With a quiet gap of 0.1 ns before the constrained transition, the DE glitch bound of ``edfxtp_1`` (DE falling, CLK and DE 10 ps) came out at 189.81 ps, against 190.57 ps with 1 ns and 190.66 ps with 2 ns.
-     - Fixed in part: a 1 ns quiet gap, and the pins move with their own ramp. Open and listed in ``signoff/pending`` (``constraint:memory``) for the clock's high time. What remains is stated in ``doc/constraint-definition.md`` (The testbench) and measured in ``reports/constraint-rewrite/``: against the earlier deck the tables moved by 1.55 ps at most, and the point studies found the clock's high time worth up to 4.3 ps on a hold with a slow D ramp.
+     - A setup or hold depends on the cell's recent past. With a quiet gap of 0.1 ns before the constrained transition, the DE glitch bound of ``edfxtp_1`` (DE falling, CLK and DE 10 ps) came out at 189.81 ps, against 190.57 ps with 1 ns and 190.66 ps with 2 ns (``reports/constraint-rewrite/gap-edfxtp_1-de-setup-fall.md``, ``scripts/constraint_point.py`` at commit ae24f74).
+     - Fixed in part: a 1 ns quiet gap, and the pins move with their own ramp. Open and listed in ``signoff/pending`` (``constraint:memory``) for the clock's high time. What remains is stated in *Setup and hold definition*, section The testbench, and measured in ``reports/constraint-rewrite/``. Against the earlier deck the tables moved by 1.55 ps at most (``diff.md``, ``scripts/constraint_diff.py`` at commit 12981d1), and the clock's high time was worth 4.3 ps on a hold with a slow D ramp (``high-dfrtp_2-d-hold-fall.md``, ``scripts/constraint_point.py`` at commit 8bae0c1), the largest effect that the point studies found.
    * - undecided glitch read as an error
      - A first form of the shorter deck failed a glitch-bound point whose Q still hovered at mid-rail at the end of the run (``edfxtp_1``, DE hold, DE rising), although a hovering Q already lies outside the 10% bound.
      - Fixed: Q's level at the end is part of the excursion, so a hovering Q counts as a miss of the bound (``tests/test_constraint_bench.py``).
