@@ -152,7 +152,7 @@ before the clock, or rising after it), Q must instead stay within 10% of the swi
 other inputs take the levels that the kit's function implies: RESET_B and SET_B inactive,
 SCE high while SCD is searched and low for D, DE high for D. SCE and DE are searched for
 both levels that they make the cell store, and the greater value is written. Data that meets the setup with zero slack therefore
-launches at most 10% later than the CK-to-Q table says. ``doc/constraint-definition.md``
+launches at most 10% later than the CK-to-Q table says. *Setup and hold definition*
 gives the definition, the study that chose it, how each point is searched, and what the
 own check of the written tables catches. To run that check on a Liberty you have written:
 
@@ -212,10 +212,11 @@ median error against the kit's tables, are never listed there. They fail the run
 missed.
 
 ``.ci/run`` runs the tests, rebuilds the ``dfxtp_1`` sample into ``build/rebuilt/``, runs
-``signoff`` and prints the pending list. It needs no files in your home folder.
+``signoff``, whose ``rebuilt`` check compares that sample with the committed
+``lib/rebuilt/``, and prints the pending list. It needs no files in your home folder.
 
 Reviewing the design
 --------------------
 
-``doc/design_review.rst`` lists each case found by the reviews of the design, its
+The *Design review table* lists each case found by the reviews of the design, its
 severity, its fix and the test or run that covers it.
