@@ -98,8 +98,8 @@ On the two-flop synchroniser of `examples/sync2.v`, Yosys 0.69 at commit b3b8ce8
             2   sky130_fd_sc_hd__dfxtp_1
 
 OpenSTA reads structural Verilog, so it times the netlist that Yosys wrote, not the RTL.
-Put the Liberty, the netlist and a clock in a script, for example `build/sync2_sta.tcl`. `examples/` has no SDC yet, so the
-script makes the clock itself:
+Put the Liberty, the netlist and a clock in a script, for example `build/sync2_sta.tcl`.
+`examples/` has no SDC yet, so the script makes the clock itself:
 
     read_liberty lib/wotau_sky130_fd_sc_hd__tt_025C_1v80.lib
     read_verilog build/sync2_mapped.v
