@@ -3,7 +3,7 @@
 The constraint tables of the six cells at `tt_025C_1v80` were written again by
 `wotau characterise --corner tt_025C_1v80 --jobs 6 --out build/full2` at commit 1077aee,
 whose constraint deck simulates a 1 ns storing pulse, the pins moved while the clock is
-still high, a 1 ns quiet gap and the measured edge (`doc/constraint-definition.md`, The
+still high, a 1 ns quiet gap and the measured edge (*Setup and hold definition*, section The
 testbench). The earlier tables came from commit d090365, whose deck held the clock high
 for 3 to 8 ns (half of a period of 6 ns plus four ramps), moved the pins after the
 clock fell, and ran each point's own nominal.
@@ -39,4 +39,4 @@ does, both were found. The first bracket is drawn for the fastest point.
 
 None of these moves is a fault of either deck. The cell keeps a memory of its recent past
 for several nanoseconds, and each deck fixes one past. The new deck's past is stated in
-`doc/constraint-definition.md`, with the size of the effect.
+*Setup and hold definition*, section The testbench, with the size of the effect.
