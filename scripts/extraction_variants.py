@@ -27,7 +27,12 @@ VARIANTS = {
     "supplies shorted": {"signal": "extracted", "rail": "shorted", "well": "shorted"},
     "no resistors": {"signal": "shorted", "rail": "shorted", "well": "shorted"},
     "rule": extract.RULE,
+    "rule, contacts and diffusion ideal": {"signal": "ideal contacts", "rail": "ideal contacts",
+                                           "well": "shorted"},
 }
+
+#: Classes of no resistance in the ideal-contacts run
+IDEAL_CONTACTS = ("metal", "diffusion contact", "diffusion")
 
 
 def folder_name(variant: str) -> str:
@@ -44,11 +49,25 @@ def write_netlists(variant: str, out: Path, before: str) -> None:
             text = subprocess.run(["git", "show", f"{before}:netlists/{cell}.spice"], cwd=ROOT,
                                   check=True, capture_output=True, text=True).stdout
         else:
-            folders = {"extracted": ROOT / "build" / "extract" / cell,
-                       "ideal metal": ROOT / "build" / "extract" / cell / "ideal-metal"}
+            base = ROOT / "build" / "extract" / cell
+            folders = {"extracted": base, "ideal metal": base / "ideal-metal"}
+            if "ideal contacts" in VARIANTS[variant].values():
+                folders["ideal contacts"] = ideal_contacts_run(cell, base)
             runs, conly = extract.read_runs(cell, folders)
             text = extract._postprocess(runs, conly, cell, version, VARIANTS[variant])
         target.write_text(text)
+
+
+def ideal_contacts_run(cell: str, base: Path) -> Path:
+    """Magic again with metal, licon to diffusion and diffusion of no resistance."""
+    rc, tech = extract.kit_setup(cell)
+    setup = base / "setup-ideal-contacts"
+    if setup.exists():
+        shutil.rmtree(setup)
+    folder = base / "ideal-contacts"
+    mag = extract.kit.mag_dir() / f"{cell}.mag"
+    extract._run_magic(cell, folder, mag, extract.tech_rc(rc, tech, setup, IDEAL_CONTACTS, 0))
+    return folder
 
 
 def characterise(variant: str, out: Path, jobs: int) -> None:

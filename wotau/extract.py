@@ -191,6 +191,8 @@ def _canonical_body(body: list[str]) -> list[str]:
 NETWORKS = {
     "extracted": "Magic's extresist network",
     "ideal metal": "extresist network extracted with metal of no resistance",
+    "ideal contacts": "extresist network extracted with metal, licon to diffusion and diffusion "
+                      "of no resistance",
     "shorted": "one node, no resistor",
 }
 
