@@ -26,13 +26,11 @@ VARIANTS = {
     "whole network": {"signal": "extracted", "rail": "extracted", "well": "extracted"},
     "supplies shorted": {"signal": "extracted", "rail": "shorted", "well": "shorted"},
     "no resistors": {"signal": "shorted", "rail": "shorted", "well": "shorted"},
+    "first rule": {"signal": "extracted", "rail": "ideal metal", "well": "shorted"},
+    "contacts and diffusion ideal everywhere": {"signal": "ideal contacts",
+                                                "rail": "ideal contacts", "well": "shorted"},
     "rule": extract.RULE,
-    "rule, contacts and diffusion ideal": {"signal": "ideal contacts", "rail": "ideal contacts",
-                                           "well": "shorted"},
 }
-
-#: Classes of no resistance in the ideal-contacts run
-IDEAL_CONTACTS = ("metal", "diffusion contact", "diffusion")
 
 
 def folder_name(variant: str) -> str:
@@ -50,24 +48,11 @@ def write_netlists(variant: str, out: Path, before: str) -> None:
                                   check=True, capture_output=True, text=True).stdout
         else:
             base = ROOT / "build" / "extract" / cell
-            folders = {"extracted": base, "ideal metal": base / "ideal-metal"}
-            if "ideal contacts" in VARIANTS[variant].values():
-                folders["ideal contacts"] = ideal_contacts_run(cell, base)
+            folders = {"extracted": base, **{run: base / run.replace(" ", "-")
+                                             for run in extract.IDEAL_RUNS}}
             runs, conly = extract.read_runs(cell, folders)
             text = extract._postprocess(runs, conly, cell, version, VARIANTS[variant])
         target.write_text(text)
-
-
-def ideal_contacts_run(cell: str, base: Path) -> Path:
-    """Magic again with metal, licon to diffusion and diffusion of no resistance."""
-    rc, tech = extract.kit_setup(cell)
-    setup = base / "setup-ideal-contacts"
-    if setup.exists():
-        shutil.rmtree(setup)
-    folder = base / "ideal-contacts"
-    mag = extract.kit.mag_dir() / f"{cell}.mag"
-    extract._run_magic(cell, folder, mag, extract.tech_rc(rc, tech, setup, IDEAL_CONTACTS, 0))
-    return folder
 
 
 def characterise(variant: str, out: Path, jobs: int) -> None:

@@ -200,11 +200,18 @@ NETWORKS = {
 def header_lines(cell: str, magic_version: str, rule=None) -> list[str]:
     """The netlist's first lines: its generator, then how its parts were made."""
     rule = RULE if rule is None else rule
-    return [
+    lines = [
         header_line(cell, magic_version),
         f"* Signal nets: {NETWORKS[rule['signal']]}.",
         f"* VPWR and VGND: {NETWORKS[rule['rail']]}.",
         f"* VPB and VNB: {NETWORKS[rule['well']]}.",
+    ]
+    if "bare" in rule and rule["bare"] != {k: rule[k] for k in ("signal", "rail", "well")}:
+        lines += [
+            "* Nets on which a device whose model has no source or drain resistance has its",
+            f"* source or drain: {NETWORKS[rule['bare']['signal']]}.",
+        ]
+    return lines + [
         "* Capacitors: Magic's C-only extraction, each net's share spread over its subnodes",
         "* by extresist's substrate capacitance, couplings between signal nets kept.",
     ]
@@ -233,12 +240,20 @@ CLASSES = ("diffusion contact", "diffusion", "poly", "local interconnect", "meta
 RAILS = ("VPWR", "VGND")
 WELLS = ("VPB", "VNB")
 
-#: Each net kind and the network the written netlist gives it: Magic's as extracted,
-#: Magic's with metal of no resistance, or one node
-RULE = {"signal": "extracted", "rail": "ideal metal", "well": "shorted"}
+#: Each net kind and the network the written netlist gives it: Magic's as extracted, one
+#: extracted with some classes of no resistance, or one node. "bare" holds the networks of
+#: nets on which a device whose model has no source or drain resistance of its own has
+#: its source or drain.
+RULE = {
+    "signal": "ideal contacts", "rail": "ideal contacts", "well": "shorted",
+    "bare": {"signal": "extracted", "rail": "ideal metal", "well": "shorted"},
+}
 
-#: The resistor classes that the ideal-metal run sets to zero
-IDEAL = ("metal",)
+#: The classes of no resistance in each extra Magic run
+IDEAL_RUNS = {
+    "ideal metal": ("metal",),
+    "ideal contacts": ("metal", "diffusion contact", "diffusion"),
+}
 
 
 def net_kind(net: str) -> str:
@@ -300,6 +315,39 @@ def scaled_tech(text: str, scaled: str, factor: float) -> str:
     if not found:
         raise ExtractError(f"technology file has no resistance of class {scaled}")
     return "".join(lines)
+
+
+# ------------------------------------------------------------------ device models
+
+def _model_text(model: str) -> str:
+    """The kit's model file that defines ``.subckt model``: the continuous models, else
+    the model's own tt file."""
+    combined = _kit_path(kit.combined_dir)
+    for path in (combined / "continuous" / "models_fet.spice",
+                 combined.parent.parent / "libs.ref" / "sky130_fd_pr" / "spice"
+                 / f"{model}__tt.pm3.spice"):
+        if path.is_file() and re.search(rf"^\.subckt\s+{re.escape(model)}\s", path.read_text(), re.M):
+            return path.read_text()
+    raise ExtractError(f"no model file of the kit defines {model}")
+
+
+@functools.lru_cache(maxsize=None)
+def holds_sd_resistance(model: str) -> bool:
+    """Whether the model gives its source and drain a resistance of its own.
+
+    That is the case where the subcircuit's default nrs and nrd are not zero, since the
+    model's sheet resistance rsh then acts over them.
+    """
+    text = _model_text(model)
+    body = text[re.search(rf"^\.subckt\s+{re.escape(model)}\s", text, re.M).start():]
+    head = "\n".join(_logical_lines(body.split("\n.ends", 1)[0])[:3])
+    defaults = {}
+    for name in ("nrd", "nrs"):
+        m = re.search(rf"\b{name}\s*=\s*(\{{[^}}]*\}}|\S+)", head)
+        if not m:
+            raise ExtractError(f"the model {model} gives no default {name}")
+        defaults[name] = m[1].strip("{}' ")
+    return all(value not in ("0", "0.0") for value in defaults.values())
 
 
 # ------------------------------------------------------------------ capacitors
@@ -498,7 +546,12 @@ def rc_netlist(runs: dict[str, tuple[str, str]], conly: str, cell: str,
     ports, body = _subckt_body(runs["extracted"][0], cell, "Magic's netlist")
     nets = {net for pair in caps for net in pair} | set(ports)
     devices, _ = _devices_and_resistors(body)
-    kinds = {net: rule[net_kind(net)] for net in nets}
+
+    # Nets on which a device with no source or drain resistance of its own has one
+    bare = {node_net(terminals[k], nets) for terminals, rest in devices
+            if not holds_sd_resistance(rest[0]) for k in (1, 3)}
+    kinds = {net: (rule["bare"] if net in bare and "bare" in rule else rule)[net_kind(net)]
+             for net in nets}
 
     # Each net's resistors, subnode weights and device terminals from the run its kind names
     resistors, weights = [], {}
@@ -557,7 +610,8 @@ def rc_netlist(runs: dict[str, tuple[str, str]], conly: str, cell: str,
     kept = [(name[a], name[b], ohms) for a, b, ohms in resistors if name[a] != name[b]]
     out += [f"R{i} {a} {b} {ohms:.6g}" for i, (a, b, ohms) in enumerate(kept)]
     out += [f"C {a} {b} {value:.6g}f" for a, b, value in placed]
-    figures = {"caps": caps, "node_nets": node_nets, "placed": placed, "resistors": kept}
+    figures = {"caps": caps, "node_nets": node_nets, "placed": placed, "resistors": kept,
+               "bare": sorted(bare)}
     return out, figures
 
 
@@ -660,16 +714,19 @@ def kit_setup(cell: str) -> tuple[Path, Path]:
 
 
 def extraction_runs(cell: str, run_root: Path, mag: Path) -> dict[str, Path]:
-    """Magic on ``mag`` as the kit sets it up, and again with metal of no resistance."""
+    """Magic on ``mag`` as the kit sets it up, and again for each of IDEAL_RUNS."""
     rc, tech = kit_setup(cell)
     base = Path(run_root) / cell
     _run_magic(cell, base, mag, rc)
-    ideal = base / "ideal-metal"
-    setup = base / "setup-ideal-metal"
-    if setup.exists():
-        shutil.rmtree(setup)
-    _run_magic(cell, ideal, mag, tech_rc(rc, tech, setup, IDEAL, 0))
-    return {"extracted": base, "ideal metal": ideal}
+    folders = {"extracted": base}
+    for run, classes in IDEAL_RUNS.items():
+        slug = run.replace(" ", "-")
+        setup = base / f"setup-{slug}"
+        if setup.exists():
+            shutil.rmtree(setup)
+        folders[run] = base / slug
+        _run_magic(cell, folders[run], mag, tech_rc(rc, tech, setup, classes, 0))
+    return folders
 
 
 def read_runs(cell: str, folders: dict[str, Path]) -> tuple[dict[str, tuple[str, str]], str]:
