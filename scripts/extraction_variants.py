@@ -27,8 +27,9 @@ VARIANTS = {
     "supplies shorted": {"signal": "extracted", "rail": "shorted", "well": "shorted"},
     "no resistors": {"signal": "shorted", "rail": "shorted", "well": "shorted"},
     "first rule": {"signal": "extracted", "rail": "ideal metal", "well": "shorted"},
-    "contacts and diffusion ideal everywhere": {"signal": "ideal contacts",
-                                                "rail": "ideal contacts", "well": "shorted"},
+    "licon, diffusion and metal ideal everywhere": {"signal": "ideal contacts and metal",
+                                                    "rail": "ideal contacts and metal",
+                                                    "well": "shorted"},
     "rule": extract.RULE,
 }
 

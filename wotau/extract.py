@@ -191,8 +191,10 @@ def _canonical_body(body: list[str]) -> list[str]:
 NETWORKS = {
     "extracted": "Magic's extresist network",
     "ideal metal": "extresist network extracted with metal of no resistance",
-    "ideal contacts": "extresist network extracted with metal, licon to diffusion and diffusion "
-                      "of no resistance",
+    "ideal contacts": "extresist network extracted with licon to diffusion and diffusion of "
+                      "no resistance",
+    "ideal contacts and metal": "extresist network extracted with licon to diffusion, "
+                                "diffusion and metal of no resistance",
     "shorted": "one node, no resistor",
 }
 
@@ -245,14 +247,15 @@ WELLS = ("VPB", "VNB")
 #: nets on which a device whose model has no source or drain resistance of its own has
 #: its source or drain.
 RULE = {
-    "signal": "ideal contacts", "rail": "ideal contacts", "well": "shorted",
+    "signal": "ideal contacts", "rail": "ideal contacts and metal", "well": "shorted",
     "bare": {"signal": "extracted", "rail": "ideal metal", "well": "shorted"},
 }
 
 #: The classes of no resistance in each extra Magic run
 IDEAL_RUNS = {
     "ideal metal": ("metal",),
-    "ideal contacts": ("metal", "diffusion contact", "diffusion"),
+    "ideal contacts": ("diffusion contact", "diffusion"),
+    "ideal contacts and metal": ("diffusion contact", "diffusion", "metal"),
 }
 
 

@@ -19,10 +19,11 @@ the netlist that is characterised is the one that is judged.
 | resistor network | `ext2sim labels on`, `ext2sim`, `extresist tolerance 10`, `extresist all` | `<cell>.res.ext` |
 | RC netlist | `ext2spice lvs`, `ext2spice cthresh 0`, `ext2spice extresist on`, `ext2spice -f ngspice` | `<cell>.spice` |
 
-The same deck runs a second time in `build/extract/<cell>/ideal-metal/` with a copy of
-the kit's technology file in which every metal layer has a sheet resistance of zero.
-Both runs give the same devices with the same terminal names, which the extraction
-checks, so each net can take its resistors from either run.
+The same deck runs three times more, each time with a copy of the kit's technology file
+in which some classes of resistor have a resistance of zero: metal alone
+(`build/extract/<cell>/ideal-metal/`), licon to diffusion and diffusion
+(`ideal-contacts/`), and those two with metal (`ideal-contacts-and-metal/`). The runs give the same devices, which the
+extraction checks, so each net can take its resistors from any of them.
 
 Magic runs with address-space randomisation off, and the coupling capacitors of the
 `.ext` file are sorted before `extresist` reads them, so a rerun gives the same netlist
@@ -67,29 +68,51 @@ local interconnect (12.8 ohm a square), the mcon contact (9.3 ohm a cut), metal 
 ohm a square), and the wells (n-well 950 ohm a square, p-well 4.4 kohm a square).
 
 Which of these a placed cell sees is decided class by class below, from the device
-models, the cell's own abstract (its LEF) and the technology file. This rule was
-written before any comparison of a variant with the kit's tables was read, and the
-netlists follow it whichever variant agrees best with the kit.
+models that the characterisation simulates, the cell's own abstract (its LEF) and the
+technology file, and the netlists follow it whichever variant agrees best with the
+kit.
 
 ### The rule
 
 | class | signal nets | VPWR and VGND | VPB and VNB |
 |---|---|---|---|
-| licon to diffusion | kept | kept | none in these cells |
-| diffusion | kept | kept | none in these cells |
+| licon to diffusion | zero, kept on bare nets | zero | none in these cells |
+| diffusion | zero, kept on bare nets | zero | none in these cells |
 | poly and licon to poly | kept | none | none |
 | local interconnect | kept | kept | none |
 | mcon | kept | kept | none |
 | metal | kept | zero (the rail is the pin) | none |
 | n-well and p-well | none | none | one node (the well is the pin) |
 
+A bare net is one on which a device whose model has no source or drain resistance of
+its own (`sky130_fd_pr__special_nfet_01v8`) has its source or drain. Each cell has six
+such nets, the nodes around its four clocked latch devices; every rail is free of them.
+Each net takes its network from the Magic run whose zero classes are the rule's for it:
+signal nets from the ideal-contacts run, rails from the run with licon, diffusion and
+metal of no resistance, bare nets as extracted.
+
+**The models hold the source and drain resistance.** The characterisation simulates the
+kit's continuous models (`libs.tech/combined/continuous/models_fet.spice`).
+`sky130_fd_pr__nfet_01v8` and `sky130_fd_pr__pfet_01v8_hvt` there are subcircuits whose
+defaults are `nrd = nrs = 0.14/w`, described in the file as the distance from the middle
+of the contact to the gate, with a sheet resistance `rsh` of 89.1/w + 443.5 ohm (n) and
+361/w + 1489 ohm (p) a square. The extracted devices carry no `nrd` or `nrs`, so the
+defaults apply. For a 0.42 um pfet that is 783 ohm in its source, about what Magic
+gives from VPWR to the source of such a device (the licon of 585 ohm and the diffusion
+beyond it). Magic's licon and diffusion resistors would count that resistance a second
+time, so they are left out wherever the model holds it.
+`sky130_fd_pr__special_nfet_01v8` comes from the discrete model file
+(`sky130_fd_pr__special_nfet_01v8__tt.pm3.spice`), whose defaults are `nrd = nrs = 0`:
+on its nets Magic's licon and diffusion resistors stay. The other devices on a bare net
+then see theirs twice; that is the rule's known error, listed in `signoff/pending`.
+`wotau.extract.holds_sd_resistance` reads each model's defaults from the kit's files.
+
 **The rails are the pins.** The cell's LEF gives VPWR and VGND as metal 1 rectangles
 across the full width of the cell with `SHAPE ABUTMENT`: the rail abuts the next cell
 along the row and is fed along its length by the power grid, not from the one label
 point that a single-cell extraction starts from. The metal 1 of the rail is therefore
-the port, and VPWR and VGND take their network from the ideal-metal run. The mcon,
-local interconnect, licon and diffusion between the rail and each device stay, because
-every placement of the cell has them.
+the port. The mcon and local interconnect between the rail and each device stay,
+because every placement of the cell has them.
 
 **The wells are the pins.** The LEF gives VPB as the whole n-well of the cell and VNB as
 its p-well rectangles. These cells hold no taps of their own; the wells are tied along
@@ -103,22 +126,24 @@ stays.
 **Poly, local interconnect and metal on signal nets stay.** The models have no gate
 resistance (`rgatemod = 0`), and no device model holds the wiring of the cell.
 
-**Contacts and diffusion are kept as Magic gives them, because the rule cannot be
-settled.** The models (BSIM4, `rdsmod = 0`) carry one series resistance, `rdsw`, in the
-channel current: 66 ohm um for `sky130_fd_pr__nfet_01v8` and 532 ohm um for
-`sky130_fd_pr__pfet_01v8_hvt` at tt. Their extrinsic source and drain resistance is
-`rsh` times `nrs` or `nrd`, and it is zero, because the extracted devices carry no
-`nrs` or `nrd`. So the models add no contact or diffusion resistance of their own.
-Whether the fit that gave `rdsw` was made on test devices whose contacts and diffusion
-it then absorbed cannot be read from the model files, the layout or the technology
-file. If it was, Magic's licon and diffusion resistors count that resistance a second
-time. Until that is known, they stay.
+### How the rule was reached
+
+A first version of this rule (commit 0159083) kept the licon and diffusion resistors of
+every net, as unsettled. It read the source and drain resistance of the models from the
+discrete files under `libs.ref/sky130_fd_pr/spice/`, whose `rsh` is 1 ohm a square and
+whose `nrd` and `nrs` default to zero, and those are not the files that the
+characterisation includes. That version was written before any kit comparison, and its
+netlists were characterised in full (variant "first rule" in
+`reports/extraction/variants.md`). The revision came after those comparisons had been
+read. Its reason is the continuous model file above, which alone settles the question,
+and it would stand whatever the comparison.
 
 ### Variants
 
-Four other netlists of each cell can be built from the same runs, to show what each
-part of the rule moves: the netlist before the C-only capacitors (Magic's RC netlist as
+Other netlists of each cell can be built from the same runs, to show what each part of
+the rule moves: the netlist before the C-only capacitors (Magic's RC netlist as
 `ext2spice` writes it), the C-only capacitors on the whole `extresist` network, the same
-with every resistor of VPWR, VGND, VPB and VNB shorted, and the C-only netlist with no
-resistor at all. `scripts/extraction_variants.py` builds them and measures the CK-to-Q
-tables of all six cells on each.
+with every resistor of VPWR, VGND, VPB and VNB shorted, the C-only netlist with no
+resistor at all, the first rule, and licon, diffusion and metal of no resistance on
+every net. `scripts/extraction_variants.py` builds them and measures the
+CK-to-Q tables of all six cells on each.
