@@ -228,7 +228,7 @@ def test_capacitance_check_bound_just_inside_and_just_past():
 def test_a_net_missing_from_the_c_only_netlist_fails():
     runs, conly = pair_inputs()
     without_b = "\n".join(line for line in conly.splitlines() if "B#" not in line)
-    with pytest.raises(ExtractError, match="B.t0 belongs to no net of the C-only extraction"):
+    with pytest.raises(ExtractError, match="node B.t[01] belongs to no net of the C-only extraction"):
         extract.rc_netlist(runs, without_b, "pair", PAIR_RULE)
 
 
@@ -250,3 +250,31 @@ def test_capacitor_order_and_terminal_order_do_not_change_the_netlist():
     one = extract._canonical_body(extract.rc_netlist(runs, conly, "pair", PAIR_RULE)[0])
     two = extract._canonical_body(extract.rc_netlist(runs, shuffled, "pair", PAIR_RULE)[0])
     assert one == two
+
+
+# ------------------------------------------------------------ the resistor rule
+
+def test_the_continuous_models_hold_their_source_and_drain_resistance():
+    for model, holds in (("sky130_fd_pr__nfet_01v8", True), ("sky130_fd_pr__pfet_01v8_hvt", True),
+                         ("sky130_fd_pr__special_nfet_01v8", False)):
+        print(model, extract.holds_sd_resistance(model))
+        assert extract.holds_sd_resistance(model) is holds
+
+
+def test_a_model_without_defaults_or_file_fails(monkeypatch):
+    with pytest.raises(ExtractError, match="no model file"):
+        extract._model_text("sky130_fd_pr__nokit_01v8")
+    extract.holds_sd_resistance.cache_clear()
+    monkeypatch.setattr(extract, "_model_text", lambda model: (
+        f".subckt {model} d g s b\n.param l = 1 w = 1 nrs = 0\nM0 d g s b nmos\n.ends\n"))
+    with pytest.raises(ExtractError, match="no default nrd"):
+        extract.holds_sd_resistance("sky130_fd_pr__nokit_01v8")
+    extract.holds_sd_resistance.cache_clear()
+
+
+def test_bare_nets_are_those_of_a_model_with_no_source_or_drain_resistance():
+    runs, conly = pair_inputs()
+    rule = {**PAIR_RULE, "bare": dict(PAIR_RULE)}
+    _, figures = extract.rc_netlist(runs, conly, "pair", rule)
+    print("bare nets", figures["bare"])
+    assert figures["bare"] == ["A", "B"]
