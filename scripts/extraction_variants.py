@@ -68,9 +68,9 @@ def characterise(variant: str, out: Path, jobs: int) -> None:
 
 def reference(out: Path) -> Path:
     """signoff's comparison of the variant's Liberty with the kit's tables."""
+    # A variant that misses the kit's median fails the check, which is a figure here.
     subprocess.run(["signoff", "run", "signoff/wotau.toml", "--only", "reference", "-j", "2",
-                    "-D", f"libdir={out / 'lib'}", "--out", str(out / "signoff")],
-                   cwd=ROOT, check=True)
+                    "-D", f"libdir={out / 'lib'}", "--out", str(out / "signoff")], cwd=ROOT)
     path = out / "signoff" / "models" / f"reference.{CORNER}.csv"
     if not path.is_file():
         raise SystemExit(f"signoff wrote no {path}")
