@@ -147,8 +147,8 @@ def main() -> int:
            "sum over the terminals. A share is the relative rise of that sum when Magic",
            "extracts the cell again with the class's resistances doubled, so the shares add",
            "up to one only where the network is linear in each class; their sum is listed.",
-           "The network is the one extracted before the rule of the Extraction guide drops",
-           "the rails' metal and the wells.", ""]
+           "The network is Magic's as extracted, before the rule of the Extraction guide",
+           "sets licon, diffusion and the rails' metal to zero and makes each well one node.", ""]
     classes = list(extract.CLASSES)
     pooled: dict[str, list] = {}
     for number, cell in enumerate(CELLS, 1):

@@ -109,7 +109,8 @@ def report(results: dict[str, dict], runs: dict[str, list[str]], command: str, c
         "Each figure is the median, over the",
         "table's entries, of the signed error of the project's CK-to-Q table against the",
         "kit's, as signoff's `reference` check pairs them (`reference.tt_025C_1v80.csv` of",
-        "each variant's run). Constraint tables and capacitances are the committed ones.",
+        "each variant's run). Only the CK-to-Q tables are compared; the first rule and",
+        "the rule were characterised in full, the others in their CK-to-Q tables alone.",
         "",
     ]
     for cell in ("all", *CELLS):
