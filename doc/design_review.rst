@@ -6,8 +6,7 @@ fix, and the test or run that covers it. Where the part is not built yet, the ro
 the issue that builds it, and ``signoff/pending`` carries a row for it. The findings come
 from *Design review of the plan*: its first table (R1 to R12), section Cases filed with
 the issues (C1 to C4, the four cases of issue 6), section Review of the changed plan (D1
-to D5) and section Third review (E1 to E9). The rows of E4, E5, E7 and E8 are here, and
-the others come with the extraction issue.
+to D5) and section Third review (E1 to E9).
 
 Severity: *high* means a wrong figure reaches a signed-off result with no error;
 *medium* means a run fails, stalls or costs far more than its budget; *low* means a
@@ -127,6 +126,21 @@ report or a cost is off but no figure is wrong.
      - high
      - ln MTBF sums t_i/tau_i with each stage's own tau, T0 of the first flip-flop; a mixed-cell chain among the hand-calculated cases.
      - Not built yet; ``review:C4``.
+   * - E1
+     - ``extresist`` counted each port's couplings twice: on ``dfxtp_1`` Q carried 0.576 fF where Magic's C-only extraction of the same layout gives 0.374 fF, D 0.791 for 0.627 and CLK 0.601 for 0.493 (``reports/extraction/capacitance.md``, ``python3 scripts/extraction_report.py`` at commit d020e0f, "before" being commit b5ff977).
+     - medium
+     - Every capacitor comes from the C-only extraction, spread over the net's subnodes by ``extresist``'s substrate capacitance; before a netlist is written, every net's total and every coupling is checked against the C-only extraction within 0.5% or 0.005 fF (*Extraction*, section Capacitors).
+     - ``tests/test_extract.py`` (the placement on a made-up pair of netlists against a hand calculation, the check just inside and just past both bounds, a net missing from the C-only netlist and a garbled value); the check runs on every cell at every ``wotau extract``; ``reports/extraction/capacitance.md`` gives every net of the six cells before, now and C-only.
+   * - E2
+     - Internal nets lacked their own substrate capacitance: on ``dfxtp_1`` a_1059_315 had 1.026 fF for 1.207, a_27_47 2.611 for 2.950 and a_634_159 0.861 for 0.964 (same report).
+     - medium
+     - As E1; the check covers every net, not only the ports.
+     - As E1.
+   * - E3
+     - The latches' cross-couplings were grounded at both ends (a_466_413 to a_634_159, 0.240 fF; a_891_413 to a_1059_315, 0.311 fF on ``dfxtp_1``), so the Miller effect of two latch nodes moving apart was lost and the latch resolved too fast, which makes MTBF optimistic.
+     - high
+     - A coupling between two signal nets stays a coupling, spread over one net and tied to the other's heaviest subnode (*Extraction*, section Capacitors).
+     - ``reports/extraction/capacitance.md`` lists every coupling of 0.1 fF or more, before and now. Tau is not fitted yet (``part:metastability``), so ``python3 scripts/latch_probe.py`` at commit e4f871f measured CK-to-Q of ``dfxtp_1`` at 1 ps and 0.01 ps from its balance point on both netlists (``reports/extraction/latch.md``): the difference, tau times ln 100 where the latch resolves exponentially, grew by 2.9% (D rising) and 5.7% (D falling). That figure moves with the resistors too, not with the couplings alone.
    * - E4
      - Fault builds rebuilt whole cells: a writer fault acts only on measured tables, yet its build characterised a whole cell again, and a header fault would have needed the whole corner. The writer faults were on ``dfxtp_1`` and ``dfbbp_1``, which took 1269 and 2775 CPU-s in ``wotau characterise --corner tt_025C_1v80`` at commit d090365 (``reports/flow-check/benchmark.md`` as committed at 0be9f6a).
      - medium
@@ -136,7 +150,7 @@ report or a cost is off but no figure is wrong.
      - The corner cost three times its budget (345 CPU-minutes for the clocked arcs at ``tt_025C_1v80`` at commit d090365, in the same report), because every constraint evaluation simulated a clock period sized for the largest CK-to-Q load and an extra edge, at a step tied to the fastest ramp.
      - medium
      - The constraint deck is sized to its own edges: a storing pulse of 1 ns, the pins moved as data launched by it, a 1 ns quiet gap, the run ended 1 ns after the last input move, a 2 ps step, one nominal a clock row, and seeded brackets that double when they miss.
-     - ``wotau characterise --corner tt_025C_1v80 --jobs 6 --out build/full2`` at commit 1077aee: 101.5 CPU-minutes for the six cells (*WOTAU*, section Benchmark, and ``reports/flow-check/benchmark.md``); ``reports/constraint-rewrite/`` compares every setup and hold with the earlier tables and names the cause of each move beyond 0.5 ps; the clean-clone CI time under ``taskset -c 0,1`` is in *WOTAU*, section Sign-off and CI.
+     - ``wotau characterise --corner tt_025C_1v80 --jobs 6 --out build/full2`` at commit 1077aee: 101.5 CPU-minutes for the six cells (``reports/flow-check/benchmark.md`` as committed at 25cc7d6); on the netlists of E1 to E9 the same command took 121.2 CPU-minutes beside other work at commit da11421 (*WOTAU*, section Benchmark), above the budget, which ``budget:corner-cpu`` in ``signoff/pending`` carries; ``reports/constraint-rewrite/`` compares every setup and hold with the earlier tables and names the cause of each move beyond 0.5 ps; the clean-clone CI time under ``taskset -c 0,1`` is in *WOTAU*, section Sign-off and CI.
    * - E7
      - Two runs of one checkout at one corner shared run folders and wrote into each other's decks and logs.
      - medium
@@ -147,6 +161,16 @@ report or a cost is off but no figure is wrong.
      - medium
      - The fault is replaced by one that moves every setup and hold by half a data ramp while the cell still works (``tests/faults/data_ramp_from_data_time.patch``), and the SCD test fails with a message of its own where the product finds no value.
      - signoff's ``faults`` in CI: the SCD second simulation must print its disagreement on a value.
+   * - E6
+     - The acceptance median pooled over the four classes that requirement 2 names missed its 10% (10.33% over 1696 entries on the tables of commit 1077aee), while signoff's median of delays and slews passed.
+     - low
+     - signoff's median of delays and slews stays the only gate; ``wotau compare`` reads signoff's reference pairs, holds no comparison of its own, and sets the gated median beside the constraints median and the pooled median, each marked as gated or not, with the reason (*User guide*, section Comparing with the kit).
+     - ``tests/test_compare.py`` (histogram counts and class medians at a delay entry and a setup entry against a hand count, cell medians by hand, a missing file or column and a garbled value); ``reports/flow-check/summary.md`` at commit 68632d0: 6.03% gated, 13.01% constraints, 7.02% pooled over 1678 entries.
+   * - E9
+     - Mending E1 to E3 alone moved the flow check past its bound, because ``extresist``'s resistors weigh more than its capacitors: with the C-only capacitors on the whole network, CK-to-Q of the six cells came out 10.1% (``cell_rise``) and 25.7% (``rise_transition``) slower than the kit's tables at the median (``reports/extraction/variants.md``, variant "whole network").
+     - high
+     - Each class of resistor is kept or dropped by a rule written from the device models, the cells' LEF and Magic's technology file (*Extraction*, section Resistors): the rails' metal and the wells are the pins, and the licon and diffusion resistors go wherever the continuous device model already holds the source and drain resistance. A first version, which kept licon and diffusion as unsettled, missed the kit median on every cell (10.10% to 15.26%, ``reports/extraction/variants.md``, section Delays and slews of each cell) and was revised from the model files the characterisation includes; the guide's section How the rule was reached says so.
+     - ``reports/extraction/variants.md`` (``python3 scripts/extraction_variants.py``, every variant and its run); ``tests/test_extract.py`` reads the models' defaults; signoff's ``reference`` at commit 68632d0: 6.03% over the six cells, every cell within 10%. On the six nets a cell around its ``special_nfet_01v8`` latch devices the continuous devices see their source and drain resistance twice; ``extraction:bare-nets`` in ``signoff/pending``.
 
 Faults found while building the flow
 ------------------------------------
@@ -159,8 +183,8 @@ Faults found while building the flow
      - Case
      - Status
    * - extraction:port-capacitance
-     - Magic 8.3.629 with ``extresist`` and ``ext2spice extresist on`` gives the port nets more capacitance than a lumped extraction and moves internal coupling to VNB. signoff's own extraction of ``dfxtp_1`` gives the same netlist, so the tables agree with signoff's benches either way.
-     - Open and listed in ``signoff/pending``; the cause is not settled.
+     - Magic 8.3.629 with ``extresist`` and ``ext2spice extresist on`` gave the port nets more capacitance than a lumped extraction and moved internal couplings to VNB.
+     - Fixed by E1 to E3: the capacitors come from the C-only extraction, checked net by net.
    * - CK-to-Q time step
      - With a 20 ps largest step, ``meas`` interpolated across so few points that the 20-80% output transition came out long, and the kit's 7 x 7 grid seemed too coarse to interpolate.
      - Fixed: the largest step is 2 ps. ``tests/test_nldm.py`` compares one point with a 0.2 ps run, and ``reports/index-study/`` (``python3 scripts/index_study.py`` at commit deb8caf) shows the kit grid within a third of the arcs bound.
@@ -190,7 +214,7 @@ Faults found while building the flow
      - Fixed: the first bracket is half as wide (a quarter of the nominal CK-to-Q below zero to half above), and bracket moves cover roots outside it. ``wotau characterise --corner tt_025C_1v80`` at commit d090365 wrote the table (*Setup and hold definition*, section Moving a bracket).
    * - cost of a corner
      - The clocked arcs of the six cells took 345 CPU-minutes at ``tt_025C_1v80`` at commit d090365 (``reports/flow-check/benchmark.md`` as committed at 0be9f6a), three times the budget for the whole corner (*WOTAU: the plan*, section 15).
-     - Fixed (E5): 101.5 CPU-minutes at commit 1077aee (``reports/flow-check/benchmark.md``). The asynchronous arcs are not built yet and must fit in what is left of the 110.
+     - Fixed in part (E5): 101.5 CPU-minutes at commit 1077aee (``reports/flow-check/benchmark.md`` as committed at 25cc7d6). On the netlists extracted again the corner took 121.2 CPU-minutes beside other work at commit da11421; open as ``budget:corner-cpu``. The asynchronous arcs are not built yet.
    * - memory of the constraint deck
      - A setup or hold depends on the cell's recent past. With a quiet gap of 0.1 ns before the constrained transition, the DE glitch bound of ``edfxtp_1`` (DE falling, CLK and DE 10 ps) came out at 189.81 ps, against 190.57 ps with 1 ns and 190.66 ps with 2 ns (``reports/constraint-rewrite/gap-edfxtp_1-de-setup-fall.md``, ``scripts/constraint_point.py`` at commit ae24f74).
      - Fixed in part: a 1 ns quiet gap, and the pins move with their own ramp. Open and listed in ``signoff/pending`` (``constraint:memory``) for the clock's high time. What remains is stated in *Setup and hold definition*, section The testbench, and measured in ``reports/constraint-rewrite/``. Against the earlier deck the tables moved by 1.55 ps at most (``diff.md``, ``scripts/constraint_diff.py`` at commit 12981d1), and the clock's high time was worth 4.3 ps on a hold with a slow D ramp (``high-dfrtp_2-d-hold-fall.md``, ``scripts/constraint_point.py`` at commit 8bae0c1), the largest effect that the point studies found.

@@ -199,6 +199,15 @@ The RC netlists in ``netlists/`` are committed. To extract them again with Magic
 
    wotau extract --cells dfxtp_1
 
+Magic runs four times a cell in ``build/extract/<cell>/``: once as the kit sets it up,
+with the C-only netlist written beside the RC one, and three times with some classes of
+resistor set to zero in a copy of the technology file. The written netlist takes each
+net's resistors from the run that the resistor rule names and every capacitor from the
+C-only netlist. A cell whose capacitors do not add up to the C-only extraction is not
+written, and the command names the nets that miss. *Extraction* gives the rule and the
+check. To characterise on other netlists, point ``wotau characterise --netlists`` at
+their folder.
+
 Signing off
 -----------
 

@@ -90,6 +90,8 @@ def medians(path: Path) -> dict[tuple[str, str], float]:
             error = 100 * (own - kit) / kit
             errors.setdefault((row["cell"], row["table"]), []).append(error)
             errors.setdefault(("all", row["table"]), []).append(error)
+            errors.setdefault((row["cell"], "abs"), []).append(abs(error))
+            errors.setdefault(("all", "abs"), []).append(abs(error))
     if not errors:
         raise SystemExit(f"{path}: no CK-to-Q entries")
     return {key: median(values) for key, values in errors.items()}
@@ -113,6 +115,15 @@ def report(results: dict[str, dict], runs: dict[str, list[str]], command: str, c
         "the rule were characterised in full, the others in their CK-to-Q tables alone.",
         "",
     ]
+    lines += ["## Delays and slews of each cell", "",
+              "The median |error| of all four CK-to-Q tables of each cell, the figure that",
+              "signoff's `reference` bounds to 10% over the six cells.", "",
+              "| variant | " + " | ".join(c.removeprefix("sky130_fd_sc_hd__") for c in CELLS)
+              + " | six cells |", "|---|" + "---|" * (len(CELLS) + 1)]
+    for variant, figures in results.items():
+        lines.append(f"| {variant} | " + " | ".join(f"{figures[(c, 'abs')]:.2f}%" for c in CELLS)
+                     + f" | {figures[('all', 'abs')]:.2f}% |")
+    lines.append("")
     for cell in ("all", *CELLS):
         title = "All six cells" if cell == "all" else cell
         lines += [f"## {title}", "", "| variant | " + " | ".join(TABLES) + " |",

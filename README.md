@@ -27,7 +27,7 @@ other five cells of the committed Liberty):
     python3 -m pip install -e . && wotau characterise --corner tt_025C_1v80 --cells sky130_fd_sc_hd__dfxtp_1 --update
 
 Leave out `--cells` and `--update` to characterise all six cells. With `--jobs 6` on an
-8-core machine that took 18 minutes at commit 1077aee (Benchmark, below).
+8-core machine that took 25 minutes at commit da11421 (Benchmark, below).
 
 Pass the tests:
 
@@ -38,8 +38,8 @@ Pass the tests:
 | command | does |
 |---|---|
 | `wotau corners` | lists the kit's shipped corners, grouped by their operating conditions |
-| `wotau extract [--cells ...]` | extracts the RC netlists into `netlists/` with Magic |
-| `wotau characterise --corner C [--cells ...] [--jobs N] [--out DIR] [--update [--tables KIND ...]]` | measures the cells at corner C and writes `lib/wotau_sky130_fd_sc_hd__C.lib`; `--update` keeps the file's other cells as they stand, and `--tables` runs only the named kinds of table (`ckq`, `constraint`, `capacitance`) |
+| `wotau extract [--cells ...] [--jobs N]` | extracts the RC netlists into `netlists/` with Magic, the runs kept in `build/extract/` |
+| `wotau characterise --corner C [--cells ...] [--jobs N] [--out DIR] [--netlists DIR] [--update [--tables KIND ...]]` | measures the cells at corner C and writes `lib/wotau_sky130_fd_sc_hd__C.lib`; `--update` keeps the file's other cells as they stand, `--tables` runs only the named kinds of table (`ckq`, `constraint`, `capacitance`), and `--netlists` reads the netlists from another folder than `netlists/` |
 | `wotau liberty --corner C [--lib FILE] [--out DIR]` | writes the corner's Liberty again from the figures of a written one, with no ngspice |
 | `wotau check-constraints --corner C [--lib FILE] [--jobs N]` | runs each written setup and hold table again in ngspice at one grid point |
 | `wotau compare --corner C [--reference CSV] [--signoff-report JSON] [--out DIR]` | writes the flow-check report (`reports/flow-check/`) from the kit comparison of the last `signoff run` |
@@ -80,6 +80,24 @@ first line, which names the command. The second line that `--update` adds is not
 again, because no cell is kept as text. A file that is missing, cannot be parsed, was not
 written by wotau or holds a cell outside the six fails, and nothing is written.
 
+## Extraction
+
+`wotau extract` runs Magic on each cell's layout and writes `netlists/<cell>.spice`. The
+devices and resistors come from Magic's `extresist`, and every capacitor from Magic's
+C-only extraction of the same layout, spread over each net's subnodes. Every net's total
+and every coupling is checked against the C-only extraction (0.5% or 0.005 fF) before
+a netlist is written. The resistors follow a rule written from the device models, the
+cells' LEF and Magic's technology file: the rails' metal and the wells are the pins, so
+they carry no resistance, and the licon and diffusion resistors are left out where the
+model already holds the source and drain resistance. *Extraction*, section Resistors,
+gives the rule, its reasons and how it was reached.
+
+`reports/extraction/` holds what the rule does: `capacitance.md` (every net's total and
+every large coupling, before, now and C-only), `resistance.md` (each class's share of
+the resistance between a port and its devices), `variants.md` (CK-to-Q of the six cells
+on each variant of the netlist) and `latch.md` (the master latch of `dfxtp_1` near its
+balance point), each with the command and commit that made it.
+
 ## Using the Liberty in Yosys and OpenSTA
 
 The library is named `wotau_sky130_fd_sc_hd__tt_025C_1v80`, which tells it apart from the
@@ -89,7 +107,7 @@ holds the six flip-flops only. Map the flip-flops of a design with Yosys's `dffl
     mkdir -p build
     yosys -p 'read_verilog examples/sync2.v; synth -top sync2; dfflibmap -liberty lib/wotau_sky130_fd_sc_hd__tt_025C_1v80.lib; opt_clean; stat; write_verilog -noattr build/sync2_mapped.v'
 
-On the two-flop synchroniser of `examples/sync2.v`, Yosys 0.69 at commit b3b8ce8 printed:
+On the two-flop synchroniser of `examples/sync2.v`, Yosys 0.69 at commit 68632d0 printed:
 
     Mapping DFF/DLATCH cells in module `\sync2':
       mapped 2 $_DFF_P_ cells to \sky130_fd_sc_hd__dfxtp_1 cells.
@@ -107,16 +125,16 @@ Put the Liberty, the netlist and a clock in a script, for example `build/sync2_s
     create_clock -name clk_dst -period 10 [get_ports clk_dst]
     report_checks
 
-Run it with `sta -no_init -exit build/sync2_sta.tcl`. OpenSTA 3.1.0 at commit b3b8ce8
+Run it with `sta -no_init -exit build/sync2_sta.tcl`. OpenSTA 3.1.0 at commit 68632d0
 reported the path from the first flip-flop to the second (times in ns):
 
        0.00    0.00 ^ _0_/CLK (sky130_fd_sc_hd__dfxtp_1)
-       0.28    0.28 v _0_/Q (sky130_fd_sc_hd__dfxtp_1)
-       0.00    0.28 v _1_/D (sky130_fd_sc_hd__dfxtp_1)
+       0.30    0.30 v _0_/Q (sky130_fd_sc_hd__dfxtp_1)
+       0.00    0.30 v _1_/D (sky130_fd_sc_hd__dfxtp_1)
     ...
-      -0.13    9.87   library setup time
+      -0.12    9.88   library setup time
     ...
-               9.59   slack (MET)
+               9.58   slack (MET)
 
 Do not read the kit's Liberty of the same corner in the same session. With both read,
 OpenSTA 3.1.0 linked each instance to the library read first and timed it with the
@@ -186,70 +204,77 @@ its two cases.
 
 ## Figures of record
 
-All figures below are of the Liberty in `lib/`, which `wotau characterise --corner
-tt_025C_1v80 --jobs 6 --out build/full2` wrote at commit 1077aee. Its CK-to-Q tables and
-capacitances are the same, to every written digit, as those of commit d090365; its setup
-and hold tables came from the shorter constraint deck. `signoff run signoff/wotau.toml`
-(every check, no `--only`) at commit 8a0b28c judged it and ended `SIGNOFF PASS wotau: 7
-passed; not applicable: spec, goals`, and `reports/flow-check/` holds the comparison
-beside that run.
+All figures below are of the Liberty in `lib/`, which `python3 -m wotau characterise
+--corner tt_025C_1v80 --jobs 6 --out build/full4` wrote at commit da11421 on the netlists
+that the extraction rule gives (*Extraction*, section Resistors). `signoff run
+signoff/wotau.toml -j 6` (every check, no `--only`) at commit 68632d0 judged it and ended
+`SIGNOFF PASS wotau: 7 passed; not applicable: spec, goals`, and `reports/flow-check/`
+holds `python3 -m wotau compare --corner tt_025C_1v80` on that run. The D setup of
+`edfxtp_1` (D rising) is left out: its search found no bracket within 12 evaluations at
+one point, and `signoff/pending` lists it.
 
-Kit median error of delays and slews against the kit's tables (`reference`, bound 10%):
-9.08% over 1372 entries of the six cells. The margin is thin, and one cell is above the
-bound on its own. The medians of each cell come from `wotau compare` at commit 86de5ed
-(`reports/flow-check/summary.md`, whose first line gives the whole command):
+Kit median error of delays and slews against the kit's tables (signoff's `reference`,
+bound 10%), before and after the netlists were extracted again. Before is `signoff run
+signoff/wotau.toml` at commit 8a0b28c on the tables of commit 1077aee, with its cell
+medians from `wotau compare` at commit 86de5ed; after is the run above. Each report gives
+its whole command in its first line.
 
-| cell | delay and slew median | setup and hold median |
-|---|---|---|
-| `dfxtp_1` | 9.16% | 18.35% |
-| `dfxtp_4` | 8.00% | 18.22% |
-| `dfrtp_2` | 9.73% | 20.92% |
-| `dfbbp_1` | 8.32% | 18.82% |
-| `sdfxtp_2` | 11.06% | 13.99% |
-| `edfxtp_1` | 6.99% | 16.71% |
+| cell | delays and slews, before | after | setup and hold, before | after |
+|---|---|---|---|---|
+| `dfxtp_1` | 9.16% | 7.20% | 18.35% | 12.51% |
+| `dfxtp_4` | 8.00% | 2.13% | 18.22% | 12.33% |
+| `dfrtp_2` | 9.73% | 7.90% | 20.92% | 14.58% |
+| `dfbbp_1` | 8.32% | 6.88% | 18.82% | 15.19% |
+| `sdfxtp_2` | 11.06% | 4.87% | 13.99% | 12.23% |
+| `edfxtp_1` | 6.99% | 8.87% | 16.71% | 14.57% |
+| six cells, pooled | 9.08% (1372 entries) | 6.03% (1372 entries) | 17.23% (324) | 13.01% (306) |
 
-The measured output transitions are slower than the kit's (rise +26% at the median in
-that report). The extracted netlist gives the port nets more capacitance than a lumped
-extraction would, which is an open item in `signoff/pending`
-(`extraction:port-capacitance`).
+The pooled delays and slews are signoff's gated figure. The setup and hold median is
+signoff's `kit_median_error_tt_025C_1v80_constraints_pct`, which has no bound; over the
+five cells other than `dfxtp_1`, on which the definition was chosen, it is 13.20% (17.02%
+before). The median of CK-to-Q delay, transition, setup and hold pooled, the four classes
+that the specification names, is 7.02% over 1678 entries (10.33% over 1696 before). Only
+the first is a gate, because the kit's setup tables lie near the pass/fail edge, and
+matching them would mean writing setups inside the metastable window (*Setup and hold
+definition*, section The definition study).
 
-Constraints median, which signoff records with no bound
-(`kit_median_error_tt_025C_1v80_constraints_pct`): 17.23% over the 324 setup and hold
-entries of the six cells, and 17.02% over the five cells other than `dfxtp_1`, on which
-the definition was chosen. The kit's setup tables lie near the pass/fail edge, which is no
-candidate here. *Setup and hold definition*, section The definition study, explains the
-difference.
+The output transitions are still slower than the kit's (rise +11.2% and fall +2.7% at the
+median over the six cells, against +26.0% and +12.0% before), and `reports/extraction/variants.md`
+shows how each part of the netlist moves the CK-to-Q tables. The master latch of
+`dfxtp_1` resolves a little more slowly on the new netlist: near its balance point the
+difference between CK-to-Q at 1 ps and at 0.01 ps grew by 2.9% (D rising) and 5.7% (D
+falling), by `python3 scripts/latch_probe.py` at commit e4f871f
+(`reports/extraction/latch.md`).
 
 ## Benchmark
 
-`wotau characterise --corner tt_025C_1v80 --jobs 6 --out build/full2` at commit 1077aee
-wrote the Liberty in `lib/` (copied from `build/full2`). It ran 99 ngspice processes
-and 3338 transients in 6091 CPU-s, 101.5 CPU-minutes, and took 18 minutes with 6
-workers on an 8-core machine that was running other work beside it. CPU-minutes of
-each cell and arc class:
+`python3 -m wotau characterise --corner tt_025C_1v80 --jobs 6 --out build/full4` at commit
+da11421 wrote the Liberty in `lib/` (copied from `build/full4`). It ran 99 ngspice
+processes and 3291 transients in 7272 CPU-s, 121.2 CPU-minutes, and took 25 minutes with 6
+workers on an 8-core machine that ran other ngspice jobs beside it for part of that time.
+CPU-minutes of each cell and arc class:
 
 | cell | CK-to-Q | setup | hold | capacitance | all | transients |
 |---|---|---|---|---|---|---|
-| `dfxtp_1` | 2.3 | 2.1 | 2.1 | 0.02 | 6.5 | 305 |
-| `dfxtp_4` | 3.7 | 2.7 | 2.6 | 0.04 | 9.1 | 298 |
-| `dfrtp_2` | 4.0 | 2.5 | 2.7 | 0.06 | 9.3 | 298 |
-| `dfbbp_1` | 10.5 | 3.7 | 4.5 | 0.08 | 18.8 | 360 |
-| `sdfxtp_2` | 3.5 | 11.4 | 12.2 | 0.07 | 27.2 | 1037 |
-| `edfxtp_1` | 4.0 | 13.2 | 13.4 | 0.05 | 30.6 | 1040 |
-| total | 28.0 | 35.7 | 37.5 | 0.32 | 101.5 | 3338 |
+| `dfxtp_1` | 3.3 | 2.3 | 2.3 | 0.04 | 7.9 | 304 |
+| `dfxtp_4` | 4.1 | 2.9 | 3.1 | 0.05 | 10.2 | 300 |
+| `dfrtp_2` | 4.4 | 3.2 | 3.4 | 0.07 | 11.1 | 292 |
+| `dfbbp_1` | 12.5 | 4.3 | 5.4 | 0.12 | 22.3 | 366 |
+| `sdfxtp_2` | 4.6 | 14.1 | 15.5 | 0.11 | 34.3 | 1032 |
+| `edfxtp_1` | 4.6 | 14.0 | 16.7 | 0.06 | 35.4 | 997 |
+| total | 33.6 | 40.8 | 46.4 | 0.43 | 121.2 | 3291 |
 
-That is within the budget of 110 CPU-minutes for a corner (*WOTAU: the plan*, section
-15). `wotau characterise --corner tt_025C_1v80` at commit d090365 took 345 CPU-minutes
-(4107 transients), and `reports/flow-check/benchmark.md` as committed at 0be9f6a holds its
-table. The constraint searches went from 19150 to 4393 CPU-s. Each transient now
-simulates the cell's own edges and no more (*Setup and hold definition*, section The
-testbench), one nominal runs for each clock row instead of each point, and seeded brackets
-are narrower. The asynchronous arcs are not built yet
-and must fit in the 8.5 CPU-minutes that are left. `reports/flow-check/benchmark.md`
-holds the command's own table of every job.
+That is above the budget of 110 CPU-minutes for a corner (*WOTAU: the plan*, section 15).
+The same command took 101.5 CPU-minutes at commit 1077aee on the earlier netlists. The
+netlists now hold three to four times the capacitors, because every capacitor of the
+C-only extraction is spread over the subnodes of its net, and each transient costs more.
+The figure was taken beside other work, and `signoff/pending` carries the budget as
+`budget:corner-cpu` until a run on an otherwise idle machine is within it.
+`reports/flow-check/benchmark.md` holds the command's own table of every job.
 
-Every setup and hold was written again by this run. Against the tables of commit
-5b23443, `python3 scripts/constraint_diff.py
+When the shorter constraint deck came in, `wotau characterise --corner tt_025C_1v80
+--jobs 6 --out build/full2` at commit 1077aee wrote every setup and hold again on the
+earlier netlists. Against the tables of commit 5b23443, `python3 scripts/constraint_diff.py
 5b23443:lib/wotau_sky130_fd_sc_hd__tt_025C_1v80.lib
 lib/wotau_sky130_fd_sc_hd__tt_025C_1v80.lib` at commit 12981d1 found a median move of
 0.14 ps and a largest move of 1.55 ps (`reports/constraint-rewrite/diff.md`).
@@ -287,22 +312,19 @@ time instead of crossing 50% there moves every setup and hold by half a ramp whi
 cell still works, and the product's own check runs the same deck, so
 `tests/test_scd_setup.py` must catch it against its second simulation.
 
-`signoff run signoff/wotau.toml` (no `--only`) at commit 8a0b28c took 4 minutes 20
-seconds on 8 cores and ended `SIGNOFF PASS wotau: 7 passed; not applicable: spec,
-goals`: lock, rebuilt, liberty (22 items), reference, logic (7), arcs (110) and faults
+`signoff run signoff/wotau.toml -j 6` (no `--only`) at commit 68632d0 took 4 minutes 42
+seconds on 6 of 8 cores and ended `SIGNOFF PASS wotau: 7 passed; not applicable: spec,
+goals`: lock, rebuilt, liberty (22 items), reference, logic (7), arcs (108) and faults
 (6 of 6) passed. Each fault was caught on a value:
 
 | fault | build | caught by |
 |---|---|---|
-| `ckq_rise_fall_swapped` | `wotau liberty` | `arcs`: `dfxtp_1` CLK-Q fall slew, table 61.68 ps, ngspice 35.19 ps |
-| `transition_10_90` | `--update --tables ckq` on `dfxtp_1` | `arcs`: `dfxtp_1` CLK-Q fall slew, table 51.85 ps, ngspice 35.19 ps |
-| `setup_hold_swapped` | `wotau liberty` | `arcs`: `dfxtp_1` setup CLK-D fall, table -238.1 ps, the cell still fails at -226.2 ps |
-| `qn_under_q` | `wotau liberty` | `arcs`: `dfbbp_1` CLK-Q fall delay, table 1037 ps, ngspice 974.2 ps (+6.4%, 48.7 ps allowed) |
+| `ckq_rise_fall_swapped` | `wotau liberty` | `arcs`: `dfxtp_1` CLK-Q fall slew, table 54.86 ps, ngspice 31.55 ps |
+| `transition_10_90` | `--update --tables ckq` on `dfxtp_1` | `arcs`: `dfxtp_1` CLK-Q fall slew, table 45.94 ps, ngspice 31.55 ps |
+| `setup_hold_swapped` | `wotau liberty` | `arcs`: `dfxtp_1` setup CLK-D fall, table -237.8 ps, the cell still fails at -225.9 ps |
+| `qn_under_q` | `wotau liberty` | `arcs`: `dfbbp_1` CLK-Q fall delay, table 1006 ps, ngspice 929.8 ps (+8.2%, 46.5 ps allowed) |
 | `constraint_unsafe_end` | none | `tests/test_constraint.py`: the written value misses the push-out |
-| `data_ramp_from_data_time` | none | `tests/test_scd_setup.py`: the product wrote 179.68 ps, and the second simulation found no crossing within 6 ps of it |
-
-The catch of `qn_under_q` is thin: one point at the largest load, 6.4% against the 5%
-bound.
+| `data_ramp_from_data_time` | none | `tests/test_scd_setup.py`: the product wrote 177.85 ps, and the second simulation found no crossing of the 10% push-out near it |
 
 ## Layout
 

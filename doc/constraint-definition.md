@@ -166,7 +166,7 @@ row and column had to be wide enough for the large moves between the 10 ps and 1
 transitions. With the seed slopes, the narrower inner brackets and one nominal a row,
 `wotau characterise --corner tt_025C_1v80 --jobs 6 --out build/full2` at commit 1077aee
 ran the four tables of `dfxtp_1` in 255 transients and 252 CPU-s
-(`reports/flow-check/benchmark.md`). Less one nominal a row, that is about 7 evaluations
+(`reports/flow-check/benchmark.md` as committed at 25cc7d6). Less one nominal a row, that is about 7 evaluations
 a point. Counted the same way, a push-out table of the six cells took 6.3 to 7.6
 evaluations a point, and the DE tables, whose glitch-bound cases bisect, 9.4 and 9.9.
 
@@ -272,22 +272,26 @@ over 324 entries (`reports/flow-check/summary.md` as committed at 0be9f6a).
 `signoff run signoff/wotau.toml` at commit 8a0b28c, on the tables that the shorter deck
 wrote at commit 1077aee, gave 17.23% over the same 324 entries, and `wotau compare`
 gave 17.02% over the five cells that did not choose the definition
-(`reports/flow-check/summary.md`). The cell medians below come from `wotau compare` at
-commit 4f97a90 (d090365's tables, the report as committed at 0be9f6a) and at commit
-86de5ed (1077aee's tables, the report as it stands). Each report gives its whole command
-in its first line.
+(`reports/flow-check/summary.md` as committed at 25cc7d6). On the netlists extracted
+again by the resistor rule (*Extraction*), `signoff run signoff/wotau.toml -j 6` at
+commit 68632d0 gave 13.01% over 306 entries (the D setup of `edfxtp_1` is left out) and
+13.20% over the five cells (`reports/flow-check/summary.md`). The cell medians below come from `wotau compare` at
+commit 4f97a90 (d090365's tables, the report as committed at 0be9f6a), at commit
+86de5ed (1077aee's tables, the report as committed then) and on the run at commit
+68632d0 (da11421's tables on the new netlists, the report as it stands). Each report
+gives its whole command in its first line.
 
-| cell | pins | setup and hold median, d090365 | 1077aee |
-|---|---|---|---|
-| `dfxtp_1` | D | 18.45% | 18.35% |
-| `dfxtp_4` | D | 18.34% | 18.22% |
-| `dfrtp_2` | D | 21.14% | 20.92% |
-| `dfbbp_1` | D | 18.81% | 18.82% |
-| `sdfxtp_2` | D, SCD, SCE | 13.93% | 13.99% |
-| `edfxtp_1` | D, DE | 16.85% | 16.71% |
+| cell | pins | setup and hold median, d090365 | 1077aee | da11421 |
+|---|---|---|---|---|
+| `dfxtp_1` | D | 18.45% | 18.35% | 12.51% |
+| `dfxtp_4` | D | 18.34% | 18.22% | 12.33% |
+| `dfrtp_2` | D | 21.14% | 20.92% | 14.58% |
+| `dfbbp_1` | D | 18.81% | 18.82% | 15.19% |
+| `sdfxtp_2` | D, SCD, SCE | 13.93% | 13.99% | 12.23% |
+| `edfxtp_1` | D, DE | 16.85% | 16.71% | 14.57% |
 
 At commit d090365 the 36 constraint tables took 44 searches, one process each, with 3758
 transients and 19150 CPU-s (319 CPU-minutes). At commit 1077aee they took 2989
 transients and 4393 CPU-s (73 CPU-minutes). Both are the sums over the constraint jobs of
-`reports/flow-check/benchmark.md`, as committed at 0be9f6a and as it stands. A select
+`reports/flow-check/benchmark.md`, as committed at 0be9f6a and at 25cc7d6. A select
 pin's table costs twice as much, since both cases are searched.
