@@ -14,7 +14,7 @@ from statistics import median
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from wotau import CELLS, ROOT, extract, head_commit  # noqa: E402
+from wotau import CELLS, ROOT, extract, script_commit  # noqa: E402
 
 CORNER = "tt_025C_1v80"
 LIBRARY = f"wotau_sky130_fd_sc_hd__{CORNER}.lib"
@@ -146,6 +146,7 @@ def main() -> int:
     parser.add_argument("--skip-runs", action="store_true",
                         help="read the signoff runs already under --out")
     args = parser.parse_args()
+    commit = script_commit(__file__)
     command = "python3 scripts/extraction_variants.py " + shlex.join(sys.argv[1:])
 
     results, runs = {}, {}
@@ -154,14 +155,14 @@ def main() -> int:
         print(f"variant {number}/{len(args.variants)}: {variant}", flush=True)
         if not args.skip_runs:
             out.mkdir(parents=True, exist_ok=True)
-            (out / "run.txt").write_text(f"{command.strip()}\n{head_commit()}\n")
+            (out / "run.txt").write_text(f"{command.strip()}\n{commit}\n")
             write_netlists(variant, out / "netlists", args.before)
             characterise(variant, out, args.jobs)
             reference(out)
         results[variant] = medians(out / "signoff" / "models" / f"reference.{CORNER}.csv")
         runs[variant] = (out / "run.txt").read_text().splitlines()
     args.report.parent.mkdir(parents=True, exist_ok=True)
-    args.report.write_text(report(results, runs, command.strip(), head_commit()))
+    args.report.write_text(report(results, runs, command.strip(), commit))
     print(f"wrote {args.report}")
     return 0
 

@@ -17,6 +17,9 @@ SCRIPTS = {
                             "--constrained", "0.01", "--vary", "GAP_S=1e-9", "--jobs", "1"],
     "constraint_diff.py": [str(ROOT / "lib" / "wotau_sky130_fd_sc_hd__tt_025C_1v80.lib"),
                            str(ROOT / "lib" / "wotau_sky130_fd_sc_hd__tt_025C_1v80.lib")],
+    "extraction_variants.py": ["--variants", "no resistors", "--jobs", "1"],
+    "extraction_report.py": [],
+    "latch_probe.py": [],
 }
 
 
