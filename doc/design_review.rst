@@ -165,7 +165,7 @@ report or a cost is off but no figure is wrong.
      - The acceptance median pooled over the four classes that requirement 2 names missed its 10% (10.33% over 1696 entries on the tables of commit 1077aee), while signoff's median of delays and slews passed.
      - low
      - signoff's median of delays and slews stays the only gate; ``wotau compare`` reads signoff's reference pairs, holds no comparison of its own, and sets the gated median beside the constraints median and the pooled median, each marked as gated or not, with the reason (*User guide*, section Comparing with the kit).
-     - ``tests/test_compare.py`` (histogram counts and class medians at a delay entry and a setup entry against a hand count, cell medians by hand, a missing file or column and a garbled value); ``reports/flow-check/summary.md`` at commit 68632d0: 6.03% gated, 13.01% constraints, 7.02% pooled over 1678 entries.
+     - ``tests/test_compare.py`` (histogram counts and class medians at a delay entry and a setup entry against a hand count, cell medians against a hand calculation, a missing file or column and a garbled value); ``reports/flow-check/summary.md`` at commit 68632d0: 6.03% gated, 13.01% constraints, 7.02% pooled over 1678 entries.
    * - E9
      - Mending E1 to E3 alone moved the flow check past its bound, because ``extresist``'s resistors weigh more than its capacitors: with the C-only capacitors on the whole network, CK-to-Q of the six cells came out 10.1% (``cell_rise``) and 25.7% (``rise_transition``) slower than the kit's tables at the median (``reports/extraction/variants.md``, variant "whole network").
      - high

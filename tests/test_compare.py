@@ -281,7 +281,7 @@ def test_cell_medians_and_the_bound_by_hand(tmp_path, order):
     medians = {cell: (round(delay[0], 6), delay[1]) for cell, delay, _ in C.cell_medians(result)}
     print("  delay and transition medians", medians)
 
-    # By hand: dfxtp_1 |3.4|, |-2.5|; dfxtp_4 |3.6|, |10.5|, |-12.3| and the transition's 25
+    # Hand calculation: dfxtp_1 |3.4|, |-2.5|; dfxtp_4 |3.6|, |10.5|, |-12.3| and the transition's 25
     assert medians == {DFXTP_1: (2.95, 2), DFXTP_4: (11.4, 4)}
     assert C.cells_past(result, 11.4) == []
     assert [cell for cell, _ in C.cells_past(result, 11.39)] == [DFXTP_4]

@@ -42,6 +42,23 @@ def test_root_found_within_the_evaluation_count():
     assert score(search.unsafe) > 0
 
 
+@pytest.mark.xfail(strict=True, raises=C.SearchError,
+                   reason="listed miss: a first point on a steep cliff runs out of its 12 "
+                          "evaluations (signoff/pending, the edfxtp_1 D setup row)")
+def test_first_point_on_a_steep_cliff():
+    # Modelled on the D setup of edfxtp_1 at CLK and D 10 ps on the netlists of da11421:
+    # Q is not stored below 119.96 ps and CK-to-Q falls as 60 ps over the distance above.
+    print("push-out search from the first bracket on a cliff at 119.96 ps")
+    nominal = 308.745
+
+    def score(value_ps):
+        ckq = math.inf if value_ps <= 119.96 else nominal + 60.0 / (value_ps - 119.96)
+        return C.pushout_score(ckq, nominal, 10.0)
+
+    search = C.brent(score, 171.04, -93.85, reach=600.0)
+    print(f"  written {search.value:.3f} ps after {len(search.evaluations)} evaluations")
+
+
 def test_one_evaluation_short_fails():
     ckq = _curve()
     score = lambda v: C.pushout_score(ckq(v), 278.0, 10.0)

@@ -10,8 +10,8 @@ The cells are `sky130_fd_sc_hd__dfxtp_1`, `dfxtp_4`, `dfrtp_2`, `dfbbp_1`, `sdfx
 `edfxtp_1`. Today the flow writes all six at the shipped corner `tt_025C_1v80`, where the
 kit's own tables can judge them: the CLK-to-Q delay and transition tables of Q (and Q_N of
 `dfbbp_1`), the setup and hold tables of D, SCD, SCE and DE, and the input pin
-capacitances. The asynchronous
-arcs and pulse widths, the new corners, the metastability constants (tau and T0) and
+capacitances. The D setup of `edfxtp_1` is left out, because its search found no value at
+one point. The asynchronous arcs and pulse widths, the new corners, the metastability constants (tau and T0) and
 the MTBF sign-off script are not built yet. `signoff/pending` lists each of them.
 
 ## Set-up on a fresh machine
@@ -335,7 +335,7 @@ goals`: lock, rebuilt, liberty (22 items), reference, logic (7), arcs (108) and 
 | `netlists/` | the extracted RC netlists, one a cell |
 | `lib/` | the written Liberty, and in `lib/rebuilt/` the committed sample that CI compares with its rebuild in `build/rebuilt/` |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `doc/` | the user guide, the setup and hold definition and the review table |
+| `doc/` | the user guide, the extraction guide, the setup and hold definition and the review table |
 | `reports/` | short reports of studies and the flow check, each with the command and commit that made it |
-| `scripts/` | the index study, the constraint definition study, the CK-to-Q scan, the constraint point study (`constraint_point.py`, which searches points again with a deck time changed) and the setup and hold comparison of two Liberty files (`constraint_diff.py`) |
+| `scripts/` | the index study, the constraint definition study, the CK-to-Q scan, the constraint point study (`constraint_point.py`, which searches points again with a deck time changed), the setup and hold comparison of two Liberty files (`constraint_diff.py`), and the extraction reports (`extraction_report.py`, `extraction_variants.py`, `latch_probe.py`) |
 | `tests/` | tests; `tests/cases/` holds inputs written here, `tests/faults/` the planted faults |

@@ -38,7 +38,8 @@ port therefore carries its couplings to VGND, VPWR and VPB twice, while an inter
 lacks its own substrate capacitance and loses its couplings to other signal nets. On
 `sky130_fd_sc_hd__dfxtp_1`, Q had 0.576 fF where the C-only total is 0.374 fF, and the
 master latch's cross-coupling from a_466_413 to a_634_159 (0.240 fF) was grounded at
-both ends.
+both ends (`reports/extraction/capacitance.md`, by `python3 scripts/extraction_report.py`
+at commit d020e0f, against the netlists of commit b5ff977).
 
 The written netlist therefore takes every capacitor from the C-only netlist:
 
@@ -147,3 +148,23 @@ with every resistor of VPWR, VGND, VPB and VNB shorted, the C-only netlist with 
 resistor at all, the first rule, and licon, diffusion and metal of no resistance on
 every net. `scripts/extraction_variants.py` builds them and measures the
 CK-to-Q tables of all six cells on each.
+
+`python3 scripts/extraction_variants.py --skip-runs` at commit 95bfb03 gathered the runs
+listed in `reports/extraction/variants.md`. Over the six cells, the median signed error
+of each CK-to-Q table against the kit's, and the median |error| of all four, which
+signoff's `reference` bounds to 10%:
+
+| variant | cell_rise | cell_fall | rise_transition | fall_transition | median \|error\| |
+|---|---|---|---|---|---|
+| before | +4.9% | +4.2% | +26.0% | +12.0% | 9.08% |
+| whole network | +10.1% | +10.4% | +25.7% | +14.3% | 14.01% |
+| supplies shorted | +5.1% | +5.0% | +12.8% | +3.4% | 6.66% |
+| no resistors | +3.3% | +3.3% | +9.4% | +1.0% | 5.16% |
+| first rule | +10.5% | +10.9% | +24.6% | +12.4% | 13.15% |
+| licon, diffusion and metal ideal everywhere | +4.2% | +4.4% | +11.0% | +2.5% | 5.74% |
+| rule | +4.6% | +4.7% | +11.2% | +2.7% | 6.03% |
+
+The licon and diffusion resistors are what move the tables most: the first rule, which
+kept them, lies near the whole network, and the rule lies near the variant without them
+anywhere. The rise transitions stay slower than the kit's on every variant, by 9.4% at the median
+even with no resistor at all.
