@@ -24,11 +24,18 @@ def runs_in_tmp(monkeypatch, tmp_path):
 
 
 def test_missing_netlist_fails_before_ngspice(monkeypatch, tmp_path):
-    print("characterise with no netlist on disk")
-    monkeypatch.setattr(characterise, "netlist_path", lambda cell: tmp_path / f"{cell}.spice")
+    print("characterise with --netlists naming a folder with no netlist")
+    empty = tmp_path / "netlists"
+    empty.mkdir()
     monkeypatch.setattr(characterise, "run_jobs", _no_ngspice)
-    with pytest.raises(characterise.CharacteriseError, match="no extracted netlist"):
-        characterise.run(CORNER, [CELL], out_dir=tmp_path)
+    with pytest.raises(characterise.CharacteriseError,
+                       match=f"no extracted netlist at {empty / CELL}.spice"):
+        characterise.run(CORNER, [CELL], out_dir=tmp_path, netlists=empty)
+
+
+def test_netlists_folder_is_where_the_decks_include_from(tmp_path):
+    assert characterise.netlist_path(CELL) == ROOT / "netlists" / f"{CELL}.spice"
+    assert characterise.netlist_path(CELL, tmp_path) == tmp_path / f"{CELL}.spice"
 
 
 def test_unknown_cell_refused(tmp_path):

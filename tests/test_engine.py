@@ -169,7 +169,10 @@ def test_ctrl_c_ends_every_ngspice_and_writes_nothing(tmp_path):
     print("characterise dfxtp_1 with one worker, SIGINT once the bar moves")
     command = [sys.executable, "-m", "wotau", "characterise", "--corner", CORNER,
                "--cells", "dfxtp_1", "--jobs", "1", "--out", str(tmp_path)]
-    process = subprocess.Popen(command, cwd=ROOT, stdout=subprocess.PIPE, stderr=subprocess.PIPE)
+    # Restore SIGINT in the child: a shell that starts CI in the background ignores it, and
+    # Python then keeps it ignored.
+    process = subprocess.Popen(command, cwd=ROOT, stdout=subprocess.PIPE, stderr=subprocess.PIPE,
+                               preexec_fn=lambda: signal.signal(signal.SIGINT, signal.SIG_DFL))
     label = f"characterise {CORNER}"
     err = b""
     deadline = time.monotonic() + 600
