@@ -150,7 +150,7 @@ report or a cost is off but no figure is wrong.
      - The corner cost three times its budget (345 CPU-minutes for the clocked arcs at ``tt_025C_1v80`` at commit d090365, in the same report), because every constraint evaluation simulated a clock period sized for the largest CK-to-Q load and an extra edge, at a step tied to the fastest ramp.
      - medium
      - The constraint deck is sized to its own edges: a storing pulse of 1 ns, the pins moved as data launched by it, a 1 ns quiet gap, the run ended 1 ns after the last input move, a 2 ps step, one nominal a clock row, and seeded brackets that double when they miss.
-     - ``wotau characterise --corner tt_025C_1v80 --jobs 6 --out build/full2`` at commit 1077aee: 101.5 CPU-minutes for the six cells (``reports/flow-check/benchmark.md`` as committed at 25cc7d6); on the netlists of E1 to E9 the same command took 121.2 CPU-minutes beside other work at commit da11421 (*WOTAU*, section Benchmark), above the budget, which ``budget:corner-cpu`` in ``signoff/pending`` carries; ``reports/constraint-rewrite/`` compares every setup and hold with the earlier tables and names the cause of each move beyond 0.5 ps; the clean-clone CI time under ``taskset -c 0,1`` is in *WOTAU*, section Sign-off and CI.
+     - ``wotau characterise --corner tt_025C_1v80 --jobs 6 --out build/full2`` at commit 1077aee: 101.5 CPU-minutes for the six cells (``reports/flow-check/benchmark.md`` as committed at 25cc7d6); on the netlists of E1 to E9 the same command took 121.2 CPU-minutes beside other work at commit da11421 and 113.3 on six cores of its own at commit 95bfb03 (*WOTAU*, section Benchmark), above the budget, which ``budget:corner-cpu`` in ``signoff/pending`` carries; ``reports/constraint-rewrite/`` compares every setup and hold with the earlier tables and names the cause of each move beyond 0.5 ps; the clean-clone CI time under ``taskset -c 0,1`` is in *WOTAU*, section Sign-off and CI.
    * - E7
      - Two runs of one checkout at one corner shared run folders and wrote into each other's decks and logs.
      - medium
@@ -214,7 +214,7 @@ Faults found while building the flow
      - Fixed: the first bracket is half as wide (a quarter of the nominal CK-to-Q below zero to half above), and bracket moves cover roots outside it. ``wotau characterise --corner tt_025C_1v80`` at commit d090365 wrote the table (*Setup and hold definition*, section Moving a bracket).
    * - cost of a corner
      - The clocked arcs of the six cells took 345 CPU-minutes at ``tt_025C_1v80`` at commit d090365 (``reports/flow-check/benchmark.md`` as committed at 0be9f6a), three times the budget for the whole corner (*WOTAU: the plan*, section 15).
-     - Fixed in part (E5): 101.5 CPU-minutes at commit 1077aee (``reports/flow-check/benchmark.md`` as committed at 25cc7d6). On the netlists extracted again the corner took 121.2 CPU-minutes beside other work at commit da11421; open as ``budget:corner-cpu``. The asynchronous arcs are not built yet.
+     - Fixed in part (E5): 101.5 CPU-minutes at commit 1077aee (``reports/flow-check/benchmark.md`` as committed at 25cc7d6). On the netlists extracted again the corner took 121.2 CPU-minutes beside other work at commit da11421 and 113.3 on six cores of its own at commit 95bfb03; open as ``budget:corner-cpu``. The asynchronous arcs are not built yet.
    * - memory of the constraint deck
      - A setup or hold depends on the cell's recent past. With a quiet gap of 0.1 ns before the constrained transition, the DE glitch bound of ``edfxtp_1`` (DE falling, CLK and DE 10 ps) came out at 189.81 ps, against 190.57 ps with 1 ns and 190.66 ps with 2 ns (``reports/constraint-rewrite/gap-edfxtp_1-de-setup-fall.md``, ``scripts/constraint_point.py`` at commit ae24f74).
      - Fixed in part: a 1 ns quiet gap, and the pins move with their own ramp. Open and listed in ``signoff/pending`` (``constraint:memory``) for the clock's high time. What remains is stated in *Setup and hold definition*, section The testbench, and measured in ``reports/constraint-rewrite/``. Against the earlier deck the tables moved by 1.55 ps at most (``diff.md``, ``scripts/constraint_diff.py`` at commit 12981d1), and the clock's high time was worth 4.3 ps on a hold with a slow D ramp (``high-dfrtp_2-d-hold-fall.md``, ``scripts/constraint_point.py`` at commit 8bae0c1), the largest effect that the point studies found.

@@ -268,8 +268,11 @@ That is above the budget of 110 CPU-minutes for a corner (*WOTAU: the plan*, sec
 The same command took 101.5 CPU-minutes at commit 1077aee on the earlier netlists. The
 netlists now hold three to four times the capacitors, because every capacitor of the
 C-only extraction is spread over the subnodes of its net, and each transient costs more.
-The figure was taken beside other work, and `signoff/pending` carries the budget as
-`budget:corner-cpu` until a run on an otherwise idle machine is within it.
+The figure was taken beside other work. Run again with `taskset -c 2-7 python3 -m wotau
+characterise --corner tt_025C_1v80 --jobs 6 --out build/full5` at commit 95bfb03, on six
+cores of their own while CI ran on the other two, the corner took 6799 CPU-s (113.3
+CPU-minutes) and wrote the same Liberty but for its first line. `signoff/pending`
+carries the budget as `budget:corner-cpu`.
 `reports/flow-check/benchmark.md` holds the command's own table of every job.
 
 When the shorter constraint deck came in, `wotau characterise --corner tt_025C_1v80
@@ -292,11 +295,18 @@ a pending row names an accuracy gate. `build/rebuilt/` is what CI rebuilds from 
 and `lib/rebuilt/` is the committed sample that signoff's `rebuilt` check compares it
 with.
 
-On a clean clone of commit a3c756f, with a copy of the shared folder beside it, an empty
-`HOME` and `taskset -c 0,1` (two cores), `.ci/run` passed in 1030 s (17 minutes), within
+On a clean clone of commit 723d749, with a copy of the shared folder beside it, an empty
+`HOME` and `taskset -c 0,1` (two cores), `.ci/run` passed in 967 s (16 minutes), within
 the 45 minutes that *WOTAU: the plan* (section 15) allows on two cores. The tests took
-346 s (365 tests), the rebuilt sample 432 CPU-s and the faults 419 s, and signoff ended
-`SIGNOFF PASS wotau: 7 passed; not applicable: spec, goals`.
+330 s (405 passed, and one listed miss that does not fail CI), the rebuilt sample 404
+CPU-s and the faults 378 s, and signoff ended `SIGNOFF PASS wotau: 7 passed; not
+applicable: spec, goals`.
+
+The listed miss is `test_first_point_on_a_steep_cliff` in `tests/test_constraint.py`: the
+first point of a table, searched from its wide first bracket on a push-out curve as steep
+as that of the D setup of `edfxtp_1`, runs out of its 12 evaluations. It is marked as an
+expected failure and fails CI if it ever passes, and `signoff/pending` lists the table
+it stands for.
 
 The faults under `tests/faults/` are deliberate test bugs, each planted by signoff in a
 copy of the project, whose build remakes only what the patch touches. Four must make
