@@ -19,9 +19,8 @@ CL Q 0 ${cload}
 
 .control
 tran ${tstep} ${tstop}
-meas tran tcq trig v(CLK) val=${vmid} rise=2 targ v(Q) val=${vmid} cross=last
 meas tran qend find v(Q) at=${tread}
-echo "probe_tcq = $$&tcq"
 echo "probe_qend = $$&qend"
+${delay}
 .endc
 .end

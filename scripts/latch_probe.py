@@ -4,8 +4,8 @@
 from __future__ import annotations
 
 import argparse
+import functools
 import math
-import os
 import re
 import subprocess
 import sys
@@ -16,7 +16,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from wotau import ROOT, kit, nldm, script_commit  # noqa: E402
 from wotau.corner import parse_name  # noqa: E402
-from wotau.ngspice import SimulationError, parse_figures, render  # noqa: E402
+from wotau.ngspice import Job, SimulationError, render, run_job  # noqa: E402
 
 CELL = "sky130_fd_sc_hd__dfxtp_1"
 CORNER = "tt_025C_1v80"
@@ -39,33 +39,40 @@ def ports(netlist: Path) -> str:
     return found[1]
 
 
-def simulate(netlist: Path, edge: str, offset: float, folder: Path, tag: str) -> tuple[float, float]:
-    """CK-to-Q (s) and Q at the read time (V), data 50% point ``offset`` s before t1."""
+@functools.lru_cache(maxsize=None)
+def conditions() -> tuple:
+    """The corner, its model header, the delay threshold and the full ramp of a 50 ps slew."""
     corner = parse_name(CORNER)
     th = nldm.Thresholds.from_header(kit.header_facts(CORNER))
     full = SLEW_NS * 1e-9 * th.slew_derate / (th.slew_hi - th.slew_lo)
+    return corner, corner.model_header(), th.delay, full
+
+
+def simulate(netlist: Path, edge: str, offset: float, folder: Path, tag: str,
+             delay: bool = False) -> tuple[float, float]:
+    """Q at the read time (V) and, with ``delay``, CK-to-Q (s), the data 50% point
+    ``offset`` s before t1."""
+    corner, header, threshold, full = conditions()
     vdd = corner.vdd
     old, new = (0.0, vdd) if edge == "rise" else (vdd, 0.0)
     t_data = T1 - offset
+
+    # CK-to-Q is measured only where Q is known to take the new value, since the measure
+    # fails where it keeps the old one.
+    measure = (f"meas tran tcq trig v(CLK) val={vdd * threshold:g} rise=2 "
+               f"targ v(Q) val={vdd * threshold:g} cross=last\necho \"probe_tcq = $&tcq\"")
     deck = render(
         "latch_probe.sp", cell=CELL, edge=edge, offset=repr(offset), corner=CORNER,
-        header=corner.model_header(), netlist=str(netlist), vdd=f"{vdd:g}",
+        header=header, netlist=str(netlist), vdd=f"{vdd:g}",
         tstore=repr(T_STORE), tstore_top=repr(T_STORE + full), tfall=repr(T_STORE + full + HIGH),
         tfall_bottom=repr(T_STORE + 2 * full + HIGH), tclk_start=repr(T1 - full / 2),
         tclk_end=repr(T1 + full / 2), vold=f"{old:g}", vnew=f"{new:g}",
         tdata_start=repr(t_data - full / 2), tdata_end=repr(t_data + full / 2),
         ports=ports(netlist), cload=f"{LOAD_PF * 1e-12:g}", tstep="1p",
-        tstop=repr(T1 + READ_AFTER + 0.1e-9), vmid=f"{vdd * th.delay:g}",
-        tread=repr(T1 + READ_AFTER))
-    folder.mkdir(parents=True, exist_ok=True)
-    path = folder / f"{tag}.sp"
-    path.write_text(deck)
-    done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True,
-                          env=dict(os.environ, OMP_NUM_THREADS="1"), stdin=subprocess.DEVNULL)
-    (folder / f"{tag}.log").write_text(done.stdout + done.stderr)
-    figures = parse_figures(done.stdout)
-    if done.returncode != 0 or "probe_qend" not in figures:
-        raise SimulationError(f"{path}: ngspice exit {done.returncode}, no Q level")
+        tstop=repr(T1 + READ_AFTER + 0.1e-9), tread=repr(T1 + READ_AFTER),
+        delay=measure if delay else "")
+    needs = ["probe_qend", "probe_tcq"] if delay else ["probe_qend"]
+    figures = run_job(Job(tag, deck, needs), folder).figures
     return figures.get("probe_tcq", math.nan), figures["probe_qend"]
 
 
@@ -97,7 +104,7 @@ def balance(netlist: Path, edge: str, folder: Path) -> dict:
     print(f"{netlist.parent.name} {edge}: balance {early!r} s after {halvings} halvings", flush=True)
     delays = {}
     for d in OFFSETS:
-        tcq, _ = simulate(netlist, edge, early + d, folder, f"offset-{d:g}")
+        tcq, _ = simulate(netlist, edge, early + d, folder, f"offset-{d:g}", delay=True)
         delays[d] = tcq
     return {"balance": early, "halvings": halvings, "delays": delays}
 

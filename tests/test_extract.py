@@ -266,7 +266,7 @@ def test_a_model_without_defaults_or_file_fails(monkeypatch):
         extract._model_text("sky130_fd_pr__nokit_01v8")
     extract.holds_sd_resistance.cache_clear()
     monkeypatch.setattr(extract, "_model_text", lambda model: (
-        f".subckt {model} d g s b\n.param l = 1 w = 1 nrs = 0\nM0 d g s b nmos\n.ends\n"))
+        f".subckt {model} d g s b\n.param l = 1 w = 1 nrs = 0\nM0 d g s b nmos\n"))
     with pytest.raises(ExtractError, match="no default nrd"):
         extract.holds_sd_resistance("sky130_fd_pr__nokit_01v8")
     extract.holds_sd_resistance.cache_clear()

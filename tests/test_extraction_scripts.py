@@ -80,7 +80,7 @@ def test_variant_medians_fail_on_a_garbled_or_empty_file(tmp_path):
 
 def fake_latch(balance, q_level=None):
     """Q takes the new value where the datum is earlier than ``balance`` (s)."""
-    def simulate(netlist, edge, offset, folder, tag):
+    def simulate(netlist, edge, offset, folder, tag, delay=False):
         new = offset > balance
         high = new == (edge == "rise")
         q = q_level if q_level is not None else (1.8 if high else 0.0)

@@ -323,14 +323,17 @@ def scaled_tech(text: str, scaled: str, factor: float) -> str:
 # ------------------------------------------------------------------ device models
 
 def _model_text(model: str) -> str:
-    """The kit's model file that defines ``.subckt model``: the continuous models, else
-    the model's own tt file."""
+    """The ``.subckt model`` of the kit: from the continuous models, else from the model's
+    own tt file."""
     combined = _kit_path(kit.combined_dir)
+    start = re.compile(rf"^\.subckt\s+{re.escape(model)}\s", re.M)
     for path in (combined / "continuous" / "models_fet.spice",
                  combined.parent.parent / "libs.ref" / "sky130_fd_pr" / "spice"
                  / f"{model}__tt.pm3.spice"):
-        if path.is_file() and re.search(rf"^\.subckt\s+{re.escape(model)}\s", path.read_text(), re.M):
-            return path.read_text()
+        text = path.read_text() if path.is_file() else ""
+        found = start.search(text)
+        if found:
+            return text[found.start():].split("\n.ends", 1)[0]
     raise ExtractError(f"no model file of the kit defines {model}")
 
 
@@ -341,9 +344,7 @@ def holds_sd_resistance(model: str) -> bool:
     That is the case where the subcircuit's default nrs and nrd are not zero, since the
     model's sheet resistance rsh then acts over them.
     """
-    text = _model_text(model)
-    body = text[re.search(rf"^\.subckt\s+{re.escape(model)}\s", text, re.M).start():]
-    head = "\n".join(_logical_lines(body.split("\n.ends", 1)[0])[:3])
+    head = "\n".join(_logical_lines(_model_text(model))[:3])
     defaults = {}
     for name in ("nrd", "nrs"):
         m = re.search(rf"\b{name}\s*=\s*(\{{[^}}]*\}}|\S+)", head)
@@ -383,14 +384,9 @@ def _net_name(node: str) -> str:
 
 def lumped_capacitors(text: str, cell: str) -> dict[tuple[str, str], float]:
     """Capacitors of the C-only netlist by net pair (names in order, without ``#``)."""
-    lines = _logical_lines(text)
-    starts = [i for i in _subckt_lines(lines) if lines[i].split()[1:2] == [cell]]
-    if not starts:
-        raise ExtractError(f"{cell}: the C-only netlist has no .subckt {cell}")
+    _, body = _subckt_body(text, cell, "the C-only netlist")
     caps: dict[tuple[str, str], float] = {}
-    for line in lines[starts[0] + 1:]:
-        if line.lower().startswith(".ends"):
-            break
+    for line in body:
         if line[:1].upper() != "C":
             continue
         fields = line.split()

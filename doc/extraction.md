@@ -130,10 +130,11 @@ resistance (`rgatemod = 0`), and no device model holds the wiring of the cell.
 ### How the rule was reached
 
 A first version of this rule (commit 0159083) kept the licon and diffusion resistors of
-every net, as unsettled. It read the source and drain resistance of the models from the
-discrete files under `libs.ref/sky130_fd_pr/spice/`, whose `rsh` is 1 ohm a square and
-whose `nrd` and `nrs` default to zero, and those are not the files that the
-characterisation includes. That version was written before any kit comparison, and its
+every net, as unsettled. It read the source and drain resistance of
+`sky130_fd_pr__nfet_01v8` and `sky130_fd_pr__pfet_01v8_hvt` from their discrete files
+under `libs.ref/sky130_fd_pr/spice/`, whose `rsh` is 1 ohm a square and whose `nrd` and
+`nrs` default to zero. The characterisation does not include those two files; of the
+discrete files it includes only those of the special latch devices. That version was written before any kit comparison, and its
 netlists were characterised in full (variant "first rule" in
 `reports/extraction/variants.md`). The revision came after those comparisons had been
 read. Its reason is the continuous model file above, which alone settles the question,
