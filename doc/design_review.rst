@@ -140,7 +140,7 @@ report or a cost is off but no figure is wrong.
      - The latches' cross-couplings were grounded at both ends (a_466_413 to a_634_159, 0.240 fF; a_891_413 to a_1059_315, 0.311 fF on ``dfxtp_1``), so the Miller effect of two latch nodes moving apart was lost and the latch resolved too fast, which makes MTBF optimistic.
      - high
      - A coupling between two signal nets stays a coupling, spread over one net and tied to the other's heaviest subnode (*Extraction*, section Capacitors).
-     - ``reports/extraction/capacitance.md`` lists every coupling of 0.1 fF or more, before and now. Tau is not fitted yet (``part:metastability``), so ``python3 scripts/latch_probe.py`` at commit e4f871f measured CK-to-Q of ``dfxtp_1`` at 1 ps and 0.01 ps from its balance point on both netlists (``reports/extraction/latch.md``): the difference, tau times ln 100 where the latch resolves exponentially, grew by 2.9% (D rising) and 5.7% (D falling). That figure moves with the resistors too, not with the couplings alone.
+     - ``reports/extraction/capacitance.md`` lists every coupling of 0.1 fF or more, before and now. Tau is not fitted yet (``part:metastability``), so ``python3 scripts/latch_probe.py`` at commit 16c0681 measured CK-to-Q of ``dfxtp_1`` at 1 ps and 0.01 ps from its balance point on both netlists (``reports/extraction/latch.md``): the difference, tau times ln 100 where the latch resolves exponentially, grew by 2.9% (D rising) and 5.7% (D falling). That figure moves with the resistors too, not with the couplings alone.
    * - E4
      - Fault builds rebuilt whole cells: a writer fault acts only on measured tables, yet its build characterised a whole cell again, and a header fault would have needed the whole corner. The writer faults were on ``dfxtp_1`` and ``dfbbp_1``, which took 1269 and 2775 CPU-s in ``wotau characterise --corner tt_025C_1v80`` at commit d090365 (``reports/flow-check/benchmark.md`` as committed at 0be9f6a).
      - medium

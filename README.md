@@ -243,7 +243,7 @@ median over the six cells, against +26.0% and +12.0% before), and `reports/extra
 shows how each part of the netlist moves the CK-to-Q tables. The master latch of
 `dfxtp_1` resolves a little more slowly on the new netlist: near its balance point the
 difference between CK-to-Q at 1 ps and at 0.01 ps grew by 2.9% (D rising) and 5.7% (D
-falling), by `python3 scripts/latch_probe.py` at commit e4f871f
+falling), by `python3 scripts/latch_probe.py` at commit 16c0681
 (`reports/extraction/latch.md`).
 
 ## Benchmark
