@@ -83,7 +83,7 @@ def main():
     for row, (result, points) in enumerate(zip(results, plans)):
         if isinstance(result, Exception):
             raise result
-        tables = nldm.ckq_tables(result, points, (1, len(loads)), "Q", thresholds)
+        tables = nldm.ckq_tables(result, points, (1, len(loads)), "Q", thresholds, corner.vdd)
         for name in NAMES:
             fine[name][row] = tables[name][0]
 

@@ -17,6 +17,18 @@ def _no_ngspice(*args, **kwargs):
     raise AssertionError("ngspice was started")
 
 
+def _figures(job, value):
+    """Every figure a job needs at one value, with Q settled at its rails before each
+    CK-to-Q edge (Q starts low, Q_N high)."""
+    figures = {name: value for name in job.needs}
+    inverted = "ckq_Q_N" in job.name
+    for name in job.needs:
+        if name.endswith(("_q1", "_q2")):
+            low = (name.endswith("_q1")) != inverted
+            figures[name] = 0.0 if low else 1.8
+    return figures
+
+
 @pytest.fixture(autouse=True)
 def runs_in_tmp(monkeypatch, tmp_path):
     """Keep the run folders that these tests make out of build/."""
@@ -65,7 +77,7 @@ def test_table_with_a_missing_figure_is_never_written(monkeypatch, tmp_path):
             if not hasattr(job, "needs"):
                 out.append(SimulationError(f"{job.name}: not run here"))
                 continue
-            figures = {name: 1e-10 for name in job.needs}
+            figures = _figures(job, 1e-10)
             if "ckq" in job.name:
                 figures.pop(job.needs[-1])
             out.append(Result(job.name, figures, Path(tmp_path), 1, 0.0, ""))
@@ -81,7 +93,7 @@ def test_failed_constraint_table_leaves_out_its_arc_alone(monkeypatch, tmp_path)
     print("every constraint search fails: the cell is written without setup and hold")
 
     def constraints_fail(jobs, *a, **k):
-        return [Result(job.name, {name: 1e-10 for name in job.needs}, Path(tmp_path), 1, 0.0, "")
+        return [Result(job.name, _figures(job, 1e-10), Path(tmp_path), 1, 0.0, "")
                 if hasattr(job, "needs") else SimulationError(f"{job.name}: made to fail")
                 for job in jobs]
 
@@ -103,7 +115,7 @@ def test_a_missed_table_keeps_its_cost(monkeypatch, tmp_path):
         out = []
         for job in jobs:
             if hasattr(job, "needs"):
-                out.append(Result(job.name, {name: 1e-10 for name in job.needs}, Path(tmp_path), 1, 0.0, ""))
+                out.append(Result(job.name, _figures(job, 1e-10), Path(tmp_path), 1, 0.0, ""))
             else:
                 error = SimulationError(f"{job.name}: made to fail")
                 error.transients, error.cpu_s = 7, 2.5
@@ -168,7 +180,7 @@ def _canned(ran, folder):
                                                   [[8] * columns] * rows, 16, 1.0, folder))
             else:
                 value = 2.5e-15 if job.name.endswith("__capacitance") else 1.25e-10
-                out.append(Result(job.name, {name: value for name in job.needs}, folder, 1, 1.0, ""))
+                out.append(Result(job.name, _figures(job, value), folder, 1, 1.0, ""))
         return out
     return run_jobs
 

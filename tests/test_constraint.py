@@ -373,8 +373,9 @@ def test_a_timing_group_without_a_known_timing_type_fails(tmp_path):
 def _table_job(pushout, related=(0.01, 0.5), constrained=(0.01, 0.5, 1.5)):
     from types import SimpleNamespace
     from wotau.nldm import Thresholds
+    corner = SimpleNamespace(name="tt_025C_1v80", vdd=1.8, time_scale=1.0)
     return C.TableJob("t", C.Arc("setup_rising", "rise"), SimpleNamespace(pushout=pushout),
-                      None, None, "", None, "Q", list(related), list(constrained), 0.001,
+                      None, corner, "", None, "Q", list(related), list(constrained), 0.001,
                       Thresholds(), 10.0)
 
 

@@ -19,6 +19,7 @@ TH = nldm.Thresholds(0.5, 0.2, 0.8, 1.0)
 class _Corner:
     name = CORNER
     vdd = 1.8
+    time_scale = 1.0
 
 
 def _job(slews, loads, th=TH, out="Q"):
@@ -27,7 +28,7 @@ def _job(slews, loads, th=TH, out="Q"):
 
 
 def _figures(points, value):
-    return {f"ckq_{k}_{m}": value(k, m) for k in range(len(points)) for m in ("d1", "d2", "s1", "s2")}
+    return {f"ckq_{k}_{m}": value(k, m) for k in range(len(points)) for m in nldm.FIGURES}
 
 
 def _lines(deck, word):
@@ -39,9 +40,9 @@ def test_measures_use_the_header_thresholds():
     print("thresholds 30/70 with delay at 40%: every meas level is one of them")
     job, _ = _job([0.1], [0.01], nldm.Thresholds(0.4, 0.3, 0.7, 1.0))
     meas = _lines(job.deck, "meas")
-    assert len(meas) == 4
+    assert len(meas) == 6
     assert all("val=0.72 " in m for m in meas[:2])
-    for m in meas[2:]:
+    for m in meas[2:4]:
         levels = [float(w.split("=")[1]) for w in m.split() if w.startswith("val=")]
         assert sorted(levels) == pytest.approx([0.54, 1.26])
 
@@ -82,13 +83,22 @@ def test_grid_order_of_points():
 
 
 # figure reader
-def _read(out="Q", th=TH, drop=None, value=None):
+def _settled(out, m, vdd=1.8):
+    """Q's level before edge 1 and edge 2 where it has settled."""
+    low_first = not out.endswith("_N")
+    return (0.0 if low_first else vdd) if m == "q1" else (vdd if low_first else 0.0)
+
+
+def _read(out="Q", th=TH, drop=None, value=None, levels=None):
     points = [(i, j) for i in range(2) for j in range(3)]
     codes = {"d1": 1, "d2": 2, "s1": 3, "s2": 4}
-    figures = _figures(points, value or (lambda k, m: (codes[m] * 100 + k) * 1e-12))
+    value = value or (lambda k, m: (codes[m] * 100 + k) * 1e-12)
+    levels = levels or (lambda k, m: _settled(out, m))
+    figures = _figures(points, lambda k, m: levels(k, m) if m in ("q1", "q2") else value(k, m))
     if drop:
         figures.pop(drop)
-    return nldm.ckq_tables(Result("t", figures, Path("."), 1, 0.0, ""), points, (2, 3), out, th)
+    return nldm.ckq_tables(Result("t", figures, Path("."), 1, 0.0, ""), points, (2, 3), out, th,
+                           1.8)
 
 
 def test_reader_places_each_figure():
@@ -112,6 +122,32 @@ def test_reader_divides_transitions_by_the_derate():
     tables = _read(th=nldm.Thresholds(0.5, 0.2, 0.8, 0.5))
     assert tables["rise_transition"][0, 0] == pytest.approx(0.6)
     assert tables["cell_rise"][0, 0] == pytest.approx(0.1)
+
+
+@pytest.mark.parametrize("out", ["Q", "Q_N"])
+@pytest.mark.parametrize("m", ["q1", "q2"])
+def test_reader_needs_q_settled_before_each_edge(out, m):
+    print(f"{out}: {m} just inside 2% of VDD from its rail passes, just outside fails")
+    rail = _settled(out, m)
+    inward = 1 if rail == 0.0 else -1
+    for share, fails in ((0.0199, False), (0.0201, True)):
+        levels = lambda k, n: rail + inward * share * 1.8 if (k, n) == (4, m) else _settled(out, n)
+        if fails:
+            with pytest.raises(SimulationError, match="point 4: .* too short"):
+                _read(out=out, levels=levels)
+        else:
+            _read(out=out, levels=levels)
+
+
+def test_windows_stretch_with_the_corner_time_scale():
+    print("time scale 3: the clock period's base is three times tt's, the ramps unchanged")
+    slow = type("Slow", (_Corner,), {"time_scale": 3.0})
+    cp = nldm.CellPorts(CELL, ["CLK", "D", "VGND", "VNB", "VPB", "VPWR", "Q"])
+    decks = [nldm.ckq_job("t", cp, c(), "* no models", Path("cell.spice"), "Q", [0.01], [0.01],
+                          TH)[0].deck for c in (_Corner, slow)]
+    tp = [next(line for line in d.splitlines() if line.startswith(".param tp=")) for d in decks]
+    bases = [float(line.split("+")[1].rstrip("}")) for line in tp]
+    assert bases[1] == pytest.approx(3 * bases[0]) and bases[0] == pytest.approx(nldm.TBASE_S)
 
 
 def test_reader_fails_on_a_missing_figure():
@@ -148,7 +184,7 @@ def test_table_point_agrees_with_a_fine_step_simulation(tmp_path, monkeypatch):
     slew, load = 0.01, 0.0005
 
     job, points = nldm.ckq_job("coarse", cp, corner, header, netlist_path(CELL), "Q", [slew], [load], th)
-    table = nldm.ckq_tables(run_job(job, tmp_path / "coarse"), points, (1, 1), "Q", th)
+    table = nldm.ckq_tables(run_job(job, tmp_path / "coarse"), points, (1, 1), "Q", th, corner.vdd)
 
     monkeypatch.setattr(nldm, "MAX_STEP_S", 0.2e-12)
     job, _ = nldm.ckq_job("fine", cp, corner, header, netlist_path(CELL), "Q", [slew], [load], th)

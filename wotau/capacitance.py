@@ -10,8 +10,9 @@ from .ngspice import Job, Result, SimulationError, render, run_job
 
 SUPPLIES = ("VPWR", "VPB", "VGND", "VNB")
 
-#: Time after a ramp ends for the cell's internal nodes to settle (ns). Charge that flows
-#: back through the pin while the latches switch is part of the pin's capacitance.
+#: Time after a ramp ends for the cell's internal nodes to settle (ns) at tt_025C_1v80,
+#: stretched by the corner's time scale. Charge that flows back through the pin while
+#: the latches switch is part of the pin's capacitance.
 SETTLE_NS = 2.0
 
 #: Time a window opens before its ramp starts (ns).
@@ -122,7 +123,7 @@ def capacitance_job(cell: str, ports: list[str], corner: Corner, header: str, ne
     # inputs to reach their levels and one phase for each edge of the measured pin.
     vdd = corner.vdd
     ramp = transition_ns * 1e-9 / 0.6
-    phase = ramp + SETTLE_NS * 1e-9
+    phase = ramp + SETTLE_NS * 1e-9 * corner.time_scale
     slot = (EDGES_PER_SLOT + 1) * phase
     lead = LEAD_NS * 1e-9
     step = ramp / 20

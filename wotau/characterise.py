@@ -8,7 +8,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from . import CELLS, ROOT, TABLE_KINDS, capacitance, constraint, kit, liberty, nldm, stimulus
-from .corner import parse_name
+from . import corner as corners
 from .extract import kit_port_order
 from .ngspice import SimulationError, run_folder, run_jobs
 
@@ -262,7 +262,7 @@ def _earlier_figures(path: Path, corner_name: str, cells, plan, tables, update: 
 def run(corner_name: str, cells=CELLS, out_dir: Path | None = None, jobs: int | None = None,
         command: str | None = None, pushout: tuple[float, float] | None = None,
         update: bool = False, tables=None, netlists: Path | None = None) -> Outcome:
-    """Characterise cells at a shipped corner and write its Liberty.
+    """Characterise cells at a shipped or new corner and write its Liberty.
 
     pushout is the (setup, hold) CK-to-Q push-out in percent; the chosen definition if
     left out. With update, the other cells of the corner's existing file are kept as
@@ -271,7 +271,8 @@ def run(corner_name: str, cells=CELLS, out_dir: Path | None = None, jobs: int | 
     netlists is the folder of extracted netlists (netlists/ if left out).
     """
     pushout = pushout or (constraint.SETUP_PUSHOUT_PCT, constraint.HOLD_PUSHOUT_PCT)
-    corner = parse_name(corner_name)
+    at = corners.setup(corner_name)
+    corner = at.corner
     unknown = [c for c in cells if c not in CELLS]
     if unknown:
         raise CharacteriseError(f"unknown cells {unknown}; the cells are {', '.join(CELLS)}")
@@ -282,9 +283,9 @@ def run(corner_name: str, cells=CELLS, out_dir: Path | None = None, jobs: int | 
     if path.is_dir():
         raise CharacteriseError(f"{path} is a folder, so the Liberty cannot be written there")
 
-    header = kit.header_facts(corner.name)
+    header = at.header
     thresholds = nldm.Thresholds.from_header(header)
-    structures = {cell: kit.cell_structure(corner.name, cell) for cell in cells}
+    structures = {cell: at.structure(cell) for cell in cells}
     plan = _plan(corner, header, structures, thresholds, pushout, netlists)
 
     # Run only the kinds asked for and take the rest from the existing file
@@ -326,7 +327,7 @@ def run(corner_name: str, cells=CELLS, out_dir: Path | None = None, jobs: int | 
         try:
             if kind == "ckq":
                 slews, loads = extra
-                tables = nldm.ckq_rows(entry_results, loads, out, thresholds)
+                tables = nldm.ckq_rows(entry_results, loads, out, thresholds, corner.vdd)
                 arcs[cell].append(liberty.Arc(
                     pin=out, related_pin=timing.related_pin, timing_type="rising_edge",
                     timing_sense=timing.timing_sense,
@@ -372,11 +373,12 @@ def rewrite(corner_name: str, library: Path | None = None, out_dir: Path | None 
             command: str | None = None) -> tuple[Path, list[str]]:
     """Write a corner's Liberty again from the measured figures of a written one, with
     the kit's header and cell structure. Returns the path and the cells written."""
-    corner = parse_name(corner_name)
+    at = corners.setup(corner_name)
+    corner = at.corner
     name = f"{liberty.library_name(corner.name)}.lib"
     measured = liberty.read_measured(Path(library or ROOT / "lib" / name), corner.name, CELLS)
-    header = kit.header_facts(corner.name)
-    cells = [(kit.cell_structure(corner.name, m.name), m) for m in measured]
+    header = at.header
+    cells = [(at.structure(m.name), m) for m in measured]
     generator = command or f"wotau liberty --corner {corner.name}"
     path = liberty.write_library_file(Path(out_dir or ROOT / "lib") / name, corner.name, header,
                                       cells, generator)
@@ -411,17 +413,18 @@ def check_constraints(corner_name: str, library: Path, jobs: int | None = None):
 
     Returns a TableCheck or a SimulationError for each table.
     """
-    corner = parse_name(corner_name)
+    at = corners.setup(corner_name)
+    corner = at.corner
     tables = constraint.library_constraints(library)
     if not tables:
         raise CharacteriseError(f"{library} holds no setup_rising or hold_rising table")
     unknown = sorted({t.cell for t in tables} - set(CELLS))
     if unknown:
         raise CharacteriseError(f"{library} holds cells {unknown}, which WOTAU does not build")
-    header = kit.header_facts(corner.name)
+    header = at.header
     thresholds = nldm.Thresholds.from_header(header)
     model_header = corner.model_header()
-    loads = {cell: constraint_load(cell, kit.cell_structure(corner.name, cell), header)
+    loads = {cell: constraint_load(cell, at.structure(cell), header)
              for cell in {t.cell for t in tables}}
     checks = []
     for table in tables:

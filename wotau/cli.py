@@ -29,8 +29,12 @@ def _cells(names: list[str] | None) -> list[str]:
 
 
 def _corners(args) -> int:
-    from . import kit
-    print(kit.list_corners_text())
+    from . import corner
+    if args.new:
+        for name in args.new:
+            print(corner.describe_new(name), end="")
+        return 0
+    print(corner.list_text(), end="")
     return 0
 
 
@@ -105,7 +109,11 @@ def main(argv: list[str] | None = None) -> int:
     parser.add_argument("--version", action="version", version=f"wotau {__version__}")
     sub = parser.add_subparsers(dest="command", required=True)
 
-    p = sub.add_parser("corners", help="list the kit's shipped corners")
+    p = sub.add_parser("corners", help="list the kit's shipped corners beside WOTAU's new ones, "
+                                       "or check new corner names")
+    p.add_argument("--new", nargs="+", metavar="NAME",
+                   help="check names as new corners: a VDD and temperature pair that no shipped "
+                        "file has, between -40 and 125 C")
     p.set_defaults(run=_corners)
 
     p = sub.add_parser("extract", help="extract RC netlists of the cells with Magic into netlists/")

@@ -37,7 +37,8 @@ CHECK_STEP_PS = 1.0
 GLITCH_BOUND = 0.1
 CHECK_MARGIN_SWING = 0.01
 
-#: Clock edge and data settle time around the measured edge (s)
+#: Clock edge and data settle time around the measured edge (s). This, the high time and
+#: the gap below are tt_025C_1v80's; a corner's time scale stretches them.
 SETTLE_S = 1e-9
 
 #: Start of the storing clock edge (s)
@@ -244,33 +245,45 @@ class Point:
     """Times of one table point (s): full-swing ramps and the measured edge."""
     trc: float
     trd: float
+    #: The corner's time scale, which stretches the settle, high and gap times
+    scale: float = 1.0
 
     @classmethod
-    def at(cls, related_ns: float, constrained_ns: float, th: Thresholds) -> "Point":
+    def at(cls, related_ns: float, constrained_ns: float, th: Thresholds,
+           scale: float = 1.0) -> "Point":
         swing = th.slew_hi - th.slew_lo
         return cls(related_ns * 1e-9 * th.slew_derate / swing,
-                   constrained_ns * 1e-9 * th.slew_derate / swing)
+                   constrained_ns * 1e-9 * th.slew_derate / swing, scale)
+
+    @property
+    def settle(self) -> float:
+        return SETTLE_S * self.scale
+
+    @property
+    def high(self) -> float:
+        """How long the clock stays high after the storing edge (s)."""
+        return STORE_HIGH_S * self.scale
 
     @property
     def far_ps(self) -> float:
         """Offset of the data far on the safe side; also the widest offset the deck allows."""
-        return (SETTLE_S + (self.trc + self.trd) / 2) * 1e12
+        return (self.settle + (self.trc + self.trd) / 2) * 1e12
 
     @property
     def settled(self) -> float:
         """When the clock is low again and the pins' moves after the storing edge are done (s)."""
-        low = TSTART_S + 2 * STORE_RAMP_S + STORE_HIGH_S
+        low = TSTART_S + 2 * STORE_RAMP_S + self.high
         return max(low, TSTART_S + STORE_RAMP_S + MOVE_DELAY_S + self.trd)
 
     @property
     def t1(self) -> float:
         """The measured clock edge's 50% point: the earliest constrained transition
         starts a quiet gap after the pins settled."""
-        return self.settled + GAP_S + self.far_ps * 1e-12 + self.trd / 2
+        return self.settled + GAP_S * self.scale + self.far_ps * 1e-12 + self.trd / 2
 
     def tstop(self, data_s: float) -> float:
         """End of a run whose constrained transition crosses 50% at data_s."""
-        return max(self.t1 + self.trc / 2, data_s + self.trd / 2) + SETTLE_S
+        return max(self.t1 + self.trc / 2, data_s + self.trd / 2) + self.settle
 
 
 def data_time(arc: Arc, point: Point, value_ps: float) -> float:
@@ -352,14 +365,14 @@ class Bench:
     def open(cls, name: str, arc: Arc, case, cp: CellPorts, corner, header: str,
              netlist: Path, out: str, load_pf: float, th: Thresholds, folder: Path,
              other_outputs: tuple[str, ...] = ()) -> "Bench":
-        first = Point(1e-11, 1e-11)
+        first = Point(1e-11, 1e-11, corner.time_scale)
         loads = "\n".join(f"CL_{o} {o} 0 {load_pf * 1e-12:.6e}" for o in other_outputs)
         deck = render(
             "constraint.sp", timing_type=arc.timing_type, edge=arc.edge, dpin=case.pin,
             cpin=cp.clock, cell=cp.cell, corner=corner.name, header=header,
             netlist=str(netlist), trc0=f"{first.trc:.6e}", trd0=f"{first.trd:.6e}",
             t10=f"{first.t1:.6e}", off0="0", ts=f"{TSTART_S:.6e}", tr0=f"{STORE_RAMP_S:.6e}",
-            thigh=f"{STORE_HIGH_S:.6e}", tmove=f"{MOVE_DELAY_S:.6e}", vdd=f"{corner.vdd:g}",
+            thigh=f"{first.high:.6e}", tmove=f"{MOVE_DELAY_S:.6e}", vdd=f"{corner.vdd:g}",
             case=case.label(),
             input_sources=input_sources(arc, case, cp.fixed or {}, corner.vdd),
             ports=" ".join(cp.ports), out=out, cload=f"{load_pf * 1e-12:.6e}",
@@ -547,7 +560,9 @@ class TableJob:
         values = [[math.nan] * shape[1] for _ in range(shape[0])]
         nominal = [[math.nan] * shape[1] for _ in range(shape[0])]
         counts = [[0] * shape[1] for _ in range(shape[0])]
-        points = [[Point.at(r, c, self.th) for c in self.constrained_ns] for r in self.related_ns]
+        scale = self.corner.time_scale
+        points = [[Point.at(r, c, self.th, scale) for c in self.constrained_ns]
+                  for r in self.related_ns]
         try:
             for i in range(shape[0]):
                 row_nominal = self._nominal(bench, points[i][0], i)
@@ -833,7 +848,8 @@ class CheckJob:
                            self.header, self.netlist, self.out, self.load_pf, self.th, folder,
                            self.other_outputs)
         try:
-            point = Point.at(self.table.index_1[i], self.table.index_2[j], self.th)
+            point = Point.at(self.table.index_1[i], self.table.index_2[j], self.th,
+                             self.corner.time_scale)
             if not self.case.pushout:
                 bench.move(point)
                 at_value = bench.deviation(value)
@@ -843,7 +859,8 @@ class CheckJob:
 
             # Take the nominal where the table took it, at the row's first constrained
             # transition.
-            bench.move(Point.at(self.table.index_1[i], self.table.index_2[0], self.th))
+            bench.move(Point.at(self.table.index_1[i], self.table.index_2[0], self.th,
+                                self.corner.time_scale))
             nominal = row_nominal(bench, self.case)
             if not math.isfinite(nominal):
                 raise SimulationError(f"{self.name}: the data far from the edge is not stored")

@@ -10,12 +10,22 @@ import numpy as np
 from .ngspice import Job, Result, SimulationError, render
 
 
-#: Clock period less four full input ramps (s); the deck's tp and the measure windows use it alike.
+#: Clock period less four full input ramps (s) at tt_025C_1v80; the deck's tp and the
+#: measure windows use it alike, stretched by the corner's time scale.
 TBASE_S = 6e-9
+
+#: Q stands within this share of VDD of its rail just before the next clock edge, or the
+#: period was too short for the load and the point fails.
+SETTLED_SHARE = 0.02
 
 #: Largest time step (s). meas interpolates linearly between time points, so a coarser
 #: step stretches the output transition (by up to 13% at a 20 ps step).
 MAX_STEP_S = 2e-12
+
+
+#: A point's figures: the delays and slews of both edges, and Q's level just before each
+#: measured clock edge
+FIGURES = ("d1", "d2", "s1", "s2", "q1", "q2")
 
 
 @dataclass
@@ -73,6 +83,7 @@ def ckq_job(name: str, cp: CellPorts, corner, header: str, netlist: Path, out: s
     Q, falls for Q_N), edge 2 takes D=0.
     """
     vdd = corner.vdd
+    tbase = TBASE_S * corner.time_scale
     inverted = out.endswith("_N")
     e1, e2 = ("fall", "rise") if inverted else ("rise", "fall")
     vmid = th.delay * vdd
@@ -84,7 +95,7 @@ def ckq_job(name: str, cp: CellPorts, corner, header: str, netlist: Path, out: s
             points.append((i, j))
             tslew = s * 1e-9 * th.slew_derate
             tr = tslew / (th.slew_hi - th.slew_lo)
-            tp = 4 * tr + TBASE_S
+            tp = 4 * tr + tbase
             ts = 0.2e-9
             blocks.append(render(
                 "ckq_point.sp", k=k, tslew=f"{tslew:.6e}", cload=f"{c * 1e-12:.6e}",
@@ -96,11 +107,11 @@ def ckq_job(name: str, cp: CellPorts, corner, header: str, netlist: Path, out: s
     loads = "\n".join(f"CL_{o} {o} 0 {loads_pf[0] * 1e-12:.6e}" for o in other_outputs)
     deck = render("ckq.sp", out=out, cell=cp.cell, corner=corner.name, header=header,
                   netlist=str(netlist), tslew0=f"{slews_ns[0] * 1e-9:.6e}",
-                  cload0=f"{loads_pf[0] * 1e-12:.6e}", tbase=f"{TBASE_S:.6e}", vdd=f"{vdd:g}",
+                  cload0=f"{loads_pf[0] * 1e-12:.6e}", tbase=f"{tbase:.6e}", vdd=f"{vdd:g}",
                   swing=f"{th.slew_hi - th.slew_lo:.6g}",
                   fixed_sources=_fixed_sources(cp, vdd), dpin=cp.data, d0="0", d1=f"{vdd:g}",
                   ports=" ".join(cp.ports), other_loads=loads, sweep="\n".join(blocks))
-    needs = [f"ckq_{k}_{m}" for k in range(len(points)) for m in ("d1", "d2", "s1", "s2")]
+    needs = [f"ckq_{k}_{m}" for k in range(len(points)) for m in FIGURES]
     return Job(name, deck, needs), points
 
 
@@ -114,20 +125,29 @@ def ckq_row_jobs(name: str, cp: CellPorts, corner, header: str, netlist: Path, o
 
 
 def ckq_rows(results: list[Result], loads_pf: list[float], out: str,
-             th: Thresholds) -> dict[str, np.ndarray]:
+             th: Thresholds, vdd: float) -> dict[str, np.ndarray]:
     """Tables (ns) from the results of ckq_row_jobs, in row order."""
     points = [(0, j) for j in range(len(loads_pf))]
-    rows = [ckq_tables(result, points, (1, len(loads_pf)), out, th) for result in results]
+    rows = [ckq_tables(result, points, (1, len(loads_pf)), out, th, vdd) for result in results]
     return {name: np.vstack([row[name] for row in rows]) for name in rows[0]}
 
 
-def ckq_tables(result: Result, points, shape, out: str, th: Thresholds) -> dict[str, np.ndarray]:
-    """Liberty tables (ns) from a ckq job: cell_rise, cell_fall, rise_transition, fall_transition."""
+def ckq_tables(result: Result, points, shape, out: str, th: Thresholds,
+               vdd: float) -> dict[str, np.ndarray]:
+    """Liberty tables (ns) from a ckq job: cell_rise, cell_fall, rise_transition, fall_transition.
+    Q must have settled before each measured edge."""
     inverted = out.endswith("_N")
+    first, second = (vdd, 0.0) if inverted else (0.0, vdd)
     t = {n: np.full(shape, np.nan) for n in ("cell_rise", "cell_fall", "rise_transition", "fall_transition")}
     f = result.figures
     for k, (i, j) in enumerate(points):
-        d1, d2, s1, s2 = (f[f"ckq_{k}_{m}"] for m in ("d1", "d2", "s1", "s2"))
+        d1, d2, s1, s2, q1, q2 = (f[f"ckq_{k}_{m}"] for m in FIGURES)
+        for edge, level, rail in ((1, q1, first), (2, q2, second)):
+            if abs(level - rail) > SETTLED_SHARE * vdd:
+                raise SimulationError(
+                    f"{result.name}: point {k}: {out} is at {level:.4g} V just before clock "
+                    f"edge {edge}, more than {SETTLED_SHARE:.0%} of VDD from {rail:g} V; the "
+                    "clock period is too short for this load")
         if inverted:
             d1, d2, s1, s2 = d2, d1, s2, s1
         t["cell_rise"][i, j] = d1 * 1e9
