@@ -20,7 +20,8 @@ kit under ``$PDK_ROOT`` and the ``signoff`` tool. Install the package from the c
 Characterising a corner
 -----------------------
 
-List the corners the kit ships, with their process, supply and temperature:
+List the corners the kit ships, with their process, supply and temperature, beside the
+new corners that WOTAU characterises:
 
 .. code-block:: sh
 
@@ -91,6 +92,74 @@ the other cells are kept as text. The command refuses ``--tables`` without ``--u
 and refuses it when the file is missing or lacks one of the cells, before any ngspice
 process starts. A table that misses is left out as in a whole run, never taken from the
 old file.
+
+New corners
+-----------
+
+The kit's Liberty stops at 100 C. WOTAU writes two corners that no shipped file covers:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Devices, supply, temperature
+     - Header and index values from
+   * - ``ss_125C_1v62``
+     - slow, 1.62 V (1.80 V less 10%), 125 C: setup and tau at their worst hot
+     - ``ss_100C_1v60``
+   * - ``tt_125C_1v80``
+     - typical, 1.80 V, 125 C: the kit's 100 C typical carried to the 125 C rating
+     - ``tt_100C_1v80``
+
+You characterise a new corner with the same command as a shipped one:
+
+.. code-block:: sh
+
+   wotau characterise --corner ss_125C_1v62
+
+Before that, you can check a name of your own as a new corner:
+
+.. code-block:: sh
+
+   wotau corners --new ss_125C_1v62
+
+A name gives the process, the temperature and VDD (``ss_125C_1v62`` is process ``ss``,
+125 C, 1.62 V; ``n40`` is -40 C). The command refuses, and exits 2, where:
+
+* the process is not one of the kit's (``tt``, ``ss``, ``ff``, ``sf``, ``fs``);
+* the temperature lies outside -40 to 125 C (``ss_n41C_1v62`` and ``ss_126C_1v62`` are
+  refused);
+* a shipped file has the same VDD and temperature, whatever its process; the message
+  names that file (``ss_025C_1v80`` is refused because of
+  ``sky130_fd_sc_hd__tt_025C_1v80.lib``). Two VDDs are the same within half a millivolt;
+  a name carries whole 10 mV steps, so ``tt_025C_1v81`` is a new corner.
+
+A name that passes prints the shipped corner that the new one is built from. That is the
+shipped corner of the same process nearest in VDD, and among those nearest in
+temperature. The Liberty header of the new corner is that corner's header, read from
+the kit's file and never retyped: units, the 50% delay and 20-80% slew thresholds,
+``slew_derate_from_library``, the layout of ``operating_conditions`` (``process : 1``,
+``tree_type : "balanced_tree"``), the ``voltage_map`` names and the driver waveform. Only
+the new corner's values change: the operating conditions' name, voltage and temperature,
+``nom_voltage``, ``nom_temperature``, ``default_operating_conditions``, and each supply
+of the ``voltage_map`` that the kit holds at its VDD. The index values of every table are
+that corner's, so ``ss_125C_1v62`` takes input transitions up to 5 ns and loads up to
+0.35 pF, where ``tt_025C_1v80`` stops at 1.5 ns and 0.16 pF. A header that lacks a
+threshold or a unit fails with the name of the kit's file.
+
+The ngspice model header is the same as at a shipped corner of the process: the kit's
+``libs.tech/combined`` models with ``corners/<process>.spice``, its specialised cells and
+typical resistors and capacitors, with ``.temp`` and ``.param vdd`` of the new corner.
+
+The decks stretch their windows where the kit's index reaches slower transitions. The
+clock period of a CK-to-Q point, the settle, high and gap times of a setup or hold
+evaluation, and the settle time of a capacitance slot are sized at ``tt_025C_1v80``,
+whose driver waveform reaches 1.5 ns, and are multiplied by the corner's largest driver
+waveform transition over 1.5 ns, and never by less than 1. That is 3.33 at
+``ss_125C_1v62`` and 1 at ``tt_125C_1v80``. The largest time step stays at 2 ps. A
+CK-to-Q point whose output is more than 2% of VDD from its rail just before a measured
+clock edge fails, so a period too short for its load stops the table rather than moving
+it.
 
 Writing the Liberty again
 -------------------------

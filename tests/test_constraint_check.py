@@ -5,6 +5,7 @@ import re
 import pytest
 
 from wotau import ROOT, characterise, constraint, liberty
+from wotau.corner import PROJECT_CORNERS
 
 CORNER = "tt_025C_1v80"
 LIBRARY = ROOT / "lib" / f"{liberty.library_name(CORNER)}.lib"
@@ -21,17 +22,19 @@ def _dfxtp_only() -> str:
     return text
 
 
-def _run(path):
-    outcomes = characterise.check_constraints(CORNER, path)
+def _run(path, corner=CORNER):
+    outcomes = characterise.check_constraints(corner, path)
     for outcome in outcomes:
         print(f"  {outcome.line() if hasattr(outcome, 'line') else outcome}")
     return outcomes
 
 
-def test_every_written_table_passes():
-    print(f"own check of {LIBRARY.name}, one ngspice process a table")
-    tables = constraint.library_constraints(LIBRARY)
-    outcomes = _run(LIBRARY)
+@pytest.mark.parametrize("corner", [CORNER, *PROJECT_CORNERS])
+def test_every_written_table_passes(corner):
+    library = ROOT / "lib" / f"{liberty.library_name(corner)}.lib"
+    print(f"own check of {library.name}, one ngspice process a table")
+    tables = constraint.library_constraints(library)
+    outcomes = _run(library, corner)
     errors = [o for o in outcomes if isinstance(o, Exception)]
     assert not errors, errors
     assert {o.key for o in outcomes} == {t.key for t in tables}

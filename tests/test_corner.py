@@ -1,5 +1,7 @@
 """Tests of corner names and wotau.corner."""
 
+from pathlib import Path
+
 import pytest
 
 from wotau import corner, kit
@@ -99,3 +101,170 @@ def test_pdk_root_unset_or_without_sky130a(monkeypatch, tmp_path):
     (tmp_path / "sky130A").mkdir()
     with pytest.raises(KitError, match="device model folder .* is missing"):
         tt.model_header()
+
+
+# ---------------------------------------------------------------------------------
+# New corners
+
+MINI = Path(__file__).parent / "cases" / "kit" / "mini.lib"
+
+
+def mini_corner(name: str, drop: str | None = None) -> str:
+    """mini.lib moved to another shipped corner: its names, voltage and temperature."""
+    process, vdd, temp = kit.parse_corner_name(name)
+    text = MINI.read_text().replace("tt_025C_1v80", name)
+    text = text.replace("voltage : 1.8000000000;", f"voltage : {vdd:.10f};")
+    text = text.replace("nom_voltage : 1.8000000000;", f"nom_voltage : {vdd:.10f};")
+    text = text.replace('voltage_map("VPWR", 1.8000000000);', f'voltage_map("VPWR", {vdd:.10f});')
+    text = text.replace("temperature : 25.000000000;", f"temperature : {temp:.9f};")
+    if drop:
+        text = "".join(line for line in text.splitlines(keepends=True)
+                       if not line.strip().startswith(drop + " "))
+    return text
+
+
+def mini_kit(tmp_path: Path, names: list[str], drop: dict | None = None) -> Path:
+    folder = tmp_path / "lib"
+    folder.mkdir()
+    for name in names:
+        (folder / f"sky130_fd_sc_hd__{name}.lib").write_text(mini_corner(name, (drop or {}).get(name)))
+    return folder
+
+
+@pytest.mark.parametrize("name,match", [
+    ("ss_n41C_1v62", "within -40 to 125 C, not -41 C"),
+    ("ss_126C_1v62", "within -40 to 125 C, not 126 C"),
+    ("tt_025C_1v80", "1.8 V at 25 C is shipped: sky130_fd_sc_hd__tt_025C_1v80.lib has it"),
+    ("ss_025C_1v80", "1.8 V at 25 C is shipped: sky130_fd_sc_hd__tt_025C_1v80.lib has it"),
+])
+def test_new_corner_refused_just_past_each_limit(name, match):
+    print(f"{name}: refused")
+    with pytest.raises(CornerError, match=match):
+        corner.describe_new(name)
+    if name == "tt_025C_1v80":
+        assert not corner.setup(name).new
+        return
+    with pytest.raises(CornerError, match=match):
+        corner.setup(name)
+
+
+@pytest.mark.parametrize("name", ["ss_n40C_1v62", "ss_125C_1v62", "tt_025C_1v81", "tt_125C_1v80"])
+def test_new_corner_at_each_limit_taken(name):
+    print(f"{name}: taken as new")
+    assert corner.describe_new(name).startswith(f"{name}: new corner")
+    assert corner.setup(name).new
+
+
+def test_unknown_process_refused_as_a_new_corner():
+    with pytest.raises(CornerError, match="process 'nokit' is not one of"):
+        corner.describe_new("nokit_125C_1v80")
+    with pytest.raises(CornerError, match="unknown process 'nokit'"):
+        corner.check_new("nokit", 1.8, 125.0, kit.shipped_corners())
+
+
+def test_one_millivolt_off_a_shipped_pair_is_a_new_pair():
+    print("0.4 mV off tt_025C_1v80's 1.8 V is its pair; 1 mV off is not")
+    shipped = kit.shipped_corners()
+    with pytest.raises(CornerError, match="tt_025C_1v80.lib has it"):
+        corner.check_new("tt", 1.8004, 25.0, shipped)
+    corner.check_new("tt", 1.801, 25.0, shipped)
+    corner.check_new("tt", 1.799, 25.0, shipped)
+    print("a name carries whole 10 mV only, so no name is 1 mV off")
+    with pytest.raises(CornerError, match="not a whole 10 mV"):
+        corner.Corner("tt", 1.801, 25.0).name
+
+
+def _shipped(name: str) -> kit.ShippedCorner:
+    process, vdd, temp = kit.parse_corner_name(name)
+    return kit.ShippedCorner(name, process, vdd, temp, Path(f"sky130_fd_sc_hd__{name}.lib"))
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_nearest_corner_voltage_first_then_temperature(order):
+    print("for ss 1.62 V at 125 C: 1.60 V at -40 C is nearer in voltage than 1.65 V at 125 C")
+    cands = [_shipped("ss_n40C_1v60"), _shipped("ss_125C_1v65"), _shipped("tt_125C_1v62")][::order]
+    assert corner.nearest_shipped("ss", 1.62, 125.0, cands).name == "ss_n40C_1v60"
+    print("two at 1.60 V: the one nearer 125 C, in either order")
+    cands = [_shipped("ss_n40C_1v60"), _shipped("ss_100C_1v60")][::order]
+    assert corner.nearest_shipped("ss", 1.62, 125.0, cands).name == "ss_100C_1v60"
+    print("and from below the shipped voltages: 1.40 V at 100 C nearer 1.35 V than 1.28 V")
+    cands = [_shipped("ss_n40C_1v28"), _shipped("ss_100C_1v40")][::order]
+    assert corner.nearest_shipped("ss", 1.35, 125.0, cands).name == "ss_100C_1v40"
+
+
+def test_nearest_corner_needs_the_process():
+    with pytest.raises(CornerError, match="ships no ff corner"):
+        corner.nearest_shipped("ff", 1.95, 125.0, [_shipped("tt_025C_1v80")])
+
+
+def test_new_corner_header_moved_from_its_source(tmp_path):
+    print("mini kit with tt at 25 C and 100 C: tt_125C_1v80 takes tt_100C_1v80's header, moved to 125 C")
+    lib = mini_kit(tmp_path, ["tt_025C_1v80", "tt_100C_1v80"])
+    s = corner.setup("tt_125C_1v80", lib)
+    assert s.source == "tt_100C_1v80" and s.new
+    h = s.header
+    assert h.operating_conditions.name == "tt_125C_1v80"
+    assert (h.operating_conditions.voltage, h.operating_conditions.temperature) == (1.8, 125.0)
+    assert (h.nom_voltage, h.nom_temperature, h.default_operating_conditions) == \
+        (1.8, 125.0, "tt_125C_1v80")
+    assert h.operating_conditions.tree_type == "balanced_tree"
+    assert h.time_unit == (1.0, "ns") and h.slew_upper_threshold_pct_rise == 80.0
+    source = kit.header_facts("tt_100C_1v80", lib)
+    assert h.lu_table_templates == source.lu_table_templates
+    assert s.structure("sky130_fd_sc_hd__dfxtp_1") == \
+        kit.cell_structure("tt_100C_1v80", "sky130_fd_sc_hd__dfxtp_1", lib)
+
+
+def test_new_corner_voltage_map_at_its_vdd(tmp_path):
+    lib = mini_kit(tmp_path, ["ss_100C_1v60"])
+    h = corner.setup("ss_125C_1v62", lib).header
+    assert h.voltage_map == {"VGND": 0.0, "VPWR": 1.62}
+    assert h.operating_conditions.voltage == 1.62
+
+
+@pytest.mark.parametrize("threshold", ["slew_lower_threshold_pct_rise", "output_threshold_pct_fall"])
+def test_new_corner_header_missing_a_threshold_fails(tmp_path, threshold):
+    print(f"the source header lacks {threshold}: the new corner has no header")
+    lib = mini_kit(tmp_path, ["tt_100C_1v80"], drop={"tt_100C_1v80": threshold})
+    with pytest.raises(KitError, match=f"sky130_fd_sc_hd__tt_100C_1v80.lib header: {threshold} is missing"):
+        corner.setup("tt_125C_1v80", lib)
+
+
+def test_time_scale_from_the_driver_waveform(tmp_path):
+    print("the real kit: ss_100C_1v60's waveform reaches 5 ns, tt's 1.5 ns")
+    assert corner.setup("ss_125C_1v62").corner.time_scale == pytest.approx(5.0 / 1.5)
+    assert corner.setup("tt_125C_1v80").corner.time_scale == 1.0
+    assert corner.setup("tt_025C_1v80").corner.time_scale == 1.0
+    print("mini kit: a waveform reaching 1 ns keeps the scale at 1, never less")
+    lib = mini_kit(tmp_path, ["tt_025C_1v80"])
+    assert corner.setup("tt_025C_1v80", lib).corner.time_scale == 1.0
+
+
+def test_shipped_corner_setup_is_the_kit_header():
+    s = corner.setup("tt_025C_1v80")
+    assert not s.new and s.source == "tt_025C_1v80"
+    assert s.header == kit.header_facts("tt_025C_1v80")
+
+
+def test_corner_list_sets_new_corners_beside_the_shipped(tmp_path):
+    text = corner.list_text(lib_root=tmp_path)
+    print(text.splitlines()[3])
+    first = text.splitlines()[0]
+    assert first.startswith("shipped by the kit") and first.endswith("new in WOTAU")
+    for name in corner.PROJECT_CORNERS:
+        line = next(line for line in text.splitlines() if f"    {name}" in line)
+        assert line.rstrip().endswith("not written")
+    assert "ss_125C_1v62  ss       1.62   125            ss_100C_1v60" in text
+
+
+def test_corners_command_checks_new_names(capsys):
+    from wotau import cli
+    print("wotau corners --new: a good name prints its source, a bad one exits 2 with a message")
+    assert cli.main(["corners", "--new", "ss_125C_1v62"]) == 0
+    out = capsys.readouterr().out
+    assert "ss_125C_1v62: new corner" in out and "from ss_100C_1v60" in out
+    assert cli.main(["corners", "--new", "ss_126C_1v62"]) == 2
+    err = capsys.readouterr().err
+    assert err.startswith("wotau corners: a new corner's temperature must lie within -40 to 125 C")
+    assert cli.main(["corners", "--new", "tt_100C_1v80"]) == 2
+    assert "sky130_fd_sc_hd__tt_100C_1v80.lib has it" in capsys.readouterr().err
