@@ -218,6 +218,15 @@ Faults found while building the flow
    * - memory of the constraint deck
      - A setup or hold depends on the cell's recent past. With a quiet gap of 0.1 ns before the constrained transition, the DE glitch bound of ``edfxtp_1`` (DE falling, CLK and DE 10 ps) came out at 189.81 ps, against 190.57 ps with 1 ns and 190.66 ps with 2 ns (``reports/constraint-rewrite/gap-edfxtp_1-de-setup-fall.md``, ``scripts/constraint_point.py`` at commit ae24f74).
      - Fixed in part: a 1 ns quiet gap, and the pins move with their own ramp. Open and listed in ``signoff/pending`` (``constraint:memory``) for the clock's high time. What remains is stated in *Setup and hold definition*, section The testbench, and measured in ``reports/constraint-rewrite/``. Against the earlier deck the tables moved by 1.55 ps at most (``diff.md``, ``scripts/constraint_diff.py`` at commit 12981d1), and the clock's high time was worth 4.3 ps on a hold with a slow D ramp (``high-dfrtp_2-d-hold-fall.md``, ``scripts/constraint_point.py`` at commit 8bae0c1), the largest effect that the point studies found.
+   * - deck windows at a slow corner
+     - The decks' windows were sized at ``tt_025C_1v80``: a CK-to-Q clock period of 6 ns plus four input ramps, and 1 ns settle, high and gap times in a setup or hold evaluation. At ``ss_125C_1v62`` the kit's index reaches 5 ns transitions and 0.35 pF, and ``dfxtp_1``'s Q at 0.35 pF after a 10 ps clock edge crosses 50% at 3.76 ns with a 4.73 ns transition (the Liberty in ``lib/``, ``wotau characterise --corner ss_125C_1v62`` at commit ec690b1), so in a 6 ns period Q would still be moving at the next edge and the next delay would start from the wrong level, with no error.
+     - Fixed: every window stretches by the corner's time scale, the driver waveform's largest transition over 1.5 ns (3.33 at ``ss_125C_1v62``), and a CK-to-Q point whose output stands more than 2% of VDD from its rail just before a measured edge fails (``tests/test_nldm.py``, both sides of 2% and both outputs; ``tests/test_corner.py``). signoff's ``arcs`` passed 108 of 108 items at ``ss_125C_1v62`` and 110 of 110 at ``tt_125C_1v80``. The cost is three times the corner budget at ``ss_125C_1v62``, open as ``budget:corner-cpu``.
+   * - new corner's header
+     - A new corner's header could carry the shipped corner's VDD or temperature, since it is read from that corner's file, and a tool would then derate with the wrong conditions while every table is right.
+     - Fixed: the header is the shipped one moved to the new corner's operating conditions, nominal values and ``voltage_map``; the fault ``new_corner_header_temperature`` (the source's 100 C kept for ``tt_125C_1v80``, built by ``wotau liberty``) must fail signoff's ``liberty`` item ``tt_125C_1v80/conditions``. ``tests/test_corner.py`` covers the names just past each limit, the nearest corner in both orders and a header without a threshold.
+   * - Brent from one side at an inner point
+     - At ``ss_125C_1v62`` the D hold search of ``edfxtp_1`` (D falling, CLK 2.5 ns, D 10 ps, point 1, 0) ran out of its 12 evaluations with its last bracket 0.52 ps wide, from 136.26 ps (CK-to-Q 1192.8 ps, past the 1187.0 ps limit) to 136.78 ps, its last two evaluations both on the met side (``wotau characterise --corner ss_125C_1v62`` at commit ec690b1). The wider first bracket of the earlier row does not apply to an inner point, which is seeded by its neighbours.
+     - Open: the table is left out and listed in ``signoff/pending``; no search change is made, since one would move every written table.
    * - undecided glitch read as an error
      - A first form of the shorter deck failed a glitch-bound point whose Q still hovered at mid-rail at the end of the run (``edfxtp_1``, DE hold, DE rising), although a hovering Q already lies outside the 10% bound.
      - Fixed: Q's level at the end is part of the excursion, so a hovering Q counts as a miss of the bound (``tests/test_constraint_bench.py``).

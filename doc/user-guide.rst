@@ -4,8 +4,9 @@ WOTAU user guide
 WOTAU writes Liberty for six ``sky130_fd_sc_hd`` flip-flops from its own ngspice runs
 on netlists that Magic extracts from the kit's layouts. You use it to get timing models
 at corners the sky130A kit does not ship, and later to sign off clock-domain crossings
-with an MTBF in OpenSTA. Today it writes all six cells at ``tt_025C_1v80``, a shipped
-corner, so that the kit's own tables can judge every number it writes.
+with an MTBF in OpenSTA. It writes all six cells at ``tt_025C_1v80``, a shipped corner,
+so that the kit's own tables can judge every number it writes, and at two corners that
+the kit does not ship, ``ss_125C_1v62`` and ``tt_125C_1v80``.
 
 Installing
 ----------
@@ -229,7 +230,8 @@ own check of the written tables catches. To run that check on a Liberty you have
 
    wotau check-constraints --corner tt_025C_1v80 --lib lib/wotau_sky130_fd_sc_hd__tt_025C_1v80.lib
 
-It runs each setup and hold table again at the middle of its grid, at the written value
+The test suite runs this check on every written corner. It runs each setup and hold
+table again at the middle of its grid, at the written value
 and 1 ps toward the violating side, and exits 1 when a table fails. It takes ``--jobs``
 like ``characterise`` and keeps its decks and logs in a run folder of its own in the
 same way. A timing group of the Liberty without a ``timing_type``, or with one that the
@@ -288,7 +290,10 @@ Run the sign-off tool on the project's configuration:
 
 Only a run whose last line is ``SIGNOFF PASS`` is signed off. ``SIGNOFF OPEN`` means that
 every check that failed is listed in ``signoff/pending``. A ``SIGNOFF PASS`` covers what
-the written Liberty holds, which today is the six cells at ``tt_025C_1v80``. The rows of
+the written Liberty holds: the six cells at ``tt_025C_1v80``, ``ss_125C_1v62`` and
+``tt_125C_1v80``, less the tables that ``signoff/pending`` lists. At the new corners the
+kit ships no tables, so ``reference`` compares nothing there and notes so; ``liberty``,
+``logic`` and ``arcs`` judge every corner against fresh ngspice runs. The rows of
 ``signoff/pending`` are the cells, arcs, corners and parts not built yet, and no release
 is cut while the file holds a row. Each row gives a key and its reason. Accuracy gates, such as the
 median error against the kit's tables, are never listed there. They fail the run when

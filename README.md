@@ -7,12 +7,15 @@ extracted from the kit's layouts. Nothing is copied from a shipped table, and a 
 fails leaves a hole that is listed in `signoff/pending`, never a default.
 
 The cells are `sky130_fd_sc_hd__dfxtp_1`, `dfxtp_4`, `dfrtp_2`, `dfbbp_1`, `sdfxtp_2` and
-`edfxtp_1`. Today the flow writes all six at the shipped corner `tt_025C_1v80`, where the
-kit's own tables can judge them: the CLK-to-Q delay and transition tables of Q (and Q_N of
+`edfxtp_1`. The flow writes all six at three corners: the shipped corner `tt_025C_1v80`,
+where the kit's own tables can judge them, and two corners that no shipped file covers,
+`ss_125C_1v62` (slow devices, 1.62 V, 125 C) and `tt_125C_1v80` (typical devices, 1.80 V,
+125 C). At each corner it writes the CLK-to-Q delay and transition tables of Q (and Q_N of
 `dfbbp_1`), the setup and hold tables of D, SCD, SCE and DE, and the input pin
-capacitances. The D setup of `edfxtp_1` is left out, because its search found no value at
-one point. The asynchronous arcs and pulse widths, the new corners, the metastability constants (tau and T0) and
-the MTBF sign-off script are not built yet. `signoff/pending` lists each of them.
+capacitances. Two tables are left out, because their searches found no value at one
+point: the D setup of `edfxtp_1` at `tt_025C_1v80` and its D hold at `ss_125C_1v62`.
+The asynchronous arcs and pulse widths, the metastability constants (tau and T0) and the
+MTBF sign-off script are not built yet. `signoff/pending` lists each of them.
 
 ## Set-up on a fresh machine
 
@@ -37,7 +40,7 @@ Pass the tests:
 
 | command | does |
 |---|---|
-| `wotau corners` | lists the kit's shipped corners, grouped by their operating conditions |
+| `wotau corners [--new NAME ...]` | lists the kit's shipped corners, grouped by their operating conditions, beside the project's new corners; `--new` checks names as new corners and prints the shipped corner each takes its header and index values from |
 | `wotau extract [--cells ...] [--jobs N]` | extracts the RC netlists into `netlists/` with Magic, the runs kept in `build/extract/` |
 | `wotau characterise --corner C [--cells ...] [--jobs N] [--out DIR] [--netlists DIR] [--update [--tables KIND ...]]` | measures the cells at corner C and writes `lib/wotau_sky130_fd_sc_hd__C.lib`; `--update` keeps the file's other cells as they stand, `--tables` runs only the named kinds of table (`ckq`, `constraint`, `capacitance`), and `--netlists` reads the netlists from another folder than `netlists/` |
 | `wotau liberty --corner C [--lib FILE] [--out DIR]` | writes the corner's Liberty again from the figures of a written one, with no ngspice |
@@ -79,6 +82,25 @@ to the writer alone. On an unchanged writer the new file equals the old one but 
 first line, which names the command. The second line that `--update` adds is not written
 again, because no cell is kept as text. A file that is missing, cannot be parsed, was not
 written by wotau or holds a cell outside the six fails, and nothing is written.
+
+## New corners
+
+The kit's Liberty stops at 100 C. `ss_125C_1v62` and `tt_125C_1v80` are corners whose
+VDD and temperature no shipped file has. `wotau corners --new NAME` refuses a name whose
+process is not the kit's, whose temperature lies outside -40 to 125 C, or whose VDD and
+temperature a shipped file has (naming that file). A new corner's Liberty header is the
+header of the shipped corner of the same process nearest in VDD, then in temperature
+(`ss_100C_1v60` and `tt_100C_1v80`), read from the kit's file and moved to the new
+corner's VDD and temperature: units, thresholds, `slew_derate_from_library`, the
+`operating_conditions` layout, the `voltage_map` names and the driver waveform are that
+file's. Every table takes that corner's index values, so `ss_125C_1v62` runs input
+transitions up to 5 ns and loads up to 0.35 pF. The decks' windows (clock period,
+settle, high and gap times) stretch by the driver waveform's largest transition over
+tt's 1.5 ns, 3.33 times at `ss_125C_1v62`, at the same 2 ps largest step, and a CK-to-Q
+point whose output has not settled within 2% of VDD before a measured edge fails. The
+user guide's section New corners gives the rules. There are no kit tables to compare
+with at these corners, so signoff's `reference` notes them as not compared, and
+`liberty`, `logic` and `arcs` judge them against fresh ngspice runs.
 
 ## Extraction
 
@@ -275,6 +297,46 @@ CPU-minutes) and wrote the same Liberty but for its first line. `signoff/pending
 carries the budget as `budget:corner-cpu`.
 `reports/flow-check/benchmark.md` holds the command's own table of every job.
 
+The new corners ran side by side at commit ec690b1, on the same 8-core machine:
+`python3 -m wotau characterise --corner ss_125C_1v62 --jobs 5 --out build/ss125` and
+`python3 -m wotau characterise --corner tt_125C_1v80 --jobs 2 --out build/tt125`, whose
+Liberty files are the ones in `lib/`. Both ran 99 ngspice processes.
+
+| corner | transients | CPU-minutes | wall time | workers | against 110 CPU-minutes |
+|---|---|---|---|---|---|
+| `tt_125C_1v80` | 3370 | 102.0 | 51 minutes | 2 | within |
+| `ss_125C_1v62` | 3549 | 326.2 | 67 minutes | 5 | three times over |
+
+CPU-minutes of each cell and arc class at `ss_125C_1v62`:
+
+| cell | CK-to-Q | setup | hold | capacitance | all | transients |
+|---|---|---|---|---|---|---|
+| `dfxtp_1` | 7.5 | 6.9 | 7.3 | 0.06 | 21.8 | 320 |
+| `dfxtp_4` | 9.6 | 8.2 | 8.3 | 0.08 | 26.3 | 314 |
+| `dfrtp_2` | 10.4 | 8.3 | 8.7 | 0.14 | 27.5 | 307 |
+| `dfbbp_1` | 32.2 | 12.9 | 15.2 | 0.29 | 60.6 | 397 |
+| `sdfxtp_2` | 14.3 | 39.6 | 40.6 | 0.30 | 94.8 | 1127 |
+| `edfxtp_1` | 14.2 | 41.0 | 40.0 | 0.16 | 95.3 | 1084 |
+| total | 88.1 | 117.0 | 120.1 | 1.03 | 326.2 | 3549 |
+
+and at `tt_125C_1v80`:
+
+| cell | CK-to-Q | setup | hold | capacitance | all | transients |
+|---|---|---|---|---|---|---|
+| `dfxtp_1` | 2.5 | 2.1 | 2.3 | 0.02 | 6.9 | 297 |
+| `dfxtp_4` | 3.2 | 2.6 | 2.8 | 0.03 | 8.6 | 305 |
+| `dfrtp_2` | 3.5 | 2.5 | 2.7 | 0.05 | 8.8 | 289 |
+| `dfbbp_1` | 9.9 | 3.9 | 4.7 | 0.10 | 18.6 | 378 |
+| `sdfxtp_2` | 3.8 | 11.9 | 13.3 | 0.08 | 29.1 | 1056 |
+| `edfxtp_1` | 4.0 | 12.8 | 13.2 | 0.05 | 30.1 | 1045 |
+| total | 26.9 | 35.8 | 38.9 | 0.33 | 102.0 | 3370 |
+
+A transient at `ss_125C_1v62` costs about three times one at `tt`: the kit's index there
+reaches 5 ns input transitions (full ramps of 8.3 ns) and 0.35 pF, the windows are 3.33
+times as long, and the largest step stays 2 ps. `signoff/pending` carries the figure as
+`budget:corner-cpu`. The number of transients hardly moves: 3549 against 3291 at
+`tt_025C_1v80`. `reports/new-corners/` holds each command's own table of every job.
+
 When the shorter constraint deck came in, `wotau characterise --corner tt_025C_1v80
 --jobs 6 --out build/full2` at commit 1077aee wrote every setup and hold again on the
 earlier netlists. Against the tables of commit 5b23443, `python3 scripts/constraint_diff.py
@@ -285,7 +347,7 @@ lib/wotau_sky130_fd_sc_hd__tt_025C_1v80.lib` at commit 12981d1 found a median mo
 
 ## Sign-off and CI
 
-`signoff/wotau.toml` names the corner, the six cells, the extracted netlists (`netlists/`, so
+`signoff/wotau.toml` names the three corners, the six cells, the extracted netlists (`netlists/`, so
 the netlist that is characterised is the one that is judged), the rebuilt sample and the
 faults. `signoff/wotau.limits.toml` is the locked specification and must stay equal to
 its source. `.ci/run` installs the Python packages, checks the tools, runs the tests,
@@ -320,12 +382,19 @@ of its last bracket moves each value by at most 0.1 ps, under any check of the w
 tables, so `tests/test_constraint.py` must catch it. A data ramp that starts at the data
 time instead of crossing 50% there moves every setup and hold by half a ramp while the
 cell still works, and the product's own check runs the same deck, so
-`tests/test_scd_setup.py` must catch it against its second simulation.
+`tests/test_scd_setup.py` must catch it against its second simulation. The seventh is in
+the header of a new corner: it keeps the temperature of the shipped corner that the
+header is read from (100 C for `tt_125C_1v80`), is built by `wotau liberty --corner
+tt_125C_1v80` with no ngspice, and must make signoff's `liberty` item
+`tt_125C_1v80/conditions` fail.
 
-`signoff run signoff/wotau.toml -j 6` (no `--only`) at commit 68632d0 took 4 minutes 42
-seconds on 6 of 8 cores and ended `SIGNOFF PASS wotau: 7 passed; not applicable: spec,
-goals`: lock, rebuilt, liberty (22 items), reference, logic (7), arcs (108) and faults
-(6 of 6) passed. Each fault was caught on a value:
+`signoff run signoff/wotau.toml -j 4` (no `--only`) took 7 minutes 53 seconds on 4 of 8
+cores at commit 4202740, whose Liberty files, netlists, configuration and faults are
+those of this commit, and ended `SIGNOFF PASS wotau: 7 passed; not applicable: spec,
+goals`: lock, rebuilt, liberty (66 items, 22 a corner), reference (the two new corners
+noted as not compared, since the kit ships no cell there), logic (21), arcs (326: 108 at
+`tt_025C_1v80`, 108 at `ss_125C_1v62` and 110 at `tt_125C_1v80`) and faults (7 of 7)
+passed. Each fault was caught on a value:
 
 | fault | build | caught by |
 |---|---|---|
@@ -335,6 +404,7 @@ goals`: lock, rebuilt, liberty (22 items), reference, logic (7), arcs (108) and 
 | `qn_under_q` | `wotau liberty` | `arcs`: `dfbbp_1` CLK-Q fall delay, table 1006 ps, ngspice 929.8 ps (+8.2%, 46.5 ps allowed) |
 | `constraint_unsafe_end` | none | `tests/test_constraint.py`: the written value misses the push-out |
 | `data_ramp_from_data_time` | none | `tests/test_scd_setup.py`: the product wrote 177.85 ps, and the second simulation found no crossing of the 10% push-out near it |
+| `new_corner_header_temperature` | `wotau liberty --corner tt_125C_1v80` | `liberty`: `tt_125C_1v80/conditions`, the file states temperature 100 and the corner has 125 |
 
 ## Layout
 

@@ -1,7 +1,7 @@
 <!-- The table is the output of `python3 -m wotau characterise --corner tt_125C_1v80 --jobs 2 --out build/tt125` at commit ec690b1 (2 workers, 8 cores, beside the ss_125C_1v62 run on 5 more), copied as it stands; do not edit. -->
 # Benchmark of tt_125C_1v80
 
-The run took 51 minutes with 2 workers on an 8-core machine whose other cores ran the ss_125C_1v62 characterisation (5 workers) beside it: 99 ngspice processes, 3370 transients and 6118.7 CPU-s (102.0 CPU-minutes), within the plan's budget of 110 CPU-minutes for a corner. Every table of the six cells was written; nothing missed.
+The run took 51 minutes with 2 workers on an 8-core machine whose other cores ran the ss_125C_1v62 characterisation (5 workers) and, once, a 40-second test run beside it: 99 ngspice processes, 3370 transients and 6118.7 CPU-s (102.0 CPU-minutes), within the plan's budget of 110 CPU-minutes for a corner. Every table of the six cells was written; nothing missed.
 
 ```
 table                                                        processes transients    cpu_s
