@@ -268,6 +268,25 @@ difference between CK-to-Q at 1 ps and at 0.01 ps grew by 2.9% (D rising) and 5.
 falling), by `python3 scripts/latch_probe.py` at commit 16c0681
 (`reports/extraction/latch.md`).
 
+At the new corners no kit table judges the figures, and signoff's `arcs` holds every
+delay and slew table to fresh ngspice runs within 5% or 2 ps. `python3
+scripts/corner_summary.py` at commit a901752 sets some figures of the six cells at the
+three corners side by side (`reports/new-corners/summary.md`). For `dfxtp_1`:
+
+| figure (fastest edges) | `tt_025C_1v80` | `ss_125C_1v62` | `tt_125C_1v80` |
+|---|---|---|---|
+| CK-to-Q rise, 0.5 fF | 277.8 ps | 443.4 ps | 275.3 ps |
+| CK-to-Q rise, last load of the index | 1486.8 ps at 0.162 pF | 3758.7 ps at 0.346 pF | 1420.6 ps at 0.171 pF |
+| D setup, rise and fall | 76.1 and 115.6 ps | 141.2 and 203.5 ps | 75.6 and 104.2 ps |
+| D hold, rise and fall | -32.4 and -34.5 ps | -68.7 and -49.3 ps | -34.1 and -30.6 ps |
+
+At `ss_125C_1v62` CK-to-Q at light load is 1.58 to 1.69 times its value at
+`tt_025C_1v80` on the six cells, and the D setups at the fastest edges 1.54 to 1.88
+times. At 1.80 V the typical devices hardly slow down from 25 C to 125 C: CK-to-Q at
+light load moves by -3.6% to +1.2%, and the D setup of D falling is 7% to 13% smaller at
+125 C on the five cells that have it at both corners. `tt_125C_1v80` is therefore no slow
+corner for setup; `ss_125C_1v62` is.
+
 ## Benchmark
 
 `python3 -m wotau characterise --corner tt_025C_1v80 --jobs 6 --out build/full4` at commit
