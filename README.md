@@ -192,7 +192,8 @@ the clock, DE rising after it), Q must instead stay within 10% of the swing. SCE
 are searched for both levels they make the cell store, and the greater value is written.
 Each evaluation stores Q's old level with a 1 ns clock pulse, moves the other pins as data
 launched by that pulse would move, leaves the cell quiet for 1 ns, and ends 1 ns after the
-measured edge's last input move, at a 2 ps largest step. The document *Setup and hold
+measured edge's last input move, at a 2 ps largest step; at a corner whose index reaches
+slower transitions these windows stretch (New corners, above). The document *Setup and hold
 definition* gives the definition, the study that chose it among push-outs of 1, 2, 5 and
 10% (section The definition study), the stimulus of each pin, the search and the own
 check that CI runs on every written table (section The own check,
@@ -226,8 +227,8 @@ its two cases.
 
 ## Figures of record
 
-All figures below are of the Liberty in `lib/`, which `python3 -m wotau characterise
---corner tt_025C_1v80 --jobs 6 --out build/full4` wrote at commit da11421 on the netlists
+All figures below are of `lib/wotau_sky130_fd_sc_hd__tt_025C_1v80.lib`, which `python3 -m
+wotau characterise --corner tt_025C_1v80 --jobs 6 --out build/full4` wrote at commit da11421 on the netlists
 that the extraction rule gives (*Extraction*, section Resistors). `signoff run
 signoff/wotau.toml -j 6` (every check, no `--only`) at commit 68632d0 judged it and ended
 `SIGNOFF PASS wotau: 7 passed; not applicable: spec, goals`, and `reports/flow-check/`
@@ -376,12 +377,17 @@ a pending row names an accuracy gate. `build/rebuilt/` is what CI rebuilds from 
 and `lib/rebuilt/` is the committed sample that signoff's `rebuilt` check compares it
 with.
 
-On a clean clone of commit 723d749, with a copy of the shared folder beside it, an empty
-`HOME` and `taskset -c 0,1` (two cores), `.ci/run` passed in 967 s (16 minutes), within
+On a clean clone of commit 2d6f65e, with a copy of the shared folder beside it, an empty
+`HOME` and `taskset -c 0,1` (two cores), `.ci/run` passed in 1597 s (27 minutes), within
 the 45 minutes that *WOTAU: the plan* (section 15) allows on two cores. The tests took
-330 s (405 passed, and one listed miss that does not fail CI), the rebuilt sample 404
-CPU-s and the faults 378 s, and signoff ended `SIGNOFF PASS wotau: 7 passed; not
-applicable: spec, goals`.
+716 s (441 passed, and one listed miss that does not fail CI), the rebuilt sample 396
+CPU-s, signoff's `logic` 68 s, `arcs` 99 s and the faults 564 s, and signoff ended
+`SIGNOFF PASS wotau: 7 passed; not applicable: spec, goals`, with every fault caught on
+the values in the table below. The tests take twice as long as at commit 723d749 (330
+s), mostly because the own check of the written setup and hold tables now runs at all
+three corners; at `ss_125C_1v62` alone it took 524 CPU-s with 3 workers
+(`wotau check-constraints --corner ss_125C_1v62 --jobs 3` at commit 4202740, 34 tables,
+every one passed), against 227 CPU-s at `tt_125C_1v80`.
 
 The listed miss is `test_first_point_on_a_steep_cliff` in `tests/test_constraint.py`: the
 first point of a table, searched from its wide first bracket on a push-out curve as steep
