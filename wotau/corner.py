@@ -128,10 +128,11 @@ def setup(name: str, lib_dir: Path | str | None = None) -> Setup:
 
 def describe_new(name: str, lib_dir: Path | str | None = None) -> str:
     """What `wotau corners --new` prints for a name that passes."""
-    c = parse_name(name)
-    check_new(c.process, c.vdd, c.temp, kit.shipped_corners(lib_dir))
     s = setup(name, lib_dir)
     c = s.corner
+    if not s.new:
+        # a shipped name is refused by the same rule, which names its file
+        check_new(c.process, c.vdd, c.temp, kit.shipped_corners(lib_dir))
     return (f"{c.name}: new corner, process {c.process}, {c.vdd:.2f} V, {c.temp:g} C; header "
             f"and index values from {s.source} ({kit.liberty_path(s.source, lib_dir).name}); "
             f"deck windows x{c.time_scale:.3g}\n")
