@@ -10,63 +10,104 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 import wotau
-from wotau import ROOT, characterise, constraint, kit, nldm, stimulus
-from wotau.corner import parse_name
+from wotau import ROOT, characterise, constraint, nldm, stimulus
+from wotau import corner as corners
 
-CELL = "sky130_fd_sc_hd__dfxtp_1"
+
+def numbers(text: str) -> list[float]:
+    try:
+        return [float(v) for v in text.split(",")]
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"{text!r} is not a list of numbers") from None
+
+
+def scan_values(args) -> list[float]:
+    """The values to run: --values as given, else --start to --stop by --step."""
+    if args.values is not None:
+        if any(v is not None for v in (args.start, args.stop, args.step)):
+            raise SystemExit("constraint_scan.py: give --values or --start, --stop and --step")
+        return args.values
+    if any(v is None for v in (args.start, args.stop, args.step)):
+        raise SystemExit("constraint_scan.py: give --values or all of --start, --stop and --step")
+    if args.step <= 0 or args.stop < args.start:
+        raise SystemExit("constraint_scan.py: --step must be positive and --stop at least --start")
+    count = int(round((args.stop - args.start) / args.step)) + 1
+    return [args.start + k * args.step for k in range(count)]
 
 
 def main() -> int:
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("timing_type", choices=constraint.TIMING_TYPES)
     parser.add_argument("edge", choices=constraint.EDGES, help="data edge")
+    parser.add_argument("--cell", default="sky130_fd_sc_hd__dfxtp_1", help="cell, full or short name")
+    parser.add_argument("--pin", default="D", help="constrained pin")
+    parser.add_argument("--case", type=int, default=0, help="case of a select pin")
     parser.add_argument("--corner", default="tt_025C_1v80")
     parser.add_argument("--related", type=float, required=True, help="CLK transition (ns)")
-    parser.add_argument("--constrained", type=float, required=True, help="D transition (ns)")
-    parser.add_argument("--start", type=float, required=True, help="first value (ps)")
-    parser.add_argument("--stop", type=float, required=True, help="last value (ps)")
-    parser.add_argument("--step", type=float, required=True, help="value step (ps)")
+    parser.add_argument("--constrained", type=float, required=True, help="data transition (ns)")
+    parser.add_argument("--values", type=numbers, help="values to run (ps), comma-separated")
+    parser.add_argument("--start", type=float, help="first value (ps)")
+    parser.add_argument("--stop", type=float, help="last value (ps)")
+    parser.add_argument("--step", type=float, help="value step (ps)")
+    parser.add_argument("--csv", type=Path, help="also write the points here")
     args = parser.parse_args()
+    values = scan_values(args)
+    cell = args.cell if args.cell.startswith("sky130_fd_sc_hd__") else "sky130_fd_sc_hd__" + args.cell
     commit = wotau.script_commit(__file__)
+    command = f"python3 {' '.join(shlex.quote(a) for a in sys.argv)}"
 
-    corner = parse_name(args.corner)
-    header = kit.header_facts(corner.name)
-    th = nldm.Thresholds.from_header(header)
-    load = characterise.constraint_load(CELL, kit.cell_structure(corner.name, CELL), header)
+    # Set the corner and the cell's stimulus up as a table search does
+    at = corners.setup(args.corner)
+    corner = at.corner
+    th = nldm.Thresholds.from_header(at.header)
+    load = characterise.constraint_load(cell, at.structure(cell), at.header)
     arc = constraint.Arc(args.timing_type, args.edge)
-    name = f"scan_{arc.timing_type}_{arc.edge}"
-    (case,) = stimulus.constraint_cases(load.flop, "D", arc.setup, arc.edge)
+    cases = stimulus.constraint_cases(load.flop, args.pin, arc.setup, arc.edge)
+    if not 0 <= args.case < len(cases):
+        raise SystemExit(f"constraint_scan.py: {args.pin} has {len(cases)} case(s), not {args.case + 1}")
+    case = cases[args.case]
+    name = f"scan_{args.pin}_{arc.timing_type}_{arc.edge}"
     bench = constraint.Bench.open(name, arc, case, load.cell_ports, corner, corner.model_header(),
-                             characterise.netlist_path(CELL), "Q", load.load_pf, th,
-                             ROOT / "build" / "runs" / corner.name / "scan", load.other_outputs)
-    point = constraint.Point.at(args.related, args.constrained, th)
-    count = int(round((args.stop - args.start) / args.step)) + 1
+                                  characterise.netlist_path(cell), "Q", load.load_pf, th,
+                                  ROOT / "build" / "runs" / corner.name / "scan",
+                                  load.other_outputs)
+    point = constraint.Point.at(args.related, args.constrained, th, corner.time_scale)
+
+    # Run the far value first, then each value
     try:
         bench.move(point)
         nominal = bench.ckq_ps(point.far_ps)
+        print(f"  far {point.far_ps:8.1f} ps  {nominal:9.2f} ps", file=sys.stderr, flush=True)
         rows = []
-        for k in range(count):
-            value = args.start + k * args.step
+        for value in values:
             ckq = bench.ckq_ps(value)
             rows.append((value, ckq))
-            print(f"  {value:8.1f} ps  {ckq:9.2f} ps", file=sys.stderr, flush=True)
+            print(f"  {value:8.2f} ps  {ckq:9.2f} ps", file=sys.stderr, flush=True)
     finally:
         bench.close()
 
+    if args.csv:
+        lines = [f"# Generated by {command} at commit {commit}; do not edit",
+                 f"# nominal_ps {nominal!r}, far_ps {point.far_ps!r}", "value_ps,ckq_ps"]
+        lines += [f"{value!r},{'inf' if not math.isfinite(ckq) else repr(ckq)}"
+                  for value, ckq in rows]
+        args.csv.write_text("\n".join(lines) + "\n")
+
     print(f"<!-- Generated by scripts/constraint_scan.py; do not edit. -->")
-    print(f"# {CELL} {arc.timing_type} {arc.table} at {corner.name}")
+    print(f"# {cell} {args.pin} {arc.timing_type} {arc.table} at {corner.name}")
     print()
-    print(f"Run: `python3 {' '.join(shlex.quote(a) for a in sys.argv)}` at commit {commit}.")
-    print(f"CLK transition {args.related:g} ns, D transition {args.constrained:g} ns, "
-          f"load {load.load_pf:g} pF. CK-to-Q with the data far away ({point.far_ps:.0f} ps): "
-          f"{nominal:.2f} ps.")
+    print(f"Run: `{command}` at commit {commit}.")
+    print(f"CLK transition {args.related:g} ns, {args.pin} transition {args.constrained:g} ns, "
+          f"load {load.load_pf:g} pF, case {case.label()}. CK-to-Q with the data far away "
+          f"({point.far_ps:.0f} ps): {nominal:.2f} ps, so the 10% push-out limit is "
+          f"{constraint.pushout_limit_ps(nominal, 10.0):.2f} ps.")
     print()
     print("| value (ps) | CK-to-Q (ps) | push-out |")
     print("|---|---|---|")
     for value, ckq in rows:
         pushout = "not stored" if not math.isfinite(ckq) else f"{100 * (ckq - nominal) / nominal:+.2f}%"
         shown = "-" if not math.isfinite(ckq) else f"{ckq:.2f}"
-        print(f"| {value:.0f} | {shown} | {pushout} |")
+        print(f"| {value:g} | {shown} | {pushout} |")
     return 0
 
 
