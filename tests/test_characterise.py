@@ -6,7 +6,7 @@ from pathlib import Path
 
 import pytest
 
-from wotau import ROOT, characterise, cli, liberty, nldm
+from wotau import ROOT, characterise, cli, constraint, liberty, nldm
 from wotau.ngspice import Result, SimulationError
 
 CELL = "sky130_fd_sc_hd__dfxtp_1"
@@ -100,12 +100,50 @@ def test_failed_constraint_table_leaves_out_its_arc_alone(monkeypatch, tmp_path)
     monkeypatch.setattr(characterise, "run_jobs", constraints_fail)
     outcome = characterise.run(CORNER, [CELL], out_dir=tmp_path)
     keys = [m.key for m in outcome.misses]
-    assert keys == [f"arc:{CELL}/{CORNER}/D-CLK/setup_rising", f"arc:{CELL}/{CORNER}/D-CLK/hold_rising"]
+    groups = [f"arc:{CELL}/{CORNER}/D-CLK/{kind}" for kind in ("setup_rising", "hold_rising")]
+    assert keys == [f"{group}/{table}" for group in groups
+                    for table in ("rise_constraint", "fall_constraint")]
     text = outcome.library.read_text()
     assert "rising_edge" in text and "setup_rising" not in text and "hold_rising" not in text
     missed = [b.job for b in outcome.bench if "missed" in b.job]
-    assert missed == [f"{CELL}/{CORNER}/D-CLK/setup_rising (missed; 2 process(es) not counted)",
-                      f"{CELL}/{CORNER}/D-CLK/hold_rising (missed; 2 process(es) not counted)"]
+    assert missed == [f"{CELL}/{CORNER}/D-CLK/{kind}/{table} (missed; 1 process(es) not counted)"
+                      for kind in ("setup_rising", "hold_rising")
+                      for table in ("rise_constraint", "fall_constraint")]
+
+
+def _found(job, value_ps):
+    """A constraint search that found value_ps at every point."""
+    rows, columns = len(job.related_ns), len(job.constrained_ns)
+    grid = [[value_ps] * columns for _ in range(rows)]
+    return constraint.TableResult(job.name, job.arc, grid, grid, [[1] * columns] * rows,
+                                  rows, 1.0, Path("."), job.case)
+
+
+def test_one_missed_table_leaves_out_that_table_alone(monkeypatch, tmp_path):
+    print("the D rising setup search misses: the D falling setup table is still written")
+
+    def one_misses(jobs, *a, **k):
+        out = []
+        for job in jobs:
+            if hasattr(job, "needs"):
+                out.append(Result(job.name, _figures(job, 1e-10), Path(tmp_path), 1, 0.0, ""))
+            elif job.arc.setup and job.arc.edge == "rise":
+                out.append(SimulationError(f"{job.name}: made to fail"))
+            else:
+                out.append(_found(job, 120.0 if job.arc.setup else -30.0))
+        return out
+
+    monkeypatch.setattr(characterise, "run_jobs", one_misses)
+    outcome = characterise.run(CORNER, [CELL], out_dir=tmp_path)
+    assert [m.key for m in outcome.misses] == [
+        f"arc:{CELL}/{CORNER}/D-CLK/setup_rising/rise_constraint"]
+    (cell,) = liberty.read_measured(outcome.library, CORNER, [CELL])
+    tables = {(arc.timing_type, t.name): t.values[0][0] for arc in cell.arcs for t in arc.tables
+              if arc.timing_type != "rising_edge"}
+    print("  written:", tables)
+    assert tables == {("setup_rising", "fall_constraint"): 0.12,
+                      ("hold_rising", "rise_constraint"): -0.03,
+                      ("hold_rising", "fall_constraint"): -0.03}
 
 
 def test_a_missed_table_keeps_its_cost(monkeypatch, tmp_path):
@@ -124,8 +162,8 @@ def test_a_missed_table_keeps_its_cost(monkeypatch, tmp_path):
 
     monkeypatch.setattr(characterise, "run_jobs", constraints_fail)
     outcome = characterise.run(CORNER, [CELL], out_dir=tmp_path)
-    (setup,) = [b for b in outcome.bench if "setup_rising (missed" in b.job]
-    assert (setup.processes, setup.transients, setup.cpu_s) == (2, 14, 5.0)
+    (setup,) = [b for b in outcome.bench if "setup_rising/rise_constraint (missed" in b.job]
+    assert (setup.processes, setup.transients, setup.cpu_s) == (1, 7, 2.5)
 
 
 def test_thresholds_from_the_kit_header():

@@ -1,6 +1,7 @@
 """Constraint search, criteria, study choice and own check, without ngspice."""
 
 import math
+from pathlib import Path
 
 import pytest
 
@@ -42,21 +43,100 @@ def test_root_found_within_the_evaluation_count():
     assert score(search.unsafe) > 0
 
 
-@pytest.mark.xfail(strict=True, raises=C.SearchError,
-                   reason="listed miss: a first point on a steep cliff runs out of its 12 "
-                          "evaluations (signoff/pending, the edfxtp_1 D setup row)")
 def test_first_point_on_a_steep_cliff():
     # Modelled on the D setup of edfxtp_1 at CLK and D 10 ps on the netlists of da11421:
     # Q is not stored below 119.96 ps and CK-to-Q falls as 60 ps over the distance above.
     print("push-out search from the first bracket on a cliff at 119.96 ps")
     nominal = 308.745
+    limit = C.pushout_limit_ps(nominal, 10.0)
+    root = 119.96 + 60.0 / (limit - nominal)
 
     def score(value_ps):
         ckq = math.inf if value_ps <= 119.96 else nominal + 60.0 / (value_ps - 119.96)
         return C.pushout_score(ckq, nominal, 10.0)
 
-    search = C.brent(score, 171.04, -93.85, reach=600.0)
-    print(f"  written {search.value:.3f} ps after {len(search.evaluations)} evaluations")
+    count = C.evaluation_limit(171.04 + 93.85)
+    search = C.brent(score, 171.04, -93.85, reach=600.0, max_evaluations=count)
+    print(f"  root {root:.3f} ps, written {search.value:.3f} ps after "
+          f"{len(search.evaluations)} of {count} evaluations")
+    assert root <= search.value <= root + C.TOLERANCE_PS
+    assert 0 < search.value - search.unsafe <= C.TOLERANCE_PS
+
+
+def _scanned(name):
+    """CK-to-Q against the data time from a committed scan, and its far-away nominal.
+
+    Between the scanned values CK-to-Q is interpolated in ln(CK-to-Q - nominal) against
+    ln(t - t_b), where the cliff t_b is the last value at which Q was not stored, and it
+    is infinite at and past t_b.
+    """
+    from scipy.interpolate import PchipInterpolator
+    path = Path(__file__).parent / "cases" / "constraint" / name
+    lines = path.read_text().splitlines()
+    nominal = float(lines[1].split()[2].rstrip(","))
+    rows = [tuple(float(x) for x in line.split(",")) for line in lines[3:]]
+    cliff_side = max(v for v, ckq in rows if not math.isfinite(ckq))
+    stored = sorted((v, ckq) for v, ckq in rows if math.isfinite(ckq))
+    assert all(v > cliff_side for v, _ in stored), f"{name}: stored values on both sides"
+    stored.append((cliff_side + 1e4, nominal + 1e-3))
+    curve = PchipInterpolator([math.log(v - cliff_side) for v, _ in stored],
+                              [math.log(ckq - nominal) for _, ckq in stored])
+
+    def ckq(value_ps):
+        if value_ps <= cliff_side:
+            return math.inf
+        return nominal + math.exp(float(curve(math.log(value_ps - cliff_side))))
+    return ckq, nominal
+
+
+def _scanned_root(ckq, nominal, lo, hi):
+    limit = C.pushout_limit_ps(nominal, 10.0)
+    for _ in range(200):
+        mid = (lo + hi) / 2
+        lo, hi = (lo, mid) if ckq(mid) <= limit else (mid, hi)
+    return hi
+
+
+def test_first_point_on_the_scanned_edfxtp_1_setup_cliff():
+    # scripts/constraint_scan.py at tt_025C_1v80, CLK and D 10 ps: the point that found no
+    # bracket in 12 evaluations with the log score
+    print("edfxtp_1 D setup, D rising, from the first bracket 171.04 to -93.85 ps")
+    ckq, nominal = _scanned("edfxtp_1-d-setup-rise-tt_025C_1v80.csv")
+    root = _scanned_root(ckq, nominal, 119.3, 171.04)
+    count = C.evaluation_limit(171.04 + 93.85)
+    search = C.brent(lambda v: C.pushout_score(ckq(v), nominal, 10.0), 171.04, -93.85,
+                     reach=1000.0, max_evaluations=count)
+    print(f"  root {root:.3f} ps, written {search.value:.3f} ps after "
+          f"{len(search.evaluations)} of {count} evaluations")
+    assert root <= search.value <= root + C.TOLERANCE_PS
+
+
+def test_wide_bracket_on_the_scanned_edfxtp_1_hold_cliff():
+    # scripts/constraint_scan.py at ss_125C_1v62, CLK 2.5 ns and D 10 ps: the point whose
+    # search ran out of its 12 evaluations with its last bracket 136.26 to 136.78 ps, 0.52
+    # ps wide, and its last two evaluations both on the met side. Its bracket is seeded
+    # down the first column from a hold of -308.25 ps at CLK 10 ps, 435 ps wide.
+    print("edfxtp_1 D hold, D falling, from the column's seeded bracket 324.25 to -110.75 ps")
+    ckq, nominal = _scanned("edfxtp_1-d-hold-fall-ss_125C_1v62.csv")
+    root = _scanned_root(ckq, nominal, 127.5, 250.0)
+    count = C.evaluation_limit(324.25 + 110.75)
+    search = C.brent(lambda v: C.pushout_score(ckq(v), nominal, 10.0), 324.25, -110.75,
+                     reach=5425.0, max_evaluations=count)
+    print(f"  root {root:.3f} ps, written {search.value:.3f} ps after "
+          f"{len(search.evaluations)} of {count} evaluations")
+    assert count == 16
+    assert root <= search.value <= root + C.TOLERANCE_PS
+
+
+def test_evaluation_limit_just_either_side_of_a_halving():
+    print("a bracket of 2^9 tolerances takes the usual 12; just wider, 13")
+    width = C.TOLERANCE_PS * 2 ** 9
+    assert C.evaluation_limit(width) == C.MAX_EVALUATIONS == 12
+    assert C.evaluation_limit(width * 1.001) == 13
+    assert C.evaluation_limit(0.01) == C.MAX_EVALUATIONS
+    for width in (0.0, -1.0, math.nan):
+        with pytest.raises(C.SearchError, match="wide"):
+            C.evaluation_limit(width)
 
 
 def test_one_evaluation_short_fails():
@@ -111,10 +191,14 @@ def test_score_changes_sign_at_the_limit():
     assert C.pushout_score(limit - 1e-6, 300.0, 5.0) < 0 < C.pushout_score(limit + 1e-6, 300.0, 5.0)
 
 
-def test_score_falls_smoothly_below_the_nominal_and_caps_at_infinity():
+def test_score_falls_smoothly_below_the_nominal_and_meets_the_cliff_without_a_jump():
     scores = [C.pushout_score(ckq, 300.0, 5.0) for ckq in (290, 299, 300, 300.75, 301, 330, 1e6)]
     assert scores == sorted(scores)
-    assert C.pushout_score(math.inf, 300.0, 5.0) == C.CEILING
+    print("at the limit 0, at the nominal 1 - e, and 1 where Q is not stored")
+    assert C.pushout_score(315.0, 300.0, 5.0) == pytest.approx(0.0, abs=1e-12)
+    assert C.pushout_score(300.0, 300.0, 5.0) == pytest.approx(1 - math.e)
+    assert C.pushout_score(math.inf, 300.0, 5.0) == 1.0
+    assert 1.0 - 1e-6 < C.pushout_score(315.0 + 15.0 * 20, 300.0, 5.0) < 1.0
 
 
 def test_arc_names_its_table_and_refuses_other_types():
@@ -380,14 +464,17 @@ def _table_job(pushout, related=(0.01, 0.5), constrained=(0.01, 0.5, 1.5)):
 
 
 def test_a_table_plans_its_evaluation_limit_a_point_and_a_nominal_a_row():
-    print("2 x 3 points: 2 nominals and 12 transients a point for a push-out, 18 for a "
-          "glitch bound")
-    assert _table_job(True).planned() == 2 * (1 + 3 * C.MAX_EVALUATIONS) == 74
+    # A push-out point plans its limit at the widest bracket, twice its far offset: at
+    # CLK 10 ps and D 10 ps that is 2033 ps, 20,333 tolerances, 15 halvings and 3 more.
+    print("2 x 3 points: 2 nominals and 18 or 19 transients a point for a push-out, 18 for "
+          "a glitch bound")
+    assert _table_job(True).planned() == 2 + 18 + 18 + 19 + 18 + 19 + 19 == 113
     assert _table_job(False).planned() == 2 * (1 + 3 * C.GLITCH_MAX_EVALUATIONS) == 110
 
 
 def test_a_table_moves_the_bar_past_what_each_point_left(monkeypatch, tmp_path):
-    print("a row whose nominal takes 1 transient and whose points take 5, 12 and 1 of 12")
+    print("a row whose nominal takes 1 transient and whose points take 5, 12 and 1 of 18, "
+          "18 and 19")
     from types import SimpleNamespace
     used = iter([5, 12, 1])
     moved = []
@@ -417,4 +504,4 @@ def test_a_table_moves_the_bar_past_what_each_point_left(monkeypatch, tmp_path):
     result = _table_job(True, related=(0.01,)).run(tmp_path)
     print(f"  moved {moved}")
     assert result.transients == 19
-    assert moved == [7, 0, 11]
+    assert moved == [13, 6, 18]

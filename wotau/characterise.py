@@ -169,6 +169,39 @@ def worst_tables(results: list[constraint.TableResult]) -> dict[str, list[list[f
     return tables
 
 
+def _constraint_entry(outcome: Outcome, cell_arcs: list, what: str, timing, pin: str,
+                      grid, jobs, results) -> None:
+    """Write each data edge's table whose every case was found; a table that missed is
+    left out alone and named, and the group goes only when both tables missed."""
+    related, constrained = grid
+    by_table: dict[str, list] = {}
+    for job, result in zip(jobs, results):
+        by_table.setdefault(job.arc.table, []).append((job, result))
+    tables = []
+    for name, found in by_table.items():
+        errors = [r for _, r in found if isinstance(r, SimulationError)]
+        costed = [r for _, r in found if hasattr(r, "cpu_s")]
+        label = f"{what}/{name}"
+        if errors:
+            outcome.misses.append(Miss(f"arc:{label}", "; ".join(str(e) for e in errors)))
+            outcome.bench.append(Benchmark(
+                f"{label} (missed; {len(found) - len(costed)} process(es) not counted)",
+                len(costed), sum(r.transients for r in costed), sum(r.cpu_s for r in costed)))
+            continue
+        done = [r for _, r in found]
+        outcome.bench.append(Benchmark(label, len(done), sum(r.transients for r in done),
+                                       sum(r.cpu_s for r in done)))
+        for result in done:
+            outcome.constraints[result.name] = result
+        values = worst_tables(done)[name]
+        tables.append(liberty.Table(name, tuple(related), tuple(constrained),
+                                    [[v / 1000 for v in row] for row in values]))
+    if tables:
+        cell_arcs.append(liberty.Arc(pin=pin, related_pin=timing.related_pin,
+                                     timing_type=timing.timing_type,
+                                     timing_sense=timing.timing_sense, tables=tables))
+
+
 def output_folder(out_dir: Path) -> Path:
     """The Liberty's folder, made if need be; one that is a file or cannot be made fails."""
     out_dir = Path(out_dir)
@@ -310,6 +343,10 @@ def run(corner_name: str, cells=CELLS, out_dir: Path | None = None, jobs: int | 
             what = f"{cell}/{corner.name}/{out}-{timing.related_pin}/{timing.timing_type}"
         else:
             what = f"{cell}/{corner.name}/capacitance"
+        if kind == "constraint":
+            _constraint_entry(outcome, arcs[cell], what, timing, out, extra, entry_jobs,
+                              entry_results)
+            continue
         errors = [r for r in entry_results if isinstance(r, SimulationError)]
         if errors:
             outcome.misses.append(Miss(f"arc:{what}", "; ".join(str(e) for e in errors)))
@@ -317,9 +354,7 @@ def run(corner_name: str, cells=CELLS, out_dir: Path | None = None, jobs: int | 
             outcome.bench.append(Benchmark(
                 f"{what} (missed; {len(entry_jobs) - len(costed)} process(es) not counted)",
                 len(costed), sum(r.transients for r in costed), sum(r.cpu_s for r in costed)))
-            # A constraint that misses is left out alone; the cell needs its CK-to-Q.
-            if kind != "constraint":
-                failed_cells.add(cell)
+            failed_cells.add(cell)
             continue
         outcome.bench.append(Benchmark(what, len(entry_jobs),
                                        sum(r.transients for r in entry_results),
@@ -333,22 +368,11 @@ def run(corner_name: str, cells=CELLS, out_dir: Path | None = None, jobs: int | 
                     timing_sense=timing.timing_sense,
                     tables=[liberty.Table(name, tuple(slews), tuple(loads), tables[name].tolist())
                             for name in ("cell_rise", "cell_fall", "rise_transition", "fall_transition")]))
-            elif kind == "constraint":
-                related, constrained = extra
-                for result in entry_results:
-                    outcome.constraints[result.name] = result
-                tables = [liberty.Table(name, tuple(related), tuple(constrained),
-                                        [[v / 1000 for v in row] for row in values])
-                          for name, values in worst_tables(entry_results).items()]
-                arcs[cell].append(liberty.Arc(
-                    pin=out, related_pin=timing.related_pin, timing_type=timing.timing_type,
-                    timing_sense=timing.timing_sense, tables=tables))
             else:
                 caps[cell] = capacitance.pin_capacitances(entry_results[0], extra)
         except (SimulationError, KeyError, liberty.LibertyError) as error:
             outcome.misses.append(Miss(f"arc:{what}", f"{type(error).__name__}: {error}"))
-            if kind != "constraint":
-                failed_cells.add(cell)
+            failed_cells.add(cell)
 
     # A cell whose CK-to-Q or capacitance failed cannot be written at all.
     written = []

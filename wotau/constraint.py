@@ -23,6 +23,10 @@ HOLD_PUSHOUT_PCT = 10.0
 MAX_EVALUATIONS = 12
 TOLERANCE_PS = 0.1
 
+#: A bracket wider than the usual seeded one gets the evaluations that halving it down to
+#: the tolerance would take, and this many more
+WIDE_BRACKET_EXTRA = 3
+
 #: Q's excursion steps from millivolts to the full swing within a fraction of a
 #: picosecond, so a glitch-bound search is a bisection and needs more evaluations.
 GLITCH_MAX_EVALUATIONS = 18
@@ -60,8 +64,8 @@ MOVE_DELAY_S = 0.1e-9
 #: gap when the gap was 0.1 ns, and within 0.1 ps of it with 1 ns.
 GAP_S = 1e-9
 
-#: Search score: the push-out's share of its limit below which the log turns linear, and
-#: the score of a value never taken or lost.
+#: Glitch score: the excursion's share of its bound below which the log turns linear,
+#: and the score of an excursion that never ends.
 TANGENT_AT = 0.05
 CEILING = math.log(1e3)
 
@@ -99,6 +103,10 @@ def brent(fn: Callable[[float], float], safe: float, unsafe: float,
     the other end, so the bracket doubles with each move. Stops when the bracket is at
     most ``tolerance`` wide, and fails past ``max_evaluations`` evaluations, the ends and
     their moves included.
+
+    An interpolated step shorter than the tolerance is lengthened to just under it. Near
+    a cliff the interpolation lands on the same side again and again, each time a little
+    closer, and the longer step ends that creep with a bracket of one tolerance.
     """
     trace: list[tuple[float, float]] = []
 
@@ -166,6 +174,8 @@ def brent(fn: Callable[[float], float], safe: float, unsafe: float,
         else:
             d = e = xm
         a, fa = b, fb
+        if abs(d) < tolerance < abs(2 * xm):
+            d = math.copysign(0.999 * tolerance, xm)
         b = b + d if abs(d) > tol1 else b + math.copysign(tol1, xm)
         fb = f(b)
         if (fb > 0) == (fc > 0):
@@ -184,21 +194,28 @@ def pushout_limit_ps(nominal_ps: float, pct: float) -> float:
     return nominal_ps * (1 + pct / 100)
 
 
-def pushout_score(ckq_ps: float, nominal_ps: float, pct: float) -> float:
-    """Logarithm of the push-out over its limit: <= 0 where the criterion is met.
+def evaluation_limit(width_ps: float, tolerance: float = TOLERANCE_PS) -> int:
+    """Evaluations a push-out search may take from a bracket width_ps wide."""
+    if not width_ps > 0:
+        raise SearchError(f"a bracket {width_ps:g} ps wide")
+    halvings = math.ceil(math.log2(max(width_ps / tolerance, 1.0)))
+    return max(MAX_EVALUATIONS, halvings + WIDE_BRACKET_EXTRA)
 
-    The log makes the push-out near its limit close to linear in the data time, which
-    is what Brent's interpolation needs. Below a twentieth of the limit, where CK-to-Q
-    may even dip under the nominal, the log goes on as its tangent so that the score
-    stays smooth and falling. An infinite CK-to-Q (the value never taken, or lost)
-    scores a fixed ceiling.
+
+def pushout_score(ckq_ps: float, nominal_ps: float, pct: float) -> float:
+    """1 - exp(1 - r), with r the push-out over its limit: <= 0 where the criterion is met.
+
+    Near the cliff where Q stops storing, CK-to-Q grows as a - tau ln(t - t_b), so
+    exp(-CK-to-Q / tau) falls to zero as a power of the distance to the cliff. Scored in
+    that variable (with the limit's own push-out standing in for tau), the score rises
+    to 1 as the data nears the cliff and is exactly 1 where Q is not stored, so the
+    cliff is no jump that the interpolation must cross. Near the limit the score is
+    r - 1 to first order.
     """
     if not math.isfinite(ckq_ps):
-        return CEILING
+        return 1.0
     ratio = (ckq_ps - nominal_ps) / (pct / 100 * nominal_ps)
-    if ratio >= TANGENT_AT:
-        return min(math.log(ratio), CEILING)
-    return math.log(TANGENT_AT) + (ratio - TANGENT_AT) / TANGENT_AT
+    return -math.expm1(1.0 - ratio)
 
 
 def glitch_score(deviation_v: float, bound_v: float) -> float:
@@ -547,10 +564,19 @@ class TableJob:
 
     def planned(self) -> int:
         """Transients the table may take: a nominal run a row and each point's limit."""
-        return len(self.related_ns) * (1 + len(self.constrained_ns) * self._point_plan())
+        return len(self.related_ns) + sum(self._point_plan(point) for row in self._points()
+                                          for point in row)
 
-    def _point_plan(self) -> int:
-        return self.max_evaluations if self.case.pushout else GLITCH_MAX_EVALUATIONS
+    def _points(self) -> list[list[Point]]:
+        scale = self.corner.time_scale
+        return [[Point.at(r, c, self.th, scale) for c in self.constrained_ns]
+                for r in self.related_ns]
+
+    def _point_plan(self, point: Point) -> int:
+        """The most evaluations a point can take: its limit at the widest bracket."""
+        if not self.case.pushout:
+            return GLITCH_MAX_EVALUATIONS
+        return max(self.max_evaluations, evaluation_limit(2 * point.far_ps))
 
     def run(self, folder: Path) -> TableResult:
         bench = Bench.open(self.name, self.arc, self.case, self.cp, self.corner, self.header,
@@ -560,9 +586,7 @@ class TableJob:
         values = [[math.nan] * shape[1] for _ in range(shape[0])]
         nominal = [[math.nan] * shape[1] for _ in range(shape[0])]
         counts = [[0] * shape[1] for _ in range(shape[0])]
-        scale = self.corner.time_scale
-        points = [[Point.at(r, c, self.th, scale) for c in self.constrained_ns]
-                  for r in self.related_ns]
+        points = self._points()
         try:
             for i in range(shape[0]):
                 row_nominal = self._nominal(bench, points[i][0], i)
@@ -572,7 +596,8 @@ class TableJob:
                     self._search(bench, i, j, points, values, row_nominal, counts)
 
                     # Move the bar past what the point left of its plan
-                    advance(self._point_plan() - (bench.session.transients - before))
+                    advance(self._point_plan(points[i][j])
+                            - (bench.session.transients - before))
         except SimulationError as error:
             # Keep the cost of a table that missed for the benchmark.
             error.cpu_s = bench.close()
@@ -613,7 +638,10 @@ class TableJob:
         else:
             def score(v, pct=self.pct):
                 return pushout_score(bench.ckq_ps(v), nominal_ps, pct)
-        count = self.max_evaluations if self.case.pushout else GLITCH_MAX_EVALUATIONS
+        if self.case.pushout:
+            count = max(self.max_evaluations, evaluation_limit(abs(safe - unsafe)))
+        else:
+            count = GLITCH_MAX_EVALUATIONS
         try:
             search = brent(score, safe, unsafe, max_evaluations=count, reach=point.far_ps)
         except SearchError as error:

@@ -23,6 +23,10 @@ TABLE_NAMES = (
     "rise_constraint", "fall_constraint",
 )
 
+#: Timing groups that may be written with one of their two constraint tables
+PARTIAL_TIMING_TYPES = ("setup_rising", "hold_rising")
+CONSTRAINT_TABLES = ("rise_constraint", "fall_constraint")
+
 THRESHOLDS = (
     "input_threshold_pct_rise", "input_threshold_pct_fall",
     "output_threshold_pct_rise", "output_threshold_pct_fall",
@@ -317,6 +321,11 @@ def _timing_group(kit_timing: TimingStructure, arc: Arc, header: HeaderFacts,
     kit_tables = kit_timing.table_names
     missing = [name for name in kit_tables if name not in tables]
     extra = [name for name in tables if name not in kit_tables]
+
+    # A constraint group may lose one data edge's table to a search that missed
+    if (kit_timing.timing_type in PARTIAL_TIMING_TYPES and tables and not extra
+            and all(name in CONSTRAINT_TABLES for name in missing)):
+        missing = []
     if missing or extra:
         raise LibertyError(f"{what}: the kit's timing group holds {', '.join(kit_tables)}; "
                            f"missing {', '.join(missing) or 'none'}, not in the kit "
@@ -335,6 +344,8 @@ def _timing_group(kit_timing: TimingStructure, arc: Arc, header: HeaderFacts,
 
     groups = []
     for index in kit_timing.tables:
+        if index.table not in tables:
+            continue
         groups.append(_table_group(tables[index.table], index.template, header,
                                    f"{what} {index.table}"))
         templates.add(index.template)
