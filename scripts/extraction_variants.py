@@ -66,14 +66,45 @@ def characterise(variant: str, out: Path, jobs: int) -> None:
                     "--tables", "ckq", "--jobs", str(jobs)], cwd=ROOT, check=True)
 
 
+#: Last lines of a signoff run whose reference pairs are read. A run with --only that
+#: leaves no failure ends PARTIAL, and one that misses the kit's median ends FAIL.
+VERDICTS = ("PASS", "PARTIAL", "FAIL")
+
+
+def verdict(output: str, folder: Path) -> str:
+    """The last line of a signoff run's output, refused unless it is one of VERDICTS."""
+    lines = output.strip().splitlines()
+    if not lines:
+        raise SystemExit(f"signoff run into {folder} printed nothing, so it has no verdict")
+    last = lines[-1].strip()
+    words = last.split()
+    if len(words) < 2 or words[0] != "SIGNOFF" or words[1] not in VERDICTS:
+        raise SystemExit(f"signoff run into {folder} ended {last!r}, not SIGNOFF PASS, "
+                         "PARTIAL or FAIL, so its reference pairs are not read")
+    return last
+
+
 def reference(out: Path) -> Path:
     """signoff's comparison of the variant's Liberty with the kit's tables."""
-    # A variant that misses the kit's median fails the check, which is a figure here.
-    subprocess.run(["signoff", "run", "signoff/wotau.toml", "--only", "reference", "-j", "2",
-                    "-D", f"libdir={out / 'lib'}", "--out", str(out / "signoff")], cwd=ROOT)
-    path = out / "signoff" / "models" / f"reference.{CORNER}.csv"
+    folder = out / "signoff"
+
+    # Remove the earlier run first, so its reference pairs can never pass for this one's
+    if folder.exists():
+        print(f"removing the earlier signoff run {folder}", flush=True)
+        shutil.rmtree(folder)
+
+    # A variant that misses the kit's median fails the check, which is a figure here
+    print(f"signoff reference check into {folder}", flush=True)
+    done = subprocess.run(["signoff", "run", "signoff/wotau.toml", "--only", "reference",
+                           "-j", "2", "-D", f"libdir={out / 'lib'}", "--out", str(folder)],
+                          cwd=ROOT, capture_output=True, text=True)
+    print(done.stdout, end="", flush=True)
+    print(done.stderr, end="", file=sys.stderr, flush=True)
+    last = verdict(done.stdout, folder)
+
+    path = folder / "models" / f"reference.{CORNER}.csv"
     if not path.is_file():
-        raise SystemExit(f"signoff wrote no {path}")
+        raise SystemExit(f"signoff ended {last!r} but wrote no {path}")
     return path
 
 

@@ -2,6 +2,8 @@
 
 import importlib.util
 import math
+import subprocess
+from pathlib import Path
 
 import pytest
 
@@ -74,6 +76,66 @@ def test_variant_medians_fail_on_a_garbled_or_empty_file(tmp_path):
         variants.medians(path)
     with pytest.raises(FileNotFoundError):
         variants.medians(tmp_path / "missing.csv")
+
+
+# Signoff verdict of a variant
+
+@pytest.mark.parametrize("last", ["SIGNOFF PASS wotau: 1 passed",
+                                  "SIGNOFF PARTIAL wotau (not signed off): 1 passed",
+                                  "SIGNOFF FAIL wotau: 1 failed"])
+def test_variant_verdicts_that_give_figures(tmp_path, last):
+    print(f"  accepted: {last}")
+    assert variants.verdict(f"PASS  reference\n{last}\n", tmp_path) == last
+
+
+@pytest.mark.parametrize("output", ["FAIL  reference\nSIGNOFF ERROR wotau: cannot read\n",
+                                    "SIGNOFF OPEN wotau: 1 pending\n",
+                                    "SIGNOFF PASS wotau\nTraceback (most recent call last):\n",
+                                    "SIGNOFFPASS\n", "SIGNOFF\n", "", "\n \n"])
+def test_variant_verdicts_that_are_refused(tmp_path, output):
+    with pytest.raises(SystemExit, match="printed nothing|not SIGNOFF PASS, PARTIAL or FAIL"):
+        variants.verdict(output, tmp_path)
+    print(f"  refused: {output!r}")
+
+
+def _fake_signoff(calls, last, writes):
+    def run(command, **kwargs):
+        folder = Path(command[command.index("--out") + 1])
+        calls.append((command, folder.exists()))
+        if writes:
+            (folder / "models").mkdir(parents=True)
+            (folder / "models" / f"reference.{variants.CORNER}.csv").write_text("new\n")
+        return subprocess.CompletedProcess(command, 0, stdout=f"{last}\n", stderr="")
+    return run
+
+
+def _earlier_run(out):
+    old = out / "signoff" / "models" / f"reference.{variants.CORNER}.csv"
+    old.parent.mkdir(parents=True)
+    old.write_text("earlier\n")
+    return old
+
+
+def test_earlier_signoff_run_is_removed_before_the_next(tmp_path, monkeypatch):
+    calls = []
+    old = _earlier_run(tmp_path)
+    monkeypatch.setattr(variants.subprocess, "run",
+                        _fake_signoff(calls, "SIGNOFF PARTIAL wotau", writes=True))
+    path = variants.reference(tmp_path)
+    (command, existed), = calls
+    print(f"  {' '.join(command)}: output folder there at the start: {existed}")
+    assert not existed and path == old and path.read_text() == "new\n"
+
+
+@pytest.mark.parametrize("last", ["SIGNOFF PASS wotau", "SIGNOFF ERROR wotau"])
+def test_earlier_reference_pairs_are_never_read(tmp_path, monkeypatch, last):
+    calls = []
+    old = _earlier_run(tmp_path)
+    monkeypatch.setattr(variants.subprocess, "run", _fake_signoff(calls, last, writes=False))
+    with pytest.raises(SystemExit, match="wrote no|not SIGNOFF PASS") as refused:
+        variants.reference(tmp_path)
+    print(f"  {last}: {refused.value}")
+    assert calls[0][1] is False and not old.exists()
 
 
 # Balance by halving

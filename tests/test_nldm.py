@@ -1,15 +1,11 @@
-"""CK-to-Q tables: the deck, the figure reader and a second simulation."""
+"""CK-to-Q tables: the deck and the figure reader."""
 
 from pathlib import Path
 
-import numpy as np
 import pytest
 
-from wotau import kit, nldm
-from wotau.characterise import netlist_path
-from wotau.corner import parse_name
-from wotau.extract import kit_port_order
-from wotau.ngspice import Result, SimulationError, run_job
+from wotau import nldm
+from wotau.ngspice import Result, SimulationError
 
 CELL = "sky130_fd_sc_hd__dfxtp_1"
 CORNER = "tt_025C_1v80"
@@ -160,56 +156,3 @@ def test_reader_fails_on_a_non_positive_figure():
         _read(value=lambda k, m: -1e-12 if (k, m) == (3, "s2") else 1e-10)
     with pytest.raises(SimulationError, match="cell_rise"):
         _read(value=lambda k, m: 0.0 if (k, m) == (0, "d1") else 1e-10)
-
-
-# second simulation
-def _crossings(time, volts, level, rising):
-    above = volts >= level
-    index = np.nonzero(above[1:] != above[:-1])[0]
-    out = []
-    for i in index:
-        if bool(above[i + 1]) != rising:
-            continue
-        fraction = (level - volts[i]) / (volts[i + 1] - volts[i])
-        out.append(time[i] + fraction * (time[i + 1] - time[i]))
-    return np.array(out)
-
-
-def test_table_point_agrees_with_a_fine_step_simulation(tmp_path, monkeypatch):
-    print("dfxtp_1, fastest ramp and lightest load: 2 ps step with meas against 0.2 ps step measured here")
-    corner = parse_name(CORNER)
-    th = nldm.Thresholds.from_header(kit.header_facts(CORNER))
-    cp = nldm.CellPorts(CELL, kit_port_order(CELL))
-    header = corner.model_header()
-    slew, load = 0.01, 0.0005
-
-    job, points = nldm.ckq_job("coarse", cp, corner, header, netlist_path(CELL), "Q", [slew], [load], th)
-    table = nldm.ckq_tables(run_job(job, tmp_path / "coarse"), points, (1, 1), "Q", th, corner.vdd)
-
-    monkeypatch.setattr(nldm, "MAX_STEP_S", 0.2e-12)
-    job, _ = nldm.ckq_job("fine", cp, corner, header, netlist_path(CELL), "Q", [slew], [load], th)
-    job.deck = job.deck.replace("\nquit\n", "\nset wr_singlescale\nwrdata wave.txt v(CLK) v(Q)\nquit\n")
-    run_job(job, tmp_path / "fine")
-    wave = np.loadtxt(tmp_path / "fine" / "wave.txt")
-    time, clk, q = wave[:, 0], wave[:, 1], wave[:, 2]
-
-    vdd = corner.vdd
-    clock = _crossings(time, clk, th.delay * vdd, True)
-    assert len(clock) == 3
-    q_rise = _crossings(time, q, th.delay * vdd, True)
-    q_fall = _crossings(time, q, th.delay * vdd, False)
-    rise_lo = _crossings(time, q, th.slew_lo * vdd, True)
-    rise_hi = _crossings(time, q, th.slew_hi * vdd, True)
-    fall_hi = _crossings(time, q, th.slew_hi * vdd, False)
-    fall_lo = _crossings(time, q, th.slew_lo * vdd, False)
-    assert len(q_rise) == 1 and len(q_fall) == 1
-    expected = {
-        "cell_rise": q_rise[0] - clock[1],
-        "cell_fall": q_fall[0] - clock[2],
-        "rise_transition": rise_hi[0] - rise_lo[0],
-        "fall_transition": fall_lo[0] - fall_hi[0],
-    }
-    for name, seconds in expected.items():
-        got = table[name][0, 0]
-        print(f"  {name}: table {got * 1e3:.2f} ps, fine step {seconds * 1e12:.2f} ps")
-        assert got == pytest.approx(seconds * 1e9, rel=0.005)

@@ -15,6 +15,7 @@ from statistics import median
 from typing import Callable
 
 from . import CELLS, ROOT, __version__
+from .kit import parse_corner_name, shipped_corners
 from .liberty import library_name
 
 
@@ -49,6 +50,7 @@ BY_TABLE = {(c.timing_type, c.table): c for c in CLASSES}
 DEFINITION_CELL = "sky130_fd_sc_hd__dfxtp_1"
 
 LIMITS = ROOT / "signoff" / "wotau.limits.toml"
+SIGNOFF_COMMAND = "signoff run signoff/wotau.toml"
 
 #: Columns of signoff's reference pairs, and of each class's CSV
 COLUMNS = ("cell", "arc", "timing_type", "table", "index", "own_ps", "kit_ps")
@@ -63,6 +65,12 @@ MOST_BINS = 100
 def reference_path(corner: str, root: Path = ROOT) -> Path:
     """Where signoff writes its reference pairs of a corner."""
     return root / "build" / "signoff" / "wotau" / "models" / f"reference.{corner}.csv"
+
+
+def kit_ships(corner: str) -> bool:
+    """Whether the kit ships a Liberty at the corner, the only place signoff pairs tables."""
+    parse_corner_name(corner)
+    return any(shipped.name == corner for shipped in shipped_corners())
 
 
 def run_report_path(reference: Path | str) -> Path:
@@ -143,6 +151,12 @@ def read_reference(corner: str, path: Path | str,
                    log: Callable[[str], None] = print) -> Comparison:
     """Signoff's reference pairs of a corner, one entry a row."""
     path = Path(path)
+
+    # Refuse a new corner before looking for pairs, since no signoff run can write any
+    if not kit_ships(corner):
+        raise CompareError(f"there is nothing to compare at {corner}, because the kit ships "
+                           "no Liberty at that corner")
+
     log(f"reading signoff's reference pairs {path}")
     try:
         with open(path, newline="", encoding="utf-8") as f:
@@ -182,6 +196,9 @@ def read_reference(corner: str, path: Path | str,
                     not_compared[(row["timing_type"], row["table"])] += 1
                     continue
                 entries.append(Entry(arc, row["cell"], row["arc"], index, own, kit))
+    except FileNotFoundError:
+        raise CompareError(f"cannot read signoff's reference pairs {path}, because no signoff "
+                           f"run has written them: run `{SIGNOFF_COMMAND}` first") from None
     except OSError as error:
         raise CompareError(f"cannot read signoff's reference pairs {path}: "
                            f"{error.strerror or error}") from None
@@ -189,7 +206,9 @@ def read_reference(corner: str, path: Path | str,
         raise CompareError(f"signoff's reference pairs {path} are not CSV: {error}") from None
 
     if not entries and not not_compared:
-        raise CompareError(f"signoff's reference pairs {path} hold a header and no rows")
+        raise CompareError(f"there is nothing to compare at {corner}: signoff's reference "
+                           f"pairs {path} hold a header and no rows, although the kit ships "
+                           "a Liberty at that corner")
     result = Comparison(corner, path, entries, not_compared)
     for cell in result.cells:
         log(f"  {cell}: {sum(e.cell == cell for e in entries)} entries")
@@ -241,12 +260,6 @@ def cell_medians(result: "Comparison") -> list[tuple[str, tuple, tuple]]:
     """Each cell's (median, entries) of delays and transitions, and of constraints."""
     return [(cell, pooled(result.entries, ("delay",), (cell,)),
              pooled(result.entries, ("constraint",), (cell,))) for cell in result.cells]
-
-
-def cells_past(result: "Comparison", bound_pct: float) -> list[tuple[str, float]]:
-    """Cells whose median |error| of delays and transitions is past ``bound_pct``."""
-    return [(cell, delay[0]) for cell, delay, _ in cell_medians(result)
-            if delay[0] is not None and delay[0] > bound_pct]
 
 
 def histogram(arc: ArcClass, entries: list[Entry]
@@ -465,13 +478,11 @@ def summary_text(result: Comparison, run: SignoffRun, command: str,
     # Per cell
     lines += ["## By cell", "",
               "Each cell's median |error| of its delays and transitions, and of its setup and "
-              f"hold. A cell whose delays and transitions are more than {bound:g}% from the "
-              "kit's at the median is past the bound of signoff's gate.", "",
-              "| cell | delay and transition entries | median | past the bound | setup and hold "
-              "entries | median |", "|---|---|---|---|---|---|"]
+              "hold.", "",
+              "| cell | delay and transition entries | median | setup and hold entries "
+              "| median |", "|---|---|---|---|---|"]
     for cell, delay, constraint in cell_medians(result):
-        past = "yes" if delay[0] is not None and delay[0] > bound else "no"
-        lines.append(f"| `{cell}` | {delay[1]} | {_number(delay[0])}% | {past} "
+        lines.append(f"| `{cell}` | {delay[1]} | {_number(delay[0])}% "
                      f"| {constraint[1]} | {_number(constraint[0])}% |")
     lines.append("")
 

@@ -21,16 +21,16 @@ Signoff reports the first median as "tt_025C_1v80/extracted: pass, 6.0282 % (at 
 
 ## By cell
 
-Each cell's median |error| of its delays and transitions, and of its setup and hold. A cell whose delays and transitions are more than 10% from the kit's at the median is past the bound of signoff's gate.
+Each cell's median |error| of its delays and transitions, and of its setup and hold.
 
-| cell | delay and transition entries | median | past the bound | setup and hold entries | median |
-|---|---|---|---|---|---|
-| `sky130_fd_sc_hd__dfxtp_1` | 196 | 7.20% | no | 36 | 12.51% |
-| `sky130_fd_sc_hd__dfxtp_4` | 196 | 2.13% | no | 36 | 12.33% |
-| `sky130_fd_sc_hd__dfrtp_2` | 196 | 7.90% | no | 36 | 14.58% |
-| `sky130_fd_sc_hd__dfbbp_1` | 392 | 6.88% | no | 36 | 15.19% |
-| `sky130_fd_sc_hd__sdfxtp_2` | 196 | 4.87% | no | 108 | 12.23% |
-| `sky130_fd_sc_hd__edfxtp_1` | 196 | 8.87% | no | 54 | 14.57% |
+| cell | delay and transition entries | median | setup and hold entries | median |
+|---|---|---|---|---|
+| `sky130_fd_sc_hd__dfxtp_1` | 196 | 7.20% | 36 | 12.51% |
+| `sky130_fd_sc_hd__dfxtp_4` | 196 | 2.13% | 36 | 12.33% |
+| `sky130_fd_sc_hd__dfrtp_2` | 196 | 7.90% | 36 | 14.58% |
+| `sky130_fd_sc_hd__dfbbp_1` | 392 | 6.88% | 36 | 15.19% |
+| `sky130_fd_sc_hd__sdfxtp_2` | 196 | 4.87% | 108 | 12.23% |
+| `sky130_fd_sc_hd__edfxtp_1` | 196 | 8.87% | 54 | 14.57% |
 
 ## Errors by arc class
 
