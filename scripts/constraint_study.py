@@ -2,6 +2,7 @@
 
 import argparse
 import json
+import math
 import shlex
 import sys
 from pathlib import Path
@@ -27,6 +28,9 @@ def _key(arc: constraint.Arc) -> str:
     return f"{arc.timing_type}/{arc.table}"
 
 
+KEYS = {_key(arc) for arc in ARCS}
+
+
 def _record(result: constraint.TableResult) -> dict:
     return {"values_ps": result.values_ps, "nominal_ps": result.nominal_ps,
             "evaluations": result.evaluations, "transients": result.transients,
@@ -35,7 +39,7 @@ def _record(result: constraint.TableResult) -> dict:
 
 def simulate(jobs: int | None) -> dict:
     """Every candidate's tables and the pass/fail edge, as plain records."""
-    records: dict = {"candidates": {}, "pass_fail": {}}
+    records: dict = {"candidates": {}, "missed": {}, "pass_fail": {}}
     for pct in constraint.CANDIDATES_PCT:
         print(f"candidate {pct:g}%: characterise {CELL} at {CORNER}", flush=True)
         out_dir = STUDY / f"p{pct:g}"
@@ -46,9 +50,14 @@ def simulate(jobs: int | None) -> dict:
         tables = {}
         for result in outcome.constraints.values():
             tables[_key(result.arc)] = _record(result)
+        missed = {}
         for miss in outcome.misses:
             print(f"  candidate {pct:g}% missed {miss.key}: {miss.reason}", flush=True)
+            key = "/".join(miss.key.split("/")[-2:])
+            if miss.key.startswith(f"arc:{CELL}/{CORNER}/") and key in KEYS:
+                missed[key] = miss.reason
         records["candidates"][f"{pct:g}"] = tables
+        records["missed"][f"{pct:g}"] = missed
 
     print("pass/fail edge of each table", flush=True)
     corner = parse_name(CORNER)
@@ -83,22 +92,67 @@ def kit_tables() -> dict[str, list[list[float]]]:
     return {_key(t.arc): [[v * 1000 for v in row] for row in t.values] for t in tables}
 
 
+def _values(rows, shape: tuple[int, int], what: str) -> list[float]:
+    """A table's entries row by row; a table of another shape or a garbled entry fails."""
+    try:
+        found = [[float(v) for v in row] for row in rows]
+    except (TypeError, ValueError):
+        raise SystemExit(f"constraint_study: {what} holds an entry that is not a number") from None
+    if (len(found), *{len(row) for row in found}) != shape:
+        raise SystemExit(f"constraint_study: {what} is not a table of {shape[0]} x {shape[1]}")
+    if not all(math.isfinite(v) for row in found for v in row):
+        raise SystemExit(f"constraint_study: {what} holds an entry that is not finite")
+    return [v for row in found for v in row]
+
+
 def medians(records: dict, kit_values: dict) -> dict[str, dict[str, float]]:
-    """Median error of each candidate against the kit, setup and hold apart."""
+    """Median error of each candidate against the kit, setup and hold apart.
+
+    A timing type of which the candidate missed a table has no median. A table that is
+    absent without a recorded miss fails.
+    """
+    missed = records.get("missed", {})
     out: dict[str, dict[str, float]] = {}
     for pct, tables in records["candidates"].items():
         out[pct] = {}
         for timing_type in constraint.TIMING_TYPES:
-            own, ref = [], []
+            own, ref, gone = [], [], []
             for edge in constraint.EDGES:
                 key = f"{timing_type}/{edge}_constraint"
+                if key not in kit_values:
+                    raise SystemExit(f"constraint_study: the kit has no {key} table of {CELL}")
                 if key not in tables:
-                    break
-                own += [v for row in tables[key]["values_ps"] for v in row]
-                ref += [v for row in kit_values[key] for v in row]
-            else:
+                    if key not in missed.get(pct, {}):
+                        raise SystemExit(f"constraint_study: candidate {pct}% has no {key} "
+                                         f"table and its run recorded no miss of it")
+                    gone.append(key)
+                    continue
+                kit_rows = kit_values[key]
+                shape = (len(kit_rows), len(kit_rows[0]) if kit_rows else 0)
+                own += _values(tables[key]["values_ps"], shape, f"candidate {pct}% {key}")
+                ref += _values(kit_rows, shape, f"the kit's {key}")
+            if not gone:
                 out[pct][timing_type] = constraint.median_error_pct(own, ref)
     return out
+
+
+def chosen(found: dict, timing_type: str, working: str) -> float:
+    """The candidate of least median error among those named working (percent, comma
+    separated). A name that is no candidate fails, and a missed one is named."""
+    try:
+        named = {float(p) for p in working.split(",")}
+    except ValueError:
+        raise SystemExit(f"constraint_study: {working!r} is not a list of candidates (%)") from None
+    unknown = sorted(named - {float(p) for p in found})
+    if unknown:
+        raise SystemExit(f"constraint_study: {', '.join(f'{p:g}%' for p in unknown)} "
+                         f"is no candidate of the study")
+    left_out = sorted(float(p) for p, pair in found.items()
+                      if float(p) in named and timing_type not in pair)
+    if left_out:
+        print(f"{timing_type}: {', '.join(f'{p:g}%' for p in left_out)} missed, so not chosen")
+    return constraint.choose(
+        {float(p): pair[timing_type] for p, pair in found.items() if timing_type in pair}, named)
 
 
 def _grid(rows) -> str:
@@ -122,6 +176,8 @@ def report(records: dict, kit_values: dict, found: dict, run: str) -> str:
                   f"| kit | {_grid(kit_values[key])} |"]
         if key in records["pass_fail"]:
             lines.append(f"| pass/fail | {_grid(records['pass_fail'][key]['values_ps'])} |")
+        else:
+            lines.append("| pass/fail | missed |")
         for pct, tables in records["candidates"].items():
             if key in tables:
                 lines.append(f"| {pct}% push-out | {_grid(tables[key]['values_ps'])} |")
@@ -161,7 +217,13 @@ def main() -> int:
 
     records_path = STUDY / "records.json"
     if args.report_only:
-        records = json.loads(records_path.read_text())
+        try:
+            records = json.loads(records_path.read_text())
+        except (OSError, ValueError) as error:
+            raise SystemExit(f"constraint_study: cannot read {records_path}: {error}") from None
+        absent = [name for name in ("candidates", "pass_fail", "run") if name not in records]
+        if absent:
+            raise SystemExit(f"constraint_study: {records_path} has no {', '.join(absent)}")
     else:
         commit = wotau.script_commit(__file__)
         records = simulate(args.jobs)
@@ -179,12 +241,8 @@ def main() -> int:
 
     for timing_type, working in (("setup_rising", args.setup_working),
                                  ("hold_rising", args.hold_working)):
-        if working is None:
-            continue
-        chosen = constraint.choose(
-            {float(p): pair[timing_type] for p, pair in found.items() if timing_type in pair},
-            {float(p) for p in working.split(",")})
-        print(f"{timing_type}: chosen push-out {chosen:g}%")
+        if working is not None:
+            print(f"{timing_type}: chosen push-out {chosen(found, timing_type, working):g}%")
     return 0
 
 

@@ -4,6 +4,7 @@
 from __future__ import annotations
 
 import argparse
+import math
 import re
 import shutil
 import subprocess
@@ -25,17 +26,39 @@ def net_of(node: str) -> str:
     return re.sub(r"\.[tn]\d+$", "", node).rstrip("#")
 
 
+def femtofarads(text: str, line: str) -> float:
+    """A capacitor value in fF, as Magic writes it (``0.1234f`` or ``0``).
+
+    A bare number would be farads in SPICE, and no netlist of the flow writes one, so it
+    is refused. A negative value is kept, because the netlists before the C-only
+    capacitors hold a few small ones.
+    """
+    number = text[:-1] if text.endswith("f") else text
+    try:
+        value = float(number)
+    except ValueError:
+        raise extract.ExtractError(f"garbled capacitor value {text!r} in {line!r}") from None
+    if not math.isfinite(value):
+        raise extract.ExtractError(f"garbled capacitor value {text!r} in {line!r}")
+    if number == text and value != 0:
+        raise extract.ExtractError(f"capacitor value {text!r} has no f suffix, so it would be "
+                                   f"farads, not fF: {line!r}")
+    return value
+
+
 def netlist_caps(text: str) -> dict[tuple[str, str], float]:
     """Capacitors of a written netlist by net pair, in fF."""
     caps: dict[tuple[str, str], float] = {}
     for line in text.splitlines():
-        if line[:1] != "C":
+        if line[:1].upper() != "C":
             continue
         fields = line.split()
+        if len(fields) < 4:
+            raise extract.ExtractError(f"capacitor line with fewer than three fields: {line!r}")
         a, b = net_of(fields[1]), net_of(fields[2])
         if a != b:
             key = tuple(sorted((a, b)))
-            caps[key] = caps.get(key, 0.0) + float(fields[3].rstrip("f"))
+            caps[key] = caps.get(key, 0.0) + femtofarads(fields[3], line)
     return caps
 
 
@@ -43,10 +66,22 @@ def capacitance_section(cell: str, before: str, now: str, conly: str) -> list[st
     old, new = netlist_caps(before), netlist_caps(now)
     lumped = extract.lumped_capacitors(conly, cell)
     totals = [extract.net_totals(c) for c in (old, new, lumped)]
+
+    # Fail on a net that one netlist lacks
+    for name, found in zip(("before", "now", "C-only"), totals):
+        for other, reference in zip(("before", "now", "C-only"), totals):
+            absent = sorted(set(reference) - set(found))
+            if absent:
+                raise extract.ExtractError(f"{cell}: the {name} netlist has no capacitor on "
+                                           f"{', '.join(absent)}, which the {other} netlist has")
+
     lines = [f"### {cell}", "", "| net | before (fF) | now (fF) | C-only (fF) |", "|---|---|---|---|"]
     for net in sorted(totals[2], key=lambda n: (extract.net_kind(n) != "signal", n)):
-        lines.append(f"| {net} | {totals[0].get(net, 0):.3f} | {totals[1].get(net, 0):.3f} | "
+        lines.append(f"| {net} | {totals[0][net]:.3f} | {totals[1][net]:.3f} | "
                      f"{totals[2][net]:.3f} |")
+
+    # List the large couplings
+    # A pair with no capacitor in a netlist couples by 0 fF there, since its nets were found above.
     couplings = sorted((value, key) for key, value in lumped.items()
                        if value >= COUPLING_FF and all(extract.net_kind(n) == "signal" for n in key))
     lines += ["", f"Couplings of {COUPLING_FF} fF or more between two signal nets:", "",

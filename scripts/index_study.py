@@ -16,6 +16,7 @@ from wotau.cli import job_count
 from wotau.corner import parse_name
 from wotau.extract import kit_port_order
 from wotau.ngspice import run_jobs
+from wotau.table import Table
 
 NAMES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 ARC_PCT, ARC_NS = 5.0, 0.002
@@ -26,16 +27,23 @@ def midpoints(values):
 
 
 def bilinear(table, slews, loads, s, c):
-    i = min(max(np.searchsorted(slews, s) - 1, 0), len(slews) - 2)
-    j = min(max(np.searchsorted(loads, c) - 1, 0), len(loads) - 2)
-    u = (s - slews[i]) / (slews[i + 1] - slews[i])
-    v = (c - loads[j]) / (loads[j + 1] - loads[j])
-    return (table[i, j] * (1 - u) * (1 - v) + table[i + 1, j] * u * (1 - v)
-            + table[i, j + 1] * (1 - u) * v + table[i + 1, j + 1] * u * v)
+    return Table(tuple(slews), tuple(tuple(row) for row in table), tuple(loads)).at(s, c)
 
 
 def worst_ratio(fine, slews, loads, grid_slews, grid_loads):
     """Largest interpolation error off the grid, as a share of the arcs bound."""
+    # Check the simulated table and its grid
+    fine = np.asarray(fine, dtype=float)
+    if fine.shape != (len(slews), len(loads)):
+        raise ValueError(f"a table of shape {fine.shape} for {len(slews)} transitions "
+                         f"and {len(loads)} loads")
+    if not np.isfinite(fine).all():
+        raise ValueError("the simulated table holds a value that is not finite")
+    missing = [v for v in grid_slews if v not in slews] + [v for v in grid_loads if v not in loads]
+    if missing:
+        raise ValueError(f"grid values {missing} are not among the simulated points")
+
+    # Interpolate the kit grid at every other point
     rows = [slews.index(s) for s in grid_slews]
     cols = [loads.index(c) for c in grid_loads]
     coarse = fine[np.ix_(rows, cols)]
@@ -45,10 +53,12 @@ def worst_ratio(fine, slews, loads, grid_slews, grid_loads):
             if a in rows and b in cols:
                 continue
             truth = fine[a, b]
-            error = bilinear(coarse, np.array(grid_slews), np.array(grid_loads), s, c) - truth
+            error = bilinear(coarse, grid_slews, grid_loads, s, c) - truth
             ratio = abs(error) / max(ARC_PCT / 100 * truth, ARC_NS)
             if ratio > worst[0]:
                 worst = (ratio, (s, c, error * 1000, truth * 1000))
+    if worst[1] is None:
+        raise ValueError("no simulated point lies off the grid")
     return worst
 
 
