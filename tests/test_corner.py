@@ -265,6 +265,48 @@ def test_corners_command_checks_new_names(capsys):
     assert "ss_125C_1v62: new corner" in out and "from ss_100C_1v60" in out
     assert cli.main(["corners", "--new", "ss_126C_1v62"]) == 2
     err = capsys.readouterr().err
-    assert err.startswith("wotau corners: a new corner's temperature must lie within -40 to 125 C")
+    assert err.startswith("wotau corners: ss_126C_1v62: a new corner's temperature must lie "
+                          "within -40 to 125 C")
     assert cli.main(["corners", "--new", "tt_100C_1v80"]) == 2
     assert "sky130_fd_sc_hd__tt_100C_1v80.lib has it" in capsys.readouterr().err
+
+
+def test_corners_command_reports_every_name(capsys):
+    from wotau import cli
+    names = ["tt_126C_1v80", "tt_125C_1v80", "ss_n41C_1v62", "ss_n40C_1v62", "nokit_025C_1v80"]
+    with capsys.disabled():
+        print(f"wotau corners --new {' '.join(names)}: each name reported, exit 2")
+    assert cli.main(["corners", "--new", *names]) == 2
+    captured = capsys.readouterr()
+    out, err = captured.out.splitlines(), captured.err.splitlines()
+    with capsys.disabled():
+        for line in out + err:
+            print(f"  {line}")
+    assert [line.split(":")[0] for line in out] == ["tt_125C_1v80", "ss_n40C_1v62"]
+    assert err == [
+        "wotau corners: tt_126C_1v80: a new corner's temperature must lie within -40 to 125 C, "
+        "not 126 C",
+        "wotau corners: ss_n41C_1v62: a new corner's temperature must lie within -40 to 125 C, "
+        "not -41 C",
+        "wotau corners: corner name 'nokit_025C_1v80' is not of the form tt_025C_1v80 (process, "
+        "temperature as 025 or n40, VDD as 1v80): process 'nokit' is not one of "
+        + ", ".join(kit.PROCESSES)]
+
+
+def test_corners_command_every_name_taken_exits_0(capsys):
+    from wotau import cli
+    with capsys.disabled():
+        print("wotau corners --new tt_125C_1v80 ss_n40C_1v62: both at a limit, exit 0")
+    assert cli.main(["corners", "--new", "tt_125C_1v80", "ss_n40C_1v62"]) == 0
+    captured = capsys.readouterr()
+    assert captured.err == "" and len(captured.out.splitlines()) == 2
+
+
+def test_corners_command_garbled_name_refused(capsys):
+    from wotau import cli
+    with capsys.disabled():
+        print("wotau corners --new tt_025C: a name cut short")
+    assert cli.main(["corners", "--new", "tt_025C"]) == 2
+    err = capsys.readouterr().err
+    assert err.startswith("wotau corners: corner name 'tt_025C' is not of the form")
+    assert err.count("\n") == 1

@@ -536,3 +536,44 @@ def test_missing_liberty_fails(tmp_path, capsys):
         print(f"  exit {code}: {error.strip()}")
     assert code == 2 and "cannot read" in error and error.count("\n") == 1
     assert not (tmp_path / "out").exists()
+
+
+# The header that kept cells sit under
+
+
+def test_the_header_leaves_out_the_writers_own_lines(header, tmp_path):
+    from wotau import CELLS
+    from wotau.liberty import Kept, library_header
+    print("a file written with --update: its header, read back, equals the one to write")
+    both = _two_cells(header)
+    path = write_library_file(tmp_path / "x.lib", TT, header, both, GENERATOR)
+    write_library_file(path, TT, header, both[:1], GENERATOR + " --update",
+                       Kept.read(path, [DFXTP], CELLS))
+    assert path.read_text().splitlines()[1].startswith("/* Kept unchanged")
+    kept = Kept.read(path, [DFXTP], CELLS)
+    assert kept.header == library_header(TT, header)
+    assert not kept.header.startswith("/*")
+    kept.check_header(TT, header)
+
+
+def test_a_header_that_differs_is_refused_at_once(header, tmp_path):
+    import dataclasses
+    from wotau import CELLS
+    from wotau.liberty import Kept
+    print("kept cells under slew derate 1, the header to write at 0.9")
+    path = write_library_file(tmp_path / "x.lib", TT, header, _two_cells(header), GENERATOR)
+    kept = Kept.read(path, [DFXTP], CELLS)
+    other = dataclasses.replace(header, slew_derate_from_library=0.9)
+    with pytest.raises(LibertyError, match="header differs"):
+        kept.check_header(TT, other)
+
+    # Nothing is kept when every cell is written anew, so any header will do
+    Kept.read(path, [DFXTP, "sky130_fd_sc_hd__dfrtp_2"], CELLS).check_header(TT, other)
+
+
+def test_the_header_to_write_checks_its_corner(header):
+    from wotau.liberty import library_header
+    with pytest.raises(LibertyError, match="not corner ss_100C_1v60"):
+        library_header("ss_100C_1v60", header)
+    with pytest.raises(LibertyError, match="not a plain name"):
+        library_header("tt 025C", header)

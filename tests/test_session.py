@@ -45,3 +45,25 @@ def test_ngspice_ending_early_fails(tmp_path):
     with pytest.raises(SimulationError, match="ended early"):
         session.send("quit")
     session.close()
+
+
+def test_a_sigint_that_pauses_ngspice_is_an_interrupt(tmp_path):
+    import os
+    import signal
+    import threading
+    from wotau.ngspice import Interrupted
+    print("a long transient, SIGINT to ngspice -p alone after 1 s")
+    session = Session("rc", RC, tmp_path)
+    timer = threading.Timer(1.0, os.kill, (session.proc.pid, signal.SIGINT))
+    timer.start()
+    try:
+        with pytest.raises(Interrupted) as caught:
+            session.send("tran 1p 20u")
+    finally:
+        timer.cancel()
+        session.close()
+    log = (tmp_path / "rc.out").read_text()
+    print(f"  {caught.value}")
+    print("  " + "\n  ".join(line for line in log.splitlines() if "nterrupt" in line or "pause" in line))
+    assert not isinstance(caught.value, SimulationError)
+    assert "pause requested" in log

@@ -202,11 +202,37 @@ def _constraint_entry(outcome: Outcome, cell_arcs: list, what: str, timing, pin:
                                      timing_sense=timing.timing_sense, tables=tables))
 
 
+def check_output_folder(out_dir: Path) -> Path:
+    """Refuse a Liberty folder that is a file or cannot be made, and make nothing."""
+    out_dir = Path(out_dir)
+    if out_dir.exists():
+        if not out_dir.is_dir():
+            raise CharacteriseError(f"output folder {out_dir} is a file")
+        if not os.access(out_dir, os.W_OK | os.X_OK):
+            raise CharacteriseError(f"output folder {out_dir} is not writable")
+        return out_dir
+
+    # Find the folder that mkdir would start from
+    parent = next(folder for folder in out_dir.absolute().parents if folder.exists())
+    if not parent.is_dir():
+        raise CharacteriseError(f"output folder {out_dir} cannot be made: {parent} is a file")
+    if not os.access(parent, os.W_OK | os.X_OK):
+        raise CharacteriseError(f"output folder {out_dir} cannot be made: {parent} is not "
+                                "writable")
+    return out_dir
+
+
+def liberty_path(out_dir: Path, corner_name: str) -> Path:
+    """The corner's Liberty in out_dir; a folder of that name fails."""
+    path = Path(out_dir) / f"{liberty.library_name(corner_name)}.lib"
+    if path.is_dir():
+        raise CharacteriseError(f"{path} is a folder, so the Liberty cannot be written there")
+    return path
+
+
 def output_folder(out_dir: Path) -> Path:
     """The Liberty's folder, made if need be; one that is a file or cannot be made fails."""
-    out_dir = Path(out_dir)
-    if out_dir.exists() and not out_dir.is_dir():
-        raise CharacteriseError(f"output folder {out_dir} is a file")
+    out_dir = check_output_folder(out_dir)
     try:
         out_dir.mkdir(parents=True, exist_ok=True)
     except OSError as error:
@@ -312,9 +338,7 @@ def run(corner_name: str, cells=CELLS, out_dir: Path | None = None, jobs: int | 
 
     # Check the output folder before any simulation
     out_dir = output_folder(out_dir or ROOT / "lib")
-    path = out_dir / f"{liberty.library_name(corner.name)}.lib"
-    if path.is_dir():
-        raise CharacteriseError(f"{path} is a folder, so the Liberty cannot be written there")
+    path = liberty_path(out_dir, corner.name)
 
     header = at.header
     thresholds = nldm.Thresholds.from_header(header)
@@ -327,6 +351,12 @@ def run(corner_name: str, cells=CELLS, out_dir: Path | None = None, jobs: int | 
     if tables is not None:
         plan = [entry for entry in plan if entry[0] in tables]
         arcs, caps = _earlier_figures(path, corner.name, cells, plan, tables, update)
+
+    # Read the cells to keep, and compare the header they sit under with the new one
+    kept = None
+    if update and path.is_file():
+        kept = liberty.Kept.read(path, cells, CELLS)
+        kept.check_header(corner.name, header)
 
     flat = [job for entry in plan for job in entry[-1]]
     results = run_jobs(flat, start_runs(corner.name), jobs, label=f"characterise {corner.name}")
@@ -386,7 +416,6 @@ def run(corner_name: str, cells=CELLS, out_dir: Path | None = None, jobs: int | 
         outcome.misses.append(Miss(f"wotau:liberty:{corner.name}/present", "no cell passed"))
         return outcome
 
-    kept = liberty.Kept.read(path, cells, CELLS) if update and path.is_file() else None
     generator = command or f"wotau characterise --corner {corner.name}"
     outcome.library = liberty.write_library_file(path, corner.name, header, written, generator, kept)
     outcome.written = [m.name for _, m in written]
@@ -397,15 +426,17 @@ def rewrite(corner_name: str, library: Path | None = None, out_dir: Path | None 
             command: str | None = None) -> tuple[Path, list[str]]:
     """Write a corner's Liberty again from the measured figures of a written one, with
     the kit's header and cell structure. Returns the path and the cells written."""
+    out_dir = check_output_folder(out_dir or ROOT / "lib")
     at = corners.setup(corner_name)
     corner = at.corner
-    name = f"{liberty.library_name(corner.name)}.lib"
-    measured = liberty.read_measured(Path(library or ROOT / "lib" / name), corner.name, CELLS)
+    target = liberty_path(out_dir, corner.name)
+    measured = liberty.read_measured(Path(library or ROOT / "lib" / target.name), corner.name,
+                                     CELLS)
     header = at.header
     cells = [(at.structure(m.name), m) for m in measured]
     generator = command or f"wotau liberty --corner {corner.name}"
-    path = liberty.write_library_file(Path(out_dir or ROOT / "lib") / name, corner.name, header,
-                                      cells, generator)
+    output_folder(out_dir)
+    path = liberty.write_library_file(target, corner.name, header, cells, generator)
     return path, [m.name for m in measured]
 
 

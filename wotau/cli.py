@@ -3,11 +3,29 @@
 from __future__ import annotations
 
 import argparse
+import os
 import shlex
+import signal
 import sys
+import textwrap
 from pathlib import Path
 
 from . import CELLS, TABLE_KINDS, __version__
+
+PREFIX = "sky130_fd_sc_hd__"
+
+#: Exit codes
+DONE, MISS, BAD_INPUT, INTERRUPTED = 0, 1, 2, 130
+
+CORNER_HELP = ("corner name, e.g. tt_025C_1v80; wotau corners lists the kit's corners and "
+               "WOTAU's new ones, and a name it lacks must pass wotau corners --new")
+CELLS_HELP = ("one or more of " + ", ".join(c.removeprefix(PREFIX) for c in CELLS)
+              + f", each with or without the prefix {PREFIX}; all six if left out")
+JOBS_HELP = "ngspice processes at a time (one a usable core if left out)"
+
+
+class CellNameError(ValueError):
+    """A --cells name that is not one of the six cells."""
 
 
 def job_count(text: str) -> int:
@@ -21,39 +39,63 @@ def job_count(text: str) -> int:
     return count
 
 
-def _cells(names: list[str] | None) -> list[str]:
-    if not names:
+def cells(names: list[str] | None) -> list[str]:
+    """The full names of --cells, all six if it was left out; a name that is none of the
+    six, full or short, or a cell named twice fails."""
+    if names is None:
         return list(CELLS)
-    prefix = "sky130_fd_sc_hd__"
-    return [n if n.startswith(prefix) else prefix + n for n in names]
+    chosen, unknown = [], []
+    for name in names:
+        full = name if name in CELLS else PREFIX + name
+        if full not in CELLS:
+            unknown.append(name)
+        elif full in chosen:
+            raise CellNameError(f"cell {name} is named twice")
+        else:
+            chosen.append(full)
+    if unknown:
+        raise CellNameError(f"unknown cell(s) {', '.join(map(repr, unknown))}; the cells are "
+                            f"{', '.join(c.removeprefix(PREFIX) for c in CELLS)}, each with "
+                            f"or without the prefix {PREFIX}")
+    return chosen
 
 
 def _corners(args) -> int:
     from . import corner
-    if args.new:
-        for name in args.new:
-            print(corner.describe_new(name), end="")
-        return 0
-    print(corner.list_text(), end="")
-    return 0
+    if not args.new:
+        print(corner.list_text(), end="")
+        return DONE
+
+    # Check every name and report each
+    refused = 0
+    for name in args.new:
+        try:
+            text = corner.describe_new(name)
+        except corner.CornerError as error:
+            message = str(error) if name in str(error) else f"{name}: {error}"
+            print(f"wotau corners: {message}", file=sys.stderr, flush=True)
+            refused += 1
+            continue
+        print(text, end="", flush=True)
+    return BAD_INPUT if refused else DONE
 
 
 def _extract(args) -> int:
     from . import extract
-    paths = extract.extract_all(_cells(args.cells), jobs=args.jobs)
+    paths = extract.extract_all(cells(args.cells), jobs=args.jobs)
     for path in paths:
         print(f"wrote {path}")
-    return 0
+    return DONE
 
 
 def _characterise(args) -> int:
     from . import characterise
     command = "wotau " + " ".join(shlex.quote(a) for a in args.words)
-    outcome = characterise.run(args.corner, _cells(args.cells), out_dir=args.out,
+    outcome = characterise.run(args.corner, cells(args.cells), out_dir=args.out,
                                jobs=args.jobs, command=command, update=args.update,
                                tables=args.tables, netlists=args.netlists)
     characterise.report(outcome)
-    return 1 if outcome.misses else 0
+    return MISS if outcome.misses else DONE
 
 
 def _liberty(args) -> int:
@@ -67,7 +109,7 @@ def _liberty(args) -> int:
     print(f"wrote {path} from the figures of {len(cells)} cell(s)")
     for cell in cells:
         print(f"  written  {cell}")
-    return 0
+    return DONE
 
 
 def _check_constraints(args) -> int:
@@ -83,7 +125,7 @@ def _check_constraints(args) -> int:
             print(outcome.line())
             failed += not outcome.passed
     print(f"{failed} table(s) failed" if failed else "every table passed")
-    return 1 if failed else 0
+    return MISS if failed else DONE
 
 
 def _compare(args) -> int:
@@ -99,33 +141,69 @@ def _compare(args) -> int:
     run = compare.read_signoff_run(signoff_report, args.corner)
     compare.write_report(result, run, args.out or ROOT / "reports" / "flow-check",
                          " ".join(shlex.quote(word) for word in command))
-    return 0
+    return DONE
 
 
-def main(argv: list[str] | None = None) -> int:
+def epilog(outputs: str, codes: dict[int, str]) -> str:
+    """The end of a subcommand's help: what it writes, and its exit codes."""
+    lines = ["outputs:"]
+    lines += textwrap.wrap(outputs, 76, initial_indent="  ", subsequent_indent="  ")
+    lines += ["", "exit codes:"]
+    for code, meaning in codes.items():
+        lines += textwrap.wrap(meaning, 76, initial_indent=f"  {code:<5d}",
+                               subsequent_indent=" " * 7)
+    return "\n".join(lines)
+
+
+def _subcommand(sub, name: str, summary: str, outputs: str, codes: dict[int, str]):
+    return sub.add_parser(name, help=summary, description=summary[0].upper() + summary[1:] + ".",
+                          epilog=epilog(outputs, codes),
+                          formatter_class=argparse.RawDescriptionHelpFormatter)
+
+
+def _parser() -> argparse.ArgumentParser:
     parser = argparse.ArgumentParser(
         prog="wotau", description="Characterise re-extracted sky130_fd_sc_hd flip-flops in ngspice "
                                   "and write Liberty.")
     parser.add_argument("--version", action="version", version=f"wotau {__version__}")
     sub = parser.add_subparsers(dest="command", required=True)
+    interrupted = "interrupted (Ctrl-C, or an ngspice that was interrupted)"
+    ctrl_c = "interrupted (Ctrl-C)"
 
-    p = sub.add_parser("corners", help="list the kit's shipped corners beside WOTAU's new ones, "
-                                       "or check new corner names")
+    p = _subcommand(
+        sub, "corners", "list the kit's shipped corners beside WOTAU's new ones, or check new "
+        "corner names",
+        "the list of corners on standard output; with --new, a line on standard output for "
+        "each name taken, naming the shipped corner it takes its header from, and a line on "
+        "standard error for each name refused",
+        {DONE: "done, every name taken", BAD_INPUT: "bad input: a name refused, or a kit that "
+         "cannot be read", INTERRUPTED: ctrl_c})
     p.add_argument("--new", nargs="+", metavar="NAME",
                    help="check names as new corners: a VDD and temperature pair that no shipped "
                         "file has, between -40 and 125 C")
     p.set_defaults(run=_corners)
 
-    p = sub.add_parser("extract", help="extract RC netlists of the cells with Magic into netlists/")
-    p.add_argument("--cells", nargs="*", help="cells (full or short names); all six if left out")
+    p = _subcommand(
+        sub, "extract", "extract RC netlists of the cells with Magic into netlists/",
+        "netlists/<cell>.spice for each cell, and Magic's runs in build/extract/",
+        {DONE: "done, every netlist written", BAD_INPUT: "bad input, or an extraction that "
+         "failed (the netlists of the other cells are written)", INTERRUPTED: ctrl_c})
+    p.add_argument("--cells", nargs="+", metavar="CELL", help=CELLS_HELP)
     p.add_argument("--jobs", type=job_count, default=2, help="Magic processes at a time")
     p.set_defaults(run=_extract)
 
-    p = sub.add_parser("characterise", help="measure the cells at a corner and write its Liberty")
-    p.add_argument("--corner", required=True, help="corner name, e.g. tt_025C_1v80")
-    p.add_argument("--cells", nargs="*", help="cells (full or short names); all six if left out")
-    p.add_argument("--jobs", type=job_count,
-                   help="ngspice processes at a time (one a usable core if left out)")
+    p = _subcommand(
+        sub, "characterise", "measure the cells at a corner and write its Liberty",
+        "the Liberty wotau_sky130_fd_sc_hd__<corner>.lib in the --out folder (lib/ if left "
+        "out), the progress "
+        "bar on standard error, and what was written, what missed and each job's cost on "
+        "standard output; the decks and logs stay in build/runs/<corner>/<invocation>/",
+        {DONE: "done, every table written", MISS: "a miss: a table or cell failed and is "
+         "left out of the Liberty", BAD_INPUT: "bad input, refused before the first "
+         "simulation", INTERRUPTED: interrupted + "; a Liberty is never left half-written"})
+    p.add_argument("--corner", required=True, help=CORNER_HELP)
+    p.add_argument("--cells", nargs="+", metavar="CELL", help=CELLS_HELP)
+    p.add_argument("--jobs", type=job_count, help=JOBS_HELP)
     p.add_argument("--out", type=Path, help="folder for the Liberty (lib/ if left out)")
     p.add_argument("--update", action="store_true",
                    help="keep the other cells of the corner's existing Liberty as they stand")
@@ -137,24 +215,40 @@ def main(argv: list[str] | None = None) -> int:
                    help="folder of extracted netlists (netlists/ if left out)")
     p.set_defaults(run=_characterise)
 
-    p = sub.add_parser("liberty", help="write a corner's Liberty again from the figures of a "
-                                       "written one, with no ngspice")
-    p.add_argument("--corner", required=True, help="corner name, e.g. tt_025C_1v80")
+    p = _subcommand(
+        sub, "liberty", "write a corner's Liberty again from the figures of a written one, "
+        "with no ngspice",
+        "the Liberty wotau_sky130_fd_sc_hd__<corner>.lib in the --out folder (lib/ if left "
+        "out), and the cells "
+        "written on standard output",
+        {DONE: "done", BAD_INPUT: "bad input: a Liberty that is missing, garbled or not "
+         "written by wotau, or an --out that cannot take it; nothing written",
+         INTERRUPTED: ctrl_c})
+    p.add_argument("--corner", required=True, help=CORNER_HELP)
     p.add_argument("--lib", type=Path, help="Liberty to read (the corner's file in lib/ if left out)")
     p.add_argument("--out", type=Path, help="folder for the Liberty (lib/ if left out)")
     p.set_defaults(run=_liberty)
 
-    p = sub.add_parser("check-constraints",
-                       help="run each written setup and hold table again at one grid point")
-    p.add_argument("--corner", required=True, help="corner name, e.g. tt_025C_1v80")
+    p = _subcommand(
+        sub, "check-constraints", "run each written setup and hold table again at one grid "
+        "point",
+        "a line on standard output for each table, the progress bar on standard error, and "
+        "the decks and logs in build/runs/<corner>/<invocation>/",
+        {DONE: "done, every table passed", MISS: "a miss: a table failed or its run missed",
+         BAD_INPUT: "bad input: a Liberty that cannot be read or holds no setup or hold "
+         "table", INTERRUPTED: interrupted})
+    p.add_argument("--corner", required=True, help=CORNER_HELP)
     p.add_argument("--lib", type=Path, help="Liberty to check (the corner's file in lib/ if left out)")
-    p.add_argument("--jobs", type=job_count,
-                   help="ngspice processes at a time (one a usable core if left out)")
+    p.add_argument("--jobs", type=job_count, help=JOBS_HELP)
     p.set_defaults(run=_check_constraints)
 
-    p = sub.add_parser("compare", help="report signoff's comparison of a corner's Liberty with "
-                                       "the kit's, per arc class")
-    p.add_argument("--corner", required=True, help="corner name, e.g. tt_025C_1v80")
+    p = _subcommand(
+        sub, "compare", "report signoff's comparison of a corner's Liberty with the kit's, "
+        "per arc class",
+        "the flow-check report in the --out folder (reports/flow-check/ if left out)",
+        {DONE: "done", BAD_INPUT: "bad input: a reference or signoff report that is missing "
+         "or cannot be read", INTERRUPTED: ctrl_c})
+    p.add_argument("--corner", required=True, help=CORNER_HELP)
     p.add_argument("--reference", type=Path,
                    help="signoff's reference pairs (build/signoff/wotau/models/"
                         "reference.CORNER.csv if left out)")
@@ -163,20 +257,53 @@ def main(argv: list[str] | None = None) -> int:
                         "if left out)")
     p.add_argument("--out", type=Path, help="report folder (reports/flow-check if left out)")
     p.set_defaults(run=_compare)
+    return parser
 
-    args = parser.parse_args(argv)
+
+def _exit_on_late_interrupt(command: str) -> None:
+    """Make a Ctrl-C that lands after the command's work print its one line and exit 130.
+
+    Python would print a traceback for it once main has returned. The handler writes
+    with os.write and leaves with os._exit, so standard output is flushed first. A SIGINT
+    that the caller ignores stays ignored.
+    """
+    if signal.getsignal(signal.SIGINT) is signal.SIG_IGN:
+        return
+    for stream in (sys.stdout, sys.stderr):
+        try:
+            stream.flush()
+        except (OSError, ValueError):
+            pass
+    line = f"wotau {command}: interrupted\n".encode()
+
+    def late(signum, frame):
+        os.write(2, line)
+        os._exit(INTERRUPTED)
+
+    signal.signal(signal.SIGINT, late)
+
+
+def main(argv: list[str] | None = None) -> int:
+    args = _parser().parse_args(argv)
     args.words = sys.argv[1:] if argv is None else list(argv)
     try:
-        return args.run(args)
+        code = args.run(args)
     except KeyboardInterrupt:
         # Print one line, since run_jobs has ended every worker and its ngspice by now
+        previous = signal.signal(signal.SIGINT, signal.SIG_IGN)
         print(f"wotau {args.command}: interrupted", file=sys.stderr)
-        return 130
+        signal.signal(signal.SIGINT, previous)
+        code = INTERRUPTED
     except Exception as error:
-        if type(error).__name__.endswith("Error"):
-            print(f"wotau {args.command}: {error}", file=sys.stderr)
-            return 2
-        raise
+        if not type(error).__name__.endswith("Error"):
+            raise
+        print(f"wotau {args.command}: {error}", file=sys.stderr)
+        code = BAD_INPUT
+
+    # Keep the late handler only in the program, which exits once main returns
+    if argv is None:
+        _exit_on_late_interrupt(args.command)
+    return code
 
 
 if __name__ == "__main__":

@@ -32,10 +32,18 @@ _BENIGN = re.compile(r"^\s*(Note:|Warning: .*(redefin|title)|\*\*\* |Using SPARS
                      r"Doing analysis|No compatibility mode|Circuit:|Reference value)", re.IGNORECASE)
 _FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_.]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
 _TRAN = re.compile(r"^\s*tran\s", re.MULTILINE)
+#: What ngspice prints when a SIGINT reaches it. In pipe mode it pauses the analysis and
+#: goes on reading commands, so the words are the only sign of the interrupt.
+_PAUSE = re.compile(r"pause requested|^\s*Interrupted (once|again)\b|simulation interrupted",
+                    re.IGNORECASE | re.MULTILINE)
 
 
 class SimulationError(RuntimeError):
     """An ngspice job failed or lacks a figure; names the run folder."""
+
+
+class Interrupted(KeyboardInterrupt):
+    """ngspice was interrupted, so the command stops as on Ctrl-C; never a miss."""
 
 
 def render(template: str | Path, **fields) -> str:
@@ -64,6 +72,11 @@ def parse_figures(text: str) -> dict[str, float]:
 
 def error_lines(text: str) -> list[str]:
     return [ln for ln in text.splitlines() if _ERROR.search(ln) and not _BENIGN.match(ln)]
+
+
+def paused(text: str) -> bool:
+    """Whether a log shows that ngspice was interrupted."""
+    return _PAUSE.search(text) is not None
 
 
 def first_error(text: str) -> str:
@@ -170,6 +183,10 @@ def run_job(job: Job, folder: Path) -> Result:
     log = stdout + "\n" + stderr
     log_path = folder / f"{job.name}.out"
     log_path.write_text(log)
+
+    # Read a pause, or a SIGINT that killed ngspice, as an interrupt before any error
+    if proc.returncode == -signal.SIGINT or paused(log):
+        raise Interrupted(f"{job.name}: ngspice was interrupted; see {log_path}")
     if proc.returncode != 0:
         raise SimulationError(f"{job.name}: ngspice exited {proc.returncode}, first error "
                               f"{first_error(log)}; see {log_path}")
@@ -225,6 +242,9 @@ class Session:
             line = self.proc.stdout.readline()
             if not line:
                 self.close()
+                if paused(self.log_path.read_text()):
+                    raise Interrupted(f"{self.name}: ngspice was interrupted; "
+                                      f"see {self.log_path}")
                 raise SimulationError(f"{self.name}: ngspice ended early, first error "
                                       f"{first_error(self.log_path.read_text())}; "
                                       f"see {self.log_path}")
@@ -233,6 +253,9 @@ class Session:
                 break
             if not self._PROMPT.match(line):
                 lines.append(line.rstrip("\n"))
+        if paused("\n".join(lines)):
+            self.close()
+            raise Interrupted(f"{self.name}: ngspice was interrupted; see {self.log_path}")
         allowed = [re.compile(rf"\b{re.escape(m)}\b", re.IGNORECASE) for m in may_fail]
         errors = [ln for ln in error_lines("\n".join(lines))
                   if not any(a.search(ln) for a in allowed)]
@@ -271,17 +294,44 @@ def advance(transients: int = 1) -> None:
         _sender.send(("ran", transients))
 
 
+def clock_text(seconds: float) -> str:
+    """Seconds as m:ss, or h:mm:ss from an hour on."""
+    whole = int(round(seconds))
+    hours, rest = divmod(whole, 3600)
+    minutes, secs = divmod(rest, 60)
+    return f"{hours}:{minutes:02d}:{secs:02d}" if hours else f"{minutes}:{secs:02d}"
+
+
+def time_left(elapsed_s: float, done: int, total: int) -> float | None:
+    """Seconds still to run at the pace of the transients done so far; None before the
+    first."""
+    if done <= 0:
+        return None
+    return elapsed_s * max(total - done, 0) / done
+
+
 class Progress:
-    """A bar on stderr: transients run of transients planned.
+    """A bar on stderr: transients run of transients planned, the time taken and an
+    estimate of the time left.
 
     A job moves its share of the bar no further than its plan, and its end takes up what
-    it planned but did not run, so the bar ends exactly full.
+    it planned but did not run, so the bar ends exactly full. On a terminal the bar is
+    drawn again in place at each move; elsewhere (a log or a pipe) it prints one line at
+    each tenth of the work.
     """
 
-    def __init__(self, plans: list[int], label: str):
+    WIDTH = 30
+
+    def __init__(self, plans: list[int], label: str, terminal: bool | None = None,
+                 clock=time.monotonic):
         self.plans, self.label = list(plans), label
         self.runs = [0] * len(self.plans)
         self.total = sum(self.plans)
+        self.terminal = sys.stderr.isatty() if terminal is None else terminal
+        self.clock = clock
+        self.started = clock()
+        self.tenths = 0
+        self.drawn = 0
         self.ended = False
         self.show()
 
@@ -300,20 +350,41 @@ class Progress:
             self.runs[index] = runs
             self.show()
 
+    def line(self) -> str:
+        """The bar, the count and the times, as one line without its end."""
+        done, total = self.done, self.total
+        fill = int(self.WIDTH * done / max(total, 1))
+        elapsed = self.clock() - self.started
+        share = 100 * done // total if total else 100
+        text = (f"{self.label} [{'#' * fill}{'.' * (self.WIDTH - fill)}] {done}/{total} "
+                f"({share}%), {clock_text(elapsed)} elapsed")
+        left = time_left(elapsed, done, total)
+        if done >= total:
+            return text
+        return text + (f", about {clock_text(left)} left" if left is not None else "")
+
     def show(self) -> None:
         if self.ended:
             return
-        width = 30
-        fill = int(width * self.done / max(self.total, 1))
-        sys.stderr.write(f"\r{self.label} [{'#' * fill}{'.' * (width - fill)}] "
-                         f"{self.done}/{self.total}")
-        if self.done >= self.total:
+        full = self.done >= self.total
+        if self.terminal:
+            # Pad over the end of a longer frame drawn before
+            text = self.line()
+            sys.stderr.write("\r" + text.ljust(self.drawn))
+            self.drawn = max(self.drawn, len(text))
+        else:
+            tenths = 10 if full else 10 * self.done // max(self.total, 1)
+            if tenths > self.tenths:
+                self.tenths = tenths
+                sys.stderr.write(self.line() + "\n")
+        if full:
             self.end()
         sys.stderr.flush()
 
     def end(self) -> None:
         if not self.ended:
-            sys.stderr.write("\n")
+            if self.terminal:
+                sys.stderr.write("\n")
             sys.stderr.flush()
             self.ended = True
 
@@ -336,6 +407,8 @@ def _worker(job, folder: Path, sender) -> None:
         message = ("result", result)
     except SimulationError as error:
         message = ("result", error)
+    except Interrupted as error:
+        message = ("interrupt", str(error))
     except Exception as error:
         error.add_note(f"in the worker of {job.name}:\n{traceback.format_exc()}")
         message = ("raise", error)
@@ -353,7 +426,8 @@ def run_jobs(jobs: list, run_root: Path, workers: int | None = None,
     Returns a Result or a SimulationError for each job, in the jobs' order. A job has
     ``planned()``, its transient count for the bar, and either is a Job or has
     ``run(folder)``. Every ngspice runs one thread. On any exception, Ctrl-C included,
-    every worker and its ngspice processes are ended before the exception goes on.
+    every worker and its ngspice processes are ended before the exception goes on. An
+    ngspice that was interrupted raises Interrupted here, as Ctrl-C would.
     """
     if workers is not None and workers < 1:
         raise ValueError(f"workers must be at least 1, not {workers}")
@@ -404,6 +478,8 @@ def run_jobs(jobs: list, run_root: Path, workers: int | None = None,
                 process.join()
                 free.append(slot)
                 bar.finish(index)
+                if kind == "interrupt":
+                    raise Interrupted(value)
                 if kind == "raise":
                     raise value
                 results[index] = value
