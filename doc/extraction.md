@@ -70,8 +70,8 @@ ohm a square), and the wells (n-well 950 ohm a square, p-well 4.4 kohm a square)
 
 Which of these a placed cell sees is decided class by class below, from the device
 models that the characterisation simulates, the cell's own abstract (its LEF) and the
-technology file, and the netlists follow it whichever variant agrees best with the
-kit.
+technology file. The netlists follow this rule regardless of which variant agrees best
+with the kit.
 
 ### The rule
 
@@ -98,10 +98,18 @@ kit's continuous models (`libs.tech/combined/continuous/models_fet.spice`).
 defaults are `nrd = nrs = 0.14/w`, described in the file as the distance from the middle
 of the contact to the gate, with a sheet resistance `rsh` of 89.1/w + 443.5 ohm (n) and
 361/w + 1489 ohm (p) a square. The extracted devices carry no `nrd` or `nrs`, so the
-defaults apply. For a 0.42 um pfet that is 783 ohm in its source, about what Magic
-gives from VPWR to the source of such a device (the licon of 585 ohm and the diffusion
-beyond it). Magic's licon and diffusion resistors would count that resistance a second
-time, so they are left out wherever the model holds it.
+defaults apply. For a 0.42 um pfet that is 783 ohm in its source. Magic's diffusion
+resistors model the same diffusion, from the contact to the gate, and would count it a
+second time, so they are left out wherever the model holds it.
+
+The licon contact itself is a different matter. The model's `nrs` starts at the middle
+of the contact, so it covers the diffusion beyond the contact, and which part of the
+model holds the contact's own resistance, if any does, has not been settled here. Leaving
+Magic's licon resistor out therefore rests on the magnitudes alone: the model's 783 ohm is about what Magic gives from VPWR to the source
+of such a device with the contact included (the licon of 585 ohm and the diffusion
+beyond it). If the model's figure stands for the diffusion alone, the netlists lack up
+to one contact (585 ohm a cut to p diffusion, 185 ohm to n diffusion) in each source and
+drain, and their delays are short by that share.
 `sky130_fd_pr__special_nfet_01v8` comes from the discrete model file
 (`sky130_fd_pr__special_nfet_01v8__tt.pm3.spice`), whose defaults are `nrd = nrs = 0`:
 on its nets Magic's licon and diffusion resistors stay. The other devices on a bare net
@@ -134,8 +142,10 @@ every net, as unsettled. It read the source and drain resistance of
 `sky130_fd_pr__nfet_01v8` and `sky130_fd_pr__pfet_01v8_hvt` from their discrete files
 under `libs.ref/sky130_fd_pr/spice/`, whose `rsh` is 1 ohm a square and whose `nrd` and
 `nrs` default to zero. The characterisation does not include those two files; of the
-discrete files it includes only those of the special latch devices. That version was written before any kit comparison, and its
-netlists were characterised in full (variant "first rule" in
+discrete files it includes only those of the special latch devices. That version was
+written after the flow check of the earlier netlists had been read (a kit median of
+9.08% for delays and slews, the row "before" under Variants), though before any
+variant's kit comparison, and its netlists were characterised in full (variant "first rule" in
 `reports/extraction/variants.md`). The revision came after those comparisons had been
 read. Its reason is the continuous model file above, which alone settles the question,
 and it would stand whatever the comparison.
