@@ -29,23 +29,23 @@ report or a cost is off but no figure is wrong.
    * - R2
      - Bisecting 459 constraint points a corner costs six times the budget.
      - medium
-     - Brent's method on the CK-to-Q push-out, seeded by the neighbouring point, at most 12 evaluations, one ngspice process a table.
-     - ``tests/test_constraint.py`` (the search on a synthetic push-out curve, the evaluation limit and the bracket check). ``reports/constraint-study/`` holds the evaluations a point of the 16 tables that the definition study wrote for ``dfxtp_1`` alone (``python3 scripts/constraint_study.py`` at commit 82611b0, with the earlier deck and first bracket). A push-out point took at most 12 evaluations there, the first point of the 1% hold table (D rising), and a point of the four chosen tables at most 11. The 1% and 2% setup tables missed and have no counts. The folder holds no counts of the other five cells, whose transients a table are in ``reports/flow-check/benchmark.md``.
+     - Brent's method on the CK-to-Q push-out, seeded by the neighbouring point, one ngspice process a table, at most 12 evaluations a point, or from a bracket wider than 51.2 ps its halvings down to 0.1 ps and 3 more.
+     - ``tests/test_constraint.py`` (the search on a synthetic push-out curve and on two scanned cliffs, the evaluation limit just either side of a halving, and the bracket check). ``reports/constraint-study/`` holds the evaluations a point of the 16 tables that the definition study wrote for ``dfxtp_1`` alone (``python3 scripts/constraint_study.py`` at commit 82611b0, with the earlier deck and first bracket). A push-out point took at most 12 evaluations there, the first point of the 1% hold table (D rising), and a point of the four chosen tables at most 11. The 1% and 2% setup tables missed and have no counts. The folder holds no counts of the other five cells, whose transients a table are in ``reports/flow-check/benchmark.md``.
    * - R3
      - The balance bisection chases a precision that doubles cannot hold, over long runs.
      - medium
      - Stop at 1e-20 s (40 halvings at most) and read Q 5 ns after the edge, checked after the fit.
-     - Not built yet (issue 13); ``part:metastability``.
+     - Not built yet (issues 21 and 22); ``part:metastability``.
    * - R4
      - The check on unseen offsets reused the balance point in another simulator set-up.
      - high
      - The unseen offsets run in the steps deck's body in a separate process, after two side checks.
-     - Not built yet (issue 13); ``part:metastability-gate``.
+     - Not built yet (issues 21 and 22). The held-out check is an accuracy gate built with the metastability method; it fails CI when missed, so it has no row in ``signoff/pending``.
    * - R5
      - A limit of 4 processes contradicted four separate unseen-offset runs.
      - low
      - Budgets are counted in transients: 40 balance, 29 steps in one process, 6 unseen-offset runs in one process.
-     - Not built yet (issue 13); ``part:metastability``.
+     - Not built yet (issues 21 and 22); ``part:metastability``.
    * - R6
      - The Python MTBF and the Tcl script counted chain length differently.
      - high
@@ -65,7 +65,7 @@ report or a cost is off but no figure is wrong.
      - A metastability step at the numerical floor killed the cell or polluted the fit.
      - high
      - Each step prints its own validity flag; the fit region ends at the first failed or irregular step; at least 8 points.
-     - Not built yet (issue 13); ``part:metastability``.
+     - Not built yet (issues 21 and 22); ``part:metastability``.
    * - R10
      - One missed cell at one corner blocked CI.
      - medium
@@ -75,7 +75,7 @@ report or a cost is off but no figure is wrong.
      - The check T0 <= T_w rejected correct fits.
      - medium
      - Only 0 < T0 < infinity is hard; T_w, P0 and the window at 10% push-out are reported beside T0.
-     - Not built yet (issue 13); ``part:metastability``.
+     - Not built yet (issues 21 and 22); ``part:metastability``.
    * - R12
      - Chain and crossing rules broke on scan chains, Q_N and asynchronous pins.
      - high
@@ -85,7 +85,7 @@ report or a cost is off but no figure is wrong.
      - The other side of the balance point was run too sparsely to be fitted.
      - medium
      - Where the other side grows, a second job runs all 29 steps there.
-     - Not built yet (issue 13); ``part:metastability``.
+     - Not built yet (issues 21 and 22); ``part:metastability``.
    * - D2
      - The own constraint check stepped to the safe side of a negative hold.
      - high
@@ -95,7 +95,7 @@ report or a cost is off but no figure is wrong.
      - The side checks of the unseen offsets sat below the numerical floor.
      - medium
      - Side checks at plus and minus the smallest fitted step.
-     - Not built yet (issue 13); ``part:metastability-gate``.
+     - Not built yet (issues 21 and 22). The held-out check is an accuracy gate built with the metastability method; it fails CI when missed, so it has no row in ``signoff/pending``.
    * - D4
      - Removal and the non-sequential constraints have no CK-to-Q to push out.
      - medium
@@ -115,7 +115,7 @@ report or a cost is off but no figure is wrong.
      - For one data edge, Q may follow the hovering master early, so the side that the plan fitted stops growing.
      - high
      - Both sides of the balance point are swept, Q's crossings are counted, and the side whose last crossing grows as -ln d is fitted.
-     - Not built yet (issue 13); ``review:C2``.
+     - Not built yet (issue 21); ``review:C2``.
    * - C3
      - Stage budgets ignored clock arrival: an inverted capture clock halves the real budget, and skew moves it.
      - high
@@ -177,56 +177,89 @@ Faults found while building the flow
 
 .. list-table::
    :header-rows: 1
-   :widths: 20 50 30
+   :widths: 18 44 8 30
 
    * - Key
      - Case
+     - Severity
      - Status
    * - extraction:port-capacitance
      - Magic 8.3.629 with ``extresist`` and ``ext2spice extresist on`` gave the port nets more capacitance than a lumped extraction and moved internal couplings to VNB.
+     - high
      - Fixed by E1 to E3: the capacitors come from the C-only extraction, checked net by net.
    * - CK-to-Q time step
      - With a 20 ps largest step, ``meas`` interpolated across so few points that the 20-80% output transition came out long, and the kit's 7 x 7 grid seemed too coarse to interpolate.
-     - Fixed: the largest step is 2 ps. ``tests/test_nldm.py`` compares one point with a 0.2 ps run, and ``reports/index-study/`` (``python3 scripts/index_study.py`` at commit deb8caf) shows the kit grid within a third of the arcs bound.
+     - high
+     - Fixed: the largest step is 2 ps. signoff's ``arcs`` re-simulates each delay and slew table on and between the grid points, and ``reports/index-study/`` (``python3 scripts/index_study.py`` at commit deb8caf) shows the kit grid within a third of the arcs bound.
    * - constraint search budget
      - With a first bracket spanning the deck's whole range, the first point of the 1% hold table (D rising) ran out of its evaluations and failed. CK-to-Q there wanders a little on the safe side, so Brent's interpolation helps little until the bracket is small.
+     - medium
      - Fixed: the first bracket is scaled by the nominal CK-to-Q (now a quarter of it below zero to half above, with bracket moves where that misses), and the seeds follow the neighbouring points (*Setup and hold definition*, section The search). The chosen tables of the study took at most 11 evaluations a point (``reports/constraint-study/``, ``python3 scripts/constraint_study.py`` at commit 82611b0).
    * - small push-outs at slow clocks
      - With a 1.5 ns clock transition, CK-to-Q stays 2.2 to 2.3% above its far-data value from 0 to 175 ps of setup (``reports/constraint-study/scan-setup-fall-clk1500-d10.md``, ``python3 scripts/constraint_scan.py`` at commit ba3adc9), so a 1% or 2% setup lies hundreds of picoseconds from the window on a near-flat curve, and the seeded bracket missed it.
+     - low
      - Recorded in the definition study: the 1% and 2% setup tables missed and were not scored. The chosen 10% is not affected.
    * - failed measure read as a node
      - In a probe deck, a ``meas`` named ``q`` failed and ``$&q`` then printed the waveform of node Q, which a reader could have taken as the measure.
+     - high
      - Fixed: each evaluation's measures have their own names and are read from the ``meas`` line itself; a measure that may fail is named to the session, and any other error fails the run (``tests/test_session.py``).
    * - select-pin windows beyond the first bracket
      - On ``edfxtp_1`` the first point of the DE hold tables lies beyond the first bracket, because DE's window sits further from the clock edge than a nominal CK-to-Q.
+     - medium
      - Fixed: an end that fails its check moves the bracket out, up to the deck's range (*Setup and hold definition*, section Moving a bracket). ``tests/test_constraint.py`` covers both ends and the range.
    * - glitch-bound search on a step
      - Q's excursion steps from millivolts to the full swing within a fraction of a picosecond, so the glitch-bound search is a bisection, and the first point of DE's setup (DE falling) ran out of 12 evaluations.
+     - medium
      - Fixed: a glitch-bound search has 18 evaluations.
    * - own check of a table with two cases
      - A select pin's table is the greater of its two cases, so 1 ps past the value the other case can still meet its criterion, and a check of each case alone would fail a correct table.
+     - medium
      - Fixed: a table passes when every case meets its criterion at the value and one misses it 1 ps past (``tests/test_constraint.py``, both orders).
    * - fault builds rebuilt one cell only
      - With six cells listed, a fault whose build characterised one cell would have left the others out of the copy's Liberty, and signoff could count their absence as the catch.
+     - medium
      - Fixed: ``wotau characterise --update`` keeps the other cells of the existing file as they stand, and ``wotau liberty`` writes all six again from their committed figures; every fault build uses one of the two (``tests/test_liberty.py``).
    * - Brent from one side
      - At CLK 10 ps and D 10 ps (D falling) on ``dfbbp_1`` the hold search of the run at commit 428d3cf approached the root from the met side in ever smaller steps and ran out of its 12 evaluations next to the root (``signoff/pending`` as committed at 91170fb).
+     - medium
      - Fixed: the first bracket is half as wide (a quarter of the nominal CK-to-Q below zero to half above), and bracket moves cover roots outside it. ``wotau characterise --corner tt_025C_1v80`` at commit d090365 wrote the table (*Setup and hold definition*, section Moving a bracket).
    * - cost of a corner
      - The clocked arcs of the six cells took 345 CPU-minutes at ``tt_025C_1v80`` at commit d090365 (``reports/flow-check/benchmark.md`` as committed at 0be9f6a), three times the budget for the whole corner (*WOTAU: the plan*, section 15).
+     - medium
      - Fixed in part (E5): 101.5 CPU-minutes at commit 1077aee (``reports/flow-check/benchmark.md`` as committed at 25cc7d6). On the netlists extracted again the corner took 121.2 CPU-minutes beside other work at commit da11421 and 113.3 on six cores of its own at commit 95bfb03; open as ``budget:corner-cpu``. The asynchronous arcs are not built yet.
    * - memory of the constraint deck
      - A setup or hold depends on the cell's recent past. With a quiet gap of 0.1 ns before the constrained transition, the DE glitch bound of ``edfxtp_1`` (DE falling, CLK and DE 10 ps) came out at 189.81 ps, against 190.57 ps with 1 ns and 190.66 ps with 2 ns (``reports/constraint-rewrite/gap-edfxtp_1-de-setup-fall.md``, ``scripts/constraint_point.py`` at commit ae24f74).
+     - high
      - Fixed in part: a 1 ns quiet gap, and the pins move with their own ramp. Open and listed in ``signoff/pending`` (``constraint:memory``) for the clock's high time. What remains is stated in *Setup and hold definition*, section The testbench, and measured in ``reports/constraint-rewrite/``. Against the earlier deck the tables moved by 1.55 ps at most (``diff.md``, ``scripts/constraint_diff.py`` at commit 12981d1), and the clock's high time was worth 4.3 ps on a hold with a slow D ramp (``high-dfrtp_2-d-hold-fall.md``, ``scripts/constraint_point.py`` at commit 8bae0c1), the largest effect that the point studies found.
    * - deck windows at a slow corner
      - The decks' windows were sized at ``tt_025C_1v80``: a CK-to-Q clock period of 6 ns plus four input ramps, and 1 ns settle, high and gap times in a setup or hold evaluation. At ``ss_125C_1v62`` the kit's index reaches 5 ns transitions and 0.35 pF, and ``dfxtp_1``'s Q at 0.35 pF after a 10 ps clock edge crosses 50% at 3.76 ns with a 4.73 ns transition (the Liberty in ``lib/``, ``wotau characterise --corner ss_125C_1v62`` at commit ec690b1), so in a 6 ns period Q would still be moving at the next edge and the next delay would start from the wrong level, with no error.
+     - high
      - Fixed: every window stretches by the corner's time scale, the driver waveform's largest transition over 1.5 ns (3.33 at ``ss_125C_1v62``), and a CK-to-Q point whose output stands more than 2% of VDD from its rail just before a measured edge fails (``tests/test_nldm.py``, both sides of 2% and both outputs; ``tests/test_corner.py``). signoff's ``arcs`` passed 108 of 108 items at ``ss_125C_1v62`` and 110 of 110 at ``tt_125C_1v80``. The cost is three times the corner budget at ``ss_125C_1v62``, open as ``budget:corner-cpu``.
    * - new corner's header
      - A new corner's header could carry the shipped corner's VDD or temperature, since it is read from that corner's file, and a tool would then derate with the wrong conditions while every table is right.
+     - high
      - Fixed: the header is the shipped one moved to the new corner's operating conditions, nominal values and ``voltage_map``; the fault ``new_corner_header_temperature`` (the source's 100 C kept for ``tt_125C_1v80``, built by ``wotau liberty``) must fail signoff's ``liberty`` item ``tt_125C_1v80/conditions``. ``tests/test_corner.py`` covers the names just past each limit, the nearest corner in both orders and a header without a threshold.
    * - Brent from one side at an inner point
      - At ``ss_125C_1v62`` the D hold search of ``edfxtp_1`` (D falling, CLK 2.5 ns, D 10 ps, point 1, 0) ran out of its 12 evaluations with its last bracket 0.52 ps wide, from 136.26 ps (CK-to-Q 1192.8 ps, past the 1187.0 ps limit) to 136.78 ps, its last two evaluations both on the met side (``wotau characterise --corner ss_125C_1v62`` at commit ec690b1). The wider first bracket of the earlier row does not apply to an inner point, which is seeded by its neighbours.
-     - Open: the table is left out and listed in ``signoff/pending``; no search change is made, since one would move every written table.
+     - medium
+     - Fixed at commit ba4bbb5: the search scores CK-to-Q in exp(-CK-to-Q / tau), so the cliff where Q stops storing is no jump, steps shorter than the tolerance are lengthened to just under it, and a bracket wider than 51.2 ps gets its halvings and 3 more evaluations (16 here). The table was written at 136.88 ps in 11 evaluations (``reports/constraint-search/README.md``), and ``tests/test_constraint.py`` searches the scanned curve from the same bracket. The other tables moved by at most 0.1 ps, the tolerance.
+   * - first point on a steep cliff
+     - At ``tt_025C_1v80`` the D setup search of ``edfxtp_1`` (D rising, CLK and D 10 ps, point 0, 0) found no bracket within 12 evaluations: seven went to finding where Q stops storing (119.20 to 119.25 ps), and the last two, at 122.98 and 122.88 ps, both met the push-out. Scored in the log of the push-out, every run where Q is not stored took one ceiling value, so the interpolation learned nothing from that side.
+     - medium
+     - Fixed at commit ba4bbb5, with the change of the row above. The table was written at 122.90 ps (``reports/constraint-search/README.md``). ``tests/test_constraint.py`` searches the scanned curve from the table's first bracket (11 of 15 evaluations) and the model of the earlier listed miss, which now passes.
+   * - main job rewrote a tracked file
+     - The README's main job wrote ``lib/wotau_sky130_fd_sc_hd__tt_025C_1v80.lib`` with ``--update``, and the tests read that file, so the README's two set-up commands in the order given left five tests failing and the checkout modified.
+     - medium
+     - Fixed: the main job writes ``build/rebuilt/``, the sample that CI rebuilds, and ``.ci/run`` runs it before the README's test command on every landing.
+   * - a second ``--update``
+     - ``wotau characterise --update`` run twice on one file refused the second run after 202 s of simulation, because the ``Kept unchanged`` line that the first run wrote was read as part of the library header.
+     - medium
+     - Fixed: the header comparison skips the lines that wotau writes itself, and the existing file, its kept cells and its header are checked before the first simulation (``tests/test_characterise.py``, ``--update`` twice on a written file and a header that differs refused before ngspice).
+   * - ngspice's pause read as a miss
+     - Where SIGINT reached ngspice but not wotau, ngspice printed ``doAnalyses: pause requested``, wotau recorded a miss, ran on and wrote a Liberty without the table.
+     - high
+     - Fixed: a pause, or a batch ngspice ended by SIGINT, is read as an interrupt; the command stops every worker, writes nothing and exits 130 (``tests/test_engine.py`` with a fake ngspice and with a real one, ``tests/test_session.py``).
    * - undecided glitch read as an error
      - A first form of the shorter deck failed a glitch-bound point whose Q still hovered at mid-rail at the end of the run (``edfxtp_1``, DE hold, DE rising), although a hovering Q already lies outside the 10% bound.
+     - medium
      - Fixed: Q's level at the end is part of the excursion, so a hovering Q counts as a miss of the bound (``tests/test_constraint_bench.py``).
