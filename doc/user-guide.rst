@@ -34,7 +34,8 @@ Characterise cells at one corner:
 
    wotau characterise --corner tt_025C_1v80 --cells sky130_fd_sc_hd__dfxtp_1
 
-Short cell names (``dfxtp_1``) are accepted. The command runs one ngspice process a job
+Short cell names (``dfxtp_1``) are accepted, and a name that is none of the six is
+refused with the list of the six. The command runs one ngspice process a job
 with one thread each, on a pool with a worker for each core it may run on unless you give
 ``--jobs``, which must be at least 1.
 
@@ -44,18 +45,21 @@ where the invocation is the UTC start time and the process id
 keeps its decks and logs in a subfolder (``w1``, ``w2``, ...), which is where you look
 when a job fails, and two runs at one corner never share a folder.
 
-The progress bar counts transients rather than jobs. A batch job counts the ``tran``
-lines of its deck. A setup or hold search counts one nominal run for each row of its
-table and the evaluation limit of each point, and the bar moves as each of its
-transients ends. A point that
-is found in fewer evaluations moves the bar on by what it left unused, so the bar ends
-exactly full. When the command ends, it prints the Liberty it wrote, every table or cell
+The progress bar counts transients rather than jobs, and shows the time taken and an
+estimate of the time left. A batch job counts the ``tran`` lines of its deck. A setup or
+hold search counts one nominal run for each row of its table and the most evaluations
+each point may take, and the bar moves as each of its transients ends. A point that is
+found in fewer evaluations moves the bar on by what it left unused, so the bar ends
+exactly full. When standard error is not a terminal (a log file or a pipe), the bar is
+printed as one line at each tenth of the work. When the command ends, it prints the Liberty it wrote, every table or cell
 that missed, and for each job its ngspice processes, transients and CPU time. A miss
 names the job's log and the first error line that ngspice printed in it.
 
 You can stop the command with Ctrl-C. Every worker and its ngspice processes are ended,
 one line is printed, and the command exits 130. No Liberty is written in that case, and
-no ``.partial`` file is left behind.
+no ``.partial`` file is left behind. An ngspice that receives the interrupt on its own
+prints ``pause requested``, and the command reads that as the same interrupt, never as a
+table that missed.
 
 The Liberty goes to ``lib/wotau_sky130_fd_sc_hd__<corner>.lib`` unless you give
 ``--out``. The output folder is made, if need be, before the first simulation, and an
@@ -67,8 +71,12 @@ they stand, add ``--update``:
 
    wotau characterise --corner tt_025C_1v80 --cells sdfxtp_2 --update
 
-The file's second line then names the kept cells and the command that made them. Its header (units, thresholds, slew derate, operating conditions,
-``voltage_map`` and driver waveform) is read from the kit's Liberty of the same corner.
+The file's second line then names the kept cells and the command that made them. Its
+header (units, thresholds, slew derate, operating conditions, ``voltage_map`` and driver
+waveform) is read from the kit's Liberty of the same corner. Before the first
+simulation, the command compares that header with the existing file's, apart from the
+two lines that wotau writes itself, and refuses the run where they differ, so you can
+run ``--update`` again on its own output.
 
 To measure only some kinds of table again, add ``--tables`` after ``--update``:
 
@@ -211,7 +219,8 @@ and ``min_pulse_width`` are not written yet, and ``signoff/pending`` lists them.
 The delay and transition tables use the index of the kit's table of the same arc. An
 arc or cell whose measurement fails is left out of the Liberty, and the command exits 1.
 Nothing is ever filled with a default value. A setup or hold table that fails is left out
-alone; a cell whose CK-to-Q or capacitance fails is left out whole.
+alone, and the group keeps the other data edge's table if that one was found; a cell
+whose CK-to-Q or capacitance fails is left out whole.
 
 Setup and hold
 --------------

@@ -12,37 +12,42 @@ where the kit's own tables can judge them, and two corners that no shipped file 
 `ss_125C_1v62` (slow devices, 1.62 V, 125 C) and `tt_125C_1v80` (typical devices, 1.80 V,
 125 C). At each corner it writes the CLK-to-Q delay and transition tables of Q (and Q_N of
 `dfbbp_1`), the setup and hold tables of D, SCD, SCE and DE, and the input pin
-capacitances. Two tables are left out, because their searches found no value at one
-point: the D setup of `edfxtp_1` at `tt_025C_1v80` and its D hold at `ss_125C_1v62`.
-The asynchronous arcs and pulse widths, the metastability constants (tau and T0) and the
+capacitances. The asynchronous arcs and pulse widths, the metastability constants (tau and T0) and the
 MTBF sign-off script are not built yet. `signoff/pending` lists each of them.
 
 ## Set-up on a fresh machine
 
-You need Python 3.11, ngspice, Magic 8.3, OpenSTA (`sta`), Yosys, `patch`, the sky130A
-kit under `$PDK_ROOT`, and `signoff`, the sign-off tool that judges the written Liberty
-against fresh ngspice runs. signoff plants the faults of `tests/faults/` with `patch`.
-Only a `signoff` run whose last line is `SIGNOFF PASS` is signed off.
+You need Python 3.11, ngspice, Magic 8.3, OpenSTA (`sta`), Yosys, `git`, `patch`, the
+sky130A kit under `$PDK_ROOT`, and `signoff`, the sign-off tool that judges the written
+Liberty against fresh ngspice runs. signoff plants the faults of `tests/faults/` with
+`patch`. Only a `signoff` run whose last line is `SIGNOFF PASS` is signed off.
 
-Run the main job on the bundled default (dfxtp_1 at tt_025C_1v80, into `lib/`, keeping the
-other five cells of the committed Liberty):
+Run the main job on the bundled default, `dfxtp_1` at `tt_025C_1v80`:
 
-    python3 -m pip install -e . && wotau characterise --corner tt_025C_1v80 --cells sky130_fd_sc_hd__dfxtp_1 --update
+    python3 -m pip install -e . && python3 -m wotau characterise --corner tt_025C_1v80 --cells sky130_fd_sc_hd__dfxtp_1 --out build/rebuilt
 
-Leave out `--cells` and `--update` to characterise all six cells. With `--jobs 6` on an
-8-core machine that took 25 minutes at commit da11421 (Benchmark, below).
+It writes `build/rebuilt/wotau_sky130_fd_sc_hd__tt_025C_1v80.lib` and leaves every
+tracked file as it was. This is the sample that CI rebuilds and that signoff's `rebuilt`
+check compares with the committed `lib/rebuilt/`. CPU time and wall time are given under
+Benchmark.
 
 Pass the tests:
 
     python3 -m pip install -e . && python3 -m pytest
 
+The two commands work in either order, and CI runs them in the order given here.
+
+To write a corner's Liberty in `lib/`, leave out `--out`. Leave out `--cells` to
+characterise all six cells. With `--jobs 6` on an 8-core machine the whole of
+`tt_025C_1v80` took 25 minutes at commit da11421 (Benchmark, below).
+
 ## Commands
 
 | command | does |
 |---|---|
-| `wotau corners [--new NAME ...]` | lists the kit's shipped corners, grouped by their operating conditions, beside the project's new corners; `--new` checks names as new corners and prints the shipped corner each takes its header and index values from |
-| `wotau extract [--cells ...] [--jobs N]` | extracts the RC netlists into `netlists/` with Magic, the runs kept in `build/extract/` |
-| `wotau characterise --corner C [--cells ...] [--jobs N] [--out DIR] [--netlists DIR] [--update [--tables KIND ...]]` | measures the cells at corner C and writes `lib/wotau_sky130_fd_sc_hd__C.lib`; `--update` keeps the file's other cells as they stand, `--tables` runs only the named kinds of table (`ckq`, `constraint`, `capacitance`), and `--netlists` reads the netlists from another folder than `netlists/` |
+| `wotau corners [--new NAME ...]` | lists the kit's shipped corners, grouped by their operating conditions, beside the project's new corners; `--new` checks every name given as a new corner, prints a line for each with the shipped corner it takes its header and index values from, and exits 2 if any is refused |
+| `wotau extract [--cells NAME ...] [--jobs N]` | extracts the RC netlists into `netlists/` with Magic, the runs kept in `build/extract/` |
+| `wotau characterise --corner C [--cells NAME ...] [--jobs N] [--out DIR] [--netlists DIR] [--update [--tables KIND ...]]` | measures the cells at corner C and writes `lib/wotau_sky130_fd_sc_hd__C.lib` (or into `--out`); `--update` keeps the file's other cells as they stand, `--tables` runs only the named kinds of table (`ckq`, `constraint`, `capacitance`), and `--netlists` reads the netlists from another folder than `netlists/` |
 | `wotau liberty --corner C [--lib FILE] [--out DIR]` | writes the corner's Liberty again from the figures of a written one, with no ngspice |
 | `wotau check-constraints --corner C [--lib FILE] [--jobs N]` | runs each written setup and hold table again in ngspice at one grid point |
 | `wotau compare --corner C [--reference CSV] [--signoff-report JSON] [--out DIR]` | writes the flow-check report (`reports/flow-check/`) from the kit comparison of the last `signoff run` |
@@ -51,26 +56,51 @@ Pass the tests:
 `python3 -m wotau` is the same command as `wotau`. Use it where the copy of the package
 in the current folder must be the one that runs (the sign-off faults do).
 
+`--cells` takes one or more names, full (`sky130_fd_sc_hd__dfxtp_1`) or short
+(`dfxtp_1`). A name that is none of the six is refused with the list of the six, and
+`--cells` with no name is refused. Leave out `--cells` to run all six. `wotau corners`
+lists the corner names. Every subcommand's `--help` names its outputs and exit codes:
+
+| exit code | meaning |
+|---|---|
+| 0 | done |
+| 1 | a miss (`characterise`, `check-constraints`) |
+| 2 | bad input, refused with a one-line message |
+| 130 | interrupted |
+
 `wotau characterise` runs one ngspice process a job, one thread each, on a pool with a
 worker for each core it may run on unless `--jobs` (at least 1) says less. Each run of
 the command keeps its decks and logs in a folder of its own,
 `build/runs/<corner>/<invocation>/`, named by the UTC start time and the process id and
-printed at the start, with a subfolder for each worker (`w1`, `w2`, ...). Two runs at one corner never share a folder. The output folder
-is checked before the first simulation, and an `--out` that is a file or cannot be made
-is refused at once.
+printed at the start, with a subfolder for each worker (`w1`, `w2`, ...). Two runs at
+one corner never share a folder.
 
-The progress bar counts transients. A batch job counts the `tran` lines of its deck, and a
-setup or hold search counts one nominal run for each row of its table and the evaluation
-limit of each point. The bar moves as each transient of a search ends, and a point that
-needs fewer evaluations than its limit moves it on by the rest, so the bar ends exactly
-full. After
+Every check that can refuse the run is made before the first simulation: the output
+folder (an `--out` that is a file or cannot be made), the cell names, the netlists,
+`--tables`, and with `--update` the existing file, the cells to keep and its header.
+That header must equal the header that the writer will write, apart from the
+`Generated by` line and the `Kept unchanged` line that wotau writes itself, so `--update`
+can be run again on its own output.
+
+The progress bar counts transients, and shows the time taken and an estimate of the time
+left at the pace of the transients done so far. On a terminal the bar is drawn again in
+place. When standard error is a file or a pipe, one line is printed at each tenth of the
+work. A batch job counts the `tran` lines of its deck, and a setup or hold search counts
+one nominal run for each row of its table and the most evaluations that each point may
+take. The bar moves as each transient of a search ends, and a point that needs fewer
+evaluations than its limit moves it on by the rest, so the bar ends exactly full. After
 the bar the command prints what it wrote, what missed, and for each job its ngspice
-processes, transients and CPU time. It exits 1 when anything missed, and a cell that
-missed is left out of the Liberty. A miss names the log and the first error line that
-ngspice printed.
+processes, transients and CPU time. It exits 1 when anything missed. A cell whose CK-to-Q
+or capacitance missed is left out of the Liberty, and a setup or hold table that missed
+is left out alone, with the other data edge's table of its group still written. A miss
+names the log and the first error line that ngspice printed.
 
-Ctrl-C ends every worker and its ngspice processes, prints one line and exits 130. The
-Liberty is written to a `.partial` file and renamed, so an interrupted command leaves
+Ctrl-C ends every worker and its ngspice processes, prints one line and exits 130. An
+ngspice that is interrupted on its own prints `pause requested` (for example after a
+`kill -INT` to the process group of a wotau that a shell started with SIGINT ignored).
+That is read as the same interrupt, never as a miss. A Ctrl-C that lands after the
+Liberty is in place also prints the line and exits 130, and the Liberty is left whole.
+The Liberty is written to a `.partial` file and renamed, so an interrupted command leaves
 neither a half-written Liberty nor a `.partial` file behind.
 
 With `--update`, `--tables` runs only the jobs of the kinds it names for the given cells.
@@ -81,7 +111,9 @@ writer, with the kit's header and cell structure. It is the build to use after a
 to the writer alone. On an unchanged writer the new file equals the old one but for its
 first line, which names the command. The second line that `--update` adds is not written
 again, because no cell is kept as text. A file that is missing, cannot be parsed, was not
-written by wotau or holds a cell outside the six fails, and nothing is written.
+written by wotau or holds a cell outside the six fails, and nothing is written. `wotau
+liberty` checks `--out` before it reads anything, with the same message as
+`characterise`.
 
 ## New corners
 
@@ -162,6 +194,58 @@ Do not read the kit's Liberty of the same corner in the same session. With both 
 OpenSTA 3.1.0 linked each instance to the library read first and timed it with the
 tables of the library read last, in either order.
 
+### A design with logic gates
+
+The WOTAU Liberty holds the six flip-flops only, so the gates of a design
+(`sky130_fd_sc_hd__buf_2`, `inv_1` and so on) must come from the kit's Liberty, which
+holds the six flip-flops as well, under the same names. Cut them out of a copy of the
+kit's file first:
+
+    python3 scripts/kit_without_flops.py --corner tt_025C_1v80
+
+The script writes `build/kit/sky130_fd_sc_hd__tt_025C_1v80_without_flops.lib`, in which
+every byte but the six cell groups is the kit's, and prints what it removed. It refuses a
+corner that the kit does not ship, and a kit file that lacks one of the six cells or
+holds one twice. Then read the WOTAU Liberty and the cut file, in either order:
+
+    read_liberty lib/wotau_sky130_fd_sc_hd__tt_025C_1v80.lib
+    read_liberty build/kit/sky130_fd_sc_hd__tt_025C_1v80_without_flops.lib
+    read_verilog tests/cases/kit_without_flops/sync2_gates.v
+    link_design sync2_gates
+    create_clock -name clk_dst -period 10 [get_ports clk_dst]
+    set_propagated_clock [all_clocks]
+    report_checks -format full_clock_expanded -fields {slew cap} -digits 4
+
+`sync2_gates.v` is a two-flop synchroniser of `dfxtp_1` with a `buf_2` on the clock and
+two `inv_1` between the flip-flops. At commit abf863d OpenSTA 3.1.0 timed it as follows
+(CK-to-Q of the first flip-flop with Q falling, setup of the second with D falling):
+
+| read first | read last | flip-flops linked to | their tables from | CK-to-Q | setup | slack |
+|---|---|---|---|---|---|---|
+| WOTAU | cut kit | WOTAU | WOTAU | 311.2 ps | 113.0 ps | 9.5115 ns |
+| cut kit | WOTAU | WOTAU | WOTAU | 311.2 ps | 113.0 ps | 9.5115 ns |
+| WOTAU | whole kit | WOTAU | kit | 283.0 ps | 100.4 ps | 9.5535 ns |
+| whole kit | WOTAU | kit | WOTAU | 311.2 ps | 113.0 ps | 9.5115 ns |
+
+The CK-to-Q and setup values match a bilinear interpolation of each file's tables by hand
+(`tests/test_kit_without_flops.py` checks the links and the tables' source in all four
+orders). With the whole kit, the flip-flops' CLK pin capacitance also comes from the
+library read last, so the clock buffer's delay moves too, and `report_dcalc` heads the
+kit's figures with the name of the WOTAU library, to which the instance is linked. If
+you read the WOTAU Liberty alone, OpenSTA makes black boxes of the gates (`Warning 198`),
+reports `No paths found.` and still exits 0, so check the link warnings.
+
+The kit ships no Liberty at `ss_125C_1v62` or `tt_125C_1v80`, so there are no gate tables
+at the new corners, and WOTAU does not characterise gates. A crossing whose chain holds
+only the six flip-flops on an ideal clock needs none: read the corner's WOTAU Liberty
+alone. Gates between the stages or on the clock can only be timed with a shipped
+corner's tables, for example the cut file of `ss_100C_1v60` beside the WOTAU Liberty of
+`ss_125C_1v62`. OpenSTA then times the gates at 1.60 V and 100 C and the flip-flops at
+1.62 V and 125 C, with no scaling between them, because neither file holds `k_` factors.
+That is an approximation, and you must state it with your result. On the design above at
+commit abf863d it gave a CK-to-Q of 505.9 ps, inverters of 59.3 and 50.2 ps, a setup of
+202.1 ps and a slack of 9.1824 ns, in either order.
+
 ## What is measured
 
 The clock is a linear ramp whose 20-80% time is the table's input transition, the shape
@@ -187,7 +271,14 @@ stored value does not depend rests low.
 
 Setup and hold are the data times at which CK-to-Q has grown by 10% over its value with
 the data far from the edge, found by Brent's method to 0.1 ps on the kit's 3 x 3 index,
-one ngspice process a table. Where the safe side leaves Q where it was (DE falling before
+one ngspice process a table. Near the data time where Q stops storing, CK-to-Q grows as
+a - tau ln(t - t_b), so the search scores each run as 1 - exp(1 - r), r being the
+push-out over its limit. The score rises smoothly to 1 as the data nears that cliff and
+is 1 where Q is not stored, so the cliff is no jump. A step shorter than 0.1 ps is
+lengthened to just under 0.1 ps, which ends a search that creeps toward the root from
+one side. A point may take 12 evaluations, or, from a bracket wider than 51.2 ps, the
+halvings that bring it down to 0.1 ps and 3 more (15 for the first bracket of 265 ps at
+`tt_025C_1v80`). Where the safe side leaves Q where it was (DE falling before
 the clock, DE rising after it), Q must instead stay within 10% of the swing. SCE and DE
 are searched for both levels they make the cell store, and the greater value is written.
 Each evaluation stores Q's old level with a 1 ns clock pulse, moves the other pins as data
@@ -199,31 +290,28 @@ definition* gives the definition, the study that chose it among push-outs of 1, 
 check that CI runs on every written table (section The own check,
 `tests/test_constraint_check.py`).
 
-Five tests check these measurements against a second simulation of their own.
-`tests/test_nldm.py` runs one table point (fastest input transition, lightest load) again
-with a 0.2 ps step and measures the saved waveform in Python, and
+Four tests check these measurements against a second simulation of their own.
 `tests/test_capacitance.py` integrates each pin's small-signal capacitance over its DC
-level. At commit 3b76e16, `python3 -m pytest -s tests/test_nldm.py tests/test_capacitance.py`
-printed agreement within 0.1% for all four CLK-to-Q figures and all four pin
-capacitances. The tests fail beyond 0.5% and 1% respectively. `tests/test_scd_setup.py`
-searches the SCD setup of `sdfxtp_2` (SCD rising, CLK and SCD at 10 ps) with the product's
-code and runs the cell again in a deck of its own at nine setups around the result.
-`tests/test_dfxtp_hold.py` does the same for the D hold of `dfxtp_1` (D rising, nine
-holds), and `tests/test_edfxtp_glitch.py` for the DE setup of `edfxtp_1` against the
-glitch bound (DE falling with D low and Q stored high, the first of that table's two
-cases, seven setups). Each of the three tests fails beyond 1 ps. In the whole suite at
-commit 12981d1 (`python3 -m pytest -v -s -p no:cacheprovider`):
+level. At commit 3b76e16, `python3 -m pytest -s tests/test_capacitance.py` printed
+agreement within 0.1% for all four pin capacitances, and the test fails beyond 1%.
+`tests/test_scd_setup.py` searches the SCD setup of `sdfxtp_2` (SCD rising, CLK and SCD at
+10 ps) with the product's code and runs the cell again in a deck of its own at nine
+setups around the result. `tests/test_dfxtp_hold.py` does the same for the D hold of
+`dfxtp_1` (D rising, nine holds), and `tests/test_edfxtp_glitch.py` for the DE setup of
+`edfxtp_1` against the glitch bound (DE falling with D low and Q stored high, the first
+of that table's two cases, seven setups). Each of the three tests fails beyond 1 ps. At
+commit 5445a8c, `python3 -m pytest -q -s -p no:cacheprovider tests/test_scd_setup.py
+tests/test_dfxtp_hold.py tests/test_edfxtp_glitch.py` printed:
 
 | test | product | second simulation |
 |---|---|---|
-| SCD setup of `sdfxtp_2` | 171.28 ps | 171.26 ps |
-| D hold of `dfxtp_1` | -35.66 ps | -35.64 ps |
-| DE setup of `edfxtp_1` (glitch bound) | 190.57 ps | 190.52 ps |
+| SCD setup of `sdfxtp_2` | 169.60 ps | 169.47 ps |
+| D hold of `dfxtp_1` | -32.46 ps | -32.46 ps |
+| DE setup of `edfxtp_1` (glitch bound) | 185.66 ps | 185.61 ps |
 
-With the earlier constraint deck, `wotau characterise --corner tt_025C_1v80` at commit
-d090365 wrote 171.32 and -35.65 ps at the first two points (the Liberty as committed at
-1226528). The DE case is not written on its own, because the table holds the greater of
-its two cases.
+The DE case is not written on its own, because the table holds the greater of its two
+cases. signoff's `arcs` check re-simulates every delay and slew table on and between the
+grid points, so the project has no test of its own for those.
 
 ## Figures of record
 
@@ -233,8 +321,10 @@ that the extraction rule gives (*Extraction*, section Resistors). `signoff run
 signoff/wotau.toml -j 6` (every check, no `--only`) at commit 68632d0 judged it and ended
 `SIGNOFF PASS wotau: 7 passed; not applicable: spec, goals`, and `reports/flow-check/`
 holds `python3 -m wotau compare --corner tt_025C_1v80` on that run. The D setup of
-`edfxtp_1` (D rising) is left out: its search found no bracket within 12 evaluations at
-one point, and `signoff/pending` lists it.
+`edfxtp_1` was missing from that file, because its search found no bracket within 12
+evaluations at one point. It was written at commit ba4bbb5 with the search of that
+commit, with every other setup and hold table of `edfxtp_1` (`reports/constraint-search/`),
+and the figures below are of the file before that.
 
 Kit median error of delays and slews against the kit's tables (signoff's `reference`,
 bound 10%), before and after the netlists were extracted again. Before is `signoff run
@@ -262,8 +352,10 @@ matching them would mean writing setups inside the metastable window (*Setup and
 definition*, section The definition study).
 
 The output transitions are still slower than the kit's (rise +11.2% and fall +2.7% at the
-median over the six cells, against +26.0% and +12.0% before), and `reports/extraction/variants.md`
-shows how each part of the netlist moves the CK-to-Q tables. The master latch of
+median over the six cells, against +26.0% and +12.0% before, the rows "rule" and "before"
+of `reports/extraction/variants.md`, which `python3 scripts/extraction_variants.py` wrote
+at the commit that the report names). That report shows how each part of the netlist
+moves the CK-to-Q tables. The master latch of
 `dfxtp_1` resolves a little more slowly on the new netlist: near its balance point the
 difference between CK-to-Q at 1 ps and at 0.01 ps grew by 2.9% (D rising) and 5.7% (D
 falling), by `python3 scripts/latch_probe.py` at commit 16c0681

@@ -121,11 +121,30 @@ Runs:
 ## The search
 
 Each point is a root search of the push-out over the data time by Brent's method, to a
-bracket of 0.1 ps and at most 12 evaluations. Both ends of the bracket are run first. The
-safe end must meet the push-out and the unsafe end must exceed it, or the point fails
-with no value. The value written is the safe end of the last bracket. The search works
-on the logarithm of the push-out over its limit, which is close to linear in the data
-time near the limit.
+bracket of 0.1 ps. Both ends of the bracket are run first. The safe end must meet the
+push-out and the unsafe end must exceed it, or the point fails with no value. The value
+written is the safe end of the last bracket.
+
+A point may take 12 evaluations. A bracket wider than 51.2 ps (2^9 times the tolerance)
+may take the halvings that bring it down to 0.1 ps and 3 more: 15 for the first bracket
+of a table at `tt_025C_1v80` (265 ps wide) and 16 for a seeded bracket of 435 ps down the
+first column at `ss_125C_1v62`, where the CLK ramp reaches 4.2 ns. The progress bar plans
+each point at its limit for the widest bracket the deck allows.
+
+The search scores each run as 1 - exp(1 - r), where r is the push-out over its limit, so
+the score is 0 at the limit and r - 1 to first order near it. Close to the data time t_b
+at which Q stops storing, CK-to-Q grows as a - tau ln(t - t_b), and exp(-CK-to-Q / tau)
+falls to zero as a power of t - t_b. Scored in that variable, with the limit's push-out
+standing in for tau, the score rises smoothly to 1 as the data nears the cliff and is 1
+where Q is not stored. The earlier score, the logarithm of r with a fixed ceiling where Q
+was not stored, jumped at the cliff, and a search that straddled it learned nothing from
+the side where Q was not stored. An interpolated step shorter than 0.1 ps is lengthened
+to just under 0.1 ps, because near a cliff the interpolation can land on the same side
+again and again, each time a little closer to the root.
+
+`reports/constraint-search/` holds scans of the two points that ran out of 12
+evaluations with the earlier search, both a few picoseconds from such a cliff, and the
+runs that wrote their tables.
 
 | point | bracket |
 |---|---|
@@ -143,9 +162,11 @@ All points of a table run in one interactive ngspice process. Each row of the ta
 first runs the nominal CK-to-Q at its fastest D transition, which is not counted as an
 evaluation; the nominal depends on the CLK transition and hardly on the D ramp. A table whose search fails at
 any point is left out of the Liberty and listed in `signoff/pending` under
-`arc:CELL/CORNER/D-CLK/setup_rising` (or `hold_rising`). The rest of the cell is written.
+`arc:CELL/CORNER/D-CLK/setup_rising/rise_constraint` (or the other timing type and data
+edge). The other data edge's table of the group, and the rest of the cell, are written.
 
-Cost of the chosen tables in the study run (commit 82611b0), with the first point's
+Cost of the chosen tables in the study run (commit 82611b0, with the earlier score and
+limit), with the first point's
 evaluations apart from the median of the other eight:
 
 | table | evaluations a point | transients | CPU s |
