@@ -32,8 +32,10 @@ def _figures(job, value):
 
 @pytest.fixture(autouse=True)
 def runs_in_tmp(monkeypatch, tmp_path):
-    """Keep the run folders that these tests make out of build/."""
+    """Keep the run folders that these tests make out of build/, and read no committed
+    metastability results."""
     monkeypatch.setattr(characterise, "RUNS", tmp_path / "runs")
+    monkeypatch.setattr(characterise, "RESULTS", tmp_path / "no-results")
 
 
 def test_missing_netlist_fails_before_ngspice(monkeypatch, tmp_path):

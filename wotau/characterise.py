@@ -7,13 +7,17 @@ import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from . import CELLS, ROOT, TABLE_KINDS, capacitance, constraint, kit, liberty, nldm, stimulus
+from . import (CELLS, ROOT, TABLE_KINDS, capacitance, constraint, kit, liberty, nldm, results,
+               stimulus)
 from . import corner as corners
 from .extract import kit_port_order
 from .ngspice import SimulationError, run_folder, run_jobs
 
 #: Each invocation keeps its decks and logs in a folder of its own under RUNS/<corner>/.
 RUNS = ROOT / "build" / "runs"
+
+#: The metastability constants are read from RESULTS/results/<corner>/metastability.csv.
+RESULTS = ROOT
 
 #: Input transition (ns) and output load (pF) of the pin capacitance runs.
 CAPACITANCE_SLEW_NS = 0.05
@@ -242,6 +246,19 @@ def output_folder(out_dir: Path) -> Path:
     return out_dir
 
 
+def metastability(corner_name: str) -> tuple[Path, dict[str, liberty.Metastability]]:
+    """The results file of a corner and each cell's fitted constants in it; no file
+    means no constants."""
+    path = results.results_path(corner_name, RESULTS)
+    if not path.exists():
+        return path, {}
+    rows = results.read(path)
+    unknown = sorted({row.cell for row in rows} - set(CELLS))
+    if unknown:
+        raise CharacteriseError(f"{path} holds cells {unknown} outside {', '.join(CELLS)}")
+    return path, results.constants(rows, str(path))
+
+
 def start_runs(corner_name: str) -> Path:
     """This invocation's run folder, announced on stdout."""
     run_root = run_folder(RUNS / corner_name)
@@ -352,6 +369,9 @@ def run(corner_name: str, cells=CELLS, out_dir: Path | None = None, jobs: int | 
         plan = [entry for entry in plan if entry[0] in tables]
         arcs, caps = _earlier_figures(path, corner.name, cells, plan, tables, update)
 
+    # Read the metastability constants before any simulation
+    constants = metastability(corner.name)[1]
+
     # Read the cells to keep, and compare the header they sit under with the new one
     kept = None
     if update and path.is_file():
@@ -411,7 +431,8 @@ def run(corner_name: str, cells=CELLS, out_dir: Path | None = None, jobs: int | 
             outcome.misses.append(Miss(f"wotau:liberty:{cell}/{corner.name}/present",
                                        "left out: a table it needs failed"))
             continue
-        written.append((structures[cell], liberty.MeasuredCell(cell, caps[cell], arcs[cell])))
+        written.append((structures[cell], liberty.MeasuredCell(cell, caps[cell], arcs[cell],
+                                                               constants.get(cell))))
     if not written:
         outcome.misses.append(Miss(f"wotau:liberty:{corner.name}/present", "no cell passed"))
         return outcome
@@ -433,6 +454,15 @@ def rewrite(corner_name: str, library: Path | None = None, out_dir: Path | None 
     measured = liberty.read_measured(Path(library or ROOT / "lib" / target.name), corner.name,
                                      CELLS)
     header = at.header
+
+    # Take the constants from the results file, which wins over the Liberty
+    source, constants = metastability(corner.name)
+    for cell in measured:
+        for line in liberty.metastability_changes(cell.name, cell.metastability,
+                                                  constants.get(cell.name)):
+            print(f"{line} ({source})", flush=True)
+        cell.metastability = constants.get(cell.name)
+
     cells = [(at.structure(m.name), m) for m in measured]
     generator = command or f"wotau liberty --corner {corner.name}"
     output_folder(out_dir)

@@ -41,6 +41,13 @@ UNITS = (
 
 _PLAIN_NAME = re.compile(r"^[A-Za-z0-9_]+$")
 
+#: Data edges of the metastability constants, and the cell attributes that carry them
+META_EDGES = ("rise", "fall")
+META_DEFINES = (("wotau_tau_rise", "float"), ("wotau_t0_rise", "float"),
+                ("wotau_tau_fall", "float"), ("wotau_t0_fall", "float"),
+                ("wotau_condition", "string"))
+_CONDITION = re.compile(r"^tau and T0 in ps; CLK and D transition (\S+) ps; Q load (\S+) fF$")
+
 
 class LibertyError(Exception):
     """A library cannot be written from what it was given."""
@@ -129,14 +136,60 @@ class Arc:
     tables: list[Table] = field(default_factory=list)
 
 
+@dataclass(frozen=True)
+class EdgeConstants:
+    """tau and T0 (ps) of one data edge."""
+    tau_ps: float
+    t0_ps: float
+
+
+@dataclass(frozen=True)
+class Metastability:
+    """tau and T0 of a cell's fitted data edges ("rise" is D rising), with the CLK and D
+    transition (ps) and the Q load (fF) of the fit."""
+    edges: dict[str, EdgeConstants]
+    slew_ps: float
+    load_ff: float
+
+    def __post_init__(self) -> None:
+        if not isinstance(self.edges, dict) or not self.edges:
+            raise LibertyError(f"metastability of no edge: {self.edges!r}")
+        unknown = sorted(set(self.edges) - set(META_EDGES))
+        if unknown:
+            raise LibertyError(f"metastability edges {unknown} are not among "
+                               f"{', '.join(META_EDGES)}")
+        for edge, constants in self.edges.items():
+            if not isinstance(constants, EdgeConstants):
+                raise LibertyError(f"metastability of {edge}: {constants!r} is not tau and T0")
+            _positive((constants.tau_ps, constants.t0_ps), f"tau and T0 of {edge}")
+        _positive((self.slew_ps, self.load_ff), "transition and load of the fit")
+
+    def values(self) -> dict[str, float]:
+        """Each attribute's value, in the order the writer puts them."""
+        return {f"wotau_{name}_{edge}": getattr(self.edges[edge], f"{name}_ps")
+                for edge in META_EDGES if edge in self.edges for name in ("tau", "t0")}
+
+    @property
+    def condition(self) -> str:
+        return (f"tau and T0 in ps; CLK and D transition {_number(self.slew_ps)} ps; "
+                f"Q load {_number(self.load_ff)} fF")
+
+
+def _positive(values, what: str) -> None:
+    for value in _finite(values, what):
+        if value <= 0:
+            raise LibertyError(f"{what}: {value} is not above 0")
+
+
 @dataclass
 class MeasuredCell:
-    """A cell's measured figures: (rise, fall) capacitance in pF per input pin, and
-    its arcs."""
+    """A cell's measured figures: (rise, fall) capacitance in pF per input pin, its
+    arcs, and its metastability constants if any edge was fitted."""
 
     name: str
     capacitance: dict[str, tuple[float, float]]
     arcs: list[Arc] = field(default_factory=list)
+    metastability: Metastability | None = None
 
 
 # Header
@@ -419,6 +472,14 @@ def _cell_group(structure: CellStructure, measured: MeasuredCell, header: Header
                                "does not hold")
         attrs.append(Attribute(key, EscapedString(name)))
 
+    # Add the metastability constants of the fitted edges
+    if measured.metastability is not None:
+        meta = measured.metastability
+        if not isinstance(meta, Metastability):
+            raise LibertyError(f"{where}: {meta!r} is not a Metastability")
+        attrs += [Attribute(name, _number(value)) for name, value in meta.values().items()]
+        attrs.append(Attribute("wotau_condition", EscapedString(meta.condition)))
+
     groups = []
     if structure.ff is not None:
         ff = structure.ff
@@ -463,11 +524,19 @@ def library_group(corner_name: str, header: HeaderFacts,
     templates: set[str] = set(more_templates)
     cell_groups = [_cell_group(structure, measured, header, templates)
                    for structure, measured in cells]
-    return _library(corner_name, header, templates, cell_groups)
+    defines = any(measured.metastability is not None for _, measured in cells)
+    return _library(corner_name, header, templates, cell_groups, defines)
+
+
+def _define_attributes() -> list[Attribute]:
+    return [Attribute("define", [name, "cell", kind]) for name, kind in META_DEFINES]
 
 
 def _library(corner_name: str, header: HeaderFacts, templates: set[str],
-             cell_groups: list[Group]) -> Group:
+             cell_groups: list[Group], defines: bool = False) -> Group:
+    attrs = _header_attributes(corner_name, header)
+    if defines:
+        attrs += _define_attributes()
     groups = [_operating_conditions(header)]
     if header.normalized_driver_waveform is not None:
         templates = templates | {header.normalized_driver_waveform.template}
@@ -475,8 +544,7 @@ def _library(corner_name: str, header: HeaderFacts, templates: set[str],
     if header.normalized_driver_waveform is not None:
         groups.append(_driver_waveform(header))
     groups += cell_groups
-    return Group("library", [EscapedString(library_name(corner_name))],
-                 _header_attributes(corner_name, header), groups)
+    return Group("library", [EscapedString(library_name(corner_name))], attrs, groups)
 
 
 def library_header(corner_name: str, header: HeaderFacts) -> str:
@@ -530,6 +598,9 @@ _CELL_OPEN = re.compile(r'^  cell \("([^"]+)"\) \{$', re.M)
 _TEMPLATE_USE = re.compile(r'^\s+(?:cell_rise|cell_fall|rise_transition|fall_transition|'
                            r'rise_constraint|fall_constraint) \("([^"]+)"\) \{$', re.M)
 _TEMPLATE_GROUP = re.compile(r'^  lu_table_template \("[^"]+"\) \{\n(?:    .*\n)*  \}\n', re.M)
+_DEFINE_LINE = re.compile(r"^  define \(wotau_\w+, cell, \w+\);\n", re.M)
+_META_LINE = re.compile(r"^    wotau_(?:tau|t0)_(?:rise|fall) : ", re.M)
+_LIBRARY_GROUP = re.compile(r"^  \w+ \(.*\) \{$", re.M)
 
 
 def _written_by_wotau(text: str) -> bool:
@@ -563,7 +634,23 @@ def _header(text: str, spans) -> str:
     body = text[:start]
     while (own := _OWN_LINE.match(body)) is not None:
         body = body[own.end():]
-    return _TEMPLATE_GROUP.sub("", body)
+    return _DEFINE_LINE.sub("", _TEMPLATE_GROUP.sub("", body))
+
+
+def _with_defines(text: str) -> str:
+    """Text whose library declares the metastability attributes exactly when a cell
+    carries one."""
+    spans = _cells(text, "the new library")
+    start = min((a for a, _ in spans.values()), default=len(text))
+    head = _DEFINE_LINE.sub("", text[:start])
+    if _META_LINE.search(text, start):
+        lines = "".join(f"  {attribute.name} ({', '.join(attribute.value)});\n"
+                        for attribute in _define_attributes())
+        first_group = _LIBRARY_GROUP.search(head)
+        if first_group is None:
+            raise LibertyError("the new library has no group to put the defines before")
+        head = head[:first_group.start()] + lines + head[first_group.start():]
+    return head + text[start:]
 
 
 @dataclass
@@ -619,7 +706,9 @@ class Kept:
         note = (f"/* Kept unchanged from an earlier file: {', '.join(sorted(self.cells))}; "
                 f"that file said: {self.origin} */")
         first, rest = text[:start].split("\n", 1)
-        return first + "\n" + note + "\n" + rest + body + text[end:]
+
+        # Declare the attributes again, since a kept cell may carry them alone
+        return _with_defines(first + "\n" + note + "\n" + rest + body + text[end:])
 
 
 # Measured figures of a written file
@@ -708,7 +797,63 @@ def _read_cell(group: Group, where: str) -> MeasuredCell:
                 raise LibertyError(f"{what}: a pin capacitance is not a number") from None
 
         arcs += [_read_arc(pin_name, timing, what) for timing in pin.get_groups("timing")]
-    return MeasuredCell(name, capacitance, arcs)
+    metastability = _read_metastability(group, f"{where}: cell {name}")
+    return MeasuredCell(name, capacitance, arcs, metastability)
+
+
+def _read_metastability(group: Group, what: str) -> Metastability | None:
+    """The metastability attributes of a cell group as the writer puts them."""
+    values = {}
+    for name, kind in META_DEFINES:
+        found = group.get_attributes(name)
+        if len(found) > 1:
+            raise LibertyError(f"{what}: {len(found)} {name} attributes")
+        if found and kind == "float":
+            text = _text(found[0])
+            try:
+                values[name] = float(text)
+            except ValueError:
+                raise LibertyError(f"{what}: {name} {text!r} is not a number") from None
+        elif found:
+            values[name] = _text(found[0])
+    if not values:
+        return None
+
+    # Pair tau and T0 of each edge and read the condition back
+    edges = {}
+    for edge in META_EDGES:
+        tau, t0 = values.get(f"wotau_tau_{edge}"), values.get(f"wotau_t0_{edge}")
+        if (tau is None) != (t0 is None):
+            raise LibertyError(f"{what}: wotau_tau_{edge} and wotau_t0_{edge} are not given "
+                               "together")
+        if tau is not None:
+            edges[edge] = EdgeConstants(tau, t0)
+    condition = values.get("wotau_condition")
+    match = _CONDITION.match(condition or "")
+    if not edges or match is None:
+        raise LibertyError(f"{what}: wotau_condition {condition!r} and "
+                           f"{len(edges)} fitted edge(s); a cell carries both or neither, "
+                           "and the condition reads 'tau and T0 in ps; CLK and D "
+                           "transition <slew> ps; Q load <load> fF'")
+    try:
+        return Metastability(edges, float(match[1]), float(match[2]))
+    except (ValueError, LibertyError) as error:
+        raise LibertyError(f"{what}: {error}") from None
+
+
+def metastability_changes(cell: str, old: Metastability | None,
+                          new: Metastability | None) -> list[str]:
+    """One line for each attribute whose written value differs between old and new."""
+    def written(meta: Metastability | None) -> dict[str, str]:
+        if meta is None:
+            return {}
+        out = {name: _number(value) for name, value in meta.values().items()}
+        out["wotau_condition"] = f'"{meta.condition}"'
+        return out
+
+    before, after = written(old), written(new)
+    return [f"{cell} {name}: {before.get(name, 'none')} becomes {after.get(name, 'none')}"
+            for name, _ in META_DEFINES if before.get(name) != after.get(name)]
 
 
 def read_measured(path: Path | str, corner_name: str, known: Sequence[str]) -> list[MeasuredCell]:
