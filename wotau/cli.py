@@ -144,6 +144,61 @@ def _compare(args) -> int:
     return DONE
 
 
+def _metastability(args) -> int:
+    from . import metastability
+    command = "wotau " + " ".join(shlex.quote(a) for a in args.words)
+    if args.refit:
+        if args.cells is not None or args.jobs is not None:
+            raise CellNameError("--refit fits the committed points of every edge again, with "
+                                "no ngspice, so it takes neither --cells nor --jobs")
+        run = metastability.refit(args.corner, command)
+    else:
+        run = metastability.measure(args.corner, cells(args.cells), args.jobs, command)
+    missed = 0
+    for row in run.rows:
+        if row.status == "fitted":
+            print(f"  fitted   {row.cell} D {row.edge}: tau {row.tau_ps:.3f} ps, T0 "
+                  f"{row.t0_ps:.4g} ps, {row.points} points from {row.fit_from_s:.3g} to "
+                  f"{row.fit_to_s:.3g} s on the {row.side}-value side, RMS {row.rms_ps:.2f} ps")
+        else:
+            missed += 1
+            print(f"  missed   {row.cell} D {row.edge}: {row.reason}")
+    for (cell, edge), found in run.held.items():
+        print(_held_text(cell, edge, found))
+    for path in run.plots:
+        print(f"  plot     {path}")
+    print(f"wrote {run.library} with the constants of every fitted edge")
+    return MISS if missed else DONE
+
+
+def _held_text(cell: str, edge: str, found) -> str:
+    if isinstance(found, Exception):
+        return f"FAIL  {cell} D {edge}: {found}"
+    lines = []
+    for h in found:
+        simulated = "no crossing" if h.simulated_ps is None else f"{h.simulated_ps:.2f} ps"
+        lines.append(f"      d {h.d_s:.3e} s: predicted {h.predicted_ps:.2f} ps, simulated "
+                     f"{simulated}, error {h.error_ps:+.2f} ps (bound {h.bound_ps:.2f} ps), "
+                     f"{100 * h.excess_share:+.1f}% of the excess delay")
+    verdict = "pass" if all(h.passed for h in found) else "FAIL"
+    return "\n".join([f"{verdict}  {cell} D {edge} held-out offsets"] + lines)
+
+
+def _heldout(args) -> int:
+    from . import metastability
+    found = metastability.heldout_gate(args.corner, args.jobs)
+    if not found:
+        print(f"{args.corner}: the Liberty carries no tau or T0, so no held-out offset is run")
+        return DONE
+    failed = 0
+    for cell, edge, result in found:
+        print(_held_text(cell, edge, result))
+        failed += isinstance(result, Exception) or not all(h.passed for h in result)
+    print(f"{failed} fit(s) failed the held-out gate" if failed else
+          f"every fit of {args.corner} passed the held-out gate")
+    return MISS if failed else DONE
+
+
 def epilog(outputs: str, codes: dict[int, str]) -> str:
     """The end of a subcommand's help: what it writes, and its exit codes."""
     lines = ["outputs:"]
@@ -257,6 +312,36 @@ def _parser() -> argparse.ArgumentParser:
                         "if left out)")
     p.add_argument("--out", type=Path, help="report folder (reports/flow-check if left out)")
     p.set_defaults(run=_compare)
+
+    p = _subcommand(
+        sub, "metastability", "measure tau and T0 of each cell and data edge at a corner, "
+        "or fit the committed points again",
+        "results/<corner>/metastability.csv and metastability_points.csv, one plot a fit in "
+        "build/metastability/<corner>/, the corner's Liberty in lib/ written again with the "
+        "constants, the progress bar on standard error and each fit and held-out offset on "
+        "standard output",
+        {DONE: "done, every edge fitted", MISS: "a miss: an edge whose balance, steps or fit "
+         "failed is left out of the Liberty and named", BAD_INPUT: "bad input, refused "
+         "before the first simulation", INTERRUPTED: interrupted})
+    p.add_argument("--corner", required=True, help=CORNER_HELP)
+    p.add_argument("--cells", nargs="+", metavar="CELL", help=CELLS_HELP)
+    p.add_argument("--jobs", type=job_count, help=JOBS_HELP)
+    p.add_argument("--refit", action="store_true",
+                   help="run the side rule, the fit and T0 again from the committed points, "
+                        "with no ngspice")
+    p.set_defaults(run=_metastability)
+
+    p = _subcommand(
+        sub, "heldout", "run the held-out offsets of every fit that a corner's Liberty carries",
+        "a line on standard output for each fit and offset, the progress bar on standard "
+        "error, and the decks and logs in build/runs/<corner>/<invocation>/",
+        {DONE: "done, every fit within 5% or 2 ps at each held-out offset", MISS: "a fit "
+         "missed the gate, or its sides did not carry over", BAD_INPUT: "bad input: a Liberty "
+         "or results file that cannot be read, or constants that disagree",
+         INTERRUPTED: interrupted})
+    p.add_argument("--corner", required=True, help=CORNER_HELP)
+    p.add_argument("--jobs", type=job_count, help=JOBS_HELP)
+    p.set_defaults(run=_heldout)
     return parser
 
 

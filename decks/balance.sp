@@ -1,0 +1,3 @@
+* Balance point of ${cell}, ${dpin} ${edge} against rising ${cpin}, at ${corner}
+${body}
+.end

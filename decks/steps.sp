@@ -1,0 +1,3 @@
+* Log steps from the balance point of ${cell}, ${dpin} ${edge} against rising ${cpin}, at ${corner}
+${body}
+.end

@@ -1,0 +1,894 @@
+"""Metastability constants."""
+
+from __future__ import annotations
+
+import math
+import re
+from dataclasses import dataclass, field, replace
+from pathlib import Path
+from statistics import median
+
+from .ngspice import Session, SimulationError, render
+
+#: Condition of every fit: clock and data transition (20-80%) and the load on each output
+SLEW_PS = 50.0
+LOAD_FF = 2.0
+
+#: Deck times (s): the storing edge, how long it stays high, and the measured edge's 50%
+STORE_S = 0.2e-9
+STORE_HIGH_S = 1e-9
+T1_S = 3e-9
+
+#: Q is read this long after the measured edge; the clock stays high past it
+DECISION_S = 5e-9
+#: The decision must come after t_cq(1 ps) + this many taus (1e-20 s is 18.4 e-folds below 1 ps)
+DECISION_TAUS = math.log(1e-12 / 1e-20)
+
+#: One largest step for every transient of the balance, the steps and the held-out runs
+MAX_STEP_S = 1e-12
+
+#: Balance: data offsets from the clock's 50% (negative is earlier) that must fall on
+#: either side, the resolution, and the halving limit
+BRACKET_S = (-500e-12, 300e-12)
+RESOLUTION_S = 1e-20
+MAX_HALVINGS = 40
+
+#: Steps: d = 10 ps x 10^(-k/4), k = 0 ... 28, and the other side at every fourth k
+FIRST_STEP_S = 10e-12
+STEPS = 29
+OTHER_SIDE_EVERY = 4
+
+#: The data far from the edge on the new-value side, for the nominal CK-to-Q
+NOMINAL_SETUP_S = 1e-9
+
+#: Fit rule: the top of the region, the largest change of a rise from the median rise
+#: above it, the least number of points and the largest RMS residual
+FIT_TOP_S = 1e-12
+RISE_SPREAD = 0.25
+MIN_POINTS = 8
+MAX_RMS_PS = 2.0
+
+#: Q's crossings counted after the measured edge, at most
+MAX_CROSSINGS = 8
+
+#: Q must stand within this share of the swing of a rail at the decision time
+RAIL_SHARE = 0.1
+
+#: Held-out offsets a fit and the share of each held-out CK-to-Q it must be within, or ps
+HELD_OUT = 4
+HELD_OUT_PCT = 5.0
+HELD_OUT_PS = 2.0
+
+SIDES = ("new", "old")
+
+
+class FitError(ValueError):
+    """A fit that misses its rule; the edge is left out and listed."""
+
+
+def step_offset(k: float) -> float:
+    """d of step k (s); a half step is an eighth of a decade."""
+    return FIRST_STEP_S * 10 ** (-k / 4)
+
+
+# Points and fits
+
+
+@dataclass
+class Step:
+    """One run of the steps deck at t_b - d (side "new") or t_b + d (side "old")."""
+    side: str
+    k: float
+    d_s: float
+    crossings: int
+    first_ps: float | None
+    last_ps: float | None
+    level_v: float
+    resolved: str | None
+
+    @property
+    def crossed(self) -> bool:
+        return self.crossings > 0
+
+    def valid(self, side: str) -> bool:
+        """Q crossed and ended where the fitted side leaves it: the new value on the new
+        side, the old value where Q followed the master out and came back."""
+        return self.crossed and self.resolved == side
+
+
+@dataclass
+class Fit:
+    side: str
+    a_ps: float
+    tau_ps: float
+    rms_ps: float
+    points: list[Step]
+
+    @property
+    def fit_from_s(self) -> float:
+        return max(p.d_s for p in self.points)
+
+    @property
+    def fit_to_s(self) -> float:
+        return min(p.d_s for p in self.points)
+
+    def predict_ps(self, d_s: float) -> float:
+        return self.a_ps - self.tau_ps * math.log(d_s)
+
+
+def growth(steps: list[Step], side: str) -> float:
+    """Slope (ps per e-fold) of Q's last crossing against -ln d on one side, over the
+    steps at or below 1 ps that crossed; 0 with fewer than three such steps."""
+    points = [(-math.log(s.d_s), s.last_ps) for s in steps
+              if s.side == side and s.crossed and s.d_s <= FIT_TOP_S * (1 + 1e-9)]
+    if len(points) < 3:
+        return 0.0
+    mean_x = sum(x for x, _ in points) / len(points)
+    mean_y = sum(y for _, y in points) / len(points)
+    sxx = sum((x - mean_x) ** 2 for x, _ in points)
+    return sum((x - mean_x) * (y - mean_y) for x, y in points) / sxx
+
+
+def growing_side(steps: list[Step]) -> str:
+    """The side whose last crossing grows as -ln d: the one that grows faster, and it
+    must grow."""
+    rates = {side: growth(steps, side) for side in SIDES}
+    side = max(SIDES, key=lambda s: (rates[s], s == "new"))
+    if not rates[side] > 0:
+        raise FitError(f"neither side's last crossing grows as -ln d "
+                       f"(new {rates['new']:.2f}, old {rates['old']:.2f} ps an e-fold)")
+    return side
+
+
+def region(steps: list[Step], side: str) -> list[Step]:
+    """The fitted region of one side: steps at or below 1 ps, walking down from it and
+    ending before the first step that failed or whose rise over the step above differs
+    by more than RISE_SPREAD from the median rise of the steps above it."""
+    ordered = sorted((s for s in steps if s.side == side and s.d_s <= FIT_TOP_S * (1 + 1e-9)),
+                     key=lambda s: s.k)
+    kept: list[Step] = []
+    for step in ordered:
+        if not step.valid(side):
+            break
+        if len(kept) >= 2:
+            rises = [b.last_ps - a.last_ps for a, b in zip(kept, kept[1:])]
+            usual = median(rises)
+            if abs((step.last_ps - kept[-1].last_ps) - usual) > RISE_SPREAD * abs(usual):
+                break
+        kept.append(step)
+    return kept
+
+
+def fit(steps: list[Step], side: str) -> Fit:
+    """t_cq = a - tau ln d over the region, by least squares."""
+    from lmfit.models import LinearModel
+
+    points = region(steps, side)
+    if len(points) < MIN_POINTS:
+        raise FitError(f"{len(points)} points in the exponential region of the {side}-value "
+                       f"side, fewer than {MIN_POINTS}")
+    x = [math.log(p.d_s) for p in points]
+    y = [p.last_ps for p in points]
+    model = LinearModel()
+    result = model.fit(y, model.make_params(slope=-50.0, intercept=0.0), x=x)
+    tau = -result.params["slope"].value
+    a = result.params["intercept"].value
+    rms = math.sqrt(sum((yi - (a - tau * xi)) ** 2 for xi, yi in zip(x, y)) / len(x))
+    if not (math.isfinite(tau) and tau > 0):
+        raise FitError(f"the fit's tau is {tau:g} ps")
+    if rms > MAX_RMS_PS:
+        raise FitError(f"RMS residual {rms:.2f} ps over {len(points)} points, above "
+                       f"{MAX_RMS_PS:g} ps (tau {tau:.2f} ps)")
+    return Fit(side, a, tau, rms, points)
+
+
+def t0_ps(a_ps: float, tau_ps: float, tcq_nom_ps: float) -> float:
+    """T0 = 2 exp((a - t_cq,nom) / tau), in ps. a is CK-to-Q at d = 1 s, so the
+    exponential is in s."""
+    exponent = (a_ps - tcq_nom_ps) / tau_ps
+    value = 2 * math.exp(exponent) * 1e12 if exponent < 700 else math.inf
+    if not (0 < value < math.inf):
+        raise FitError(f"T0 = {value:g} ps is not a positive finite number")
+    return value
+
+
+def decision_needed_s(fitted: Fit) -> float:
+    """The latest CK-to-Q the balance must have resolved: t_cq(1 ps) + DECISION_TAUS tau."""
+    return (fitted.predict_ps(1e-12) + DECISION_TAUS * fitted.tau_ps) * 1e-12
+
+
+# Decks and runs
+
+
+@dataclass(frozen=True)
+class Stimulus:
+    """How the metastability decks drive and load one cell for one data edge."""
+    cell: str
+    edge: str
+    ports: tuple[str, ...]
+    clock: str
+    data: str
+    output: str
+    fixed: dict
+    other_outputs: tuple[str, ...]
+    corner: object
+    header: str
+    netlist: Path
+    threshold: float
+    full_ramp_s: float
+
+    @property
+    def vdd(self) -> float:
+        return self.corner.vdd
+
+    def body(self, tb_s: float) -> str:
+        vdd = self.vdd
+        old, new = (0.0, vdd) if self.edge == "rise" else (vdd, 0.0)
+        fixed = "\n".join(f"V{pin} {pin} 0 {vdd if level else 0:g}"
+                          for pin, level in self.fixed.items())
+        loads = "\n".join(f"CL_{o} {o} 0 {LOAD_FF * 1e-15:.6e}" for o in self.other_outputs)
+        return render("metastability_body.sp", header=self.header, netlist=str(self.netlist),
+                      cell=self.cell,
+                      tb=repr(float(tb_s)), t1=repr(T1_S), tr=repr(self.full_ramp_s),
+                      ts=repr(STORE_S), thigh=repr(STORE_HIGH_S), vdd=f"{vdd:g}",
+                      fixed_sources=fixed, cpin=self.clock, dpin=self.data,
+                      vold=f"{old:g}", vnew=f"{new:g}", ports=" ".join(self.ports),
+                      out=self.output, cload=f"{LOAD_FF * 1e-15:.6e}", other_loads=loads)
+
+    def deck(self, kind: str, tb_s: float) -> str:
+        return render(f"{kind}.sp", cell=self.cell, dpin=self.data, edge=self.edge,
+                      cpin=self.clock, corner=self.corner.name, body=self.body(tb_s))
+
+
+class Latch:
+    """One ngspice process on a metastability deck, a transient a call."""
+
+    def __init__(self, stimulus: Stimulus, kind: str, tb_s: float, folder: Path,
+                 decision_s: float = DECISION_S):
+        self.stimulus = stimulus
+        self.decision_s = decision_s
+        self.count = 0
+        name = f"{stimulus.cell}__{kind}_{stimulus.edge}"
+        self.session = Session(name, stimulus.deck(kind, tb_s), folder)
+
+    @property
+    def transients(self) -> int:
+        return self.session.transients
+
+    def close(self) -> float:
+        self.session.close()
+        return self.session.cpu_s
+
+    def run(self, params: dict[str, float]) -> Step:
+        """Q's crossings after the measured edge and its level at the decision time."""
+        self.count += 1
+        n = self.count
+        st = self.stimulus
+        vmid = st.threshold * st.vdd
+        start = T1_S - st.full_ramp_s / 2
+        tstop = T1_S + self.decision_s + 0.1e-9
+        alters = "\n".join(f"alterparam {name}={value!r}" for name, value in params.items())
+        crossings = "\n".join(
+            f"meas tran c{j}_e{n} when v({st.output})={vmid:g} cross={j} td={start!r}"
+            for j in range(1, MAX_CROSSINGS + 1))
+        names = tuple(f"c{j}_e{n}" for j in range(1, MAX_CROSSINGS + 1)) + (f"cl_e{n}",)
+        lines = self.session.send(
+            f"{alters}\nreset\ntran {MAX_STEP_S:.3e} {tstop!r} 0 {MAX_STEP_S:.3e}\n"
+            f"meas tran q_e{n} find v({st.output}) at={T1_S + self.decision_s!r}\n"
+            f"{crossings}\n"
+            f"meas tran cl_e{n} when v({st.output})={vmid:g} cross=last td={start!r}\n"
+            "destroy all", may_fail=names)
+        level = _figure(lines, f"q_e{n}")
+        if level is None:
+            raise SimulationError(f"{self.session.name}: no level of {st.output} at the decision time")
+        times = [_figure(lines, f"c{j}_e{n}") for j in range(1, MAX_CROSSINGS + 1)]
+        count = 0
+        for t in times:
+            if t is None:
+                break
+            count += 1
+        last = _figure(lines, f"cl_e{n}")
+        if (count == 0) != (last is None):
+            raise SimulationError(f"{self.session.name}: {count} crossing(s) but the last "
+                                  f"crossing is {'missing' if last is None else 'found'}")
+        first_ps = None if count == 0 else (times[0] - T1_S) * 1e12
+        last_ps = None if last is None else (last - T1_S) * 1e12
+        return Step("", -1, 0.0, count, first_ps, last_ps, level, self._resolved(level))
+
+    def _resolved(self, level: float) -> str | None:
+        """Which value Q holds at the decision time: "new", "old", or None between rails."""
+        vdd = self.stimulus.vdd
+        new_high = self.stimulus.edge == "rise"
+        if level >= (1 - RAIL_SHARE) * vdd:
+            return "new" if new_high else "old"
+        if level <= RAIL_SHARE * vdd:
+            return "old" if new_high else "new"
+        return None
+
+
+def _figure(lines: list[str], name: str) -> float | None:
+    """A measure's figure, None where it failed; printed twice or garbled fails."""
+    pattern = re.compile(rf"^\s*{re.escape(name)}\s*=\s*(\S*)")
+    found = [m[1] for m in map(pattern.match, lines) if m]
+    if len(found) > 1:
+        raise SimulationError(f"figure {name} printed {len(found)} times")
+    if not found:
+        return None
+    try:
+        return float(found[0])
+    except ValueError:
+        raise SimulationError(f"figure {name} = {found[0]!r} is not a number") from None
+
+
+# Balance
+
+
+@dataclass
+class Balance:
+    tb_s: float
+    halvings: int
+    transients: int
+    cpu_s: float
+
+
+def balance(stimulus: Stimulus, folder: Path, decision_s: float = DECISION_S) -> Balance:
+    """The data offset between Q taking the new value and keeping the old one, by halving
+    to under RESOLUTION_S. Each offset reaches the circuit as its whole double."""
+    latch = Latch(stimulus, "balance", 0.0, folder, decision_s)
+    try:
+        def takes_new(offset: float) -> bool:
+            step = latch.run({"tb": offset})
+            if step.resolved is None:
+                raise SimulationError(
+                    f"{latch.session.name}: Q at {step.level_v:.3f} V at the decision time, "
+                    f"{decision_s * 1e9:g} ns after the edge, with the data at {offset!r} s, is "
+                    f"not within {RAIL_SHARE:.0%} of a rail")
+            return step.resolved == "new"
+
+        early, late = BRACKET_S
+        if not takes_new(early):
+            raise SimulationError(f"{latch.session.name}: the data {early * 1e12:g} ps before "
+                                  "the edge does not store the new value")
+        if takes_new(late):
+            raise SimulationError(f"{latch.session.name}: the data {late * 1e12:g} ps after "
+                                  "the edge stores the new value")
+        halvings = 0
+        while late - early >= RESOLUTION_S:
+            if halvings == MAX_HALVINGS:
+                raise SimulationError(f"{latch.session.name}: the bracket is "
+                                      f"{late - early:.3g} s after {MAX_HALVINGS} halvings")
+            middle = (early + late) / 2
+            if takes_new(middle):
+                early = middle
+            else:
+                late = middle
+            halvings += 1
+    finally:
+        cpu = latch.close()
+    return Balance((early + late) / 2, halvings, latch.transients, cpu)
+
+
+# Steps
+
+
+@dataclass
+class Sweep:
+    nominal_ps: float
+    steps: list[Step]
+    transients: int
+    cpu_s: float
+
+
+def sweep(stimulus: Stimulus, tb_s: float, folder: Path, decision_s: float,
+          both_sides: bool = True, side_all: str | None = None) -> Sweep:
+    """The nominal CK-to-Q and the log steps in one process: all STEPS on the new side and
+    every fourth on the old one, or all STEPS on ``side_all``."""
+    latch = Latch(stimulus, "steps", tb_s, folder, decision_s)
+    try:
+        nominal = latch.run({"side": -1.0, "d": NOMINAL_SETUP_S})
+        if nominal.resolved != "new" or nominal.last_ps is None:
+            raise SimulationError(f"{latch.session.name}: the data {NOMINAL_SETUP_S * 1e9:g} ns "
+                                  "before the balance point does not store the new value")
+        plan = []
+        if side_all is None:
+            plan += [("new", k) for k in range(STEPS)]
+            if both_sides:
+                plan += [("old", k) for k in range(0, STEPS, OTHER_SIDE_EVERY)]
+        else:
+            plan += [(side_all, k) for k in range(STEPS)]
+        steps = []
+        for side, k in plan:
+            d = step_offset(k)
+            step = latch.run({"side": -1.0 if side == "new" else 1.0, "d": d})
+            steps.append(replace(step, side=side, k=k, d_s=d))
+    finally:
+        cpu = latch.close()
+    return Sweep(nominal.last_ps, steps, latch.transients, cpu)
+
+
+# One cell, corner and data edge
+
+
+@dataclass
+class EdgeOutcome:
+    """What one (cell, corner, edge) gave: a fit, or the reason it has none."""
+    cell: str
+    edge: str
+    tb_s: float | None = None
+    nominal_ps: float | None = None
+    fitted: Fit | None = None
+    t0_ps: float | None = None
+    steps: list[Step] = field(default_factory=list)
+    decision_s: float = DECISION_S
+    reason: str = ""
+    transients: int = 0
+    processes: int = 0
+    cpu_s: float = 0.0
+
+
+@dataclass
+class EdgeJob:
+    """Balance, steps, side rule, fit and T0 of one cell and data edge, as a pool job."""
+    name: str
+    stimulus: Stimulus
+
+    def planned(self) -> int:
+        """Both bracket ends and the halving limit, the steps of both sides and the
+        nominal, a second side's steps, and the same again with the decision doubled."""
+        once = 2 + MAX_HALVINGS + 1 + STEPS + len(range(0, STEPS, OTHER_SIDE_EVERY)) + STEPS + 1
+        return 2 * once
+
+    def run(self, folder: Path) -> EdgeOutcome:
+        from .ngspice import advance
+        outcome = EdgeOutcome(self.stimulus.cell, self.stimulus.edge)
+        decision = DECISION_S
+        spent = 0
+        for attempt in range(2):
+            try:
+                found = balance(self.stimulus, folder / f"try{attempt}", decision)
+                outcome.tb_s = found.tb_s
+                spent += found.transients
+                outcome.transients += found.transients
+                outcome.cpu_s += found.cpu_s
+                outcome.processes += 1
+                first = sweep(self.stimulus, found.tb_s, folder / f"try{attempt}", decision)
+                spent += first.transients
+                outcome.transients += first.transients
+                outcome.cpu_s += first.cpu_s
+                outcome.processes += 1
+                steps = first.steps
+                side = growing_side(steps)
+                if side == "old":
+                    second = sweep(self.stimulus, found.tb_s, folder / f"try{attempt}" / "old",
+                                   decision, side_all="old")
+                    spent += second.transients
+                    outcome.transients += second.transients
+                    outcome.cpu_s += second.cpu_s
+                    outcome.processes += 1
+                    steps = [s for s in steps if s.side == "new"] + second.steps
+                outcome.steps = steps
+                outcome.nominal_ps = first.nominal_ps
+                outcome.decision_s = decision
+                fitted = fit(steps, side)
+            except (SimulationError, FitError) as error:
+                outcome.reason = str(error)
+                outcome.fitted = None
+                break
+            if decision >= decision_needed_s(fitted):
+                outcome.fitted = fitted
+                outcome.t0_ps = t0_ps(fitted.a_ps, fitted.tau_ps, first.nominal_ps)
+                outcome.reason = ""
+                break
+            outcome.reason = (f"the decision time {decision * 1e9:g} ns is before t_cq(1 ps) + "
+                              f"{DECISION_TAUS:.1f} tau = {decision_needed_s(fitted) * 1e9:.3f} ns")
+            decision *= 2
+        advance(self.planned() - spent)
+        return outcome
+
+
+# Held-out offsets
+
+
+def held_out_steps(fitted_k: list[float]) -> list[float]:
+    """Four eighth-decade offsets between fitted steps, spread over the fitted range."""
+    ks = sorted(fitted_k)
+    gaps = [k for k, nxt in zip(ks, ks[1:]) if nxt - k == 1]
+    if len(gaps) < HELD_OUT:
+        raise FitError(f"{len(gaps)} gaps between fitted steps, fewer than {HELD_OUT}")
+    picks = [gaps[round(i * (len(gaps) - 1) / (HELD_OUT - 1))] for i in range(HELD_OUT)]
+    return [k + 0.5 for k in picks]
+
+
+@dataclass
+class HeldOut:
+    d_s: float
+    predicted_ps: float
+    simulated_ps: float | None
+    nominal_ps: float
+
+    @property
+    def error_ps(self) -> float:
+        return math.inf if self.simulated_ps is None else self.predicted_ps - self.simulated_ps
+
+    @property
+    def bound_ps(self) -> float:
+        base = self.simulated_ps if self.simulated_ps is not None else self.predicted_ps
+        return max(HELD_OUT_PCT / 100 * base, HELD_OUT_PS)
+
+    @property
+    def passed(self) -> bool:
+        return abs(self.error_ps) <= self.bound_ps
+
+    @property
+    def excess_share(self) -> float:
+        """The error as a share of the excess delay t_cq - t_cq,nom."""
+        if self.simulated_ps is None:
+            return math.inf
+        return self.error_ps / (self.simulated_ps - self.nominal_ps)
+
+
+@dataclass
+class HeldOutJob:
+    """The held-out gate of one fit in its own process on the steps deck's body: the two
+    sides confirmed at plus and minus the smallest fitted step, then the held-out offsets."""
+    name: str
+    stimulus: Stimulus
+    tb_s: float
+    a_ps: float
+    tau_ps: float
+    nominal_ps: float
+    side: str
+    fitted_k: list[float]
+    decision_s: float
+
+    def planned(self) -> int:
+        return 2 + HELD_OUT
+
+    def run(self, folder: Path) -> list[HeldOut]:
+        ks = held_out_steps(self.fitted_k)
+        smallest = step_offset(max(self.fitted_k))
+        latch = Latch(self.stimulus, "heldout", self.tb_s, folder, self.decision_s)
+        try:
+            early = latch.run({"side": -1.0, "d": smallest})
+            late = latch.run({"side": 1.0, "d": smallest})
+            if early.resolved != "new" or late.resolved != "old":
+                raise SimulationError(
+                    f"{latch.session.name}: at the balance point -+ {smallest:.3g} s Q ends "
+                    f"{early.resolved or 'between rails'} and {late.resolved or 'between rails'}, "
+                    "not new and old: the balance point does not carry over")
+            found = []
+            sign = -1.0 if self.side == "new" else 1.0
+            for k in ks:
+                d = step_offset(k)
+                step = latch.run({"side": sign, "d": d})
+                simulated = step.last_ps if step.valid(self.side) else None
+                found.append(HeldOut(d, self.a_ps - self.tau_ps * math.log(d), simulated,
+                                     self.nominal_ps))
+        finally:
+            latch.close()
+        return found
+
+
+# A corner's run
+
+
+def stimulus_for(at, cell: str, edge: str, netlists: Path | None = None) -> Stimulus:
+    """The cell driven as its CK-to-Q tables drive it: side pins at their functional
+    levels, asynchronous pins inactive, every output loaded alike."""
+    from . import characterise, nldm
+    from . import stimulus as functions
+    from .extract import kit_port_order
+
+    structure = at.structure(cell)
+    flop = functions.FlipFlop.from_structure(structure)
+    th = nldm.Thresholds.from_header(at.header)
+    outputs = [pin.name for pin in structure.pins.values() if pin.direction == "output"]
+    if "Q" not in outputs:
+        raise SimulationError(f"{cell} has no output Q")
+    full = SLEW_PS * 1e-12 * th.slew_derate / (th.slew_hi - th.slew_lo)
+    return Stimulus(cell, edge, tuple(kit_port_order(cell)), flop.clock, "D", "Q",
+                    functions.clocked_levels(flop, "D"),
+                    tuple(o for o in outputs if o != "Q"), at.corner,
+                    at.corner.model_header(), characterise.netlist_path(cell, netlists),
+                    th.delay, full)
+
+
+def window_ps(library: Path, cell: str, edge: str, slew_ps: float = SLEW_PS) -> float:
+    """T_w: the setup plus the hold of D for this data edge at the fit's transitions,
+    interpolated in the written Liberty's tables."""
+    from . import CELLS, liberty
+    from .table import Table
+
+    cells = {m.name: m for m in liberty.read_measured(library, _corner_of(library), CELLS)}
+    if cell not in cells:
+        raise SimulationError(f"{library} holds no {cell}")
+    found = {}
+    for arc in cells[cell].arcs:
+        if arc.pin == "D" and arc.timing_type in ("setup_rising", "hold_rising"):
+            for table in arc.tables:
+                if table.name == f"{edge}_constraint":
+                    found[arc.timing_type] = Table(table.index_1, table.values, table.index_2)
+    missing = [kind for kind in ("setup_rising", "hold_rising") if kind not in found]
+    if missing:
+        raise SimulationError(f"{library}: {cell} has no D {' or '.join(missing)} "
+                              f"{edge}_constraint table to give T_w")
+    x = slew_ps / 1000
+    return 1000 * (found["setup_rising"].at(x, x) + found["hold_rising"].at(x, x))
+
+
+def _corner_of(library: Path) -> str:
+    name = Path(library).stem
+    prefix = "wotau_sky130_fd_sc_hd__"
+    if not name.startswith(prefix):
+        raise SimulationError(f"{library} is not named as a WOTAU Liberty")
+    return name[len(prefix):]
+
+
+def result_row(cell: str, edge: str, outcome: EdgeOutcome | None, fitted: Fit | None,
+               t0: float | None, t_w: float | None, reason: str, tb_s, nominal_ps,
+               decision_s, transients, processes):
+    """One row of metastability.csv."""
+    from .results import EdgeResult
+
+    if fitted is None:
+        return EdgeResult(cell, edge, "missed", reason or "no fit", tb_s, None, None, None,
+                          nominal_ps, None, None, None, None, None, decision_s, SLEW_PS,
+                          LOAD_FF, None, None, None, transients, processes)
+    return EdgeResult(cell, edge, "fitted", "", tb_s, fitted.tau_ps, t0, fitted.a_ps,
+                      nominal_ps, fitted.side, fitted.fit_from_s, fitted.fit_to_s,
+                      len(fitted.points), fitted.rms_ps, decision_s, SLEW_PS, LOAD_FF, t_w,
+                      t0 / t_w, t0 * math.exp(-0.1 * nominal_ps / fitted.tau_ps),
+                      transients, processes)
+
+
+def step_points(cell: str, edge: str, steps: list[Step], fitted: Fit | None):
+    """Every step of one fit as rows of metastability_points.csv."""
+    from .results import StepPoint
+
+    kept = {(p.side, p.k) for p in fitted.points} if fitted else set()
+    return [StepPoint(cell, edge, s.side, int(s.k), s.d_s,
+                      s.last_ps if s.valid(s.side) else None,
+                      s.crossings, s.first_ps, s.last_ps, s.crossed, (s.side, s.k) in kept)
+            for s in steps]
+
+
+def steps_from_points(points) -> list[Step]:
+    """The steps of one fit read back from metastability_points.csv."""
+    steps = []
+    for p in points:
+        if p.crossed and p.last_ps is None:
+            raise FitError(f"{p.cell} {p.edge} step {p.side} {p.k}: crossed but no last crossing")
+        # A step that crossed and ended on the side it was run on has a CK-to-Q
+        resolved = p.side if p.tcq_ps is not None else None
+        steps.append(Step(p.side, p.k, p.d_s, p.crossings, p.first_ps, p.last_ps, math.nan,
+                          resolved))
+    return steps
+
+
+# Commands
+
+
+def _library_path(corner_name: str) -> Path:
+    from . import ROOT, liberty
+    return ROOT / "lib" / f"{liberty.library_name(corner_name)}.lib"
+
+
+def refit_outcome(row, points) -> tuple:
+    """Side rule, fit and T0 again from one edge's committed points, with no ngspice.
+    Returns (Fit or None, T0 or None, reason)."""
+    steps = steps_from_points(points)
+    try:
+        side = growing_side(steps)
+        fitted = fit(steps, side)
+    except FitError as error:
+        return None, None, str(error)
+    if row.decision_s < decision_needed_s(fitted):
+        return None, None, (f"the decision time {row.decision_s * 1e9:g} ns is before "
+                            f"t_cq(1 ps) + {DECISION_TAUS:.1f} tau = "
+                            f"{decision_needed_s(fitted) * 1e9:.3f} ns")
+    try:
+        return fitted, t0_ps(fitted.a_ps, fitted.tau_ps, row.tcq_nom_ps), ""
+    except FitError as error:
+        return None, None, str(error)
+
+
+def plot(path: Path, cell: str, corner_name: str, edge: str, steps: list[Step],
+         fitted: Fit | None, held: list[HeldOut] = ()) -> Path:
+    """CK-to-Q against the offset: every step that resolved, the fitted region, the fitted
+    line and the held-out points."""
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    figure, axes = plt.subplots(figsize=(6.4, 4.2))
+    for side, marker in (("new", "o"), ("old", "s")):
+        shown = [s for s in steps if s.side == side and s.valid(side)]
+        if shown:
+            axes.semilogx([s.d_s for s in shown], [s.last_ps for s in shown], marker,
+                          mfc="none", color="0.45", label=f"{side}-value side")
+    if fitted is not None:
+        xs = [p.d_s for p in fitted.points]
+        axes.semilogx(xs, [p.last_ps for p in fitted.points], "o", color="C0",
+                      label=f"fitted ({len(xs)} points)")
+        line = [fitted.fit_from_s * 10 ** (-i / 20) for i in
+                range(int(20 * math.log10(fitted.fit_from_s / fitted.fit_to_s)) + 1)]
+        axes.semilogx(line, [fitted.predict_ps(d) for d in line], "-", color="C0",
+                      label=f"tau {fitted.tau_ps:.2f} ps, RMS {fitted.rms_ps:.2f} ps")
+    if held:
+        axes.semilogx([h.d_s for h in held if h.simulated_ps is not None],
+                      [h.simulated_ps for h in held if h.simulated_ps is not None], "x",
+                      color="C3", label="held out")
+    axes.set_xlabel("offset from the balance point d (s)")
+    axes.set_ylabel("CK-to-Q, clock 50% to Q's last 50% (ps)")
+    axes.set_title(f"{cell.removeprefix('sky130_fd_sc_hd__')} at {corner_name}, D {edge}")
+    axes.grid(True, which="both", alpha=0.3)
+    axes.legend(fontsize=8)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    figure.tight_layout()
+    figure.savefig(path, dpi=110)
+    plt.close(figure)
+    return path
+
+
+@dataclass
+class CornerRun:
+    corner: str
+    rows: list
+    held: dict
+    plots: list
+    library: Path | None
+
+
+def _merge(existing: list, fresh: list, cells: set[str]) -> list:
+    """Rows of the cells run now replace theirs; the other cells' rows stay."""
+    return [row for row in existing if row.cell not in cells] + fresh
+
+
+def _write_files(corner_name: str, rows: list, points: list, command: str) -> None:
+    from . import characterise, head_commit
+    from . import results as files
+
+    line = files.first_line(command, head_commit())
+    files.write(files.results_path(corner_name, characterise.RESULTS), rows, line)
+    files.write_points(files.points_path(corner_name, characterise.RESULTS), points, line)
+
+
+def measure(corner_name: str, cells, jobs: int | None = None, command: str = "",
+            log=print) -> CornerRun:
+    """Balance, steps, fit, T0 and held-out offsets of each cell and data edge at a corner;
+    writes results/<corner>/, the fits' plots under build/metastability/ and the corner's
+    Liberty again with the constants."""
+    from . import ROOT, characterise, liberty
+    from . import corner as corners
+    from . import results as files
+    from .ngspice import run_jobs
+
+    at = corners.setup(corner_name)
+    name = at.corner.name
+    library = _library_path(name)
+
+    # Check every input before the first simulation
+    written = {m.name for m in liberty.read_measured(library, name, cells_known())}
+    absent = [cell for cell in cells if cell not in written]
+    if absent:
+        raise SimulationError(f"{library} holds no {', '.join(absent)}: characterise them first")
+    results_file = files.results_path(name, characterise.RESULTS)
+    points_file = files.points_path(name, characterise.RESULTS)
+    old_rows = files.read(results_file) if results_file.exists() else []
+    old_points = files.read_points(points_file) if points_file.exists() else []
+    windows = {(cell, edge): window_ps(library, cell, edge) for cell in cells for edge in ("rise", "fall")}
+    edge_jobs = [EdgeJob(f"{cell}__{edge}", stimulus_for(at, cell, edge))
+                 for cell in cells for edge in ("rise", "fall")]
+
+    outcomes = run_jobs(edge_jobs, characterise.start_runs(name), jobs,
+                        label=f"metastability {name}")
+
+    # Held-out offsets of every fit, each in a process of its own
+    held_jobs, held_keys = [], []
+    for job, outcome in zip(edge_jobs, outcomes):
+        if isinstance(outcome, EdgeOutcome) and outcome.fitted is not None:
+            f = outcome.fitted
+            held_jobs.append(HeldOutJob(f"{job.name}__heldout", job.stimulus, outcome.tb_s,
+                                        f.a_ps, f.tau_ps, outcome.nominal_ps, f.side,
+                                        [p.k for p in f.points], outcome.decision_s))
+            held_keys.append((outcome.cell, outcome.edge))
+    held_found = run_jobs(held_jobs, characterise.start_runs(name), jobs,
+                          label=f"held-out {name}") if held_jobs else []
+    held = dict(zip(held_keys, held_found))
+
+    rows, points, plots = [], [], []
+    for job, outcome in zip(edge_jobs, outcomes):
+        cell, edge = job.stimulus.cell, job.stimulus.edge
+        if isinstance(outcome, SimulationError):
+            rows.append(result_row(cell, edge, None, None, None, None, str(outcome), None,
+                                   None, DECISION_S, getattr(outcome, "transients", 0), 0))
+            continue
+        f = outcome.fitted
+        rows.append(result_row(cell, edge, outcome, f, outcome.t0_ps,
+                               windows[(cell, edge)] if f else None, outcome.reason,
+                               outcome.tb_s, outcome.nominal_ps, outcome.decision_s,
+                               outcome.transients, outcome.processes))
+        points += step_points(cell, edge, outcome.steps, f)
+        found = held.get((cell, edge))
+        plots.append(plot(ROOT / "build" / "metastability" / name / f"{cell}-{edge}.png", cell,
+                          name, edge, outcome.steps, f,
+                          found if isinstance(found, list) else ()))
+
+    done = set(cells)
+    rows = _merge(old_rows, rows, done)
+    points = [p for p in old_points if p.cell not in done] + points
+    _write_files(name, rows, points, command)
+    lib_path, _ = characterise.rewrite(name, command=f"{command} (constants written again)")
+    return CornerRun(name, rows, held, plots, lib_path)
+
+
+def cells_known():
+    from . import CELLS
+    return CELLS
+
+
+def refit(corner_name: str, command: str = "") -> CornerRun:
+    """The side rule, fit and T0 of every committed edge again from its points."""
+    from . import characterise
+    from . import results as files
+
+    name = corner_name
+    results_file = files.results_path(name, characterise.RESULTS)
+    rows = files.read(results_file)
+    points = files.read_points(files.points_path(name, characterise.RESULTS))
+    library = _library_path(name)
+    fresh_rows, fresh_points = [], []
+    for row in rows:
+        own = [p for p in points if (p.cell, p.edge) == (row.cell, row.edge)]
+        if not own:
+            if row.status == "fitted":
+                raise FitError(f"{results_file}: {row.cell} {row.edge} is fitted but has no points")
+            fresh_rows.append(row)
+            continue
+        fitted, t0, reason = refit_outcome(row, own)
+        t_w = window_ps(library, row.cell, row.edge) if fitted else None
+        fresh_rows.append(result_row(row.cell, row.edge, None, fitted, t0, t_w,
+                                     reason or row.reason, row.t_b_s, row.tcq_nom_ps,
+                                     row.decision_s, row.transients, row.processes))
+        fresh_points += step_points(row.cell, row.edge, steps_from_points(own), fitted)
+    _write_files(name, fresh_rows, fresh_points, command)
+    lib_path, _ = characterise.rewrite(name, command=f"{command} (constants written again)")
+    return CornerRun(name, fresh_rows, {}, [], lib_path)
+
+
+def heldout_gate(corner_name: str, jobs: int | None = None) -> list[tuple]:
+    """The held-out gate of every edge whose constants the corner's Liberty carries.
+    Returns (cell, edge, HeldOut list or SimulationError)."""
+    from . import characterise, liberty
+    from . import corner as corners
+    from . import results as files
+    from .ngspice import run_jobs
+
+    at = corners.setup(corner_name)
+    name = at.corner.name
+    library = _library_path(name)
+    carried = {(m.name, edge): constants
+               for m in liberty.read_measured(library, name, cells_known()) if m.metastability
+               for edge, constants in m.metastability.edges.items()}
+    if not carried:
+        return []
+    rows = {(r.cell, r.edge): r for r in files.read(files.results_path(name, characterise.RESULTS))}
+    points = files.read_points(files.points_path(name, characterise.RESULTS))
+    jobs_list, keys = [], []
+    for (cell, edge), constants in sorted(carried.items()):
+        row = rows.get((cell, edge))
+        if row is None or row.status != "fitted":
+            raise FitError(f"{library} carries tau and T0 of {cell} {edge}, which "
+                           f"results/{name}/metastability.csv does not hold as fitted")
+        if not (math.isclose(row.tau_ps, constants.tau_ps, rel_tol=1e-9)
+                and math.isclose(row.t0_ps, constants.t0_ps, rel_tol=1e-9)):
+            raise FitError(f"{library}: {cell} {edge} carries tau {constants.tau_ps:g} ps and T0 "
+                           f"{constants.t0_ps:g} ps, the results file {row.tau_ps:g} and "
+                           f"{row.t0_ps:g}")
+        fitted_k = [p.k for p in points if (p.cell, p.edge) == (cell, edge) and p.fitted]
+        jobs_list.append(HeldOutJob(f"{cell}__{edge}__heldout", stimulus_for(at, cell, edge),
+                                    row.t_b_s, row.a_ps, row.tau_ps, row.tcq_nom_ps, row.side,
+                                    fitted_k, row.decision_s))
+        keys.append((cell, edge))
+    found = run_jobs(jobs_list, characterise.start_runs(name), jobs, label=f"held-out {name}")
+    return [(cell, edge, result) for (cell, edge), result in zip(keys, found)]
