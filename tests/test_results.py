@@ -55,7 +55,7 @@ def no_crossing(k=28, **changes) -> StepPoint:
 
 ROWS = [fitted(), missed(), fitted(DFRTP, "rise", t_b_s=-7.000000000000001e-13),
         fitted(DFRTP, "fall", tau_ps=71.5, side="old")]
-POINTS = [step(0), step(4), step(8, crossings=2, first_ps=120.5, last_ps=575.25),
+POINTS = [step(0), step(4), step(8, crossings=2, first_ps=120.5, last_ps=575.25, tcq_ps=575.25),
           no_crossing(28), step(4, side="old", fitted=False)]
 
 
@@ -348,7 +348,8 @@ POINT_FAULTS = [
     (3, "d_s", "-1e-15", "d_s is -1e-15; an offset is above 0"),
     (3, "d_s", "inf", "d_s is inf"),
     (3, "d_s", "1e-1x5", "d_s '1e-1x5' is not a number"),
-    (3, "tcq_ps", "", "Q crossed but tcq_ps is empty"),
+    (3, "tcq_ps", "", "a step without a CK-to-Q is marked as fitted"),
+    (3, "tcq_ps", "449.25", "tcq_ps 449.25 is not the last crossing 449.125"),
     (3, "last_ps", "", "Q crossed but last_ps is empty"),
     (3, "first_ps", "449.25", r"the first crossing \(449.25 ps\) is after the last"),
     (3, "crossed", "2", "crossed is '2', not 0 or 1"),
@@ -360,7 +361,7 @@ POINT_FAULTS = [
     (6, "crossings", "1", "crossed is 0 with 1 crossing"),
     (6, "tcq_ps", "864.5", "Q did not cross but tcq_ps is given"),
     (6, "first_ps", "864.5", "Q did not cross but first_ps is given"),
-    (6, "fitted", "1", "a step that did not cross is marked as fitted"),
+    (6, "fitted", "1", "a step without a CK-to-Q is marked as fitted"),
     (5, "k", "0", "sky130_fd_sc_hd__dfxtp_1, rise, new, 0 is given twice"),
 ]
 
@@ -596,3 +597,9 @@ def test_characterise_writes_the_constants_of_the_cells_it_writes(tmp_path, monk
     assert not [a for a in cell_group(library, DFRTP).attributes
                 if a.name.startswith("wotau_")]
     print(f"  dfxtp_1 tau rise {cell['wotau_tau_rise']} ps; dfrtp_2 kept without constants")
+
+
+def test_a_step_that_crossed_and_ended_on_the_other_side_has_no_ck_to_q(tmp_path):
+    print("Q crossed once and came back: the step is kept, with no CK-to-Q and not fitted")
+    back = step(24, tcq_ps=None, crossings=2, first_ps=900.0, last_ps=1300.0, fitted=False)
+    assert results.read_points(written_points(tmp_path, [step(4), back])) == [step(4), back]

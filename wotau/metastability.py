@@ -810,16 +810,18 @@ def measure(corner_name: str, cells, jobs: int | None = None, command: str = "",
                                outcome.transients, outcome.processes))
         points += step_points(cell, edge, outcome.steps, f)
         found = held.get((cell, edge))
-        plots.append(plot(ROOT / "build" / "metastability" / name / f"{cell}-{edge}.png", cell,
-                          name, edge, outcome.steps, f,
-                          found if isinstance(found, list) else ()))
+        plots.append((ROOT / "build" / "metastability" / name / f"{cell}-{edge}.png", cell,
+                      name, edge, outcome.steps, f, found if isinstance(found, list) else ()))
 
+    # Write the figures first, so that nothing simulated is lost to a plot
     done = set(cells)
+    fresh = rows
     rows = _merge(old_rows, rows, done)
     points = [p for p in old_points if p.cell not in done] + points
     _write_files(name, rows, points, command)
     lib_path, _ = characterise.rewrite(name, command=f"{command} (constants written again)")
-    return CornerRun(name, rows, held, plots, lib_path)
+    drawn = [plot(*args) for args in plots]
+    return CornerRun(name, fresh, held, drawn, lib_path)
 
 
 def cells_known():

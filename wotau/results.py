@@ -237,12 +237,19 @@ def check_point(point: StepPoint, where: str) -> None:
     if point.crossed != (point.crossings > 0):
         raise ResultsError(f"{where}: crossed is {int(point.crossed)} with {point.crossings} "
                            "crossing(s)")
+    # tcq_ps is left empty where Q crossed but ended on the other side, or between rails
     present = [column for column in STEP_TIMES if getattr(point, column) is not None]
-    if point.crossed and len(present) != len(STEP_TIMES):
-        missing = [column for column in STEP_TIMES if column not in present]
+    crossing_times = [column for column in STEP_TIMES if column != "tcq_ps"]
+    if point.crossed and any(getattr(point, column) is None for column in crossing_times):
+        missing = [column for column in crossing_times if getattr(point, column) is None]
         raise ResultsError(f"{where}: Q crossed but {', '.join(missing)} is empty")
     if not point.crossed and present:
         raise ResultsError(f"{where}: Q did not cross but {', '.join(present)} is given")
+    if point.tcq_ps is not None and point.tcq_ps != point.last_ps:
+        raise ResultsError(f"{where}: tcq_ps {point.tcq_ps} is not the last crossing "
+                           f"{point.last_ps}")
+    if point.fitted and point.tcq_ps is None:
+        raise ResultsError(f"{where}: a step without a CK-to-Q is marked as fitted")
     if point.crossed and point.first_ps > point.last_ps:
         raise ResultsError(f"{where}: the first crossing ({point.first_ps} ps) is after the "
                            f"last ({point.last_ps} ps)")
