@@ -35,17 +35,17 @@ report or a cost is off but no figure is wrong.
      - The balance bisection chases a precision that doubles cannot hold, over long runs.
      - medium
      - Stop at 1e-20 s (40 halvings at most) and read Q 5 ns after the edge, checked after the fit.
-     - Not built yet (issues 21 and 22); ``part:metastability``.
+     - ``tests/test_metastability.py`` (the halving within 1e-20 s and its count, the decision time needed, by hand); ``wotau/metastability.py`` runs the balance again with the decision time doubled where the fit needs it. On ``dfxtp_1`` at the three written corners every balance ended within 40 halvings at a 5 ns decision time (``results/``, ``wotau metastability`` at commit ed0d89c).
    * - R4
      - The check on unseen offsets reused the balance point in another simulator set-up.
      - high
      - The unseen offsets run in the steps deck's body in a separate process, after two side checks.
-     - Not built yet (issues 21 and 22). The held-out check is an accuracy gate built with the metastability method; it fails CI when missed, so it has no row in ``signoff/pending``.
+     - ``wotau heldout`` runs the held-out offsets in the steps deck's body in a process of its own, after the two side checks; ``.ci/run`` runs it for every fit that a written Liberty carries. At commit ed0d89c both edges of ``dfxtp_1`` at ``ss_125C_1v62`` passed, the largest error 4.37 ps against a bound of 80.74 ps.
    * - R5
      - A limit of 4 processes contradicted four separate unseen-offset runs.
      - low
      - Budgets are counted in transients: 40 balance, 29 steps in one process, 6 unseen-offset runs in one process.
-     - Not built yet (issues 21 and 22); ``part:metastability``.
+     - Counted: 77 transients an edge in two processes (2 bracket ends, 37 halvings, the nominal, 29 steps and 8 on the other side) and 6 held-out runs in a third, on ``dfxtp_1`` at every written corner (``results/<corner>/metastability.csv``).
    * - R6
      - The Python MTBF and the Tcl script counted chain length differently.
      - high
@@ -65,7 +65,7 @@ report or a cost is off but no figure is wrong.
      - A metastability step at the numerical floor killed the cell or polluted the fit.
      - high
      - Each step prints its own validity flag; the fit region ends at the first failed or irregular step; at least 8 points.
-     - Not built yet (issues 21 and 22); ``part:metastability``.
+     - ``tests/test_metastability.py`` (a failed step ends the region, and a failed measure is never read); each step's crossings are counted and a step that resolved the other way is kept in ``metastability_points.csv`` with no CK-to-Q.
    * - R10
      - One missed cell at one corner blocked CI.
      - medium
@@ -75,7 +75,7 @@ report or a cost is off but no figure is wrong.
      - The check T0 <= T_w rejected correct fits.
      - medium
      - Only 0 < T0 < infinity is hard; T_w, P0 and the window at 10% push-out are reported beside T0.
-     - Not built yet (issues 21 and 22); ``part:metastability``.
+     - ``results/<corner>/metastability.csv`` carries T_w, P0 and the window at the 10% push-out beside T0; ``tests/test_metastability.py`` checks T0 against a hand calculation and refuses a T0 that is not finite and above 0.
    * - R12
      - Chain and crossing rules broke on scan chains, Q_N and asynchronous pins.
      - high
@@ -85,7 +85,7 @@ report or a cost is off but no figure is wrong.
      - The other side of the balance point was run too sparsely to be fitted.
      - medium
      - Where the other side grows, a second job runs all 29 steps there.
-     - Not built yet (issues 21 and 22); ``part:metastability``.
+     - ``tests/test_metastability.py`` (the old side fitted where its last crossing grows, in both orders); ``EdgeJob`` then runs all 29 steps there in a second process. No cell has needed it yet: every edge of ``dfxtp_1`` grew on the new-value side.
    * - D2
      - The own constraint check stepped to the safe side of a negative hold.
      - high
@@ -95,7 +95,7 @@ report or a cost is off but no figure is wrong.
      - The side checks of the unseen offsets sat below the numerical floor.
      - medium
      - Side checks at plus and minus the smallest fitted step.
-     - Not built yet (issues 21 and 22). The held-out check is an accuracy gate built with the metastability method; it fails CI when missed, so it has no row in ``signoff/pending``.
+     - ``HeldOutJob`` runs the side checks at plus and minus the smallest fitted step, and fails the gate where Q does not resolve to opposite sides there.
    * - D4
      - Removal and the non-sequential constraints have no CK-to-Q to push out.
      - medium
@@ -115,7 +115,7 @@ report or a cost is off but no figure is wrong.
      - For one data edge, Q may follow the hovering master early, so the side that the plan fitted stops growing.
      - high
      - Both sides of the balance point are swept, Q's crossings are counted, and the side whose last crossing grows as -ln d is fitted.
-     - Not built yet (issue 21); ``review:C2``.
+     - ``tests/test_metastability.py`` (the side rule on synthetic crossings: one side flat, the other growing, in both orders). On ``dfxtp_1`` at the three written corners Q held its old value on the other side at every step above 1e-16 s, and the new-value side was fitted.
    * - C3
      - Stage budgets ignored clock arrival: an inverted capture clock halves the real budget, and skew moves it.
      - high
@@ -259,6 +259,10 @@ Faults found while building the flow
      - Where SIGINT reached ngspice but not wotau, ngspice printed ``doAnalyses: pause requested``, wotau recorded a miss, ran on and wrote a Liberty without the table.
      - high
      - Fixed: a pause, or a batch ngspice ended by SIGINT, is read as an interrupt; the command stops every worker, writes nothing and exits 130 (``tests/test_engine.py`` with a fake ngspice and with a real one, ``tests/test_session.py``).
+   * - fit rule at the typical corners
+     - At ``tt_025C_1v80`` and ``tt_125C_1v80`` the four fits of ``dfxtp_1`` miss the rule's 2 ps RMS (3.70, 2.52, 5.28 and 2.60 ps). Below about 1e-15 s the quarter-decade rises turn irregular, by up to a fifth of their median, which the rule's quarter lets into the region, and on D falling the rises grow steadily over the first two decades below 1 ps (from 31 to 37 ps at tt_025C_1v80), so a single tau does not hold from 1 ps down. At ``ss_125C_1v62``, where tau is near 120 ps, both edges fit within 1.71 ps.
+     - medium
+     - Open: the edges are left out of the Liberty and listed in ``signoff/pending`` (``tau:`` rows) with their figures. The rule was fixed before any fit and is not changed after seeing these; a probe with a 0.5 ps largest step instead of 1 ps put the D rising fit at tt_025C_1v80 within 1.87 ps, and one with 0.2 ps at 2.56 ps, so a smaller step alone does not settle it.
    * - undecided glitch read as an error
      - A first form of the shorter deck failed a glitch-bound point whose Q still hovered at mid-rail at the end of the run (``edfxtp_1``, DE hold, DE rising), although a hovering Q already lies outside the 10% bound.
      - medium

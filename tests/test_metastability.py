@@ -32,7 +32,8 @@ def _steps(tau_ps=66.0, a_ps=None, side="new", rises=None, top_k=4, last_k=28, f
 def test_t0_against_a_hand_calculation():
     print("a = -1320 ps, tau = 66 ps, t_cq,nom = 300 ps: T0 = 2 exp(-1620/66) s")
     # -1620 / 66 = -24.545454...; exp(-24.545454) = 2.18799e-11 s; twice that is 43.760 ps
-    assert M.t0_ps(-1320.0, 66.0, 300.0) == pytest.approx(43.760, rel=1e-4)
+    t0 = M.t0_ps(-1320.0, 66.0, 300.0)
+    assert t0 == pytest.approx(43.760, rel=1e-4), f"T0 {t0:.3f} ps, by hand 43.760 ps"
 
 
 def test_t0_that_is_not_finite_and_positive_fails():
@@ -46,7 +47,7 @@ def test_fit_of_a_clean_exponential_returns_its_tau_and_intercept():
     a = 400.0 + 66.0 * math.log(1e-12)
     fitted = M.fit(_steps(66.0, a, last_k=24), "new")
     print(f"  tau {fitted.tau_ps:.6f} ps, a {fitted.a_ps:.4f} ps over {len(fitted.points)} points")
-    assert fitted.tau_ps == pytest.approx(66.0, rel=1e-9)
+    assert fitted.tau_ps == pytest.approx(66.0, rel=1e-9), f"fitted tau {fitted.tau_ps:.3f} ps on a curve of 66 ps"
     assert fitted.a_ps == pytest.approx(a, rel=1e-9)
     assert [p.k for p in fitted.points] == list(range(4, 25))
     assert fitted.fit_from_s == pytest.approx(1e-12)

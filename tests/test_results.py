@@ -464,7 +464,8 @@ def test_liberty_carries_the_results_files_constants(tmp_path, monkeypatch, caps
             got = float(cell[name])
             with capsys.disabled():
                 print(f"  {row.cell} {name}: {got} ps in the Liberty, {want} in the results")
-            assert got == pytest.approx(want, rel=1e-9, abs=0), name
+            assert got == pytest.approx(want, rel=1e-9, abs=0), (
+                f"{row.cell} {name} is {got} in the Liberty and {want} ps in the results file")
         assert cell["wotau_condition"].value == ("tau and T0 in ps; CLK and D transition 50 ps; "
                                                  "Q load 2 fF")
     third = cell_group(library, DFBBP)

@@ -12,8 +12,10 @@ where the kit's own tables can judge them, and two corners that no shipped file 
 `ss_125C_1v62` (slow devices, 1.62 V, 125 C) and `tt_125C_1v80` (typical devices, 1.80 V,
 125 C). At each corner it writes the CLK-to-Q delay and transition tables of Q (and Q_N of
 `dfbbp_1`), the setup and hold tables of D, SCD, SCE and DE, and the input pin
-capacitances. The asynchronous arcs and pulse widths, the metastability constants (tau and T0) and the
-MTBF sign-off script are not built yet. `signoff/pending` lists each of them.
+capacitances. It measures the metastability constants tau and T0 of `dfxtp_1` at the three corners and
+writes those whose fit passes its rule into the Liberty (Metastability constants, below).
+The asynchronous arcs and pulse widths, the constants of the other five cells and the MTBF
+sign-off script are not built yet. `signoff/pending` lists each of them.
 
 ## Set-up on a fresh machine
 
@@ -51,6 +53,8 @@ characterise all six cells. With `--jobs 6` on an 8-core machine the whole of
 | `wotau liberty --corner C [--lib FILE] [--out DIR]` | writes the corner's Liberty again from the figures of a written one, with no ngspice |
 | `wotau check-constraints --corner C [--lib FILE] [--jobs N]` | runs each written setup and hold table again in ngspice at one grid point |
 | `wotau compare --corner C [--reference CSV] [--signoff-report JSON] [--out DIR]` | writes the flow-check report (`reports/flow-check/`) from the kit comparison of the last `signoff run` |
+| `wotau metastability --corner C [--cells NAME ...] [--jobs N] [--refit]` | measures tau and T0 of each cell and data edge into `results/C/` and writes them into the corner's Liberty; `--refit` fits the committed points again with no ngspice |
+| `wotau heldout --corner C [--jobs N]` | runs the held-out offsets of every fit that the corner's Liberty carries |
 | `signoff run signoff/wotau.toml` | signs off the written Liberty (`liberty`, `logic`, `arcs`, `reference`, `rebuilt`) |
 
 `python3 -m wotau` is the same command as `wotau`. Use it where the copy of the package
@@ -133,6 +137,55 @@ point whose output has not settled within 2% of VDD before a measured edge fails
 user guide's section New corners gives the rules. There are no kit tables to compare
 with at these corners, so signoff's `reference` notes them as not compared, and
 `liberty`, `logic` and `arcs` judge them against fresh ngspice runs.
+
+## Metastability constants
+
+`wotau metastability --corner C --cells CELL` measures tau and T0 of each data edge of a cell
+at a written corner, and writes them into that corner's Liberty as cell attributes in ps:
+
+    define (wotau_tau_rise, cell, float);
+    define (wotau_t0_rise, cell, float);
+    define (wotau_tau_fall, cell, float);
+    define (wotau_t0_fall, cell, float);
+    define (wotau_condition, cell, string);
+
+`rise` is D rising. `wotau_condition` states the unit, the clock and data transition (50 ps)
+and the Q load (2 fF) of the fit. OpenSTA and Yosys read the attributes without a warning,
+and OpenSTA does not keep them.
+
+For each data edge the command halves the data offset between Q taking the new value and
+keeping the old one to under 1e-20 s (at most 40 halvings, one process), reading Q 5 ns after
+the clock edge. The offset reaches the circuit as its whole double. It then steps the data
+away from that balance point by d = 10 ps x 10^(-k/4), k = 0 to 28, on the side where Q takes
+the new value and at every fourth k on the other side, in one process whose deck carries the
+balance point in 17 digits. The side fitted is the one whose last crossing of Q grows as
+-ln d. The fit is t_cq = a - tau ln d over the steps from 1 ps down, ending before the first
+step that failed or whose rise over the step above differs by more than a quarter from the
+median rise above it. It needs at least 8 points and at most 2 ps RMS. T0 is 2 exp((a -
+t_cq,nom) / tau), with t_cq,nom the CK-to-Q of data 1 ns before the balance point. Four
+held-out offsets, half-way between fitted steps in the log, then run in a third process on
+the steps deck's body, after two runs at plus and minus the smallest fitted step confirm
+that Q resolves to opposite sides there. Each must lie within 5% or 2 ps of the fit.
+
+The figures go to `results/<corner>/metastability.csv` (t_b, tau, T0, a, t_cq,nom, the fitted
+range and side, points, RMS, T_w, P0 and the model's window at the 10% push-out) and every
+step to `metastability_points.csv`. `wotau metastability --corner C --refit` runs the side
+rule, the fit and T0 again from those points with no ngspice. One plot a fit goes to
+`build/metastability/<corner>/`. An edge whose balance, steps or fit fails is left out of the
+Liberty, named on standard output, and listed in `signoff/pending`.
+`wotau heldout --corner C` runs the held-out offsets of every fit that the corner's Liberty
+carries, and `.ci/run` runs it at every written corner. A miss fails CI.
+
+At commit ed0d89c (`reports/metastability/summary.md`):
+
+| corner | D rising | D falling |
+|---|---|---|
+| `tt_025C_1v80` | left out: RMS 3.70 ps over 18 points (tau 70.68 ps) | left out: RMS 2.52 ps over 14 points (tau 61.85 ps) |
+| `ss_125C_1v62` | tau 122.95 ps, T0 26.73 ps, 13 points, RMS 1.71 ps | tau 117.68 ps, T0 59.65 ps, 13 points, RMS 1.54 ps |
+| `tt_125C_1v80` | left out: RMS 5.28 ps over 15 points (tau 47.84 ps) | left out: RMS 2.60 ps over 16 points (tau 40.98 ps) |
+
+Every held-out offset at `ss_125C_1v62` lay within 4.37 ps of the fit. Each edge took 77
+transients and the held-out offsets 6. Only `dfxtp_1` is measured so far.
 
 ## Extraction
 
@@ -320,7 +373,10 @@ wotau characterise --corner tt_025C_1v80 --jobs 6 --out build/full4` wrote at co
 that the extraction rule gives (*Extraction*, section Resistors). `signoff run
 signoff/wotau.toml -j 6` (every check, no `--only`) at commit 68632d0 judged it and ended
 `SIGNOFF PASS wotau: 7 passed; not applicable: spec, goals`, and `reports/flow-check/`
-holds `python3 -m wotau compare --corner tt_025C_1v80` on that run. The D setup of
+holds `python3 -m wotau compare --corner tt_025C_1v80` on that run: `summary.md`, and for
+each arc class a CSV of the signed errors and a PNG histogram of them (`delay_rise.png`,
+`delay_fall.png`, `transition_rise.png`, `transition_fall.png`, `setup_rise.png`,
+`setup_fall.png`, `hold_rise.png` and `hold_fall.png`). The D setup of
 `edfxtp_1` was missing from that file, because its search found no bracket within 12
 evaluations at one point. It was written at commit ba4bbb5 with the search of that
 commit, with every other setup and hold table of `edfxtp_1` (`reports/constraint-search/`),
@@ -527,12 +583,13 @@ passed. Each fault was caught on a value:
 
 | folder | holds |
 |---|---|
-| `wotau/` | the package: `kit.py`, `corner.py`, `extract.py`, `ngspice.py`, `nldm.py`, `stimulus.py`, `constraint.py`, `capacitance.py`, `liberty.py`, `characterise.py`, `table.py`, `compare.py`, `cli.py` |
+| `wotau/` | the package: `kit.py`, `corner.py`, `extract.py`, `ngspice.py`, `nldm.py`, `stimulus.py`, `constraint.py`, `capacitance.py`, `metastability.py`, `results.py`, `liberty.py`, `characterise.py`, `table.py`, `compare.py`, `pending.py`, `cli.py` |
+| `results/` | the metastability figures and steps of each corner |
 | `decks/` | ngspice deck templates and Magic's extraction script |
 | `netlists/` | the extracted RC netlists, one a cell |
 | `lib/` | the written Liberty, and in `lib/rebuilt/` the committed sample that CI compares with its rebuild in `build/rebuilt/` |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `doc/` | the user guide, the extraction guide, the setup and hold definition and the review table |
 | `reports/` | short reports of studies and the flow check, each with the command and commit that made it |
-| `scripts/` | the index study, the constraint definition study, the CK-to-Q scan, the constraint point study (`constraint_point.py`, which searches points again with a deck time changed), the setup and hold comparison of two Liberty files (`constraint_diff.py`), and the extraction reports (`extraction_report.py`, `extraction_variants.py`, `latch_probe.py`) |
+| `scripts/` | the index study, the constraint definition study, the CK-to-Q scan, the constraint point study (`constraint_point.py`, which searches points again with a deck time changed), the setup and hold comparison of two Liberty files (`constraint_diff.py`), a copy of the kit's Liberty without the six flip-flops (`kit_without_flops.py`), and the extraction reports (`extraction_report.py`, `extraction_variants.py`, `latch_probe.py`) |
 | `tests/` | tests; `tests/cases/` holds inputs written here, `tests/faults/` the planted faults |
