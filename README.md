@@ -518,30 +518,29 @@ lib/wotau_sky130_fd_sc_hd__tt_025C_1v80.lib` at commit 12981d1 found a median mo
 `signoff/wotau.toml` names the three corners, the six cells, the extracted netlists (`netlists/`, so
 the netlist that is characterised is the one that is judged), the rebuilt sample and the
 faults. `signoff/wotau.limits.toml` is the locked specification and must stay equal to
-its source. `.ci/run` installs the Python packages, checks the tools, runs the tests,
-rebuilds the `dfxtp_1` sample into `build/rebuilt/`, runs signoff, prints
-`signoff/pending`, and fails unless the verdict is `SIGNOFF PASS` or `SIGNOFF OPEN`, or if
-a pending row names an accuracy gate. `build/rebuilt/` is what CI rebuilds from ngspice,
-and `lib/rebuilt/` is the committed sample that signoff's `rebuilt` check compares it
-with.
+its source. `.ci/run` installs `git` and `patch` with apt-get where they are missing, checks
+the tools and prints the versions of ngspice, Magic, OpenSTA and Yosys, installs the Python
+packages, runs the README's main job (which rebuilds the `dfxtp_1` sample into
+`build/rebuilt/`) and then its test command, runs the held-out gate at every written corner,
+runs signoff, and prints `signoff/pending` and signoff's verdict whatever signoff ended with.
+It fails if the verdict is not `SIGNOFF PASS` or `SIGNOFF OPEN`, if a fit misses the held-out
+gate, or if `python3 -m wotau.pending` finds a pending row that names an accuracy gate (the kit
+median, the held-out offsets, or the replay's comparison with STA). `build/rebuilt/` is what
+CI rebuilds from ngspice, and `lib/rebuilt/` is the committed sample that signoff's `rebuilt`
+check compares it with.
 
-On a clean clone of commit 2d6f65e, with a copy of the shared folder beside it, an empty
-`HOME` and `taskset -c 0,1` (two cores), `.ci/run` passed in 1597 s (27 minutes), within
-the 45 minutes that *WOTAU: the plan* (section 15) allows on two cores. The tests took
-716 s (441 passed, and one listed miss that does not fail CI), the rebuilt sample 396
-CPU-s, signoff's `logic` 68 s, `arcs` 99 s and the faults 564 s, and signoff ended
-`SIGNOFF PASS wotau: 7 passed; not applicable: spec, goals`, with every fault caught on
-the values in the table below. The tests take twice as long as at commit 723d749 (330
-s), mostly because the own check of the written setup and hold tables now runs at all
-three corners; at `ss_125C_1v62` alone it took 524 CPU-s with 3 workers
-(`wotau check-constraints --corner ss_125C_1v62 --jobs 3` at commit 4202740, 34 tables,
-every one passed), against 227 CPU-s at `tt_125C_1v80`.
-
-The listed miss is `test_first_point_on_a_steep_cliff` in `tests/test_constraint.py`: the
-first point of a table, searched from its wide first bracket on a push-out curve as steep
-as that of the D setup of `edfxtp_1`, runs out of its 12 evaluations. It is marked as an
-expected failure and fails CI if it ever passes, and `signoff/pending` lists the table
-it stands for.
+On a clean clone of commit b2601bb, with a copy of the shared folder beside it, an empty
+`HOME` and `taskset -c 0,1` (two cores), `.ci/run` passed in 1825 s (30 minutes), within the
+55 minutes that *WOTAU: the plan* (section 15) allows on two cores. The main job took 478.1
+CPU-s and 4 minutes 12 seconds, the tests 844 s (763 passed), the held-out gate ran the two
+fits at `ss_125C_1v62`, and signoff's `logic` took 71 s, `arcs` 104 s and the faults 590 s.
+signoff ended `SIGNOFF PASS wotau: 7 passed; not applicable: spec, goals`, with every fault
+caught on the values in the table below, and recorded the constraints median at
+`tt_025C_1v80` as 13.265%. The own check of the written setup and hold tables is the
+longest test: `wotau check-constraints --corner C --jobs 2` at commit cebcf1c took 191 CPU-s
+at `tt_025C_1v80`, 552 at `ss_125C_1v62` and 196 at `tt_125C_1v80` (every table passed).
+At commit 723d749 the tests of the same clean-clone `.ci/run` under `taskset -c 0,1` took
+330 s, before the own check ran at the two new corners.
 
 The faults under `tests/faults/` are deliberate test bugs, each planted by signoff in a
 copy of the project, whose build remakes only what the patch touches. Four must make
@@ -555,19 +554,20 @@ of its last bracket moves each value by at most 0.1 ps, under any check of the w
 tables, so `tests/test_constraint.py` must catch it. A data ramp that starts at the data
 time instead of crossing 50% there moves every setup and hold by half a ramp while the
 cell still works, and the product's own check runs the same deck, so
-`tests/test_scd_setup.py` must catch it against its second simulation. The seventh is in
+`tests/test_scd_setup.py` must catch it against its second simulation. Three more are in
+the metastability constants and must make an own test fail: the tau fit taking log10 of the
+offset in place of its natural logarithm (`tests/test_metastability.py`, the fitted tau of a
+known curve), T0 without its factor 2 (the same file, T0 against a hand calculation), and
+the writer putting T0 in ns where the condition says ps (`tests/test_results.py`, T0 read back
+from the Liberty against the results file). The tenth is in
 the header of a new corner: it keeps the temperature of the shipped corner that the
 header is read from (100 C for `tt_125C_1v80`), is built by `wotau liberty --corner
 tt_125C_1v80` with no ngspice, and must make signoff's `liberty` item
 `tt_125C_1v80/conditions` fail.
 
-`signoff run signoff/wotau.toml -j 4` (no `--only`) took 7 minutes 53 seconds on 4 of 8
-cores at commit 4202740, whose Liberty files, netlists, configuration and faults are
-those of this commit, and ended `SIGNOFF PASS wotau: 7 passed; not applicable: spec,
-goals`: lock, rebuilt, liberty (66 items, 22 a corner), reference (the two new corners
-noted as not compared, since the kit ships no cell there), logic (21), arcs (326: 108 at
-`tt_025C_1v80`, 108 at `ss_125C_1v62` and 110 at `tt_125C_1v80`) and faults (7 of 7)
-passed. Each fault was caught on a value:
+In the CI run above, signoff's lock, rebuilt, liberty (66 items, 22 a corner), reference
+(the two new corners noted as not compared, since the kit ships no cell there), logic (21),
+arcs (330) and faults (10 of 10) passed. Each fault was caught on a value:
 
 | fault | build | caught by |
 |---|---|---|
@@ -576,8 +576,11 @@ passed. Each fault was caught on a value:
 | `setup_hold_swapped` | `wotau liberty` | `arcs`: `dfxtp_1` setup CLK-D fall, table -237.8 ps, the cell still fails at -225.9 ps |
 | `qn_under_q` | `wotau liberty` | `arcs`: `dfbbp_1` CLK-Q fall delay, table 1006 ps, ngspice 929.8 ps (+8.2%, 46.5 ps allowed) |
 | `constraint_unsafe_end` | none | `tests/test_constraint.py`: the written value misses the push-out |
-| `data_ramp_from_data_time` | none | `tests/test_scd_setup.py`: the product wrote 177.85 ps, and the second simulation found no crossing of the 10% push-out near it |
+| `data_ramp_from_data_time` | none | `tests/test_scd_setup.py`: SCD setup disagrees with the second simulation |
 | `new_corner_header_temperature` | `wotau liberty --corner tt_125C_1v80` | `liberty`: `tt_125C_1v80/conditions`, the file states temperature 100 and the corner has 125 |
+| `tau_log10` | none | `tests/test_metastability.py` printed "on a curve of 66 ps" (the fitted tau against the curve's) |
+| `t0_factor_2` | none | `tests/test_metastability.py` printed "by hand 43.760 ps" (T0 against the hand calculation) |
+| `t0_unit` | none | `tests/test_results.py` printed "in the results file" (T0 in the Liberty against the results file) |
 
 ## Layout
 
