@@ -247,6 +247,39 @@ same way. A timing group of the Liberty without a ``timing_type``, or with one t
 Liberty format does not define, fails the check. Groups of the other defined types are
 passed over.
 
+Metastability constants
+-----------------------
+
+To measure tau and T0 of a cell at a written corner and write them into that corner's
+Liberty, run:
+
+.. code-block:: sh
+
+   wotau metastability --corner ss_125C_1v62 --cells dfxtp_1
+
+Each data edge takes three ngspice processes. The first halves the data offset between Q
+taking the new value and keeping the old one to under 1e-20 s, reading Q 5 ns after the
+clock edge. The second steps the data away from that balance point by a quarter of a decade
+at a time, from 10 ps to 1e-18 s, on both sides. The side whose last crossing of Q grows as
+-ln d is fitted as t_cq = a - tau ln d from 1 ps down, to the first step that failed or
+whose rise over the step above differs by more than a quarter from the median rise above
+it. A fit needs at least 8 points and at most 2 ps RMS. T0 is 2 exp((a - t_cq,nom) / tau).
+The third process runs four held-out offsets, half-way between fitted steps, which must lie
+within 5% or 2 ps of the fit.
+
+The figures go to ``results/<corner>/metastability.csv`` and every step to
+``metastability_points.csv``. The Liberty of the corner is written again with the
+attributes ``wotau_tau_rise``, ``wotau_t0_rise``, ``wotau_tau_fall`` and ``wotau_t0_fall``
+in ps and the string ``wotau_condition``, each declared with ``define``. An edge whose fit
+fails is left out and named, and the command exits 1. ``--refit`` runs the side rule, the
+fit and T0 again from the committed points with no ngspice, and ``wotau heldout --corner
+C`` runs the held-out offsets of every fit that the corner's Liberty carries.
+
+Clock and data transitions are 50 ps and each output is loaded by 2 fF, as the condition
+string says. Only ``dfxtp_1`` is measured so far. Its two edges fit at ``ss_125C_1v62``
+(tau 122.95 and 117.68 ps), and its four edges at the two typical corners miss the RMS
+bound (``reports/metastability/summary.md``).
+
 Comparing with the kit
 ----------------------
 

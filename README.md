@@ -370,17 +370,17 @@ grid points, so the project has no test of its own for those.
 
 All figures below are of `lib/wotau_sky130_fd_sc_hd__tt_025C_1v80.lib`, which `python3 -m
 wotau characterise --corner tt_025C_1v80 --jobs 6 --out build/full4` wrote at commit da11421 on the netlists
-that the extraction rule gives (*Extraction*, section Resistors). `signoff run
-signoff/wotau.toml -j 6` (every check, no `--only`) at commit 68632d0 judged it and ended
-`SIGNOFF PASS wotau: 7 passed; not applicable: spec, goals`, and `reports/flow-check/`
-holds `python3 -m wotau compare --corner tt_025C_1v80` on that run: `summary.md`, and for
+that the extraction rule gives (*Extraction*, section Resistors), with the setup and hold
+tables of `edfxtp_1` written again at commit ba4bbb5 (`reports/constraint-search/`). The
+signoff run of the clean-clone CI at commit b2601bb (Sign-off and CI, below) judged it and
+ended `SIGNOFF PASS wotau: 7 passed; not applicable: spec, goals`, and `reports/flow-check/`
+holds `python3 -m wotau compare --corner tt_025C_1v80` on that run, at commit 4e52a22, whose
+Liberty is the same file: `summary.md`, and for
 each arc class a CSV of the signed errors and a PNG histogram of them (`delay_rise.png`,
 `delay_fall.png`, `transition_rise.png`, `transition_fall.png`, `setup_rise.png`,
-`setup_fall.png`, `hold_rise.png` and `hold_fall.png`). The D setup of
-`edfxtp_1` was missing from that file, because its search found no bracket within 12
-evaluations at one point. It was written at commit ba4bbb5 with the search of that
-commit, with every other setup and hold table of `edfxtp_1` (`reports/constraint-search/`),
-and the figures below are of the file before that.
+`setup_fall.png`, `hold_rise.png` and `hold_fall.png`). The D setup of `edfxtp_1` had been
+missing from the file until commit ba4bbb5, because its search found no bracket within 12
+evaluations at one point.
 
 Kit median error of delays and slews against the kit's tables (signoff's `reference`,
 bound 10%), before and after the netlists were extracted again. Before is `signoff run
@@ -395,14 +395,16 @@ its whole command in its first line.
 | `dfrtp_2` | 9.73% | 7.90% | 20.92% | 14.58% |
 | `dfbbp_1` | 8.32% | 6.88% | 18.82% | 15.19% |
 | `sdfxtp_2` | 11.06% | 4.87% | 13.99% | 12.23% |
-| `edfxtp_1` | 6.99% | 8.87% | 16.71% | 14.57% |
-| six cells, pooled | 9.08% (1372 entries) | 6.03% (1372 entries) | 17.23% (324) | 13.01% (306) |
+| `edfxtp_1` | 6.99% | 8.87% | 16.71% | 17.69% |
+| six cells, pooled | 9.08% (1372 entries) | 6.03% (1372 entries) | 17.23% (324) | 13.27% (324) |
 
 The pooled delays and slews are signoff's gated figure. The setup and hold median is
 signoff's `kit_median_error_tt_025C_1v80_constraints_pct`, which has no bound; over the
-five cells other than `dfxtp_1`, on which the definition was chosen, it is 13.20% (17.02%
+five cells other than `dfxtp_1`, on which the definition was chosen, it is 13.70% (17.02%
 before). The median of CK-to-Q delay, transition, setup and hold pooled, the four classes
-that the specification names, is 7.02% over 1678 entries (10.33% over 1696 before). Only
+that the specification names, is 7.05% over 1696 entries (10.33% over 1696 before). The D
+setup of `edfxtp_1`, now written, moved the setup and hold medians from the 13.01%
+over 306 entries and 14.57% for `edfxtp_1` of the file at commit 68632d0. Only
 the first is a gate, because the kit's setup tables lie near the pass/fail edge, and
 matching them would mean writing setups inside the metastable window (*Setup and hold
 definition*, section The definition study).
