@@ -3,11 +3,11 @@
 from __future__ import annotations
 
 import math
-import re
 from dataclasses import dataclass, field, replace
 from pathlib import Path
 from statistics import median
 
+from .constraint import _figure
 from .ngspice import Session, SimulationError, render
 
 #: Condition of every fit: clock and data transition (20-80%) and the load on each output
@@ -306,20 +306,6 @@ class Latch:
         return None
 
 
-def _figure(lines: list[str], name: str) -> float | None:
-    """A measure's figure, None where it failed; printed twice or garbled fails."""
-    pattern = re.compile(rf"^\s*{re.escape(name)}\s*=\s*(\S*)")
-    found = [m[1] for m in map(pattern.match, lines) if m]
-    if len(found) > 1:
-        raise SimulationError(f"figure {name} printed {len(found)} times")
-    if not found:
-        return None
-    try:
-        return float(found[0])
-    except ValueError:
-        raise SimulationError(f"figure {name} = {found[0]!r} is not a number") from None
-
-
 # Balance
 
 
@@ -593,39 +579,33 @@ def stimulus_for(at, cell: str, edge: str, netlists: Path | None = None) -> Stim
                     th.delay, full)
 
 
-def window_ps(library: Path, cell: str, edge: str, slew_ps: float = SLEW_PS) -> float:
+def window_ps(measured, edge: str, slew_ps: float = SLEW_PS) -> float:
     """T_w: the setup plus the hold of D for this data edge at the fit's transitions,
-    interpolated in the written Liberty's tables."""
-    from . import CELLS, liberty
+    interpolated in the written Liberty's tables of one cell."""
     from .table import Table
 
-    cells = {m.name: m for m in liberty.read_measured(library, _corner_of(library), CELLS)}
-    if cell not in cells:
-        raise SimulationError(f"{library} holds no {cell}")
     found = {}
-    for arc in cells[cell].arcs:
+    for arc in measured.arcs:
         if arc.pin == "D" and arc.timing_type in ("setup_rising", "hold_rising"):
             for table in arc.tables:
                 if table.name == f"{edge}_constraint":
                     found[arc.timing_type] = Table(table.index_1, table.values, table.index_2)
     missing = [kind for kind in ("setup_rising", "hold_rising") if kind not in found]
     if missing:
-        raise SimulationError(f"{library}: {cell} has no D {' or '.join(missing)} "
+        raise SimulationError(f"{measured.name} has no D {' or '.join(missing)} "
                               f"{edge}_constraint table to give T_w")
     x = slew_ps / 1000
     return 1000 * (found["setup_rising"].at(x, x) + found["hold_rising"].at(x, x))
 
 
-def _corner_of(library: Path) -> str:
-    name = Path(library).stem
-    prefix = "wotau_sky130_fd_sc_hd__"
-    if not name.startswith(prefix):
-        raise SimulationError(f"{library} is not named as a WOTAU Liberty")
-    return name[len(prefix):]
+def _written_cells(corner_name: str) -> dict:
+    """The cells of the corner's Liberty in lib/, each as read once."""
+    from . import CELLS, liberty
+    library = _library_path(corner_name)
+    return {m.name: m for m in liberty.read_measured(library, corner_name, CELLS)}
 
 
-def result_row(cell: str, edge: str, outcome: EdgeOutcome | None, fitted: Fit | None,
-               t0: float | None, t_w: float | None, reason: str, tb_s, nominal_ps,
+def result_row(cell: str, edge: str, fitted: Fit | None, t0: float | None, t_w: float | None, reason: str, tb_s, nominal_ps,
                decision_s, transients, processes):
     """One row of metastability.csv."""
     from .results import EdgeResult
@@ -717,7 +697,7 @@ def plot(path: Path, cell: str, corner_name: str, edge: str, steps: list[Step],
     if held:
         axes.semilogx([h.d_s for h in held if h.simulated_ps is not None],
                       [h.simulated_ps for h in held if h.simulated_ps is not None], "x",
-                      color="C3", label="held out")
+                      color="C3", label="held-out offsets")
     axes.set_xlabel("offset from the balance point d (s)")
     axes.set_ylabel("CK-to-Q, clock 50% to Q's last 50% (ps)")
     axes.set_title(f"{cell.removeprefix('sky130_fd_sc_hd__')} at {corner_name}, D {edge}")
@@ -758,7 +738,7 @@ def measure(corner_name: str, cells, jobs: int | None = None, command: str = "",
     """Balance, steps, fit, T0 and held-out offsets of each cell and data edge at a corner;
     writes results/<corner>/, the fits' plots under build/metastability/ and the corner's
     Liberty again with the constants."""
-    from . import ROOT, characterise, liberty
+    from . import ROOT, characterise
     from . import corner as corners
     from . import results as files
     from .ngspice import run_jobs
@@ -768,7 +748,7 @@ def measure(corner_name: str, cells, jobs: int | None = None, command: str = "",
     library = _library_path(name)
 
     # Check every input before the first simulation
-    written = {m.name for m in liberty.read_measured(library, name, cells_known())}
+    written = _written_cells(name)
     absent = [cell for cell in cells if cell not in written]
     if absent:
         raise SimulationError(f"{library} holds no {', '.join(absent)}: characterise them first")
@@ -776,7 +756,8 @@ def measure(corner_name: str, cells, jobs: int | None = None, command: str = "",
     points_file = files.points_path(name, characterise.RESULTS)
     old_rows = files.read(results_file) if results_file.exists() else []
     old_points = files.read_points(points_file) if points_file.exists() else []
-    windows = {(cell, edge): window_ps(library, cell, edge) for cell in cells for edge in ("rise", "fall")}
+    windows = {(cell, edge): window_ps(written[cell], edge)
+               for cell in cells for edge in ("rise", "fall")}
     edge_jobs = [EdgeJob(f"{cell}__{edge}", stimulus_for(at, cell, edge))
                  for cell in cells for edge in ("rise", "fall")]
 
@@ -800,11 +781,11 @@ def measure(corner_name: str, cells, jobs: int | None = None, command: str = "",
     for job, outcome in zip(edge_jobs, outcomes):
         cell, edge = job.stimulus.cell, job.stimulus.edge
         if isinstance(outcome, SimulationError):
-            rows.append(result_row(cell, edge, None, None, None, None, str(outcome), None,
+            rows.append(result_row(cell, edge, None, None, None, str(outcome), None,
                                    None, DECISION_S, getattr(outcome, "transients", 0), 0))
             continue
         f = outcome.fitted
-        rows.append(result_row(cell, edge, outcome, f, outcome.t0_ps,
+        rows.append(result_row(cell, edge, f, outcome.t0_ps,
                                windows[(cell, edge)] if f else None, outcome.reason,
                                outcome.tb_s, outcome.nominal_ps, outcome.decision_s,
                                outcome.transients, outcome.processes))
@@ -824,11 +805,6 @@ def measure(corner_name: str, cells, jobs: int | None = None, command: str = "",
     return CornerRun(name, fresh, held, drawn, lib_path)
 
 
-def cells_known():
-    from . import CELLS
-    return CELLS
-
-
 def refit(corner_name: str, command: str = "") -> CornerRun:
     """The side rule, fit and T0 of every committed edge again from its points."""
     from . import characterise
@@ -838,7 +814,7 @@ def refit(corner_name: str, command: str = "") -> CornerRun:
     results_file = files.results_path(name, characterise.RESULTS)
     rows = files.read(results_file)
     points = files.read_points(files.points_path(name, characterise.RESULTS))
-    library = _library_path(name)
+    written = _written_cells(name)
     fresh_rows, fresh_points = [], []
     for row in rows:
         own = [p for p in points if (p.cell, p.edge) == (row.cell, row.edge)]
@@ -848,8 +824,8 @@ def refit(corner_name: str, command: str = "") -> CornerRun:
             fresh_rows.append(row)
             continue
         fitted, t0, reason = refit_outcome(row, own)
-        t_w = window_ps(library, row.cell, row.edge) if fitted else None
-        fresh_rows.append(result_row(row.cell, row.edge, None, fitted, t0, t_w,
+        t_w = window_ps(written[row.cell], row.edge) if fitted else None
+        fresh_rows.append(result_row(row.cell, row.edge, fitted, t0, t_w,
                                      reason or row.reason, row.t_b_s, row.tcq_nom_ps,
                                      row.decision_s, row.transients, row.processes))
         fresh_points += step_points(row.cell, row.edge, steps_from_points(own), fitted)
@@ -861,7 +837,7 @@ def refit(corner_name: str, command: str = "") -> CornerRun:
 def heldout_gate(corner_name: str, jobs: int | None = None) -> list[tuple]:
     """The held-out gate of every edge whose constants the corner's Liberty carries.
     Returns (cell, edge, HeldOut list or SimulationError)."""
-    from . import characterise, liberty
+    from . import characterise
     from . import corner as corners
     from . import results as files
     from .ngspice import run_jobs
@@ -870,7 +846,7 @@ def heldout_gate(corner_name: str, jobs: int | None = None) -> list[tuple]:
     name = at.corner.name
     library = _library_path(name)
     carried = {(m.name, edge): constants
-               for m in liberty.read_measured(library, name, cells_known()) if m.metastability
+               for m in _written_cells(name).values() if m.metastability
                for edge, constants in m.metastability.edges.items()}
     if not carried:
         return []

@@ -210,6 +210,9 @@ class Session:
 
     _PROMPT = re.compile(r"^ngspice \d+ -> ")
     _DONE = "@@end"
+    _FATAL = re.compile(r"fatal error in ngspice", re.IGNORECASE)
+    #: ngspice -p asks this where the deck has errors, and reads the answer from its input
+    _QUESTION = re.compile(r"Run Spice anyway\? y/n \?")
 
     def __init__(self, name: str, deck: str, folder: Path):
         exe = shutil.which("ngspice")
@@ -251,6 +254,15 @@ class Session:
             self.log.write(line)
             if line.strip() == self._DONE:
                 break
+
+            # Where the deck has errors, ngspice -p asks whether to run anyway and takes
+            # the commands as answers, so the marker would never come
+            if self._FATAL.search(line) or self._QUESTION.search(line):
+                self.proc.kill()
+                self.close()
+                raise SimulationError(f"{self.name}: ngspice ended early, first error "
+                                      f"{first_error(self.log_path.read_text())}; "
+                                      f"see {self.log_path}")
             if not self._PROMPT.match(line):
                 lines.append(line.rstrip("\n"))
         if paused("\n".join(lines)):
