@@ -72,5 +72,5 @@ def test_a_sigint_that_pauses_ngspice_is_an_interrupt(tmp_path):
 def test_a_fatal_error_in_the_deck_fails_at_once(tmp_path):
     print("a deck whose expression ngspice cannot read: the session fails, never waits")
     bad = RC.replace("V1 in 0 PWL(0 0 1n 0 1.01n 1)", "V1 in 0 PWL(0 0 {1n+sgn*2} 0 1.01n 1)")
-    with pytest.raises(SimulationError, match="ended early, first error .*(Misplaced operator|Expression err)"):
+    with pytest.raises(SimulationError, match="ended early, first error .Cannot compute substitute"):
         Session("bad", bad, tmp_path)
