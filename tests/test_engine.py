@@ -234,6 +234,11 @@ if "-b" in sys.argv:
 for line in sys.stdin:
     if line.startswith("echo @@"):
         print("@@end", flush=True)
+    elif line.startswith("tran") and mode in ("crash", "fatal"):
+        if mode == "crash":
+            print("Interrupted once . . .")
+        print("ERROR: fatal error in ngspice, exit(1)", flush=True)
+        sys.stdin.readline()
     elif line.startswith("tran"):
         sys.stdout.write({pause!r})
         sys.stdout.flush()
@@ -294,6 +299,19 @@ def test_a_session_pause_is_an_interrupt_not_a_miss(tmp_path, fake_ngspice):
         session.send("tran 1p 10n")
     print(f"  {caught.value}")
     assert not isinstance(caught.value, SimulationError)
+    assert session.proc.poll() is not None, "ngspice still runs"
+
+
+@pytest.mark.parametrize("mode, raised", [("crash", ngspice.Interrupted),
+                                          ("fatal", SimulationError)])
+def test_a_fatal_error_after_an_interrupt_is_an_interrupt(tmp_path, fake_ngspice, mode, raised):
+    print(f"ngspice -p that prints a fatal error at its transient ({mode})")
+    fake_ngspice(mode)
+    session = Session("fatal", MISSING_INCLUDE, tmp_path)
+    with pytest.raises(BaseException) as caught:
+        session.send("tran 1p 10n")
+    print(f"  {type(caught.value).__name__}: {caught.value}")
+    assert type(caught.value) is raised
     assert session.proc.poll() is not None, "ngspice still runs"
 
 

@@ -260,6 +260,11 @@ class Session:
             if self._FATAL.search(line) or self._QUESTION.search(line):
                 self.proc.kill()
                 self.close()
+
+                # A SIGINT that lands during reset can end ngspice with a fatal error
+                if paused(self.log_path.read_text()):
+                    raise Interrupted(f"{self.name}: ngspice was interrupted; "
+                                      f"see {self.log_path}")
                 raise SimulationError(f"{self.name}: ngspice ended early, first error "
                                       f"{first_error(self.log_path.read_text())}; "
                                       f"see {self.log_path}")
