@@ -99,20 +99,37 @@ def test_seven_points_fail_and_eight_fit():
     assert len(M.fit(_steps(failed=(12,)), "new").points) == 8
 
 
-@pytest.mark.parametrize("wobble, fits", [(1.95, True), (2.05, False)])
-def test_an_rms_residual_just_either_side_of_2_ps(wobble, fits):
-    print(f"alternating residuals of +-{wobble} ps on 20 points")
-    steps = _steps(last_k=23)
+@pytest.mark.parametrize("tau_ps, wobble, fits", [(66.0, 1.97, True), (66.0, 1.99, False),
+                                                 (120.0, 3.58, True), (120.0, 3.62, False)])
+def test_an_rms_residual_just_either_side_of_3_percent_of_tau(tau_ps, wobble, fits):
+    print(f"tau {tau_ps:g} ps: alternating residuals of +-{wobble} ps on 20 points, "
+          f"against {0.03 * tau_ps:.2f} ps")
+    steps = _steps(tau_ps, last_k=23)
     fitted_k = [s for s in steps if s.k >= 4]
     for n, s in enumerate(fitted_k):
         s.last_ps += wobble if n % 2 == 0 else -wobble
     # An even count of alternating offsets leaves the line, so the RMS is the wobble
     if fits:
         fitted = M.fit(steps, "new")
-        assert fitted.rms_ps == pytest.approx(wobble, rel=0.05)
+        assert fitted.rms_ps == pytest.approx(wobble, rel=0.01)
     else:
         with pytest.raises(M.FitError, match="RMS"):
             M.fit(steps, "new")
+
+
+def test_a_curve_that_bends_flat_is_fitted_only_where_it_is_straight():
+    print("log-linear at tau 66 ps from 1 ps to 1e-15 s, then flat")
+    rises = [66.0 * math.log(10) / 4] * 12 + [0.5] * 12
+    fitted = M.fit(_steps(rises=rises), "new")
+    print(f"  fitted k = {fitted.points[0].k} ... {fitted.points[-1].k}, tau {fitted.tau_ps:.3f} ps")
+    assert [p.k for p in fitted.points] == list(range(4, 17))
+    assert fitted.tau_ps == pytest.approx(66.0, rel=1e-9)
+
+
+def test_a_curve_that_never_grows_is_listed_not_fitted():
+    flat = [M.Step("new", k, M.step_offset(k), 1, 715.0, 715.0, 1.62, "new") for k in range(29)]
+    with pytest.raises(M.FitError, match="neither side"):
+        M.growing_side(flat)
 
 
 # Side rule
@@ -169,48 +186,129 @@ def test_a_failed_measure_is_never_read_as_a_value():
 
 
 class _FakeLatch:
-    """A latch whose Q takes the new value for data earlier than a set balance point."""
+    """A latch whose Q takes the new value for data earlier than a set balance point, at
+    400 ps - tau ln(|d| / 1 ps) after the edge, and stays flat at the old value otherwise;
+    Q stands between the rails where it has not resolved by the decision time."""
     balance_s = -44.5e-12
+    tau_ps = 66.0
     runs = 0
+    decisions = []
 
-    def __init__(self, *args, **kwargs):
+    def __init__(self, stimulus, kind, tb_s, folder, decision_s=M.DECISION_S):
         self.session = type("S", (), {"name": "fake"})()
         self.transients = 0
+        self.decision_s = decision_s
 
     def run(self, params):
         type(self).runs += 1
+        type(self).decisions.append(self.decision_s)
         self.transients += 1
-        new = params["tb"] < type(self).balance_s
-        return M.Step("", -1, 0.0, 1, 1.0, 1.0, 1.8 if new else 0.0, "new" if new else "old")
+        offset = params["tb"] - type(self).balance_s
+        if offset >= 0:
+            return M.Step("", -1, 0.0, 0, None, None, 0.0, "old")
+        last = 400.0 - type(self).tau_ps * math.log(-offset / 1e-12)
+        if last * 1e-12 > self.decision_s:
+            return M.Step("", -1, 0.0, 0, None, None, 0.9, None)
+        return M.Step("", -1, 0.0, 1, last, last, 1.8, "new")
 
     def close(self):
         return 0.0
 
 
-def test_balance_by_halving_within_the_resolution_and_the_count(monkeypatch):
+@pytest.fixture
+def fake(monkeypatch):
     monkeypatch.setattr(M, "Latch", _FakeLatch)
     _FakeLatch.runs = 0
+    _FakeLatch.decisions = []
+    return _FakeLatch
+
+
+def test_balance_by_halving_within_the_resolution_and_the_count(fake):
     found = M.balance(None, None)
-    print(f"  balance {found.tb_s!r} s after {found.halvings} halvings, {_FakeLatch.runs} runs")
-    assert abs(found.tb_s - _FakeLatch.balance_s) < M.RESOLUTION_S
-    assert found.halvings <= M.MAX_HALVINGS and _FakeLatch.runs == found.halvings + 2
+    print(f"  balance {found.tb_s!r} s after {found.halvings} halvings, {fake.runs} runs")
+    assert abs(found.tb_s - fake.balance_s) < M.RESOLUTION_S
+    assert found.halvings <= M.MAX_HALVINGS
+    assert fake.runs == found.halvings + 2 + 2 * len(M.PILOT_OFFSETS_S)
+
+
+def test_the_pilot_sets_the_decision_time_of_the_halving_after_it(fake):
+    print("tau 66 ps: the pilot reads 400 and 551.97 ps at 1 and 0.1 ps, so the decision "
+          "time is 400 + 1.5 x 18.42 x 66 = 2223.6 ps, 2.3 ns")
+    found = M.balance(None, None)
+    assert found.pilot.side == "new"
+    # The pilot's offsets are taken from the middle of a bracket under 1e-14 s wide
+    assert found.pilot.tau_ps == pytest.approx(66.0, rel=0.02)
+    assert found.decision_s == pytest.approx(2.3e-9)
+    # The bracket closes to 1e-14 s at 5 ns, the halving goes on at 2.3 ns
+    coarse = math.ceil(math.log2(800e-12 / M.PILOT_RESOLUTION_S))
+    assert fake.decisions[:2 + coarse] == [M.DECISION_S] * (2 + coarse)
+    assert fake.decisions[-1] == pytest.approx(2.3e-9)
+
+
+def test_the_pilot_doubles_the_decision_while_q_stands_between_the_rails(fake, monkeypatch):
+    monkeypatch.setattr(fake, "tau_ps", 1200.0)
+    print("tau 1200 ps: CK-to-Q is 3163 ps at 0.1 ps and 5926 ps at 1e-14 s, past 5 ns")
+    found = M.balance(None, None)
+    assert 2 * M.DECISION_S in fake.decisions
+    assert found.pilot.tau_ps == pytest.approx(1200.0, rel=0.02)
+    # 400 + 1.5 x 18.4207 x 1200 = 33557 ps, to the next 0.1 ns
+    assert found.decision_s == pytest.approx(33.6e-9, abs=0.7e-9)
+    assert abs(found.tb_s - fake.balance_s) < M.RESOLUTION_S
 
 
 @pytest.mark.parametrize("balance_s, message", [(-600e-12, "does not store the new value"),
                                                 (400e-12, "stores the new value")])
-def test_a_bracket_whose_ends_agree_fails(monkeypatch, balance_s, message):
+def test_a_bracket_whose_ends_agree_fails(fake, monkeypatch, balance_s, message):
     print(f"the balance point at {balance_s * 1e12:g} ps lies outside the bracket")
-    monkeypatch.setattr(M, "Latch", _FakeLatch)
-    monkeypatch.setattr(_FakeLatch, "balance_s", balance_s)
+    monkeypatch.setattr(fake, "balance_s", balance_s)
     with pytest.raises(SimulationError, match=message):
         M.balance(None, None)
 
 
-def test_the_halving_limit_is_a_count(monkeypatch):
-    monkeypatch.setattr(M, "Latch", _FakeLatch)
+def test_the_halving_limit_is_a_count(fake, monkeypatch):
     monkeypatch.setattr(M, "MAX_HALVINGS", 10)
     with pytest.raises(SimulationError, match="after 10 halvings"):
         M.balance(None, None)
+
+
+# The pilot
+
+
+def test_the_pilot_decision_time_by_hand():
+    print("t_cq(1 ps) 436.57 ps, tau 66.7 ps: 436.57 + 1.5 x 18.4207 x 66.7 = 2279.5 ps")
+    assert M.pilot_decision_s(436.57, 66.7) == pytest.approx(2.3e-9)
+    print("t_cq(1 ps) 800 ps, tau 120 ps: 800 + 3315.7 = 4115.7 ps, 4.2 ns")
+    assert M.pilot_decision_s(800.0, 120.0) == pytest.approx(4.2e-9)
+
+
+@pytest.mark.parametrize("needed_ns, passes", [(79.999, True), (80.001, False)])
+def test_the_pilot_decision_time_just_inside_and_past_eight_periods(needed_ns, passes):
+    limit = M.MAX_PERIODS * M.CLOCK_PERIOD_S
+    assert limit == pytest.approx(80e-9)
+    tau = (needed_ns * 1000 - 1800.0) / (M.PILOT_MARGIN * M.DECISION_TAUS)
+    print(f"t_cq(1 ps) 1800 ps, tau {tau:.3f} ps: {needed_ns} ns needed, {limit * 1e9:g} ns allowed")
+    if passes:
+        assert M.pilot_decision_s(1800.0, tau) == pytest.approx(80e-9)
+    else:
+        with pytest.raises(M.FitError, match="past 8 periods"):
+            M.pilot_decision_s(1800.0, tau)
+
+
+def test_the_pilot_takes_the_side_that_grows_faster_in_either_order():
+    new, old = (400.0, 552.0), (300.0, 490.0)
+    for crossings in ({"new": new, "old": old}, {"old": old, "new": new}):
+        pilot = M.pilot_from(crossings)
+        assert pilot.side == "old"
+        assert pilot.tau_ps == pytest.approx(190.0 / math.log(10))
+    pilot = M.pilot_from({"new": new, "old": (None, None)})
+    assert pilot.side == "new" and pilot.tau_ps == pytest.approx(152.0 / math.log(10))
+
+
+def test_a_pilot_with_no_growth_is_listed_with_its_figures():
+    with pytest.raises(M.FitError, match=r"no growth.*new side 7886.0, 7886.0 ps"):
+        M.pilot_from({"new": (7886.0, 7886.0), "old": (None, None)})
+    with pytest.raises(M.FitError, match="no growth"):
+        M.pilot_from({"new": (None, None), "old": (None, None)})
 
 
 # Decision time and held-out offsets

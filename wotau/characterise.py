@@ -451,8 +451,9 @@ def rewrite(corner_name: str, library: Path | None = None, out_dir: Path | None 
     at = corners.setup(corner_name)
     corner = at.corner
     target = liberty_path(out_dir, corner.name)
-    measured = liberty.read_measured(Path(library or ROOT / "lib" / target.name), corner.name,
-                                     CELLS)
+    source_path = Path(library or ROOT / "lib" / target.name)
+    measured = liberty.read_measured(source_path, corner.name, CELLS)
+    origin = liberty.measured_by(source_path.read_text())
     header = at.header
 
     # Take the constants from the results file, which wins over the Liberty
@@ -466,7 +467,8 @@ def rewrite(corner_name: str, library: Path | None = None, out_dir: Path | None 
     cells = [(at.structure(m.name), m) for m in measured]
     generator = command or f"wotau liberty --corner {corner.name}"
     output_folder(out_dir)
-    path = liberty.write_library_file(target, corner.name, header, cells, generator)
+    path = liberty.write_library_file(target, corner.name, header, cells, generator,
+                                      measured_by=origin)
     return path, [m.name for m in measured]
 
 

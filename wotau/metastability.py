@@ -19,10 +19,23 @@ STORE_S = 0.2e-9
 STORE_HIGH_S = 1e-9
 T1_S = 3e-9
 
-#: Q is read this long after the measured edge; the clock stays high past it
+#: Q is read this long after the measured edge until the pilot sets the decision time,
+#: and twice as long while Q stands between the rails; the clock stays high past it
 DECISION_S = 5e-9
 #: The decision must come after t_cq(1 ps) + this many taus (1e-20 s is 18.4 e-folds below 1 ps)
 DECISION_TAUS = math.log(1e-12 / 1e-20)
+
+#: Pilot: the bracket is closed to PILOT_RESOLUTION_S, then Q's last crossing is read at
+#: two offsets from its middle on each side, and the faster growth is the pilot's tau
+PILOT_RESOLUTION_S = 1e-14
+PILOT_OFFSETS_S = (1e-12, 1e-13)
+#: The decision time is t_cq(1 ps) + PILOT_MARGIN x DECISION_TAUS x the pilot's tau, up to
+#: the next PILOT_ROUND_S
+PILOT_MARGIN = 1.5
+PILOT_ROUND_S = 1e-10
+#: The latest decision time: MAX_PERIODS periods of a CLOCK_PERIOD_S (100 MHz) clock
+CLOCK_PERIOD_S = 10e-9
+MAX_PERIODS = 8
 
 #: One largest step for every transient of the balance, the steps and the held-out runs
 MAX_STEP_S = 1e-12
@@ -42,11 +55,11 @@ OTHER_SIDE_EVERY = 4
 NOMINAL_SETUP_S = 1e-9
 
 #: Fit rule: the top of the region, the largest change of a rise from the median rise
-#: above it, the least number of points and the largest RMS residual
+#: above it, the least number of points and the largest RMS residual as a share of tau
 FIT_TOP_S = 1e-12
 RISE_SPREAD = 0.25
 MIN_POINTS = 8
-MAX_RMS_PS = 2.0
+MAX_RMS_SHARE = 0.03
 
 #: Q's crossings counted after the measured edge, at most
 MAX_CROSSINGS = 8
@@ -176,9 +189,9 @@ def fit(steps: list[Step], side: str) -> Fit:
     rms = math.sqrt(sum((yi - (a - tau * xi)) ** 2 for xi, yi in zip(x, y)) / len(x))
     if not (math.isfinite(tau) and tau > 0):
         raise FitError(f"the fit's tau is {tau:g} ps")
-    if rms > MAX_RMS_PS:
+    if rms > MAX_RMS_SHARE * tau:
         raise FitError(f"RMS residual {rms:.2f} ps over {len(points)} points, above "
-                       f"{MAX_RMS_PS:g} ps (tau {tau:.2f} ps)")
+                       f"{MAX_RMS_SHARE:.0%} of tau {tau:.2f} ps, {MAX_RMS_SHARE * tau:.2f} ps")
     return Fit(side, a, tau, rms, points)
 
 
@@ -310,25 +323,88 @@ class Latch:
 
 
 @dataclass
+class Pilot:
+    """Q's last crossing at the two pilot offsets on the side that grows faster."""
+    side: str
+    tcq_ps: tuple[float, float]
+    tau_ps: float
+    decision_s: float
+
+
+def pilot_tau_ps(tcq_ps: tuple[float, float]) -> float:
+    """The slope of CK-to-Q against -ln d between the two pilot offsets."""
+    near, far = PILOT_OFFSETS_S
+    return (tcq_ps[1] - tcq_ps[0]) / math.log(near / far)
+
+
+def pilot_decision_s(tcq_1ps_ps: float, tau_ps: float) -> float:
+    """t_cq(1 ps) + PILOT_MARGIN x DECISION_TAUS x tau, up to the next PILOT_ROUND_S; past
+    MAX_PERIODS clock periods the point has no decision time."""
+    needed = (tcq_1ps_ps + PILOT_MARGIN * DECISION_TAUS * tau_ps) * 1e-12
+    steps = math.ceil(round(needed / PILOT_ROUND_S, 6))
+    decision = round(steps * PILOT_ROUND_S, 15)
+    limit = MAX_PERIODS * CLOCK_PERIOD_S
+    if decision > limit * (1 + 1e-12):
+        raise FitError(f"the pilot's tau {tau_ps:.1f} ps and t_cq(1 ps) {tcq_1ps_ps:.1f} ps ask "
+                       f"for a decision time of {decision * 1e9:.1f} ns, past {MAX_PERIODS} "
+                       f"periods of {CLOCK_PERIOD_S * 1e9:g} ns ({limit * 1e9:g} ns)")
+    return decision
+
+
+def pilot_from(crossings: dict[str, tuple]) -> Pilot:
+    """The pilot of the side that grows faster, from each side's last crossings (ps, None
+    where Q did not resolve to that side) at the two pilot offsets."""
+    slopes = {side: pilot_tau_ps(times) for side, times in crossings.items()
+              if None not in times}
+    growing = {side: tau for side, tau in slopes.items() if tau > 0}
+    if not growing:
+        shown = "; ".join(f"{side} side {', '.join('none' if t is None else f'{t:.1f}' for t in times)} ps"
+                          for side, times in crossings.items())
+        raise FitError(f"the pilot shows no growth: CK-to-Q at {PILOT_OFFSETS_S[0]:g} and "
+                       f"{PILOT_OFFSETS_S[1]:g} s, {shown}")
+    side = max(growing, key=lambda s: (growing[s], s == "new"))
+    times = crossings[side]
+    return Pilot(side, times, growing[side], pilot_decision_s(times[0], growing[side]))
+
+
+@dataclass
 class Balance:
     tb_s: float
     halvings: int
     transients: int
     cpu_s: float
+    decision_s: float
+    pilot: Pilot | None = None
 
 
-def balance(stimulus: Stimulus, folder: Path, decision_s: float = DECISION_S) -> Balance:
+def balance(stimulus: Stimulus, folder: Path, decision_s: float | None = None) -> Balance:
     """The data offset between Q taking the new value and keeping the old one, by halving
-    to under RESOLUTION_S. Each offset reaches the circuit as its whole double."""
-    latch = Latch(stimulus, "balance", 0.0, folder, decision_s)
+    to under RESOLUTION_S. Each offset reaches the circuit as its whole double.
+
+    With no decision time given, a pilot sets it: the halving closes the bracket to
+    PILOT_RESOLUTION_S with Q read DECISION_S after the edge (doubled while Q stands between
+    the rails, up to the limit), Q's last crossing at the pilot offsets from its middle
+    gives a first tau, and the halving goes on with the decision time that tau asks for."""
+    limit = MAX_PERIODS * CLOCK_PERIOD_S
+    piloting = decision_s is None
+    latch = Latch(stimulus, "balance", 0.0, folder, DECISION_S if piloting else decision_s)
+    pilot = None
     try:
+        def run(tb: float) -> Step:
+            step = latch.run({"tb": tb})
+            while piloting and pilot is None and step.resolved is None \
+                    and 2 * latch.decision_s <= limit * (1 + 1e-12):
+                latch.decision_s *= 2
+                step = latch.run({"tb": tb})
+            return step
+
         def takes_new(offset: float) -> bool:
-            step = latch.run({"tb": offset})
+            step = run(offset)
             if step.resolved is None:
                 raise SimulationError(
                     f"{latch.session.name}: Q at {step.level_v:.3f} V at the decision time, "
-                    f"{decision_s * 1e9:g} ns after the edge, with the data at {offset!r} s, is "
-                    f"not within {RAIL_SHARE:.0%} of a rail")
+                    f"{latch.decision_s * 1e9:g} ns after the edge, with the data at {offset!r} s, "
+                    f"is not within {RAIL_SHARE:.0%} of a rail")
             return step.resolved == "new"
 
         early, late = BRACKET_S
@@ -339,19 +415,34 @@ def balance(stimulus: Stimulus, folder: Path, decision_s: float = DECISION_S) ->
             raise SimulationError(f"{latch.session.name}: the data {late * 1e12:g} ps after "
                                   "the edge stores the new value")
         halvings = 0
-        while late - early >= RESOLUTION_S:
-            if halvings == MAX_HALVINGS:
-                raise SimulationError(f"{latch.session.name}: the bracket is "
-                                      f"{late - early:.3g} s after {MAX_HALVINGS} halvings")
-            middle = (early + late) / 2
-            if takes_new(middle):
-                early = middle
-            else:
-                late = middle
-            halvings += 1
+        for resolution in ((PILOT_RESOLUTION_S, RESOLUTION_S) if piloting else (RESOLUTION_S,)):
+            while late - early >= resolution:
+                if halvings == MAX_HALVINGS:
+                    raise SimulationError(f"{latch.session.name}: the bracket is "
+                                          f"{late - early:.3g} s after {MAX_HALVINGS} halvings")
+                middle = (early + late) / 2
+                if takes_new(middle):
+                    early = middle
+                else:
+                    late = middle
+                halvings += 1
+            if piloting and pilot is None:
+                middle = (early + late) / 2
+                crossings = {}
+                for side, sign in (("new", -1.0), ("old", 1.0)):
+                    times = []
+                    for d in PILOT_OFFSETS_S:
+                        step = run(middle + sign * d)
+                        times.append(step.last_ps if step.valid(side) else None)
+                    crossings[side] = tuple(times)
+                pilot = pilot_from(crossings)
+                latch.decision_s = pilot.decision_s
+    except (SimulationError, FitError) as error:
+        error.transients = latch.transients
+        raise
     finally:
         cpu = latch.close()
-    return Balance((early + late) / 2, halvings, latch.transients, cpu)
+    return Balance((early + late) / 2, halvings, latch.transients, cpu, latch.decision_s, pilot)
 
 
 # Steps
@@ -405,7 +496,8 @@ class EdgeOutcome:
     fitted: Fit | None = None
     t0_ps: float | None = None
     steps: list[Step] = field(default_factory=list)
-    decision_s: float = DECISION_S
+    decision_s: float | None = None
+    pilot_tau_ps: float | None = None
     reason: str = ""
     transients: int = 0
     processes: int = 0
@@ -419,19 +511,22 @@ class EdgeJob:
     stimulus: Stimulus
 
     def planned(self) -> int:
-        """Both bracket ends and the halving limit, the steps of both sides and the
-        nominal, a second side's steps, and the same again with the decision doubled."""
+        """Both bracket ends and the halving limit, the pilot, the steps of both sides and
+        the nominal, a second side's steps, and the same again with the decision doubled."""
         once = 2 + MAX_HALVINGS + 1 + STEPS + len(range(0, STEPS, OTHER_SIDE_EVERY)) + STEPS + 1
-        return 2 * once
+        return 2 * once + 2 * len(PILOT_OFFSETS_S)
 
     def run(self, folder: Path) -> EdgeOutcome:
         from .ngspice import advance
         outcome = EdgeOutcome(self.stimulus.cell, self.stimulus.edge)
-        decision = DECISION_S
+        decision = None
         spent = 0
         for attempt in range(2):
             try:
                 found = balance(self.stimulus, folder / f"try{attempt}", decision)
+                decision = found.decision_s
+                if found.pilot is not None:
+                    outcome.pilot_tau_ps = found.pilot.tau_ps
                 outcome.tb_s = found.tb_s
                 spent += found.transients
                 outcome.transients += found.transients
@@ -459,6 +554,9 @@ class EdgeJob:
             except (SimulationError, FitError) as error:
                 outcome.reason = str(error)
                 outcome.fitted = None
+                outcome.transients += getattr(error, "transients", 0)
+                if decision is not None:
+                    outcome.decision_s = decision
                 break
             if decision >= decision_needed_s(fitted):
                 outcome.fitted = fitted
@@ -605,18 +703,19 @@ def _written_cells(corner_name: str) -> dict:
     return {m.name: m for m in liberty.read_measured(library, corner_name, CELLS)}
 
 
-def result_row(cell: str, edge: str, fitted: Fit | None, t0: float | None, t_w: float | None, reason: str, tb_s, nominal_ps,
-               decision_s, transients, processes):
+def result_row(cell: str, edge: str, fitted: Fit | None, t0: float | None, t_w: float | None,
+               reason: str, tb_s, nominal_ps, decision_s, pilot_tau_ps, transients, processes):
     """One row of metastability.csv."""
     from .results import EdgeResult
 
     if fitted is None:
         return EdgeResult(cell, edge, "missed", reason or "no fit", tb_s, None, None, None,
-                          nominal_ps, None, None, None, None, None, decision_s, SLEW_PS,
-                          LOAD_FF, None, None, None, transients, processes)
+                          nominal_ps, None, None, None, None, None, decision_s, pilot_tau_ps,
+                          SLEW_PS, LOAD_FF, None, None, None, transients, processes)
     return EdgeResult(cell, edge, "fitted", "", tb_s, fitted.tau_ps, t0, fitted.a_ps,
                       nominal_ps, fitted.side, fitted.fit_from_s, fitted.fit_to_s,
-                      len(fitted.points), fitted.rms_ps, decision_s, SLEW_PS, LOAD_FF, t_w,
+                      len(fitted.points), fitted.rms_ps, decision_s, pilot_tau_ps, SLEW_PS,
+                      LOAD_FF, t_w,
                       t0 / t_w, t0 * math.exp(-0.1 * nominal_ps / fitted.tau_ps),
                       transients, processes)
 
@@ -782,13 +881,13 @@ def measure(corner_name: str, cells, jobs: int | None = None, command: str = "",
         cell, edge = job.stimulus.cell, job.stimulus.edge
         if isinstance(outcome, SimulationError):
             rows.append(result_row(cell, edge, None, None, None, str(outcome), None,
-                                   None, DECISION_S, getattr(outcome, "transients", 0), 0))
+                                   None, None, None, getattr(outcome, "transients", 0), 0))
             continue
         f = outcome.fitted
         rows.append(result_row(cell, edge, f, outcome.t0_ps,
                                windows[(cell, edge)] if f else None, outcome.reason,
                                outcome.tb_s, outcome.nominal_ps, outcome.decision_s,
-                               outcome.transients, outcome.processes))
+                               outcome.pilot_tau_ps, outcome.transients, outcome.processes))
         points += step_points(cell, edge, outcome.steps, f)
         found = held.get((cell, edge))
         plots.append((ROOT / "build" / "metastability" / name / f"{cell}-{edge}.png", cell,
@@ -827,7 +926,8 @@ def refit(corner_name: str, command: str = "") -> CornerRun:
         t_w = window_ps(written[row.cell], row.edge) if fitted else None
         fresh_rows.append(result_row(row.cell, row.edge, fitted, t0, t_w,
                                      reason or row.reason, row.t_b_s, row.tcq_nom_ps,
-                                     row.decision_s, row.transients, row.processes))
+                                     row.decision_s, row.pilot_tau_ps, row.transients,
+                                     row.processes))
         fresh_points += step_points(row.cell, row.edge, steps_from_points(own), fitted)
     _write_files(name, fresh_rows, fresh_points, command)
     lib_path, _ = characterise.rewrite(name, command=f"{command} (constants written again)")

@@ -50,6 +50,7 @@ class EdgeResult:
     points: int | None
     rms_ps: float | None
     decision_s: float | None
+    pilot_tau_ps: float | None
     slew_ps: float | None
     load_ff: float | None
     t_w_ps: float | None
@@ -85,6 +86,8 @@ _KINDS = {
     "k": "count", "crossings": "count", "crossed": "flag", "fitted": "flag",
 }
 FIGURES = COLUMNS[COLUMNS.index("t_b_s"):]
+#: Figures that a fitted row may leave empty: a balance run before the pilot had none
+OPTIONAL_FIGURES = ("pilot_tau_ps",)
 STEP_TIMES = ("tcq_ps", "first_ps", "last_ps")
 
 
@@ -202,7 +205,8 @@ def check_result(row: EdgeResult, where: str) -> None:
     if row.status == "fitted":
         if row.reason != "":
             raise ResultsError(f"{where}: a fitted row has the reason {row.reason!r}")
-        empty = [column for column in FIGURES if getattr(row, column) is None]
+        empty = [column for column in FIGURES
+                 if getattr(row, column) is None and column not in OPTIONAL_FIGURES]
         if empty:
             raise ResultsError(f"{where}: a fitted row leaves {', '.join(empty)} empty")
         for column in ("tau_ps", "t0_ps"):
