@@ -192,6 +192,15 @@ def test_nearest_corner_voltage_first_then_temperature(order):
     assert corner.nearest_shipped("ss", 1.35, 125.0, cands).name == "ss_100C_1v40"
 
 
+@pytest.mark.parametrize("order", [1, -1])
+def test_the_cold_typical_corner_takes_the_nearer_temperature(order):
+    print("for tt 1.80 V at -40 C: tt_025C_1v80 and tt_100C_1v80 differ in temperature only")
+    cands = [_shipped("tt_025C_1v80"), _shipped("tt_100C_1v80")][::order]
+    assert corner.nearest_shipped("tt", 1.8, -40.0, cands).name == "tt_025C_1v80"
+    print("and at 125 C the other one, in either order")
+    assert corner.nearest_shipped("tt", 1.8, 125.0, cands).name == "tt_100C_1v80"
+
+
 def test_nearest_corner_needs_the_process():
     with pytest.raises(CornerError, match="ships no ff corner"):
         corner.nearest_shipped("ff", 1.95, 125.0, [_shipped("tt_025C_1v80")])

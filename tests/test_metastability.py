@@ -342,3 +342,56 @@ def test_held_out_bound_is_5_percent_or_2_ps(simulated, passed):
 def test_a_held_out_offset_with_no_crossing_fails():
     held = M.HeldOut(1e-15, 1000.0, None, 300.0)
     assert not held.passed and held.excess_share == math.inf
+
+
+# Measured again against the committed fits
+
+
+def test_the_interval_of_tau_by_hand():
+    print("10 points, x = 0 ... 9, residuals +-1: sxx 82.5, standard error sqrt(10 / 8 / 82.5) "
+          "= 0.123091, times t(0.975, 8) = 2.306004 is 0.283849 ps")
+    x = [float(i) for i in range(10)]
+    y = [100.0 - 50.0 * xi + (1.0 if i % 2 == 0 else -1.0) for i, xi in enumerate(x)]
+    assert M.tau_interval_ps(x, y, 100.0, 50.0) == pytest.approx(0.283849, rel=1e-5)
+
+
+def test_a_fit_carries_the_interval_of_its_tau():
+    steps = _steps(last_k=23)
+    for n, s in enumerate(s for s in steps if s.k >= 4):
+        s.last_ps += 1.0 if n % 2 == 0 else -1.0
+    fitted = M.fit(steps, "new")
+    x = [math.log(p.d_s) for p in fitted.points]
+    y = [p.last_ps for p in fitted.points]
+    assert fitted.tau_interval_ps == pytest.approx(
+        M.tau_interval_ps(x, y, fitted.a_ps, fitted.tau_ps))
+    assert 0 < fitted.tau_interval_ps < 1.0
+
+
+@pytest.mark.parametrize("tau_ps, passed", [(122.49, True), (122.51, False),
+                                            (121.51, True), (121.49, False)])
+def test_a_tau_measured_again_just_inside_and_past_the_interval_on_both_sides(tau_ps, passed):
+    print(f"committed tau 122.0 +- 0.5 ps, measured again {tau_ps} ps")
+    assert M.Recheck("c", "rise", 122.0, 0.5, tau_ps).passed is passed
+
+
+def test_an_edge_measured_again_without_a_fit_fails():
+    assert not M.Recheck("c", "rise", 122.0, 0.5, None, "RMS residual above 3% of tau").passed
+
+
+def test_measuring_again_without_a_committed_fit_fails(tmp_path, monkeypatch):
+    from wotau import characterise
+    from wotau import results as files
+    monkeypatch.setattr(characterise, "RESULTS", tmp_path)
+    with pytest.raises(M.FitError, match="is missing"):
+        M.committed_fits("ss_125C_1v62", ["sky130_fd_sc_hd__dfxtp_1"])
+    missed = files.EdgeResult(
+        "sky130_fd_sc_hd__dfxtp_1", "rise", "missed", "made up for this test", *[None] * 17,
+        77, 2)
+    files.write(files.results_path("ss_125C_1v62", tmp_path), [missed],
+                files.first_line("tests/test_metastability.py", "0000000"))
+    point = files.StepPoint("sky130_fd_sc_hd__dfxtp_1", "rise", "new", 4, 1e-12, 449.0, 1,
+                            449.0, 449.0, True, False)
+    files.write_points(files.points_path("ss_125C_1v62", tmp_path), [point],
+                       files.first_line("tests/test_metastability.py", "0000000"))
+    with pytest.raises(M.FitError, match="holds no fit of sky130_fd_sc_hd__dfxtp_1 D rise"):
+        M.committed_fits("ss_125C_1v62", ["sky130_fd_sc_hd__dfxtp_1"])

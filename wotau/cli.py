@@ -147,6 +147,10 @@ def _compare(args) -> int:
 def _metastability(args) -> int:
     from . import metastability
     command = "wotau " + " ".join(shlex.quote(a) for a in args.words)
+    if args.refit and args.check:
+        raise CellNameError("--refit and --check cannot be given together")
+    if args.check:
+        return _recheck(metastability.recheck(args.corner, cells(args.cells), args.jobs))
     if args.refit:
         if args.cells is not None or args.jobs is not None:
             raise CellNameError("--refit fits the committed points of every edge again, with "
@@ -169,6 +173,21 @@ def _metastability(args) -> int:
         print(f"  plot     {path}")
     print(f"wrote {run.library} with the constants of every fitted edge")
     return MISS if missed else DONE
+
+
+def _recheck(checks) -> int:
+    failed = 0
+    for c in checks:
+        if c.tau_ps is None:
+            text = f"no fit: {c.reason}"
+        else:
+            text = (f"tau {c.tau_ps:.3f} ps against the committed {c.committed_tau_ps:.3f} ps, "
+                    f"{c.tau_ps - c.committed_tau_ps:+.3f} ps (interval +-{c.interval_ps:.3f} ps)")
+        print(f"{'pass' if c.passed else 'FAIL'}  {c.cell} D {c.edge}: {text}")
+        failed += not c.passed
+    print(f"{failed} edge(s) measured again outside the committed fit's interval" if failed
+          else "every edge measured again lies within the committed fit's interval")
+    return MISS if failed else DONE
 
 
 def _held_text(cell: str, edge: str, found) -> str:
@@ -329,6 +348,10 @@ def _parser() -> argparse.ArgumentParser:
     p.add_argument("--refit", action="store_true",
                    help="run the side rule, the fit and T0 again from the committed points, "
                         "with no ngspice")
+    p.add_argument("--check", action="store_true",
+                   help="measure the cells again on the netlists as they stand, writing "
+                        "nothing, and fail where a tau lies outside the 95%% interval of the "
+                        "committed fit")
     p.set_defaults(run=_metastability)
 
     p = _subcommand(

@@ -12,7 +12,7 @@ from . import ROOT, kit
 CornerError = kit.CornerNameError
 
 #: The corners that WOTAU characterises where the kit ships no Liberty
-PROJECT_CORNERS = ("ss_125C_1v62", "tt_125C_1v80")
+PROJECT_CORNERS = ("ss_125C_1v62", "tt_125C_1v80", "tt_n40C_1v80")
 
 #: Temperatures a new corner may take (C)
 NEW_TEMP_RANGE_C = (-40.0, 125.0)

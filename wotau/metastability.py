@@ -116,6 +116,8 @@ class Fit:
     tau_ps: float
     rms_ps: float
     points: list[Step]
+    #: Half the 95% confidence interval of tau: Student's t times the slope's standard error
+    tau_interval_ps: float | None = None
 
     @property
     def fit_from_s(self) -> float:
@@ -192,7 +194,18 @@ def fit(steps: list[Step], side: str) -> Fit:
     if rms > MAX_RMS_SHARE * tau:
         raise FitError(f"RMS residual {rms:.2f} ps over {len(points)} points, above "
                        f"{MAX_RMS_SHARE:.0%} of tau {tau:.2f} ps, {MAX_RMS_SHARE * tau:.2f} ps")
-    return Fit(side, a, tau, rms, points)
+    return Fit(side, a, tau, rms, points, tau_interval_ps(x, y, a, tau))
+
+
+def tau_interval_ps(x: list[float], y: list[float], a_ps: float, tau_ps: float) -> float:
+    """Half the 95% confidence interval of tau from the residuals of t_cq = a - tau x."""
+    from scipy.stats import t as student
+
+    n = len(x)
+    mean_x = sum(x) / n
+    sxx = sum((xi - mean_x) ** 2 for xi in x)
+    squares = sum((yi - (a_ps - tau_ps * xi)) ** 2 for xi, yi in zip(x, y))
+    return float(student.ppf(0.975, n - 2)) * math.sqrt(squares / (n - 2) / sxx)
 
 
 def t0_ps(a_ps: float, tau_ps: float, tcq_nom_ps: float) -> float:
@@ -970,3 +983,76 @@ def heldout_gate(corner_name: str, jobs: int | None = None) -> list[tuple]:
         keys.append((cell, edge))
     found = run_jobs(jobs_list, characterise.start_runs(name), jobs, label=f"held-out {name}")
     return [(cell, edge, result) for (cell, edge), result in zip(keys, found)]
+
+
+# Measured again against the committed fits
+
+
+@dataclass
+class Recheck:
+    """One edge measured again: its tau against the committed tau and that fit's interval."""
+    cell: str
+    edge: str
+    committed_tau_ps: float
+    interval_ps: float
+    tau_ps: float | None
+    reason: str = ""
+
+    @property
+    def passed(self) -> bool:
+        return (self.tau_ps is not None
+                and abs(self.tau_ps - self.committed_tau_ps) <= self.interval_ps)
+
+
+def committed_fits(corner_name: str, cells) -> dict:
+    """The committed fit of each named cell and data edge, fitted again from its points;
+    an edge with no committed fit fails."""
+    from . import characterise
+    from . import results as files
+
+    path = files.results_path(corner_name, characterise.RESULTS)
+    if not path.is_file():
+        raise FitError(f"{path} is missing: there is no committed fit to measure against")
+    rows = {(r.cell, r.edge): r for r in files.read(path)}
+    points = files.read_points(files.points_path(corner_name, characterise.RESULTS))
+    found = {}
+    for cell in cells:
+        for edge in ("rise", "fall"):
+            row = rows.get((cell, edge))
+            if row is None or row.status != "fitted":
+                raise FitError(f"{path} holds no fit of {cell} D {edge} to measure against")
+            fitted, _, reason = refit_outcome(row, [p for p in points
+                                                    if (p.cell, p.edge) == (cell, edge)])
+            if fitted is None:
+                raise FitError(f"{path}: the committed points of {cell} D {edge} do not fit "
+                               f"again: {reason}")
+            found[(cell, edge)] = fitted
+    return found
+
+
+def recheck(corner_name: str, cells, jobs: int | None = None) -> list[Recheck]:
+    """Each edge of the named cells measured again on the netlists as they stand, writing
+    nothing, with its tau against the committed fit's 95% interval."""
+    from . import characterise
+    from . import corner as corners
+    from .ngspice import run_jobs
+
+    at = corners.setup(corner_name)
+    committed = committed_fits(at.corner.name, cells)
+    keys = sorted(committed)
+    edge_jobs = [EdgeJob(f"{cell}__{edge}", stimulus_for(at, cell, edge)) for cell, edge in keys]
+    outcomes = run_jobs(edge_jobs, characterise.start_runs(at.corner.name), jobs,
+                        label=f"metastability again {at.corner.name}")
+    checks = []
+    for (cell, edge), outcome in zip(keys, outcomes):
+        before = committed[(cell, edge)]
+        if isinstance(outcome, SimulationError):
+            checks.append(Recheck(cell, edge, before.tau_ps, before.tau_interval_ps, None,
+                                  str(outcome)))
+        elif outcome.fitted is None:
+            checks.append(Recheck(cell, edge, before.tau_ps, before.tau_interval_ps, None,
+                                  outcome.reason))
+        else:
+            checks.append(Recheck(cell, edge, before.tau_ps, before.tau_interval_ps,
+                                  outcome.fitted.tau_ps))
+    return checks
