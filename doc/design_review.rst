@@ -6,7 +6,7 @@ fix, and the test or run that covers it. Where the part is not built yet, the ro
 the issue that builds it, and ``signoff/pending`` carries a row for it. The findings come
 from *Design review of the plan*: its first table (R1 to R12), section Cases filed with
 the issues (C1 to C4, the four cases of issue 6), section Review of the changed plan (D1
-to D5) and section Third review (E1 to E9).
+to D5), section Third review (E1 to E9) and section Fourth review (F1 to F5).
 
 Severity: *high* means a wrong figure reaches a signed-off result with no error;
 *medium* means a run fails, stalls or costs far more than its budget; *low* means a
@@ -34,8 +34,8 @@ report or a cost is off but no figure is wrong.
    * - R3
      - The balance bisection chases a precision that doubles cannot hold, over long runs.
      - medium
-     - Stop at 1e-20 s (40 halvings at most) and read Q 5 ns after the edge, checked after the fit.
-     - ``tests/test_metastability.py`` (the halving within 1e-20 s and its count, the decision time needed, by hand); ``wotau/metastability.py`` runs the balance again with the decision time doubled where the fit needs it. On ``dfxtp_1`` at the three written corners every balance ended within 40 halvings at a 5 ns decision time (``results/``, ``wotau metastability`` at commit ed0d89c).
+     - Stop at 1e-20 s (40 halvings at most); read Q at a decision time that a pilot sets from a first tau (F5), checked after the fit.
+     - ``tests/test_metastability.py`` (the halving within 1e-20 s and its count, the pilot's decision time and the decision time needed, by hand); ``wotau/metastability.py`` runs the balance again with the decision time doubled where the fit needs it. On ``dfxtp_1`` at the four written corners every balance ended within 40 halvings (37), and no fit needed a second balance (``results/``, ``wotau metastability`` at commit a9af46a).
    * - R4
      - The check on unseen offsets reused the balance point in another simulator set-up.
      - high
@@ -171,6 +171,31 @@ report or a cost is off but no figure is wrong.
      - high
      - Each class of resistor is kept or dropped by a rule written from the device models, the cells' LEF and Magic's technology file (*Extraction*, section Resistors): the rails' metal and the wells are the pins, and the licon and diffusion resistors go wherever the continuous device model already holds the source and drain resistance. A first version, which kept licon and diffusion as unsettled, missed the kit median on every cell (10.10% to 15.26%, ``reports/extraction/variants.md``, section Delays and slews of each cell) and was revised from the model files the characterisation includes; the guide's section How the rule was reached says so.
      - ``reports/extraction/variants.md`` (``python3 scripts/extraction_variants.py``, every variant and its run); ``tests/test_extract.py`` reads the models' defaults; signoff's ``reference`` at commit 68632d0: 6.03% over the six cells, every cell within 10%. On the six nets a cell around its ``special_nfet_01v8`` latch devices the continuous devices see their source and drain resistance twice; ``extraction:bare-nets`` in ``signoff/pending``.
+   * - F1
+     - A fixed RMS bound of 2 ps fails the cold fits: the same shape that gives 1.0 ps at tau 66 ps gives about 2 ps at 133 ps, so the worst corner would drop out of MTBF.
+     - medium
+     - The bound is 3% of tau (2 ps at 66 ps, tighter below), stated before any new fit; every written point was fitted again with ``--refit``.
+     - ``tests/test_metastability.py`` (the RMS just inside and past 3% of tau at 66 and 120 ps). ``wotau metastability --corner C --refit`` at commit daaba65 on the points of ed0d89c kept every outcome. At ``tt_n40C_1v80`` D rising fits with 3.57 ps RMS, within 3.82 ps and outside the old 2 ps (``results/tt_n40C_1v80/``, commit a9af46a).
+   * - F2
+     - A cold slow corner does not fit one issue on two cores: ``ss_n40C_1v62`` takes a 5 ns index like ``ss_125C_1v62`` (326 CPU-minutes) and metastability adds more.
+     - medium
+     - The cold slow corner is its own issue after the sweep; the neighbour study is another.
+     - ``corner:ss_n40C_1v62`` in ``signoff/pending``. The sweep took 10.0 and 12.3 CPU-minutes for the two edges of ``dfxtp_1`` there, with decision times of 22.1 and 29.6 ns (``reports/metastability/sweep.md``).
+   * - F3
+     - The ratio study at the shipped neighbours cannot split the gap between the kit's ss tables and its ss models, because the resistors' share of a delay shrinks where devices are slower.
+     - medium
+     - The project's ratio on the rule's netlists and on the variant without resistors; only what exceeds their spread is laid to the kit.
+     - Not built (issue 31): ``study:neighbours`` in ``signoff/pending``.
+   * - F4
+     - CI at five corners passes its 45 minutes.
+     - medium
+     - The bound is 55 minutes on two cores, each term counted.
+     - The clean-clone ``.ci/run`` under ``taskset -c 0,1`` at four corners (README, section Sign-off and CI).
+   * - F5
+     - At ss, 1.62 V, -40 C tau is near a nanosecond and CK-to-Q is not log-linear, so a fixed 5 ns decision time is short by a factor of four.
+     - high
+     - A pilot sets each balance's decision time and windows from a first tau, counted, with a limit of eight periods of a 100 MHz clock; a point with no exponential region is listed by name and no tau is written; the sweep reports where the model holds.
+     - ``tests/test_metastability.py`` (the pilot's decision time by hand and just either side of 80 ns, the doubling while Q stands between the rails, the side that grows faster in both orders, a pilot with no growth, a curve that bends flat and one that never grows). ``python3 scripts/tau_sweep.py run --jobs 3`` at commit daaba65: at ss, 1.62 V, -40 C the pilot gave 1008 and 686 ps and decision times of 29.6 and 22.1 ns, and the regions held 5 and 4 points, so both edges are listed (``reports/metastability/sweep.md``, ``tau_over_temperature.png``).
 
 Faults found while building the flow
 ------------------------------------

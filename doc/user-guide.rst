@@ -105,7 +105,8 @@ old file.
 New corners
 -----------
 
-The kit's Liberty stops at 100 C. WOTAU writes two corners that no shipped file covers:
+The kit's Liberty stops at 100 C and ships no typical corner below 25 C. WOTAU writes
+three corners that no shipped file covers:
 
 .. list-table::
    :header-rows: 1
@@ -114,11 +115,21 @@ The kit's Liberty stops at 100 C. WOTAU writes two corners that no shipped file 
      - Devices, supply, temperature
      - Header and index values from
    * - ``ss_125C_1v62``
-     - slow, 1.62 V (1.80 V less 10%), 125 C: setup and tau at their worst hot
+     - slow, 1.62 V (1.80 V less 10%), 125 C: setup at its worst
      - ``ss_100C_1v60``
    * - ``tt_125C_1v80``
      - typical, 1.80 V, 125 C: the kit's 100 C typical carried to the 125 C rating
      - ``tt_100C_1v80``
+   * - ``tt_n40C_1v80``
+     - typical, 1.80 V, -40 C: tau at its worst at 1.80 V on typical devices
+     - ``tt_025C_1v80``
+
+Tau is worst cold, not hot. Near the balance point both inverters of the master latch sit
+near half VDD, close to their thresholds, and at cold the rise of the threshold outweighs
+the gain in mobility. On ``dfxtp_1`` the pilot tau at 1.80 V on typical devices (D
+rising) falls from 124 ps at -40 C to 41 ps at 125 C, and at 1.62 V on slow devices from
+about 1 ns at -40 C to 120 ps at 125 C (*Tau over temperature* below). The slow cold corner
+``ss_n40C_1v62`` is the next one to write; it is not written yet.
 
 You characterise a new corner with the same command as a shipped one:
 
@@ -258,27 +269,69 @@ Liberty, run:
    wotau metastability --corner ss_125C_1v62 --cells dfxtp_1
 
 Each data edge takes three ngspice processes. The first halves the data offset between Q
-taking the new value and keeping the old one to under 1e-20 s, reading Q 5 ns after the
-clock edge. The second steps the data away from that balance point by a quarter of a decade
-at a time, from 10 ps to 1e-18 s, on both sides. The side whose last crossing of Q grows as
--ln d is fitted as t_cq = a - tau ln d from 1 ps down, to the first step that failed or
-whose rise over the step above differs by more than a quarter from the median rise above
-it. A fit needs at least 8 points and at most 2 ps RMS. T0 is 2 exp((a - t_cq,nom) / tau).
-The third process runs four held-out offsets, half-way between fitted steps, which must lie
-within 5% or 2 ps of the fit.
+taking the new value and keeping the old one. It reads Q 5 ns after the clock edge until the
+bracket is under 1e-14 s, doubling that time while Q stands between the rails. A pilot then
+reads CK-to-Q at 1 ps and 0.1 ps from the bracket's middle on both sides. The faster-growing
+side's slope is a first tau, and the decision time becomes t_cq(1 ps) + 1.5 x 18.4 pilot
+taus, rounded up to 0.1 ns. The halving goes on with that decision time to under 1e-20 s.
+Where the pilot shows no growth, or asks for more than eight periods of a 100 MHz clock
+(80 ns), the edge is listed with its figures. The second process steps the data away from
+that balance point by a quarter of a decade at a time, from 10 ps to 1e-18 s, on both
+sides, with the same decision time. The side whose last crossing of Q grows as -ln d is
+fitted as t_cq = a - tau ln d from 1 ps down, to the first step that failed or whose rise
+over the step above differs by more than a quarter from the median rise above it. A fit
+needs at least 8 points and an RMS residual of at most 3% of tau. T0 is 2 exp((a -
+t_cq,nom) / tau). The third process runs four held-out offsets, half-way between fitted
+steps, which must lie within 5% or 2 ps of the fit.
 
 The figures go to ``results/<corner>/metastability.csv`` and every step to
 ``metastability_points.csv``. The Liberty of the corner is written again with the
 attributes ``wotau_tau_rise``, ``wotau_t0_rise``, ``wotau_tau_fall`` and ``wotau_t0_fall``
-in ps and the string ``wotau_condition``, each declared with ``define``. An edge whose fit
-fails is left out and named, and the command exits 1. ``--refit`` runs the side rule, the
-fit and T0 again from the committed points with no ngspice, and ``wotau heldout --corner
-C`` runs the held-out offsets of every fit that the corner's Liberty carries.
+in ps and the string ``wotau_condition``, each declared with ``define``. Its second line
+names the run that measured its tables. An edge whose fit fails is left out and named, and
+the command exits 1. ``--refit`` runs the side rule, the fit and T0 again from the
+committed points with no ngspice, and ``wotau heldout --corner C`` runs the held-out
+offsets of every fit that the corner's Liberty carries.
+
+To find out whether the netlists still give the committed constants, run:
+
+.. code-block:: sh
+
+   wotau metastability --corner ss_125C_1v62 --cells dfxtp_1 --check
+
+It measures the cells again, writes nothing, and exits 1 where a tau differs from the
+committed fit's by more than the two fits' 95% confidence intervals added, or where an edge
+no longer fits. An edge with no
+committed fit stops it with exit 2.
 
 Clock and data transitions are 50 ps and each output is loaded by 2 fF, as the condition
 string says. Only ``dfxtp_1`` is measured so far. Its two edges fit at ``ss_125C_1v62``
-(tau 122.95 and 117.68 ps), and its four edges at the two typical corners miss the RMS
-bound (``reports/metastability/summary.md``).
+(tau 122.95 and 117.68 ps) and its D rising edge at ``tt_n40C_1v80`` (tau 127.49 ps); the
+other five edges of the written corners miss the RMS bound and are left out
+(``reports/metastability/summary.md``).
+
+Tau over temperature
+~~~~~~~~~~~~~~~~~~~~
+
+``scripts/tau_sweep.py`` runs the same method on ``dfxtp_1`` at typical 1.80 V and slow
+1.62 V, at -40, 0, 25, 75 and 125 C, and at slow 1.80 V and -40 C, both data edges. It
+simulates the points whose corner has no Liberty (``run``) and makes the table and the plot
+from its own files and the written corners' results (``report``):
+
+.. code-block:: sh
+
+   python3 scripts/tau_sweep.py run --jobs 3
+   python3 scripts/tau_sweep.py report
+
+``reports/metastability/sweep.md`` gives each point's tau or the reason for none, the
+pilot's tau, the decision time and the slope of each decade from 1 ps down, and
+``tau_over_temperature.png`` plots tau against temperature beside the measured curves of
+the points without a fit. Six of the 22 fits meet the rule. At slow 1.62 V below 75 C
+and at slow 1.80 V at -40 C, CK-to-Q stops growing near 5 ns after the clock edge (5.0 to
+5.4 ns, up to 6.2 ns on irregular steps at 25 C), whatever the offset below about 1e-14 s,
+so the exponential model holds there only at offsets whose CK-to-Q lies well below 5 ns.
+Why it stops near the same time at four corners whose taus differ is not settled
+(``signoff/pending``, ``metastability:slow-plateau``).
 
 Comparing with the kit
 ----------------------
@@ -332,8 +385,8 @@ Run the sign-off tool on the project's configuration:
 
 Only a run whose last line is ``SIGNOFF PASS`` is signed off. ``SIGNOFF OPEN`` means that
 every check that failed is listed in ``signoff/pending``. A ``SIGNOFF PASS`` covers what
-the written Liberty holds: the six cells at ``tt_025C_1v80``, ``ss_125C_1v62`` and
-``tt_125C_1v80``, less the tables that ``signoff/pending`` lists. At the new corners the
+the written Liberty holds: the six cells at ``tt_025C_1v80``, ``ss_125C_1v62``,
+``tt_125C_1v80`` and ``tt_n40C_1v80``, less the tables that ``signoff/pending`` lists. At the new corners the
 kit ships no tables, so ``reference`` compares nothing there and notes so; ``liberty``,
 ``logic`` and ``arcs`` judge every corner against fresh ngspice runs. The rows of
 ``signoff/pending`` are the cells, arcs, corners and parts not built yet, and no release

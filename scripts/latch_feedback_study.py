@@ -99,11 +99,11 @@ def main(argv=None) -> int:
              "# Tau of dfxtp_1 with one feedback transistor lengthened", "",
              f"At `{corner}`, both data edges, by the method of `wotau metastability` (pilot, "
              "balance, steps, side rule and region); tau is the region's least-squares slope "
-             "whether or not the RMS bound of the fit rule holds, and its tolerance is the "
-             "95% confidence interval of that slope. The unchanged netlist's steps are those "
+             "whether or not the RMS bound of the fit rule holds, and a change counts where it "
+             "exceeds the two fits' 95% confidence intervals of that slope added. The unchanged netlist's steps are those "
              f"of `results/{corner}/` ({source}).", "",
              "| netlist | D edge | tau (ps) | 95% interval (ps) | points | RMS (ps) | "
-             "within the RMS bound | change of tau | outside both intervals |",
+             "within the RMS bound | change of tau | beyond the two intervals added |",
              "|---|---|---|---|---|---|---|---|---|"]
     for edge in ("rise", "fall"):
         b = base[edge]

@@ -219,7 +219,7 @@ def plot(rows: list[dict], points: list[dict]) -> None:
                               label=f"{process} {vdd:.2f} V, D {edge}: pilot tau, no fit")
     left.set_xlabel("temperature (C)")
     left.set_ylabel("tau (ps)")
-    left.set_title("dfxtp_1: fitted tau (filled lines); pilot tau where the fit missed")
+    left.set_title("dfxtp_1: fitted tau (lines), pilot tau where the fit missed (open)")
     left.grid(True, which="both", alpha=0.3)
     left.legend(fontsize=6)
     missed = [r for r in rows if r["status"] != "fitted"]
@@ -228,8 +228,9 @@ def plot(rows: list[dict], points: list[dict]) -> None:
                      if p["corner"] == r["corner"] and p["edge"] == r["edge"]
                      and p["side"] == "new" and p["tcq_ps"])
         if own:
-            right.semilogx([d for d, _ in own], [t / 1000 for _, t in own], ".-",
-                           color=f"C{n % 10}", label=f"{r['corner']} D {r['edge']}")
+            right.semilogx([d for d, _ in own], [t / 1000 for _, t in own],
+                           "o-" if r["edge"] == "rise" else "s--", ms=3,
+                           color=plt.cm.tab20(n % 20), label=f"{r['corner']} D {r['edge']}")
     right.set_xlabel("offset from the balance point d (s)")
     right.set_ylabel("CK-to-Q (ns)")
     right.set_title("measured CK-to-Q of the points without a fit")

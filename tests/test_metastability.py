@@ -369,13 +369,16 @@ def test_a_fit_carries_the_interval_of_its_tau():
 
 @pytest.mark.parametrize("tau_ps, passed", [(122.49, True), (122.51, False),
                                             (121.51, True), (121.49, False)])
-def test_a_tau_measured_again_just_inside_and_past_the_interval_on_both_sides(tau_ps, passed):
-    print(f"committed tau 122.0 +- 0.5 ps, measured again {tau_ps} ps")
-    assert M.Recheck("c", "rise", 122.0, 0.5, tau_ps).passed is passed
+def test_a_tau_measured_again_just_inside_and_past_the_intervals_on_both_sides(tau_ps, passed):
+    print(f"committed tau 122.0 +- 0.3 ps, measured again {tau_ps} +- 0.2 ps")
+    check = M.Recheck("c", "rise", 122.0, 0.3, tau_ps, 0.2)
+    assert check.tolerance_ps == pytest.approx(0.5)
+    assert check.passed is passed
 
 
 def test_an_edge_measured_again_without_a_fit_fails():
-    assert not M.Recheck("c", "rise", 122.0, 0.5, None, "RMS residual above 3% of tau").passed
+    assert not M.Recheck("c", "rise", 122.0, 0.5, None, None,
+                         "RMS residual above 3% of tau").passed
 
 
 def test_measuring_again_without_a_committed_fit_fails(tmp_path, monkeypatch):

@@ -182,11 +182,13 @@ def _recheck(checks) -> int:
             text = f"no fit: {c.reason}"
         else:
             text = (f"tau {c.tau_ps:.3f} ps against the committed {c.committed_tau_ps:.3f} ps, "
-                    f"{c.tau_ps - c.committed_tau_ps:+.3f} ps (interval +-{c.interval_ps:.3f} ps)")
+                    f"{c.tau_ps - c.committed_tau_ps:+.3f} ps (the two fits' 95% intervals "
+                    f"+-{c.committed_interval_ps:.3f} and +-{c.interval_ps:.3f} ps add to "
+                    f"{c.tolerance_ps:.3f} ps)")
         print(f"{'pass' if c.passed else 'FAIL'}  {c.cell} D {c.edge}: {text}")
         failed += not c.passed
-    print(f"{failed} edge(s) measured again outside the committed fit's interval" if failed
-          else "every edge measured again lies within the committed fit's interval")
+    print(f"{failed} edge(s) measured again outside the committed fit's tau" if failed
+          else "every edge measured again lies within the committed fit's tau")
     return MISS if failed else DONE
 
 
@@ -350,8 +352,8 @@ def _parser() -> argparse.ArgumentParser:
                         "with no ngspice")
     p.add_argument("--check", action="store_true",
                    help="measure the cells again on the netlists as they stand, writing "
-                        "nothing, and fail where a tau lies outside the 95%% interval of the "
-                        "committed fit")
+                        "nothing, and fail where a tau differs from the committed fit's by "
+                        "more than the two fits' 95%% intervals added")
     p.set_defaults(run=_metastability)
 
     p = _subcommand(

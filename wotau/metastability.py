@@ -990,18 +990,26 @@ def heldout_gate(corner_name: str, jobs: int | None = None) -> list[tuple]:
 
 @dataclass
 class Recheck:
-    """One edge measured again: its tau against the committed tau and that fit's interval."""
+    """One edge measured again: its tau against the committed tau, within the two fits'
+    95% intervals added."""
     cell: str
     edge: str
     committed_tau_ps: float
-    interval_ps: float
+    committed_interval_ps: float
     tau_ps: float | None
+    interval_ps: float | None
     reason: str = ""
 
     @property
+    def tolerance_ps(self) -> float | None:
+        if self.interval_ps is None:
+            return None
+        return self.committed_interval_ps + self.interval_ps
+
+    @property
     def passed(self) -> bool:
-        return (self.tau_ps is not None
-                and abs(self.tau_ps - self.committed_tau_ps) <= self.interval_ps)
+        return (self.tau_ps is not None and self.interval_ps is not None
+                and abs(self.tau_ps - self.committed_tau_ps) <= self.tolerance_ps)
 
 
 def committed_fits(corner_name: str, cells) -> dict:
@@ -1032,7 +1040,7 @@ def committed_fits(corner_name: str, cells) -> dict:
 
 def recheck(corner_name: str, cells, jobs: int | None = None) -> list[Recheck]:
     """Each edge of the named cells measured again on the netlists as they stand, writing
-    nothing, with its tau against the committed fit's 95% interval."""
+    nothing, with its tau against the committed fit's, within the two fits' 95% intervals."""
     from . import characterise
     from . import corner as corners
     from .ngspice import run_jobs
@@ -1047,12 +1055,12 @@ def recheck(corner_name: str, cells, jobs: int | None = None) -> list[Recheck]:
     for (cell, edge), outcome in zip(keys, outcomes):
         before = committed[(cell, edge)]
         if isinstance(outcome, SimulationError):
-            checks.append(Recheck(cell, edge, before.tau_ps, before.tau_interval_ps, None,
+            checks.append(Recheck(cell, edge, before.tau_ps, before.tau_interval_ps, None, None,
                                   str(outcome)))
         elif outcome.fitted is None:
-            checks.append(Recheck(cell, edge, before.tau_ps, before.tau_interval_ps, None,
+            checks.append(Recheck(cell, edge, before.tau_ps, before.tau_interval_ps, None, None,
                                   outcome.reason))
         else:
             checks.append(Recheck(cell, edge, before.tau_ps, before.tau_interval_ps,
-                                  outcome.fitted.tau_ps))
+                                  outcome.fitted.tau_ps, outcome.fitted.tau_interval_ps))
     return checks

@@ -154,38 +154,88 @@ and the Q load (2 fF) of the fit. OpenSTA and Yosys read the attributes without 
 and OpenSTA does not keep them.
 
 For each data edge the command halves the data offset between Q taking the new value and
-keeping the old one to under 1e-20 s (at most 40 halvings, one process), reading Q 5 ns after
-the clock edge. The offset reaches the circuit as its whole double. It then steps the data
-away from that balance point by d = 10 ps x 10^(-k/4), k = 0 to 28, on the side where Q takes
-the new value and at every fourth k on the other side, in one process whose deck carries the
-balance point in 17 digits. The side fitted is the one whose last crossing of Q grows as
--ln d. The fit is t_cq = a - tau ln d over the steps from 1 ps down, ending before the first
-step that failed or whose rise over the step above differs by more than a quarter from the
-median rise above it. It needs at least 8 points and at most 2 ps RMS. T0 is 2 exp((a -
-t_cq,nom) / tau), with t_cq,nom the CK-to-Q of data 1 ns before the balance point. Four
-held-out offsets, half-way between fitted steps in the log, then run in a third process on
-the steps deck's body, after two runs at plus and minus the smallest fitted step confirm
-that Q resolves to opposite sides there. Each must lie within 5% or 2 ps of the fit.
+keeping the old one (one process). Until the bracket is under 1e-14 s it reads Q 5 ns after
+the clock edge, twice that while Q stands between the rails. A pilot then reads CK-to-Q at
+1 ps and 0.1 ps from the bracket's middle on both sides; the faster-growing side's slope is
+a first tau, and the decision time becomes t_cq(1 ps) + 1.5 x 18.4 pilot taus, rounded up to
+0.1 ns (2.3 ns at `tt_025C_1v80`, 4.2 ns at `ss_125C_1v62`, 29.6 ns at slow 1.62 V and
+-40 C). A point whose pilot shows no growth, or whose decision time would pass eight
+periods of a 100 MHz clock (80 ns), is listed by name with its figures. The halving then
+goes on with that decision time to under 1e-20 s (at most 40 halvings in all). The offset
+reaches the circuit as its whole double. The steps then move the data away from that
+balance point by d = 10 ps x 10^(-k/4), k = 0 to 28, on the side where Q takes the new value
+and at every fourth k on the other side, in one process whose deck carries the balance
+point in 17 digits and the same decision time. The side fitted is the one whose last
+crossing of Q grows as -ln d. The fit is t_cq = a - tau ln d over the steps from 1 ps down,
+ending before the first step that failed or whose rise over the step above differs by more
+than a quarter from the median rise above it. It needs at least 8 points and an RMS
+residual of at most 3% of tau (2 ps at tau 66 ps, the bound before, and tighter below it).
+T0 is 2 exp((a - t_cq,nom) / tau), with t_cq,nom the CK-to-Q of data 1 ns before the balance
+point. Four held-out offsets, half-way between fitted steps in the log, then run in a third
+process on the steps deck's body, after two runs at plus and minus the smallest fitted step
+confirm that Q resolves to opposite sides there. Each must lie within 5% or 2 ps of the fit.
 
 The figures go to `results/<corner>/metastability.csv` (t_b, tau, T0, a, t_cq,nom, the fitted
-range and side, points, RMS, T_w, P0 and the model's window at the 10% push-out) and every
-step to `metastability_points.csv`. `wotau metastability --corner C --refit` runs the side
-rule, the fit and T0 again from those points with no ngspice. One plot a fit goes to
-`build/metastability/<corner>/`. An edge whose balance, steps or fit fails is left out of the
-Liberty, named on standard output, and listed in `signoff/pending`.
-`wotau heldout --corner C` runs the held-out offsets of every fit that the corner's Liberty
-carries, and `.ci/run` runs it at every written corner. A miss fails CI.
+range and side, points, RMS, the decision time, the pilot's tau, T_w, P0 and the model's
+window at the 10% push-out) and every step to `metastability_points.csv`. `wotau
+metastability --corner C --refit` runs the side rule, the fit and T0 again from those points
+with no ngspice. One plot a fit goes to `build/metastability/<corner>/`. An edge whose
+balance, steps or fit fails is left out of the Liberty, named on standard output, and listed
+in `signoff/pending`. `wotau heldout --corner C` runs the held-out offsets of every fit that
+the corner's Liberty carries, and `.ci/run` runs it at every written corner. A miss fails
+CI. `wotau metastability --corner C --cells CELL --check` measures the cells again on the
+netlists as they stand, writes nothing, and exits 1 where a tau differs from the committed
+fit's by more than the two fits' 95% confidence intervals added (each Student's t times the
+slope's standard error), or where an edge no longer fits.
 
-At commit ed0d89c (`reports/metastability/summary.md`):
+When the bound became 3% of tau, `wotau metastability --corner C --refit` at commit daaba65
+fitted the points of ed0d89c again at the three corners then written, with the same
+outcome: the two `ss_125C_1v62` fits held (RMS 1.71 and 1.54 ps against 3.69 and 3.53 ps),
+and the four typical fits missed (3.70, 2.52, 5.28 and 2.60 ps against 2.12, 1.86, 1.44
+and 1.23 ps). `wotau metastability --corner C --cells dfxtp_1 --jobs 2` at commit a9af46a
+then measured the four written corners with the pilot (`reports/metastability/summary.md`):
 
 | corner | D rising | D falling |
 |---|---|---|
-| `tt_025C_1v80` | left out: RMS 3.70 ps over 18 points (tau 70.68 ps) | left out: RMS 2.52 ps over 14 points (tau 61.85 ps) |
+| `tt_025C_1v80` | left out: RMS 3.70 ps over 18 points, above 2.12 ps (tau 70.68 ps) | left out: RMS 2.52 ps over 14 points, above 1.86 ps (tau 61.85 ps) |
 | `ss_125C_1v62` | tau 122.95 ps, T0 26.73 ps, 13 points, RMS 1.71 ps | tau 117.68 ps, T0 59.65 ps, 13 points, RMS 1.54 ps |
-| `tt_125C_1v80` | left out: RMS 5.28 ps over 15 points (tau 47.84 ps) | left out: RMS 2.60 ps over 16 points (tau 40.98 ps) |
+| `tt_125C_1v80` | left out: RMS 5.28 ps over 15 points, above 1.44 ps (tau 47.84 ps) | left out: RMS 2.60 ps over 16 points, above 1.23 ps (tau 40.98 ps) |
+| `tt_n40C_1v80` | tau 127.49 ps, T0 6.52 ps, 15 points, RMS 3.57 ps | left out: RMS 7.74 ps over 13 points, above 3.47 ps (tau 115.72 ps) |
 
-Every held-out offset at `ss_125C_1v62` lay within 4.37 ps of the fit. Each edge took 77
-transients and the held-out offsets 6. Only `dfxtp_1` is measured so far.
+The pilot's shorter decision time moved no balance point and no figure at the three corners
+measured before: t_b and tau are the same to the last digit as at ed0d89c. Every held-out
+offset lay within 4.37 ps of its fit at `ss_125C_1v62` and within 3.52 ps at `tt_n40C_1v80`.
+Each edge took 81 transients (2 bracket ends, 37 halvings, 4 pilot runs, the nominal, 29
+steps and 8 on the other side) and the held-out offsets 6. Only `dfxtp_1` is measured so far.
+
+### Tau over temperature
+
+`python3 scripts/tau_sweep.py run --jobs 3` at commit daaba65 measured `dfxtp_1` by the same
+method at the seven sweep points that have no Liberty, on 3 cores of an 8-core machine in
+34 minutes of wall time; `python3 scripts/tau_sweep.py report` sets them beside the four
+written corners in `reports/metastability/sweep.md` and `tau_over_temperature.png`. Pilot tau
+of D rising, and the fitted tau where the fit meets the rule (in ps):
+
+| VDD, process | -40 C | 0 C | 25 C | 75 C | 125 C |
+|---|---|---|---|---|---|
+| 1.80 V, tt | 124 (fit 127.5) | 82 (fit 83.5) | 67 | 48 | 41 |
+| 1.62 V, ss | 1008, no exponential region | 593 | 372 | 189 (fit 193.8) | 120 (fit 122.9) |
+| 1.80 V, ss | 293 | | | | |
+
+Six of the 22 fits meet the rule. Tau is worst cold: at 1.80 V on typical devices the pilot
+tau is three times larger at -40 C than at 125 C, and on slow devices at 1.62 V about eight
+times. At slow
+1.62 V below 75 C and at slow 1.80 V at -40 C, CK-to-Q stops growing near 5 ns after the clock
+edge (5.0 to 5.4 ns) at every offset below about 1e-14 s, so the exponential model holds there
+only from 1 ps down to where CK-to-Q nears that time; at slow 1.62 V and -40 C the region has
+5 and 4 points and no tau is written. A point of the sweep took 81 or 82 transients, and 4.1
+to 12.3 CPU-minutes (the two slow -40 C points at 1.62 V 12.3 and 10.0, where the decision
+time is 29.6 and 22.1 ns). The fits at the typical corners miss on the shape of the curve:
+at the eight typical edges that miss, the slope of the second decade below 1 ps is 4 to 18%
+above the first decade's, and at the six fits that hold it is 1 to 4% above (`sweep.md`,
+the column of slopes). Where the slope keeps growing, one tau over the whole region would be
+smaller than the slope at the smallest offsets, which sets MTBF at long settling times, so
+such an edge is left out rather than written with the smaller figure.
 
 ## Extraction
 
