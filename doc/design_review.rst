@@ -45,12 +45,12 @@ report or a cost is off but no figure is wrong.
      - A limit of 4 processes contradicted four separate unseen-offset runs.
      - low
      - Budgets are counted in transients: 40 balance, 29 steps in one process, 6 unseen-offset runs in one process.
-     - Counted: 77 transients an edge in two processes (2 bracket ends, 37 halvings, the nominal, 29 steps and 8 on the other side) and 6 held-out runs in a third, on ``dfxtp_1`` at every written corner (``results/<corner>/metastability.csv``).
+     - Counted: 81 transients an edge in two processes (2 bracket ends, 37 halvings, 4 pilot runs, the nominal, 29 steps and 8 on the other side) and 6 held-out runs in a third, on ``dfxtp_1`` at every written corner (``results/<corner>/metastability.csv``, commit a9af46a).
    * - R6
      - The Python MTBF and the Tcl script counted chain length differently.
      - high
      - One definition: a chain of n flip-flops sums n budgets; a test compares both on ``examples/``.
-     - Not built yet; ``part:mtbf`` and ``part:sta-script``.
+     - ``wotau/mtbf.py`` sums the budgets of the n stages of a chain (``tests/test_mtbf.py``, the seed page's chain rows as stage budgets); the Tcl script is not built yet, so nothing compares the two (``part:sta-script``).
    * - R7
      - OpenSTA may time the flip-flops with the kit's tables when a kit library is read first.
      - high
@@ -125,7 +125,7 @@ report or a cost is off but no figure is wrong.
      - A chain of different flip-flops was given one tau.
      - high
      - ln MTBF sums t_i/tau_i with each stage's own tau, T0 of the first flip-flop; a mixed-cell chain among the hand-calculated cases.
-     - Not built yet; ``review:C4``.
+     - ``wotau/mtbf.py``; ``tests/test_mtbf.py`` (``dfrtp_2`` then ``dfxtp_1`` with unequal taus and budgets against a hand calculation); the planted fault ``mtbf_one_tau`` gives every stage the first stage's tau and must fail that test.
    * - E1
      - ``extresist`` counted each port's couplings twice: on ``dfxtp_1`` Q carried 0.576 fF where Magic's C-only extraction of the same layout gives 0.374 fF, D 0.791 for 0.627 and CLK 0.601 for 0.493 (``reports/extraction/capacitance.md``, ``python3 scripts/extraction_report.py`` at commit d020e0f, "before" being commit b5ff977).
      - medium
@@ -285,9 +285,21 @@ Faults found while building the flow
      - high
      - Fixed: a pause, or a batch ngspice ended by SIGINT, is read as an interrupt; the command stops every worker, writes nothing and exits 130 (``tests/test_engine.py`` with a fake ngspice and with a real one, ``tests/test_session.py``).
    * - fit rule at the typical corners
-     - At ``tt_025C_1v80`` and ``tt_125C_1v80`` the four fits of ``dfxtp_1`` miss the rule's 2 ps RMS (3.70, 2.52, 5.28 and 2.60 ps). Below about 1e-15 s the quarter-decade rises turn irregular, by up to a fifth of their median, which the rule's quarter lets into the region, and on D falling the rises grow steadily over the first two decades below 1 ps (from 31 to 37 ps at tt_025C_1v80), so a single tau does not hold from 1 ps down. At ``ss_125C_1v62``, where tau is near 120 ps, both edges fit within 1.71 ps.
+     - At ``tt_025C_1v80`` and ``tt_125C_1v80`` the four fits of ``dfxtp_1`` miss the RMS bound (3.70, 2.52, 5.28 and 2.60 ps against 3% of tau: 2.12, 1.86, 1.44 and 1.23 ps), and at ``tt_n40C_1v80`` D falling misses (7.74 against 3.47 ps). The slope of CK-to-Q against -ln d grows from the first decade below 1 ps to the second by 4 to 18% at these edges, against 1 to 4% at the fits that hold, and below about 1e-15 s the quarter-decade rises turn irregular by up to a fifth of their median, which the rule's quarter lets into the region. A single tau over such a region is smaller than the slope at the smallest offsets, which is the unsafe side for MTBF.
      - medium
-     - Open: the edges are left out of the Liberty and listed in ``signoff/pending`` (``tau:`` rows) with their figures. The rule was fixed before any fit and is not changed after seeing these; a probe with a 0.5 ps largest step instead of 1 ps put the D rising fit at tt_025C_1v80 within 1.87 ps, and one with 0.2 ps at 2.56 ps, so a smaller step alone does not settle it.
+     - Open: the edges are left out of the Liberty and listed in ``signoff/pending`` (``tau:`` rows) with their figures. The rule was fixed before any fit and is not changed after seeing these; the 3% bound of F1 was stated before the cold fits ran and keeps every outcome of the points it was applied to again. A probe with a 0.5 ps largest step instead of 1 ps put the D rising fit at tt_025C_1v80 within 1.87 ps, and one with 0.2 ps at 2.56 ps, so a smaller step alone does not settle it. Covered by: ``results/<corner>/`` and ``reports/metastability/summary.md`` (``wotau metastability --corner C --cells dfxtp_1 --jobs 2`` at commit a9af46a); the slopes a decade in ``reports/metastability/sweep.md``.
+   * - slave latch's feedback fault
+     - The specification's planted fault doubles the length of a transistor of the slave latch's feedback inverter of ``dfxtp_1``. That inverter is clocked off while CLK is high, when the master resolves, so the change may not move tau enough to be caught on it.
+     - medium
+     - Measured before planting: at ``tt_025C_1v80`` the slave's feedback pfet (X17) moved tau by +0.0% and +2.0% (D rising, falling) and its nfet (X13) by -1.5% and +1.5%, each inside the two fits' 95% confidence intervals added; at ``ss_125C_1v62`` the pfet moved it by +0.0% and -0.3%. The slave fault is therefore not planted (``fault:slave-latch-feedback`` in ``signoff/pending``). The master latch's feedback pfet (X9) moved tau by +51.6% and +11.1% at ``tt_025C_1v80`` and +41.8% and +37.2% at ``ss_125C_1v62``, and is planted beside it as ``master_latch_feedback``: ``wotau metastability --check`` at ``ss_125C_1v62`` measures the cell again on the patched netlist and fails where tau differs from the committed fit's by more than the two intervals added. The check balances the cell again, so the catch is on tau and not on a balance point that moved under the held-out offsets. On D rising the patched cell's fit misses the RMS bound (5.24 ps against 5.23 ps), so that edge fails as an edge that no longer fits; D falling fails on tau (161.43 against 117.68 ps). Covered by: ``reports/metastability/latch-feedback-tt_025C_1v80.md`` (``python3 scripts/latch_feedback_study.py --jobs 4`` at commit a9af46a) and ``latch-feedback-ss_125C_1v62.md`` (``--corner ss_125C_1v62 --variants slave-feedback-pfet master-feedback-pfet --jobs 3``, same commit); the fault in ``signoff/wotau.toml``; ``tests/test_metastability.py`` (the interval of tau by hand, a tau measured again just inside and past the two intervals on both sides, an edge without a fit, no committed fit).
+   * - CK-to-Q stops growing near 5 ns at slow cold points
+     - At slow 1.62 V and -40, 0 and 25 C and at slow 1.80 V and -40 C, CK-to-Q of ``dfxtp_1`` stops growing near 5 ns after the clock edge (5.0 to 5.4 ns) at every offset below about 1e-14 s, at four points whose pilot taus lie between 293 and 1008 ps. At 1.62 V and -40 C the regions hold 5 and 4 points and no tau is written.
+     - high
+     - Open: the points are listed with their figures and no tau is written where the rule misses; what stops the growth is not settled (``metastability:slow-plateau`` in ``signoff/pending``). Covered by: ``reports/metastability/sweep.md`` and ``tau_over_temperature.png`` (``python3 scripts/tau_sweep.py run --jobs 3`` at commit daaba65).
+   * - provenance of a Liberty written again
+     - ``wotau metastability --refit`` and ``wotau liberty`` wrote a corner's Liberty again with a first line that named only themselves, so the file no longer said which run measured its tables.
+     - low
+     - A file written again carries a second line naming what the earlier file said wrote it, kept from one rewrite to the next. The ``ss_125C_1v62`` file had already lost the line before this fix, so its second line names the metastability run of commit ed0d89c; README, section Benchmark, names the run that measured its tables. Covered by: ``tests/test_liberty.py`` (the line written and kept across two rewrites; a file that says nothing of what wrote it fails).
    * - undecided glitch read as an error
      - A first form of the shorter deck failed a glitch-bound point whose Q still hovered at mid-rail at the end of the run (``edfxtp_1``, DE hold, DE rising), although a hovering Q already lies outside the 10% bound.
      - medium

@@ -398,3 +398,59 @@ def test_measuring_again_without_a_committed_fit_fails(tmp_path, monkeypatch):
                        files.first_line("tests/test_metastability.py", "0000000"))
     with pytest.raises(M.FitError, match="holds no fit of sky130_fd_sc_hd__dfxtp_1 D rise"):
         M.committed_fits("ss_125C_1v62", ["sky130_fd_sc_hd__dfxtp_1"])
+
+
+# The worse edge and each cell's levels
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_the_worse_edge_at_a_budget_by_hand_in_both_orders(order):
+    rise, fall = (122.95, 26.73), (117.68, 59.65)
+    constants = dict([("rise", rise), ("fall", fall)][::order])
+    print("at 10 ns: rise 10000/122.95 - ln 26.73e-12 = 81.334 + 24.345 = 105.68, "
+          "fall 84.976 + 23.543 = 108.52, so D rising has the smaller MTBF")
+    assert M.mtbf_exponent(*rise, 10000.0) == pytest.approx(105.679, abs=1e-3)
+    assert M.mtbf_exponent(*fall, 10000.0) == pytest.approx(108.519, abs=1e-3)
+    assert M.worse_edge(constants, 10000.0) == "rise"
+    print("at 100 ps: rise 0.813 + 24.345 = 25.158, fall 0.850 + 23.543 = 24.393, so D falling, "
+          "the edge with the smaller tau, has the smaller MTBF")
+    assert M.worse_edge(constants, 100.0) == "fall"
+
+
+def test_the_worse_edge_of_nothing_or_of_a_bad_constant_fails():
+    with pytest.raises(M.FitError, match="no data edge"):
+        M.worse_edge({}, 1000.0)
+    for tau, t0 in ((0.0, 26.7), (122.9, -1.0), (math.inf, 26.7), (122.9, math.nan)):
+        with pytest.raises(M.FitError, match="positive and finite"):
+            M.worse_edge({"rise": (tau, t0)}, 1000.0)
+
+
+def test_each_cell_is_driven_at_the_levels_of_its_ff_group():
+    from wotau import corner as corners
+    at = corners.setup("tt_025C_1v80")
+    expected = {
+        "sky130_fd_sc_hd__dfxtp_1": ({}, ()),
+        "sky130_fd_sc_hd__dfxtp_4": ({}, ()),
+        "sky130_fd_sc_hd__dfrtp_2": ({"RESET_B": 1}, ()),
+        "sky130_fd_sc_hd__dfbbp_1": ({"RESET_B": 1, "SET_B": 1}, ("Q_N",)),
+        "sky130_fd_sc_hd__sdfxtp_2": ({"SCD": 0, "SCE": 0}, ()),
+        "sky130_fd_sc_hd__edfxtp_1": ({"DE": 1}, ()),
+    }
+    for cell, (levels, others) in expected.items():
+        for edge in ("rise", "fall"):
+            st = M.stimulus_for(at, cell, edge)
+            print(f"  {cell} D {edge}: {st.fixed}, other outputs {st.other_outputs}")
+            assert (st.clock, st.data, st.output) == ("CLK", "D", "Q")
+            assert st.fixed == levels and st.other_outputs == others
+    deck = M.stimulus_for(at, "sky130_fd_sc_hd__dfbbp_1", "rise").body(0.0)
+    assert "CL_Q_N Q_N 0 2.000000e-15" in deck and "VRESET_B RESET_B 0 1.8" in deck
+
+
+def test_a_made_up_cell_whose_reset_is_active_high_rests_it_low():
+    from wotau import stimulus as S
+    flop = S.FlipFlop(("CLK", "D", "RESET"), "CLK", "D", "IQ", "RESET", None)
+    print(f"  clear RESET: levels {S.clocked_levels(flop, 'D')}")
+    assert S.clocked_levels(flop, "D") == {"RESET": 0}
+    both = S.FlipFlop(("CLK", "D", "R", "S"), "CLK", "D", "IQ", "R | !R", None)
+    with pytest.raises(S.FunctionError, match="leave clear and preset inactive"):
+        S.clocked_levels(both, "D")

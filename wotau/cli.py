@@ -3,6 +3,7 @@
 from __future__ import annotations
 
 import argparse
+import math
 import os
 import shlex
 import signal
@@ -173,6 +174,84 @@ def _metastability(args) -> int:
         print(f"  plot     {path}")
     print(f"wrote {run.library} with the constants of every fitted edge")
     return MISS if missed else DONE
+
+
+def _mtbf(args) -> int:
+    import csv
+
+    from . import mtbf as B
+    chain_cells = cells(args.chain) if args.chain else cells([args.cell])
+    if args.tau is not None or args.t0 is not None:
+        if args.tau is None or args.t0 is None or args.corner is not None or args.chain:
+            raise B.MtbfError("--tau and --t0 come together, for one cell, with no --corner "
+                              "and no --chain")
+        given = {edge: B.EdgeConstants(args.tau[i], args.t0[i]) for i, edge in enumerate(B.EDGES)}
+        constants = {c: given for c in chain_cells}
+        source = "the command line"
+    else:
+        if args.corner is None:
+            raise B.MtbfError("give --corner to read tau and T0 from its Liberty, or --tau and --t0")
+        from . import ROOT
+        from .liberty import library_name
+        path = args.lib or ROOT / "lib" / f"{library_name(args.corner)}.lib"
+        constants = {c: B.constants_from_liberty(path, args.corner, c) for c in dict.fromkeys(chain_cells)}
+        source = str(path)
+    period = 1e12 / B._positive(args.clock_hz, "--clock-hz")
+    first = args.first_budget_ps if args.first_budget_ps is not None else period
+    longest = max(args.stages, len(chain_cells))
+
+    def stage_cells(n):
+        return chain_cells[:n] if n <= len(chain_cells) else chain_cells + [chain_cells[-1]] * (n - len(chain_cells))
+
+    def worst(n, devices):
+        by_edge = {}
+        for edge in B.EDGES:
+            names = stage_cells(n)
+            stages = B.chain([(c, constants[c][edge].tau_ps) for c in names], first, period)
+            by_edge[edge] = B.ln_mtbf(stages, constants[names[0]][edge].t0_ps, args.clock_hz,
+                                      args.data_hz, devices)
+        edge = B.worse_edge(by_edge)
+        return edge, by_edge[edge], by_edge
+
+    print(f"tau and T0 from {source}; clock {args.clock_hz:g} Hz, data {args.data_hz:g} Hz; the "
+          f"first flip-flop settles for {first:g} ps, each later one for a period of {period:g} ps")
+    for c in dict.fromkeys(chain_cells):
+        print(f"  {c}: " + ", ".join(f"D {e} tau {constants[c][e].tau_ps:g} ps, T0 "
+                                      f"{constants[c][e].t0_ps:g} ps" for e in B.EDGES))
+    rows = []
+    print("flip-flops  settling (ps)  MTBF (worse edge)")
+    for n in range(1, longest + 1):
+        edge, value, by_edge = worst(n, 1)
+        settle = first + (n - 1) * period
+        print(f"{n:>10}  {settle:>13g}  {B.display(value)} (D {edge})")
+        rows.append(("chain", n, 1, settle, edge, value, B.log10_s(value)))
+    n = len(chain_cells) if args.chain else args.fleet_stages
+    print(f"devices in the field, {n} flip-flop(s): a failure somewhere every")
+    for devices in args.devices:
+        edge, value, _ = worst(n, devices)
+        print(f"{devices:>10g}  {B.display(value)} (D {edge})")
+        rows.append(("fleet", n, devices, first + (n - 1) * period, edge, value, B.log10_s(value)))
+    target = math.log(args.target_years * B.SECONDS_PER_YEAR)
+    needed = {}
+    for edge in B.EDGES:
+        c = chain_cells[0]
+        needed[edge] = B.settling_ps(target, constants[c][edge].tau_ps, constants[c][edge].t0_ps,
+                                     args.clock_hz, args.data_hz, args.devices[-1])
+    edge = max(sorted(needed), key=lambda e: needed[e])
+    print(f"settling time for {args.target_years:g} years with {args.devices[-1]:g} device(s), one "
+          f"flip-flop of {chain_cells[0]}: {needed[edge]:.1f} ps (D {edge}; D "
+          + ", D ".join(f"{e} {needed[e]:.1f}" for e in B.EDGES) + ")")
+    rows.append(("solve", 1, args.devices[-1], needed[edge], edge, target, B.log10_s(target)))
+    if args.csv:
+        with open(args.csv, "w", newline="") as stream:
+            writer = csv.writer(stream, lineterminator="\n")
+            writer.writerow(("table", "flip_flops", "devices", "settling_ps", "worse_edge",
+                             "ln_mtbf_s", "log10_mtbf_s"))
+            for row in rows:
+                writer.writerow([row[0], row[1], repr(float(row[2])), repr(float(row[3])), row[4],
+                                 repr(row[5]), repr(row[6])])
+        print(f"wrote {args.csv}")
+    return DONE
 
 
 def _recheck(checks) -> int:
@@ -355,6 +434,35 @@ def _parser() -> argparse.ArgumentParser:
                         "nothing, and fail where a tau differs from the committed fit's by "
                         "more than the two fits' 95%% intervals added")
     p.set_defaults(run=_metastability)
+
+    p = _subcommand(
+        sub, "mtbf", "compute the MTBF of a synchroniser from tau and T0, in log space",
+        "tables of MTBF against chain length and fleet size and the settling time a target "
+        "needs, on standard output, and with --csv the same as CSV",
+        {DONE: "done", BAD_INPUT: "bad input: a constant, rate or count that is not positive "
+         "and finite, or a Liberty without both edges' tau and T0"})
+    p.add_argument("--corner", help=CORNER_HELP + "; tau and T0 are read from its Liberty")
+    p.add_argument("--lib", type=Path, help="the Liberty to read (lib/ of the corner if left out)")
+    p.add_argument("--cell", default="dfxtp_1", help="the synchroniser's cell (dfxtp_1 if left out)")
+    p.add_argument("--chain", nargs="+", metavar="CELL",
+                   help="the cells of a chain, first to last, each stage with its own tau")
+    p.add_argument("--tau", nargs=2, type=float, metavar=("RISE", "FALL"),
+                   help="tau of D rising and D falling (ps), in place of a Liberty")
+    p.add_argument("--t0", nargs=2, type=float, metavar=("RISE", "FALL"),
+                   help="T0 of D rising and D falling (ps), in place of a Liberty")
+    p.add_argument("--clock-hz", type=float, default=100e6, help="the clock rate (100 MHz)")
+    p.add_argument("--data-hz", type=float, default=10e6, help="the data rate (10 MHz)")
+    p.add_argument("--first-budget-ps", type=float,
+                   help="the settling time of the first flip-flop (a clock period if left out)")
+    p.add_argument("--stages", type=job_count, default=4, help="the longest chain of the table (4)")
+    p.add_argument("--fleet-stages", type=job_count, default=2,
+                   help="the chain length of the fleet table (2)")
+    p.add_argument("--devices", nargs="+", type=float, default=[1, 1e3, 1e6],
+                   help="fleet sizes (1, 1000 and a million)")
+    p.add_argument("--target-years", type=float, default=10.0,
+                   help="the MTBF the backward solve aims at (10 years)")
+    p.add_argument("--csv", type=Path, help="write the tables as CSV here")
+    p.set_defaults(run=_mtbf)
 
     p = _subcommand(
         sub, "heldout", "run the held-out offsets of every fit that a corner's Liberty carries",

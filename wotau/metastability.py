@@ -218,6 +218,23 @@ def t0_ps(a_ps: float, tau_ps: float, tcq_nom_ps: float) -> float:
     return value
 
 
+def mtbf_exponent(tau_ps: float, t0_ps: float, budget_ps: float) -> float:
+    """t / tau - ln T0 (T0 in s): ln MTBF less the clock and data rates, which both data
+    edges of a crossing share."""
+    if not (math.isfinite(tau_ps) and tau_ps > 0 and math.isfinite(t0_ps) and t0_ps > 0):
+        raise FitError(f"tau {tau_ps!r} ps and T0 {t0_ps!r} ps must be positive and finite")
+    return budget_ps / tau_ps - math.log(t0_ps * 1e-12)
+
+
+def worse_edge(constants: dict[str, tuple[float, float]], budget_ps: float) -> str:
+    """The data edge whose MTBF is smaller at a settling budget, from each edge's (tau, T0)
+    in ps; not always the edge with the larger tau, since T0 weighs too."""
+    if not constants:
+        raise FitError("no data edge to choose the worse of")
+    exponents = {edge: mtbf_exponent(tau, t0, budget_ps) for edge, (tau, t0) in constants.items()}
+    return min(sorted(exponents), key=lambda edge: exponents[edge])
+
+
 def decision_needed_s(fitted: Fit) -> float:
     """The latest CK-to-Q the balance must have resolved: t_cq(1 ps) + DECISION_TAUS tau."""
     return (fitted.predict_ps(1e-12) + DECISION_TAUS * fitted.tau_ps) * 1e-12

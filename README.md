@@ -7,13 +7,15 @@ extracted from the kit's layouts. Nothing is copied from a shipped table, and a 
 fails leaves a hole that is listed in `signoff/pending`, never a default.
 
 The cells are `sky130_fd_sc_hd__dfxtp_1`, `dfxtp_4`, `dfrtp_2`, `dfbbp_1`, `sdfxtp_2` and
-`edfxtp_1`. The flow writes all six at three corners: the shipped corner `tt_025C_1v80`,
-where the kit's own tables can judge them, and two corners that no shipped file covers,
-`ss_125C_1v62` (slow devices, 1.62 V, 125 C) and `tt_125C_1v80` (typical devices, 1.80 V,
-125 C). At each corner it writes the CLK-to-Q delay and transition tables of Q (and Q_N of
+`edfxtp_1`. The flow writes all six at four corners: the shipped corner `tt_025C_1v80`,
+where the kit's own tables can judge them, and three corners that no shipped file covers,
+`ss_125C_1v62` (slow devices, 1.62 V, 125 C), `tt_125C_1v80` (typical devices, 1.80 V,
+125 C) and `tt_n40C_1v80` (typical devices, 1.80 V, -40 C, where tau is worst at 1.80 V). At
+each corner it writes the CLK-to-Q delay and transition tables of Q (and Q_N of
 `dfbbp_1`), the setup and hold tables of D, SCD, SCE and DE, and the input pin
-capacitances. It measures the metastability constants tau and T0 of `dfxtp_1` at the three corners and
-writes those whose fit passes its rule into the Liberty (Metastability constants, below).
+capacitances. It measures the metastability constants tau and T0 of `dfxtp_1` at the four
+corners and writes those whose fit passes its rule into the Liberty (Metastability
+constants, below).
 The asynchronous arcs and pulse widths, the constants of the other five cells and the MTBF
 sign-off script are not built yet. `signoff/pending` lists each of them.
 
@@ -121,12 +123,30 @@ liberty` checks `--out` before it reads anything, with the same message as
 
 ## New corners
 
-The kit's Liberty stops at 100 C. `ss_125C_1v62` and `tt_125C_1v80` are corners whose
-VDD and temperature no shipped file has. `wotau corners --new NAME` refuses a name whose
+The kit's Liberty stops at 100 C and ships no typical corner below 25 C. `ss_125C_1v62`,
+`tt_125C_1v80` and `tt_n40C_1v80` are corners whose VDD and temperature no shipped file has:
+
+| corner | why | header and index from |
+|---|---|---|
+| `ss_125C_1v62` | slow devices, VDD less 10%, 125 C: setup at its worst | `ss_100C_1v60` |
+| `tt_125C_1v80` | typical devices at the 125 C rating | `tt_100C_1v80` |
+| `tt_n40C_1v80` | typical devices at -40 C: tau at its worst at 1.80 V | `tt_025C_1v80` |
+
+Tau is worst cold, not hot (Tau over temperature, below): near the balance point both
+inverters of the master latch sit near half VDD, close to their thresholds, where the
+threshold's rise at cold outweighs the mobility's gain. On `dfxtp_1` the pilot tau of D
+rising at 1.80 V on typical devices is 124 ps at -40 C against 41 ps at 125 C. The slow cold
+corner `ss_n40C_1v62` is the next one (`signoff/pending`): there the sweep finds no
+exponential region. `ff_125C_1v95` was to be kept only if the sweep gave it a role in MTBF;
+it gives none: tau falls with temperature and from slow to typical devices at every
+temperature swept, so fast devices at 125 C, which the sweep did not run, would have the
+least tau of all and the largest MTBF. It is dropped from the plan's corners.
+
+`wotau corners --new NAME` refuses a name whose
 process is not the kit's, whose temperature lies outside -40 to 125 C, or whose VDD and
 temperature a shipped file has (naming that file). A new corner's Liberty header is the
 header of the shipped corner of the same process nearest in VDD, then in temperature
-(`ss_100C_1v60` and `tt_100C_1v80`), read from the kit's file and moved to the new
+(`ss_100C_1v60`, `tt_100C_1v80` and `tt_025C_1v80`), read from the kit's file and moved to the new
 corner's VDD and temperature: units, thresholds, `slew_derate_from_library`, the
 `operating_conditions` layout, the `voltage_map` names and the driver waveform are that
 file's. Every table takes that corner's index values, so `ss_125C_1v62` runs input
@@ -557,6 +577,15 @@ times as long, and the largest step stays 2 ps. `signoff/pending` carries the fi
 `budget:corner-cpu`. The number of transients hardly moves: 3549 against 3291 at
 `tt_025C_1v80`. `reports/new-corners/` holds each command's own table of every job.
 
+`python3 -m wotau characterise --corner tt_n40C_1v80 --jobs 4` at commit 3916220 wrote
+`lib/wotau_sky130_fd_sc_hd__tt_n40C_1v80.lib` on 4 cores of the same machine while the tau
+sweep ran on 3 others: 99 ngspice processes, 3420 transients and 7355 CPU-s (122.6
+CPU-minutes, against 121.2 and 113.3 at `tt_025C_1v80` and the budget of 110) in 31 minutes
+of wall time. `reports/corners/tt_n40C_1v80.md` holds the command's own table. Its
+metastability constants came afterwards from `wotau metastability --corner tt_n40C_1v80
+--cells dfxtp_1 --jobs 2` at commit a9af46a, which wrote the file again; the file's second
+line names the characterisation run.
+
 When the shorter constraint deck came in, `wotau characterise --corner tt_025C_1v80
 --jobs 6 --out build/full2` at commit 1077aee wrote every setup and hold again on the
 earlier netlists. Against the tables of commit 5b23443, `python3 scripts/constraint_diff.py
@@ -567,7 +596,7 @@ lib/wotau_sky130_fd_sc_hd__tt_025C_1v80.lib` at commit 12981d1 found a median mo
 
 ## Sign-off and CI
 
-`signoff/wotau.toml` names the three corners, the six cells, the extracted netlists (`netlists/`, so
+`signoff/wotau.toml` names the four corners, the six cells, the extracted netlists (`netlists/`, so
 the netlist that is characterised is the one that is judged), the rebuilt sample and the
 faults. `signoff/wotau.limits.toml` is the locked specification and must stay equal to
 its source. `.ci/run` installs `git` and `patch` with apt-get where they are missing, checks
@@ -615,7 +644,14 @@ from the Liberty against the results file). The tenth is in
 the header of a new corner: it keeps the temperature of the shipped corner that the
 header is read from (100 C for `tt_125C_1v80`), is built by `wotau liberty --corner
 tt_125C_1v80` with no ngspice, and must make signoff's `liberty` item
-`tt_125C_1v80/conditions` fail.
+`tt_125C_1v80/conditions` fail. The eleventh is in the netlist: the pfet of the master
+latch's feedback inverter of `dfxtp_1` (X9) at twice its drawn length. Its command, `wotau
+metastability --corner ss_125C_1v62 --cells sky130_fd_sc_hd__dfxtp_1 --check --jobs 2`,
+balances and steps the patched cell again (about 5.5 minutes on two cores) and must fail
+on the tau of D falling. The specification asked for the slave latch's feedback inverter
+instead; measured first, that change moved tau by at most 2.0%, inside the two fits' 95%
+intervals, so it could not fail on tau and is not planted (`signoff/pending`,
+`fault:slave-latch-feedback`; `reports/metastability/latch-feedback-tt_025C_1v80.md`).
 
 In the CI run above, signoff's lock, rebuilt, liberty (66 items, 22 a corner), reference
 (the two new corners noted as not compared, since the kit ships no cell there), logic (21),
@@ -633,6 +669,7 @@ arcs (330) and faults (10 of 10) passed. Each fault was caught on a value:
 | `tau_log10` | none | `tests/test_metastability.py` printed "on a curve of 66 ps" (the fitted tau against the curve's) |
 | `t0_factor_2` | none | `tests/test_metastability.py` printed "by hand 43.760 ps" (T0 against the hand calculation) |
 | `t0_unit` | none | `tests/test_results.py` printed "in the results file" (T0 in the Liberty against the results file) |
+| `master_latch_feedback` | none (the check simulates) | `wotau metastability --check` printed "FAIL  sky130_fd_sc_hd__dfxtp_1 D fall: tau 161.433 ps against the committed 117.685 ps, +43.748 ps" (allowed 1.928 ps); D rising failed too, its fit missing the RMS bound (5.24 ps against 5.23 ps). Run on a patched copy at commit fc334ec |
 
 ## Layout
 
@@ -646,5 +683,5 @@ arcs (330) and faults (10 of 10) passed. Each fault was caught on a value:
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `doc/` | the user guide, the extraction guide, the setup and hold definition and the review table |
 | `reports/` | short reports of studies and the flow check, each with the command and commit that made it |
-| `scripts/` | the index study, the constraint definition study, the CK-to-Q scan, the constraint point study (`constraint_point.py`, which searches points again with a deck time changed), the setup and hold comparison of two Liberty files (`constraint_diff.py`), a copy of the kit's Liberty without the six flip-flops (`kit_without_flops.py`), and the extraction reports (`extraction_report.py`, `extraction_variants.py`, `latch_probe.py`) |
+| `scripts/` | the index study, the constraint definition study, the CK-to-Q scan, the constraint point study (`constraint_point.py`, which searches points again with a deck time changed), the setup and hold comparison of two Liberty files (`constraint_diff.py`), a copy of the kit's Liberty without the six flip-flops (`kit_without_flops.py`), the extraction reports (`extraction_report.py`, `extraction_variants.py`, `latch_probe.py`), the tau sweep over temperature and voltage (`tau_sweep.py`) and the study of a lengthened latch feedback transistor (`latch_feedback_study.py`) |
 | `tests/` | tests; `tests/cases/` holds inputs written here, `tests/faults/` the planted faults |
