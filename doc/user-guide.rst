@@ -333,6 +333,26 @@ so the exponential model holds there only at offsets whose CK-to-Q lies well bel
 Why it stops near the same time at four corners whose taus differ is not settled
 (``signoff/pending``, ``metastability:slow-plateau``).
 
+MTBF of a synchroniser
+----------------------
+
+To compute the MTBF of a two-flip-flop synchroniser of ``dfxtp_1`` at ``ss_125C_1v62`` on a
+1 GHz clock with data changing at 100 MHz, run:
+
+.. code-block:: sh
+
+   wotau mtbf --corner ss_125C_1v62 --clock-hz 1e9 --data-hz 1e8 --first-budget-ps 500
+
+The command reads tau and T0 of both data edges from the corner's Liberty, computes ln MTBF
+= sum of t_i / tau_i - ln T0 - ln fc - ln fd - ln N for each edge, and signs off the edge
+with the smaller MTBF. It prints the MTBF for one to ``--stages`` flip-flops, for each fleet
+size of ``--devices`` at ``--fleet-stages`` flip-flops, and the settling time one flip-flop
+needs for ``--target-years`` over the largest fleet. ``--chain`` names the cells of a chain
+whose stages differ, each with its own tau, and ``--tau`` and ``--t0`` give the constants
+instead of a Liberty. Every figure is kept as a logarithm, so an MTBF past the range of a
+double is shown as 10^X s, never as infinity. A cell whose Liberty lacks either edge's
+constants is refused: both edges are needed to choose the worse.
+
 Comparing with the kit
 ----------------------
 

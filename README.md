@@ -16,8 +16,9 @@ each corner it writes the CLK-to-Q delay and transition tables of Q (and Q_N of
 capacitances. It measures the metastability constants tau and T0 of `dfxtp_1` at the four
 corners and writes those whose fit passes its rule into the Liberty (Metastability
 constants, below).
-The asynchronous arcs and pulse widths, the constants of the other five cells and the MTBF
-sign-off script are not built yet. `signoff/pending` lists each of them.
+`wotau mtbf` computes the MTBF of a synchroniser from them in log space (MTBF, below). The
+asynchronous arcs and pulse widths, the constants of the other five cells and the MTBF
+sign-off script for OpenSTA are not built yet. `signoff/pending` lists each of them.
 
 ## Set-up on a fresh machine
 
@@ -256,6 +257,38 @@ above the first decade's, and at the six fits that hold it is 1 to 4% above (`sw
 the column of slopes). Where the slope keeps growing, one tau over the whole region would be
 smaller than the slope at the smallest offsets, which sets MTBF at long settling times, so
 such an edge is left out rather than written with the smaller figure.
+
+## MTBF
+
+`wotau mtbf` computes the mean time between failures of a synchroniser from tau and T0 of
+both data edges, read from a corner's Liberty (`--corner C`, the `define`d attributes of
+`--cell`, `dfxtp_1` if left out) or given with `--tau RISE FALL --t0 RISE FALL`. It keeps
+every quantity as a logarithm: ln MTBF = sum of t_i / tau_i - ln T0 - ln fc - ln fd - ln N,
+where a chain (`--chain CELL ...`) gives each stage its own cell's tau and takes T0 of the
+first flip-flop, the first flip-flop settles for `--first-budget-ps` (a clock period if left
+out) and each later one for a period. Both data edges are computed and the one with the
+smaller MTBF is signed off, which is not always the edge with the larger tau. It prints the
+MTBF against chain length and fleet size (`--devices`), in s, hours or years, or as 10^X s
+past the range of a double (never inf), and the settling time that `--target-years` needs;
+`--csv` writes the same rows. `wotau/mtbf.py` also adds the failure rates of a design's
+crossings and solves for a settling time. A Liberty whose cell lacks either edge's tau or T0,
+or holds one that is not a number, is refused with exit 2, as is a rate, count or constant
+that is not positive and finite.
+
+At commit a748104, `python3 -m wotau mtbf --tau 200 200 --t0 100 100 --clock-hz 500e6
+--data-hz 1e6 --first-budget-ps 1900 --stages 5 --fleet-stages 3 --devices 1 1e6` gives the
+rows of the document titled "Metastability" (its section on the claims that ran when the
+page loaded): 0.267 s for one flip-flop, 1.63 hours for two, 4.11 years for three and
+9.05e4 years for four, and 130 s (2.16 minutes) for a million devices of three. The page
+states tau, T0 and the 500 MHz clock; its 1 MHz data rate and the 100 ps that the first
+flip-flop loses of its period are inferred, since its claims fix only their sum in the
+exponent. On the written constants, `python3 -m wotau mtbf --corner ss_125C_1v62 --clock-hz
+1e9 --data-hz 1e8 --first-budget-ps 500 --stages 3 --devices 1 1e6` at the same commit gives
+0.0575 s for two flip-flops of `dfxtp_1` (D falling is the worse edge there) and 254 s for
+three (D rising is worse once the budget is longer), and 5924 ps of settling for ten years
+over a million devices. Only the constants that a Liberty carries can be used this way:
+`dfxtp_1` at `ss_125C_1v62` has both edges, and at `tt_n40C_1v80` only D rising, which the
+command refuses.
 
 ## Extraction
 
@@ -651,7 +684,12 @@ balances and steps the patched cell again (about 5.5 minutes on two cores) and m
 on the tau of D falling. The specification asked for the slave latch's feedback inverter
 instead; measured first, that change moved tau by at most 2.0%, inside the two fits' 95%
 intervals, so it could not fail on tau and is not planted (`signoff/pending`,
-`fault:slave-latch-feedback`; `reports/metastability/latch-feedback-tt_025C_1v80.md`).
+`fault:slave-latch-feedback`; `reports/metastability/latch-feedback-tt_025C_1v80.md`). Four
+more are in the MTBF arithmetic and must make `tests/test_mtbf.py` fail, each on a value:
+the exponential evaluated directly in a double (ln MTBF comes out infinite at tau 10 ps with
+an exponent of 990), the number of devices multiplying the MTBF instead of dividing it, the
+better data edge signed off instead of the worse, and one tau for every stage of a mixed
+chain.
 
 In the CI run above, signoff's lock, rebuilt, liberty (66 items, 22 a corner), reference
 (the two new corners noted as not compared, since the kit ships no cell there), logic (21),
@@ -675,7 +713,7 @@ arcs (330) and faults (10 of 10) passed. Each fault was caught on a value:
 
 | folder | holds |
 |---|---|
-| `wotau/` | the package: `kit.py`, `corner.py`, `extract.py`, `ngspice.py`, `nldm.py`, `stimulus.py`, `constraint.py`, `capacitance.py`, `metastability.py`, `results.py`, `liberty.py`, `characterise.py`, `table.py`, `compare.py`, `pending.py`, `cli.py` |
+| `wotau/` | the package: `kit.py`, `corner.py`, `extract.py`, `ngspice.py`, `nldm.py`, `stimulus.py`, `constraint.py`, `capacitance.py`, `metastability.py`, `results.py`, `liberty.py`, `characterise.py`, `table.py`, `compare.py`, `pending.py`, `mtbf.py`, `cli.py` |
 | `results/` | the metastability figures and steps of each corner |
 | `decks/` | ngspice deck templates and Magic's extraction script |
 | `netlists/` | the extracted RC netlists, one a cell |
