@@ -305,10 +305,13 @@ no longer fits. An edge with no
 committed fit stops it with exit 2.
 
 Clock and data transitions are 50 ps and each output is loaded by 2 fF, as the condition
-string says. Only ``dfxtp_1`` is measured so far. Its two edges fit at ``ss_125C_1v62``
-(tau 122.95 and 117.68 ps) and its D rising edge at ``tt_n40C_1v80`` (tau 127.49 ps); the
-other five edges of the written corners miss the RMS bound and are left out
-(``reports/metastability/summary.md``).
+string says. Each cell is driven at the levels of its own ``ff`` group: RESET_B and SET_B
+high, SCE and SCD low, DE high, and every output other than Q loaded like Q. Without
+``--cells`` the command measures all six cells. Of the 48 (cell, corner, edge) fits at the
+four written corners, 21 meet the rule and are written; the other 27 are left out and
+listed in ``signoff/pending`` (``reports/metastability/summary.md``). Before you sign off a
+crossing, check that its cell carries both edges at your corner: ``wotau mtbf`` refuses a
+cell that carries one.
 
 Tau over temperature
 ~~~~~~~~~~~~~~~~~~~~

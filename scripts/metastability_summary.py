@@ -50,10 +50,12 @@ def main(argv=None) -> int:
              f"fit that the corner's Liberty carries were run again by this command. The worse "
              f"edge is the one with the smaller MTBF at a settling budget of "
              f"{BUDGET_PS / 1000:g} ns (one period of 100 MHz). Clock and data transitions are "
-             "50 ps and each output is loaded by 2 fF.", "",
+             "50 ps and each output is loaded by 2 fF. A results file names only the command that "
+             "last wrote it; the rows of cells that command did not run were kept from the file "
+             "before it.", "",
              "| corner | cell | D edge | outcome | tau (ps) | T0 (ps) | side | points | "
              "RMS (ps) | T_w (ps) | P0 | worse edge | held-out error, largest (ps) | "
-             "share of the excess delay, largest | transients | made by |",
+             "share of the excess delay, largest | transients | results file last written by |",
              "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
     for corner in CORNERS:
         path = files.results_path(corner)

@@ -13,12 +13,12 @@ where the kit's own tables can judge them, and three corners that no shipped fil
 125 C) and `tt_n40C_1v80` (typical devices, 1.80 V, -40 C, where tau is worst at 1.80 V). At
 each corner it writes the CLK-to-Q delay and transition tables of Q (and Q_N of
 `dfbbp_1`), the setup and hold tables of D, SCD, SCE and DE, and the input pin
-capacitances. It measures the metastability constants tau and T0 of `dfxtp_1` at the four
+capacitances. It measures the metastability constants tau and T0 of the six cells at the four
 corners and writes those whose fit passes its rule into the Liberty (Metastability
 constants, below).
 `wotau mtbf` computes the MTBF of a synchroniser from them in log space (MTBF, below). The
-asynchronous arcs and pulse widths, the constants of the other five cells and the MTBF
-sign-off script for OpenSTA are not built yet. `signoff/pending` lists each of them.
+asynchronous arcs and pulse widths and the MTBF sign-off script for OpenSTA are not built
+yet. `signoff/pending` lists each of them.
 
 ## Set-up on a fresh machine
 
@@ -227,7 +227,50 @@ The pilot's shorter decision time moved no balance point and no figure at the th
 measured before: t_b and tau are the same to the last digit as at ed0d89c. Every held-out
 offset lay within 4.37 ps of its fit at `ss_125C_1v62` and within 3.52 ps at `tt_n40C_1v80`.
 Each edge took 81 transients (2 bracket ends, 37 halvings, 4 pilot runs, the nominal, 29
-steps and 8 on the other side) and the held-out offsets 6. Only `dfxtp_1` is measured so far.
+steps and 8 on the other side) and the held-out offsets 6.
+
+### All six cells
+
+`wotau metastability --corner C --cells dfxtp_4 dfrtp_2 dfbbp_1 sdfxtp_2 edfxtp_1` at commit
+fc334ec measured the other five cells at the four written corners, each driven at the
+levels of its own `ff` group (RESET_B and SET_B high, SCE and SCD low, DE high; Q_N of
+`dfbbp_1` loaded by 2 fF like Q), with the same limits as `dfxtp_1`. With `dfxtp_1`, 21 of
+the 48 (cell, corner, edge) fits meet the rule: 5 at `tt_025C_1v80`, 10 at `ss_125C_1v62`,
+1 at `tt_125C_1v80` and 5 at `tt_n40C_1v80`. Every one of the 21 passed its held-out offsets,
+and the other 27 are left out of the Liberty and listed in `signoff/pending` with their
+figures. All 27 miss on the RMS bound; in 24 of them the slope of CK-to-Q against -ln d
+grows by more than 4% from the first decade below 1 ps to the second, against 0.6 to 5.9%
+at the 21 fits. `reports/metastability/summary.md` (made by `python3 scripts/metastability_summary.py
+--jobs 6`, which runs the held-out offsets again) gives every figure, the held-out errors
+and the worse edge at a 10 ns budget. Fitted tau in ps at `ss_125C_1v62`, D rising and D
+falling:
+
+| cell | D rising | D falling |
+|---|---|---|
+| `dfxtp_1` | 122.95 | 117.68 |
+| `dfxtp_4` | 121.35 | 118.55 |
+| `dfrtp_2` | left out (136.73, RMS 4.69 ps) | 138.24 |
+| `dfbbp_1` | 151.51 | 138.65 |
+| `sdfxtp_2` | 123.08 | 118.42 |
+| `edfxtp_1` | left out (126.54, RMS 4.08 ps) | 119.93 |
+
+`dfxtp_4` and `sdfxtp_2` resolve like `dfxtp_1`, within 1.3%: the larger output stage and
+the scan multiplexer lie outside the master latch. Where they fit at `ss_125C_1v62`, `dfrtp_2` and
+`dfbbp_1` are 18 to 23% slower. Their latches' feedback gates take RESET_B (and SET_B) as a
+second input, with its devices on the latch nodes, which is the likely cause; no run
+isolated it. At `tt_n40C_1v80` `dfbbp_1` (126.77 and 123.03 ps) is within 1% of
+`dfxtp_1`'s D rising fit (127.49 ps), so the difference does not hold at every corner. `edfxtp_1`'s T0 is the
+largest, 318 ps on D falling at `ss_125C_1v62` against 60 ps for `dfxtp_1`, with a tau within
+2%; why its DE multiplexer moves the intercept so far was not studied.
+
+Each (cell, corner, edge) took 81 transients in two processes and 6 held-out runs in a
+third, within the 83 the method allows. The command does not record CPU time, so the run's
+cost is given as the time from each edge's first deck to its last output, each edge running
+alone on a core: 5.1 to 6.7 minutes an edge for `dfxtp_4`, `dfrtp_2`, `sdfxtp_2` and
+`edfxtp_1` at the typical corners, 8.7 to 10.0 for `dfbbp_1`, and 6.2 to 12.1 at
+`ss_125C_1v62`; 81.8 minutes for the ten edges at `ss_125C_1v62` (3 workers), 70.0 at
+`tt_025C_1v80` and 66.8 at `tt_125C_1v80` (2 workers each). The run at `tt_n40C_1v80` had 5
+workers on 7 cores shared with the end of the typical runs, so its times are not given.
 
 ### Tau over temperature
 
