@@ -303,7 +303,7 @@ Faults found while building the flow
    * - provenance of a Liberty written again
      - ``wotau metastability --refit`` and ``wotau liberty`` wrote a corner's Liberty again with a first line that named only themselves, so the file no longer said which run measured its tables.
      - low
-     - A file written again carries a second line naming what the earlier file said wrote it, kept from one rewrite to the next. The ``ss_125C_1v62`` file had already lost the line before this fix, so its second line names the metastability run of commit ed0d89c; README, section Benchmark, names the run that measured its tables. Covered by: ``tests/test_liberty.py`` (the line written and kept across two rewrites; a file that says nothing of what wrote it fails).
+     - A file written again carries a second line naming what the earlier file said wrote it, kept from one rewrite to the next. The ``ss_125C_1v62`` file had already lost the line before this fix, so its second line names the metastability run of commit ed0d89c; README, section Benchmark, names the run that measured its tables. Open beside it: ``results/<corner>/metastability.csv`` names only the command that last wrote it, so the rows of ``dfxtp_1``, measured at commit a9af46a and kept when the other five cells were measured at fc334ec, stand under the later command; ``reports/metastability/summary.md`` says so, and README, section Metastability constants, names both runs. Covered by: ``tests/test_liberty.py`` (the line written and kept across two rewrites; a file that says nothing of what wrote it fails).
    * - undecided glitch read as an error
      - A first form of the shorter deck failed a glitch-bound point whose Q still hovered at mid-rail at the end of the run (``edfxtp_1``, DE hold, DE rising), although a hovering Q already lies outside the 10% bound.
      - medium

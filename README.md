@@ -240,7 +240,12 @@ the 48 (cell, corner, edge) fits meet the rule: 5 at `tt_025C_1v80`, 10 at `ss_1
 and the other 27 are left out of the Liberty and listed in `signoff/pending` with their
 figures. All 27 miss on the RMS bound; in 24 of them the slope of CK-to-Q against -ln d
 grows by more than 4% from the first decade below 1 ps to the second, against 0.6 to 5.9%
-at the 21 fits. `reports/metastability/summary.md` (made by `python3 scripts/metastability_summary.py
+at the 21 fits. Both edges fit, so that the worse edge is decided and `wotau mtbf` can sign
+a crossing off, for six (cell, corner) pairs: `dfxtp_1`, `dfxtp_4`, `dfbbp_1` and `sdfxtp_2`
+at `ss_125C_1v62`, and `dfbbp_1` at `tt_025C_1v80` and at `tt_n40C_1v80`; at a 10 ns budget D
+rising is the worse edge of all six. The largest held-out error of the 21 fits, run again
+by the summary at commit 5ca91a8, is 8.84 ps (1.2% of the excess delay), within its 5%
+bound. `reports/metastability/summary.md` (made by `python3 scripts/metastability_summary.py
 --jobs 6`, which runs the held-out offsets again) gives every figure, the held-out errors
 and the worse edge at a 10 ns budget. Fitted tau in ps at `ss_125C_1v62`, D rising and D
 falling:
