@@ -245,6 +245,33 @@ def test_the_pilot_sets_the_decision_time_of_the_halving_after_it(fake):
     assert fake.decisions[-1] == pytest.approx(2.3e-9)
 
 
+class _HoldingLatch(_FakeLatch):
+    """A latch whose Q stays at its old value until the master resolves, so a run read
+    too early looks like the old value rather than a level between the rails."""
+
+    def run(self, params):
+        step = super().run(params)
+        if step.resolved is None:
+            return M.Step("", -1, 0.0, 0, None, None, 0.0, "old")
+        return step
+
+
+def test_a_bracket_closed_too_early_is_closed_again_with_the_pilot_time(fake, monkeypatch):
+    monkeypatch.setattr(M, "Latch", _HoldingLatch)
+    monkeypatch.setattr(_HoldingLatch, "runs", 0)
+    monkeypatch.setattr(fake, "tau_ps", 1200.0)
+    print("tau 1200 ps and Q held at its old value until the master resolves: read at 5 ns, "
+          "offsets below about 1e-14 s look like the old value")
+    found = M.balance(None, None)
+    passes = sum(1 for a, b in zip(fake.decisions, fake.decisions[1:]) if b > a)
+    print(f"  balance {found.tb_s!r} s, decision {found.decision_s * 1e9:.1f} ns, "
+          f"{_HoldingLatch.runs} runs, the decision time raised {passes} time(s)")
+    assert abs(found.tb_s - fake.balance_s) < M.RESOLUTION_S
+    assert found.pilot.tau_ps == pytest.approx(1200.0, rel=0.02)
+    assert passes >= 1
+    assert _HoldingLatch.runs > found.halvings + 2 + 2 * len(M.PILOT_OFFSETS_S)
+
+
 def test_the_pilot_doubles_the_decision_while_q_stands_between_the_rails(fake, monkeypatch):
     monkeypatch.setattr(fake, "tau_ps", 1200.0)
     print("tau 1200 ps: CK-to-Q is 3163 ps at 0.1 ps and 5926 ps at 1e-14 s, past 5 ns")

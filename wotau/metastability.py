@@ -33,6 +33,9 @@ PILOT_OFFSETS_S = (1e-12, 1e-13)
 #: the next PILOT_ROUND_S
 PILOT_MARGIN = 1.5
 PILOT_ROUND_S = 1e-10
+#: The pilot is run again, after the bracket is closed again, while it asks for a longer
+#: decision time than the bracket was closed with, at most this many times in all
+PILOT_ROUNDS = 4
 #: The latest decision time: MAX_PERIODS periods of a CLOCK_PERIOD_S (100 MHz) clock
 CLOCK_PERIOD_S = 10e-9
 MAX_PERIODS = 8
@@ -414,22 +417,24 @@ def balance(stimulus: Stimulus, folder: Path, decision_s: float | None = None) -
     With no decision time given, a pilot sets it: the halving closes the bracket to
     PILOT_RESOLUTION_S with Q read DECISION_S after the edge (doubled while Q stands between
     the rails, up to the limit), Q's last crossing at the pilot offsets from its middle
-    gives a first tau, and the halving goes on with the decision time that tau asks for."""
+    gives a first tau, and the halving goes on with the decision time that tau asks for.
+    Where that time is longer than the one the bracket was closed with, the bracket is
+    closed again from its ends with the longer time and the pilot run again, at most
+    PILOT_ROUNDS times."""
     limit = MAX_PERIODS * CLOCK_PERIOD_S
     piloting = decision_s is None
     latch = Latch(stimulus, "balance", 0.0, folder, DECISION_S if piloting else decision_s)
     pilot = None
     try:
-        def run(tb: float) -> Step:
+        def run(tb: float, doubling: bool) -> Step:
             step = latch.run({"tb": tb})
-            while piloting and pilot is None and step.resolved is None \
-                    and 2 * latch.decision_s <= limit * (1 + 1e-12):
+            while doubling and step.resolved is None and 2 * latch.decision_s <= limit * (1 + 1e-12):
                 latch.decision_s *= 2
                 step = latch.run({"tb": tb})
             return step
 
-        def takes_new(offset: float) -> bool:
-            step = run(offset)
+        def takes_new(offset: float, doubling: bool) -> bool:
+            step = run(offset, doubling)
             if step.resolved is None:
                 raise SimulationError(
                     f"{latch.session.name}: Q at {step.level_v:.3f} V at the decision time, "
@@ -437,36 +442,56 @@ def balance(stimulus: Stimulus, folder: Path, decision_s: float | None = None) -
                     f"is not within {RAIL_SHARE:.0%} of a rail")
             return step.resolved == "new"
 
-        early, late = BRACKET_S
-        if not takes_new(early):
-            raise SimulationError(f"{latch.session.name}: the data {early * 1e12:g} ps before "
-                                  "the edge does not store the new value")
-        if takes_new(late):
-            raise SimulationError(f"{latch.session.name}: the data {late * 1e12:g} ps after "
-                                  "the edge stores the new value")
-        halvings = 0
-        for resolution in ((PILOT_RESOLUTION_S, RESOLUTION_S) if piloting else (RESOLUTION_S,)):
+        def close(resolution: float, doubling: bool, early: float, late: float, halvings: int):
             while late - early >= resolution:
                 if halvings == MAX_HALVINGS:
                     raise SimulationError(f"{latch.session.name}: the bracket is "
                                           f"{late - early:.3g} s after {MAX_HALVINGS} halvings")
                 middle = (early + late) / 2
-                if takes_new(middle):
+                if takes_new(middle, doubling):
                     early = middle
                 else:
                     late = middle
                 halvings += 1
-            if piloting and pilot is None:
+            return early, late, halvings
+
+        def ends() -> tuple[float, float]:
+            early, late = BRACKET_S
+            if not takes_new(early, piloting):
+                raise SimulationError(f"{latch.session.name}: the data {early * 1e12:g} ps "
+                                      "before the edge does not store the new value")
+            if takes_new(late, piloting):
+                raise SimulationError(f"{latch.session.name}: the data {late * 1e12:g} ps after "
+                                      "the edge stores the new value")
+            return early, late
+
+        if not piloting:
+            early, late = ends()
+            early, late, halvings = close(RESOLUTION_S, False, early, late, 0)
+        else:
+            # A run read before the latch resolves shows Q still at its old value, so the
+            # bracket holds only where the pilot asks for no longer a time than it was closed with
+            for _ in range(PILOT_ROUNDS):
+                closed_with = latch.decision_s
+                early, late = ends()
+                early, late, halvings = close(PILOT_RESOLUTION_S, True, early, late, 0)
+                closed_with = max(closed_with, latch.decision_s)
                 middle = (early + late) / 2
                 crossings = {}
                 for side, sign in (("new", -1.0), ("old", 1.0)):
                     times = []
                     for d in PILOT_OFFSETS_S:
-                        step = run(middle + sign * d)
+                        step = run(middle + sign * d, True)
                         times.append(step.last_ps if step.valid(side) else None)
                     crossings[side] = tuple(times)
                 pilot = pilot_from(crossings)
                 latch.decision_s = pilot.decision_s
+                if pilot.decision_s <= closed_with * (1 + 1e-12):
+                    break
+            else:
+                raise FitError(f"{latch.session.name}: after {PILOT_ROUNDS} pilots the decision "
+                               f"time still grows, to {pilot.decision_s * 1e9:.1f} ns")
+            early, late, halvings = close(RESOLUTION_S, False, early, late, halvings)
     except (SimulationError, FitError) as error:
         error.transients = latch.transients
         raise
@@ -544,7 +569,8 @@ class EdgeJob:
         """Both bracket ends and the halving limit, the pilot, the steps of both sides and
         the nominal, a second side's steps, and the same again with the decision doubled."""
         once = 2 + MAX_HALVINGS + 1 + STEPS + len(range(0, STEPS, OTHER_SIDE_EVERY)) + STEPS + 1
-        return 2 * once + 2 * len(PILOT_OFFSETS_S)
+        pilots = PILOT_ROUNDS * (2 + 17 + 2 * len(PILOT_OFFSETS_S))
+        return 2 * once + pilots
 
     def run(self, folder: Path) -> EdgeOutcome:
         from .ngspice import advance

@@ -297,9 +297,10 @@ times. At slow
 1.62 V below 75 C and at slow 1.80 V at -40 C, CK-to-Q stops growing near 5 ns after the clock
 edge (5.0 to 5.4 ns) at every offset below about 1e-14 s, so the exponential model holds there
 only from 1 ps down to where CK-to-Q nears that time; at slow 1.62 V and -40 C the region has
-5 and 4 points and no tau is written. A point of the sweep took 81 or 82 transients, and 4.1
-to 12.3 CPU-minutes (the two slow -40 C points at 1.62 V 12.3 and 10.0, where the decision
-time is 29.6 and 22.1 ns). The fits at the typical corners miss on the shape of the curve:
+5 and 4 points and no tau is written. Each of the 14 edges that the sweep simulated took 81 or 82
+transients and 4.1 to 12.3 CPU-minutes (the two slow -40 C edges at 1.62 V 12.3 and 10.0,
+where the decision time is 29.6 and 22.1 ns); `wotau metastability` does not record CPU
+time, so the 8 edges at the written corners have none. The fits at the typical corners miss on the shape of the curve:
 at the eight typical edges that miss, the slope of the second decade below 1 ps is 4 to 18%
 above the first decade's, and at the six fits that hold it is 1 to 4% above (`sweep.md`,
 the column of slopes). Where the slope keeps growing, one tau over the whole region would be
