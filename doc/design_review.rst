@@ -175,7 +175,7 @@ report or a cost is off but no figure is wrong.
      - A fixed RMS bound of 2 ps fails the cold fits: the same shape that gives 1.0 ps at tau 66 ps gives about 2 ps at 133 ps, so the worst corner would drop out of MTBF.
      - medium
      - The bound is 3% of tau (2 ps at 66 ps, tighter below), stated before any new fit; every written point was fitted again with ``--refit``.
-     - ``tests/test_metastability.py`` (the RMS just inside and past 3% of tau at 66 and 120 ps). ``wotau metastability --corner C --refit`` at commit daaba65 on the points of ed0d89c kept every outcome. At ``tt_n40C_1v80`` D rising fits with 3.57 ps RMS, within 3.82 ps and outside the old 2 ps (``results/tt_n40C_1v80/``, commit a9af46a).
+     - ``tests/test_metastability.py`` (the RMS just inside and past 3% of tau at 66 and 120 ps). ``wotau metastability --corner C --refit``, run on the code committed as daaba65, kept every outcome of the points of ed0d89c. At ``tt_n40C_1v80`` D rising fits with 3.57 ps RMS, within 3.82 ps and outside the old 2 ps (``results/tt_n40C_1v80/``, commit a9af46a).
    * - F2
      - A cold slow corner does not fit one issue on two cores: ``ss_n40C_1v62`` takes a 5 ns index like ``ss_125C_1v62`` (326 CPU-minutes) and metastability adds more.
      - medium
@@ -285,9 +285,9 @@ Faults found while building the flow
      - high
      - Fixed: a pause, or a batch ngspice ended by SIGINT, is read as an interrupt; the command stops every worker, writes nothing and exits 130 (``tests/test_engine.py`` with a fake ngspice and with a real one, ``tests/test_session.py``).
    * - fit rule at the typical corners
-     - At ``tt_025C_1v80`` and ``tt_125C_1v80`` the four fits of ``dfxtp_1`` miss the RMS bound (3.70, 2.52, 5.28 and 2.60 ps against 3% of tau: 2.12, 1.86, 1.44 and 1.23 ps), and at ``tt_n40C_1v80`` D falling misses (7.74 against 3.47 ps). The slope of CK-to-Q against -ln d grows from the first decade below 1 ps to the second by 4 to 18% at these edges, against 1 to 4% at the fits that hold, and below about 1e-15 s the quarter-decade rises turn irregular by up to a fifth of their median, which the rule's quarter lets into the region. A single tau over such a region is smaller than the slope at the smallest offsets, which is the unsafe side for MTBF.
+     - At ``tt_025C_1v80`` and ``tt_125C_1v80`` the four fits of ``dfxtp_1`` miss the RMS bound (3.70, 2.52, 5.28 and 2.60 ps against 3% of tau: 2.12, 1.86, 1.44 and 1.23 ps), and at ``tt_n40C_1v80`` D falling misses (7.74 against 3.47 ps). The slope of CK-to-Q against -ln d grows from the first decade below 1 ps to the second by 4 to 18% at these edges, against 1 to 4% at the fits that hold, and below about 1e-15 s the quarter-decade rises turn irregular by up to a quarter of their median, which the rule's quarter lets into the region. A single tau over such a region is smaller than the slope at the smallest offsets, which is the unsafe side for MTBF.
      - medium
-     - Open: the edges are left out of the Liberty and listed in ``signoff/pending`` (``tau:`` rows) with their figures. The rule was fixed before any fit and is not changed after seeing these; the 3% bound of F1 was stated before the cold fits ran and keeps every outcome of the points it was applied to again. A probe with a 0.5 ps largest step instead of 1 ps put the D rising fit at tt_025C_1v80 within 1.87 ps, and one with 0.2 ps at 2.56 ps, so a smaller step alone does not settle it. Covered by: ``results/<corner>/`` and ``reports/metastability/summary.md`` (``wotau metastability --corner C --cells dfxtp_1 --jobs 2`` at commit a9af46a); the slopes a decade in ``reports/metastability/sweep.md``.
+     - Open: the edges are left out of the Liberty and listed in ``signoff/pending`` (``tau:`` rows) with their figures. The rule was fixed before any fit and is not changed after seeing these; the 3% bound of F1 was stated before the cold fits ran and keeps every outcome of the points it was applied to again. Covered by: ``results/<corner>/`` (``wotau metastability --corner C --cells dfxtp_1 --jobs 2`` at commit a9af46a) and ``reports/metastability/summary.md`` (``python3 scripts/metastability_summary.py --jobs 6`` at 5ca91a8); the slopes a decade in ``reports/metastability/sweep.md``.
    * - fits of the other five cells
      - Of the 40 (cell, corner, edge) fits of the five cells other than ``dfxtp_1``, 22 miss the rule: one at ``tt_125C_1v80`` fits (``edfxtp_1`` D falling), and every miss is on the RMS bound. Over all six cells, in 24 of the 27 misses the slope of CK-to-Q against -ln d grows by more than 4% from the first decade below 1 ps to the second (up to 18.3%), against 0.6 to 5.9% at the 21 fits (17 of them under 3.5%); the other three miss on irregular rises.
      - medium

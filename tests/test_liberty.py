@@ -442,9 +442,10 @@ def test_wotau_liberty_writes_the_committed_file_again(corner, tmp_path, capsys)
     assert after[1:] == before[kept:]
 
 
-def test_a_kept_note_is_not_written_again(header, tmp_path):
+def test_a_kept_note_is_not_written_again(header, tmp_path, monkeypatch):
     from wotau import CELLS, characterise
     from wotau.liberty import Kept
+    monkeypatch.setattr(characterise, "RESULTS", tmp_path / "no-results")
     print("a file written with --update holds a second comment line, which a fresh write lacks")
     both = _two_cells(header)
     path = write_library_file(tmp_path / "in" / "x.lib", TT, header, both, GENERATOR)

@@ -184,8 +184,9 @@ def test_a_missing_or_garbled_attribute_in_the_liberty_fails(tmp_path):
 
     def strip(text, names):
         head, cell = text.split('cell ("sky130_fd_sc_hd__dfxtp_1")', 1)
+        cell, rest = cell.split('\n  cell ("', 1)
         cell = re.sub(rf"\n    (?:{names}) : [^\n]*", "", cell)
-        return head + 'cell ("sky130_fd_sc_hd__dfxtp_1")' + cell
+        return head + 'cell ("sky130_fd_sc_hd__dfxtp_1")' + cell + '\n  cell ("' + rest
     bare = _liberty(tmp_path, lambda s: strip(s, "wotau_tau_rise|wotau_t0_rise|wotau_tau_fall|"
                                                  "wotau_t0_fall|wotau_condition"))
     with pytest.raises(B.MtbfError, match="carries no wotau_tau"):

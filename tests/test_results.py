@@ -435,6 +435,18 @@ def committed_liberty():
     return ROOT / "lib" / f"{liberty.library_name(TT)}.lib"
 
 
+def bare_liberty(tmp_path):
+    """The committed Liberty without any metastability attribute or define."""
+    import re
+    text = committed_liberty().read_text()
+    text = re.sub(r"\n +wotau_\w+ : [^\n]*", "", text)
+    text = re.sub(r"\n  define \(wotau_\w+, cell, \w+\);", "", text)
+    path = tmp_path / "bare" / committed_liberty().name
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(text)
+    return path
+
+
 CONSTANTS = [
     fitted(DFXTP, "rise", tau_ps=66.123456789, t0_ps=31.25),
     fitted(DFXTP, "fall", tau_ps=71.987654321, t0_ps=18.0625, side="old"),
@@ -529,7 +541,8 @@ def test_no_results_file_means_no_constants(tmp_path, monkeypatch, capsys):
     print("wotau liberty on a Liberty with constants, the results file gone")
     monkeypatch.setattr(characterise, "RESULTS", tmp_path)
     path = results_in(tmp_path)
-    first, _ = characterise.rewrite(TT, committed_liberty(), tmp_path / "one", "wotau liberty")
+    bare = bare_liberty(tmp_path)
+    first, _ = characterise.rewrite(TT, bare, tmp_path / "one", "wotau liberty")
     path.unlink()
     capsys.readouterr()
     second, _ = characterise.rewrite(TT, first, tmp_path / "two", "wotau liberty")
@@ -537,7 +550,7 @@ def test_no_results_file_means_no_constants(tmp_path, monkeypatch, capsys):
     assert len(lines) == 8 and all(line.endswith(f"becomes none ({path})") for line in lines)
     text = second.read_text()
     assert "wotau_tau" not in text and "define" not in text
-    committed = committed_liberty().read_text()
+    committed = bare.read_text()
     assert text[text.index("\nlibrary ("):] == committed[committed.index("\nlibrary ("):]
 
 
@@ -591,7 +604,7 @@ def test_characterise_writes_the_constants_of_the_cells_it_writes(tmp_path, monk
     results_in(tmp_path)
     out = tmp_path / "lib"
     out.mkdir()
-    (out / committed_liberty().name).write_text(committed_liberty().read_text())
+    (out / committed_liberty().name).write_text(bare_liberty(tmp_path).read_text())
     outcome = characterise.run(TT, [DFXTP], out_dir=out, update=True, tables=["capacitance"])
     assert outcome.written == [DFXTP] and not outcome.misses
     library = parse_liberty(outcome.library.read_text())

@@ -171,7 +171,7 @@ at a written corner, and writes them into that corner's Liberty as cell attribut
     define (wotau_condition, cell, string);
 
 `rise` is D rising. `wotau_condition` states the unit, the clock and data transition (50 ps)
-and the Q load (2 fF) of the fit. OpenSTA and Yosys read the attributes without a warning,
+and the Q load (2 fF) of the fit. In signoff's `liberty` check OpenSTA and Yosys read the attributes without a warning,
 and OpenSTA does not keep them.
 
 For each data edge the command halves the data offset between Q taking the new value and
@@ -209,8 +209,8 @@ netlists as they stand, writes nothing, and exits 1 where a tau differs from the
 fit's by more than the two fits' 95% confidence intervals added (each Student's t times the
 slope's standard error), or where an edge no longer fits.
 
-When the bound became 3% of tau, `wotau metastability --corner C --refit` at commit daaba65
-fitted the points of ed0d89c again at the three corners then written, with the same
+When the bound became 3% of tau, `wotau metastability --corner C --refit`, run on the code
+that was then committed as daaba65 (the files it wrote name 3916220, the commit beneath), fitted the points of ed0d89c again at the three corners then written, with the same
 outcome: the two `ss_125C_1v62` fits held (RMS 1.71 and 1.54 ps against 3.69 and 3.53 ps),
 and the four typical fits missed (3.70, 2.52, 5.28 and 2.60 ps against 2.12, 1.86, 1.44
 and 1.23 ps). `wotau metastability --corner C --cells dfxtp_1 --jobs 2` at commit a9af46a
@@ -261,17 +261,19 @@ falling:
 
 `dfxtp_4` and `sdfxtp_2` resolve like `dfxtp_1`, within 1.3%: the larger output stage and
 the scan multiplexer lie outside the master latch. Where they fit at `ss_125C_1v62`, `dfrtp_2` and
-`dfbbp_1` are 18 to 23% slower. Their latches' feedback gates take RESET_B (and SET_B) as a
+`dfbbp_1` are 17.5 to 23% slower. Their latches' feedback gates take RESET_B (and SET_B) as a
 second input, with its devices on the latch nodes, which is the likely cause; no run
-isolated it. At `tt_n40C_1v80` `dfbbp_1` (126.77 and 123.03 ps) is within 1% of
-`dfxtp_1`'s D rising fit (127.49 ps), so the difference does not hold at every corner. `edfxtp_1`'s T0 is the
+isolated it. At `tt_n40C_1v80` `dfbbp_1` (126.77 and 123.02 ps) lies 0.6% and 3.5% below
+`dfxtp_1`'s only fit there (D rising, 127.49 ps), so the difference does not hold at every
+corner. `edfxtp_1`'s T0 is the
 largest, 318 ps on D falling at `ss_125C_1v62` against 60 ps for `dfxtp_1`, with a tau within
 2%; why its DE multiplexer moves the intercept so far was not studied.
 
 Each (cell, corner, edge) took 81 transients in two processes and 6 held-out runs in a
-third, within the 83 the method allows. The command does not record CPU time, so the run's
-cost is given as the time from each edge's first deck to its last output, each edge running
-alone on a core: 5.1 to 6.7 minutes an edge for `dfxtp_4`, `dfrtp_2`, `sdfxtp_2` and
+third, 87 in all: the 83 that the method allowed before the pilot and the pilot's 4 runs.
+The command does not record CPU time, so the run's cost is given as the time from each
+edge's first deck to its last output in the run folders (the files' modification times),
+each edge running alone on a core: 5.1 to 6.7 minutes an edge for `dfxtp_4`, `dfrtp_2`, `sdfxtp_2` and
 `edfxtp_1` at the typical corners, 8.7 to 10.0 for `dfbbp_1`, and 6.2 to 12.1 at
 `ss_125C_1v62`; 81.8 minutes for the ten edges at `ss_125C_1v62` (3 workers), 70.0 at
 `tt_025C_1v80` and 66.8 at `tt_125C_1v80` (2 workers each). The run at `tt_n40C_1v80` had 5
