@@ -180,7 +180,7 @@ report or a cost is off but no figure is wrong.
      - A cold slow corner does not fit one issue on two cores: ``ss_n40C_1v62`` takes a 5 ns index like ``ss_125C_1v62`` (326 CPU-minutes) and metastability adds more.
      - medium
      - The cold slow corner is its own issue after the sweep; the neighbour study is another.
-     - ``corner:ss_n40C_1v62`` in ``signoff/pending``. The sweep took 10.0 and 12.3 CPU-minutes for the two edges of ``dfxtp_1`` there, with decision times of 22.1 and 29.6 ns (``reports/metastability/sweep.md``).
+     - ``corner:ss_n40C_1v62`` in ``signoff/pending``. The sweep took 25.4 and 27.3 CPU-minutes and 128 transients for each of the two edges of ``dfxtp_1`` there, with decision times of 49.0 and 54.8 ns (``python3 scripts/tau_sweep.py run --jobs 5 ...`` at commit 8d41a33, ``reports/metastability/sweep.md``).
    * - F3
      - The ratio study at the shipped neighbours cannot split the gap between the kit's ss tables and its ss models, because the resistors' share of a delay shrinks where devices are slower.
      - medium
@@ -195,7 +195,7 @@ report or a cost is off but no figure is wrong.
      - At ss, 1.62 V, -40 C tau is near a nanosecond and CK-to-Q is not log-linear, so a fixed 5 ns decision time is short by a factor of four.
      - high
      - A pilot sets each balance's decision time and windows from a first tau, counted, with a limit of eight periods of a 100 MHz clock; a point with no exponential region is listed by name and no tau is written; the sweep reports where the model holds.
-     - ``tests/test_metastability.py`` (the pilot's decision time by hand and just either side of 80 ns, the doubling while Q stands between the rails, the side that grows faster in both orders, a pilot with no growth, a curve that bends flat and one that never grows). ``python3 scripts/tau_sweep.py run --jobs 3`` at commit daaba65: at ss, 1.62 V, -40 C the pilot gave 1008 and 686 ps and decision times of 29.6 and 22.1 ns, and the regions held 5 and 4 points, so both edges are listed (``reports/metastability/sweep.md``, ``tau_over_temperature.png``).
+     - ``tests/test_metastability.py`` (the pilot's decision time by hand and just either side of 80 ns, the doubling while Q stands between the rails, the side that grows faster in both orders, a pilot with no growth, a curve that bends flat and one that never grows). ``python3 scripts/tau_sweep.py run --jobs 5 ...`` at commit 8d41a33: at ss, 1.62 V, -40 C the pilot gave 1706 and 1855 ps and decision times of 49.0 and 54.8 ns, the slope grew to 2.7 ns an e-fold, and both edges miss the rule and are listed (``reports/metastability/sweep.md``, ``tau_over_temperature.png``). The first form of the pilot was wrong at such points (row "a bracket closed before the latch resolved").
 
 Faults found while building the flow
 ------------------------------------
@@ -296,10 +296,10 @@ Faults found while building the flow
      - The specification's planted fault doubles the length of a transistor of the slave latch's feedback inverter of ``dfxtp_1``. That inverter is clocked off while CLK is high, when the master resolves, so the change may not move tau enough to be caught on it.
      - medium
      - Measured before planting: at ``tt_025C_1v80`` the slave's feedback pfet (X17) moved tau by +0.0% and +2.0% (D rising, falling) and its nfet (X13) by -1.5% and +1.5%, each inside the two fits' 95% confidence intervals added; at ``ss_125C_1v62`` the pfet moved it by +0.0% and -0.3%. The slave fault is therefore not planted (``fault:slave-latch-feedback`` in ``signoff/pending``). The master latch's feedback pfet (X9) moved tau by +51.6% and +11.1% at ``tt_025C_1v80`` and +41.8% and +37.2% at ``ss_125C_1v62``, and is planted beside it as ``master_latch_feedback``: ``wotau metastability --check`` at ``ss_125C_1v62`` measures the cell again on the patched netlist and fails where tau differs from the committed fit's by more than the two intervals added. The check balances the cell again, so the catch is on tau and not on a balance point that moved under the held-out offsets. On D rising the patched cell's fit misses the RMS bound (5.24 ps against 5.23 ps), so that edge fails as an edge that no longer fits; D falling fails on tau (161.43 against 117.68 ps). Covered by: ``reports/metastability/latch-feedback-tt_025C_1v80.md`` (``python3 scripts/latch_feedback_study.py --jobs 4`` at commit a9af46a) and ``latch-feedback-ss_125C_1v62.md`` (``--corner ss_125C_1v62 --variants slave-feedback-pfet master-feedback-pfet --jobs 3``, same commit); the fault in ``signoff/wotau.toml``; ``tests/test_metastability.py`` (the interval of tau by hand, a tau measured again just inside and past the two intervals on both sides, an edge without a fit, no committed fit).
-   * - CK-to-Q stops growing near 5 ns at slow cold points
-     - At slow 1.62 V and -40, 0 and 25 C and at slow 1.80 V and -40 C, CK-to-Q of ``dfxtp_1`` stops growing near 5 ns after the clock edge (5.0 to 5.4 ns) at every offset below about 1e-14 s, at four points whose pilot taus lie between 293 and 1008 ps. At 1.62 V and -40 C the regions hold 5 and 4 points and no tau is written.
+   * - a bracket closed before the latch resolved
+     - The pilot's first balance closed its bracket with Q read 5 ns after the clock edge. Where CK-to-Q at the bracket's offsets exceeds that, Q still shows its old value, which reads as the old side, not as a level between the rails, so the bracket closed on the offset whose CK-to-Q is 5 ns, not on the balance point. At slow 1.62 V and -40, 0 and 25 C and at slow 1.80 V and -40 C, the steps' CK-to-Q then stopped near 5 ns at every offset below about 1e-14 s, and the first sweep reported it as a property of the cell.
      - high
-     - Open: the points are listed with their figures and no tau is written where the rule misses; what stops the growth is not settled (``metastability:slow-plateau`` in ``signoff/pending``). Covered by: ``reports/metastability/sweep.md`` and ``tau_over_temperature.png`` (``python3 scripts/tau_sweep.py run --jobs 3`` at commit daaba65).
+     - Fixed: where the pilot asks for a longer decision time than the bracket was closed with, the bracket is closed again from its ends with that time and the pilot run again, at most four times, each run counted. Covered by: ``tests/test_metastability.py`` (a latch that holds Q at its old value until it resolves, with tau 1200 ps, balanced within 1e-20 s). The sweep was run again at commit 8d41a33 (``reports/metastability/sweep.md``), and ``dfbbp_1`` at ``ss_125C_1v62``, the only written edges whose decision time exceeded 5 ns, was measured again. At slow 1.62 V and -40 C, D rising, CK-to-Q now grows to about 19 ns.
    * - provenance of a Liberty written again
      - ``wotau metastability --refit`` and ``wotau liberty`` wrote a corner's Liberty again with a first line that named only themselves, so the file no longer said which run measured its tables.
      - low

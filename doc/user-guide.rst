@@ -273,7 +273,10 @@ taking the new value and keeping the old one. It reads Q 5 ns after the clock ed
 bracket is under 1e-14 s, doubling that time while Q stands between the rails. A pilot then
 reads CK-to-Q at 1 ps and 0.1 ps from the bracket's middle on both sides. The faster-growing
 side's slope is a first tau, and the decision time becomes t_cq(1 ps) + 1.5 x 18.4 pilot
-taus, rounded up to 0.1 ns. The halving goes on with that decision time to under 1e-20 s.
+taus, rounded up to 0.1 ns. Where that time is longer than the one the bracket was closed
+with, the bracket is closed again with it and the pilot run again, because a run read before
+the latch resolves still shows Q at its old value. The halving goes on with the pilot's
+decision time to under 1e-20 s.
 Where the pilot shows no growth, or asks for more than eight periods of a 100 MHz clock
 (80 ns), the edge is listed with its figures. The second process steps the data away from
 that balance point by a quarter of a decade at a time, from 10 ps to 1e-18 s, on both
@@ -323,18 +326,15 @@ from its own files and the written corners' results (``report``):
 
 .. code-block:: sh
 
-   python3 scripts/tau_sweep.py run --jobs 3
+   python3 scripts/tau_sweep.py run --jobs 5
    python3 scripts/tau_sweep.py report
 
 ``reports/metastability/sweep.md`` gives each point's tau or the reason for none, the
 pilot's tau, the decision time and the slope of each decade from 1 ps down, and
 ``tau_over_temperature.png`` plots tau against temperature beside the measured curves of
-the points without a fit. Six of the 22 fits meet the rule. At slow 1.62 V below 75 C
-and at slow 1.80 V at -40 C, CK-to-Q stops growing near 5 ns after the clock edge (5.0 to
-5.4 ns, up to 6.2 ns on irregular steps at 25 C), whatever the offset below about 1e-14 s,
-so the exponential model holds there only at offsets whose CK-to-Q lies well below 5 ns.
-Why it stops near the same time at four corners whose taus differ is not settled
-(``signoff/pending``, ``metastability:slow-plateau``).
+the points without a fit. Six of the 22 fits meet the rule. At slow 1.62 V and -40 C the
+pilot tau is 1.7 ns, the slope grows to 2.7 ns an e-fold over the first three decades below
+1 ps, and no single tau fits, so no tau is written there.
 
 MTBF of a synchroniser
 ----------------------

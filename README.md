@@ -136,12 +136,15 @@ The kit's Liberty stops at 100 C and ships no typical corner below 25 C. `ss_125
 Tau is worst cold, not hot (Tau over temperature, below): near the balance point both
 inverters of the master latch sit near half VDD, close to their thresholds, where the
 threshold's rise at cold outweighs the mobility's gain. On `dfxtp_1` the pilot tau of D
-rising at 1.80 V on typical devices is 124 ps at -40 C against 41 ps at 125 C. The slow cold
-corner `ss_n40C_1v62` is the next one (`signoff/pending`): there the sweep finds no
-exponential region. `ff_125C_1v95` was to be kept only if the sweep gave it a role in MTBF;
-it gives none: tau falls with temperature and from slow to typical devices at every
-temperature swept, so fast devices at 125 C, which the sweep did not run, would have the
-least tau of all and the largest MTBF. It is dropped from the plan's corners.
+rising at 1.80 V on typical devices is 124 ps at -40 C against 41 ps at 125 C
+(`reports/metastability/sweep.md`). The slow cold corner `ss_n40C_1v62` is the next one
+(`signoff/pending`): there the pilot tau is 1.7 ns and no fit meets the rule.
+`ff_125C_1v95` was to be kept only if the sweep gave it a role in MTBF. It gives none: tau
+falls with temperature on both processes, slow devices at 1.62 V have the larger tau at
+every temperature, and at -40 C, where both ran at 1.80 V, slow devices have 2.4 times the
+typical ones'. Fast devices at 125 C, which the sweep did not run, would therefore have
+the least tau of all and the largest MTBF, and the corner is dropped from the plan's
+corners.
 
 `wotau corners --new NAME` refuses a name whose
 process is not the kit's, whose temperature lies outside -40 to 125 C, or whose VDD and
@@ -179,10 +182,12 @@ keeping the old one (one process). Until the bracket is under 1e-14 s it reads Q
 the clock edge, twice that while Q stands between the rails. A pilot then reads CK-to-Q at
 1 ps and 0.1 ps from the bracket's middle on both sides; the faster-growing side's slope is
 a first tau, and the decision time becomes t_cq(1 ps) + 1.5 x 18.4 pilot taus, rounded up to
-0.1 ns (2.3 ns at `tt_025C_1v80`, 4.2 ns at `ss_125C_1v62`, 29.6 ns at slow 1.62 V and
--40 C). A point whose pilot shows no growth, or whose decision time would pass eight
-periods of a 100 MHz clock (80 ns), is listed by name with its figures. The halving then
-goes on with that decision time to under 1e-20 s (at most 40 halvings in all). The offset
+0.1 ns (2.3 ns at `tt_025C_1v80`, 4.2 ns at `ss_125C_1v62`, 49.0 ns at slow 1.62 V and
+-40 C). Where that time is longer than the one the bracket was closed with, the bracket is
+closed again from its ends with it and the pilot run again (at most four pilots), because a
+run read before the latch resolves shows Q still at its old value. A point whose pilot shows
+no growth, or whose decision time would pass eight periods of a 100 MHz clock (80 ns), is
+listed by name with its figures. The halving then goes on with that decision time to under 1e-20 s (at most 40 halvings in all). The offset
 reaches the circuit as its whole double. The steps then move the data away from that
 balance point by d = 10 ps x 10^(-k/4), k = 0 to 28, on the side where Q takes the new value
 and at every fourth k on the other side, in one process whose deck carries the balance
@@ -281,33 +286,38 @@ workers on 7 cores shared with the end of the typical runs, so its times are not
 
 ### Tau over temperature
 
-`python3 scripts/tau_sweep.py run --jobs 3` at commit daaba65 measured `dfxtp_1` by the same
-method at the seven sweep points that have no Liberty, on 3 cores of an 8-core machine in
-34 minutes of wall time; `python3 scripts/tau_sweep.py report` sets them beside the four
-written corners in `reports/metastability/sweep.md` and `tau_over_temperature.png`. Pilot tau
-of D rising, and the fitted tau where the fit meets the rule (in ps):
+`python3 scripts/tau_sweep.py run --jobs 5 --corners ss_n40C_1v62 ss_000C_1v62 ss_n40C_1v80
+ss_025C_1v62 ss_075C_1v62 tt_000C_1v80 tt_075C_1v80` at commit 8d41a33 measured `dfxtp_1` by
+the same method at the seven sweep points that have no Liberty, on 5 cores of an 8-core
+machine in 32 minutes of wall time; `python3 scripts/tau_sweep.py report` sets them beside
+the four written corners in `reports/metastability/sweep.md` and `tau_over_temperature.png`.
+Pilot tau of D rising, and the fitted tau where the fit meets the rule (in ps):
 
 | VDD, process | -40 C | 0 C | 25 C | 75 C | 125 C |
 |---|---|---|---|---|---|
 | 1.80 V, tt | 124 (fit 127.5) | 82 (fit 83.5) | 67 | 48 | 41 |
-| 1.62 V, ss | 1008, no exponential region | 593 | 372 | 189 (fit 193.8) | 120 (fit 122.9) |
+| 1.62 V, ss | 1706 | 609 | 372 | 189 (fit 193.8) | 120 (fit 122.9) |
 | 1.80 V, ss | 293 | | | | |
 
 Six of the 22 fits meet the rule. Tau is worst cold: at 1.80 V on typical devices the pilot
-tau is three times larger at -40 C than at 125 C, and on slow devices at 1.62 V about eight
-times. At slow
-1.62 V below 75 C and at slow 1.80 V at -40 C, CK-to-Q stops growing near 5 ns after the clock
-edge (5.0 to 5.4 ns) at every offset below about 1e-14 s, so the exponential model holds there
-only from 1 ps down to where CK-to-Q nears that time; at slow 1.62 V and -40 C the region has
-5 and 4 points and no tau is written. Each of the 14 edges that the sweep simulated took 81 or 82
-transients and 4.1 to 12.3 CPU-minutes (the two slow -40 C edges at 1.62 V 12.3 and 10.0,
-where the decision time is 29.6 and 22.1 ns); `wotau metastability` does not record CPU
-time, so the 8 edges at the written corners have none. The fits at the typical corners miss on the shape of the curve:
-at the eight typical edges that miss, the slope of the second decade below 1 ps is 4 to 18%
-above the first decade's, and at the six fits that hold it is 1 to 4% above (`sweep.md`,
-the column of slopes). Where the slope keeps growing, one tau over the whole region would be
-smaller than the slope at the smallest offsets, which sets MTBF at long settling times, so
-such an edge is left out rather than written with the smaller figure.
+tau is three times larger at -40 C than at 125 C, and on slow devices at 1.62 V 14 times. At
+slow 1.62 V and -40 C the slope of CK-to-Q against -ln d grows from 1.7 ns to 2.7 ns an
+e-fold over the first three decades below 1 ps, and CK-to-Q of D rising reaches about 19 ns
+before the steps turn irregular, so no single tau describes it and none is written. A first
+run of the sweep, at commit daaba65, closed the balance's bracket with Q read 5 ns after the
+edge whatever the pilot asked for; at the slow cold points Q then still showed its old value,
+and CK-to-Q seemed to stop near 5 ns. The balance now closes the bracket again with the
+pilot's longer decision time (*Design review table*, row "a bracket closed before the latch
+resolved"). Each of the 14 edges that the sweep simulated took 81 to 128 transients (104
+with one more closing of the bracket, 127 or 128 with two) and 4.0 to 27.3 CPU-minutes (the
+two slow -40 C edges at 1.62 V 25.4 and 27.3, with decision times of 49.0 and 54.8 ns);
+`wotau metastability` does not record CPU time, so the 8 edges at the written corners have
+none. The fits at the typical corners miss on the shape of the curve: at the eight typical
+edges that miss, the slope of the second decade below 1 ps is 4 to 18% above the first
+decade's, and at the six fits that hold it is 1 to 4% above (`sweep.md`, the column of
+slopes). Where the slope keeps growing, one tau over the whole region would be smaller than
+the slope at the smallest offsets, which sets MTBF at long settling times, so such an edge
+is left out rather than written with the smaller figure.
 
 ## MTBF
 
