@@ -190,7 +190,7 @@ report or a cost is off but no figure is wrong.
      - CI at five corners passes its 45 minutes.
      - medium
      - The bound is 55 minutes on two cores, each term counted.
-     - The clean-clone ``.ci/run`` under ``taskset -c 0,1`` at four corners (README, section Sign-off and CI).
+     - The clean-clone ``.ci/run`` under ``taskset -c 0,1`` at four corners passed in 2855 s (47.6 minutes) at commit f4efb6f, 15 faults included (README, section Sign-off and CI); that is within 55 minutes and above the 45 that an earlier issue set for the held-out gate of all six cells.
    * - F5
      - At ss, 1.62 V, -40 C tau is near a nanosecond and CK-to-Q is not log-linear, so a fixed 5 ns decision time is short by a factor of four.
      - high
@@ -287,11 +287,11 @@ Faults found while building the flow
    * - fit rule at the typical corners
      - At ``tt_025C_1v80`` and ``tt_125C_1v80`` the four fits of ``dfxtp_1`` miss the RMS bound (3.70, 2.52, 5.28 and 2.60 ps against 3% of tau: 2.12, 1.86, 1.44 and 1.23 ps), and at ``tt_n40C_1v80`` D falling misses (7.74 against 3.47 ps). The slope of CK-to-Q against -ln d grows from the first decade below 1 ps to the second by 4 to 18% at these edges, against 1 to 4% at the fits that hold, and below about 1e-15 s the quarter-decade rises turn irregular by up to a quarter of their median, which the rule's quarter lets into the region. A single tau over such a region is smaller than the slope at the smallest offsets, which is the unsafe side for MTBF.
      - medium
-     - Open: the edges are left out of the Liberty and listed in ``signoff/pending`` (``tau:`` rows) with their figures. The rule was fixed before any fit and is not changed after seeing these; the 3% bound of F1 was stated before the cold fits ran and keeps every outcome of the points it was applied to again. Covered by: ``results/<corner>/`` (``wotau metastability --corner C --cells dfxtp_1 --jobs 2`` at commit a9af46a) and ``reports/metastability/summary.md`` (``python3 scripts/metastability_summary.py --jobs 6`` at 5ca91a8); the slopes a decade in ``reports/metastability/sweep.md``.
+     - Open: the edges are left out of the Liberty and listed in ``signoff/pending`` (``tau:`` rows) with their figures. The rule was fixed before any fit and is not changed after seeing these; the 3% bound of F1 was stated before the cold fits ran and keeps every outcome of the points it was applied to again. Covered by: ``results/<corner>/`` (``wotau metastability --corner C --cells dfxtp_1 --jobs 2`` at commit a9af46a) and ``reports/metastability/summary.md`` (``python3 scripts/metastability_summary.py --jobs 6`` at dba48c3); the slopes a decade in ``reports/metastability/sweep.md``.
    * - fits of the other five cells
      - Of the 40 (cell, corner, edge) fits of the five cells other than ``dfxtp_1``, 22 miss the rule: one at ``tt_125C_1v80`` fits (``edfxtp_1`` D falling), and every miss is on the RMS bound. Over all six cells, in 24 of the 27 misses the slope of CK-to-Q against -ln d grows by more than 4% from the first decade below 1 ps to the second (up to 18.3%), against 0.6 to 5.9% at the 21 fits (17 of them under 3.5%); the other three miss on irregular rises.
      - medium
-     - Open: each is left out of the Liberty and listed in ``signoff/pending`` by name with its figures; the limits were not changed for any cell. Covered by: ``results/<corner>/`` (``wotau metastability --corner C --cells dfxtp_4 dfrtp_2 dfbbp_1 sdfxtp_2 edfxtp_1`` at commit fc334ec) and ``reports/metastability/summary.md``; every fit written passed its held-out offsets there and in CI.
+     - Open: each is left out of the Liberty and listed in ``signoff/pending`` by name with its figures; the limits were not changed for any cell. Covered by: ``results/<corner>/`` (``wotau metastability --corner C --cells dfxtp_4 dfrtp_2 dfbbp_1 sdfxtp_2 edfxtp_1`` at commit fc334ec) and ``reports/metastability/summary.md``; every fit written passed its held-out offsets there and in the clean-clone CI at commit f4efb6f.
    * - slave latch's feedback fault
      - The specification's planted fault doubles the length of a transistor of the slave latch's feedback inverter of ``dfxtp_1``. That inverter is clocked off while CLK is high, when the master resolves, so the change may not move tau enough to be caught on it.
      - medium

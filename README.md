@@ -249,7 +249,7 @@ at the 21 fits. Both edges fit, so that the worse edge is decided and `wotau mtb
 a crossing off, for six (cell, corner) pairs: `dfxtp_1`, `dfxtp_4`, `dfbbp_1` and `sdfxtp_2`
 at `ss_125C_1v62`, and `dfbbp_1` at `tt_025C_1v80` and at `tt_n40C_1v80`; at a 10 ns budget D
 rising is the worse edge of all six. The largest held-out error of the 21 fits, run again
-by the summary at commit 5ca91a8, is 8.84 ps (1.2% of the excess delay), within its 5%
+by the summary at commit dba48c3, is 8.84 ps (1.2% of the excess delay), within its 5%
 bound. `reports/metastability/summary.md` (made by `python3 scripts/metastability_summary.py
 --jobs 6`, which runs the held-out offsets again) gives every figure, the held-out errors
 and the worse edge at a 10 ns budget. Fitted tau in ps at `ss_125C_1v62`, D rising and D
@@ -704,18 +704,22 @@ median, the held-out offsets, or the replay's comparison with STA). `build/rebui
 CI rebuilds from ngspice, and `lib/rebuilt/` is the committed sample that signoff's `rebuilt`
 check compares it with.
 
-On a clean clone of commit b2601bb, with a copy of the shared folder beside it, an empty
-`HOME` and `taskset -c 0,1` (two cores), `.ci/run` passed in 1825 s (30 minutes), within the
-55 minutes that *WOTAU: the plan* (section 15) allows on two cores. The main job took 478.1
-CPU-s and 4 minutes 12 seconds, the tests 844 s (763 passed), the held-out gate ran the two
-fits at `ss_125C_1v62`, and signoff's `logic` took 71 s, `arcs` 104 s and the faults 590 s.
-signoff ended `SIGNOFF PASS wotau: 7 passed; not applicable: spec, goals`, with every fault
-caught on the values in the table below, and recorded the constraints median at
-`tt_025C_1v80` as 13.265%. The own check of the written setup and hold tables is the
-longest test: `wotau check-constraints --corner C --jobs 2` at commit cebcf1c took 191 CPU-s
-at `tt_025C_1v80`, 552 at `ss_125C_1v62` and 196 at `tt_125C_1v80` (every table passed).
-At commit 723d749 the tests of the same clean-clone `.ci/run` under `taskset -c 0,1` took
-330 s, before the own check ran at the two new corners.
+On a clean clone of commit f4efb6f, with a copy of the shared folder beside it, an empty
+`HOME` and `taskset -c 0,1` (two cores), `.ci/run` passed in 2855 s (47.6 minutes), within
+the 55 minutes that *WOTAU: the plan* (section 15) allows on two cores. The main job took
+425.8 CPU-s, the tests 894 s (839 passed), the held-out gate ran the 21 fits at the four
+corners and every offset passed, and signoff's `logic` took 86 s, `arcs` 129 s and the
+faults 1243 s. signoff ended `SIGNOFF PASS wotau: 7 passed; not applicable: spec, goals`,
+with every fault caught on the values in the table below, and recorded the constraints
+median at `tt_025C_1v80` as 13.265%. The faults take the largest share: the planted master
+latch fault balances and steps `dfxtp_1` at `ss_125C_1v62` again. The own check of the
+written setup and hold tables is the longest test: `wotau check-constraints --corner C
+--jobs 2` at commit cebcf1c took 191 CPU-s at `tt_025C_1v80`, 552 at `ss_125C_1v62` and 196 at
+`tt_125C_1v80` (every table passed), and its test at `tt_n40C_1v80` took 208 s on one core
+at commit a748104. The commits after f4efb6f change the tau sweep's slow points, the
+balance's second closing of its bracket (which moved no written figure: `dfbbp_1` at
+`ss_125C_1v62` came out the same), reports and docs; the closing note of the session gives
+the clean-clone run of the last commit.
 
 The faults under `tests/faults/` are deliberate test bugs, each planted by signoff in a
 copy of the project, whose build remakes only what the patch touches. Four must make
@@ -752,9 +756,9 @@ an exponent of 990), the number of devices multiplying the MTBF instead of divid
 better data edge signed off instead of the worse, and one tau for every stage of a mixed
 chain.
 
-In the CI run above, signoff's lock, rebuilt, liberty (66 items, 22 a corner), reference
-(the two new corners noted as not compared, since the kit ships no cell there), logic (21),
-arcs (330) and faults (10 of 10) passed. Each fault was caught on a value:
+In the CI run above, signoff's lock, rebuilt, liberty (88 items, 22 a corner), reference
+(the three new corners noted as not compared, since the kit ships no cell there), logic (28),
+arcs (440) and faults (15 of 15) passed. Each fault was caught on a value:
 
 | fault | build | caught by |
 |---|---|---|
@@ -768,7 +772,11 @@ arcs (330) and faults (10 of 10) passed. Each fault was caught on a value:
 | `tau_log10` | none | `tests/test_metastability.py` printed "on a curve of 66 ps" (the fitted tau against the curve's) |
 | `t0_factor_2` | none | `tests/test_metastability.py` printed "by hand 43.760 ps" (T0 against the hand calculation) |
 | `t0_unit` | none | `tests/test_results.py` printed "in the results file" (T0 in the Liberty against the results file) |
-| `master_latch_feedback` | none (the check simulates) | `wotau metastability --check` printed "FAIL  sky130_fd_sc_hd__dfxtp_1 D fall: tau 161.433 ps against the committed 117.685 ps, +43.748 ps" (allowed 1.928 ps); D rising failed too, its fit missing the RMS bound (5.24 ps against 5.23 ps). Run on a patched copy at commit fc334ec |
+| `master_latch_feedback` | none (the check simulates) | `wotau metastability --check` printed "FAIL  sky130_fd_sc_hd__dfxtp_1 D fall: tau"; on a patched copy at commit fc334ec the line read "tau 161.433 ps against the committed 117.685 ps, +43.748 ps" (allowed 1.928 ps), and D rising failed too, its fit missing the RMS bound (5.24 ps against 5.23 ps) |
+| `mtbf_direct_exponential` | none | `tests/test_mtbf.py` printed "not a finite logarithm" (ln MTBF inf at tau 10 ps) |
+| `mtbf_fleet_multiplied` | none | `tests/test_mtbf.py` printed "a fleet of 10 gave" (ln MTBF 10.98 against 8.68 for one device) |
+| `mtbf_better_edge` | none | `tests/test_mtbf.py` printed "worse edge rise of" (rise at ln MTBF 30.5 against fall at 29.5) |
+| `mtbf_one_tau` | none | `tests/test_mtbf.py` printed "by hand 14.6911" (11.6910 with the first stage's tau for both) |
 
 ## Layout
 
