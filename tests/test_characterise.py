@@ -326,12 +326,36 @@ def test_unknown_table_kind_refused_by_run(monkeypatch, tmp_path, tables):
         characterise.run(CORNER, [CELL], out_dir=tmp_path, update=True, tables=tables)
 
 
-def test_tables_without_update_refused(monkeypatch, tmp_path):
+def test_tables_without_update_or_capacitance_refused(monkeypatch, tmp_path):
     print("--tables ckq without --update")
     (tmp_path / _committed().name).write_text(_committed().read_text())
     monkeypatch.setattr(characterise, "run_jobs", _no_ngspice)
-    with pytest.raises(characterise.CharacteriseError, match="needs --update"):
+    with pytest.raises(characterise.CharacteriseError, match="needs capacitance among them"):
         characterise.run(CORNER, [CELL], out_dir=tmp_path, tables=["ckq"])
+
+
+def test_tables_without_update_into_lib_refused(monkeypatch):
+    from wotau import ROOT
+    print("--tables ckq capacitance without --update into lib/")
+    monkeypatch.setattr(characterise, "run_jobs", _no_ngspice)
+    with pytest.raises(characterise.CharacteriseError, match="other than lib/"):
+        characterise.run(CORNER, [CELL], out_dir=ROOT / "lib", tables=["ckq", "capacitance"])
+
+
+def test_tables_without_update_write_only_their_kinds(monkeypatch, tmp_path):
+    print(f"--tables ckq capacitance without --update on {CELL}, with a stand-in for ngspice")
+    ran = []
+    monkeypatch.setattr(characterise, "run_jobs", _canned(ran, tmp_path))
+    outcome = characterise.run(CORNER, [CELL], out_dir=tmp_path, tables=["ckq", "capacitance"])
+    print(f"  {len(ran)} jobs ran, of kinds {sorted({_kind(job) for job in ran})}")
+    assert sorted(_kind(job) for job in ran) == ["capacitance"] + ["ckq"] * 7
+    assert not outcome.misses and outcome.written == [CELL]
+    text = outcome.library.read_text()
+    parts = _parts(_cells(text)[CELL])
+    print(f"  written parts {sorted(parts)}")
+    assert sorted(parts) == [("CLK", "capacitance"), ("D", "capacitance"), ("Q", "rising_edge")]
+    assert '"0.125, 0.125' in parts[("Q", "rising_edge")]
+    assert "Kept unchanged" not in text
 
 
 def test_tables_without_a_liberty_refused(monkeypatch, tmp_path):

@@ -309,16 +309,27 @@ def _plan(corner, header: kit.HeaderFacts, structures: dict[str, kit.CellStructu
     return plan
 
 
-def _earlier_figures(path: Path, corner_name: str, cells, plan, tables, update: bool):
-    """Arcs and capacitances of the named cells in the existing Liberty, less those that
-    the plan measures again."""
+def _check_kinds(tables, update: bool, out_dir: Path) -> None:
+    """Refuse unknown kinds, and a Liberty of some kinds alone that lacks capacitances or
+    would replace a whole one in lib/."""
     unknown = sorted(set(tables) - set(TABLE_KINDS))
     if unknown or not tables:
         raise CharacteriseError(f"table kinds {list(tables)} are not among "
                                 f"{', '.join(TABLE_KINDS)}")
-    if not update:
-        raise CharacteriseError("--tables takes the other tables from the existing Liberty, "
-                                "so it needs --update")
+    if update:
+        return
+    if "capacitance" not in tables:
+        raise CharacteriseError("--tables without --update writes only the kinds named, and "
+                                "every input pin needs a capacitance, so it needs capacitance "
+                                "among them")
+    if Path(out_dir).resolve() == (ROOT / "lib").resolve():
+        raise CharacteriseError("--tables without --update writes a Liberty of some kinds of "
+                                "table alone, so it needs an --out other than lib/")
+
+
+def _earlier_figures(path: Path, corner_name: str, cells, plan, tables):
+    """Arcs and capacitances of the named cells in the existing Liberty, less those that
+    the plan measures again."""
     if not path.is_file():
         raise CharacteriseError(f"--tables needs an existing Liberty at {path}")
     read = {m.name: m for m in liberty.read_measured(path, corner_name, CELLS)}
@@ -343,7 +354,8 @@ def run(corner_name: str, cells=CELLS, out_dir: Path | None = None, jobs: int | 
     pushout is the (setup, hold) CK-to-Q push-out in percent; the chosen definition if
     left out. With update, the other cells of the corner's existing file are kept as
     they stand; otherwise the file is replaced whole. tables names the kinds of job to
-    run (TABLE_KINDS), and the named cells' other figures are then read from that file.
+    run (TABLE_KINDS); with update the named cells' other figures are then read from that
+    file, and without it they are left out of the written one.
     netlists is the folder of extracted netlists (netlists/ if left out).
     """
     pushout = pushout or (constraint.SETUP_PUSHOUT_PCT, constraint.HOLD_PUSHOUT_PCT)
@@ -366,8 +378,10 @@ def run(corner_name: str, cells=CELLS, out_dir: Path | None = None, jobs: int | 
     arcs: dict[str, list[liberty.Arc]] = {c: [] for c in cells}
     caps: dict[str, dict] = {}
     if tables is not None:
+        _check_kinds(tables, update, out_dir)
         plan = [entry for entry in plan if entry[0] in tables]
-        arcs, caps = _earlier_figures(path, corner.name, cells, plan, tables, update)
+        if update:
+            arcs, caps = _earlier_figures(path, corner.name, cells, plan, tables)
 
     # Read the metastability constants before any simulation
     constants = metastability(corner.name)[1]

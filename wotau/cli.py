@@ -363,9 +363,10 @@ def _parser() -> argparse.ArgumentParser:
     p.add_argument("--update", action="store_true",
                    help="keep the other cells of the corner's existing Liberty as they stand")
     p.add_argument("--tables", nargs="+", choices=TABLE_KINDS, metavar="KIND",
-                   help="with --update, run only these kinds of job (ckq, constraint, "
-                        "capacitance) and take the named cells' other figures from the "
-                        "existing Liberty")
+                   help="run only these kinds of job (ckq, constraint, capacitance); "
+                        "with --update, take the named cells' other figures from the "
+                        "existing Liberty, and without it, leave them out of a Liberty "
+                        "written outside lib/ (capacitance then among the kinds)")
     p.add_argument("--netlists", type=Path,
                    help="folder of extracted netlists (netlists/ if left out)")
     p.set_defaults(run=_characterise)
