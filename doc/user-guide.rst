@@ -97,10 +97,18 @@ To measure only some kinds of table again, add ``--tables`` after ``--update``:
      - the input pin capacitances
 
 The named cells' other tables and capacitances are read from the existing Liberty, and
-the other cells are kept as text. The command refuses ``--tables`` without ``--update``,
-and refuses it when the file is missing or lacks one of the cells, before any ngspice
-process starts. A table that misses is left out as in a whole run, never taken from the
-old file.
+the other cells are kept as text. With ``--update`` the command refuses ``--tables`` when
+the file is missing or lacks one of the cells, before any ngspice process starts. A table
+that misses is left out as in a whole run, never taken from the old file.
+
+Without ``--update``, ``--tables`` writes a Liberty that holds only the kinds it names, for
+a study such as the flow check at the neighbour corners (Comparing with the kit). Every
+input pin needs a capacitance, so ``capacitance`` must be among the kinds, and such a file
+goes to an ``--out`` folder other than ``lib/``, where it would replace a whole Liberty:
+
+.. code-block:: sh
+
+   wotau characterise --corner ss_100C_1v60 --out build/neighbours/rule --tables ckq capacitance
 
 New corners
 -----------

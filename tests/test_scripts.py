@@ -21,6 +21,8 @@ SCRIPTS = {
     "extraction_report.py": [],
     "latch_probe.py": [],
     "corner_summary.py": [],
+    "flow_check_neighbours.py": ["run", "--corners", "tt_100C_1v80", "--jobs", "1"],
+    "master_node_plot.py": ["--jobs", "1"],
 }
 
 

@@ -52,7 +52,7 @@ characterise all six cells. With `--jobs 6` on an 8-core machine the whole of
 |---|---|
 | `wotau corners [--new NAME ...]` | lists the kit's shipped corners, grouped by their operating conditions, beside the project's new corners; `--new` checks every name given as a new corner, prints a line for each with the shipped corner it takes its header and index values from, and exits 2 if any is refused |
 | `wotau extract [--cells NAME ...] [--jobs N]` | extracts the RC netlists into `netlists/` with Magic, the runs kept in `build/extract/` |
-| `wotau characterise --corner C [--cells NAME ...] [--jobs N] [--out DIR] [--netlists DIR] [--update [--tables KIND ...]]` | measures the cells at corner C and writes `lib/wotau_sky130_fd_sc_hd__C.lib` (or into `--out`); `--update` keeps the file's other cells as they stand, `--tables` runs only the named kinds of table (`ckq`, `constraint`, `capacitance`), and `--netlists` reads the netlists from another folder than `netlists/` |
+| `wotau characterise --corner C [--cells NAME ...] [--jobs N] [--out DIR] [--netlists DIR] [--update] [--tables KIND ...]` | measures the cells at corner C and writes `lib/wotau_sky130_fd_sc_hd__C.lib` (or into `--out`); `--update` keeps the file's other cells as they stand, `--tables` runs only the named kinds of table (`ckq`, `constraint`, `capacitance`), and `--netlists` reads the netlists from another folder than `netlists/` |
 | `wotau liberty --corner C [--lib FILE] [--out DIR]` | writes the corner's Liberty again from the figures of a written one, with no ngspice |
 | `wotau check-constraints --corner C [--lib FILE] [--jobs N]` | runs each written setup and hold table again in ngspice at one grid point |
 | `wotau compare --corner C [--reference CSV] [--signoff-report JSON] [--out DIR]` | writes the flow-check report (`reports/flow-check/`) from the kit comparison of the last `signoff run` |
@@ -112,7 +112,8 @@ neither a half-written Liberty nor a `.partial` file behind.
 
 With `--update`, `--tables` runs only the jobs of the kinds it names for the given cells.
 The cells' other tables and capacitances are read from the existing Liberty, so the file
-must be there and must hold those cells. `wotau liberty` reads every timing table and
+must be there and must hold those cells. Without `--update` the Liberty holds only the
+kinds named, which must take in `capacitance`, and it is refused in `lib/`. `wotau liberty` reads every timing table and
 input capacitance of a Liberty that wotau wrote and writes them again through the same
 writer, with the kit's header and cell structure. It is the build to use after a change
 to the writer alone. On an unchanged writer the new file equals the old one but for its
