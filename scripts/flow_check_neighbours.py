@@ -82,7 +82,7 @@ def variants(corners, jobs: int, out: Path, command: str, commit: str) -> None:
         _stamp(folder, corner, command, commit)
 
 
-def signoff(out: Path) -> Path:
+def signoff(out: Path, command: str, commit: str) -> Path:
     """signoff's reference check of the rule's Liberty at the three corners."""
     folder = out / "signoff"
     if folder.exists():
@@ -95,6 +95,7 @@ def signoff(out: Path) -> Path:
     print(done.stdout, end="", flush=True)
     print(done.stderr, end="", file=sys.stderr, flush=True)
     (out / "signoff.txt").write_text(done.stdout)
+    _stamp(out, "signoff", command, commit)
     return folder
 
 
@@ -115,7 +116,7 @@ def main() -> int:
     elif args.step == "variants":
         variants(args.corners or (*NEIGHBOURS, TYPICAL), args.jobs, args.out, command, commit)
     elif args.step == "signoff":
-        signoff(args.out)
+        signoff(args.out, command, commit)
     else:
         from wotau import neighbours
         neighbours.write_report(args.out, args.report, command, commit)
