@@ -207,3 +207,26 @@ def test_run_cost_sums_each_command_and_refuses_a_missing_total(tmp_path):
         neighbours.run_cost(log)
     with pytest.raises(neighbours.NeighbourError, match="cannot read"):
         neighbours.run_cost(tmp_path / "none.log")
+
+
+def test_signed_median_of_the_reference_pairs(tmp_path):
+    path = tmp_path / "reference.ss_100C_1v60.csv"
+    head = "cell,arc,timing_type,table,index,own_ps,kit_ps\n"
+    path.write_text(head + "c,CLK-Q,rising_edge,cell_rise,0 0,90,100\n"
+                    "c,CLK-Q,rising_edge,cell_fall,0 0,120,100\n"
+                    "c,CLK-Q,rising_edge,rise_transition,0 0,95,100\n"
+                    "c,D-CLK,setup_rising,rise_constraint,0 0,500,-1\n")
+    found = neighbours.signed_median_pct(path)
+    print(f"  signed median {found:+.2f}%, by hand -5.00%")
+    assert found == pytest.approx(-5.0)
+
+    # A kit value of zero, a garbled value, no CK-to-Q entry
+    path.write_text(head + "c,CLK-Q,rising_edge,cell_rise,0 0,90,0\n")
+    with pytest.raises(neighbours.NeighbourError, match="kit value of zero"):
+        neighbours.signed_median_pct(path)
+    path.write_text(head + "c,CLK-Q,rising_edge,cell_rise,0 0,ninety,100\n")
+    with pytest.raises(neighbours.NeighbourError, match="without a timing_type"):
+        neighbours.signed_median_pct(path)
+    path.write_text(head + "c,D-CLK,setup_rising,rise_constraint,0 0,500,-1\n")
+    with pytest.raises(neighbours.NeighbourError, match="no CK-to-Q entry"):
+        neighbours.signed_median_pct(path)

@@ -227,6 +227,7 @@ class Median:
     delay_pct: float
     constraints_pct: float
     item: str
+    signed_pct: float | None = None
 
 
 def signoff_medians(path: Path, corners) -> dict[str, Median]:
@@ -252,6 +253,32 @@ def signoff_medians(path: Path, corners) -> dict[str, Median]:
         out[corner] = Median(corner, figures["delay"], figures["constraint"],
                              f"{found[0].get('status')}, {found[0].get('text')}")
     return out
+
+
+def signed_median_pct(path: Path) -> float:
+    """Median of (own - kit) / kit of the CK-to-Q delays and slews in signoff's reference
+    pairs; a kit value of zero, a missing column or no entry fails."""
+    path = Path(path)
+    try:
+        with path.open() as handle:
+            rows = list(csv.DictReader(handle))
+    except OSError as error:
+        raise NeighbourError(f"cannot read {path}: {error.strerror or error}") from None
+    errors = []
+    for row in rows:
+        try:
+            if row["timing_type"] != "rising_edge":
+                continue
+            own, kit_value = float(row["own_ps"]), float(row["kit_ps"])
+        except (KeyError, TypeError, ValueError):
+            raise NeighbourError(f"{path}: a row without a timing_type, own_ps and kit_ps: "
+                                 f"{row}") from None
+        if kit_value == 0:
+            raise NeighbourError(f"{path}: a kit value of zero in {row}")
+        errors.append(100 * (own - kit_value) / kit_value)
+    if not errors:
+        raise NeighbourError(f"{path}: no CK-to-Q entry")
+    return median(errors)
 
 
 # Report
@@ -424,10 +451,13 @@ def summary_text(rows: list[Row], medians: dict[str, Median], runs: dict, costs:
         "as signoff's `reference` check reports it, beside the flow check's gate at",
         f"{TYPICAL}.",
         "",
-        "| corner | delays and slews | setup and hold of D on dfxtp_1 | signoff's item |",
-        "|---|---|---|---|",
-        *(f"| {m.corner} | {m.delay_pct:.2f}% | {m.constraints_pct:.2f}% | {m.item} |"
-          for m in medians.values()),
+        "The signed median of the same entries, (own - kit) / kit, is read from signoff's",
+        "reference pairs (`models/reference.<corner>.csv` of its run).",
+        "",
+        "| corner | delays and slews | signed | setup and hold of D on dfxtp_1 | signoff's item |",
+        "|---|---|---|---|---|",
+        *(f"| {m.corner} | {m.delay_pct:.2f}% | {m.signed_pct:+.2f}% | {m.constraints_pct:.2f}% "
+          f"| {m.item} |" for m in medians.values()),
         "",
         "## Ratio study",
         "",
@@ -477,6 +507,10 @@ def write_report(out: Path, report: Path, command: str, commit: str) -> None:
     """reports/flow-check-neighbours/ from the runs and the signoff run under out."""
     rows, runs = load(out)
     medians = signoff_medians(Path(out) / "signoff" / "report.json", NEIGHBOURS)
+    for corner, found in medians.items():
+        pairs = Path(out) / "signoff" / "models" / f"reference.{corner}.csv"
+        medians[corner] = Median(found.corner, found.delay_pct, found.constraints_pct,
+                                 found.item, signed_median_pct(pairs))
     runs[("signoff", "all three")] = _run_line(Path(out), "signoff")
     costs = {key: run_cost(Path(out) / key[0] / f"{key[1]}.log") for key in runs
              if key[0] in NETLISTS}
