@@ -180,12 +180,12 @@ report or a cost is off but no figure is wrong.
      - A cold slow corner does not fit one issue on two cores: ``ss_n40C_1v62`` takes a 5 ns index like ``ss_125C_1v62`` (326 CPU-minutes) and metastability adds more.
      - medium
      - The cold slow corner is its own issue after the sweep; the neighbour study is another.
-     - ``corner:ss_n40C_1v62`` in ``signoff/pending``. The sweep took 25.4 and 27.3 CPU-minutes and 128 transients for each of the two edges of ``dfxtp_1`` there, with decision times of 49.0 and 54.8 ns (``python3 scripts/tau_sweep.py run --jobs 5 ...`` at commit 8d41a33, ``reports/metastability/sweep.md``).
+     - The neighbour study took 277.9 CPU-minutes in all, 109.4 and 109.7 at its two ss corners (``reports/flow-check-neighbours/summary.md``). ``corner:ss_n40C_1v62`` in ``signoff/pending``. The sweep took 25.4 and 27.3 CPU-minutes and 128 transients for each of the two edges of ``dfxtp_1`` there, with decision times of 49.0 and 54.8 ns (``python3 scripts/tau_sweep.py run --jobs 5 ...`` at commit 8d41a33, ``reports/metastability/sweep.md``).
    * - F3
      - The ratio study at the shipped neighbours cannot split the gap between the kit's ss tables and its ss models, because the resistors' share of a delay shrinks where devices are slower.
      - medium
      - The project's ratio on the rule's netlists and on the variant without resistors; only what exceeds their spread is laid to the kit.
-     - Not built (issue 31): ``study:neighbours`` in ``signoff/pending``.
+     - ``tests/test_neighbours.py`` (the quotient and the constraint shift by hand on tables whose corners all differ, off the typical grid in both axes and in its last interval; points outside the typical index or missing from the project's skipped and counted; a missing or garbled Liberty, a missing table and a missing signoff figure fail). The run: ``python3 scripts/flow_check_neighbours.py run`` and ``variants`` at commit 72ee6bc, ``signoff`` at commit c556b13 and ``report`` at commit f31167e (``reports/flow-check-neighbours/summary.md``). The netlists with no resistors move the quotient by 0.3% at ``ss_100C_1v60`` and ``ss_n40C_1v60`` and 0.1% at ``tt_100C_1v80``, far less than the 4% the review expected, so 15.9% and 12.1% of the ss quotients' shortfall from 1 is laid to the kit's ss tables.
    * - F4
      - CI at five corners passes its 45 minutes.
      - medium
@@ -308,3 +308,11 @@ Faults found while building the flow
      - A first form of the shorter deck failed a glitch-bound point whose Q still hovered at mid-rail at the end of the run (``edfxtp_1``, DE hold, DE rising), although a hovering Q already lies outside the 10% bound.
      - medium
      - Fixed: Q's level at the end is part of the excursion, so a hovering Q counts as a miss of the bound (``tests/test_constraint_bench.py``).
+   * - plotted node named by hand
+     - A report that plots the master latch's growth at a node named by hand (``a_466_413`` on ``dfxtp_1``) follows the name onto another net, or onto none, once the netlists are extracted again, and a name taken from one cell means nothing in the other five.
+     - low
+     - Fixed: ``wotau/latch.py`` finds the master latch in each extracted netlist, as the loop of a static gate whose output comes back to its input within two channels that lies fewest device hops from D, and names the subnode at the gate's nfet. Covered by: ``tests/test_latch.py`` (the loop nearest D in either order of the netlist, a master for each of the six cells, two loops equally near D and no loop refused) and ``reports/metastability/master_node_tt_025C_1v80_rise.md`` (``python3 scripts/master_node_plot.py --jobs 3`` at commit 7f3821b).
+   * - the node's growth against the fitted tau
+     - The separation of the master's storage node between runs on the two sides of the balance point grows at a rate whose time constant, read between 10 uV and 10 mV, is 82 to 105 ps at an offset of 1e-15 s against tau of 60 to 77 ps from CK-to-Q at ``tt_025C_1v80``, D rising. At 1e-18 s both sides end at the same rail in four of the six cells, so that offset lies under the simulator's floor there.
+     - low
+     - Open: not studied. The stretch read may take in the clock's own edge, while the loop is still closing; no run has tested that. The figure is reported beside tau and gates nothing (``reports/metastability/master_node_tt_025C_1v80_rise.md``).

@@ -387,6 +387,37 @@ its bound, the setup and hold median with and without ``dfxtp_1``, and the media
 four classes pooled. A missing file or column, an empty file or a value that is not a
 number stops the command with a message.
 
+The flow check at the neighbour corners
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The gate of the flow check stands at ``tt_025C_1v80``. To see how the flow fares at the
+shipped corners whose headers the new corners borrow, run the four steps of the study in
+turn:
+
+.. code-block:: sh
+
+   python3 scripts/flow_check_neighbours.py run --jobs 2
+   python3 scripts/flow_check_neighbours.py variants --jobs 2
+   python3 scripts/flow_check_neighbours.py signoff
+   python3 scripts/flow_check_neighbours.py report
+
+``run`` characterises the six cells at ``ss_100C_1v60``, ``ss_n40C_1v60`` and
+``tt_100C_1v80`` into ``build/neighbours/rule/`` (CK-to-Q tables and pin capacitances of
+every cell, then setup and hold of ``dfxtp_1`` with ``--update``), and ``--corners`` picks
+some of them. ``variants`` writes the netlists with no resistors from the Magic runs under
+``build/extract/`` (run ``wotau extract`` first) and characterises the CK-to-Q tables of
+``dfxtp_1`` and ``dfxtp_4`` on them at the three corners and at ``tt_025C_1v80``.
+``signoff`` runs ``signoff run signoff/neighbours.toml --only reference`` on the first set,
+and a corner that misses the 10% median fails that run, which is a figure of the study and
+not a gate. ``report`` writes ``reports/flow-check-neighbours/``: the kit medians, the
+quotient (own neighbour over own ``tt_025C_1v80``) over (kit neighbour over kit
+``tt_025C_1v80``) at every neighbour grid point inside the typical index, per corner, cell
+and class on both sets of netlists, and one histogram a corner. The typical tables are
+interpolated at each point and never extrapolated. A point outside their index, or missing
+from the project's table, is skipped and counted, and a missing Liberty, cell or table
+stops the report with a message. Each step records its command and commit beside its
+output, and the report names them.
+
 Extracting netlists
 -------------------
 

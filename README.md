@@ -163,6 +163,43 @@ user guide's section New corners gives the rules. There are no kit tables to com
 with at these corners, so signoff's `reference` notes them as not compared, and
 `liberty`, `logic` and `arcs` judge them against fresh ngspice runs.
 
+### Flow check at the neighbour corners
+
+The flow check's gate is at `tt_025C_1v80`. The new corners take their headers and
+indices from `ss_100C_1v60`, `tt_100C_1v80` and `tt_025C_1v80`, so the six cells were
+characterised at the three shipped corners next to them (CK-to-Q delay and transition of
+every cell, setup and hold of D on `dfxtp_1`) by `python3 scripts/flow_check_neighbours.py
+run --corners C --jobs 2` at commit 72ee6bc, one run a corner at a time on six cores, and
+compared with the kit's tables by signoff's `reference` check in a configuration of its
+own, `signoff/neighbours.toml` (`python3 scripts/flow_check_neighbours.py signoff` at commit
+c556b13). These Liberty files stay under `build/neighbours/`, and the corners are not
+written into `lib/`. The median |error| of delays and slews against the kit's tables:
+
+| corner | delays and slews | setup and hold of D on `dfxtp_1` | CPU-minutes |
+|---|---|---|---|
+| `tt_025C_1v80` (the gate) | 6.03% | 13.27% (all six cells) | |
+| `ss_100C_1v60` | 12.89%, past the 10% that binds `tt_025C_1v80` | 21.54% | 109.4 |
+| `ss_n40C_1v60` | 8.27% | 14.43% | 109.7 |
+| `tt_100C_1v80` | 4.44% | 14.35% | 35.8 |
+
+The ratio study sets the project's table at a neighbour over its `tt_025C_1v80` table
+against the same ratio of the kit's tables, at the 30 of 49 points of each ss table (42 of
+49 at `tt_100C_1v80`) that lie inside the typical index, and runs it again on the netlists
+with no resistors for `dfxtp_1` and `dfxtp_4` (23.0 CPU-minutes at the four corners, by
+`python3 scripts/flow_check_neighbours.py variants --jobs 2` at commit 72ee6bc). The
+project's tables slow down from `tt_025C_1v80` to `ss_100C_1v60` by 0.838 times as much as
+the kit's at the median (0.877 at `ss_n40C_1v60`, 0.982 at `tt_100C_1v80`), and the
+netlists without resistors move that quotient by only 0.3%, so almost the whole gap lies
+between the kit's ss tables and the kit's ss device models, which the project simulates.
+For you this means that `ss_125C_1v62`, and `ss_n40C_1v62` when it is built, are the kit's
+ss models on the extracted netlists: the signed median of the delays and slews lies 12.9%
+below the kit's tables at `ss_100C_1v60` and 8.1% below at `ss_n40C_1v60` (3.8% above at
+`tt_100C_1v80`), so expect a step of that size at the flip-flops when you time a design
+with these corners beside the kit's ss Liberty of other cells.
+`reports/flow-check-neighbours/summary.md` (by `python3 scripts/flow_check_neighbours.py
+report` at commit f31167e) gives each cell and class, the setup and hold shifts, the cost of
+every run and one histogram a corner.
+
 ## Metastability constants
 
 `wotau metastability --corner C --cells CELL` measures tau and T0 of each data edge of a cell
@@ -274,6 +311,18 @@ isolated it. At `tt_n40C_1v80` `dfbbp_1` (126.77 and 123.02 ps) lies 0.6% and 3.
 corner. `edfxtp_1`'s T0 is the
 largest, 318 ps on D falling at `ss_125C_1v62` against 60 ps for `dfxtp_1`, with a tau within
 2%; why its DE multiplexer moves the intercept so far was not studied.
+
+The master latch of each cell is found from its extracted netlist, not named by hand
+(`wotau/latch.py`): of the loops of a static gate whose output comes back to its input
+within two channels, it is the one fewest device hops from D (`a_466_413` on `dfxtp_1`).
+`python3 scripts/master_node_plot.py --jobs 3` at commit 7f3821b runs each cell at
+`tt_025C_1v80`, D rising, at offsets of 1e-12, 1e-15 and 1e-18 s on both sides of its
+balance point and plots how far apart the storage node of the two runs moves
+(`reports/metastability/master_node_tt_025C_1v80_rise.png`, 6 transients a cell). At
+1e-18 s the two runs of four cells end at the same rail, so that offset is under the
+simulator's floor there. The time constant of the separation, read between 10 uV and 10 mV
+at 1e-15 s, is 82 to 105 ps against tau of 60 to 77 ps; why the two readings differ was not
+studied.
 
 Each (cell, corner, edge) took 81 transients in two processes and 6 held-out runs in a
 third, 87 in all: the 83 that the method allowed before the pilot and the pilot's 4 runs.
