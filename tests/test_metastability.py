@@ -1,6 +1,7 @@
 """Balance, side rule, fit rule, T0 and held-out checks, without ngspice."""
 
 import math
+from pathlib import Path
 
 import pytest
 
@@ -481,3 +482,16 @@ def test_a_made_up_cell_whose_reset_is_active_high_rests_it_low():
     both = S.FlipFlop(("CLK", "D", "R", "S"), "CLK", "D", "IQ", "R | !R", None)
     with pytest.raises(S.FunctionError, match="leave clear and preset inactive"):
         S.clocked_levels(both, "D")
+
+
+def test_the_command_prints_each_edges_cost(monkeypatch, capsys):
+    from wotau import cli
+    print("wotau metastability with a stand-in for the measurement: its cost lines")
+    run = M.CornerRun("tt_025C_1v80", [], {}, [], Path("lib/x.lib"),
+                      {("sky130_fd_sc_hd__dfxtp_1", "rise"): (81, 2, 312.46)})
+    monkeypatch.setattr(M, "measure", lambda *args, **kwargs: run)
+    assert cli.main(["metastability", "--corner", "tt_025C_1v80", "--cells", "dfxtp_1"]) == 0
+    out = capsys.readouterr().out
+    print(out)
+    assert ("  cost     sky130_fd_sc_hd__dfxtp_1 D rise: 81 transients in 2 processes, 312.5 "
+            "CPU-s, the held-out runs not counted") in out

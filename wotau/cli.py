@@ -172,6 +172,9 @@ def _metastability(args) -> int:
         print(_held_text(cell, edge, found))
     for path in run.plots:
         print(f"  plot     {path}")
+    for (cell, edge), (transients, processes, cpu_s) in run.costs.items():
+        print(f"  cost     {cell} D {edge}: {transients} transients in {processes} processes, "
+              f"{cpu_s:.1f} CPU-s, the held-out runs not counted")
     print(f"wrote {run.library} with the constants of every fitted edge")
     return MISS if missed else DONE
 

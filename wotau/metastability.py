@@ -872,6 +872,7 @@ class CornerRun:
     held: dict
     plots: list
     library: Path | None
+    costs: dict = field(default_factory=dict)   # (cell, edge): (transients, processes, cpu_s)
 
 
 def _merge(existing: list, fresh: list, cells: set[str]) -> list:
@@ -932,9 +933,11 @@ def measure(corner_name: str, cells, jobs: int | None = None, command: str = "",
                           label=f"held-out {name}") if held_jobs else []
     held = dict(zip(held_keys, held_found))
 
-    rows, points, plots = [], [], []
+    rows, points, plots, costs = [], [], [], {}
     for job, outcome in zip(edge_jobs, outcomes):
         cell, edge = job.stimulus.cell, job.stimulus.edge
+        if isinstance(outcome, EdgeOutcome):
+            costs[(cell, edge)] = (outcome.transients, outcome.processes, outcome.cpu_s)
         if isinstance(outcome, SimulationError):
             rows.append(result_row(cell, edge, None, None, None, str(outcome), None,
                                    None, None, None, getattr(outcome, "transients", 0), 0))
@@ -957,7 +960,7 @@ def measure(corner_name: str, cells, jobs: int | None = None, command: str = "",
     _write_files(name, rows, points, command)
     lib_path, _ = characterise.rewrite(name, command=f"{command} (constants written again)")
     drawn = [plot(*args) for args in plots]
-    return CornerRun(name, fresh, held, drawn, lib_path)
+    return CornerRun(name, fresh, held, drawn, lib_path, costs)
 
 
 def refit(corner_name: str, command: str = "") -> CornerRun:
