@@ -359,7 +359,8 @@ The command reads tau and T0 of both data edges from the corner's Liberty, compu
 with the smaller MTBF. It prints the MTBF for one to ``--stages`` flip-flops, for each fleet
 size of ``--devices`` at ``--fleet-stages`` flip-flops, and the settling time one flip-flop
 needs for ``--target-years`` over the largest fleet. ``--chain`` names the cells of a chain
-whose stages differ, each with its own tau, and ``--tau`` and ``--t0`` give the constants
+first to last, each stage with its own cell's tau (a cell may be named more than once, as
+in ``--chain dfrtp_2 dfxtp_1 dfxtp_1``), and ``--tau`` and ``--t0`` give the constants
 instead of a Liberty. Every figure is kept as a logarithm, so an MTBF past the range of a
 double is shown as 10^X s, never as infinity. A cell whose Liberty lacks either edge's
 constants is refused: both edges are needed to choose the worse.

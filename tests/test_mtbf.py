@@ -226,6 +226,18 @@ def test_the_command_reads_the_worse_edge_from_a_liberty(capsys):
     assert "D rise tau 122.946 ps" in out and "(D " in out
 
 
+def test_a_chain_of_one_cell_twice_equals_its_two_stage_row(capsys, tmp_path):
+    from wotau import cli
+    print("--chain dfxtp_1 dfxtp_1 against --cell dfxtp_1 at two stages")
+    words = ["mtbf", "--corner", "ss_125C_1v62", "--stages", "2"]
+    assert cli.main([*words, "--chain", "dfxtp_1", "dfxtp_1", "--csv", str(tmp_path / "a.csv")]) == 0
+    assert cli.main([*words, "--cell", "dfxtp_1", "--csv", str(tmp_path / "b.csv")]) == 0
+    chained = (tmp_path / "a.csv").read_text().splitlines()
+    single = (tmp_path / "b.csv").read_text().splitlines()
+    print(f"  {chained[2]}")
+    assert chained[2] == single[2] and chained[2].startswith("chain,2,")
+
+
 @pytest.mark.parametrize("words, message", [
     (["--tau", "200", "-1", "--t0", "100", "100"], "positive finite"),
     (["--tau", "200", "200"], "come together"),

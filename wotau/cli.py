@@ -40,9 +40,10 @@ def job_count(text: str) -> int:
     return count
 
 
-def cells(names: list[str] | None) -> list[str]:
+def cells(names: list[str] | None, repeats: bool = False) -> list[str]:
     """The full names of --cells, all six if it was left out; a name that is none of the
-    six, full or short, or a cell named twice fails."""
+    six, full or short, fails, and so does a cell named twice unless repeats are allowed
+    (the stages of a chain)."""
     if names is None:
         return list(CELLS)
     chosen, unknown = [], []
@@ -50,7 +51,7 @@ def cells(names: list[str] | None) -> list[str]:
         full = name if name in CELLS else PREFIX + name
         if full not in CELLS:
             unknown.append(name)
-        elif full in chosen:
+        elif full in chosen and not repeats:
             raise CellNameError(f"cell {name} is named twice")
         else:
             chosen.append(full)
@@ -183,7 +184,7 @@ def _mtbf(args) -> int:
     import csv
 
     from . import mtbf as B
-    chain_cells = cells(args.chain) if args.chain else cells([args.cell])
+    chain_cells = cells(args.chain, repeats=True) if args.chain else cells([args.cell])
     if args.tau is not None or args.t0 is not None:
         if args.tau is None or args.t0 is None or args.corner is not None or args.chain:
             raise B.MtbfError("--tau and --t0 come together, for one cell, with no --corner "
