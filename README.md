@@ -326,13 +326,29 @@ studied.
 
 Each (cell, corner, edge) took 81 transients in two processes and 6 held-out runs in a
 third, 87 in all: the 83 that the method allowed before the pilot and the pilot's 4 runs.
-The command does not record CPU time, so the run's cost is given as the time from each
+Those runs did not record CPU time, so their cost is given as the time from each
 edge's first deck to its last output in the run folders (the files' modification times),
 each edge running alone on a core: 5.1 to 6.7 minutes an edge for `dfxtp_4`, `dfrtp_2`, `sdfxtp_2` and
 `edfxtp_1` at the typical corners, 8.7 to 10.0 for `dfbbp_1`, and 6.2 to 12.1 at
 `ss_125C_1v62`; 81.8 minutes for the ten edges at `ss_125C_1v62` (3 workers), 70.0 at
 `tt_025C_1v80` and 66.8 at `tt_125C_1v80` (2 workers each). The run at `tt_n40C_1v80` had 5
 workers on 7 cores shared with the end of the typical runs, so its times are not given.
+The command now prints each edge's CPU time, the held-out runs not counted.
+`wotau metastability --corner tt_025C_1v80 --jobs 5` at commit 1ac17a3 measured all six
+cells there again in 24 minutes on five cores, and wrote every figure of
+`results/tt_025C_1v80/` exactly as before, so those files and the corner's Liberty now
+name that run in their first line. CPU time of the balance and steps, in CPU-minutes:
+
+| cell | D rising | D falling |
+|---|---|---|
+| `dfxtp_1` | 4.5 | 4.8 |
+| `dfxtp_4` | 5.8 | 6.2 |
+| `dfrtp_2` | 6.9 | 6.8 |
+| `dfbbp_1` | 10.2 | 11.0 |
+| `sdfxtp_2` | 7.2 | 8.0 |
+| `edfxtp_1` | 8.1 | 7.8 |
+
+87.3 CPU-minutes for the twelve edges, 81 transients each.
 
 ### Tau over temperature
 
