@@ -12,12 +12,12 @@ import time
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+sys.path.insert(0, str(Path(__file__).resolve().parent))
 
+import extraction_variants  # noqa: E402
 from wotau import ROOT, script_commit  # noqa: E402
+from wotau.neighbours import NEIGHBOURS, TYPICAL, VARIANT_CELLS  # noqa: E402
 
-NEIGHBOURS = ("ss_100C_1v60", "ss_n40C_1v60", "tt_100C_1v80")
-TYPICAL = "tt_025C_1v80"
-VARIANT_CELLS = ("sky130_fd_sc_hd__dfxtp_1", "sky130_fd_sc_hd__dfxtp_4")
 OUT = ROOT / "build" / "neighbours"
 CONFIG = "signoff/neighbours.toml"
 REPORT = ROOT / "reports" / "flow-check-neighbours"
@@ -64,8 +64,6 @@ def run(corners, jobs: int, out: Path, command: str, commit: str) -> None:
 
 def variants(corners, jobs: int, out: Path, command: str, commit: str) -> None:
     """CK-to-Q of dfxtp_1 and dfxtp_4 on the netlists with no resistors."""
-    import extraction_variants
-
     folder = out / "no-resistors"
     netlists = folder / "netlists"
     print(f"writing the netlists with no resistors into {netlists}", flush=True)
@@ -94,6 +92,9 @@ def signoff(out: Path, command: str, commit: str) -> Path:
                           cwd=ROOT, capture_output=True, text=True)
     print(done.stdout, end="", flush=True)
     print(done.stderr, end="", file=sys.stderr, flush=True)
+
+    # A corner past the kit's median fails the run, which is a figure here, not an error
+    extraction_variants.verdict(done.stdout, folder)
     (out / "signoff.txt").write_text(done.stdout)
     _stamp(out, "signoff", command, commit)
     return folder
@@ -119,7 +120,10 @@ def main() -> int:
         signoff(args.out, command, commit)
     else:
         from wotau import neighbours
-        neighbours.write_report(args.out, args.report, command, commit)
+        try:
+            neighbours.write_report(args.out, args.report, command, commit)
+        except neighbours.NeighbourError as error:
+            raise SystemExit(f"flow_check_neighbours: {error}") from None
     return 0
 
 
