@@ -81,13 +81,13 @@ def variants(corners, jobs: int, out: Path, command: str, commit: str) -> None:
 
 
 def signoff(out: Path, command: str, commit: str) -> Path:
-    """signoff's reference check of the rule's Liberty at the three corners."""
+    """signoff's reference and arcs checks of the rule's Liberty at the three corners."""
     folder = out / "signoff"
     if folder.exists():
         print(f"removing the earlier signoff run {folder}", flush=True)
         shutil.rmtree(folder)
-    print(f"signoff run {CONFIG} --only reference into {folder}", flush=True)
-    done = subprocess.run(["signoff", "run", CONFIG, "--only", "reference", "-j", "2",
+    print(f"signoff run {CONFIG} --only reference,arcs into {folder}", flush=True)
+    done = subprocess.run(["signoff", "run", CONFIG, "--only", "reference,arcs", "-j", "2",
                            "-D", f"libdir={out / 'rule'}", "--out", str(folder)],
                           cwd=ROOT, capture_output=True, text=True)
     print(done.stdout, end="", flush=True)

@@ -230,3 +230,16 @@ def test_signed_median_of_the_reference_pairs(tmp_path):
     path.write_text(head + "c,D-CLK,setup_rising,rise_constraint,0 0,500,-1\n")
     with pytest.raises(neighbours.NeighbourError, match="no CK-to-Q entry"):
         neighbours.signed_median_pct(path)
+
+
+def test_signoff_arcs_read_and_refused(tmp_path):
+    path = tmp_path / "report.json"
+    items = [{"name": "a", "status": "pass"}, {"name": "b", "status": "fail"}]
+    path.write_text(json.dumps({"checks": {"arcs": {"status": "fail", "items": items}}}))
+    assert neighbours.signoff_arcs(path) == ("fail", 1, 2)
+    path.write_text(json.dumps({"checks": {"arcs": {"status": "pass", "items": []}}}))
+    with pytest.raises(neighbours.NeighbourError, match="judged no item"):
+        neighbours.signoff_arcs(path)
+    path.write_text(json.dumps({"checks": {}}))
+    with pytest.raises(neighbours.NeighbourError, match="holds no arcs check"):
+        neighbours.signoff_arcs(path)
