@@ -408,9 +408,9 @@ every cell, then setup and hold of ``dfxtp_1`` with ``--update``), and ``--corne
 some of them. ``variants`` writes the netlists with no resistors from the Magic runs under
 ``build/extract/`` (run ``wotau extract`` first) and characterises the CK-to-Q tables of
 ``dfxtp_1`` and ``dfxtp_4`` on them at the three corners and at ``tt_025C_1v80``.
-``signoff`` runs ``signoff run signoff/neighbours.toml --only reference`` on the first set,
-and a corner that misses the 10% median fails that run, which is a figure of the study and
-not a gate. ``report`` writes ``reports/flow-check-neighbours/``: the kit medians, the
+``signoff`` runs ``signoff run signoff/neighbours.toml --only reference,arcs`` on the first
+set, and a corner that misses the 10% median fails that run, which is a figure of the study
+and not a gate; a verdict other than PASS, PARTIAL or FAIL stops the step. ``report`` writes ``reports/flow-check-neighbours/``: the kit medians, the
 quotient (own neighbour over own ``tt_025C_1v80``) over (kit neighbour over kit
 ``tt_025C_1v80``) at every neighbour grid point inside the typical index, per corner, cell
 and class on both sets of netlists, and one histogram a corner. The typical tables are
