@@ -490,7 +490,9 @@ def summary_text(rows: list[Row], medians: dict[str, Median], arcs: tuple, runs:
         "kit's. Setup and hold cross zero, so their figure is the difference",
         "(own_n - own_t) - (kit_n - kit_t) in ps instead. The netlists with no resistors",
         f"(`scripts/extraction_variants.py`) were characterised for {', '.join(VARIANT_CELLS)}",
-        f"in their CK-to-Q tables at the three corners and at {TYPICAL}.",
+        f"in their CK-to-Q tables at the three corners and at {TYPICAL}. The rule's typical",
+        f"tables are those of `lib/{library_name(TYPICAL)}.lib`, measured on the same",
+        "netlists, whose first lines name the runs that measured them.",
         "",
         "| corner | points | six cells, rule | dfxtp_1 and dfxtp_4, rule | the same, no "
         "resistors | spread | beyond the spread |",
