@@ -172,7 +172,7 @@ every cell, setup and hold of D on `dfxtp_1`) by `python3 scripts/flow_check_nei
 run --corners C --jobs 2` at commit 72ee6bc, the three corners side by side on six cores, and
 compared with the kit's tables by signoff's `reference` check in a configuration of its
 own, `signoff/neighbours.toml` (`python3 scripts/flow_check_neighbours.py signoff` at commit
-5bdfe23). These Liberty files stay under `build/neighbours/`, and the corners are not
+d6c3456). These Liberty files stay under `build/neighbours/`, and the corners are not
 written into `lib/`. signoff's `arcs` check, run in the same step, found every one of its
 234 items there within its bounds of fresh ngspice runs. The median |error| of delays and
 slews against the kit's tables:
@@ -199,7 +199,7 @@ below the kit's tables at `ss_100C_1v60` and 8.1% below at `ss_n40C_1v60` (3.8% 
 `tt_100C_1v80`), so expect a step of that size at the flip-flops when you time a design
 with these corners beside the kit's ss Liberty of other cells.
 `reports/flow-check-neighbours/summary.md` (by `python3 scripts/flow_check_neighbours.py
-report` at commit 5bdfe23) gives each cell and class, the setup and hold shifts, the cost of
+report` at commit d6c3456) gives each cell and class, the setup and hold shifts, the cost of
 every run and one histogram a corner.
 
 ## Metastability constants
