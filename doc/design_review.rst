@@ -287,7 +287,7 @@ Faults found while building the flow
    * - fit rule at the typical corners
      - At ``tt_025C_1v80`` and ``tt_125C_1v80`` the four fits of ``dfxtp_1`` miss the RMS bound (3.70, 2.52, 5.28 and 2.60 ps against 3% of tau: 2.12, 1.86, 1.44 and 1.23 ps), and at ``tt_n40C_1v80`` D falling misses (7.74 against 3.47 ps). The slope of CK-to-Q against -ln d grows from the first decade below 1 ps to the second by 4 to 18% at these edges, against 1 to 4% at the fits that hold, and below about 1e-15 s the quarter-decade rises turn irregular by up to a quarter of their median, which the rule's quarter lets into the region. A single tau over such a region is smaller than the slope at the smallest offsets, which is the unsafe side for MTBF.
      - medium
-     - Open: the edges are left out of the Liberty and listed in ``signoff/pending`` (``tau:`` rows) with their figures. The rule was fixed before any fit and is not changed after seeing these; the 3% bound of F1 was stated before the cold fits ran and keeps every outcome of the points it was applied to again. Covered by: ``results/<corner>/`` (``wotau metastability --corner C --cells dfxtp_1 --jobs 2`` at commit a9af46a) and ``reports/metastability/summary.md`` (``python3 scripts/metastability_summary.py --jobs 6`` at dba48c3); the slopes a decade in ``reports/metastability/sweep.md``. A probe of a tighter simulator tolerance did not help and was not kept: with the decks' reltol at 1e-7 instead of 1e-6, ``wotau metastability --corner tt_025C_1v80 --cells dfxtp_1 --jobs 2`` at commit 286c8a8 gave D falling an RMS of 4.30 ps over 16 points (2.52 ps at 1e-6), and D rising's balance stopped on ngspice's 'Timestep too small'; at 1e-8 both balances stopped so. With reltol left at 1e-6 and the truncation-error tolerance trtol at 1 instead of ngspice's 7, the same command at commit 5bdfe23 gave RMS residuals of 3.42 ps over 19 points (D rising) and 3.01 ps over 19 (D falling), against 2.11 and 1.88 ps allowed, at 1.5 times the CPU time.
+     - Open: the edges are left out of the Liberty and listed in ``signoff/pending`` (``tau:`` rows) with their figures. The rule was fixed before any fit and is not changed after seeing these; the 3% bound of F1 was stated before the cold fits ran and keeps every outcome of the points it was applied to again. Covered by: ``results/<corner>/`` (``wotau metastability --corner C --cells dfxtp_1 --jobs 2`` at commit a9af46a) and ``reports/metastability/summary.md`` (``python3 scripts/metastability_summary.py --jobs 6`` at dba48c3); the slopes a decade in ``reports/metastability/sweep.md``. A probe of a tighter simulator tolerance did not help and was not kept: with the decks' reltol at 1e-7 instead of 1e-6, ``wotau metastability --corner tt_025C_1v80 --cells dfxtp_1 --jobs 2`` at commit 286c8a8 (its deck edited so) gave D falling an RMS of 4.30 ps over 16 points (2.52 ps at 1e-6), and D rising's balance stopped on ngspice's 'Timestep too small'; at 1e-8 both balances stopped so. With reltol left at 1e-6 and the truncation-error tolerance trtol at 1 instead of ngspice's 7, the same command at commit 248073a, its deck edited so, gave RMS residuals of 3.42 ps over 19 points (D rising) and 3.01 ps over 19 (D falling), against 2.11 and 1.88 ps allowed, at 1.5 times the CPU time.
    * - fits of the other five cells
      - Of the 40 (cell, corner, edge) fits of the five cells other than ``dfxtp_1``, 22 miss the rule: one at ``tt_125C_1v80`` fits (``edfxtp_1`` D falling), and every miss is on the RMS bound. Over all six cells, in 24 of the 27 misses the slope of CK-to-Q against -ln d grows by more than 4% from the first decade below 1 ps to the second (up to 18.3%), against 0.6 to 5.9% at the 21 fits (17 of them under 3.5%); the other three miss on irregular rises.
      - medium
