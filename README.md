@@ -787,7 +787,11 @@ written setup and hold tables is the longest test: `wotau check-constraints --co
 at commit a748104. The commits after f4efb6f change the tau sweep's slow points, the
 balance's second closing of its bracket (which moved no written figure: `dfbbp_1` at
 `ss_125C_1v62` came out the same), reports and docs; the closing note of the session gives
-the clean-clone run of the last commit.
+the clean-clone run of the last commit. The same run on a clean clone of commit 286c8a8
+took 3512 s (58.5 minutes), past the 55, while the neighbour study and a metastability
+benchmark ran on the other six cores of the machine: every step took 20 to 30% longer than
+at f4efb6f (the tests 1013 s for 877, the faults 1621 s), so the figure is only good on a
+machine that runs nothing else.
 
 The faults under `tests/faults/` are deliberate test bugs, each planted by signoff in a
 copy of the project, whose build remakes only what the patch touches. Four must make
