@@ -36,6 +36,17 @@ def test_master_is_the_loop_nearest_d_in_either_order(tmp_path, body):
     assert found.probe == "m.t2"
 
 
+def test_a_gate_of_two_fingers_is_one_loop(tmp_path):
+    fingers = MASTER + ("X12 mb m.t4 VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15\n"
+                        "X13 mb m.t5 VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15\n")
+    found = latch.loops(latch.devices(_netlist(tmp_path, fingers + SLAVE).read_text(), "toy"))
+    single = latch.loops(latch.devices(_netlist(tmp_path, MASTER + SLAVE).read_text(), "toy"))
+    print(f"  loops {[(loop.storage, loop.output) for loop in found]}")
+    assert [(loop.storage, loop.output) for loop in found] == \
+        [(loop.storage, loop.output) for loop in single]
+    assert latch.master(_netlist(tmp_path, fingers + SLAVE), "toy").storage == "m"
+
+
 def test_master_of_dfxtp_1_is_the_latch_behind_its_input_gate():
     cell = "sky130_fd_sc_hd__dfxtp_1"
     found = latch.loops(latch.devices((ROOT / "netlists" / f"{cell}.spice").read_text(), cell))

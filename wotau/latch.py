@@ -142,13 +142,15 @@ def _distances(devs: list[Device], data: str) -> dict[str, int]:
 def loops(devs: list[Device], data: str = "D") -> list[Loop]:
     """Every storage loop, nearest the data pin first."""
     dist = _distances(devs, data)
-    found = []
+    found = {}
     for storage, output, probe in static_gates(devs):
         driven = [d for d in devs if net(d.gate) == output]
         start = {x for d in driven for x in d.channel if x not in RAILS}
-        if storage in _reach(devs, start, FEEDBACK_HOPS) and storage in dist:
-            found.append(Loop(storage, output, probe, dist[storage]))
-    return sorted(found, key=lambda loop: loop.distance)
+        # A gate of several fingers is found once a finger, and is one loop
+        if (storage, output) not in found and storage in _reach(devs, start, FEEDBACK_HOPS) \
+                and storage in dist:
+            found[(storage, output)] = Loop(storage, output, probe, dist[storage])
+    return sorted(found.values(), key=lambda loop: loop.distance)
 
 
 def master(netlist: Path, cell: str, data: str = "D") -> Loop:
