@@ -145,6 +145,15 @@ def test_two_tables_of_one_arc_fail(tmp_path):
         neighbours.library_tables(path, ["sky130_fd_sc_hd__dfxtp_1"])
 
 
+def test_a_timing_group_with_two_types_fails(tmp_path):
+    path = tmp_path / "garbled.lib"
+    timing = _timing().replace("timing_type : rising_edge;",
+                               "timing_type : rising_edge;\n        timing_type : falling_edge;")
+    path.write_text(_liberty({"sky130_fd_sc_hd__dfxtp_1": timing}))
+    with pytest.raises(neighbours.NeighbourError, match="2 timing_type and 1 related_pin"):
+        neighbours.library_tables(path, ["sky130_fd_sc_hd__dfxtp_1"])
+
+
 def _tables(table):
     return {"sky130_fd_sc_hd__dfxtp_1": {("Q", "CLK", "delay_rise"): table}}
 

@@ -49,7 +49,13 @@ def cell_tables(group, where: str) -> dict[tuple[str, str, str], Table]:
         for timing in pin.get_groups("timing"):
             kinds = timing.get_attributes("timing_type")
             related = timing.get_attributes("related_pin")
-            if len(kinds) != 1 or len(related) != 1:
+
+            # No timing_type is a combinational arc; two of either attribute is garbled
+            if len(kinds) > 1 or len(related) != 1:
+                raise NeighbourError(f"{where} pin {pin_name}: a timing group with "
+                                     f"{len(kinds)} timing_type and {len(related)} "
+                                     "related_pin attributes")
+            if not kinds:
                 continue
             for table in timing.groups:
                 arc = BY_TABLE.get((_text(kinds[0]), table.group_name))
