@@ -185,7 +185,7 @@ report or a cost is off but no figure is wrong.
      - The ratio study at the shipped neighbours cannot split the gap between the kit's ss tables and its ss models, because the resistors' share of a delay shrinks where devices are slower.
      - medium
      - The project's ratio on the rule's netlists and on the variant without resistors; only what exceeds their spread is laid to the kit.
-     - ``tests/test_neighbours.py`` (the quotient and the constraint shift by hand on tables whose corners all differ, off the typical grid in both axes and in its last interval; points outside the typical index or missing from the project's skipped and counted; a missing or garbled Liberty, a missing table and a missing signoff figure fail). The run: ``python3 scripts/flow_check_neighbours.py run`` and ``variants`` at commit 72ee6bc, ``signoff`` and ``report`` at commit d6c3456 (``reports/flow-check-neighbours/summary.md``). The netlists with no resistors move the quotient by 0.3% at ``ss_100C_1v60`` and ``ss_n40C_1v60`` and 0.1% at ``tt_100C_1v80``, far less than the 4% the review expected, so 15.9% and 12.1% of the ss quotients' shortfall from 1 is laid to the kit's ss tables.
+     - ``tests/test_neighbours.py`` (the quotient and the constraint shift by hand on tables whose corners all differ, off the typical grid in both axes and in its last interval; points outside the typical index or missing from the project's skipped and counted; a missing or garbled Liberty, a missing table and a missing signoff figure fail). The run: ``python3 scripts/flow_check_neighbours.py run`` and ``variants`` at commit 72ee6bc, ``signoff`` at commit d6c3456 and ``report`` at commit 613b9eb (``reports/flow-check-neighbours/summary.md``). The netlists with no resistors move the quotient by 0.3% at ``ss_100C_1v60`` and ``ss_n40C_1v60`` and 0.1% at ``tt_100C_1v80``, far less than the 4% the review expected, so 15.9% and 12.1% of the ss quotients' shortfall from 1 is laid to the kit's ss tables.
    * - F4
      - CI at five corners passes its 45 minutes.
      - medium

@@ -199,7 +199,7 @@ below the kit's tables at `ss_100C_1v60` and 8.1% below at `ss_n40C_1v60` (3.8% 
 `tt_100C_1v80`), so expect a step of that size at the flip-flops when you time a design
 with these corners beside the kit's ss Liberty of other cells.
 `reports/flow-check-neighbours/summary.md` (by `python3 scripts/flow_check_neighbours.py
-report` at commit d6c3456) gives each cell and class, the setup and hold shifts, the cost of
+report` at commit 613b9eb) gives each cell and class, the setup and hold shifts, the cost of
 every run and one histogram a corner.
 
 ## Metastability constants
