@@ -190,7 +190,7 @@ report or a cost is off but no figure is wrong.
      - CI at five corners passes its 45 minutes.
      - medium
      - The bound is 55 minutes on two cores, each term counted.
-     - The clean-clone ``.ci/run`` under ``taskset -c 0,1`` at four corners passed in 2855 s (47.6 minutes) at commit f4efb6f, 15 faults included (README, section Sign-off and CI); that is within 55 minutes and above the 45 that an earlier issue set for the held-out gate of all six cells. At commit 286c8a8 the same run took 3512 s (58.5 minutes) with other simulations on the machine's other six cores, every step 20 to 30% slower, so the figure holds only on a machine that runs nothing else.
+     - The clean-clone ``.ci/run`` under ``taskset -c 0,1`` at four corners passed in 2855 s (47.6 minutes) at commit f4efb6f, 15 faults included (README, section Sign-off and CI); that is within 55 minutes and above the 45 that an earlier issue set for the held-out gate of all six cells. At commit 286c8a8 the same run took 3512 s (58.5 minutes) with other simulations on the machine's other six cores, every step 20 to 30% slower, so the figure holds only on a machine that runs nothing else. With nothing else running, commit b5ee07c took 3587 s (59.8 minutes), its rebuilt sample 37% slower than at f4efb6f for the same work; the own constraint check now runs the plan's fixed sample at the three new corners (every table of ``dfxtp_1`` and the first of each other cell), and ``ci:own-check-sample`` in ``signoff/pending`` names the tables CI no longer runs.
    * - F5
      - At ss, 1.62 V, -40 C tau is near a nanosecond and CK-to-Q is not log-linear, so a fixed 5 ns decision time is short by a factor of four.
      - high

@@ -258,7 +258,9 @@ own check of the written tables catches. To run that check on a Liberty you have
 
    wotau check-constraints --corner tt_025C_1v80 --lib lib/wotau_sky130_fd_sc_hd__tt_025C_1v80.lib
 
-The test suite runs this check on every written corner. It runs each setup and hold
+The test suite runs this check on every table of ``tt_025C_1v80`` and on a fixed sample
+at the new corners: every table of ``dfxtp_1`` and the first table of each other cell,
+which ``--sample`` selects. It runs each setup and hold
 table again at the middle of its grid, at the written value
 and 1 ps toward the violating side, and exits 1 when a table fails. It takes ``--jobs``
 like ``characterise`` and keeps its decks and logs in a run folder of its own in the

@@ -29,16 +29,40 @@ def _run(path, corner=CORNER):
     return outcomes
 
 
-@pytest.mark.parametrize("corner", [CORNER, *PROJECT_CORNERS])
-def test_every_written_table_passes(corner):
-    library = ROOT / "lib" / f"{liberty.library_name(corner)}.lib"
-    print(f"own check of {library.name}, one ngspice process a table")
-    tables = constraint.library_constraints(library)
-    outcomes = _run(library, corner)
+def test_every_written_table_passes():
+    print(f"own check of {LIBRARY.name}, one ngspice process a table")
+    tables = constraint.library_constraints(LIBRARY)
+    outcomes = _run(LIBRARY, CORNER)
     errors = [o for o in outcomes if isinstance(o, Exception)]
     assert not errors, errors
     assert {o.key for o in outcomes} == {t.key for t in tables}
     assert all(o.passed for o in outcomes)
+
+
+# The new corners take the fixed sample, which keeps CI within its time
+@pytest.mark.parametrize("corner", PROJECT_CORNERS)
+def test_the_fixed_sample_passes(corner):
+    library = ROOT / "lib" / f"{liberty.library_name(corner)}.lib"
+    print(f"own check of the fixed sample of {library.name}")
+    sample = characterise.fixed_sample(constraint.library_constraints(library))
+    outcomes = [o for o in characterise.check_constraints(corner, library, sample=True)]
+    for outcome in outcomes:
+        print(f"  {outcome.line() if hasattr(outcome, 'line') else outcome}")
+    errors = [o for o in outcomes if isinstance(o, Exception)]
+    assert not errors, errors
+    assert {o.key for o in outcomes} == {t.key for t in sample}
+    assert all(o.passed for o in outcomes)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_the_fixed_sample_keeps_dfxtp_1_whole_and_the_first_of_each_other_cell(order):
+    from types import SimpleNamespace as Table
+    tables = [Table(cell=DFXTP, key="a"), Table(cell="sky130_fd_sc_hd__dfxtp_4", key="b"),
+              Table(cell=DFXTP, key="c"), Table(cell="sky130_fd_sc_hd__dfxtp_4", key="d"),
+              Table(cell="sky130_fd_sc_hd__edfxtp_1", key="e")][::order]
+    kept = [t.key for t in characterise.fixed_sample(tables)]
+    print(f"  order {order}: kept {kept}")
+    assert kept == (["a", "b", "c", "e"] if order == 1 else ["e", "d", "c", "a"])
 
 
 def test_a_doubled_setup_fails(tmp_path):

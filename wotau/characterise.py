@@ -509,8 +509,25 @@ def report(outcome: Outcome, stream=sys.stdout) -> None:
     print(f"{'total':60s} {processes:9d} {transients:10d} {cpu:8.1f}", file=stream)
 
 
-def check_constraints(corner_name: str, library: Path, jobs: int | None = None):
-    """The own check of every setup and hold table in a written Liberty, one grid point each.
+#: The cell whose every table the own check's fixed sample keeps
+SAMPLE_CELL = "sky130_fd_sc_hd__dfxtp_1"
+
+
+def fixed_sample(tables: list) -> list:
+    """Every table of SAMPLE_CELL and the first table in file order of each other cell."""
+    seen: set[str] = set()
+    kept = []
+    for table in tables:
+        if table.cell == SAMPLE_CELL or table.cell not in seen:
+            kept.append(table)
+        seen.add(table.cell)
+    return kept
+
+
+def check_constraints(corner_name: str, library: Path, jobs: int | None = None,
+                      sample: bool = False):
+    """The own check of every setup and hold table in a written Liberty, one grid point each,
+    or of the fixed sample alone.
 
     Returns a TableCheck or a SimulationError for each table.
     """
@@ -519,6 +536,8 @@ def check_constraints(corner_name: str, library: Path, jobs: int | None = None):
     tables = constraint.library_constraints(library)
     if not tables:
         raise CharacteriseError(f"{library} holds no setup_rising or hold_rising table")
+    if sample:
+        tables = fixed_sample(tables)
     unknown = sorted({t.cell for t in tables} - set(CELLS))
     if unknown:
         raise CharacteriseError(f"{library} holds cells {unknown}, which WOTAU does not build")

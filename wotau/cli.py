@@ -119,7 +119,8 @@ def _check_constraints(args) -> int:
     path = args.lib or characterise.ROOT / "lib" / f"{liberty.library_name(args.corner)}.lib"
     print(f"own check of the setup and hold tables in {path}")
     failed = 0
-    for outcome in characterise.check_constraints(args.corner, path, jobs=args.jobs):
+    for outcome in characterise.check_constraints(args.corner, path, jobs=args.jobs,
+                                                  sample=args.sample):
         if isinstance(outcome, Exception):
             print(f"FAIL  {outcome}")
             failed += 1
@@ -400,6 +401,9 @@ def _parser() -> argparse.ArgumentParser:
     p.add_argument("--corner", required=True, help=CORNER_HELP)
     p.add_argument("--lib", type=Path, help="Liberty to check (the corner's file in lib/ if left out)")
     p.add_argument("--jobs", type=job_count, help=JOBS_HELP)
+    p.add_argument("--sample", action="store_true",
+                   help="check the fixed sample only: every table of dfxtp_1 and the first "
+                        "table of each other cell")
     p.set_defaults(run=_check_constraints)
 
     p = _subcommand(

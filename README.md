@@ -54,7 +54,7 @@ characterise all six cells. With `--jobs 6` on an 8-core machine the whole of
 | `wotau extract [--cells NAME ...] [--jobs N]` | extracts the RC netlists into `netlists/` with Magic, the runs kept in `build/extract/` |
 | `wotau characterise --corner C [--cells NAME ...] [--jobs N] [--out DIR] [--netlists DIR] [--update] [--tables KIND ...]` | measures the cells at corner C and writes `lib/wotau_sky130_fd_sc_hd__C.lib` (or into `--out`); `--update` keeps the file's other cells as they stand, `--tables` runs only the named kinds of table (`ckq`, `constraint`, `capacitance`), and `--netlists` reads the netlists from another folder than `netlists/` |
 | `wotau liberty --corner C [--lib FILE] [--out DIR]` | writes the corner's Liberty again from the figures of a written one, with no ngspice |
-| `wotau check-constraints --corner C [--lib FILE] [--jobs N]` | runs each written setup and hold table again in ngspice at one grid point |
+| `wotau check-constraints --corner C [--lib FILE] [--jobs N] [--sample]` | runs each written setup and hold table again in ngspice at one grid point, or with `--sample` every table of `dfxtp_1` and the first of each other cell |
 | `wotau compare --corner C [--reference CSV] [--signoff-report JSON] [--out DIR]` | writes the flow-check report (`reports/flow-check/`) from the kit comparison of the last `signoff run` |
 | `wotau metastability --corner C [--cells NAME ...] [--jobs N] [--refit]` | measures tau and T0 of each cell and data edge into `results/C/` and writes them into the corner's Liberty; `--refit` fits the committed points again with no ngspice |
 | `wotau heldout --corner C [--jobs N]` | runs the held-out offsets of every fit that the corner's Liberty carries |
@@ -572,8 +572,8 @@ measured edge's last input move, at a 2 ps largest step; at a corner whose index
 slower transitions these windows stretch (New corners, above). The document *Setup and hold
 definition* gives the definition, the study that chose it among push-outs of 1, 2, 5 and
 10% (section The definition study), the stimulus of each pin, the search and the own
-check that CI runs on every written table (section The own check,
-`tests/test_constraint_check.py`).
+check that CI runs on every written table at `tt_025C_1v80` and on a fixed sample at the
+new corners (section The own check, `tests/test_constraint_check.py`).
 
 Four tests check these measurements against a second simulation of their own.
 `tests/test_capacitance.py` integrates each pin's small-signal capacitance over its DC
@@ -791,7 +791,15 @@ the clean-clone run of the last commit. The same run on a clean clone of commit 
 took 3512 s (58.5 minutes), past the 55, while the neighbour study and a metastability
 benchmark ran on the other six cores of the machine: every step took 20 to 30% longer than
 at f4efb6f (the tests 1013 s for 877, the faults 1621 s), so the figure is only good on a
-machine that runs nothing else.
+machine that runs nothing else. On the same machine with nothing else running, a clean
+clone of commit b5ee07c took 3587 s (59.8 minutes): the rebuilt sample ran 4 minutes 41
+seconds against 3 minutes 25 at f4efb6f for the same work, so the machine ran slower that
+day, and the tests took 1129 s. CI therefore takes the fallback that *WOTAU: the plan*
+(section 15) names for a term that grows: at the three new corners the own constraint
+check runs its fixed sample, every table of `dfxtp_1` and the first table of each other
+cell, 9 of 36 tables a corner, which took 100 s for the three corners on two cores against
+most of the tests' time before. `signoff/pending` carries the rest as
+`ci:own-check-sample`.
 
 The faults under `tests/faults/` are deliberate test bugs, each planted by signoff in a
 copy of the project, whose build remakes only what the patch touches. Four must make

@@ -193,8 +193,12 @@ evaluations a point, and the DE tables, whose glitch-bound cases bisect, 9.4 and
 
 ## The own check
 
-`tests/test_constraint_check.py` runs every written table again in CI, in a separate
-ngspice process, at the middle of its grid (CLK 500 ps, D 500 ps). It runs the nominal,
+`tests/test_constraint_check.py` runs every written table of `tt_025C_1v80` again in CI,
+each in a separate ngspice process, at the middle of its grid (CLK 500 ps, D 500 ps). At
+the new corners CI runs the fixed sample, every table of `dfxtp_1` and the first table of
+each other cell (`--sample`), because the whole check at four corners took CI past its 55
+minutes on two cores; `wotau check-constraints --corner C` without `--sample` runs every
+table. It runs the nominal,
 the written value, and the value moved 1 ps toward the violating side (later data for
 setup, an earlier data change for hold, whatever the sign). A table passes when CK-to-Q
 at the written value is within the push-out plus 1 ps and CK-to-Q 1 ps past it exceeds
