@@ -290,21 +290,64 @@ decision time to under 1e-20 s.
 Where the pilot shows no growth, or asks for more than eight periods of a 100 MHz clock
 (80 ns), the edge is listed with its figures. The second process steps the data away from
 that balance point by a quarter of a decade at a time, from 10 ps to 1e-18 s, on both
-sides, with the same decision time. The side whose last crossing of Q grows as -ln d is
-fitted as t_cq = a - tau ln d from 1 ps down, to the first step that failed or whose rise
-over the step above differs by more than a quarter from the median rise above it. A fit
-needs at least 8 points and an RMS residual of at most 3% of tau. T0 is 2 exp((a -
-t_cq,nom) / tau). The third process runs four held-out offsets, half-way between fitted
-steps, which must lie within 5% or 2 ps of the fit.
+sides, with the same decision time. Every step at or below 1 ps on the fitted side runs a
+second time in the same process with every source time a third of the largest step
+later, which is the same stimulus on another time grid. A step is resolved where Q crossed
+in both passes and the two CK-to-Q agree within 1% of the pilot tau. Walking down from 1
+ps, the first step that is not resolved is the floor, and the fit t_cq = a - tau ln d takes
+the nine resolved steps just above it, with the first pass's values. A fit fails with fewer
+than nine resolved steps or an RMS residual above 3% of tau. T0 is 2 exp((a - t_cq,nom) /
+tau). The third process runs four held-out offsets, half-way between fitted steps, which
+must lie within 5% or 2 ps of the fit.
 
-The figures go to ``results/<corner>/metastability.csv`` and every step to
-``metastability_points.csv``. The Liberty of the corner is written again with the
-attributes ``wotau_tau_rise``, ``wotau_t0_rise``, ``wotau_tau_fall`` and ``wotau_t0_fall``
-in ps and the string ``wotau_condition``, each declared with ``define``. Its second line
-names the run that measured its tables. An edge whose fit fails is left out and named, and
-the command exits 1. ``--refit`` runs the side rule, the fit and T0 again from the
-committed points with no ngspice, and ``wotau heldout --corner C`` runs the held-out
-offsets of every fit that the corner's Liberty carries.
+The fitted slope is still below the latch's own time constant, because the local slope of
+CK-to-Q grows with depth and MTBF rests on offsets far below the floor. You measure that
+time constant, tau_latch, at the master latch's saddle with:
+
+.. code-block:: sh
+
+   wotau latch --corner ss_125C_1v62 --cells dfxtp_1
+
+With CLK high and D held low, then high, a DC sweep of a source forcing the master's
+storage node finds the saddle as the middle zero of the source's current. The source then
+holds the node there through a switch that opens 10 ps into a transient, a kick of 2e-21 C
+at 20 ps moves it off, and tau_latch is the slope of time against ln|v - v_saddle| between
+10 uV and 1 mV. A cell's tau_latch is the larger of its two D levels. The run takes
+seconds a cell and writes ``results/<corner>/latch_tau.csv``; the command then fits the
+corner's committed points again so that the sign-off constants use it. Sign-off uses tau_s
+= max(tau, tau_latch). Where tau_latch is the larger, the line of slope tau_s through the
+deepest fitted step gives a_s and T0_s = 2 exp((a_s - t_cq,nom) / tau_s), which bounds MTBF
+from below.
+
+The figures go to ``results/<corner>/metastability.csv`` and both passes of every step to
+``metastability_points.csv``. The Liberty of the corner is written again with these cell
+attributes in ps, each declared with ``define``:
+
+.. list-table::
+   :header-rows: 1
+
+   * - attribute
+     - value
+   * - ``wotau_tau_rise``, ``wotau_tau_fall``
+     - sign-off tau_s of D rising and D falling
+   * - ``wotau_t0_rise``, ``wotau_t0_fall``
+     - sign-off T0_s
+   * - ``wotau_tau_fit_rise``, ``wotau_tau_fit_fall``
+     - the fit's tau
+   * - ``wotau_t0_fit_rise``, ``wotau_t0_fit_fall``
+     - the fit's T0
+   * - ``wotau_tau_latch``
+     - tau_latch of the cell
+   * - ``wotau_condition``
+     - the unit, the clock and data transition and the Q load
+
+Its second line names the run that measured its tables. An edge whose fit fails, or whose
+cell has no tau_latch, is left out and named, and the command exits 1. ``--refit`` runs the
+side rule, the window, the fit and the sign-off constants again from the committed points
+with no ngspice, and ``--refit --check`` does the same and writes the Liberty into a
+scratch folder, writing nothing, and exits 1 where a figure differs from the results file.
+``wotau heldout --corner C`` runs the held-out offsets of every fit that the corner's
+Liberty carries; they test the fitted line (a, tau), not the sign-off line.
 
 To find out whether the netlists still give the committed constants, run:
 
@@ -314,17 +357,19 @@ To find out whether the netlists still give the committed constants, run:
 
 It measures the cells again, writes nothing, and exits 1 where a tau differs from the
 committed fit's by more than the two fits' 95% confidence intervals added, or where an edge
-no longer fits. An edge with no
-committed fit stops it with exit 2.
+no longer fits. An edge with no committed fit stops it with exit 2. ``wotau latch --corner
+C --cells CELL --check`` measures tau_latch again in seconds, exits 1 where it moved by more
+than the cell's committed fit's two 95% intervals, and holds each fitted tau of the cell to
+within 1/1.5 to 1.5 times the tau_latch just measured. An edge with no fit is accepted there
+only where ``signoff/pending`` lists it.
 
 Clock and data transitions are 50 ps and each output is loaded by 2 fF, as the condition
 string says. Each cell is driven at the levels of its own ``ff`` group: RESET_B and SET_B
 high, SCE and SCD low, DE high, and every output other than Q loaded like Q. Without
-``--cells`` the command measures all six cells. Of the 48 (cell, corner, edge) fits at the
-four written corners, 21 meet the rule and are written; the other 27 are left out and
-listed in ``signoff/pending`` (``reports/metastability/summary.md``). Before you sign off a
-crossing, check that its cell carries both edges at your corner: ``wotau mtbf`` refuses a
-cell that carries one.
+``--cells`` the command measures all six cells. ``reports/metastability/summary.md`` gives
+every fit, its window, floor and sign-off constants, and every miss, which is also listed in
+``signoff/pending``. Before you sign off a crossing, check that its cell carries both edges
+at your corner: ``wotau mtbf`` refuses a cell that carries one.
 
 Tau over temperature
 ~~~~~~~~~~~~~~~~~~~~
@@ -356,7 +401,8 @@ To compute the MTBF of a two-flip-flop synchroniser of ``dfxtp_1`` at ``ss_125C_
 
    wotau mtbf --corner ss_125C_1v62 --clock-hz 1e9 --data-hz 1e8 --first-budget-ps 500
 
-The command reads tau and T0 of both data edges from the corner's Liberty, computes ln MTBF
+The command reads the sign-off tau and T0 of both data edges from the corner's Liberty
+(``wotau_tau_*`` and ``wotau_t0_*``), prints the fit's own figures beside them, computes ln MTBF
 = sum of t_i / tau_i - ln T0 - ln fc - ln fd - ln N for each edge, and signs off the edge
 with the smaller MTBF. It prints the MTBF for one to ``--stages`` flip-flops, for each fleet
 size of ``--devices`` at ``--fleet-stages`` flip-flops, and the settling time one flip-flop

@@ -597,11 +597,13 @@ def test_the_header_to_write_checks_its_corner(header):
 # Metastability constants
 
 
-def _meta(tau_rise=66.25, t0_rise=31.5, tau_fall=71.125, t0_fall=18.75, slew=50.0, load=2.0,
-          edges=("rise", "fall")):
+def _meta(tau_rise=66.25, t0_rise=31.5, tau_fall=71.125, t0_fall=18.75, fit_rise=(64.5, 40.25),
+          fit_fall=(71.125, 18.75), tau_latch=66.25, slew=50.0, load=2.0, edges=("rise", "fall")):
+    """D rise signs off on tau_latch, above its fit's tau, and D fall on its fit."""
     from wotau.liberty import EdgeConstants, Metastability
-    given = {"rise": EdgeConstants(tau_rise, t0_rise), "fall": EdgeConstants(tau_fall, t0_fall)}
-    return Metastability({edge: given[edge] for edge in edges}, slew, load)
+    given = {"rise": EdgeConstants(tau_rise, t0_rise, *fit_rise),
+             "fall": EdgeConstants(tau_fall, t0_fall, *fit_fall)}
+    return Metastability({edge: given[edge] for edge in edges}, tau_latch, slew, load)
 
 
 def _with_meta(cell, meta):
@@ -615,21 +617,30 @@ def _cell_attributes(text, name):
 
 DEFINES = [("wotau_tau_rise", "cell", "float"), ("wotau_t0_rise", "cell", "float"),
            ("wotau_tau_fall", "cell", "float"), ("wotau_t0_fall", "cell", "float"),
-           ("wotau_condition", "cell", "string")]
+           ("wotau_tau_fit_rise", "cell", "float"), ("wotau_t0_fit_rise", "cell", "float"),
+           ("wotau_tau_fit_fall", "cell", "float"), ("wotau_t0_fit_fall", "cell", "float"),
+           ("wotau_tau_latch", "cell", "float"), ("wotau_condition", "cell", "string")]
+WRITTEN = {"wotau_tau_rise": 66.25, "wotau_t0_rise": 31.5, "wotau_tau_fall": 71.125,
+           "wotau_t0_fall": 18.75, "wotau_tau_fit_rise": 64.5, "wotau_t0_fit_rise": 40.25,
+           "wotau_tau_fit_fall": 71.125, "wotau_t0_fit_fall": 18.75, "wotau_tau_latch": 66.25}
+EDGE_NAMES = ("wotau_tau_{}", "wotau_t0_{}", "wotau_tau_fit_{}", "wotau_t0_fit_{}")
 
 
 def test_constants_written_in_ps_beside_their_condition(header):
-    print("dfxtp_1 with tau and T0 of both edges, dfrtp_2 with none")
+    print("dfxtp_1 with the sign-off and fitted tau and T0 of both edges, dfrtp_2 with none")
     dfxtp, dfrtp = _two_cells(header)
     text = write_library(TT, header, [_with_meta(dfxtp, _meta()), dfrtp], GENERATOR)
     library = parse_liberty(text)
     assert [(d.attribute_name, d.group_name, d.attribute_type) for d in library.defines] == DEFINES
     cell = only(library, "cell", DFXTP)
-    for name, value in (("wotau_tau_rise", 66.25), ("wotau_t0_rise", 31.5),
-                        ("wotau_tau_fall", 71.125), ("wotau_t0_fall", 18.75)):
+    for name, value in WRITTEN.items():
         assert float(cell[name]) == pytest.approx(value, rel=1e-9), name
     assert unquote(cell["wotau_condition"]) == ("tau and T0 in ps; CLK and D transition 50 ps; "
                                                 "Q load 2 fF")
+
+    # Write the cell's attributes in the order of the defines
+    names = [a.name for a in cell.attributes if a.name.startswith("wotau_")]
+    assert names == [name for name, _, _ in DEFINES]
     other = only(library, "cell", "sky130_fd_sc_hd__dfrtp_2")
     assert not [a for a in other.attributes if a.name.startswith("wotau_")]
 
@@ -637,7 +648,7 @@ def test_constants_written_in_ps_beside_their_condition(header):
     lines = text.splitlines()
     defines = [n for n, line in enumerate(lines) if line.startswith("  define (")]
     print(f"  defines on lines {defines[0] + 1} to {defines[-1] + 1}")
-    assert defines == list(range(defines[0], defines[0] + 5))
+    assert defines == list(range(defines[0], defines[0] + 10))
     assert re.match(r"  \w+ .*;$", lines[defines[0] - 1]) and "{" not in lines[defines[0] - 1]
     assert lines[defines[-1] + 1].startswith("  operating_conditions (")
     assert lines[defines[0]] == "  define (wotau_tau_rise, cell, float);"
@@ -656,10 +667,10 @@ def test_a_missed_edge_writes_neither_of_its_attributes(header, dfxtp, edge):
     text = write_library(TT, header, [_with_meta(dfxtp, _meta(edges=(edge,)))], GENERATOR)
     cell = _cell_attributes(text, DFXTP)
     other = {"rise": "fall", "fall": "rise"}[edge]
-    assert f"wotau_tau_{edge}" in cell and f"wotau_t0_{edge}" in cell
-    assert f"wotau_tau_{other}" not in cell and f"wotau_t0_{other}" not in cell
-    assert "wotau_condition" in cell
-    assert len(parse_liberty(text).defines) == 5
+    assert all(name.format(edge) in cell for name in EDGE_NAMES)
+    assert not any(name.format(other) in cell for name in EDGE_NAMES)
+    assert "wotau_condition" in cell and "wotau_tau_latch" in cell
+    assert len(parse_liberty(text).defines) == 10
 
 
 def test_no_constants_no_defines(header):
@@ -674,7 +685,8 @@ def test_constants_read_as_written(header, tmp_path):
     print("two cells with unequal constants written and read back")
     dfxtp, dfrtp = _two_cells(header)
     written = [_with_meta(dfxtp, _meta()),
-               _with_meta(dfrtp, _meta(81.0, 12.0, 77.5, 140.25, edges=("fall",)))]
+               _with_meta(dfrtp, _meta(81.0, 12.0, 77.5, 140.25, fit_fall=(76.25, 150.5),
+                                       tau_latch=77.5, edges=("fall",)))]
     path = write_library_file(tmp_path / f"wotau_sky130_fd_sc_hd__{TT}.lib", TT, header,
                               written, GENERATOR)
     read = read_measured(path, TT, [DFXTP, "sky130_fd_sc_hd__dfrtp_2"])
@@ -687,40 +699,85 @@ def test_constants_read_as_written(header, tmp_path):
 
 
 BAD_CONSTANTS = {
-    "tau 0": dict(tau_rise=0.0),
-    "tau below 0": dict(tau_fall=-1e-3),
-    "T0 0": dict(t0_fall=0.0),
-    "T0 below 0": dict(t0_rise=-5.0),
-    "tau nan": dict(tau_rise=math.nan),
-    "T0 inf": dict(t0_rise=math.inf),
-    "slew 0": dict(slew=0.0),
-    "load nan": dict(load=math.nan),
-    "no edge": dict(edges=()),
+    "tau 0": (dict(tau_rise=0.0), "tau and T0 of rise: 0.0 is not above 0"),
+    "tau below 0": (dict(tau_fall=-1e-3), "tau and T0 of fall: -0.001 is not above 0"),
+    "T0 0": (dict(t0_fall=0.0), "not above 0"),
+    "T0 below 0": (dict(t0_rise=-5.0), "not above 0"),
+    "tau nan": (dict(tau_rise=math.nan), "tau and T0 of rise"),
+    "T0 inf": (dict(t0_rise=math.inf), "tau and T0 of rise"),
+    "fit tau 0": (dict(fit_rise=(0.0, 40.25)), "tau and T0 of rise: 0.0 is not above 0"),
+    "fit T0 below 0": (dict(fit_fall=(71.125, -18.75)), "tau and T0 of fall: -18.75"),
+    "fit tau nan": (dict(fit_fall=(math.nan, 18.75)), "tau and T0 of fall"),
+    "fit T0 inf": (dict(fit_rise=(64.5, math.inf)), "tau and T0 of rise"),
+    "fit tau none": (dict(fit_rise=(None, 40.25)), "tau and T0 of rise"),
+    "tau_latch 0": (dict(tau_latch=0.0), "tau_latch: 0.0 is not above 0"),
+    "tau_latch below 0": (dict(tau_latch=-66.25), "tau_latch: -66.25 is not above 0"),
+    "tau_latch inf": (dict(tau_latch=math.inf), "tau_latch"),
+    "slew 0": (dict(slew=0.0), "transition and load of the fit: 0.0"),
+    "load nan": (dict(load=math.nan), "transition and load"),
+    "no edge": (dict(edges=()), "metastability of no edge"),
+    "sign-off tau below the fit's": (dict(tau_rise=64.25),
+                                     "the sign-off tau of rise, 64.25 ps, is below the fit's "
+                                     "64.5 ps"),
+    "sign-off tau just below the fit's": (dict(tau_fall=math.nextafter(71.125, 0.0)),
+                                          "sign-off tau of fall, .* is below the fit's 71.125"),
 }
 
 
 @pytest.mark.parametrize("fault", sorted(BAD_CONSTANTS))
 def test_bad_constants_refused(fault):
     print(f"metastability constants with {fault}")
-    with pytest.raises(LibertyError):
-        _meta(**BAD_CONSTANTS[fault])
+    changes, match = BAD_CONSTANTS[fault]
+    with pytest.raises(LibertyError, match=match) as caught:
+        _meta(**changes)
+    print(f"  {caught.value}")
 
 
 def test_smallest_positive_constants_accepted():
-    _meta(tau_rise=5e-324, t0_rise=5e-324, slew=5e-324, load=5e-324)
+    _meta(tau_rise=5e-324, t0_rise=5e-324, fit_rise=(5e-324, 5e-324), tau_latch=5e-324,
+          slew=5e-324, load=5e-324)
+
+
+def test_a_sign_off_tau_equal_to_the_fits_or_just_above_accepted():
+    print("sign-off tau of D fall equal to its fit's, then of D rise one step above its fit's")
+    assert _meta().edges["fall"].tau_ps == _meta().edges["fall"].tau_fit_ps
+    _meta(tau_rise=math.nextafter(64.5, math.inf))
 
 
 def test_an_edge_outside_rise_and_fall_refused():
     from wotau.liberty import EdgeConstants, Metastability
     with pytest.raises(LibertyError, match="not among rise, fall"):
-        Metastability({"both": EdgeConstants(60.0, 20.0)}, 50.0, 2.0)
+        Metastability({"both": EdgeConstants(60.0, 20.0, 60.0, 20.0)}, 55.0, 50.0, 2.0)
+
+
+def _without(*names):
+    def change(text):
+        for name in names:
+            text = re.sub(rf'\n +{name} : (?:"[^"]*"|[^;]+);', "", text, count=1)
+        return text
+    return change
 
 
 CONSTANT_GARBLES = {
-    "tau without T0": (lambda text: re.sub(r"\n +wotau_t0_rise : [^;]+;", "", text, count=1),
-                       "not given together"),
-    "T0 without tau": (lambda text: re.sub(r"\n +wotau_tau_fall : [^;]+;", "", text, count=1),
-                       "not given together"),
+    "tau without T0": (_without("wotau_t0_rise"), "wotau_tau_rise, wotau_t0_rise, "
+                       "wotau_tau_fit_rise, wotau_t0_fit_rise are not given together"),
+    "T0 without tau": (_without("wotau_tau_fall"), "wotau_tau_fall, .* not given together"),
+    "an edge without its fit's tau": (_without("wotau_tau_fit_rise"), "not given together"),
+    "an edge without its fit's T0": (_without("wotau_t0_fit_fall"), "not given together"),
+    "an edge without its fit": (_without("wotau_tau_fit_fall", "wotau_t0_fit_fall"),
+                                "wotau_tau_fall, .* not given together"),
+    "a fit without its sign-off constants": (_without("wotau_tau_rise", "wotau_t0_rise"),
+                                             "wotau_tau_rise, .* not given together"),
+    "no tau_latch": (_without("wotau_tau_latch"), "wotau_tau_latch None and 2 fitted edge"),
+    "tau_latch alone": (_without(*[name.format(edge) for edge in ("rise", "fall")
+                                   for name in EDGE_NAMES], "wotau_condition"),
+                        "wotau_condition None, wotau_tau_latch 66.25 and 0 fitted edge"),
+    "a tau_latch of 0": (lambda text: text.replace("wotau_tau_latch : 66.25;",
+                                                   "wotau_tau_latch : 0;", 1),
+                         "tau_latch: 0.0 is not above 0"),
+    "a sign-off tau below the fit's": (lambda text: text.replace("wotau_tau_rise : 66.25;",
+                                                                 "wotau_tau_rise : 64;", 1),
+                                       "the sign-off tau of rise, 64.0 ps, is below the fit's"),
     "no condition": (lambda text: re.sub(r'\n +wotau_condition : "[^"]*";', "", text, count=1),
                      "wotau_condition None"),
     "a condition alone": (lambda text: re.sub(r"\n +wotau_(?:tau|t0)_\w+ : [^;]+;", "", text),
@@ -755,7 +812,8 @@ def test_garbled_constants_fail_to_read(header, dfxtp, tmp_path, fault):
 def test_changes_name_each_value_that_differs():
     from wotau.liberty import metastability_changes
     print("constants of the Liberty against the results file")
-    old, new = _meta(), _meta(tau_rise=66.5, edges=("rise",), load=2.5)
+    old = _meta()
+    new = _meta(tau_rise=66.5, fit_rise=(64.5, 40.5), tau_latch=66.5, edges=("rise",), load=2.5)
     lines = metastability_changes(DFXTP, old, new)
     for line in lines:
         print(f"  {line}")
@@ -763,6 +821,10 @@ def test_changes_name_each_value_that_differs():
         f"{DFXTP} wotau_tau_rise: 66.25 becomes 66.5",
         f"{DFXTP} wotau_tau_fall: 71.125 becomes none",
         f"{DFXTP} wotau_t0_fall: 18.75 becomes none",
+        f"{DFXTP} wotau_t0_fit_rise: 40.25 becomes 40.5",
+        f"{DFXTP} wotau_tau_fit_fall: 71.125 becomes none",
+        f"{DFXTP} wotau_t0_fit_fall: 18.75 becomes none",
+        f"{DFXTP} wotau_tau_latch: 66.25 becomes 66.5",
         f'{DFXTP} wotau_condition: "tau and T0 in ps; CLK and D transition 50 ps; Q load 2 fF" '
         f'becomes "tau and T0 in ps; CLK and D transition 50 ps; Q load 2.5 fF"',
     ]
@@ -787,7 +849,7 @@ def test_update_declares_the_constants_of_either_cell(header, tmp_path, carrier)
     text = path.read_text()
     library = parse_liberty(text)
     assert [(d.attribute_name, d.group_name, d.attribute_type) for d in library.defines] == DEFINES
-    assert text.count("  define (") == 5
+    assert text.count("  define (") == 10
     carrying = DFXTP if carrier == "new" else "sky130_fd_sc_hd__dfrtp_2"
     assert "wotau_tau_rise" in only(library, "cell", carrying)
 
@@ -827,7 +889,8 @@ def test_opensta_and_yosys_read_the_constants_without_warning(header, tmp_path):
     path = write_library_file(tmp_path / "x.lib", TT, header,
                               [_with_meta(dfxtp, _meta()),
                                _with_meta(dfrtp, _meta(edges=("fall",)))], GENERATOR)
-    assert len(parse_liberty(path.read_text()).defines) == 5
+    assert len(parse_liberty(path.read_text()).defines) == 10
+    assert "wotau_tau_fit_rise : 64.5;" in path.read_text()
     script = tmp_path / "read.tcl"
     script.write_text(f"read_liberty {path}\n"
                       f"puts \"read [get_full_name [get_lib_cells */{DFXTP}]]\"\n")

@@ -9,9 +9,13 @@ from wotau import metastability as M
 from wotau.ngspice import SimulationError
 
 
-def _steps(tau_ps=66.0, a_ps=None, side="new", rises=None, top_k=4, last_k=28, failed=()):
+PILOT_PS = 66.0
+
+
+def _steps(tau_ps=66.0, a_ps=None, side="new", rises=None, top_k=4, last_k=28, failed=(),
+           floor_k=None):
     """Steps on one side from k = 0: CK-to-Q = a - tau ln d, or built from given rises
-    below 1 ps."""
+    below 1 ps. The second pass agrees exactly above floor_k and by 5 ps from it down."""
     a_ps = a_ps if a_ps is not None else 400.0 + tau_ps * math.log(1e-12)
     steps = []
     for k in range(0, last_k + 1):
@@ -20,11 +24,20 @@ def _steps(tau_ps=66.0, a_ps=None, side="new", rises=None, top_k=4, last_k=28, f
             last = steps[-1].last_ps + rises[k - top_k - 1]
         else:
             last = a_ps - tau_ps * math.log(d)
+        shifted = last + (5.0 if floor_k is not None and k >= floor_k else 0.0)
         if k in failed:
-            steps.append(M.Step(side, k, d, 0, None, None, 0.0, None))
+            steps.append(M.Step(side, k, d, 0, None, None, 0.0, None, 0, None, None))
+        elif k >= M.FIRST_FIT_STEP:
+            steps.append(M.Step(side, k, d, 1, last, last, 1.8, side, 1, shifted, side))
         else:
             steps.append(M.Step(side, k, d, 1, last, last, 1.8, side))
     return steps
+
+
+def _with_second_pass(step, last_ps, crossings=1):
+    return M.Step(step.side, step.k, step.d_s, step.crossings, step.first_ps, step.last_ps,
+                  step.level_v, step.resolved, crossings, last_ps,
+                  step.side if crossings else None)
 
 
 # T0
@@ -46,85 +59,117 @@ def test_t0_that_is_not_finite_and_positive_fails():
 
 def test_fit_of_a_clean_exponential_returns_its_tau_and_intercept():
     a = 400.0 + 66.0 * math.log(1e-12)
-    fitted = M.fit(_steps(66.0, a, last_k=24), "new")
+    fitted = M.fit(_steps(66.0, a, last_k=24, floor_k=20), "new", PILOT_PS)
     print(f"  tau {fitted.tau_ps:.6f} ps, a {fitted.a_ps:.4f} ps over {len(fitted.points)} points")
     assert fitted.tau_ps == pytest.approx(66.0, rel=1e-9), f"fitted tau {fitted.tau_ps:.3f} ps on a curve of 66 ps"
     assert fitted.a_ps == pytest.approx(a, rel=1e-9)
-    assert [p.k for p in fitted.points] == list(range(4, 25))
-    assert fitted.fit_from_s == pytest.approx(1e-12)
+    assert [p.k for p in fitted.points] == list(range(11, 20))
+    assert fitted.floor_k == 20
+    assert fitted.fit_from_s == pytest.approx(M.step_offset(11))
 
 
-# Fit rule
+# Resolved steps, the floor and the window
+
+
+@pytest.mark.parametrize("later", ["first", "second"])
+@pytest.mark.parametrize("gap_share, kept", [(0.0099, True), (0.0101, False)])
+def test_a_step_just_inside_and_past_1_percent_of_the_pilot_tau(later, gap_share, kept):
+    gap = gap_share * PILOT_PS
+    step = _steps(last_k=4)[4]
+    step = _with_second_pass(step, step.last_ps + (gap if later == "second" else -gap))
+    print(f"  the {later} pass later by {gap:.4f} ps against {0.01 * PILOT_PS:.2f} ps: "
+          f"{'resolved' if kept else 'not resolved'}")
+    assert M.resolved(step, "new", PILOT_PS) is kept
+
+
+@pytest.mark.parametrize("crossed_first", [True, False])
+def test_a_step_crossed_in_one_pass_only_is_not_resolved(crossed_first):
+    step = _steps(last_k=4)[4]
+    if crossed_first:
+        step = _with_second_pass(step, None, crossings=0)
+    else:
+        step = M.Step("new", 4, step.d_s, 0, None, None, 0.9, None, 1, step.last_ps, "new")
+    assert not M.resolved(step, "new", PILOT_PS)
+
+
+def test_a_step_without_its_second_pass_is_not_resolved():
+    step = _steps(last_k=4)[4]
+    assert not M.resolved(M.Step("new", 4, step.d_s, 1, step.last_ps, step.last_ps, 1.8,
+                                 "new"), "new", PILOT_PS)
 
 
 def test_points_above_1_ps_are_never_fitted():
-    region = M.region(_steps(), "new")
-    assert min(p.k for p in region) == 4 and all(p.d_s <= 1e-12 * (1 + 1e-9) for p in region)
+    points, floor = M.window(_steps(floor_k=20), "new", PILOT_PS)
+    assert floor == 20
+    assert all(p.d_s <= 1e-12 * (1 + 1e-9) for p in points)
 
 
-@pytest.mark.parametrize("off, kept", [(0.24, True), (0.26, False)])
-def test_a_rise_just_either_side_of_a_quarter_from_the_median_above(off, kept):
-    print(f"rises of 38 ps, the ninth one {off:.0%} larger")
-    rises = [38.0] * 24
-    rises[8] = 38.0 * (1 + off)
-    region = M.region(_steps(rises=rises), "new")
-    ks = [p.k for p in region]
-    print(f"  region k = {ks[0]} ... {ks[-1]}")
-    if kept:
-        assert ks[-1] == 28
-    else:
-        assert ks[-1] == 4 + 8
+def test_eight_resolved_steps_fail_and_nine_fit():
+    with pytest.raises(M.FitError, match="8 resolved steps") as missed:
+        M.fit(_steps(floor_k=12), "new", PILOT_PS)
+    assert missed.value.floor_k == 12
+    fitted = M.fit(_steps(floor_k=13), "new", PILOT_PS)
+    assert [p.k for p in fitted.points] == list(range(4, 13)) and fitted.floor_k == 13
 
 
-def test_a_rise_a_quarter_smaller_ends_the_region_too():
-    rises = [38.0] * 24
-    rises[10] = 38.0 * 0.74
-    assert M.region(_steps(rises=rises), "new")[-1].k == 4 + 10
+def test_the_floor_is_the_first_step_missing_in_either_pass():
+    points, floor = M.window(_steps(failed=(17, 22)), "new", PILOT_PS)
+    assert floor == 17 and [p.k for p in points] == list(range(8, 17))
 
 
-def test_the_region_ends_before_the_first_failed_step():
-    region = M.region(_steps(failed=(15, 20)), "new")
-    assert [p.k for p in region] == list(range(4, 15))
+def test_every_step_resolved_leaves_no_floor_and_takes_the_deepest_nine():
+    points, floor = M.window(_steps(), "new", PILOT_PS)
+    assert floor is None and [p.k for p in points] == list(range(20, 29))
 
 
-def test_a_floor_ends_the_region_and_a_bent_top_stays_in_it():
-    print("a top rise of 34 ps, rises of 40 ps, then 53 and 68 ps at the floor")
-    rises = [34.0] + [40.0] * 14 + [53.0, 68.0] + [40.0] * 7
-    region = M.region(_steps(rises=rises), "new")
-    assert [p.k for p in region] == list(range(4, 20))
+def test_a_pilot_tau_that_is_no_positive_number_fails():
+    for pilot in (0.0, -66.0, math.nan):
+        with pytest.raises(M.FitError, match="pilot tau"):
+            M.window(_steps(floor_k=20), "new", pilot)
 
 
-def test_seven_points_fail_and_eight_fit():
-    with pytest.raises(M.FitError, match="7 points"):
-        M.fit(_steps(failed=(11,)), "new")
-    assert len(M.fit(_steps(failed=(12,)), "new").points) == 8
+def test_the_window_lies_just_above_the_floor_where_the_slope_grows_with_depth():
+    print("quarter-decade rises growing from 35 to 46 ps; second pass 5 ps off from k 19")
+    rises = [35.0 + 0.5 * i for i in range(24)]
+    steps = _steps(rises=rises, floor_k=19)
+    fitted = M.fit(steps, "new", PILOT_PS)
+    deepest = [rises[k - 5] for k in range(11, 19)]
+    print(f"  fitted k {fitted.points[0].k} ... {fitted.points[-1].k}, tau {fitted.tau_ps:.3f} ps")
+    assert [p.k for p in fitted.points] == list(range(10, 19)) and fitted.floor_k == 19
+    # The fitted slope is that of the deepest rises, not of the top
+    assert fitted.tau_ps == pytest.approx(sum(deepest) / len(deepest) / math.log(10 ** 0.25),
+                                          rel=1e-9)
+
+
+def test_the_fit_takes_the_first_pass_values():
+    steps = _steps(floor_k=20)
+    steps = [_with_second_pass(s, s.last_ps + 0.3) if 11 <= s.k < 20 else s for s in steps]
+    fitted = M.fit(steps, "new", PILOT_PS)
+    assert fitted.tau_ps == pytest.approx(66.0, rel=1e-9)
+    assert fitted.a_ps == pytest.approx(400.0 + 66.0 * math.log(1e-12), rel=1e-9)
 
 
 @pytest.mark.parametrize("tau_ps, wobble, fits", [(66.0, 1.97, True), (66.0, 1.99, False),
                                                  (120.0, 3.58, True), (120.0, 3.62, False)])
 def test_an_rms_residual_just_either_side_of_3_percent_of_tau(tau_ps, wobble, fits):
-    print(f"tau {tau_ps:g} ps: alternating residuals of +-{wobble} ps on 20 points, "
+    print(f"tau {tau_ps:g} ps: an RMS residual of {wobble} ps on the nine steps above the floor, "
           f"against {0.03 * tau_ps:.2f} ps")
-    steps = _steps(tau_ps, last_k=23)
-    fitted_k = [s for s in steps if s.k >= 4]
-    for n, s in enumerate(fitted_k):
-        s.last_ps += wobble if n % 2 == 0 else -wobble
-    # An even count of alternating offsets leaves the line, so the RMS is the wobble
+    steps = _steps(tau_ps, last_k=24, floor_k=14)
+    # Add residuals of j^2 - 20/3 about the window's middle step, which leave the line as
+    # it was, scaled to an RMS of exactly the wobble
+    shape = {k: (k - 9) ** 2 - 20 / 3 for k in range(5, 14)}
+    scale = wobble / math.sqrt(sum(v * v for v in shape.values()) / len(shape))
+    for s in steps:
+        if s.k in shape:
+            s.last_ps += scale * shape[s.k]
+            s.shifted_last_ps = s.last_ps
     if fits:
-        fitted = M.fit(steps, "new")
-        assert fitted.rms_ps == pytest.approx(wobble, rel=0.01)
+        fitted = M.fit(steps, "new", PILOT_PS * tau_ps / 66.0)
+        assert fitted.tau_ps == pytest.approx(tau_ps, rel=1e-9)
+        assert fitted.rms_ps == pytest.approx(wobble, rel=1e-9)
     else:
         with pytest.raises(M.FitError, match="RMS"):
-            M.fit(steps, "new")
-
-
-def test_a_curve_that_bends_flat_is_fitted_only_where_it_is_straight():
-    print("log-linear at tau 66 ps from 1 ps to 1e-15 s, then flat")
-    rises = [66.0 * math.log(10) / 4] * 12 + [0.5] * 12
-    fitted = M.fit(_steps(rises=rises), "new")
-    print(f"  fitted k = {fitted.points[0].k} ... {fitted.points[-1].k}, tau {fitted.tau_ps:.3f} ps")
-    assert [p.k for p in fitted.points] == list(range(4, 17))
-    assert fitted.tau_ps == pytest.approx(66.0, rel=1e-9)
+            M.fit(steps, "new", PILOT_PS * tau_ps / 66.0)
 
 
 def test_a_curve_that_never_grows_is_listed_not_fitted():
@@ -163,7 +208,10 @@ def test_the_old_side_is_fitted_where_q_follows_the_master_and_returns_late():
     steps = flat + _other_side(range(29), grows=True)
     assert M.growing_side(steps) == "old"
     assert M.growing_side(list(reversed(steps))) == "old"
-    fitted = M.fit(steps, "old")
+    for s in steps:
+        if s.side == "old" and s.k >= M.FIRST_FIT_STEP:
+            s.shifted_crossings, s.shifted_last_ps, s.shifted_resolved = 2, s.last_ps, "old"
+    fitted = M.fit(steps, "old", PILOT_PS)
     assert fitted.side == "old" and fitted.tau_ps == pytest.approx(70.0)
 
 
@@ -387,7 +435,8 @@ def test_a_fit_carries_the_interval_of_its_tau():
     steps = _steps(last_k=23)
     for n, s in enumerate(s for s in steps if s.k >= 4):
         s.last_ps += 1.0 if n % 2 == 0 else -1.0
-    fitted = M.fit(steps, "new")
+        s.shifted_last_ps = s.last_ps
+    fitted = M.fit(steps, "new", PILOT_PS)
     x = [math.log(p.d_s) for p in fitted.points]
     y = [p.last_ps for p in fitted.points]
     assert fitted.tau_interval_ps == pytest.approx(
@@ -495,3 +544,66 @@ def test_the_command_prints_each_edges_cost(monkeypatch, capsys):
     print(out)
     assert ("  cost     sky130_fd_sc_hd__dfxtp_1 D rise: 81 transients in 2 processes, 312.5 "
             "CPU-s, the held-out runs not counted") in out
+
+
+# Sign-off constants
+
+
+def _fit_through(tau_ps, deepest_ps=800.0):
+    """A fit of slope tau over k 8 ... 16, whose deepest step (1e-15 s) is at deepest_ps."""
+    a = deepest_ps + tau_ps * math.log(1e-15)
+    points = [M.Step("new", k, M.step_offset(k), 1, None, a - tau_ps * math.log(M.step_offset(k)),
+                     1.8, "new") for k in range(8, 17)]
+    return M.Fit("new", a, tau_ps, 0.1, points)
+
+
+def test_signoff_constants_by_hand_where_the_latch_is_slower():
+    print("fit tau 60 ps, t_cq(1e-15 s) = 800 ps, tau_latch 72.2 ps, t_cq,nom 300 ps:")
+    print("  a_s = 800 + 72.2 ln 1e-15 = -1693.700 ps; T0_s = 2 exp(-1993.700 / 72.2) s "
+          "= 2.0352 ps")
+    tau_s, a_s, t0_s = M.signoff_constants(_fit_through(60.0), 72.2, 300.0)
+    assert tau_s == 72.2
+    assert a_s == pytest.approx(-1693.6997, abs=1e-3)
+    assert t0_s == pytest.approx(2.0352, rel=1e-4)
+
+
+def test_signoff_constants_by_hand_where_the_fit_is_slower():
+    print("fit tau 80 ps through 800 ps at 1e-15 s, tau_latch 72.2 ps: the fit's own line,")
+    print("  a = 800 + 80 ln 1e-15 = -1963.102 ps; T0 = 2 exp(-2263.102 / 80) s = 1.0360 ps")
+    tau_s, a_s, t0_s = M.signoff_constants(_fit_through(80.0), 72.2, 300.0)
+    assert tau_s == 80.0
+    assert a_s == pytest.approx(-1963.1021, abs=1e-3)
+    assert t0_s == pytest.approx(1.0360, rel=1e-4)
+
+
+@pytest.mark.parametrize("tau_latch", [0.0, -72.2, math.nan, math.inf])
+def test_signoff_constants_without_a_usable_tau_latch_fail(tau_latch):
+    with pytest.raises(M.FitError, match="tau_latch"):
+        M.signoff_constants(_fit_through(60.0), tau_latch, 300.0)
+
+
+def test_a_fit_without_tau_latch_is_a_missed_row_that_keeps_its_figures():
+    fitted = _fit_through(60.0)
+    fitted.floor_k = 17
+    row = M.result_row("sky130_fd_sc_hd__dfxtp_1", "rise", fitted, 2.0, 100.0, "", -4e-11,
+                       300.0, 2.3e-9, 66.0, 80, 2, 17, None, "D high not measured")
+    assert row.status == "missed" and "D high not measured" in row.reason
+    assert row.tau_ps == 60.0 and row.tau_s_ps is None and row.floor_k == 17
+    row = M.result_row("sky130_fd_sc_hd__dfxtp_1", "rise", fitted, 2.0, 100.0, "", -4e-11,
+                       300.0, 2.3e-9, 66.0, 80, 2, 17, 72.2)
+    assert row.status == "fitted" and row.tau_s_ps == 72.2 and row.tau_latch_ps == 72.2
+
+
+# A committed balance
+
+
+def test_a_first_pass_that_moves_from_the_committed_points_is_named():
+    committed = tuple(_steps(last_k=8))
+    same = _steps(last_k=8)
+    assert M.first_pass_differences(same, committed) == []
+    moved = _steps(last_k=8)
+    moved[6].last_ps += 1e-3
+    lost = _steps(last_k=8, failed=(7,))
+    found = M.first_pass_differences(moved, committed) + M.first_pass_differences(lost, committed)
+    print("  " + "\n  ".join(found))
+    assert len(found) == 2 and found[0].startswith("new k 6") and found[1].startswith("new k 7")

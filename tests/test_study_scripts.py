@@ -401,13 +401,26 @@ def test_a_feedback_device_on_another_gate_or_absent_fails():
         feedback.lengthened(text, "X99", "sky130_fd_pr__pfet_01v8_hvt", "a_1059_315")
 
 
-def test_the_region_fit_of_the_study_matches_the_method_on_a_clean_curve():
+def test_the_window_fit_of_the_study_matches_the_method_on_a_clean_curve():
     from wotau import metastability as M
-    steps = [M.Step("new", k, M.step_offset(k), 1, 400 - 66 * math.log(M.step_offset(k) / 1e-12),
-                    400 - 66 * math.log(M.step_offset(k) / 1e-12), 1.8, "new") for k in range(25)]
-    found = feedback.region_fit(steps)
-    assert found["tau"] == pytest.approx(66.0, rel=1e-9) and found["points"] == 21
+
+    def tcq(k):
+        return 400 - 66 * math.log(M.step_offset(k) / 1e-12)
+
+    steps = [M.Step("new", k, M.step_offset(k), 1, tcq(k), tcq(k), 1.8, "new",
+                    1, tcq(k) + (0.0 if k < 20 else 5.0), "new") for k in range(25)]
+    found = feedback.window_fit(steps, 66.0)
+    assert found["tau"] == pytest.approx(66.0, rel=1e-9) and found["points"] == 9
+    assert found["floor"] == 20 and found["tau"] == pytest.approx(M.fit(steps, "new", 66.0).tau_ps)
     assert found["rule"] and found["ci"] == pytest.approx(0.0, abs=1e-6)
+
+
+def test_a_window_of_eight_steps_is_named_not_fitted():
+    from wotau import metastability as M
+    steps = [M.Step("new", k, M.step_offset(k), 1, 400.0 + 30 * k, 400.0 + 30 * k, 1.8, "new",
+                    1, 400.0 + 30 * k + (0.0 if k < 12 else 5.0), "new") for k in range(25)]
+    found = feedback.window_fit(steps, 66.0)
+    assert found["tau"] is None and found["floor"] == 12 and "8 resolved steps" in found["reason"]
 
 
 def test_local_taus_a_decade_each_by_hand():
@@ -439,13 +452,26 @@ def _row(edge, status, tau=None, t0=None):
     empty = {f.name: None for f in dataclasses.fields(EdgeResult)}
     return EdgeResult(**{**empty, "cell": "c", "edge": edge, "status": status,
                          "reason": "" if status == "fitted" else "made up",
-                         "tau_ps": tau, "t0_ps": t0})
+                         "tau_s_ps": tau, "t0_s_ps": t0})
 
 
 def test_the_summary_names_the_worse_edge_or_why_there_is_none():
-    print("at 10 ns: D rising (122.95 ps, 26.73 ps) is worse than D falling (117.68, 59.65)")
+    print("by the sign-off constants at 10 ns: D rising (122.95 ps, 26.73 ps) is worse than D falling (117.68, 59.65)")
     both = {"rise": _row("rise", "fitted", 122.95, 26.73), "fall": _row("fall", "fitted", 117.68, 59.65)}
     assert summary.worse(both) == "D rise"
     one = {"rise": _row("rise", "fitted", 127.49, 6.52), "fall": _row("fall", "missed")}
     assert summary.worse(one) == "undecided: D fall not fitted"
     assert summary.worse({"fall": _row("fall", "missed")}) == "undecided: D rise and D fall not fitted"
+
+
+def test_local_slopes_a_decade_down_to_the_floor_by_hand():
+    from wotau import metastability as M
+    from wotau.results import StepPoint
+    print("CK-to-Q 400, 553.5, 630 and 700 ps at k 4, 8, 12 and 16; the floor at k 16")
+    points = [StepPoint("c", "rise", "new", k, M.step_offset(k), t, 1, t, t, True, False,
+                        1, t, t, True) for k, t in ((4, 400.0), (8, 553.5), (12, 630.0),
+                                                    (16, 700.0))]
+    found = summary.local_slopes(points, 16)
+    assert [d for d, _ in found] == pytest.approx([1e-13, 1e-14])
+    assert [t for _, t in found] == pytest.approx([153.5 / math.log(10), 76.5 / math.log(10)])
+    assert len(summary.local_slopes(points, None)) == 3

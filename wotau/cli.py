@@ -151,25 +151,35 @@ def _metastability(args) -> int:
     from . import metastability
     command = "wotau " + " ".join(shlex.quote(a) for a in args.words)
     if args.refit and args.check:
-        raise CellNameError("--refit and --check cannot be given together")
+        if args.cells is not None or args.jobs is not None or args.keep_balance:
+            raise CellNameError("--refit --check fits the committed points of every edge "
+                                "again, with no ngspice, so it takes no --cells, --jobs or "
+                                "--keep-balance")
+        return _refit_check(metastability.refit_check(args.corner))
     if args.check:
         return _recheck(metastability.recheck(args.corner, cells(args.cells), args.jobs))
     if args.refit:
         if args.cells is not None or args.jobs is not None:
             raise CellNameError("--refit fits the committed points of every edge again, with "
                                 "no ngspice, so it takes neither --cells nor --jobs")
+        if args.keep_balance:
+            raise CellNameError("--refit runs no steps, so it takes no --keep-balance")
         run = metastability.refit(args.corner, command)
     else:
-        run = metastability.measure(args.corner, cells(args.cells), args.jobs, command)
+        run = metastability.measure(args.corner, cells(args.cells), args.jobs, command,
+                                    keep_balance=args.keep_balance)
     missed = 0
     for row in run.rows:
+        floor = "no floor" if row.floor_k is None else f"floor at k {row.floor_k}"
         if row.status == "fitted":
             print(f"  fitted   {row.cell} D {row.edge}: tau {row.tau_ps:.3f} ps, T0 "
                   f"{row.t0_ps:.4g} ps, {row.points} points from {row.fit_from_s:.3g} to "
-                  f"{row.fit_to_s:.3g} s on the {row.side}-value side, RMS {row.rms_ps:.2f} ps")
+                  f"{row.fit_to_s:.3g} s ({floor}) on the {row.side}-value side, RMS "
+                  f"{row.rms_ps:.2f} ps; tau_latch {row.tau_latch_ps:.3f} ps, sign-off tau "
+                  f"{row.tau_s_ps:.3f} ps and T0 {row.t0_s_ps:.4g} ps")
         else:
             missed += 1
-            print(f"  missed   {row.cell} D {row.edge}: {row.reason}")
+            print(f"  missed   {row.cell} D {row.edge}: {row.reason} ({floor})")
     for (cell, edge), found in run.held.items():
         print(_held_text(cell, edge, found))
     for path in run.plots:
@@ -221,8 +231,7 @@ def _mtbf(args) -> int:
     print(f"tau and T0 from {source}; clock {args.clock_hz:g} Hz, data {args.data_hz:g} Hz; the "
           f"first flip-flop settles for {first:g} ps, each later one for a period of {period:g} ps")
     for c in dict.fromkeys(chain_cells):
-        print(f"  {c}: " + ", ".join(f"D {e} tau {constants[c][e].tau_ps:g} ps, T0 "
-                                      f"{constants[c][e].t0_ps:g} ps" for e in B.EDGES))
+        print(f"  {c}: " + ", ".join(f"D {e} {constants[c][e].describe()}" for e in B.EDGES))
     rows = []
     print("flip-flops  settling (ps)  MTBF (worse edge)")
     for n in range(1, longest + 1):
@@ -257,6 +266,87 @@ def _mtbf(args) -> int:
                                  repr(row[5]), repr(row[6])])
         print(f"wrote {args.csv}")
     return DONE
+
+
+def _latch(args) -> int:
+    from . import characterise, metastability, saddle
+    from . import results as files
+    command = "wotau " + " ".join(shlex.quote(a) for a in args.words)
+    chosen = cells(args.cells)
+    if args.check:
+        failed = 0
+        found = saddle.check(args.corner, chosen, args.jobs)
+        for c in found:
+            if c.tau_ps is None or c.committed_ps is None or c.tolerance_ps is None:
+                text = f"undecided: {c.reason}"
+            else:
+                text = (f"tau_latch {c.tau_ps:.3f} ps against the committed {c.committed_ps:.3f} "
+                        f"ps, {c.tau_ps - c.committed_ps:+.3f} ps (the fits' tolerance "
+                        f"{c.tolerance_ps:.3f} ps)")
+            print(f"{'pass' if c.passed else 'FAIL'}  {c.cell} D {c.level}: {text}")
+            failed += not c.passed
+        print(f"{failed} tau_latch figure(s) measured again outside the fits' tolerance"
+              if failed else "every tau_latch measured again within the fits' tolerance")
+
+        # Hold each committed fit to the tau_latch just measured
+        by_cell = {}
+        for c in found:
+            by_cell.setdefault(c.cell, []).append(c.tau_ps)
+        wrong = 0
+        for cell, taus in by_cell.items():
+            tau_latch = None if None in taus else max(taus)
+            checks = saddle.gross(args.corner, cell, tau_latch)
+            for g in checks:
+                if g.listed:
+                    print(f"list  {cell} D {g.edge}: no fitted tau to check, {g.reason}; "
+                          f"pending as {g.listed}")
+                    continue
+                if g.ratio is None:
+                    text = f"undecided: {g.reason or 'no tau_latch measured'}"
+                else:
+                    text = (f"fitted tau {g.tau_fit_ps:.3f} ps is {g.ratio:.3f} of tau_latch "
+                            f"{g.tau_latch_ps:.3f} ps (within 1/{saddle.GROSS_RATIO:g} to "
+                            f"{saddle.GROSS_RATIO:g})")
+                print(f"{'pass' if g.passed else 'FAIL'}  {cell} D {g.edge}: {text}")
+                wrong += not g.passed
+            if all(g.listed for g in checks):
+                print(f"FAIL  {cell}: no data edge has a fitted tau to check")
+                wrong += 1
+        print(f"{wrong} fitted tau(s) grossly unlike tau_latch, or none to check" if wrong
+              else "every fitted tau within the gross bound of tau_latch")
+        return MISS if failed or wrong else DONE
+    rows = saddle.measure(args.corner, chosen, args.jobs, command)
+    missed = 0
+    for row in rows:
+        if row.status == "measured":
+            print(f"  measured {row.cell} D {row.level}: saddle {row.saddle_v:.4f} V at "
+                  f"{row.probe}, tau_latch {row.tau_latch_ps:.3f} ps over {row.window_points} "
+                  f"points, {row.transients} transients, {row.cpu_s:.1f} CPU-s")
+        else:
+            missed += 1
+            print(f"  missed   {row.cell} D {row.level}: {row.reason}")
+    if files.results_path(args.corner, characterise.RESULTS).exists():
+        run = metastability.refit(args.corner, f"{command} (refit with the new tau_latch)")
+        for row in run.rows:
+            if row.status == "fitted":
+                print(f"  sign-off {row.cell} D {row.edge}: tau_s {row.tau_s_ps:.3f} ps, T0_s "
+                      f"{row.t0_s_ps:.4g} ps (fit {row.tau_ps:.3f} ps, tau_latch "
+                      f"{row.tau_latch_ps:.3f} ps)")
+        print(f"wrote {run.library} with the sign-off constants of every fitted edge")
+    return MISS if missed else DONE
+
+
+def _refit_check(found) -> int:
+    failed = 0
+    for cell, edge, differences in found:
+        if differences:
+            failed += 1
+            print(f"FAIL  {cell} D {edge}: " + "; ".join(differences))
+        else:
+            print(f"pass  {cell} D {edge}: the refit and the Liberty give the committed figures")
+    print(f"{failed} edge(s) whose refit or Liberty differs from the committed results"
+          if failed else f"all {len(found)} edges refit to the committed figures")
+    return MISS if failed else DONE
 
 
 def _recheck(checks) -> int:
@@ -423,6 +513,23 @@ def _parser() -> argparse.ArgumentParser:
     p.set_defaults(run=_compare)
 
     p = _subcommand(
+        sub, "latch", "measure the master latch's own tau at its saddle, for each cell and "
+        "D level at a corner, and fit the corner's committed points again with it",
+        "results/<corner>/latch_tau.csv, then the corner's metastability results and Liberty "
+        "written again with the sign-off constants; with --check, nothing",
+        {DONE: "done, every cell measured", MISS: "a miss: a cell whose saddle or tau_latch "
+         "failed, or with --check a tau_latch outside the fits' tolerance", BAD_INPUT:
+         "bad input, refused before the first simulation", INTERRUPTED: interrupted})
+    p.add_argument("--corner", required=True, help=CORNER_HELP)
+    p.add_argument("--cells", nargs="+", metavar="CELL", help=CELLS_HELP)
+    p.add_argument("--jobs", type=job_count, help=JOBS_HELP)
+    p.add_argument("--check", action="store_true",
+                   help="measure the cells again on the netlists as they stand, writing "
+                        "nothing, and fail where a tau_latch differs from the committed one "
+                        "by more than the two 95%% intervals of the cell's committed fit")
+    p.set_defaults(run=_latch)
+
+    p = _subcommand(
         sub, "metastability", "measure tau and T0 of each cell and data edge at a corner, "
         "or fit the committed points again",
         "results/<corner>/metastability.csv and metastability_points.csv, one plot a fit in "
@@ -441,7 +548,14 @@ def _parser() -> argparse.ArgumentParser:
     p.add_argument("--check", action="store_true",
                    help="measure the cells again on the netlists as they stand, writing "
                         "nothing, and fail where a tau differs from the committed fit's by "
-                        "more than the two fits' 95%% intervals added")
+                        "more than the two fits' 95%% intervals added; with --refit, fit "
+                        "the committed points again and write the Liberty into a scratch "
+                        "folder, writing nothing, and fail where a figure differs from the "
+                        "results file")
+    p.add_argument("--keep-balance", action="store_true",
+                   help="start each edge's steps from its committed balance point and "
+                        "decision time; the steps' first pass must give the committed points "
+                        "again, or the edge fails")
     p.set_defaults(run=_metastability)
 
     p = _subcommand(

@@ -45,7 +45,12 @@ _PLAIN_NAME = re.compile(r"^[A-Za-z0-9_]+$")
 META_EDGES = ("rise", "fall")
 META_DEFINES = (("wotau_tau_rise", "float"), ("wotau_t0_rise", "float"),
                 ("wotau_tau_fall", "float"), ("wotau_t0_fall", "float"),
-                ("wotau_condition", "string"))
+                ("wotau_tau_fit_rise", "float"), ("wotau_t0_fit_rise", "float"),
+                ("wotau_tau_fit_fall", "float"), ("wotau_t0_fit_fall", "float"),
+                ("wotau_tau_latch", "float"), ("wotau_condition", "string"))
+#: Names of one edge's four figures in EdgeConstants, and the attribute each makes
+_EDGE_FIGURES = (("tau", "tau_ps"), ("t0", "t0_ps"), ("tau_fit", "tau_fit_ps"),
+                 ("t0_fit", "t0_fit_ps"))
 _CONDITION = re.compile(r"^tau and T0 in ps; CLK and D transition (\S+) ps; Q load (\S+) fF$")
 
 
@@ -138,16 +143,19 @@ class Arc:
 
 @dataclass(frozen=True)
 class EdgeConstants:
-    """tau and T0 (ps) of one data edge."""
+    """The sign-off tau and T0 (ps) of one data edge, and the slope fit's."""
     tau_ps: float
     t0_ps: float
+    tau_fit_ps: float
+    t0_fit_ps: float
 
 
 @dataclass(frozen=True)
 class Metastability:
-    """tau and T0 of a cell's fitted data edges ("rise" is D rising), with the CLK and D
-    transition (ps) and the Q load (fF) of the fit."""
+    """tau and T0 of a cell's fitted data edges ("rise" is D rising), the latch's own tau
+    at its saddle, and the CLK and D transition (ps) and the Q load (fF) of the fit."""
     edges: dict[str, EdgeConstants]
+    tau_latch_ps: float
     slew_ps: float
     load_ff: float
 
@@ -161,13 +169,20 @@ class Metastability:
         for edge, constants in self.edges.items():
             if not isinstance(constants, EdgeConstants):
                 raise LibertyError(f"metastability of {edge}: {constants!r} is not tau and T0")
-            _positive((constants.tau_ps, constants.t0_ps), f"tau and T0 of {edge}")
+            _positive([getattr(constants, field) for _, field in _EDGE_FIGURES],
+                      f"tau and T0 of {edge}")
+            if constants.tau_ps < constants.tau_fit_ps:
+                raise LibertyError(f"the sign-off tau of {edge}, {constants.tau_ps} ps, is "
+                                   f"below the fit's {constants.tau_fit_ps} ps")
+        _positive((self.tau_latch_ps,), "tau_latch")
         _positive((self.slew_ps, self.load_ff), "transition and load of the fit")
 
     def values(self) -> dict[str, float]:
         """Each attribute's value, in the order the writer puts them."""
-        return {f"wotau_{name}_{edge}": getattr(self.edges[edge], f"{name}_ps")
-                for edge in META_EDGES if edge in self.edges for name in ("tau", "t0")}
+        figures = {f"wotau_{name}_{edge}": getattr(constants, field)
+                   for edge, constants in self.edges.items() for name, field in _EDGE_FIGURES}
+        figures["wotau_tau_latch"] = self.tau_latch_ps
+        return {name: figures[name] for name, _ in META_DEFINES if name in figures}
 
     @property
     def condition(self) -> str:
@@ -605,7 +620,7 @@ _TEMPLATE_USE = re.compile(r'^\s+(?:cell_rise|cell_fall|rise_transition|fall_tra
                            r'rise_constraint|fall_constraint) \("([^"]+)"\) \{$', re.M)
 _TEMPLATE_GROUP = re.compile(r'^  lu_table_template \("[^"]+"\) \{\n(?:    .*\n)*  \}\n', re.M)
 _DEFINE_LINE = re.compile(r"^  define \(wotau_\w+, cell, \w+\);\n", re.M)
-_META_LINE = re.compile(r"^    wotau_(?:tau|t0)_(?:rise|fall) : ", re.M)
+_META_LINE = re.compile(r"^    wotau_(?:tau|t0)_(?:fit_)?(?:rise|fall) : ", re.M)
 _LIBRARY_GROUP = re.compile(r"^  \w+ \(.*\) \{$", re.M)
 
 
@@ -841,24 +856,25 @@ def _read_metastability(group: Group, what: str) -> Metastability | None:
     if not values:
         return None
 
-    # Pair tau and T0 of each edge and read the condition back
+    # Gather each edge's four figures and read the condition back
     edges = {}
     for edge in META_EDGES:
-        tau, t0 = values.get(f"wotau_tau_{edge}"), values.get(f"wotau_t0_{edge}")
-        if (tau is None) != (t0 is None):
-            raise LibertyError(f"{what}: wotau_tau_{edge} and wotau_t0_{edge} are not given "
-                               "together")
-        if tau is not None:
-            edges[edge] = EdgeConstants(tau, t0)
+        names = [f"wotau_{name}_{edge}" for name, _ in _EDGE_FIGURES]
+        given = [values.get(name) for name in names]
+        if any(value is None for value in given) and any(value is not None for value in given):
+            raise LibertyError(f"{what}: {', '.join(names)} are not given together")
+        if given[0] is not None:
+            edges[edge] = EdgeConstants(*given)
     condition = values.get("wotau_condition")
     match = _CONDITION.match(condition or "")
-    if not edges or match is None:
-        raise LibertyError(f"{what}: wotau_condition {condition!r} and "
-                           f"{len(edges)} fitted edge(s); a cell carries both or neither, "
-                           "and the condition reads 'tau and T0 in ps; CLK and D "
-                           "transition <slew> ps; Q load <load> fF'")
+    tau_latch = values.get("wotau_tau_latch")
+    if not edges or match is None or tau_latch is None:
+        raise LibertyError(f"{what}: wotau_condition {condition!r}, wotau_tau_latch "
+                           f"{tau_latch!r} and {len(edges)} fitted edge(s); a cell carries "
+                           "all three or none, and the condition reads 'tau and T0 in ps; "
+                           "CLK and D transition <slew> ps; Q load <load> fF'")
     try:
-        return Metastability(edges, float(match[1]), float(match[2]))
+        return Metastability(edges, tau_latch, float(match[1]), float(match[2]))
     except (ValueError, LibertyError) as error:
         raise LibertyError(f"{what}: {error}") from None
 

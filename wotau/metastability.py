@@ -3,6 +3,7 @@
 from __future__ import annotations
 
 import math
+import pickle
 from dataclasses import dataclass, field, replace
 from pathlib import Path
 from statistics import median
@@ -57,12 +58,18 @@ OTHER_SIDE_EVERY = 4
 #: The data far from the edge on the new-value side, for the nominal CK-to-Q
 NOMINAL_SETUP_S = 1e-9
 
-#: Fit rule: the top of the region, the largest change of a rise from the median rise
-#: above it, the least number of points and the largest RMS residual as a share of tau
+#: Fit rule: the top of the region, the steps a window takes above the floor and the
+#: largest RMS residual as a share of tau
 FIT_TOP_S = 1e-12
-RISE_SPREAD = 0.25
-MIN_POINTS = 8
+WINDOW_STEPS = 9
 MAX_RMS_SHARE = 0.03
+
+#: Second pass: every source time later by a third of the largest step, and the largest
+#: difference of the two passes' CK-to-Q, as a share of the pilot tau, of a resolved step
+SHIFT_S = 1e-12 / 3
+RESOLVED_SHARE = 0.01
+#: The first step at or below FIT_TOP_S
+FIRST_FIT_STEP = 4
 
 #: Q's crossings counted after the measured edge, at most
 MAX_CROSSINGS = 8
@@ -79,7 +86,12 @@ SIDES = ("new", "old")
 
 
 class FitError(ValueError):
-    """A fit that misses its rule; the edge is left out and listed."""
+    """A fit that misses its rule; the edge is left out and listed. Carries the floor's k
+    where the window rule got as far as finding it."""
+
+    def __init__(self, message: str, floor_k: int | None = None):
+        super().__init__(message)
+        self.floor_k = floor_k
 
 
 def step_offset(k: float) -> float:
@@ -101,15 +113,26 @@ class Step:
     last_ps: float | None
     level_v: float
     resolved: str | None
+    #: The same step with every source time SHIFT_S later; None where it was not run
+    shifted_crossings: int | None = None
+    shifted_last_ps: float | None = None
+    shifted_resolved: str | None = None
 
     @property
     def crossed(self) -> bool:
         return self.crossings > 0
 
+    @property
+    def shifted_crossed(self) -> bool | None:
+        return None if self.shifted_crossings is None else self.shifted_crossings > 0
+
     def valid(self, side: str) -> bool:
         """Q crossed and ended where the fitted side leaves it: the new value on the new
         side, the old value where Q followed the master out and came back."""
         return self.crossed and self.resolved == side
+
+    def shifted_valid(self, side: str) -> bool:
+        return bool(self.shifted_crossed) and self.shifted_resolved == side
 
 
 @dataclass
@@ -121,6 +144,8 @@ class Fit:
     points: list[Step]
     #: Half the 95% confidence interval of tau: Student's t times the slope's standard error
     tau_interval_ps: float | None = None
+    #: k of the first unresolved step at or below 1 ps; None where every step resolved
+    floor_k: int | None = None
 
     @property
     def fit_from_s(self) -> float:
@@ -158,33 +183,39 @@ def growing_side(steps: list[Step]) -> str:
     return side
 
 
-def region(steps: list[Step], side: str) -> list[Step]:
-    """The fitted region of one side: steps at or below 1 ps, walking down from it and
-    ending before the first step that failed or whose rise over the step above differs
-    by more than RISE_SPREAD from the median rise of the steps above it."""
-    ordered = sorted((s for s in steps if s.side == side and s.d_s <= FIT_TOP_S * (1 + 1e-9)),
-                     key=lambda s: s.k)
-    kept: list[Step] = []
-    for step in ordered:
-        if not step.valid(side):
+def resolved(step: Step, side: str, pilot_tau_ps: float) -> bool:
+    """Q crossed to the side's value in both passes, and their CK-to-Q agree within
+    RESOLVED_SHARE of the pilot tau."""
+    return (step.valid(side) and step.shifted_valid(side)
+            and abs(step.last_ps - step.shifted_last_ps) <= RESOLVED_SHARE * pilot_tau_ps)
+
+
+def window(steps: list[Step], side: str, pilot_tau_ps: float) -> tuple[list[Step], int | None]:
+    """The WINDOW_STEPS resolved steps just above the floor, and the floor's k. Walking down
+    from 1 ps, the floor is the first step that is missing or not resolved."""
+    if not (math.isfinite(pilot_tau_ps) and pilot_tau_ps > 0):
+        raise FitError(f"the pilot tau {pilot_tau_ps!r} ps cannot judge the two passes")
+    by_k = {int(s.k): s for s in steps if s.side == side and s.k == int(s.k)}
+    above, floor = [], None
+    for k in range(FIRST_FIT_STEP, STEPS):
+        step = by_k.get(k)
+        if step is None or not resolved(step, side, pilot_tau_ps):
+            floor = k
             break
-        if len(kept) >= 2:
-            rises = [b.last_ps - a.last_ps for a, b in zip(kept, kept[1:])]
-            usual = median(rises)
-            if abs((step.last_ps - kept[-1].last_ps) - usual) > RISE_SPREAD * abs(usual):
-                break
-        kept.append(step)
-    return kept
+        above.append(step)
+    if len(above) < WINDOW_STEPS:
+        at = (f"the floor at {step_offset(floor):.3g} s (k {floor})" if floor is not None
+              else "no floor")
+        raise FitError(f"{len(above)} resolved steps at or below 1 ps above {at} on the "
+                       f"{side}-value side, fewer than {WINDOW_STEPS}", floor)
+    return above[-WINDOW_STEPS:], floor
 
 
-def fit(steps: list[Step], side: str) -> Fit:
-    """t_cq = a - tau ln d over the region, by least squares."""
+def fit(steps: list[Step], side: str, pilot_tau_ps: float) -> Fit:
+    """t_cq = a - tau ln d over the window, by least squares, first pass's values."""
     from lmfit.models import LinearModel
 
-    points = region(steps, side)
-    if len(points) < MIN_POINTS:
-        raise FitError(f"{len(points)} points in the exponential region of the {side}-value "
-                       f"side, fewer than {MIN_POINTS}")
+    points, floor = window(steps, side, pilot_tau_ps)
     x = [math.log(p.d_s) for p in points]
     y = [p.last_ps for p in points]
     model = LinearModel()
@@ -193,11 +224,13 @@ def fit(steps: list[Step], side: str) -> Fit:
     a = result.params["intercept"].value
     rms = math.sqrt(sum((yi - (a - tau * xi)) ** 2 for xi, yi in zip(x, y)) / len(x))
     if not (math.isfinite(tau) and tau > 0):
-        raise FitError(f"the fit's tau is {tau:g} ps")
+        raise FitError(f"the fit's tau is {tau:g} ps", floor)
     if rms > MAX_RMS_SHARE * tau:
-        raise FitError(f"RMS residual {rms:.2f} ps over {len(points)} points, above "
-                       f"{MAX_RMS_SHARE:.0%} of tau {tau:.2f} ps, {MAX_RMS_SHARE * tau:.2f} ps")
-    return Fit(side, a, tau, rms, points, tau_interval_ps(x, y, a, tau))
+        raise FitError(f"RMS residual {rms:.2f} ps over {len(points)} points from "
+                       f"{points[0].d_s:.3g} to {points[-1].d_s:.3g} s, above "
+                       f"{MAX_RMS_SHARE:.0%} of tau {tau:.2f} ps, {MAX_RMS_SHARE * tau:.2f} ps",
+                       floor)
+    return Fit(side, a, tau, rms, points, tau_interval_ps(x, y, a, tau), floor)
 
 
 def tau_interval_ps(x: list[float], y: list[float], a_ps: float, tau_ps: float) -> float:
@@ -294,6 +327,7 @@ class Latch:
         self.stimulus = stimulus
         self.decision_s = decision_s
         self.count = 0
+        self.shift_s = 0.0
         name = f"{stimulus.cell}__{kind}_{stimulus.edge}"
         self.session = Session(name, stimulus.deck(kind, tb_s), folder)
 
@@ -305,14 +339,19 @@ class Latch:
         self.session.close()
         return self.session.cpu_s
 
-    def run(self, params: dict[str, float]) -> Step:
-        """Q's crossings after the measured edge and its level at the decision time."""
+    def run(self, params: dict[str, float], shift_s: float = 0.0) -> Step:
+        """Q's crossings after the measured edge and its level at the decision time, with
+        every source time shift_s later."""
         self.count += 1
         n = self.count
         st = self.stimulus
         vmid = st.threshold * st.vdd
-        start = T1_S - st.full_ramp_s / 2
-        tstop = T1_S + self.decision_s + 0.1e-9
+        t1 = T1_S + shift_s
+        start = t1 - st.full_ramp_s / 2
+        tstop = t1 + self.decision_s + 0.1e-9
+        if shift_s or self.shift_s:
+            params = dict(params, t1=t1, ts=STORE_S + shift_s)
+            self.shift_s = shift_s
         alters = "\n".join(f"alterparam {name}={value!r}" for name, value in params.items())
         crossings = "\n".join(
             f"meas tran c{j}_e{n} when v({st.output})={vmid:g} cross={j} td={start!r}"
@@ -320,7 +359,7 @@ class Latch:
         names = tuple(f"c{j}_e{n}" for j in range(1, MAX_CROSSINGS + 1)) + (f"cl_e{n}",)
         lines = self.session.send(
             f"{alters}\nreset\ntran {MAX_STEP_S:.3e} {tstop!r} 0 {MAX_STEP_S:.3e}\n"
-            f"meas tran q_e{n} find v({st.output}) at={T1_S + self.decision_s!r}\n"
+            f"meas tran q_e{n} find v({st.output}) at={t1 + self.decision_s!r}\n"
             f"{crossings}\n"
             f"meas tran cl_e{n} when v({st.output})={vmid:g} cross=last td={start!r}\n"
             "destroy all", may_fail=names)
@@ -337,8 +376,8 @@ class Latch:
         if (count == 0) != (last is None):
             raise SimulationError(f"{self.session.name}: {count} crossing(s) but the last "
                                   f"crossing is {'missing' if last is None else 'found'}")
-        first_ps = None if count == 0 else (times[0] - T1_S) * 1e12
-        last_ps = None if last is None else (last - T1_S) * 1e12
+        first_ps = None if count == 0 else (times[0] - t1) * 1e12
+        last_ps = None if last is None else (last - t1) * 1e12
         return Step("", -1, 0.0, count, first_ps, last_ps, level, self._resolved(level))
 
     def _resolved(self, level: float) -> str | None:
@@ -533,6 +572,17 @@ def sweep(stimulus: Stimulus, tb_s: float, folder: Path, decision_s: float,
             d = step_offset(k)
             step = latch.run({"side": -1.0 if side == "new" else 1.0, "d": d})
             steps.append(replace(step, side=side, k=k, d_s=d))
+
+        # Run the fitted side's steps at or below 1 ps again on a shifted time grid, after
+        # every first-pass step, so that the first pass runs exactly as it did alone
+        repeat = side_all or "new"
+        for index, step in enumerate(steps):
+            if step.side == repeat and step.k >= FIRST_FIT_STEP:
+                again = latch.run({"side": -1.0 if repeat == "new" else 1.0, "d": step.d_s},
+                                  shift_s=SHIFT_S)
+                steps[index] = replace(step, shifted_crossings=again.crossings,
+                                       shifted_last_ps=again.last_ps,
+                                       shifted_resolved=again.resolved)
     finally:
         cpu = latch.close()
     return Sweep(nominal.last_ps, steps, latch.transients, cpu)
@@ -553,22 +603,57 @@ class EdgeOutcome:
     steps: list[Step] = field(default_factory=list)
     decision_s: float | None = None
     pilot_tau_ps: float | None = None
+    floor_k: int | None = None
     reason: str = ""
     transients: int = 0
     processes: int = 0
     cpu_s: float = 0.0
+    kept_balance: bool = False
+
+
+@dataclass(frozen=True)
+class Committed:
+    """A committed balance that the steps may start from, and the first pass it gave."""
+    tb_s: float
+    decision_s: float
+    pilot_tau_ps: float
+    steps: tuple = ()
+
+
+def first_pass_differences(steps: list[Step], committed: tuple) -> list[str]:
+    """The first-pass steps whose crossings or last crossing differ from the committed
+    points of the same side and k."""
+    before = {(s.side, int(s.k)): s for s in committed}
+    found = []
+    for step in steps:
+        old = before.get((step.side, int(step.k)))
+        if old is None:
+            continue
+        same_time = (old.last_ps is None and step.last_ps is None) or (
+            old.last_ps is not None and step.last_ps is not None
+            and abs(old.last_ps - step.last_ps) <= 1e-6)
+        if old.crossings != step.crossings or not same_time:
+            found.append(f"{step.side} k {int(step.k)}: {step.crossings} crossing(s) at "
+                         f"{step.last_ps} ps, committed {old.crossings} at {old.last_ps} ps")
+    return found
 
 
 @dataclass
 class EdgeJob:
-    """Balance, steps, side rule, fit and T0 of one cell and data edge, as a pool job."""
+    """Balance, steps, side rule, fit and T0 of one cell and data edge, as a pool job. With
+    a committed balance the steps start from its t_b and decision time, and the first
+    pass must give the committed points again."""
     name: str
     stimulus: Stimulus
+    committed: Committed | None = None
 
     def planned(self) -> int:
-        """Both bracket ends and the halving limit, the pilot, the steps of both sides and
-        the nominal, a second side's steps, and the same again with the decision doubled."""
-        once = 2 + MAX_HALVINGS + 1 + STEPS + len(range(0, STEPS, OTHER_SIDE_EVERY)) + STEPS + 1
+        """Both bracket ends and the halving limit, the pilot, the steps of both sides, their
+        second pass and the nominal, a second side's steps, and the same again with the
+        decision doubled."""
+        repeats = STEPS - FIRST_FIT_STEP
+        once = (2 + MAX_HALVINGS + 1 + STEPS + len(range(0, STEPS, OTHER_SIDE_EVERY)) + repeats
+                + STEPS + repeats + 1)
         pilots = PILOT_ROUNDS * (2 + 17 + 2 * len(PILOT_OFFSETS_S))
         return 2 * once + pilots
 
@@ -578,26 +663,40 @@ class EdgeJob:
         decision = None
         spent = 0
         for attempt in range(2):
+            here = folder / f"try{attempt}"
             try:
-                found = balance(self.stimulus, folder / f"try{attempt}", decision)
-                decision = found.decision_s
-                if found.pilot is not None:
-                    outcome.pilot_tau_ps = found.pilot.tau_ps
-                outcome.tb_s = found.tb_s
-                spent += found.transients
-                outcome.transients += found.transients
-                outcome.cpu_s += found.cpu_s
-                outcome.processes += 1
-                first = sweep(self.stimulus, found.tb_s, folder / f"try{attempt}", decision)
+                if attempt == 0 and self.committed is not None:
+                    tb_s, decision = self.committed.tb_s, self.committed.decision_s
+                    outcome.pilot_tau_ps = self.committed.pilot_tau_ps
+                    outcome.kept_balance = True
+                else:
+                    found = balance(self.stimulus, here, decision)
+                    decision = found.decision_s
+                    if found.pilot is not None:
+                        outcome.pilot_tau_ps = found.pilot.tau_ps
+                    tb_s = found.tb_s
+                    spent += found.transients
+                    outcome.transients += found.transients
+                    outcome.cpu_s += found.cpu_s
+                    outcome.processes += 1
+                    outcome.kept_balance = False
+                outcome.tb_s = tb_s
+                first = sweep(self.stimulus, tb_s, here, decision)
                 spent += first.transients
                 outcome.transients += first.transients
                 outcome.cpu_s += first.cpu_s
                 outcome.processes += 1
+                if outcome.kept_balance:
+                    moved = first_pass_differences(first.steps, self.committed.steps)
+                    if moved:
+                        raise SimulationError(
+                            f"{self.name}: the first pass from the committed balance differs "
+                            f"from the committed points ({len(moved)} steps, {moved[0]}), so "
+                            "the deck, netlist or header changed; measure a fresh balance")
                 steps = first.steps
                 side = growing_side(steps)
                 if side == "old":
-                    second = sweep(self.stimulus, found.tb_s, folder / f"try{attempt}" / "old",
-                                   decision, side_all="old")
+                    second = sweep(self.stimulus, tb_s, here / "old", decision, side_all="old")
                     spent += second.transients
                     outcome.transients += second.transients
                     outcome.cpu_s += second.cpu_s
@@ -606,10 +705,14 @@ class EdgeJob:
                 outcome.steps = steps
                 outcome.nominal_ps = first.nominal_ps
                 outcome.decision_s = decision
-                fitted = fit(steps, side)
+                if outcome.pilot_tau_ps is None:
+                    raise FitError("no pilot tau to judge the two passes by")
+                fitted = fit(steps, side, outcome.pilot_tau_ps)
+                outcome.floor_k = fitted.floor_k
             except (SimulationError, FitError) as error:
                 outcome.reason = str(error)
                 outcome.fitted = None
+                outcome.floor_k = getattr(error, "floor_k", None)
                 outcome.transients += getattr(error, "transients", 0)
                 if decision is not None:
                     outcome.decision_s = decision
@@ -759,21 +862,42 @@ def _written_cells(corner_name: str) -> dict:
     return {m.name: m for m in liberty.read_measured(library, corner_name, CELLS)}
 
 
+def signoff_constants(fitted: Fit, tau_latch_ps: float, tcq_nom_ps: float) -> tuple:
+    """(tau_s, a_s, T0_s) in ps: the fitted line where its tau is at least the latch's,
+    else the line of slope tau_latch through the deepest fitted step."""
+    if not (math.isfinite(tau_latch_ps) and tau_latch_ps > 0):
+        raise FitError(f"tau_latch {tau_latch_ps!r} ps is not a positive finite number")
+    if fitted.tau_ps >= tau_latch_ps:
+        return fitted.tau_ps, fitted.a_ps, t0_ps(fitted.a_ps, fitted.tau_ps, tcq_nom_ps)
+    deepest = min(fitted.points, key=lambda p: p.d_s)
+    a_s = deepest.last_ps + tau_latch_ps * math.log(deepest.d_s)
+    return tau_latch_ps, a_s, t0_ps(a_s, tau_latch_ps, tcq_nom_ps)
+
+
 def result_row(cell: str, edge: str, fitted: Fit | None, t0: float | None, t_w: float | None,
-               reason: str, tb_s, nominal_ps, decision_s, pilot_tau_ps, transients, processes):
-    """One row of metastability.csv."""
+               reason: str, tb_s, nominal_ps, decision_s, pilot_tau_ps, transients, processes,
+               floor_k: int | None = None, tau_latch_ps: float | None = None,
+               latch_reason: str = ""):
+    """One row of metastability.csv. A fit with no tau_latch beside it is a missed row
+    that keeps the fit's figures, since its sign-off constants cannot be made."""
     from .results import EdgeResult
 
     if fitted is None:
         return EdgeResult(cell, edge, "missed", reason or "no fit", tb_s, None, None, None,
                           nominal_ps, None, None, None, None, None, decision_s, pilot_tau_ps,
-                          SLEW_PS, LOAD_FF, None, None, None, transients, processes)
-    return EdgeResult(cell, edge, "fitted", "", tb_s, fitted.tau_ps, t0, fitted.a_ps,
+                          SLEW_PS, LOAD_FF, None, None, None, transients, processes, floor_k)
+    status, reason, signoff = "fitted", "", (None, None, None)
+    if tau_latch_ps is None:
+        status = "missed"
+        reason = f"the fit holds but the cell has no tau_latch: {latch_reason or 'not measured'}"
+    else:
+        signoff = signoff_constants(fitted, tau_latch_ps, nominal_ps)
+    return EdgeResult(cell, edge, status, reason, tb_s, fitted.tau_ps, t0, fitted.a_ps,
                       nominal_ps, fitted.side, fitted.fit_from_s, fitted.fit_to_s,
                       len(fitted.points), fitted.rms_ps, decision_s, pilot_tau_ps, SLEW_PS,
                       LOAD_FF, t_w,
                       t0 / t_w, t0 * math.exp(-0.1 * nominal_ps / fitted.tau_ps),
-                      transients, processes)
+                      transients, processes, fitted.floor_k, tau_latch_ps, *signoff)
 
 
 def step_points(cell: str, edge: str, steps: list[Step], fitted: Fit | None):
@@ -783,7 +907,10 @@ def step_points(cell: str, edge: str, steps: list[Step], fitted: Fit | None):
     kept = {(p.side, p.k) for p in fitted.points} if fitted else set()
     return [StepPoint(cell, edge, s.side, int(s.k), s.d_s,
                       s.last_ps if s.valid(s.side) else None,
-                      s.crossings, s.first_ps, s.last_ps, s.crossed, (s.side, s.k) in kept)
+                      s.crossings, s.first_ps, s.last_ps, s.crossed, (s.side, s.k) in kept,
+                      s.shifted_crossings,
+                      s.shifted_last_ps if s.shifted_valid(s.side) else None,
+                      s.shifted_last_ps, s.shifted_crossed)
             for s in steps]
 
 
@@ -795,8 +922,9 @@ def steps_from_points(points) -> list[Step]:
             raise FitError(f"{p.cell} {p.edge} step {p.side} {p.k}: crossed but no last crossing")
         # A step that crossed and ended on the side it was run on has a CK-to-Q
         resolved = p.side if p.tcq_ps is not None else None
+        shifted = p.side if p.shifted_tcq_ps is not None else None
         steps.append(Step(p.side, p.k, p.d_s, p.crossings, p.first_ps, p.last_ps, math.nan,
-                          resolved))
+                          resolved, p.shifted_crossings, p.shifted_last_ps, shifted))
     return steps
 
 
@@ -810,21 +938,23 @@ def _library_path(corner_name: str) -> Path:
 
 def refit_outcome(row, points) -> tuple:
     """Side rule, fit and T0 again from one edge's committed points, with no ngspice.
-    Returns (Fit or None, T0 or None, reason)."""
+    Returns (Fit or None, T0 or None, reason, the floor's k)."""
     steps = steps_from_points(points)
     try:
         side = growing_side(steps)
-        fitted = fit(steps, side)
+        if row.pilot_tau_ps is None:
+            raise FitError("no pilot tau to judge the two passes by")
+        fitted = fit(steps, side, row.pilot_tau_ps)
     except FitError as error:
-        return None, None, str(error)
+        return None, None, str(error), error.floor_k
     if row.decision_s < decision_needed_s(fitted):
         return None, None, (f"the decision time {row.decision_s * 1e9:g} ns is before "
                             f"t_cq(1 ps) + {DECISION_TAUS:.1f} tau = "
-                            f"{decision_needed_s(fitted) * 1e9:.3f} ns")
+                            f"{decision_needed_s(fitted) * 1e9:.3f} ns"), fitted.floor_k
     try:
-        return fitted, t0_ps(fitted.a_ps, fitted.tau_ps, row.tcq_nom_ps), ""
+        return fitted, t0_ps(fitted.a_ps, fitted.tau_ps, row.tcq_nom_ps), "", fitted.floor_k
     except FitError as error:
-        return None, None, str(error)
+        return None, None, str(error), fitted.floor_k
 
 
 def plot(path: Path, cell: str, corner_name: str, edge: str, steps: list[Step],
@@ -889,11 +1019,39 @@ def _write_files(corner_name: str, rows: list, points: list, command: str) -> No
     files.write_points(files.points_path(corner_name, characterise.RESULTS), points, line)
 
 
+def cell_latch_taus(corner_name: str) -> dict:
+    """Each cell's tau_latch at a corner (the larger of its two D levels) or the reason it
+    has none, from results/<corner>/latch_tau.csv; no entry where the file is missing."""
+    from . import characterise
+    from . import results as files
+
+    path = files.latch_path(corner_name, characterise.RESULTS)
+    if not path.exists():
+        return {}
+    return files.cell_latch_taus(files.read_latch(path))
+
+
+def committed_balances(rows, points, cells) -> dict:
+    """The committed balance, decision time, pilot tau and first-pass steps of each named
+    cell's edges, where the results file holds all three figures."""
+    found = {}
+    for row in rows:
+        if row.cell not in cells:
+            continue
+        if None in (row.t_b_s, row.decision_s, row.pilot_tau_ps):
+            continue
+        own = [p for p in points if (p.cell, p.edge) == (row.cell, row.edge)]
+        found[(row.cell, row.edge)] = Committed(row.t_b_s, row.decision_s, row.pilot_tau_ps,
+                                                tuple(steps_from_points(own)))
+    return found
+
+
 def measure(corner_name: str, cells, jobs: int | None = None, command: str = "",
-            log=print) -> CornerRun:
+            log=print, keep_balance: bool = False) -> CornerRun:
     """Balance, steps, fit, T0 and held-out offsets of each cell and data edge at a corner;
     writes results/<corner>/, the fits' plots under build/metastability/ and the corner's
-    Liberty again with the constants."""
+    Liberty again with the constants. With keep_balance each edge starts its steps from
+    its committed balance, whose first pass must come out as committed."""
     from . import ROOT, characterise
     from . import corner as corners
     from . import results as files
@@ -912,13 +1070,31 @@ def measure(corner_name: str, cells, jobs: int | None = None, command: str = "",
     points_file = files.points_path(name, characterise.RESULTS)
     old_rows = files.read(results_file) if results_file.exists() else []
     old_points = files.read_points(points_file) if points_file.exists() else []
+    kept_rows = [row for row in old_rows if row.cell not in set(cells)]
+    for row in kept_rows:
+        try:
+            files.check_result(row, f"{results_file} {row.cell} {row.edge}")
+        except files.ResultsError as error:
+            raise SimulationError(f"{error}; the file is in an earlier form, so run every "
+                                  "cell of the corner together") from None
     windows = {(cell, edge): window_ps(written[cell], edge)
                for cell in cells for edge in ("rise", "fall")}
-    edge_jobs = [EdgeJob(f"{cell}__{edge}", stimulus_for(at, cell, edge))
+    kept = committed_balances(old_rows, old_points, set(cells)) if keep_balance else {}
+    if keep_balance:
+        lacking = [f"{cell} D {edge}" for cell in cells for edge in ("rise", "fall")
+                   if (cell, edge) not in kept]
+        if lacking:
+            raise SimulationError(f"{results_file} holds no balance of {', '.join(lacking)} "
+                                  "to keep")
+    edge_jobs = [EdgeJob(f"{cell}__{edge}", stimulus_for(at, cell, edge), kept.get((cell, edge)))
                  for cell in cells for edge in ("rise", "fall")]
 
-    outcomes = run_jobs(edge_jobs, characterise.start_runs(name), jobs,
-                        label=f"metastability {name}")
+    run_root = characterise.start_runs(name)
+    outcomes = run_jobs(edge_jobs, run_root, jobs, label=f"metastability {name}")
+
+    # Keep the outcomes beside the run, so that a failed write loses no simulation
+    with open(run_root / "outcomes.pickle", "wb") as stream:
+        pickle.dump(outcomes, stream)
 
     # Held-out offsets of every fit, each in a process of its own
     held_jobs, held_keys = [], []
@@ -933,6 +1109,7 @@ def measure(corner_name: str, cells, jobs: int | None = None, command: str = "",
                           label=f"held-out {name}") if held_jobs else []
     held = dict(zip(held_keys, held_found))
 
+    latches = cell_latch_taus(name)
     rows, points, plots, costs = [], [], [], {}
     for job, outcome in zip(edge_jobs, outcomes):
         cell, edge = job.stimulus.cell, job.stimulus.edge
@@ -943,10 +1120,12 @@ def measure(corner_name: str, cells, jobs: int | None = None, command: str = "",
                                    None, None, None, getattr(outcome, "transients", 0), 0))
             continue
         f = outcome.fitted
+        tau_latch, latch_reason = latches.get(cell, (None, "not measured at this corner"))
         rows.append(result_row(cell, edge, f, outcome.t0_ps,
                                windows[(cell, edge)] if f else None, outcome.reason,
                                outcome.tb_s, outcome.nominal_ps, outcome.decision_s,
-                               outcome.pilot_tau_ps, outcome.transients, outcome.processes))
+                               outcome.pilot_tau_ps, outcome.transients, outcome.processes,
+                               outcome.floor_k, tau_latch, latch_reason))
         points += step_points(cell, edge, outcome.steps, f)
         found = held.get((cell, edge))
         plots.append((ROOT / "build" / "metastability" / name / f"{cell}-{edge}.png", cell,
@@ -972,25 +1151,87 @@ def refit(corner_name: str, command: str = "") -> CornerRun:
     results_file = files.results_path(name, characterise.RESULTS)
     rows = files.read(results_file)
     points = files.read_points(files.points_path(name, characterise.RESULTS))
+    fresh_rows, fresh_points = _refit_rows(name, rows, points, str(results_file))
+    _write_files(name, fresh_rows, fresh_points, command)
+    lib_path, _ = characterise.rewrite(name, command=f"{command} (constants written again)")
+    return CornerRun(name, fresh_rows, {}, [], lib_path)
+
+
+def _refit_rows(name: str, rows, points, where: str) -> tuple[list, list]:
+    """Every row and its points again from the committed points and tau_latch."""
     written = _written_cells(name)
+    latches = cell_latch_taus(name)
     fresh_rows, fresh_points = [], []
     for row in rows:
         own = [p for p in points if (p.cell, p.edge) == (row.cell, row.edge)]
         if not own:
             if row.status == "fitted":
-                raise FitError(f"{results_file}: {row.cell} {row.edge} is fitted but has no points")
+                raise FitError(f"{where}: {row.cell} {row.edge} is fitted but has no points")
             fresh_rows.append(row)
             continue
-        fitted, t0, reason = refit_outcome(row, own)
+        fitted, t0, reason, floor_k = refit_outcome(row, own)
         t_w = window_ps(written[row.cell], row.edge) if fitted else None
+        tau_latch, latch_reason = latches.get(row.cell, (None, "not measured at this corner"))
         fresh_rows.append(result_row(row.cell, row.edge, fitted, t0, t_w,
                                      reason or row.reason, row.t_b_s, row.tcq_nom_ps,
                                      row.decision_s, row.pilot_tau_ps, row.transients,
-                                     row.processes))
+                                     row.processes, floor_k, tau_latch, latch_reason))
         fresh_points += step_points(row.cell, row.edge, steps_from_points(own), fitted)
-    _write_files(name, fresh_rows, fresh_points, command)
-    lib_path, _ = characterise.rewrite(name, command=f"{command} (constants written again)")
-    return CornerRun(name, fresh_rows, {}, [], lib_path)
+    return fresh_rows, fresh_points
+
+
+#: Figures of a row that a refit of its committed points must give again
+REFIT_FIGURES = ("status", "side", "floor_k", "points", "fit_from_s", "fit_to_s", "tau_ps",
+                 "a_ps", "rms_ps", "t0_ps", "tau_latch_ps", "tau_s_ps", "a_s_ps", "t0_s_ps")
+
+
+def _differ(fresh, committed) -> bool:
+    if isinstance(fresh, float) and isinstance(committed, float):
+        return not math.isclose(fresh, committed, rel_tol=1e-9, abs_tol=1e-12)
+    return fresh != committed
+
+
+def refit_check(corner_name: str) -> list[tuple[str, str, list[str]]]:
+    """Fit every committed edge again from its points and write the corner's Liberty into
+    a scratch folder, writing nothing committed. Returns (cell, edge, differences) of every
+    row: each figure that the refit or the Liberty read back gives unlike the results file."""
+    import tempfile
+
+    from . import characterise, liberty
+    from . import results as files
+
+    name = corner_name
+    results_file = files.results_path(name, characterise.RESULTS)
+    rows = files.read(results_file)
+    points = files.read_points(files.points_path(name, characterise.RESULTS))
+    fresh_rows, _ = _refit_rows(name, rows, points, str(results_file))
+    found = []
+    with tempfile.TemporaryDirectory() as scratch:
+        path, _ = characterise.rewrite(name, out_dir=Path(scratch) / "lib",
+                                       command="wotau metastability --refit --check")
+        carried = {m.name: m.metastability for m in
+                   liberty.read_measured(path, name, [r.cell for r in rows])}
+        for committed, fresh in zip(rows, fresh_rows):
+            differences = [f"{column} {getattr(fresh, column)!r}, committed "
+                           f"{getattr(committed, column)!r}"
+                           for column in REFIT_FIGURES
+                           if _differ(getattr(fresh, column), getattr(committed, column))]
+            meta = carried.get(committed.cell)
+            edge = meta.edges.get(committed.edge) if meta else None
+            if committed.status == "fitted":
+                if edge is None:
+                    differences.append("the Liberty carries no constants of this edge")
+                else:
+                    for column, value in (("tau_s_ps", edge.tau_ps), ("t0_s_ps", edge.t0_ps),
+                                          ("tau_ps", edge.tau_fit_ps), ("t0_ps", edge.t0_fit_ps),
+                                          ("tau_latch_ps", meta.tau_latch_ps)):
+                        if _differ(float(value), float(getattr(committed, column))):
+                            differences.append(f"the Liberty's {column} {value!r}, committed "
+                                               f"{getattr(committed, column)!r}")
+            elif edge is not None:
+                differences.append("the Liberty carries constants of a missed edge")
+            found.append((committed.cell, committed.edge, differences))
+    return found
 
 
 def heldout_gate(corner_name: str, jobs: int | None = None) -> list[tuple]:
@@ -1017,11 +1258,11 @@ def heldout_gate(corner_name: str, jobs: int | None = None) -> list[tuple]:
         if row is None or row.status != "fitted":
             raise FitError(f"{library} carries tau and T0 of {cell} {edge}, which "
                            f"results/{name}/metastability.csv does not hold as fitted")
-        if not (math.isclose(row.tau_ps, constants.tau_ps, rel_tol=1e-9)
-                and math.isclose(row.t0_ps, constants.t0_ps, rel_tol=1e-9)):
-            raise FitError(f"{library}: {cell} {edge} carries tau {constants.tau_ps:g} ps and T0 "
-                           f"{constants.t0_ps:g} ps, the results file {row.tau_ps:g} and "
-                           f"{row.t0_ps:g}")
+        if not (math.isclose(row.tau_ps, constants.tau_fit_ps, rel_tol=1e-9)
+                and math.isclose(row.t0_ps, constants.t0_fit_ps, rel_tol=1e-9)):
+            raise FitError(f"{library}: {cell} {edge} carries the fit's tau "
+                           f"{constants.tau_fit_ps:g} ps and T0 {constants.t0_fit_ps:g} ps, the "
+                           f"results file {row.tau_ps:g} and {row.t0_ps:g}")
         fitted_k = [p.k for p in points if (p.cell, p.edge) == (cell, edge) and p.fitted]
         jobs_list.append(HeldOutJob(f"{cell}__{edge}__heldout", stimulus_for(at, cell, edge),
                                     row.t_b_s, row.a_ps, row.tau_ps, row.tcq_nom_ps, row.side,
@@ -1075,7 +1316,7 @@ def committed_fits(corner_name: str, cells) -> dict:
             row = rows.get((cell, edge))
             if row is None or row.status != "fitted":
                 raise FitError(f"{path} holds no fit of {cell} D {edge} to measure against")
-            fitted, _, reason = refit_outcome(row, [p for p in points
+            fitted, _, reason, _ = refit_outcome(row, [p for p in points
                                                     if (p.cell, p.edge) == (cell, edge)])
             if fitted is None:
                 raise FitError(f"{path}: the committed points of {cell} D {edge} do not fit "

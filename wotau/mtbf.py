@@ -121,13 +121,24 @@ def log10_s(ln_s: float) -> float:
 
 @dataclass(frozen=True)
 class EdgeConstants:
+    """The tau and T0 (ps) that one data edge is signed off with, and the slope fit's
+    where they come from a Liberty (None for constants given on the command line)."""
     tau_ps: float
     t0_ps: float
+    tau_fit_ps: float | None = None
+    t0_fit_ps: float | None = None
+
+    def describe(self) -> str:
+        text = f"tau {self.tau_ps:g} ps, T0 {self.t0_ps:g} ps"
+        if self.tau_fit_ps is None or self.t0_fit_ps is None:
+            return text
+        return f"{text} (fit tau {self.tau_fit_ps:g} ps, T0 {self.t0_fit_ps:g} ps)"
 
 
 def constants_from_liberty(path: Path | str, corner_name: str, cell: str) -> dict[str, EdgeConstants]:
-    """The define'd tau and T0 of each data edge of a cell in a corner's Liberty; a cell
-    without them, or with one edge only, fails: both edges are needed to sign off."""
+    """The sign-off tau and T0 of each data edge of a cell in a corner's Liberty
+    (wotau_tau_* and wotau_t0_*), with the fit's beside them. A cell without them, or
+    with one edge only, fails, because both edges are needed to sign off."""
     from . import CELLS, liberty
 
     try:
@@ -143,5 +154,6 @@ def constants_from_liberty(path: Path | str, corner_name: str, cell: str) -> dic
     if missing:
         raise MtbfError(f"{path}: {cell} carries no tau or T0 of D {' or D '.join(missing)}, "
                         "so the worse edge cannot be chosen")
-    return {edge: EdgeConstants(meta.edges[edge].tau_ps, meta.edges[edge].t0_ps)
+    return {edge: EdgeConstants(meta.edges[edge].tau_ps, meta.edges[edge].t0_ps,
+                                meta.edges[edge].tau_fit_ps, meta.edges[edge].t0_fit_ps)
             for edge in EDGES}

@@ -58,6 +58,11 @@ class EdgeResult:
     window_10pct_ps: float | None
     transients: int | None
     processes: int | None
+    floor_k: int | None = None
+    tau_latch_ps: float | None = None
+    tau_s_ps: float | None = None
+    a_s_ps: float | None = None
+    t0_s_ps: float | None = None
 
 
 @dataclass(frozen=True)
@@ -74,9 +79,33 @@ class StepPoint:
     last_ps: float | None
     crossed: bool
     fitted: bool
+    shifted_crossings: int | None = None
+    shifted_tcq_ps: float | None = None
+    shifted_last_ps: float | None = None
+    shifted_crossed: bool | None = None
+
+
+@dataclass(frozen=True)
+class LatchRow:
+    """The master latch's small-signal tau at its saddle, for one cell and D level."""
+    cell: str
+    level: str
+    status: str
+    reason: str
+    storage: str | None
+    probe: str | None
+    saddle_v: float | None
+    tau_latch_ps: float | None
+    window_points: int | None
+    stop_s: float | None
+    transients: int | None
+    cpu_s: float | None
 
 
 COLUMNS = tuple(f.name for f in dataclasses.fields(EdgeResult))
+LATCH_COLUMNS = tuple(f.name for f in dataclasses.fields(LatchRow))
+LEVELS = ("low", "high")
+LATCH_STATUSES = ("measured", "missed")
 POINT_COLUMNS = tuple(f.name for f in dataclasses.fields(StepPoint))
 
 # Columns that hold no figure, by kind
@@ -84,11 +113,21 @@ _KINDS = {
     "cell": "name", "edge": "edge", "status": "status", "reason": "text", "side": "side",
     "points": "count", "transients": "count", "processes": "count",
     "k": "count", "crossings": "count", "crossed": "flag", "fitted": "flag",
+    "floor_k": "count", "shifted_crossings": "count", "shifted_crossed": "flag",
+    "level": "edge", "storage": "name", "probe": "name", "window_points": "count",
 }
 FIGURES = COLUMNS[COLUMNS.index("t_b_s"):]
-#: Figures that a fitted row may leave empty: a balance run before the pilot had none
-OPTIONAL_FIGURES = ("pilot_tau_ps",)
+#: Figures that a fitted row may leave empty: a balance run before the pilot had none, and
+#: a window whose steps all resolved has no floor
+OPTIONAL_FIGURES = ("pilot_tau_ps", "floor_k")
+#: Columns added with the second pass and the sign-off constants; a file written before
+#: them lacks them, and its fitted rows carry no sign-off constants
+LATER_COLUMNS = ("floor_k", "tau_latch_ps", "tau_s_ps", "a_s_ps", "t0_s_ps")
+LATER_POINT_COLUMNS = ("shifted_crossings", "shifted_tcq_ps", "shifted_last_ps",
+                       "shifted_crossed")
+SIGNOFF_FIGURES = ("tau_latch_ps", "tau_s_ps", "a_s_ps", "t0_s_ps")
 STEP_TIMES = ("tcq_ps", "first_ps", "last_ps")
+SHIFTED_TIMES = ("shifted_tcq_ps", "shifted_last_ps")
 
 
 def results_path(corner: str, root: Path | str = ROOT) -> Path:
@@ -97,6 +136,10 @@ def results_path(corner: str, root: Path | str = ROOT) -> Path:
 
 def points_path(corner: str, root: Path | str = ROOT) -> Path:
     return Path(root) / "results" / corner / "metastability_points.csv"
+
+
+def latch_path(corner: str, root: Path | str = ROOT) -> Path:
+    return Path(root) / "results" / corner / "latch_tau.csv"
 
 
 def first_line(command: str, commit: str) -> str:
@@ -188,8 +231,9 @@ def _check_counts(row, columns: Iterable[str], where: str) -> None:
 # Rows
 
 
-def check_result(row: EdgeResult, where: str) -> None:
-    """Refuse a row that the file cannot hold."""
+def check_result(row: EdgeResult, where: str, legacy: bool = False) -> None:
+    """Refuse a row that the file cannot hold. A legacy row, from a file written before
+    the sign-off constants, may leave them empty."""
     _check_kinds(row, where)
     _check_cell_and_edge(row, where)
     if row.status not in STATUSES:
@@ -206,22 +250,77 @@ def check_result(row: EdgeResult, where: str) -> None:
         if row.reason != "":
             raise ResultsError(f"{where}: a fitted row has the reason {row.reason!r}")
         empty = [column for column in FIGURES
-                 if getattr(row, column) is None and column not in OPTIONAL_FIGURES]
+                 if getattr(row, column) is None and column not in OPTIONAL_FIGURES
+                 and not (legacy and column in LATER_COLUMNS)]
         if empty:
             raise ResultsError(f"{where}: a fitted row leaves {', '.join(empty)} empty")
-        for column in ("tau_ps", "t0_ps"):
+        positive = ("tau_ps", "t0_ps") + (() if legacy else ("tau_latch_ps", "tau_s_ps", "t0_s_ps"))
+        for column in positive:
             value = getattr(row, column)
             if not (math.isfinite(value) and value > 0):
                 raise ResultsError(f"{where}: {column} is {value}; a fitted row needs a "
                                    "finite value above 0")
+        if not legacy and row.tau_s_ps != max(row.tau_ps, row.tau_latch_ps):
+            raise ResultsError(f"{where}: tau_s_ps {row.tau_s_ps} is not the larger of tau "
+                               f"{row.tau_ps} and tau_latch {row.tau_latch_ps}")
     elif row.reason.strip() == "":
         raise ResultsError(f"{where}: a missed row gives no reason")
 
     _check_finite(row, [c for c in FIGURES if _KINDS.get(c, "figure") == "figure"], where)
-    _check_counts(row, ("points", "transients", "processes"), where)
+    _check_counts(row, ("points", "transients", "processes", "floor_k"), where)
 
 
-def check_point(point: StepPoint, where: str) -> None:
+def check_latch(row: LatchRow, where: str) -> None:
+    """Refuse a tau_latch row that the file cannot hold."""
+    _check_kinds(row, where)
+    if row.cell is None or not _PLAIN_NAME.match(row.cell):
+        raise ResultsError(f"{where}: cell {row.cell!r} is not a plain cell name")
+    if row.level not in LEVELS:
+        raise ResultsError(f"{where}: level {row.level!r} is not one of {', '.join(LEVELS)}")
+    if row.status not in LATCH_STATUSES:
+        raise ResultsError(f"{where}: status {row.status!r} is not one of "
+                           f"{', '.join(LATCH_STATUSES)}")
+    if not isinstance(row.reason, str):
+        raise ResultsError(f"{where}: the reason is {row.reason!r}, not text")
+    if "\n" in row.reason or "\r" in row.reason:
+        raise ResultsError(f"{where}: the reason holds a line break")
+    figures = ("saddle_v", "tau_latch_ps", "stop_s", "cpu_s")
+    _check_finite(row, figures, where)
+    _check_counts(row, ("window_points", "transients"), where)
+    if row.status == "measured":
+        if row.reason != "":
+            raise ResultsError(f"{where}: a measured row has the reason {row.reason!r}")
+        empty = [c for c in ("storage", "probe", "saddle_v", "tau_latch_ps", "window_points",
+                             "stop_s") if getattr(row, c) is None]
+        if empty:
+            raise ResultsError(f"{where}: a measured row leaves {', '.join(empty)} empty")
+        if not row.tau_latch_ps > 0:
+            raise ResultsError(f"{where}: tau_latch_ps is {row.tau_latch_ps}, not above 0")
+    elif row.reason.strip() == "":
+        raise ResultsError(f"{where}: a missed row gives no reason")
+
+
+def cell_latch_taus(rows: Iterable[LatchRow]) -> dict[str, tuple[float | None, str]]:
+    """Each cell's tau_latch, the larger of its two D levels, or None and the reason where
+    either level is missed or absent."""
+    by_cell: dict[str, dict[str, LatchRow]] = {}
+    for row in rows:
+        by_cell.setdefault(row.cell, {})[row.level] = row
+    out = {}
+    for cell, levels in by_cell.items():
+        missing = [level for level in LEVELS if level not in levels]
+        missed = [levels[level] for level in LEVELS
+                  if level in levels and levels[level].status != "measured"]
+        if missing:
+            out[cell] = (None, f"D {' and '.join(missing)} not measured")
+        elif missed:
+            out[cell] = (None, "; ".join(f"D {r.level}: {r.reason}" for r in missed))
+        else:
+            out[cell] = (max(levels[level].tau_latch_ps for level in LEVELS), "")
+    return out
+
+
+def check_point(point: StepPoint, where: str, legacy: bool = False) -> None:
     """Refuse a step that the points file cannot hold."""
     _check_kinds(point, where)
     _check_cell_and_edge(point, where)
@@ -260,6 +359,24 @@ def check_point(point: StepPoint, where: str) -> None:
     if point.fitted and not point.crossed:
         raise ResultsError(f"{where}: a step that did not cross is marked as fitted")
 
+    # Tie the second pass together the same way; it is empty where it was not run
+    _check_finite(point, SHIFTED_TIMES, where)
+    if point.shifted_crossings is None:
+        given = [c for c in (*SHIFTED_TIMES, "shifted_crossed") if getattr(point, c) is not None]
+        if given:
+            raise ResultsError(f"{where}: no second pass but {', '.join(given)} is given")
+        return
+    _check_counts(point, ("shifted_crossings",), where)
+    if point.shifted_crossed != (point.shifted_crossings > 0):
+        raise ResultsError(f"{where}: shifted_crossed is {point.shifted_crossed} with "
+                           f"{point.shifted_crossings} crossing(s) in the second pass")
+    if point.shifted_crossed != (point.shifted_last_ps is not None):
+        raise ResultsError(f"{where}: the second pass's last crossing does not match its "
+                           "crossed flag")
+    if point.shifted_tcq_ps is not None and point.shifted_tcq_ps != point.shifted_last_ps:
+        raise ResultsError(f"{where}: shifted_tcq_ps {point.shifted_tcq_ps} is not the second "
+                           f"pass's last crossing {point.shifted_last_ps}")
+
 
 # Files
 
@@ -295,7 +412,9 @@ def _write(path: Path | str, rows, line: str, columns, key, check) -> Path:
     return path
 
 
-def _read(path: Path | str, columns, kind, key, check) -> list:
+def _read(path: Path | str, columns, kind, key, check, later=()) -> list:
+    """Rows of a results file. A file that lacks every one of the later columns was
+    written before they were, and its rows are read and checked as legacy rows."""
     path = Path(path)
     try:
         text = path.read_text()
@@ -313,6 +432,9 @@ def _read(path: Path | str, columns, kind, key, check) -> list:
     if not table:
         raise ResultsError(f"{path}: no column line")
     given = table[0]
+    legacy = bool(later) and not any(c in given for c in later)
+    if legacy:
+        columns = tuple(c for c in columns if c not in later)
     missing = [c for c in columns if c not in given]
     extra = [c for c in given if c not in columns]
     if missing or extra:
@@ -332,7 +454,10 @@ def _read(path: Path | str, columns, kind, key, check) -> list:
                                f"{len(columns)} columns")
         row = kind(**{column: _parse(text, column, where)
                       for column, text in zip(columns, fields)})
-        check(row, where)
+        if legacy:
+            check(row, where, legacy=True)
+        else:
+            check(row, where)
         if key(row) in seen:
             raise ResultsError(f"{where}: {', '.join(map(str, key(row)))} is given twice")
         seen.add(key(row))
@@ -356,7 +481,7 @@ def write(path: Path | str, rows: Iterable[EdgeResult], first_line: str) -> Path
 
 
 def read(path: Path | str) -> list[EdgeResult]:
-    return _read(path, COLUMNS, EdgeResult, _result_key, check_result)
+    return _read(path, COLUMNS, EdgeResult, _result_key, check_result, LATER_COLUMNS)
 
 
 def write_points(path: Path | str, points: Iterable[StepPoint], first_line: str) -> Path:
@@ -365,14 +490,15 @@ def write_points(path: Path | str, points: Iterable[StepPoint], first_line: str)
 
 
 def read_points(path: Path | str) -> list[StepPoint]:
-    return _read(path, POINT_COLUMNS, StepPoint, _point_key, check_point)
+    return _read(path, POINT_COLUMNS, StepPoint, _point_key, check_point, LATER_POINT_COLUMNS)
 
 
 # Figures for the Liberty
 
 
 def constants(rows: Iterable[EdgeResult], where: str) -> dict[str, liberty.Metastability]:
-    """tau and T0 of each cell's fitted edges; a cell with no fitted edge has no entry."""
+    """The sign-off and fitted tau and T0 of each cell's fitted edges, with its tau_latch;
+    a cell with no fitted edge has no entry."""
     fitted: dict[str, list[EdgeResult]] = {}
     for row in rows:
         if row.status == "fitted":
@@ -385,10 +511,36 @@ def constants(rows: Iterable[EdgeResult], where: str) -> dict[str, liberty.Metas
                                f"or loads {sorted(conditions)}, which one wotau_condition "
                                "cannot state")
         slew_ps, load_ff = conditions.pop()
+        # Refuse a fitted row without sign-off constants by name, because a file written
+        # before them still reads
+        bare = [row.edge for row in found
+                if any(getattr(row, column) is None for column in SIGNOFF_FIGURES)]
+        if bare:
+            raise ResultsError(f"{where}: the fitted row(s) of {cell} D {' and D '.join(bare)} "
+                               "carry no sign-off constants, as in a file written before them; "
+                               "run wotau metastability again")
+        latches = {row.tau_latch_ps for row in found}
+        if None in latches or len(latches) > 1:
+            raise ResultsError(f"{where}: {cell}'s fitted edges give tau_latch "
+                               f"{sorted(map(str, latches))}, not one figure")
         try:
             out[cell] = liberty.Metastability(
-                {row.edge: liberty.EdgeConstants(row.tau_ps, row.t0_ps) for row in found},
-                slew_ps, load_ff)
+                {row.edge: liberty.EdgeConstants(row.tau_s_ps, row.t0_s_ps, row.tau_ps,
+                                                 row.t0_ps) for row in found},
+                latches.pop(), slew_ps, load_ff)
         except liberty.LibertyError as error:
             raise ResultsError(f"{where}: {cell}: {error}") from None
     return out
+
+
+def _latch_key(row: LatchRow):
+    return (row.cell, row.level)
+
+
+def write_latch(path: Path | str, rows: Iterable[LatchRow], first_line: str) -> Path:
+    """Write a latch_tau.csv; first_line is its generator comment."""
+    return _write(path, rows, first_line, LATCH_COLUMNS, _latch_key, check_latch)
+
+
+def read_latch(path: Path | str) -> list[LatchRow]:
+    return _read(path, LATCH_COLUMNS, LatchRow, _latch_key, check_latch)
