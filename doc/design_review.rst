@@ -6,7 +6,8 @@ fix, and the test or run that covers it. Where the part is not built yet, the ro
 the issue that builds it, and ``signoff/pending`` carries a row for it. The findings come
 from *Design review of the plan*: its first table (R1 to R12), section Cases filed with
 the issues (C1 to C4, the four cases of issue 6), section Review of the changed plan (D1
-to D5), section Third review (E1 to E9) and section Fourth review (F1 to F5).
+to D5), section Third review (E1 to E9), section Fourth review (F1 to F5) and section Fifth review
+(G1 to G7).
 
 Severity: *high* means a wrong figure reaches a signed-off result with no error;
 *medium* means a run fails, stalls or costs far more than its budget; *low* means a
@@ -287,15 +288,15 @@ Faults found while building the flow
    * - fit rule at the typical corners
      - At ``tt_025C_1v80`` and ``tt_125C_1v80`` the four fits of ``dfxtp_1`` miss the RMS bound (3.70, 2.52, 5.28 and 2.60 ps against 3% of tau: 2.12, 1.86, 1.44 and 1.23 ps), and at ``tt_n40C_1v80`` D falling misses (7.74 against 3.47 ps). The slope of CK-to-Q against -ln d grows from the first decade below 1 ps to the second by 4 to 18% at these edges, against 1 to 4% at the fits that hold, and below about 1e-15 s the quarter-decade rises turn irregular by up to a quarter of their median, which the rule's quarter lets into the region. A single tau over such a region is smaller than the slope at the smallest offsets, which is the unsafe side for MTBF.
      - medium
-     - Open: the edges are left out of the Liberty and listed in ``signoff/pending`` (``tau:`` rows) with their figures. The rule was fixed before any fit and is not changed after seeing these; the 3% bound of F1 was stated before the cold fits ran and keeps every outcome of the points it was applied to again. Covered by: ``results/<corner>/`` (``wotau metastability --corner C --cells dfxtp_1 --jobs 2`` at commit a9af46a) and ``reports/metastability/summary.md`` (``python3 scripts/metastability_summary.py --jobs 6`` at dba48c3); the slopes a decade in ``reports/metastability/sweep.md``. A probe of a tighter simulator tolerance did not help and was not kept: with the decks' reltol at 1e-7 instead of 1e-6, ``wotau metastability --corner tt_025C_1v80 --cells dfxtp_1 --jobs 2`` at commit 286c8a8 (its deck edited so) gave D falling an RMS of 4.30 ps over 16 points (2.52 ps at 1e-6), and D rising's balance stopped on ngspice's 'Timestep too small'; at 1e-8 both balances stopped so. With reltol left at 1e-6 and the truncation-error tolerance trtol at 1 instead of ngspice's 7, the same command at commit 248073a, its deck edited so, gave RMS residuals of 3.42 ps over 19 points (D rising) and 3.01 ps over 19 (D falling), against 2.11 and 1.88 ps allowed, at 1.5 times the CPU time.
+     - Replaced by the window of G1, which fits over the nine resolved steps above a measured floor; the figures below are those of the first rule. Open then: the edges were left out of the Liberty and listed in ``signoff/pending`` (``tau:`` rows) with their figures. The rule was fixed before any fit and was not changed after seeing these; the 3% bound of F1 was stated before the cold fits ran and keeps every outcome of the points it was applied to again. Covered by: ``results/<corner>/`` (``wotau metastability --corner C --cells dfxtp_1 --jobs 2`` at commit a9af46a) and ``reports/metastability/summary.md`` (``python3 scripts/metastability_summary.py --jobs 6`` at dba48c3); the slopes a decade in ``reports/metastability/sweep.md``. A probe of a tighter simulator tolerance did not help and was not kept: with the decks' reltol at 1e-7 instead of 1e-6, ``wotau metastability --corner tt_025C_1v80 --cells dfxtp_1 --jobs 2`` at commit 286c8a8 (its deck edited so) gave D falling an RMS of 4.30 ps over 16 points (2.52 ps at 1e-6), and D rising's balance stopped on ngspice's 'Timestep too small'; at 1e-8 both balances stopped so. With reltol left at 1e-6 and the truncation-error tolerance trtol at 1 instead of ngspice's 7, the same command at commit 248073a, its deck edited so, gave RMS residuals of 3.42 ps over 19 points (D rising) and 3.01 ps over 19 (D falling), against 2.11 and 1.88 ps allowed, at 1.5 times the CPU time.
    * - fits of the other five cells
      - Of the 40 (cell, corner, edge) fits of the five cells other than ``dfxtp_1``, 22 miss the rule: one at ``tt_125C_1v80`` fits (``edfxtp_1`` D falling), and every miss is on the RMS bound. Over all six cells, in 24 of the 27 misses the slope of CK-to-Q against -ln d grows by more than 4% from the first decade below 1 ps to the second (up to 18.3%), against 0.6 to 5.9% at the 21 fits (17 of them under 3.5%); the other three miss on irregular rises.
      - medium
-     - Open: each is left out of the Liberty and listed in ``signoff/pending`` by name with its figures; the limits were not changed for any cell. Covered by: ``results/<corner>/`` (``wotau metastability --corner C --cells dfxtp_4 dfrtp_2 dfbbp_1 sdfxtp_2 edfxtp_1`` at commit fc334ec) and ``reports/metastability/summary.md``; every fit written passed its held-out offsets there and in the clean-clone CI at commit f4efb6f.
+     - Replaced by the window of G1; the figures here are those of the first rule, whose misses were each left out of the Liberty and listed by name with their figures; the limits were not changed for any cell. Covered then by: ``results/<corner>/`` (``wotau metastability --corner C --cells dfxtp_4 dfrtp_2 dfbbp_1 sdfxtp_2 edfxtp_1`` at commit fc334ec) and ``reports/metastability/summary.md``; every fit written passed its held-out offsets there and in the clean-clone CI at commit f4efb6f.
    * - slave latch's feedback fault
      - The specification's planted fault doubles the length of a transistor of the slave latch's feedback inverter of ``dfxtp_1``. That inverter is clocked off while CLK is high, when the master resolves, so the change may not move tau enough to be caught on it.
      - medium
-     - Measured before planting: at ``tt_025C_1v80`` the slave's feedback pfet (X17) moved tau by +0.0% and +2.0% (D rising, falling) and its nfet (X13) by -1.5% and +1.5%, each inside the two fits' 95% confidence intervals added; at ``ss_125C_1v62`` the pfet moved it by +0.0% and -0.3%. The slave fault is therefore not planted (``fault:slave-latch-feedback`` in ``signoff/pending``). The master latch's feedback pfet (X9) moved tau by +51.6% and +11.1% at ``tt_025C_1v80`` and +41.8% and +37.2% at ``ss_125C_1v62``, and is planted beside it as ``master_latch_feedback``: ``wotau metastability --check`` at ``ss_125C_1v62`` measures the cell again on the patched netlist and fails where tau differs from the committed fit's by more than the two intervals added. The check balances the cell again, so the catch is on tau and not on a balance point that moved under the held-out offsets. On D rising the patched cell's fit misses the RMS bound (5.24 ps against 5.23 ps), so that edge fails as an edge that no longer fits; D falling fails on tau (161.43 against 117.68 ps). Covered by: ``reports/metastability/latch-feedback-tt_025C_1v80.md`` (``python3 scripts/latch_feedback_study.py --jobs 4`` at commit a9af46a) and ``latch-feedback-ss_125C_1v62.md`` (``--corner ss_125C_1v62 --variants slave-feedback-pfet master-feedback-pfet --jobs 3``, same commit); the fault in ``signoff/wotau.toml``; ``tests/test_metastability.py`` (the interval of tau by hand, a tau measured again just inside and past the two intervals on both sides, an edge without a fit, no committed fit).
+     - Measured before planting: at ``tt_025C_1v80`` the slave's feedback pfet (X17) moved tau by +0.0% and +2.0% (D rising, falling) and its nfet (X13) by -1.5% and +1.5%, each inside the two fits' 95% confidence intervals added; at ``ss_125C_1v62`` the pfet moved it by +0.0% and -0.3%. The slave fault is therefore not planted (``fault:slave-latch-feedback`` in ``signoff/pending``). The master latch's feedback pfet (X9) moved tau by +51.6% and +11.1% at ``tt_025C_1v80`` and +41.8% and +37.2% at ``ss_125C_1v62``, and is planted beside it as ``master_latch_feedback``. Since G7 it is built by ``wotau latch --check`` at ``tt_025C_1v80``, which measures tau_latch of the patched cell again in seconds (108.08 against 72.22 ps) and fails where it moved by more than the cell's committed fit's two intervals; before, ``wotau metastability --check`` at ``ss_125C_1v62`` measured the cell again on the patched netlist and failed where tau differed from the committed fit's by more than the two intervals added. The check balances the cell again, so the catch is on tau and not on a balance point that moved under the held-out offsets. On D rising the patched cell's fit misses the RMS bound (5.24 ps against 5.23 ps), so that edge fails as an edge that no longer fits; D falling fails on tau (161.43 against 117.68 ps). Covered by: ``reports/metastability/latch-feedback-tt_025C_1v80.md`` (``python3 scripts/latch_feedback_study.py --jobs 4`` at commit a9af46a) and ``latch-feedback-ss_125C_1v62.md`` (``--corner ss_125C_1v62 --variants slave-feedback-pfet master-feedback-pfet --jobs 3``, same commit); the fault in ``signoff/wotau.toml``; ``tests/test_metastability.py`` (the interval of tau by hand, a tau measured again just inside and past the two intervals on both sides, an edge without a fit, no committed fit).
    * - a bracket closed before the latch resolved
      - The pilot's first balance closed its bracket with Q read 5 ns after the clock edge. Where CK-to-Q at the bracket's offsets exceeds that, Q still shows its old value, which reads as the old side, not as a level between the rails, so the bracket closed on the offset whose CK-to-Q is 5 ns, not on the balance point. At slow 1.62 V and -40, 0 and 25 C and at slow 1.80 V and -40 C, the steps' CK-to-Q then stopped near 5 ns at every offset below about 1e-14 s, and the first sweep reported it as a property of the cell.
      - high
@@ -316,3 +317,38 @@ Faults found while building the flow
      - The separation of the master's storage node between runs on the two sides of the balance point grows at a rate whose time constant, read between 10 uV and 10 mV, is 82 to 105 ps at an offset of 1e-15 s against tau of 60 to 77 ps from CK-to-Q at ``tt_025C_1v80``, D rising. At 1e-18 s both sides end at the same rail in four of the six cells, so that offset lies under the simulator's floor there.
      - low
      - Open: not studied. The stretch read may take in the clock's own edge, while the loop is still closing; no run has tested that. The figure is reported beside tau and gates nothing (``reports/metastability/master_node_tt_025C_1v80_rise.md``).
+   * - G1
+     - The fit's window bent at its top and was noisy at its bottom. On ``dfxtp_1`` at ``tt_025C_1v80`` the quarter-decade rise was 35 ps just below 1 ps and 40 to 41 ps from 1e-13 s down (D rising), and below about 3e-15 s two runs a third of a step apart differed by 1.4 to 5.6 ps. The first rule (rises within a quarter of their median) let both ends in, and 27 of the 48 fits missed their RMS bound.
+     - medium
+     - Fixed: every step at or below 1 ps on the fitted side runs again on a time grid a third of the largest step later; a step is resolved where Q crossed in both passes and the two CK-to-Q agree within 1% of the pilot tau, the floor is the first step down from 1 ps that is not, and the fit takes the nine resolved steps just above it, with the first pass's values. The rule and its bounds were fixed before any fit of the new window was seen. 24 of the 48 fits now meet it; each miss is left out and listed with its figures.
+     - ``tests/test_metastability.py`` (a step just inside and just past 1% of the pilot tau with either pass the later, a step crossed in one pass only, eight resolved steps fail and nine fit, an RMS just either side of 3% of tau, the window placed above the floor on points whose slope grows with depth, the first pass's values fitted); ``results/<corner>/`` (``wotau metastability --corner C --keep-balance --jobs 3`` on the code of 5d83ef0); the fault ``floor_first_pass`` (the floor read from the first pass alone), caught by ``wotau metastability --refit --check`` on the floor's k.
+   * - G2
+     - The fitted tau lies below the latch's own tau, so MTBF from the fit is overstated: ``dfxtp_1`` at ``tt_125C_1v80``, D falling, fits near 41 ps where the latch resolves at 51.6 ps, a factor near 1e20 at a 10 ns budget.
+     - high
+     - Fixed: sign-off uses tau_s = max(tau, tau_latch) and, where tau_latch is the larger, the line of slope tau_s through the deepest fitted step (a_s and T0_s), a lower bound on MTBF; the Liberty carries the sign-off constants as ``wotau_tau_*`` and ``wotau_t0_*`` and the fit's as ``wotau_tau_fit_*`` and ``wotau_t0_fit_*``, and ``wotau mtbf`` signs off with the first. Every fit written lies below its tau_latch, so every sign-off tau is tau_latch.
+     - ``tests/test_metastability.py`` (a_s and T0_s against a hand calculation with tau below and above tau_latch, a missing or non-positive tau_latch, a fit without tau_latch kept as a missed row); ``tests/test_results.py`` (a row whose tau_s is not the larger of the two, refused on both sides); ``tests/test_mtbf.py`` (one MTBF by hand on the sign-off constants, whose worse edge differs from the fit's); the fault ``signoff_fit_alone`` (tau_latch ignored), caught by ``wotau metastability --refit --check`` on tau_s.
+   * - G3
+     - A CI band of 8% about a growth estimate fails the correct product, because the correct fit of ``dfxtp_1`` D falling at ``tt_025C_1v80`` lies 9.0 to 9.8% below it.
+     - medium
+     - Fixed: the CI check is a gross one. ``wotau latch --check`` on ``dfxtp_1`` at ``tt_025C_1v80`` measures tau_latch again and holds each fitted tau of the cell to within 1/1.5 to 1.5 times it (a factor of 2, log10 for ln, ns for ps). Open: D falling of ``dfxtp_1`` there has no fit (seven resolved steps), so the check runs on D rising alone and accepts D falling only because ``signoff/pending`` lists it.
+     - ``tests/test_saddle.py`` (a fitted tau just inside and past a factor of 1.5 either way, an edge without a fit listed only where the pending list names it, a missing results file or pending list); ``.ci/run``, step "tau_latch and the gross check".
+   * - G4
+     - The new window still misses some fits.
+     - medium
+     - Open: each miss is listed by name with its figures and tau_latch, and its edge is not signed off; no bound is widened. 17 misses have fewer than nine resolved steps, because the two passes part by more than 1% of the pilot tau from 1e-14 to 3.2e-14 s down, and 7 miss the RMS bound. A smaller largest step moves the floor deeper at about four times the CPU; that is not built.
+     - ``signoff/pending`` (``tau:`` rows); ``reports/metastability/summary.md``.
+   * - G5
+     - ``--refit`` could not find the new window, because the points file kept one CK-to-Q a step.
+     - medium
+     - Fixed: both passes, each crossed flag and the floor's k are committed in ``metastability_points.csv``, and ``--refit`` reads them. ``--refit --check`` fits every committed edge again, writes the Liberty into a scratch folder, and fails where a figure differs from the results file.
+     - ``tests/test_results.py`` (the shifted columns read as written, garbled ones refused); the faults ``tau_log10``, ``t0_factor_2`` and ``t0_unit``, caught by ``wotau metastability --refit --check`` at ``tt_025C_1v80`` on tau, T0 and the T0 that the Liberty reads back.
+   * - G6
+     - The metastability count left out runs and underpriced a transient.
+     - low
+     - Fixed for this run: each edge prints its transients and CPU time, and the README gives them for every (cell, corner, edge) of the run of record (63 transients an edge with the balance kept). The slow cold corner's metastability remains unbuilt (``corner:ss_n40C_1v62`` in ``signoff/pending``).
+     - README, section Metastability constants, Cost of the runs.
+   * - G7
+     - The latch's small-signal tau lies above every fit.
+     - high
+     - Fixed: ``wotau latch`` measures tau_latch at the master latch's saddle (``decks/latch_tau.sp``): DC sweep of a forcing source to the middle zero of its current, the node held there through a switch that opens at 10 ps, a 2e-21 C kick at 20 ps, and the slope of t against ln|v - v_saddle| from 10 uV to 1 mV. ``dfxtp_1`` gave 72.22 ps at ``tt_025C_1v80`` and 51.65 ps at ``tt_125C_1v80``, the same for D low and D high within 0.005 ps. The master latch fault (its feedback pfet doubled in length) is now built by tau_latch at ``tt_025C_1v80`` in seconds, where it moves tau_latch from 72.22 to 108.08 ps.
+     - ``tests/test_saddle.py`` (tau_latch of a latch of two tanh transconductors within 1% of its hand value, a latch without gain missed, no middle zero, a garbled or missing ``wrdata`` file, 49 and 50 window points, a saddle that moves before the kick); ``results/<corner>/latch_tau.csv``; the fault ``master_latch_feedback``, caught by ``wotau latch --check``.

@@ -394,12 +394,12 @@ pilot tau is 1.7 ns, the slope grows to 2.7 ns an e-fold over the first three de
 MTBF of a synchroniser
 ----------------------
 
-To compute the MTBF of a two-flip-flop synchroniser of ``dfxtp_1`` at ``ss_125C_1v62`` on a
+To compute the MTBF of a two-flip-flop synchroniser of ``dfrtp_2`` at ``ss_125C_1v62`` on a
 1 GHz clock with data changing at 100 MHz, run:
 
 .. code-block:: sh
 
-   wotau mtbf --corner ss_125C_1v62 --clock-hz 1e9 --data-hz 1e8 --first-budget-ps 500
+   wotau mtbf --corner ss_125C_1v62 --cell dfrtp_2 --clock-hz 1e9 --data-hz 1e8 --first-budget-ps 500
 
 The command reads the sign-off tau and T0 of both data edges from the corner's Liberty
 (``wotau_tau_*`` and ``wotau_t0_*``), prints the fit's own figures beside them, computes ln MTBF

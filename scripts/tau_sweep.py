@@ -170,7 +170,11 @@ def report(command: str) -> None:
              "# Tau of dfxtp_1 over temperature and voltage", "",
              "Each point is a fit by the method of `wotau metastability` (pilot, balance, steps, "
              "fit rule with the RMS bound at 3% of tau), D rising and D falling, 50 ps "
-             "transitions, 2 fF on Q. The figures come from:", ""]
+             "transitions, 2 fF on Q. The sweep's own points (source `sweep`) used the first "
+             "fit rule, from 1 ps down to the first step whose rise over the step above left "
+             "a quarter of the median rise, with at least 8 points; the written corners' rows "
+             "come from `results/` and use the window of nine resolved steps above the floor "
+             "that a second, grid-shifted pass finds. The figures come from:", ""]
     lines += [f"- `{where}`: {first.lstrip('# ')}" for where, first in sources.items()]
     lines += ["", "| process | VDD (V) | T (C) | D edge | outcome | tau (ps) | T0 (ps) | "
               "fitted range (s) | points | RMS (ps) | pilot tau (ps) | decision (ns) | "

@@ -205,14 +205,18 @@ def _liberty(tmp_path, source, text):
     return path
 
 
+#: A cell with both data edges fitted in the committed Liberty of SS
+BOTH_EDGES = "sky130_fd_sc_hd__dfrtp_2"
+
+
 def test_constants_read_from_the_written_liberty():
     from wotau import CELLS, liberty
-    print(f"dfxtp_1's constants in the committed Liberty of {SS}")
-    found = B.constants_from_liberty(_committed(), SS, CELL)
+    print(f"dfrtp_2's constants in the committed Liberty of {SS}")
+    found = B.constants_from_liberty(_committed(), SS, BOTH_EDGES)
     print(f"  {found}")
     assert set(found) == {"rise", "fall"}
     assert found["rise"].tau_fit_ps != found["fall"].tau_fit_ps
-    (cell,) = [m for m in liberty.read_measured(_committed(), SS, CELLS) if m.name == CELL]
+    (cell,) = [m for m in liberty.read_measured(_committed(), SS, CELLS) if m.name == BOTH_EDGES]
     for edge, constants in found.items():
         assert constants.tau_ps == max(constants.tau_fit_ps, cell.metastability.tau_latch_ps)
 
@@ -284,11 +288,11 @@ def test_the_command_prints_the_seed_page_rows_from_constants_on_the_command_lin
 
 def test_the_command_reads_the_worse_edge_from_a_liberty(capsys):
     from wotau import cli
-    assert cli.main(["mtbf", "--corner", "ss_125C_1v62", "--clock-hz", "1e9", "--data-hz",
-                     "1e8", "--stages", "1"]) == 0
+    assert cli.main(["mtbf", "--corner", "ss_125C_1v62", "--cell", "dfrtp_2", "--clock-hz",
+                     "1e9", "--data-hz", "1e8", "--stages", "1"]) == 0
     out = capsys.readouterr().out
     print(out)
-    found = B.constants_from_liberty(_committed(), SS, CELL)
+    found = B.constants_from_liberty(_committed(), SS, BOTH_EDGES)
     assert f"D rise tau {found['rise'].tau_ps:g} ps" in out and "(D " in out
 
 
@@ -339,10 +343,10 @@ def test_the_command_prints_the_fits_constants_beside_the_sign_off_ones(tmp_path
 
 def test_a_chain_of_one_cell_twice_equals_its_two_stage_row(capsys, tmp_path):
     from wotau import cli
-    print("--chain dfxtp_1 dfxtp_1 against --cell dfxtp_1 at two stages")
+    print("--chain dfrtp_2 dfrtp_2 against --cell dfrtp_2 at two stages")
     words = ["mtbf", "--corner", "ss_125C_1v62", "--stages", "2"]
-    assert cli.main([*words, "--chain", "dfxtp_1", "dfxtp_1", "--csv", str(tmp_path / "a.csv")]) == 0
-    assert cli.main([*words, "--cell", "dfxtp_1", "--csv", str(tmp_path / "b.csv")]) == 0
+    assert cli.main([*words, "--chain", "dfrtp_2", "dfrtp_2", "--csv", str(tmp_path / "a.csv")]) == 0
+    assert cli.main([*words, "--cell", "dfrtp_2", "--csv", str(tmp_path / "b.csv")]) == 0
     chained = (tmp_path / "a.csv").read_text().splitlines()
     single = (tmp_path / "b.csv").read_text().splitlines()
     print(f"  {chained[2]}")

@@ -205,17 +205,22 @@ every run and one histogram a corner.
 ## Metastability constants
 
 `wotau metastability --corner C --cells CELL` measures tau and T0 of each data edge of a cell
-at a written corner, and writes them into that corner's Liberty as cell attributes in ps:
+at a written corner, `wotau latch --corner C --cells CELL` measures the master latch's own
+time constant tau_latch, and both write that corner's Liberty again with these cell
+attributes in ps:
 
-    define (wotau_tau_rise, cell, float);
-    define (wotau_t0_rise, cell, float);
-    define (wotau_tau_fall, cell, float);
-    define (wotau_t0_fall, cell, float);
-    define (wotau_condition, cell, string);
+| attribute | value |
+|---|---|
+| `wotau_tau_rise`, `wotau_tau_fall` | sign-off tau_s of D rising and D falling |
+| `wotau_t0_rise`, `wotau_t0_fall` | sign-off T0_s |
+| `wotau_tau_fit_rise`, `wotau_tau_fit_fall` | the fit's tau |
+| `wotau_t0_fit_rise`, `wotau_t0_fit_fall` | the fit's T0 |
+| `wotau_tau_latch` | tau_latch of the cell |
+| `wotau_condition` | the unit, the clock and data transition (50 ps) and the Q load (2 fF) |
 
-`rise` is D rising. `wotau_condition` states the unit, the clock and data transition (50 ps)
-and the Q load (2 fF) of the fit. In signoff's `liberty` check OpenSTA and Yosys read the attributes without a warning,
-and OpenSTA does not keep them.
+Each is declared with `define (NAME, cell, float)` (`string` for the condition). In
+signoff's `liberty` check OpenSTA and Yosys read the attributes without a warning, and
+OpenSTA does not keep them.
 
 For each data edge the command halves the data offset between Q taking the new value and
 keeping the old one (one process). Until the bracket is under 1e-14 s it reads Q 5 ns after
@@ -227,92 +232,116 @@ a first tau, and the decision time becomes t_cq(1 ps) + 1.5 x 18.4 pilot taus, r
 closed again from its ends with it and the pilot run again (at most four pilots), because a
 run read before the latch resolves shows Q still at its old value. A point whose pilot shows
 no growth, or whose decision time would pass eight periods of a 100 MHz clock (80 ns), is
-listed by name with its figures. The halving then goes on with that decision time to under 1e-20 s (at most 40 halvings in all). The offset
-reaches the circuit as its whole double. The steps then move the data away from that
-balance point by d = 10 ps x 10^(-k/4), k = 0 to 28, on the side where Q takes the new value
-and at every fourth k on the other side, in one process whose deck carries the balance
-point in 17 digits and the same decision time. The side fitted is the one whose last
-crossing of Q grows as -ln d. The fit is t_cq = a - tau ln d over the steps from 1 ps down,
-ending before the first step that failed or whose rise over the step above differs by more
-than a quarter from the median rise above it. It needs at least 8 points and an RMS
-residual of at most 3% of tau (2 ps at tau 66 ps, the bound before, and tighter below it).
-T0 is 2 exp((a - t_cq,nom) / tau), with t_cq,nom the CK-to-Q of data 1 ns before the balance
-point. Four held-out offsets, half-way between fitted steps in the log, then run in a third
-process on the steps deck's body, after two runs at plus and minus the smallest fitted step
-confirm that Q resolves to opposite sides there. Each must lie within 5% or 2 ps of the fit.
+listed by name with its figures. The halving then goes on with that decision time to under
+1e-20 s (at most 40 halvings in all). The offset reaches the circuit as its whole double.
 
-The figures go to `results/<corner>/metastability.csv` (t_b, tau, T0, a, t_cq,nom, the fitted
-range and side, points, RMS, the decision time, the pilot's tau, T_w, P0 and the model's
-window at the 10% push-out) and every step to `metastability_points.csv`. `wotau
-metastability --corner C --refit` runs the side rule, the fit and T0 again from those points
-with no ngspice. One plot a fit goes to `build/metastability/<corner>/`. An edge whose
-balance, steps or fit fails is left out of the Liberty, named on standard output, and listed
-in `signoff/pending`. `wotau heldout --corner C` runs the held-out offsets of every fit that
-the corner's Liberty carries, and `.ci/run` runs it at every written corner. A miss fails
+The steps then move the data away from that balance point by d = 10 ps x 10^(-k/4), k = 0
+to 28, on the side where Q takes the new value and at every fourth k on the other side, in
+one process whose deck carries the balance point in 17 digits and the same decision time.
+The side fitted is the one whose last crossing of Q grows as -ln d. After the first pass,
+every step of that side at or below 1 ps runs again in the same process with every source
+time a third of the largest step (1/3 ps) later, the same stimulus on another time grid.
+A step is resolved where Q crossed in both passes and the two CK-to-Q differ by at most 1%
+of the pilot tau. Walking down from 1 ps, the first step that is not resolved is the floor,
+and the fit t_cq = a - tau ln d takes the nine resolved steps just above it (two decades),
+with the first pass's values. It fails with fewer than nine resolved steps or an RMS
+residual above 3% of tau. T0 is 2 exp((a - t_cq,nom) / tau), with t_cq,nom the CK-to-Q of
+data 1 ns before the balance point. Four held-out offsets, half-way between fitted steps in
+the log, then run in a third process on the steps deck's body, after two runs at plus and
+minus the smallest fitted step confirm that Q resolves to opposite sides there. Each must
+lie within 5% or 2 ps of the fitted line.
+
+The fitted slope still lies below the latch's own time constant, because the local slope
+of CK-to-Q grows with depth and MTBF at a settling time of nanoseconds rests on offsets far
+below the floor. `wotau latch` measures that constant at the master latch's saddle, for D
+low and D high: with CLK high, a DC sweep of a source forcing the master's storage node
+(2 mV steps, then 10 uV about the middle zero of its current) finds the saddle; the source
+holds the node there through a switch that opens 10 ps into a transient, a 1 nA pulse of
+2 ps (2e-21 C) kicks it at 20 ps, and tau_latch is the least-squares slope of t against
+ln|v - v_saddle| from 10 uV to 1 mV, over a transient of about 12 tau_latch (`decks/latch_tau.sp`).
+A cell's tau_latch is the larger of its two levels. No middle zero, a node that leaves the
+saddle by more than 1 uV before the kick, or fewer than 50 points in the window, and the
+cell is missed and named. Sign-off uses tau_s = max(tau, tau_latch). Where tau_latch is the
+larger, a_s = t_cq(d_min) + tau_s ln d_min through the deepest fitted step and T0_s = 2
+exp((a_s - t_cq,nom) / tau_s); while the local slope stays below tau_latch, that line lies
+above the simulated curve at every deeper offset, so MTBF is bounded from below. Sign-off
+constants are written only where the fit passes. `wotau mtbf` signs off with them and
+prints the fit's beside them.
+
+The figures go to `results/<corner>/metastability.csv` (t_b, tau, T0, a, t_cq,nom, the
+window and side, points, RMS, the floor's k, the decision time, the pilot's tau, T_w, P0,
+the model's window at the 10% push-out, tau_latch, tau_s, a_s and T0_s), both passes of
+every step to `metastability_points.csv`, and tau_latch of each cell and level to
+`latch_tau.csv`. `wotau metastability --corner C --refit` runs the side rule, the window,
+the fit and the sign-off constants again from those files with no ngspice, and
+`--refit --check` does the same, writes the Liberty into a scratch folder, writes nothing
+else, and exits 1 where a figure differs from the results file. `--keep-balance` starts
+each edge's steps from its committed balance point and decision time, and fails the edge
+where the first pass does not give the committed points again. One plot a fit goes to
+`build/metastability/<corner>/`. An edge whose balance, steps or fit fails, or whose cell
+has no tau_latch, is left out of the Liberty, named on standard output, and listed in
+`signoff/pending`. `wotau heldout --corner C` runs the held-out offsets of every fit that
+the corner's Liberty carries, and `.ci/run` runs it at every written corner; a miss fails
 CI. `wotau metastability --corner C --cells CELL --check` measures the cells again on the
 netlists as they stand, writes nothing, and exits 1 where a tau differs from the committed
 fit's by more than the two fits' 95% confidence intervals added (each Student's t times the
-slope's standard error), or where an edge no longer fits.
+slope's standard error), or where an edge no longer fits. `wotau latch --corner C --cells
+CELL --check` measures tau_latch again and exits 1 where it moved by more than the cell's
+committed fit's two intervals, or where a fitted tau of the cell lies outside 1/1.5 to 1.5
+times it (a factor of 2, log10 for ln, ns for ps); an edge with no fit passes that check
+only where `signoff/pending` lists it. `.ci/run` runs it on `dfxtp_1` at `tt_025C_1v80`.
 
-When the bound became 3% of tau, `wotau metastability --corner C --refit`, run on the code
-that was then committed as daaba65 (the files it wrote name 3916220, the commit beneath), fitted the points of ed0d89c again at the three corners then written, with the same
-outcome: the two `ss_125C_1v62` fits held (RMS 1.71 and 1.54 ps against 3.69 and 3.53 ps),
-and the four typical fits missed (3.70, 2.52, 5.28 and 2.60 ps against 2.12, 1.86, 1.44
-and 1.23 ps). `wotau metastability --corner C --cells dfxtp_1 --jobs 2` at commit a9af46a
-then measured the four written corners with the pilot (`reports/metastability/summary.md`):
+### The fits of record
 
-| corner | D rising | D falling |
-|---|---|---|
-| `tt_025C_1v80` | left out: RMS 3.70 ps over 18 points, above 2.12 ps (tau 70.68 ps) | left out: RMS 2.52 ps over 14 points, above 1.86 ps (tau 61.85 ps) |
-| `ss_125C_1v62` | tau 122.95 ps, T0 26.73 ps, 13 points, RMS 1.71 ps | tau 117.68 ps, T0 59.65 ps, 13 points, RMS 1.54 ps |
-| `tt_125C_1v80` | left out: RMS 5.28 ps over 15 points, above 1.44 ps (tau 47.84 ps) | left out: RMS 2.60 ps over 16 points, above 1.23 ps (tau 40.98 ps) |
-| `tt_n40C_1v80` | tau 127.49 ps, T0 6.52 ps, 15 points, RMS 3.57 ps | left out: RMS 7.74 ps over 13 points, above 3.47 ps (tau 115.72 ps) |
+`wotau metastability --corner C --keep-balance --jobs 3` for the four written corners,
+beside `wotau latch` (run as `saddle.measure(C, CELLS, jobs=2)`, as each `latch_tau.csv`
+says), measured every (cell, corner, edge) again on the code committed as 5d83ef0; the
+files name 8da8a2d, the commit beneath. Every edge started from its committed balance point,
+since the deck body, netlists and header were unchanged since those balances were made,
+and every first pass gave the committed points again. 24 of the 48 fits meet the
+rule and are written; each passed its held-out offsets. Tau of the fit and the sign-off
+tau_s, in ps:
 
-The pilot's shorter decision time moved no balance point and no figure at the three corners
-measured before: t_b and tau are the same to the last digit as at ed0d89c. Every held-out
-offset lay within 4.37 ps of its fit at `ss_125C_1v62` and within 3.52 ps at `tt_n40C_1v80`.
-Each edge took 81 transients (2 bracket ends, 37 halvings, 4 pilot runs, the nominal, 29
-steps and 8 on the other side) and the held-out offsets 6.
+| corner | cell | D rising: tau / tau_s (ps) | D falling: tau / tau_s (ps) | tau_latch (ps) |
+|---|---|---|---|---|
+| `tt_025C_1v80` | `dfxtp_1` | 69.45 / 72.22 | left out: 7 resolved steps | 72.22 |
+| `tt_025C_1v80` | `dfxtp_4` | 69.28 / 71.17 | left out: RMS | 71.17 |
+| `tt_025C_1v80` | `dfrtp_2` | left out: RMS | left out: 8 resolved steps | 79.23 |
+| `tt_025C_1v80` | `dfbbp_1` | 77.18 / 79.53 | 70.16 / 79.53 | 79.53 |
+| `tt_025C_1v80` | `sdfxtp_2` | 69.05 / 71.67 | left out: 7 resolved steps | 71.67 |
+| `tt_025C_1v80` | `edfxtp_1` | 60.64 / 63.33 | left out: 8 resolved steps | 63.33 |
+| `ss_125C_1v62` | `dfxtp_1` | 122.14 / 124.09 | left out: 8 resolved steps | 124.09 |
+| `ss_125C_1v62` | `dfxtp_4` | left out: 8 resolved steps | 118.53 / 124.07 | 124.07 |
+| `ss_125C_1v62` | `dfrtp_2` | 134.29 / 141.34 | 137.56 / 141.34 | 141.34 |
+| `ss_125C_1v62` | `dfbbp_1` | left out: 8 resolved steps | 137.38 / 157.28 | 157.28 |
+| `ss_125C_1v62` | `sdfxtp_2` | left out: 8 resolved steps | left out: 6 resolved steps | 124.17 |
+| `ss_125C_1v62` | `edfxtp_1` | left out: 8 resolved steps | 121.00 / 127.16 | 127.16 |
+| `tt_125C_1v80` | `dfxtp_1` | left out: RMS | left out: 8 resolved steps | 51.65 |
+| `tt_125C_1v80` | `dfxtp_4` | left out: RMS | left out: RMS | 51.18 |
+| `tt_125C_1v80` | `dfrtp_2` | 55.24 / 59.73 | 52.67 / 59.73 | 59.73 |
+| `tt_125C_1v80` | `dfbbp_1` | 58.48 / 61.31 | left out: 8 resolved steps | 61.31 |
+| `tt_125C_1v80` | `sdfxtp_2` | left out: RMS | 42.28 / 51.41 | 51.41 |
+| `tt_125C_1v80` | `edfxtp_1` | 43.72 / 46.28 | 40.82 / 46.28 | 46.28 |
+| `tt_n40C_1v80` | `dfxtp_1` | 127.00 / 128.04 | left out: 8 resolved steps | 128.04 |
+| `tt_n40C_1v80` | `dfxtp_4` | 125.15 / 125.28 | left out: 6 resolved steps | 125.28 |
+| `tt_n40C_1v80` | `dfrtp_2` | left out: 8 resolved steps | left out: 7 resolved steps | 136.58 |
+| `tt_n40C_1v80` | `dfbbp_1` | 127.84 / 131.18 | left out: 8 resolved steps | 131.18 |
+| `tt_n40C_1v80` | `sdfxtp_2` | 126.04 / 126.45 | left out: RMS | 126.45 |
+| `tt_n40C_1v80` | `edfxtp_1` | 107.17 / 108.76 | 104.39 / 108.76 | 108.76 |
 
-### All six cells
+Of the 24 misses, 17 have fewer than nine resolved steps, the floor lying at 1e-14 to
+3.2e-14 s, and 7 miss the RMS bound over their nine steps. `signoff/pending` lists
+each with its figures and tau_latch. Every fit lies below its cell's tau_latch, by 0.1 to
+17.8%, so every sign-off tau is tau_latch. tau_latch is the same for D low and D high
+within 0.005 ps, and the node stayed within 6 nV of the saddle before the kick.
+`reports/metastability/summary.md` (`python3 scripts/metastability_summary.py --jobs 6`)
+gives every figure, the window, the floor, tau_s and T0_s, the held-out errors, the worse
+edge at a 10 ns budget, and for `dfxtp_1` at each corner the local slope of each decade from
+1 ps down to the floor beside tau_latch.
 
-`wotau metastability --corner C --cells dfxtp_4 dfrtp_2 dfbbp_1 sdfxtp_2 edfxtp_1` at commit
-fc334ec measured the other five cells at the four written corners, each driven at the
-levels of its own `ff` group (RESET_B and SET_B high, SCE and SCD low, DE high; Q_N of
-`dfbbp_1` loaded by 2 fF like Q), with the same limits as `dfxtp_1`. With `dfxtp_1`, 21 of
-the 48 (cell, corner, edge) fits meet the rule: 5 at `tt_025C_1v80`, 10 at `ss_125C_1v62`,
-1 at `tt_125C_1v80` and 5 at `tt_n40C_1v80`. Every one of the 21 passed its held-out offsets,
-and the other 27 are left out of the Liberty and listed in `signoff/pending` with their
-figures. All 27 miss on the RMS bound; in 24 of them the slope of CK-to-Q against -ln d
-grows by more than 4% from the first decade below 1 ps to the second, against 0.6 to 5.9%
-at the 21 fits. Both edges fit, so that the worse edge is decided and `wotau mtbf` can sign
-a crossing off, for six (cell, corner) pairs: `dfxtp_1`, `dfxtp_4`, `dfbbp_1` and `sdfxtp_2`
-at `ss_125C_1v62`, and `dfbbp_1` at `tt_025C_1v80` and at `tt_n40C_1v80`; at a 10 ns budget D
-rising is the worse edge of all six. The largest held-out error of the 21 fits, run again
-by the summary at commit dba48c3, is 8.84 ps (1.2% of the excess delay), within its 5%
-bound. `reports/metastability/summary.md` (made by `python3 scripts/metastability_summary.py
---jobs 6`, which runs the held-out offsets again) gives every figure, the held-out errors
-and the worse edge at a 10 ns budget. Fitted tau in ps at `ss_125C_1v62`, D rising and D
-falling:
-
-| cell | D rising | D falling |
-|---|---|---|
-| `dfxtp_1` | 122.95 | 117.68 |
-| `dfxtp_4` | 121.35 | 118.55 |
-| `dfrtp_2` | left out (136.73, RMS 4.69 ps) | 138.24 |
-| `dfbbp_1` | 151.51 | 138.65 |
-| `sdfxtp_2` | 123.08 | 118.42 |
-| `edfxtp_1` | left out (126.54, RMS 4.08 ps) | 119.93 |
-
-`dfxtp_4` and `sdfxtp_2` resolve like `dfxtp_1`, within 1.3%: the larger output stage and
-the scan multiplexer lie outside the master latch. Where they fit at `ss_125C_1v62`, `dfrtp_2` and
-`dfbbp_1` are 17.5 to 23% slower. Their latches' feedback gates take RESET_B (and SET_B) as a
-second input, with its devices on the latch nodes, which is the likely cause; no run
-isolated it. At `tt_n40C_1v80` `dfbbp_1` (126.77 and 123.02 ps) lies 0.6% and 3.5% below
-`dfxtp_1`'s only fit there (D rising, 127.49 ps), so the difference does not hold at every
-corner. `edfxtp_1`'s T0 is the
-largest, 318 ps on D falling at `ss_125C_1v62` against 60 ps for `dfxtp_1`, with a tau within
-2%; why its DE multiplexer moves the intercept so far was not studied.
+The first rule of this command (the fit from 1 ps down to the first step whose rise left a
+quarter of the median) met 21 of the 48 fits, at commits a9af46a and fc334ec; the sweep
+report `reports/metastability/sweep.md` still uses that rule.
 
 The master latch of each cell is found from its extracted netlist, not named by hand
 (`wotau/latch.py`): of the loops of a static gate whose output comes back to its input
@@ -326,31 +355,50 @@ simulator's floor there. The time constant of the separation, read between 10 uV
 at 1e-15 s, is 82 to 105 ps against tau of 60 to 77 ps; why the two readings differ was not
 studied.
 
-Each (cell, corner, edge) took 81 transients in two processes and 6 held-out runs in a
-third, 87 in all: the 83 that the method allowed before the pilot and the pilot's 4 runs.
-Those runs did not record CPU time, so their cost is given as the time from each
-edge's first deck to its last output in the run folders (the files' modification times),
-each edge running alone on a core: 5.1 to 6.7 minutes an edge for `dfxtp_4`, `dfrtp_2`, `sdfxtp_2` and
-`edfxtp_1` at the typical corners, 8.7 to 10.0 for `dfbbp_1`, and 6.2 to 12.1 at
-`ss_125C_1v62`; 81.8 minutes for the ten edges at `ss_125C_1v62` (3 workers), 70.0 at
-`tt_025C_1v80` and 66.8 at `tt_125C_1v80` (2 workers each). The run at `tt_n40C_1v80` had 5
-workers on 7 cores shared with the end of the typical runs, so its times are not given.
-The command now prints each edge's CPU time, the held-out runs not counted.
-`wotau metastability --corner tt_025C_1v80 --jobs 5` at commit 1ac17a3 measured all six
-cells there again in 24 minutes on five cores, and wrote every figure of
-`results/tt_025C_1v80/` exactly as before, so those files and the corner's Liberty now
-name that run in their first line. CPU time of the balance and steps, in CPU-minutes:
+### Cost of the runs
 
-| cell | D rising | D falling |
-|---|---|---|
-| `dfxtp_1` | 4.5 | 4.8 |
-| `dfxtp_4` | 5.8 | 6.2 |
-| `dfrtp_2` | 6.9 | 6.8 |
-| `dfbbp_1` | 10.2 | 11.0 |
-| `sdfxtp_2` | 7.2 | 8.0 |
-| `edfxtp_1` | 8.1 | 7.8 |
+Each edge's steps took 63 transients in one process (the nominal, 29 steps, 8 on the other
+side and 25 in the second pass), since the balance was kept; the held-out offsets took 6
+more in a process of their own and are not counted below. CPU time is ngspice's own, as
+each run printed it; the four corners ran two or three at a time on an 8-core machine, three
+workers each.
 
-87.3 CPU-minutes for the twelve edges, 81 transients each.
+| corner | cell | D rising: transients, CPU-min | D falling: transients, CPU-min |
+|---|---|---|---|
+| `tt_025C_1v80` | `dfxtp_1` | 63, 2.6 | 63, 2.8 |
+| `tt_025C_1v80` | `dfxtp_4` | 63, 3.4 | 63, 3.7 |
+| `tt_025C_1v80` | `dfrtp_2` | 63, 4.0 | 63, 3.8 |
+| `tt_025C_1v80` | `dfbbp_1` | 63, 6.0 | 63, 6.3 |
+| `tt_025C_1v80` | `sdfxtp_2` | 63, 4.2 | 63, 4.5 |
+| `tt_025C_1v80` | `edfxtp_1` | 63, 4.7 | 63, 4.5 |
+| `tt_025C_1v80` | all twelve edges | 756 transients | 50.4 CPU-min |
+| `ss_125C_1v62` | `dfxtp_1` | 63, 3.2 | 63, 3.2 |
+| `ss_125C_1v62` | `dfxtp_4` | 63, 4.1 | 63, 4.1 |
+| `ss_125C_1v62` | `dfrtp_2` | 63, 4.9 | 63, 4.8 |
+| `ss_125C_1v62` | `dfbbp_1` | 63, 8.0 | 63, 7.6 |
+| `ss_125C_1v62` | `sdfxtp_2` | 63, 5.1 | 63, 5.2 |
+| `ss_125C_1v62` | `edfxtp_1` | 63, 5.8 | 63, 5.8 |
+| `ss_125C_1v62` | all twelve edges | 756 transients | 61.8 CPU-min |
+| `tt_125C_1v80` | `dfxtp_1` | 63, 2.6 | 63, 3.0 |
+| `tt_125C_1v80` | `dfxtp_4` | 63, 3.4 | 63, 3.7 |
+| `tt_125C_1v80` | `dfrtp_2` | 63, 4.1 | 63, 4.2 |
+| `tt_125C_1v80` | `dfbbp_1` | 63, 6.8 | 63, 6.0 |
+| `tt_125C_1v80` | `sdfxtp_2` | 63, 4.5 | 63, 4.4 |
+| `tt_125C_1v80` | `edfxtp_1` | 63, 4.3 | 63, 4.2 |
+| `tt_125C_1v80` | all twelve edges | 756 transients | 51.2 CPU-min |
+| `tt_n40C_1v80` | `dfxtp_1` | 63, 3.5 | 63, 3.4 |
+| `tt_n40C_1v80` | `dfxtp_4` | 63, 4.6 | 63, 4.4 |
+| `tt_n40C_1v80` | `dfrtp_2` | 63, 5.3 | 63, 5.3 |
+| `tt_n40C_1v80` | `dfbbp_1` | 63, 7.2 | 63, 6.8 |
+| `tt_n40C_1v80` | `sdfxtp_2` | 63, 5.3 | 63, 4.7 |
+| `tt_n40C_1v80` | `edfxtp_1` | 63, 5.0 | 63, 5.2 |
+| `tt_n40C_1v80` | all twelve edges | 756 transients | 60.6 CPU-min |
+
+`wotau latch` took 2 transients a cell and level (3 for `dfrtp_2` and `dfbbp_1` at
+`ss_125C_1v62`, whose first 1.2 ns run did not reach 1 mV from the saddle), 3.7 to 10.0
+CPU-seconds a cell for both levels, and 17 to 20 s of wall time a corner on two workers.
+
+All four corners took 224.0 CPU-minutes for the 48 edges, 3024 transients.
 
 ### Tau over temperature
 
@@ -359,15 +407,18 @@ ss_025C_1v62 ss_075C_1v62 tt_000C_1v80 tt_075C_1v80` at commit 8d41a33 measured 
 the same method at the seven sweep points that have no Liberty, on 5 cores of an 8-core
 machine in 32 minutes of wall time; `python3 scripts/tau_sweep.py report` sets them beside
 the four written corners in `reports/metastability/sweep.md` and `tau_over_temperature.png`.
-Pilot tau of D rising, and the fitted tau where the fit meets the rule (in ps):
+The sweep's own points were fitted by the first rule, and the written corners' rows are
+those of the window of nine resolved steps (section The fits of record), as the report
+says. Pilot tau of D rising, and the fitted tau where the fit meets its rule (in ps):
 
 | VDD, process | -40 C | 0 C | 25 C | 75 C | 125 C |
 |---|---|---|---|---|---|
-| 1.80 V, tt | 124 (fit 127.5) | 82 (fit 83.5) | 67 | 48 | 41 |
-| 1.62 V, ss | 1706 | 609 | 372 | 189 (fit 193.8) | 120 (fit 122.9) |
+| 1.80 V, tt | 124 (fit 127.0) | 82 (fit 83.5) | 67 (fit 69.4) | 48 | 41 |
+| 1.62 V, ss | 1706 | 609 | 372 | 189 (fit 193.8) | 120 (fit 122.1) |
 | 1.80 V, ss | 293 | | | | |
 
-Six of the 22 fits meet the rule. Tau is worst cold: at 1.80 V on typical devices the pilot
+Six of the 22 fits meet their rule (three of the 14 of the sweep's own points, three of
+the 8 at the written corners). Tau is worst cold: at 1.80 V on typical devices the pilot
 tau is three times larger at -40 C than at 125 C, and on slow devices at 1.62 V 14 times. At
 slow 1.62 V and -40 C the slope of CK-to-Q against -ln d grows from 1.7 ns to 2.7 ns an
 e-fold over the first three decades below 1 ps, and CK-to-Q of D rising reaches about 19 ns
@@ -411,13 +462,15 @@ page loaded): 0.267 s for one flip-flop, 1.63 hours for two, 4.11 years for thre
 9.05e4 years for four, and 130 s (2.16 minutes) for a million devices of three. The page
 states tau, T0 and the 500 MHz clock; its 1 MHz data rate and the 100 ps that the first
 flip-flop loses of its period are inferred, since its claims fix only their sum in the
-exponent. On the written constants, `python3 -m wotau mtbf --corner ss_125C_1v62 --clock-hz
-1e9 --data-hz 1e8 --first-budget-ps 500 --stages 3 --devices 1 1e6` at the same commit gives
-0.0575 s for two flip-flops of `dfxtp_1` (D falling is the worse edge there) and 254 s for
-three (D rising is worse once the budget is longer), and 5924 ps of settling for ten years
-over a million devices. Only the constants that a Liberty carries can be used this way:
-`dfxtp_1` at `ss_125C_1v62` has both edges, and at `tt_n40C_1v80` only D rising, which the
-command refuses.
+exponent. On the written sign-off constants, `python3 -m wotau mtbf --corner ss_125C_1v62 --cell
+dfrtp_2 --clock-hz 1e9 --data-hz 1e8 --first-budget-ps 500 --stages 3 --devices 1 1e6` on
+the code of 5d83ef0 gives 0.00673 s for two flip-flops of `dfrtp_2` and 7.96 s for three (D
+falling is the worse edge, both edges signing off at tau_latch 141.3 ps), and 6925 ps of
+settling for ten years over a million devices; it prints the fit's tau and T0 beside the
+sign-off ones. Only the constants that a Liberty carries can be used this way: both edges
+are written for `dfbbp_1` at `tt_025C_1v80`, `dfrtp_2` at `ss_125C_1v62`, `dfrtp_2` and
+`edfxtp_1` at `tt_125C_1v80`, and `edfxtp_1` at `tt_n40C_1v80`; `dfxtp_1` carries D rising
+alone at three corners, which the command refuses.
 
 ## Extraction
 
@@ -813,23 +866,27 @@ of its last bracket moves each value by at most 0.1 ps, under any check of the w
 tables, so `tests/test_constraint.py` must catch it. A data ramp that starts at the data
 time instead of crossing 50% there moves every setup and hold by half a ramp while the
 cell still works, and the product's own check runs the same deck, so
-`tests/test_scd_setup.py` must catch it against its second simulation. Three more are in
-the metastability constants and must make an own test fail: the tau fit taking log10 of the
-offset in place of its natural logarithm (`tests/test_metastability.py`, the fitted tau of a
-known curve), T0 without its factor 2 (the same file, T0 against a hand calculation), and
-the writer putting T0 in ns where the condition says ps (`tests/test_results.py`, T0 read back
-from the Liberty against the results file). The tenth is in
+`tests/test_scd_setup.py` must catch it against its second simulation. Five more are in
+the metastability constants and are built by `wotau metastability --corner tt_025C_1v80
+--refit --check`, which fits the committed points again, writes the Liberty into a scratch
+folder and must fail on a figure: the tau fit taking log10 of the offset in place of its
+natural logarithm (the refit's tau), T0 without its factor 2 (the refit's T0), the writer
+putting T0 in ns where the condition says ps (the T0 that the Liberty reads back), the floor
+read from the first pass alone (the floor's k), and the sign-off constants taken from the
+fit alone, tau_latch ignored (the sign-off tau). The tenth is in
 the header of a new corner: it keeps the temperature of the shipped corner that the
 header is read from (100 C for `tt_125C_1v80`), is built by `wotau liberty --corner
 tt_125C_1v80` with no ngspice, and must make signoff's `liberty` item
-`tt_125C_1v80/conditions` fail. The eleventh is in the netlist: the pfet of the master
-latch's feedback inverter of `dfxtp_1` (X9) at twice its drawn length. Its command, `wotau
-metastability --corner ss_125C_1v62 --cells sky130_fd_sc_hd__dfxtp_1 --check --jobs 2`,
-balances and steps the patched cell again (about 5.5 minutes on two cores) and must fail
-on the tau of D falling. The specification asked for the slave latch's feedback inverter
-instead; measured first, that change moved tau by at most 2.0%, inside the two fits' 95%
-intervals, so it could not fail on tau and is not planted (`signoff/pending`,
-`fault:slave-latch-feedback`; `reports/metastability/latch-feedback-tt_025C_1v80.md`). Four
+`tt_125C_1v80/conditions` fail. The master latch fault is in
+the netlist: the pfet of the master latch's feedback inverter of `dfxtp_1` (X9) at twice its
+drawn length. Its command, `wotau latch --corner tt_025C_1v80 --cells
+sky130_fd_sc_hd__dfxtp_1 --check --jobs 2`, measures tau_latch of the patched cell again in
+seconds and must fail on it: 108.08 ps against the committed 72.22 ps. It used to balance
+and step the cell again at `ss_125C_1v62`, about 5.5 minutes on two cores. The
+specification asked for the slave latch's feedback inverter instead; measured first, that
+change moved tau by at most 2.0%, inside the two fits' 95% intervals, so it could not fail
+on tau and is not planted (`signoff/pending`, `fault:slave-latch-feedback`;
+`reports/metastability/latch-feedback-tt_025C_1v80.md`). Four
 more are in the MTBF arithmetic and must make `tests/test_mtbf.py` fail, each on a value:
 the exponential evaluated directly in a double (ln MTBF comes out infinite at tau 10 ps with
 an exponent of 990), the number of devices multiplying the MTBF instead of dividing it, the
