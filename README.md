@@ -296,7 +296,8 @@ only where `signoff/pending` lists it. `.ci/run` runs it on `dfxtp_1` at `tt_025
 `wotau metastability --corner C --keep-balance --jobs 3` for the four written corners,
 beside `wotau latch` (run as `saddle.measure(C, CELLS, jobs=2)`, as each `latch_tau.csv`
 says), measured every (cell, corner, edge) again on the code committed as 5d83ef0; the
-files name 8da8a2d, the commit beneath. Every edge started from its committed balance point,
+files of `tt_025C_1v80` and `ss_125C_1v62` name 8da8a2d, the commit beneath, and the other
+two 5d83ef0. Every edge started from its committed balance point,
 since the deck body, netlists and header were unchanged since those balances were made,
 and every first pass gave the committed points again. 24 of the 48 fits meet the
 rule and are written; each passed its held-out offsets. Tau of the fit and the sign-off
@@ -395,8 +396,17 @@ workers each.
 | `tt_n40C_1v80` | all twelve edges | 756 transients | 60.6 CPU-min |
 
 `wotau latch` took 2 transients a cell and level (3 for `dfrtp_2` and `dfbbp_1` at
-`ss_125C_1v62`, whose first 1.2 ns run did not reach 1 mV from the saddle), 3.7 to 10.0
-CPU-seconds a cell for both levels, and 17 to 20 s of wall time a corner on two workers.
+`ss_125C_1v62`, whose first 1.2 ns run did not reach 1 mV from the saddle), and 17 to 20 s
+of wall time a corner on two workers. Transients and CPU-seconds a cell, both levels:
+
+| cell | `tt_025C_1v80` | `ss_125C_1v62` | `tt_125C_1v80` | `tt_n40C_1v80` |
+|---|---|---|---|---|
+| `dfxtp_1` | 4, 3.9 | 4, 3.7 | 4, 4.0 | 4, 3.7 |
+| `dfxtp_4` | 4, 5.2 | 4, 4.7 | 4, 5.0 | 4, 4.9 |
+| `dfrtp_2` | 4, 5.5 | 6, 7.3 | 4, 5.4 | 4, 5.2 |
+| `dfbbp_1` | 4, 7.3 | 6, 10.0 | 4, 7.6 | 4, 6.8 |
+| `sdfxtp_2` | 4, 5.8 | 4, 5.7 | 4, 5.9 | 4, 5.6 |
+| `edfxtp_1` | 4, 6.0 | 4, 5.7 | 4, 6.2 | 4, 5.6 |
 
 All four corners took 224.0 CPU-minutes for the 48 edges, 3024 transients.
 
@@ -818,9 +828,10 @@ its source. `.ci/run` installs `git` and `patch` with apt-get where they are mis
 the tools and prints the versions of ngspice, Magic, OpenSTA and Yosys, installs the Python
 packages, runs the README's main job (which rebuilds the `dfxtp_1` sample into
 `build/rebuilt/`) and then its test command, runs the held-out gate at every written corner,
-runs signoff, and prints `signoff/pending` and signoff's verdict whatever signoff ended with.
+measures tau_latch of `dfxtp_1` at `tt_025C_1v80` again and holds each of its fitted taus to
+within 1/1.5 to 1.5 times it (`wotau latch --check`), runs signoff, and prints `signoff/pending` and signoff's verdict whatever signoff ended with.
 It fails if the verdict is not `SIGNOFF PASS` or `SIGNOFF OPEN`, if a fit misses the held-out
-gate, or if `python3 -m wotau.pending` finds a pending row that names an accuracy gate (the kit
+gate, if tau_latch moved or a fitted tau of `dfxtp_1` is grossly unlike it, or if `python3 -m wotau.pending` finds a pending row that names an accuracy gate (the kit
 median, the held-out offsets, or the replay's comparison with STA). `build/rebuilt/` is what
 CI rebuilds from ngspice, and `lib/rebuilt/` is the committed sample that signoff's `rebuilt`
 check compares it with.
@@ -853,6 +864,17 @@ check runs its fixed sample, every table of `dfxtp_1` and the first table of eac
 cell, 9 of 36 tables a corner, which took 100 s for the three corners on two cores against
 most of the tests' time before. `signoff/pending` carries the rest as
 `ci:own-check-sample`.
+
+On a clean clone of commit c0d3092 (the metastability window, tau_latch and the sign-off
+constants), with a copy of the shared folder beside it, an empty `HOME`, `taskset -c 0,1`
+and nothing else running, `.ci/run` passed in 2151 s (35.9 minutes). The main job took
+396.5 CPU-s, the tests 531 s (1043 passed), the held-out gate ran the 24 fits at the four
+corners and every offset passed, `wotau latch --check` passed tau_latch of `dfxtp_1` at
+both levels and its D rising fit (0.962 of tau_latch) and listed D falling, which has no
+fit, by its pending row, and signoff's `logic` took 106 s, `arcs` 162 s and the faults 798 s
+(17 of 17). signoff ended `SIGNOFF PASS wotau: 7 passed; not applicable: spec, goals`. The
+master latch fault now measures tau_latch in seconds where it balanced and stepped the cell
+at `ss_125C_1v62`, and the faults took 445 s less than the 1243 s of f4efb6f.
 
 The faults under `tests/faults/` are deliberate test bugs, each planted by signoff in a
 copy of the project, whose build remakes only what the patch touches. Four must make
@@ -893,9 +915,11 @@ an exponent of 990), the number of devices multiplying the MTBF instead of divid
 better data edge signed off instead of the worse, and one tau for every stage of a mixed
 chain.
 
-In the CI run above, signoff's lock, rebuilt, liberty (88 items, 22 a corner), reference
+In the CI run of c0d3092, signoff's lock, rebuilt, liberty (88 items, 22 a corner), reference
 (the three new corners noted as not compared, since the kit ships no cell there), logic (28),
-arcs (440) and faults (15 of 15) passed. Each fault was caught on a value:
+arcs (440) and faults (17 of 17) passed. Each fault was caught on a value; signoff quotes
+the printed text, and the figures in parentheses of the metastability rows come from the
+same commands on a patched copy of the same tree:
 
 | fault | build | caught by |
 |---|---|---|
@@ -906,10 +930,12 @@ arcs (440) and faults (15 of 15) passed. Each fault was caught on a value:
 | `constraint_unsafe_end` | none | `tests/test_constraint.py`: the written value misses the push-out |
 | `data_ramp_from_data_time` | none | `tests/test_scd_setup.py`: SCD setup disagrees with the second simulation |
 | `new_corner_header_temperature` | `wotau liberty --corner tt_125C_1v80` | `liberty`: `tt_125C_1v80/conditions`, the file states temperature 100 and the corner has 125 |
-| `tau_log10` | none | `tests/test_metastability.py` printed "on a curve of 66 ps" (the fitted tau against the curve's) |
-| `t0_factor_2` | none | `tests/test_metastability.py` printed "by hand 43.760 ps" (T0 against the hand calculation) |
-| `t0_unit` | none | `tests/test_results.py` printed "in the results file" (T0 in the Liberty against the results file) |
-| `master_latch_feedback` | none (the check simulates) | `wotau metastability --check` printed "FAIL  sky130_fd_sc_hd__dfxtp_1 D fall: tau"; on a patched copy at commit fc334ec the line read "tau 161.433 ps against the committed 117.685 ps, +43.748 ps" (allowed 1.928 ps), and D rising failed too, its fit missing the RMS bound (5.24 ps against 5.23 ps) |
+| `tau_log10` | none | `wotau metastability --refit --check` printed "tau_ps None, committed 69.447": with a tau ln 10 times too large the refit's decision time falls short, so every fitted edge comes back missed |
+| `t0_factor_2` | none | `wotau metastability --refit --check` printed "t0_ps 6.0593" (`dfxtp_1` D rising, committed 12.1187 ps) |
+| `t0_unit` | none | `wotau metastability --refit --check` printed "the Liberty's t0_s_ps" (0.009389 ps read back from the Liberty against 9.389 ps in the results file) |
+| `floor_first_pass` | none | `wotau metastability --refit --check` printed "floor_k 24, committed 14" (`dfxtp_1` D rising, its floor moved into the noisy steps and its fit lost) |
+| `signoff_fit_alone` | none | `wotau metastability --refit --check` printed "tau_s_ps 69.447" (`dfxtp_1` D rising, committed 72.220 ps, the cell's tau_latch) |
+| `master_latch_feedback` | none (the check simulates) | `wotau latch --check` printed "FAIL  sky130_fd_sc_hd__dfxtp_1 D low: tau_latch 108" (108.081 ps against the committed 72.219 ps, 0.605 ps allowed) |
 | `mtbf_direct_exponential` | none | `tests/test_mtbf.py` printed "not a finite logarithm" (ln MTBF inf at tau 10 ps) |
 | `mtbf_fleet_multiplied` | none | `tests/test_mtbf.py` printed "a fleet of 10 gave" (ln MTBF 10.98 against 8.68 for one device) |
 | `mtbf_better_edge` | none | `tests/test_mtbf.py` printed "worse edge rise of" (rise at ln MTBF 30.5 against fall at 29.5) |
