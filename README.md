@@ -56,7 +56,8 @@ characterise all six cells. With `--jobs 6` on an 8-core machine the whole of
 | `wotau liberty --corner C [--lib FILE] [--out DIR]` | writes the corner's Liberty again from the figures of a written one, with no ngspice |
 | `wotau check-constraints --corner C [--lib FILE] [--jobs N] [--sample]` | runs each written setup and hold table again in ngspice at one grid point, or with `--sample` every table of `dfxtp_1` and the first of each other cell |
 | `wotau compare --corner C [--reference CSV] [--signoff-report JSON] [--out DIR]` | writes the flow-check report (`reports/flow-check/`) from the kit comparison of the last `signoff run` |
-| `wotau metastability --corner C [--cells NAME ...] [--jobs N] [--refit]` | measures tau and T0 of each cell and data edge into `results/C/` and writes them into the corner's Liberty; `--refit` fits the committed points again with no ngspice |
+| `wotau metastability --corner C [--cells NAME ...] [--jobs N] [--refit] [--check] [--keep-balance]` | measures tau and T0 of each cell and data edge into `results/C/` and writes them and the sign-off constants into the corner's Liberty; `--refit` fits the committed points again with no ngspice, `--refit --check` does so writing nothing and fails on a figure that differs, `--keep-balance` starts the steps from the committed balance points |
+| `wotau latch --corner C [--cells NAME ...] [--jobs N] [--check]` | measures tau_latch of each cell's master latch at its saddle into `results/C/latch_tau.csv` and fits the corner again with it; `--check` measures it again, writing nothing, and holds each fitted tau to within 1/1.5 to 1.5 of it |
 | `wotau heldout --corner C [--jobs N]` | runs the held-out offsets of every fit that the corner's Liberty carries |
 | `signoff run signoff/wotau.toml` | signs off the written Liberty (`liberty`, `logic`, `arcs`, `reference`, `rebuilt`) |
 
