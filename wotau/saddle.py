@@ -226,8 +226,8 @@ class LatchJob:
     loop: Loop | None = None
 
     def planned(self) -> int:
-        """The estimate and the measured transient."""
-        return 2
+        """The most transients a run can take: the estimates and the measured one."""
+        return MAX_TRANSIENTS
 
     def run(self, folder: Path) -> LatchRow:
         from .results import LatchRow
