@@ -1,4 +1,4 @@
-* Master latch of ${cell} held at its saddle with CLK high and D ${level}, at ${corner}
+* ${latch} latch of ${cell} held at its saddle with ${cpin} ${clock} and D ${level}, at ${corner}
 ${header}
 .include "${netlist}"
 .option method=gear reltol=1e-6 abstol=1e-15 vntol=1e-9 chgtol=1e-18 seed=1
@@ -9,7 +9,7 @@ VPB VPB 0 ${vdd}
 VGND VGND 0 0
 VNB VNB 0 0
 ${fixed_sources}
-V${cpin} ${cpin} 0 ${vdd}
+V${cpin} ${cpin} 0 ${clevel}
 V${dpin} ${dpin} 0 ${dlevel}
 
 * cell with its probe subnode brought out

@@ -74,3 +74,34 @@ def test_no_loop_or_no_subcircuit_fails(tmp_path):
         latch.master(path, "toy")
     with pytest.raises(latch.LatchError, match="no .subckt other"):
         latch.master(path, "other")
+
+
+@pytest.mark.parametrize("body", [MASTER + SLAVE, SLAVE + MASTER])
+def test_slave_is_the_loop_farthest_from_d_in_either_order(tmp_path, body):
+    # Both nodes of the toy's slave are storage nodes of a loop; sb lies a hop farther
+    found = latch.slave(_netlist(tmp_path, body), "toy")
+    print(f"  slave {found}")
+    assert (found.storage, found.output) == ("sb", "s")
+    assert found.probe == "sb.t1"
+
+
+@pytest.mark.parametrize("cell", CELLS)
+def test_each_cell_has_one_slave_behind_its_master(cell):
+    path = ROOT / "netlists" / f"{cell}.spice"
+    master, slave = latch.master(path, cell), latch.slave(path, cell)
+    print(f"  {cell}: slave {slave.storage} probed at {slave.probe}, {slave.distance} hops "
+          f"from D, master {master.distance}")
+    assert latch.net(slave.probe) == slave.storage
+    assert slave.distance > master.distance
+
+
+def test_no_loop_has_no_slave(tmp_path):
+    path = _netlist(tmp_path, MASTER.splitlines(keepends=True)[0])
+    with pytest.raises(latch.LatchError, match="0 storage loop.s. reached from D, so no slave"):
+        latch.slave(path, "toy")
+
+
+def test_two_loops_equally_far_from_d_fail(tmp_path):
+    twin = SLAVE.replace("s", "t").replace("X", "X9")
+    with pytest.raises(latch.LatchError, match="equally far from D"):
+        latch.slave(_netlist(tmp_path, MASTER + SLAVE + twin), "toy")

@@ -150,15 +150,21 @@ def _compare(args) -> int:
 def _metastability(args) -> int:
     from . import metastability
     command = "wotau " + " ".join(shlex.quote(a) for a in args.words)
-    if args.refit and args.check:
+    if args.low_phase:
+        if args.refit or args.check or args.keep_balance:
+            raise CellNameError("--low-phase runs its own balance and steps and fits the "
+                                "corner again, so it takes no --refit, --check or "
+                                "--keep-balance")
+        run = metastability.low_phase(args.corner, cells(args.cells), args.jobs, command)
+    elif args.refit and args.check:
         if args.cells is not None or args.jobs is not None or args.keep_balance:
             raise CellNameError("--refit --check fits the committed points of every edge "
                                 "again, with no ngspice, so it takes no --cells, --jobs or "
                                 "--keep-balance")
         return _refit_check(metastability.refit_check(args.corner))
-    if args.check:
+    elif args.check:
         return _recheck(metastability.recheck(args.corner, cells(args.cells), args.jobs))
-    if args.refit:
+    elif args.refit:
         if args.cells is not None or args.jobs is not None:
             raise CellNameError("--refit fits the committed points of every edge again, with "
                                 "no ngspice, so it takes neither --cells nor --jobs")
@@ -280,18 +286,19 @@ def _latch(args) -> int:
             if c.tau_ps is None or c.committed_ps is None or c.tolerance_ps is None:
                 text = f"undecided: {c.reason}"
             else:
-                text = (f"tau_latch {c.tau_ps:.3f} ps against the committed {c.committed_ps:.3f} "
-                        f"ps, {c.tau_ps - c.committed_ps:+.3f} ps (the fits' tolerance "
-                        f"{c.tolerance_ps:.3f} ps)")
-            print(f"{'pass' if c.passed else 'FAIL'}  {c.cell} D {c.level}: {text}")
+                text = (f"{c.latch} tau {c.tau_ps:.3f} ps against the committed "
+                        f"{c.committed_ps:.3f} ps, {c.tau_ps - c.committed_ps:+.3f} ps (the "
+                        f"fits' tolerance {c.tolerance_ps:.3f} ps)")
+            print(f"{'pass' if c.passed else 'FAIL'}  {c.cell} {c.latch} D {c.level}: {text}")
             failed += not c.passed
-        print(f"{failed} tau_latch figure(s) measured again outside the fits' tolerance"
-              if failed else "every tau_latch measured again within the fits' tolerance")
+        print(f"{failed} latch tau(s) measured again outside the fits' tolerance"
+              if failed else "every latch tau measured again within the fits' tolerance")
 
-        # Hold each committed fit to the tau_latch just measured
+        # Hold each committed fit to the master's tau just measured
         by_cell = {}
         for c in found:
-            by_cell.setdefault(c.cell, []).append(c.tau_ps)
+            if c.latch == "master":
+                by_cell.setdefault(c.cell, []).append(c.tau_ps)
         wrong = 0
         for cell, taus in by_cell.items():
             tau_latch = None if None in taus else max(taus)
@@ -319,12 +326,13 @@ def _latch(args) -> int:
     missed = 0
     for row in rows:
         if row.status == "measured":
-            print(f"  measured {row.cell} D {row.level}: saddle {row.saddle_v:.4f} V at "
-                  f"{row.probe}, tau_latch {row.tau_latch_ps:.3f} ps over {row.window_points} "
-                  f"points, {row.transients} transients, {row.cpu_s:.1f} CPU-s")
+            print(f"  measured {row.cell} {row.latch} D {row.level}: saddle "
+                  f"{row.saddle_v:.4f} V at {row.probe}, tau {row.tau_latch_ps:.3f} ps over "
+                  f"{row.window_points} points, {row.transients} transients, "
+                  f"{row.cpu_s:.1f} CPU-s")
         else:
             missed += 1
-            print(f"  missed   {row.cell} D {row.level}: {row.reason}")
+            print(f"  missed   {row.cell} {row.latch} D {row.level}: {row.reason}")
     if files.results_path(args.corner, characterise.RESULTS).exists():
         run = metastability.refit(args.corner, f"{command} (refit with the new tau_latch)")
         for row in run.rows:
@@ -556,6 +564,10 @@ def _parser() -> argparse.ArgumentParser:
                    help="start each edge's steps from its committed balance point and "
                         "decision time; the steps' first pass must give the committed points "
                         "again, or the edge fails")
+    p.add_argument("--low-phase", action="store_true",
+                   help="run each committed fit's balance and steps again with the clock "
+                        "falling (t_cq,nom + setup) / 2 after the measured edge, writing "
+                        "low_phase.csv and its points, then fit the corner again with them")
     p.set_defaults(run=_metastability)
 
     p = _subcommand(

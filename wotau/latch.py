@@ -162,3 +162,15 @@ def master(netlist: Path, cell: str, data: str = "D") -> Loop:
         raise LatchError(f"{cell}: loops at {found[0].storage} and {found[1].storage} lie "
                          f"equally near {data}, {found[0].distance} hops")
     return found[0]
+
+
+def slave(netlist: Path, cell: str, data: str = "D") -> Loop:
+    """The slave latch's loop: of two or more loops, the one farthest from the data pin."""
+    found = loops(devices(Path(netlist).read_text(), cell), data)
+    if len(found) < 2:
+        raise LatchError(f"{cell}: {len(found)} storage loop(s) reached from {data}, so no "
+                         "slave behind a master")
+    if found[-1].distance == found[-2].distance:
+        raise LatchError(f"{cell}: loops at {found[-2].storage} and {found[-1].storage} lie "
+                         f"equally far from {data}, {found[-1].distance} hops")
+    return found[-1]

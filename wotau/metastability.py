@@ -84,6 +84,10 @@ HELD_OUT_PS = 2.0
 
 SIDES = ("new", "old")
 
+#: Low phase: the measured edge's clock falls after half the shortest period whose stage
+#: has any settling time, (t_cq,nom + setup) / 2, and stays low
+LOW_PHASE_SHARE = 0.5
+
 
 class FitError(ValueError):
     """A fit that misses its rule; the edge is left out and listed. Carries the floor's k
@@ -295,6 +299,8 @@ class Stimulus:
     netlist: Path
     threshold: float
     full_ramp_s: float
+    #: The measured edge's high phase, 50% to 50% (s); None holds the clock high to the end
+    high_s: float | None = None
 
     @property
     def vdd(self) -> float:
@@ -306,7 +312,14 @@ class Stimulus:
         fixed = "\n".join(f"V{pin} {pin} 0 {vdd if level else 0:g}"
                           for pin, level in self.fixed.items())
         loads = "\n".join(f"CL_{o} {o} 0 {LOAD_FF * 1e-15:.6e}" for o in self.other_outputs)
+        if self.high_s is None:
+            note, low_param, fall = "and stays high to the end", "", ""
+        else:
+            note = f"and falls {self.high_s * 1e12:g} ps later, staying low to the end"
+            low_param = f" th={float(self.high_s)!r}"
+            fall = f" {{t1+th-tr/2}} {vdd:g} {{t1+th+tr/2}} 0"
         return render("metastability_body.sp", header=self.header, netlist=str(self.netlist),
+                      clock_note=note, low_param=low_param, clock_fall=fall,
                       cell=self.cell,
                       tb=repr(float(tb_s)), t1=repr(T1_S), tr=repr(self.full_ramp_s),
                       ts=repr(STORE_S), thigh=repr(STORE_HIGH_S), vdd=f"{vdd:g}",
@@ -588,6 +601,100 @@ def sweep(stimulus: Stimulus, tb_s: float, folder: Path, decision_s: float,
     return Sweep(nominal.last_ps, steps, latch.transients, cpu)
 
 
+# Low phase
+
+
+def low_steps(steps: list[Step], side: str, pilot_tau_ps: float,
+              high_s: float) -> tuple[list[Step], int | None]:
+    """The low-phase steps that the sign-off line must lie above, and the growing side's
+    floor: walking down from 1 ps on that side, every resolved step above the first that is
+    not resolved, and on the other side every step between 1 ps and that floor that ended
+    on its own side; of both, the ones whose last crossing comes after the falling edge."""
+    if not (math.isfinite(pilot_tau_ps) and pilot_tau_ps > 0):
+        raise FitError(f"the pilot tau {pilot_tau_ps!r} ps cannot judge the two passes")
+    by_k = {int(s.k): s for s in steps if s.side == side and s.k == int(s.k)}
+    above, floor = [], None
+    for k in range(FIRST_FIT_STEP, STEPS):
+        step = by_k.get(k)
+        if step is None or not resolved(step, side, pilot_tau_ps):
+            floor = k
+            break
+        above.append(step)
+    other = [s for s in steps if s.side != side and FIRST_FIT_STEP <= s.k
+             and (floor is None or s.k < floor) and s.valid(s.side)]
+    kept = [s for s in above + other if s.last_ps >= high_s * 1e12]
+    if not kept:
+        raise FitError(f"no resolved low-phase step at or below 1 ps ends after the clock "
+                       f"falls at {high_s * 1e12:.1f} ps (the {side}-value side's floor at "
+                       f"k {floor})", floor)
+    return kept, floor
+
+
+@dataclass
+class LowOutcome:
+    """What the low-phase run of one (cell, corner, edge) gave."""
+    cell: str
+    edge: str
+    high_s: float
+    decision_s: float
+    tb_s: float | None = None
+    nominal_ps: float | None = None
+    side: str | None = None
+    steps: list[Step] = field(default_factory=list)
+    reason: str = ""
+    transients: int = 0
+    processes: int = 0
+    cpu_s: float = 0.0
+
+
+@dataclass
+class LowPhaseJob:
+    """Balance and steps of one cell and data edge with the clock falling high_s after the
+    measured edge, at a given decision time, as a pool job."""
+    name: str
+    stimulus: Stimulus
+    decision_s: float
+
+    def planned(self) -> int:
+        """Both bracket ends and the halving limit, the steps of both sides with their
+        second pass and the nominal, and a second side's steps."""
+        repeats = STEPS - FIRST_FIT_STEP
+        return (2 + MAX_HALVINGS + STEPS + len(range(0, STEPS, OTHER_SIDE_EVERY)) + repeats
+                + 1 + STEPS + repeats)
+
+    def run(self, folder: Path) -> LowOutcome:
+        from .ngspice import advance
+        st = self.stimulus
+        outcome = LowOutcome(st.cell, st.edge, st.high_s, self.decision_s)
+        try:
+            found = balance(st, folder, outcome.decision_s)
+            outcome.tb_s = found.tb_s
+            outcome.transients += found.transients
+            outcome.cpu_s += found.cpu_s
+            outcome.processes += 1
+            first = sweep(st, found.tb_s, folder, outcome.decision_s)
+            outcome.transients += first.transients
+            outcome.cpu_s += first.cpu_s
+            outcome.processes += 1
+            outcome.nominal_ps = first.nominal_ps
+            steps = first.steps
+            side = growing_side(steps)
+            if side == "old":
+                second = sweep(st, found.tb_s, folder / "old", outcome.decision_s,
+                               side_all="old")
+                outcome.transients += second.transients
+                outcome.cpu_s += second.cpu_s
+                outcome.processes += 1
+                steps = [s for s in steps if s.side == "new"] + second.steps
+            outcome.side = side
+            outcome.steps = steps
+        except (SimulationError, FitError) as error:
+            outcome.reason = " ".join(str(error).split())
+            outcome.transients += getattr(error, "transients", 0)
+        advance(self.planned() - outcome.transients)
+        return outcome
+
+
 # One cell, corner and data edge
 
 
@@ -836,23 +943,41 @@ def stimulus_for(at, cell: str, edge: str, netlists: Path | None = None) -> Stim
                     th.delay, full)
 
 
-def window_ps(measured, edge: str, slew_ps: float = SLEW_PS) -> float:
-    """T_w: the setup plus the hold of D for this data edge at the fit's transitions,
-    interpolated in the written Liberty's tables of one cell."""
+def _constraints_ps(measured, edge: str, kinds: tuple[str, ...], slew_ps: float,
+                    what: str) -> dict[str, float]:
+    """D's constraints of one data edge at the fit's transitions (ps), interpolated in the
+    written Liberty's tables of one cell."""
     from .table import Table
 
     found = {}
     for arc in measured.arcs:
-        if arc.pin == "D" and arc.timing_type in ("setup_rising", "hold_rising"):
+        if arc.pin == "D" and arc.timing_type in kinds:
             for table in arc.tables:
                 if table.name == f"{edge}_constraint":
                     found[arc.timing_type] = Table(table.index_1, table.values, table.index_2)
-    missing = [kind for kind in ("setup_rising", "hold_rising") if kind not in found]
+    missing = [kind for kind in kinds if kind not in found]
     if missing:
         raise SimulationError(f"{measured.name} has no D {' or '.join(missing)} "
-                              f"{edge}_constraint table to give T_w")
+                              f"{edge}_constraint table to give {what}")
     x = slew_ps / 1000
-    return 1000 * (found["setup_rising"].at(x, x) + found["hold_rising"].at(x, x))
+    return {kind: 1000 * found[kind].at(x, x) for kind in kinds}
+
+
+def window_ps(measured, edge: str, slew_ps: float = SLEW_PS) -> float:
+    """T_w: the setup plus the hold of D for this data edge at the fit's transitions."""
+    found = _constraints_ps(measured, edge, ("setup_rising", "hold_rising"), slew_ps, "T_w")
+    return found["setup_rising"] + found["hold_rising"]
+
+
+def high_phase_s(measured, edge: str, tcq_nom_ps: float, slew_ps: float = SLEW_PS) -> float:
+    """The low-phase run's high phase: half of t_cq,nom plus D's setup for this edge."""
+    setup = _constraints_ps(measured, edge, ("setup_rising",), slew_ps,
+                            "the low phase's clock")["setup_rising"]
+    high = LOW_PHASE_SHARE * (tcq_nom_ps + setup) * 1e-12
+    if not (math.isfinite(high) and high > 0):
+        raise SimulationError(f"t_cq,nom {tcq_nom_ps!r} ps and setup {setup!r} ps give a high "
+                              f"phase of {high!r} s")
+    return high
 
 
 def _written_cells(corner_name: str) -> dict:
@@ -1140,6 +1265,106 @@ def measure(corner_name: str, cells, jobs: int | None = None, command: str = "",
     lib_path, _ = characterise.rewrite(name, command=f"{command} (constants written again)")
     drawn = [plot(*args) for args in plots]
     return CornerRun(name, fresh, held, drawn, lib_path, costs)
+
+
+def cell_slave_taus(corner_name: str) -> dict:
+    """Each cell's slave tau at a corner, as cell_latch_taus gives the master's."""
+    from . import characterise
+    from . import results as files
+
+    path = files.latch_path(corner_name, characterise.RESULTS)
+    if not path.exists():
+        return {}
+    return files.cell_latch_taus(files.read_latch(path), "slave")
+
+
+def low_phase_row(outcome: LowOutcome, pilot_tau_ps: float | None):
+    """One row of low_phase.csv and the outcome's steps as points, the steps that the
+    sign-off line must lie above marked as fitted."""
+    from .results import LowPhaseRow
+
+    kept, floor = [], None
+    if not outcome.reason and pilot_tau_ps is not None:
+        try:
+            kept, floor = low_steps(outcome.steps, outcome.side, pilot_tau_ps, outcome.high_s)
+        except FitError as error:
+            floor = error.floor_k
+    chosen = Fit(outcome.side, 0.0, 0.0, 0.0, kept, 0.0, floor)
+    status = "missed" if outcome.reason else "measured"
+    row = LowPhaseRow(outcome.cell, outcome.edge, status, outcome.reason, outcome.high_s,
+                      outcome.decision_s, outcome.tb_s, outcome.nominal_ps, outcome.side,
+                      floor, len(kept) if status == "measured" else None, outcome.transients,
+                      outcome.processes, outcome.cpu_s)
+    return row, step_points(outcome.cell, outcome.edge, outcome.steps, chosen)
+
+
+def low_phase(corner_name: str, cells, jobs: int | None = None, command: str = "",
+              log=print) -> CornerRun:
+    """The low-phase run of every committed fit of the cells at a corner; writes
+    low_phase.csv and low_phase_points.csv, keeping the other cells' rows, and fits the
+    corner again with them."""
+    from . import characterise, head_commit
+    from . import corner as corners
+    from . import results as files
+    from .ngspice import run_jobs
+
+    at = corners.setup(corner_name)
+    name = at.corner.name
+    written = _written_cells(name)
+    rows = files.read(files.results_path(name, characterise.RESULTS))
+    points = files.read_points(files.points_path(name, characterise.RESULTS))
+    masters, slaves = cell_latch_taus(name), cell_slave_taus(name)
+    low_file = files.low_path(name, characterise.RESULTS)
+    low_points_file = files.low_points_path(name, characterise.RESULTS)
+    old_rows = files.read_low(low_file) if low_file.exists() else []
+    old_points = files.read_points(low_points_file) if low_points_file.exists() else []
+    line = files.first_line(command or f"wotau.metastability.low_phase({name})", head_commit())
+
+    # Plan each fit's run before the first simulation
+    low_jobs, pilots = [], {}
+    for row in rows:
+        if row.cell not in cells:
+            continue
+        own = [p for p in points if (p.cell, p.edge) == (row.cell, row.edge)]
+        fitted, _, reason, _ = refit_outcome(row, own) if own else (None, None, "no points", None)
+        if fitted is None:
+            log(f"  no fit  {row.cell} D {row.edge}: {reason or row.reason}")
+            continue
+        taus = [fitted.tau_ps, masters.get(row.cell, (None,))[0], slaves.get(row.cell, (None,))[0]]
+        if None in taus:
+            log(f"  no latch tau  {row.cell}: run wotau latch --corner {name} first")
+            continue
+        high = high_phase_s(written[row.cell], row.edge, row.tcq_nom_ps)
+        decision = pilot_decision_s(fitted.predict_ps(1e-12), max(taus))
+        stimulus = replace(stimulus_for(at, row.cell, row.edge), high_s=high)
+        low_jobs.append(LowPhaseJob(f"{row.cell}__{row.edge}__low", stimulus, decision))
+        pilots[(row.cell, row.edge)] = row.pilot_tau_ps
+    if not low_jobs:
+        raise SimulationError(f"no fit of {', '.join(cells)} at {name} to run a low phase for")
+
+    run_root = characterise.start_runs(name)
+    outcomes = run_jobs(low_jobs, run_root, jobs, label=f"low phase {name}")
+    with open(run_root / "outcomes.pickle", "wb") as stream:
+        pickle.dump(outcomes, stream)
+    fresh_rows, fresh_points = [], []
+    for job, outcome in zip(low_jobs, outcomes):
+        st = job.stimulus
+        if isinstance(outcome, SimulationError):
+            outcome = LowOutcome(st.cell, st.edge, st.high_s, job.decision_s,
+                                 reason=" ".join(str(outcome).split()))
+        row, found = low_phase_row(outcome, pilots[(st.cell, st.edge)])
+        fresh_rows.append(row)
+        fresh_points += found
+        log(f"  {row.status} {row.cell} D {row.edge}: clock high {row.high_s * 1e12:.1f} ps, "
+            f"{row.points} step(s) for the sign-off line, floor k {row.floor_k}, "
+            f"{row.transients} transients, {row.cpu_s:.0f} CPU-s {row.reason}")
+
+    done = {(r.cell, r.edge) for r in fresh_rows}
+    files.write_low(low_file, [r for r in old_rows if (r.cell, r.edge) not in done]
+                    + fresh_rows, line)
+    files.write_points(low_points_file, [p for p in old_points if (p.cell, p.edge) not in done]
+                       + fresh_points, line)
+    return refit(name, f"{command} (refit with the low phase)")
 
 
 def refit(corner_name: str, command: str = "") -> CornerRun:

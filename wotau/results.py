@@ -87,7 +87,8 @@ class StepPoint:
 
 @dataclass(frozen=True)
 class LatchRow:
-    """The master latch's small-signal tau at its saddle, for one cell and D level."""
+    """A latch's small-signal tau at its saddle, for one cell, latch and D level; the
+    master is held with CLK high and the slave with CLK low."""
     cell: str
     level: str
     status: str
@@ -100,12 +101,37 @@ class LatchRow:
     stop_s: float | None
     transients: int | None
     cpu_s: float | None
+    latch: str = "master"
+
+
+@dataclass(frozen=True)
+class LowPhaseRow:
+    """The low-phase run of one cell and data edge: the clock falls high_s after the
+    measured edge. Its steps go to low_phase_points.csv."""
+    cell: str
+    edge: str
+    status: str
+    reason: str
+    high_s: float | None
+    decision_s: float | None
+    t_b_s: float | None
+    tcq_nom_ps: float | None
+    side: str | None
+    floor_k: int | None
+    points: int | None
+    transients: int | None
+    processes: int | None
+    cpu_s: float | None
 
 
 COLUMNS = tuple(f.name for f in dataclasses.fields(EdgeResult))
+LOW_COLUMNS = tuple(f.name for f in dataclasses.fields(LowPhaseRow))
 LATCH_COLUMNS = tuple(f.name for f in dataclasses.fields(LatchRow))
 LEVELS = ("low", "high")
 LATCH_STATUSES = ("measured", "missed")
+LATCHES = ("master", "slave")
+#: The column added with the slave; a file without it holds master rows alone
+LATER_LATCH_COLUMNS = ("latch",)
 POINT_COLUMNS = tuple(f.name for f in dataclasses.fields(StepPoint))
 
 # Columns that hold no figure, by kind
@@ -114,7 +140,7 @@ _KINDS = {
     "points": "count", "transients": "count", "processes": "count",
     "k": "count", "crossings": "count", "crossed": "flag", "fitted": "flag",
     "floor_k": "count", "shifted_crossings": "count", "shifted_crossed": "flag",
-    "level": "edge", "storage": "name", "probe": "name", "window_points": "count",
+    "level": "edge", "latch": "edge", "storage": "name", "probe": "name", "window_points": "count",
 }
 FIGURES = COLUMNS[COLUMNS.index("t_b_s"):]
 #: Figures that a fitted row may leave empty: a balance run before the pilot had none, and
@@ -136,6 +162,14 @@ def results_path(corner: str, root: Path | str = ROOT) -> Path:
 
 def points_path(corner: str, root: Path | str = ROOT) -> Path:
     return Path(root) / "results" / corner / "metastability_points.csv"
+
+
+def low_path(corner: str, root: Path | str = ROOT) -> Path:
+    return Path(root) / "results" / corner / "low_phase.csv"
+
+
+def low_points_path(corner: str, root: Path | str = ROOT) -> Path:
+    return Path(root) / "results" / corner / "low_phase_points.csv"
 
 
 def latch_path(corner: str, root: Path | str = ROOT) -> Path:
@@ -270,11 +304,13 @@ def check_result(row: EdgeResult, where: str, legacy: bool = False) -> None:
     _check_counts(row, ("points", "transients", "processes", "floor_k"), where)
 
 
-def check_latch(row: LatchRow, where: str) -> None:
+def check_latch(row: LatchRow, where: str, legacy: bool = False) -> None:
     """Refuse a tau_latch row that the file cannot hold."""
     _check_kinds(row, where)
     if row.cell is None or not _PLAIN_NAME.match(row.cell):
         raise ResultsError(f"{where}: cell {row.cell!r} is not a plain cell name")
+    if row.latch not in LATCHES:
+        raise ResultsError(f"{where}: latch {row.latch!r} is not one of {', '.join(LATCHES)}")
     if row.level not in LEVELS:
         raise ResultsError(f"{where}: level {row.level!r} is not one of {', '.join(LEVELS)}")
     if row.status not in LATCH_STATUSES:
@@ -300,12 +336,43 @@ def check_latch(row: LatchRow, where: str) -> None:
         raise ResultsError(f"{where}: a missed row gives no reason")
 
 
-def cell_latch_taus(rows: Iterable[LatchRow]) -> dict[str, tuple[float | None, str]]:
-    """Each cell's tau_latch, the larger of its two D levels, or None and the reason where
-    either level is missed or absent."""
+def check_low(row: LowPhaseRow, where: str) -> None:
+    """Refuse a low-phase row that the file cannot hold."""
+    _check_kinds(row, where)
+    _check_cell_and_edge(row, where)
+    if row.status not in LATCH_STATUSES:
+        raise ResultsError(f"{where}: status {row.status!r} is not one of "
+                           f"{', '.join(LATCH_STATUSES)}")
+    if row.side is not None and row.side not in SIDES:
+        raise ResultsError(f"{where}: side {row.side!r} is not one of {', '.join(SIDES)}")
+    if not isinstance(row.reason, str):
+        raise ResultsError(f"{where}: the reason is {row.reason!r}, not text")
+    if "\n" in row.reason or "\r" in row.reason:
+        raise ResultsError(f"{where}: the reason holds a line break")
+    _check_finite(row, ("high_s", "decision_s", "t_b_s", "tcq_nom_ps", "cpu_s"), where)
+    _check_counts(row, ("floor_k", "points", "transients", "processes"), where)
+    for column in ("high_s", "decision_s"):
+        value = getattr(row, column)
+        if value is None or not value > 0:
+            raise ResultsError(f"{where}: {column} is {value}; a low-phase run needs one above 0")
+    if row.status == "measured":
+        if row.reason != "":
+            raise ResultsError(f"{where}: a measured row has the reason {row.reason!r}")
+        empty = [c for c in ("t_b_s", "tcq_nom_ps", "side") if getattr(row, c) is None]
+        if empty:
+            raise ResultsError(f"{where}: a measured row leaves {', '.join(empty)} empty")
+    elif row.reason.strip() == "":
+        raise ResultsError(f"{where}: a missed row gives no reason")
+
+
+def cell_latch_taus(rows: Iterable[LatchRow],
+                    latch: str = "master") -> dict[str, tuple[float | None, str]]:
+    """Each cell's tau of one latch, the larger of its two D levels, or None and the reason
+    where either level is missed or absent."""
     by_cell: dict[str, dict[str, LatchRow]] = {}
     for row in rows:
-        by_cell.setdefault(row.cell, {})[row.level] = row
+        if row.latch == latch:
+            by_cell.setdefault(row.cell, {})[row.level] = row
     out = {}
     for cell, levels in by_cell.items():
         missing = [level for level in LEVELS if level not in levels]
@@ -534,7 +601,7 @@ def constants(rows: Iterable[EdgeResult], where: str) -> dict[str, liberty.Metas
 
 
 def _latch_key(row: LatchRow):
-    return (row.cell, row.level)
+    return (row.cell, row.latch, row.level)
 
 
 def write_latch(path: Path | str, rows: Iterable[LatchRow], first_line: str) -> Path:
@@ -543,4 +610,13 @@ def write_latch(path: Path | str, rows: Iterable[LatchRow], first_line: str) -> 
 
 
 def read_latch(path: Path | str) -> list[LatchRow]:
-    return _read(path, LATCH_COLUMNS, LatchRow, _latch_key, check_latch)
+    return _read(path, LATCH_COLUMNS, LatchRow, _latch_key, check_latch, LATER_LATCH_COLUMNS)
+
+
+def write_low(path: Path | str, rows: Iterable[LowPhaseRow], first_line: str) -> Path:
+    """Write a low_phase.csv; first_line is its generator comment."""
+    return _write(path, rows, first_line, LOW_COLUMNS, _result_key, check_low)
+
+
+def read_low(path: Path | str) -> list[LowPhaseRow]:
+    return _read(path, LOW_COLUMNS, LowPhaseRow, _result_key, check_low)

@@ -1,4 +1,4 @@
-"""Master latch tau at its saddle."""
+"""Latch tau at its saddle."""
 
 from __future__ import annotations
 
@@ -17,6 +17,10 @@ if TYPE_CHECKING:
 
 #: D levels the latch is held at
 LEVELS = ("low", "high")
+
+#: The two latches, and the CLK level that closes each one's loop
+LATCHES = ("master", "slave")
+CLOCK_HIGH = {"master": True, "slave": False}
 
 #: Load on every output (F), as in the metastability decks
 LOAD_F = 2e-15
@@ -218,12 +222,13 @@ def probed_netlist(text: str, cell: str, probe: str) -> tuple[str, str]:
 
 @dataclass
 class LatchJob:
-    """The saddle and tau_latch of one cell's master latch at one D level, as a pool job.
-    The loop is found in the netlist where none is given."""
+    """The saddle and tau of one cell's master or slave latch at one D level, as a pool
+    job. The loop is found in the netlist where none is given."""
     name: str
     stimulus: Stimulus
     level: str
     loop: Loop | None = None
+    latch: str = "master"
 
     def planned(self) -> int:
         """The most transients a run can take: the estimates and the measured one."""
@@ -242,12 +247,14 @@ class LatchJob:
         try:
             if self.level not in LEVELS:
                 raise SaddleError(f"level {self.level!r} is not one of {', '.join(LEVELS)}")
+            if self.latch not in LATCHES:
+                raise SaddleError(f"latch {self.latch!r} is not one of {', '.join(LATCHES)}")
             loop = self.loop
             if loop is None:
-                from .latch import LatchError, master
+                from . import latch as loops
                 try:
-                    loop = master(st.netlist, st.cell)
-                except LatchError as error:
+                    loop = getattr(loops, self.latch)(st.netlist, st.cell)
+                except loops.LatchError as error:
                     raise SaddleError(str(error)) from None
             found["storage"], found["probe"] = loop.storage, loop.probe
             session = Session(f"{self.name}__latch", self.deck(folder, loop.probe), folder)
@@ -263,10 +270,10 @@ class LatchJob:
         if reason:
             return LatchRow(st.cell, self.level, "missed", reason, found["storage"],
                             found["probe"], found["saddle_v"], None, found["window_points"],
-                            found["stop_s"], transients, cpu)
+                            found["stop_s"], transients, cpu, self.latch)
         return LatchRow(st.cell, self.level, "measured", "", found["storage"], found["probe"],
                         found["saddle_v"], found["tau_latch_ps"], found["window_points"],
-                        found["stop_s"], transients, cpu)
+                        found["stop_s"], transients, cpu, self.latch)
 
     def deck(self, folder: Path, probe: str) -> str:
         st = self.stimulus
@@ -278,7 +285,10 @@ class LatchJob:
                           for pin, level in st.fixed.items())
         loads = "\n".join(f"CL_{pin} {pin} 0 {LOAD_F:.6e}"
                           for pin in (st.output, *st.other_outputs))
+        high = CLOCK_HIGH[self.latch]
         return render("latch_tau.sp", cell=st.cell, level=self.level, corner=st.corner.name,
+                      latch=self.latch.capitalize(), clock="high" if high else "low",
+                      clevel=f"{vdd if high else 0:g}",
                       header=st.header, netlist=str(netlist), vdd=f"{vdd:g}",
                       fixed_sources=fixed, cpin=st.clock, dpin=st.data,
                       dlevel=f"{vdd if self.level == 'high' else 0:g}",
@@ -353,8 +363,9 @@ class LatchJob:
 
 def measure(corner_name: str, cells, jobs: int | None = None,
             command: str = "", write: bool = True) -> list[LatchRow]:
-    """tau_latch of each cell at both D levels; writes results/<corner>/latch_tau.csv,
-    keeping the rows of the other cells already there, unless write is false."""
+    """tau of each cell's master and slave latch at both D levels; writes
+    results/<corner>/latch_tau.csv, keeping the rows of the other cells already there,
+    unless write is false."""
     from . import characterise, head_commit
     from . import corner as corners
     from . import results as files
@@ -372,7 +383,8 @@ def measure(corner_name: str, cells, jobs: int | None = None,
     latch_jobs = []
     for cell in cells:
         stimulus = stimulus_for(at, cell, "rise")
-        latch_jobs += [LatchJob(f"{cell}__{level}", stimulus, level) for level in LEVELS]
+        latch_jobs += [LatchJob(f"{cell}__{latch}_{level}", stimulus, level, latch=latch)
+                       for latch in LATCHES for level in LEVELS]
 
     outcomes = run_jobs(latch_jobs, characterise.start_runs(name), jobs,
                         label=f"tau_latch {name}")
@@ -382,7 +394,7 @@ def measure(corner_name: str, cells, jobs: int | None = None,
         if isinstance(outcome, SimulationError):
             outcome = files.LatchRow(job.stimulus.cell, job.level, "missed",
                                      " ".join(str(outcome).split()), None, None, None, None,
-                                     None, None, None, None)
+                                     None, None, None, None, job.latch)
         rows.append(outcome)
     if write:
         files.write_latch(path, [row for row in old if row.cell not in cells] + rows, line)
@@ -394,7 +406,7 @@ def measure(corner_name: str, cells, jobs: int | None = None,
 
 @dataclass
 class LatchCheck:
-    """One cell and level measured again: its tau_latch against the committed one, within
+    """One cell, latch and level measured again: its tau against the committed one, within
     the tolerance of the cell's committed fits."""
     cell: str
     level: str
@@ -402,6 +414,7 @@ class LatchCheck:
     tau_ps: float | None
     tolerance_ps: float | None
     reason: str = ""
+    latch: str = "master"
 
     @property
     def passed(self) -> bool:
@@ -443,19 +456,19 @@ def check(corner_name: str, cells, jobs: int | None = None) -> list[LatchCheck]:
     path = files.latch_path(corner_name, characterise.RESULTS)
     if not path.is_file():
         raise SaddleError(f"{path} is missing: there is no committed tau_latch to measure against")
-    committed = {(r.cell, r.level): r for r in files.read_latch(path)}
+    committed = {(r.cell, r.latch, r.level): r for r in files.read_latch(path)}
     tolerances = {cell: fit_tolerance_ps(corner_name, cell) for cell in cells}
     found = []
     for row in measure(corner_name, cells, jobs, write=False):
-        old = committed.get((row.cell, row.level))
+        old = committed.get((row.cell, row.latch, row.level))
         tolerance, reason = tolerances[row.cell]
         if old is None or old.status != "measured":
-            reason = f"{path} holds no measured tau_latch of {row.cell} D {row.level}"
+            reason = f"{path} holds no measured {row.latch} tau of {row.cell} D {row.level}"
         elif row.status != "measured":
             reason = row.reason
         found.append(LatchCheck(row.cell, row.level,
                                 old.tau_latch_ps if old is not None else None,
-                                row.tau_latch_ps, tolerance, reason))
+                                row.tau_latch_ps, tolerance, reason, row.latch))
     return found
 
 
