@@ -598,12 +598,14 @@ def test_the_header_to_write_checks_its_corner(header):
 
 
 def _meta(tau_rise=66.25, t0_rise=31.5, tau_fall=71.125, t0_fall=18.75, fit_rise=(64.5, 40.25),
-          fit_fall=(71.125, 18.75), tau_latch=66.25, slew=50.0, load=2.0, edges=("rise", "fall")):
+          fit_fall=(71.125, 18.75), tau_latch=66.25, slew=50.0, load=2.0, edges=("rise", "fall"),
+          tau_slave=60.5, high=250.0):
     """D rise signs off on tau_latch, above its fit's tau, and D fall on its fit."""
     from wotau.liberty import EdgeConstants, Metastability
     given = {"rise": EdgeConstants(tau_rise, t0_rise, *fit_rise),
              "fall": EdgeConstants(tau_fall, t0_fall, *fit_fall)}
-    return Metastability({edge: given[edge] for edge in edges}, tau_latch, slew, load)
+    return Metastability({edge: given[edge] for edge in edges}, tau_latch, slew, load,
+                         tau_slave, high)
 
 
 def _with_meta(cell, meta):
@@ -619,10 +621,12 @@ DEFINES = [("wotau_tau_rise", "cell", "float"), ("wotau_t0_rise", "cell", "float
            ("wotau_tau_fall", "cell", "float"), ("wotau_t0_fall", "cell", "float"),
            ("wotau_tau_fit_rise", "cell", "float"), ("wotau_t0_fit_rise", "cell", "float"),
            ("wotau_tau_fit_fall", "cell", "float"), ("wotau_t0_fit_fall", "cell", "float"),
-           ("wotau_tau_latch", "cell", "float"), ("wotau_condition", "cell", "string")]
+           ("wotau_tau_latch", "cell", "float"), ("wotau_tau_slave", "cell", "float"),
+           ("wotau_condition", "cell", "string")]
 WRITTEN = {"wotau_tau_rise": 66.25, "wotau_t0_rise": 31.5, "wotau_tau_fall": 71.125,
            "wotau_t0_fall": 18.75, "wotau_tau_fit_rise": 64.5, "wotau_t0_fit_rise": 40.25,
-           "wotau_tau_fit_fall": 71.125, "wotau_t0_fit_fall": 18.75, "wotau_tau_latch": 66.25}
+           "wotau_tau_fit_fall": 71.125, "wotau_t0_fit_fall": 18.75, "wotau_tau_latch": 66.25,
+           "wotau_tau_slave": 60.5}
 EDGE_NAMES = ("wotau_tau_{}", "wotau_t0_{}", "wotau_tau_fit_{}", "wotau_t0_fit_{}")
 
 
@@ -636,7 +640,7 @@ def test_constants_written_in_ps_beside_their_condition(header):
     for name, value in WRITTEN.items():
         assert float(cell[name]) == pytest.approx(value, rel=1e-9), name
     assert unquote(cell["wotau_condition"]) == ("tau and T0 in ps; CLK and D transition 50 ps; "
-                                                "Q load 2 fF")
+                                                "Q load 2 fF; sign-off with CLK held high, or high for 250 ps or longer and then low")
 
     # Write the cell's attributes in the order of the defines
     names = [a.name for a in cell.attributes if a.name.startswith("wotau_")]
@@ -648,17 +652,35 @@ def test_constants_written_in_ps_beside_their_condition(header):
     lines = text.splitlines()
     defines = [n for n, line in enumerate(lines) if line.startswith("  define (")]
     print(f"  defines on lines {defines[0] + 1} to {defines[-1] + 1}")
-    assert defines == list(range(defines[0], defines[0] + 10))
+    assert defines == list(range(defines[0], defines[0] + 11))
     assert re.match(r"  \w+ .*;$", lines[defines[0] - 1]) and "{" not in lines[defines[0] - 1]
     assert lines[defines[-1] + 1].startswith("  operating_conditions (")
     assert lines[defines[0]] == "  define (wotau_tau_rise, cell, float);"
 
 
 def test_condition_states_the_fit_slew_and_load(header, dfxtp):
-    print("tau and T0 fitted at 35 ps and 1.5 fF")
-    text = write_library(TT, header, [_with_meta(dfxtp, _meta(slew=35.0, load=1.5))], GENERATOR)
+    print("tau and T0 fitted at 35 ps and 1.5 fF, holding for a high phase of 437.6 ps")
+    text = write_library(TT, header, [_with_meta(dfxtp, _meta(slew=35.0, load=1.5, high=437.6))],
+                         GENERATOR)
     assert unquote(_cell_attributes(text, DFXTP)["wotau_condition"]) == (
-        "tau and T0 in ps; CLK and D transition 35 ps; Q load 1.5 fF")
+        "tau and T0 in ps; CLK and D transition 35 ps; Q load 1.5 fF; sign-off with CLK held "
+        "high, or high for 437.6 ps or longer and then low")
+
+
+def test_a_file_written_before_the_slave_reads_without_it(header, tmp_path):
+    from wotau.liberty import read_measured
+    print("a Liberty whose cell has neither the slave's tau nor the high phase")
+    dfxtp, _ = _two_cells(header)
+    text = write_library(TT, header, [_with_meta(dfxtp, _meta(tau_slave=None, high=None))],
+                         GENERATOR)
+    cell = _cell_attributes(text, DFXTP)
+    assert "wotau_tau_slave" not in cell
+    assert unquote(cell["wotau_condition"]) == ("tau and T0 in ps; CLK and D transition 50 ps; "
+                                                "Q load 2 fF")
+    path = tmp_path / f"wotau_sky130_fd_sc_hd__{TT}.lib"
+    path.write_text(text)
+    meta = read_measured(path, TT, [DFXTP])[0].metastability
+    assert meta.tau_slave_ps is None and meta.high_ps is None
 
 
 @pytest.mark.parametrize("edge", ["rise", "fall"])
@@ -669,8 +691,8 @@ def test_a_missed_edge_writes_neither_of_its_attributes(header, dfxtp, edge):
     other = {"rise": "fall", "fall": "rise"}[edge]
     assert all(name.format(edge) in cell for name in EDGE_NAMES)
     assert not any(name.format(other) in cell for name in EDGE_NAMES)
-    assert "wotau_condition" in cell and "wotau_tau_latch" in cell
-    assert len(parse_liberty(text).defines) == 10
+    assert "wotau_condition" in cell and "wotau_tau_latch" in cell and "wotau_tau_slave" in cell
+    assert len(parse_liberty(text).defines) == 11
 
 
 def test_no_constants_no_defines(header):
@@ -721,6 +743,12 @@ BAD_CONSTANTS = {
                                      "64.5 ps"),
     "sign-off tau just below the fit's": (dict(tau_fall=math.nextafter(71.125, 0.0)),
                                           "sign-off tau of fall, .* is below the fit's 71.125"),
+    "sign-off tau just below tau_latch": (dict(tau_latch=math.nextafter(66.25, math.inf)),
+                                          "sign-off tau of rise, 66.25 ps, is below a latch's"),
+    "sign-off tau just below the slave's": (dict(tau_slave=math.nextafter(66.25, math.inf)),
+                                            "sign-off tau of rise, 66.25 ps, is below a latch's"),
+    "a slave's tau without a high phase": (dict(high=None), "come together"),
+    "a high phase without a slave's tau": (dict(tau_slave=None), "come together"),
 }
 
 
@@ -735,13 +763,13 @@ def test_bad_constants_refused(fault):
 
 def test_smallest_positive_constants_accepted():
     _meta(tau_rise=5e-324, t0_rise=5e-324, fit_rise=(5e-324, 5e-324), tau_latch=5e-324,
-          slew=5e-324, load=5e-324)
+          slew=5e-324, load=5e-324, tau_slave=5e-324, high=5e-324)
 
 
 def test_a_sign_off_tau_equal_to_the_fits_or_just_above_accepted():
     print("sign-off tau of D fall equal to its fit's, then of D rise one step above its fit's")
     assert _meta().edges["fall"].tau_ps == _meta().edges["fall"].tau_fit_ps
-    _meta(tau_rise=math.nextafter(64.5, math.inf))
+    _meta(tau_rise=math.nextafter(64.5, math.inf), tau_latch=64.5)
 
 
 def test_an_edge_outside_rise_and_fall_refused():
@@ -772,6 +800,17 @@ CONSTANT_GARBLES = {
     "tau_latch alone": (_without(*[name.format(edge) for edge in ("rise", "fall")
                                    for name in EDGE_NAMES], "wotau_condition"),
                         "wotau_condition None, wotau_tau_latch 66.25 and 0 fitted edge"),
+    "no slave tau": (_without("wotau_tau_slave"), "wotau_tau_slave None and the condition's "
+                     "high phase '250' are not given together"),
+    "a condition without its high phase": (
+        lambda text: text.replace("; sign-off with CLK held high, or high for 250 ps or longer "
+                                  "and then low", "", 1),
+        "wotau_tau_slave 60.5 and the condition's high phase None"),
+    "a slave tau above the sign-off tau": (
+        lambda text: text.replace("wotau_tau_slave : 60.5;", "wotau_tau_slave : 70;", 1),
+        "the sign-off tau of rise, 66.25 ps, is below a latch's own tau"),
+    "a high phase of 0": (lambda text: text.replace("high for 250 ps", "high for 0 ps", 1),
+                          "the slave's tau and the high phase: 0.0 is not above 0"),
     "a tau_latch of 0": (lambda text: text.replace("wotau_tau_latch : 66.25;",
                                                    "wotau_tau_latch : 0;", 1),
                          "tau_latch: 0.0 is not above 0"),
@@ -825,8 +864,9 @@ def test_changes_name_each_value_that_differs():
         f"{DFXTP} wotau_tau_fit_fall: 71.125 becomes none",
         f"{DFXTP} wotau_t0_fit_fall: 18.75 becomes none",
         f"{DFXTP} wotau_tau_latch: 66.25 becomes 66.5",
-        f'{DFXTP} wotau_condition: "tau and T0 in ps; CLK and D transition 50 ps; Q load 2 fF" '
-        f'becomes "tau and T0 in ps; CLK and D transition 50 ps; Q load 2.5 fF"',
+        f'{DFXTP} wotau_condition: "tau and T0 in ps; CLK and D transition 50 ps; Q load 2 fF'
+        f'; sign-off with CLK held high, or high for 250 ps or longer and then low" becomes "tau and T0 in ps; CLK and D transition 50 ps; Q load 2.5 fF'
+        f'; sign-off with CLK held high, or high for 250 ps or longer and then low"',
     ]
     assert (metastability_changes(DFXTP, None, old)[0]
             == f"{DFXTP} wotau_tau_rise: none becomes 66.25")
@@ -849,7 +889,7 @@ def test_update_declares_the_constants_of_either_cell(header, tmp_path, carrier)
     text = path.read_text()
     library = parse_liberty(text)
     assert [(d.attribute_name, d.group_name, d.attribute_type) for d in library.defines] == DEFINES
-    assert text.count("  define (") == 10
+    assert text.count("  define (") == 11
     carrying = DFXTP if carrier == "new" else "sky130_fd_sc_hd__dfrtp_2"
     assert "wotau_tau_rise" in only(library, "cell", carrying)
 
@@ -889,7 +929,7 @@ def test_opensta_and_yosys_read_the_constants_without_warning(header, tmp_path):
     path = write_library_file(tmp_path / "x.lib", TT, header,
                               [_with_meta(dfxtp, _meta()),
                                _with_meta(dfrtp, _meta(edges=("fall",)))], GENERATOR)
-    assert len(parse_liberty(path.read_text()).defines) == 10
+    assert len(parse_liberty(path.read_text()).defines) == 11
     assert "wotau_tau_fit_rise : 64.5;" in path.read_text()
     script = tmp_path / "read.tcl"
     script.write_text(f"read_liberty {path}\n"

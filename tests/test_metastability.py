@@ -1,5 +1,6 @@
 """Balance, side rule, fit rule, T0 and held-out checks, without ngspice."""
 
+import dataclasses
 import math
 from pathlib import Path
 
@@ -280,6 +281,25 @@ def test_balance_by_halving_within_the_resolution_and_the_count(fake):
     assert fake.runs == found.halvings + 2 + 2 * len(M.PILOT_OFFSETS_S)
 
 
+@pytest.mark.parametrize("balance_s,moves", [(-499e-12, 0), (-501e-12, 1), (-1999e-12, 2)])
+def test_the_early_end_moves_earlier_while_it_keeps_the_old_value(fake, monkeypatch, balance_s,
+                                                                  moves):
+    print(f"a balance point at {balance_s * 1e12:g} ps: the early end moves {moves} time(s)")
+    monkeypatch.setattr(fake, "balance_s", balance_s)
+    found = M.balance(None, None, decision_s=5e-9)
+    assert abs(found.tb_s - balance_s) < M.RESOLUTION_S
+    assert fake.runs == found.halvings + 2 + moves
+
+
+def test_a_balance_point_past_the_last_early_end_fails(fake, monkeypatch):
+    monkeypatch.setattr(fake, "balance_s", -2001e-12)
+    with pytest.raises(SimulationError, match="the data 2000 ps before the edge does not "
+                                              "store the new value") as caught:
+        M.balance(None, None, decision_s=5e-9)
+    print(f"  {caught.value}")
+    assert fake.runs == 1 + M.EARLY_MOVES
+
+
 def test_the_pilot_sets_the_decision_time_of_the_halving_after_it(fake):
     print("tau 66 ps: the pilot reads 400 and 551.97 ps at 1 and 0.1 ps, so the decision "
           "time is 400 + 1.5 x 18.42 x 66 = 2223.6 ps, 2.3 ns")
@@ -332,7 +352,7 @@ def test_the_pilot_doubles_the_decision_while_q_stands_between_the_rails(fake, m
     assert abs(found.tb_s - fake.balance_s) < M.RESOLUTION_S
 
 
-@pytest.mark.parametrize("balance_s, message", [(-600e-12, "does not store the new value"),
+@pytest.mark.parametrize("balance_s, message", [(-2100e-12, "does not store the new value"),
                                                 (400e-12, "stores the new value")])
 def test_a_bracket_whose_ends_agree_fails(fake, monkeypatch, balance_s, message):
     print(f"the balance point at {balance_s * 1e12:g} ps lies outside the bracket")
@@ -557,41 +577,226 @@ def _fit_through(tau_ps, deepest_ps=800.0):
     return M.Fit("new", a, tau_ps, 0.1, points)
 
 
+def _low(*points):
+    """Low-phase steps on the new side, each (d in s, last crossing in ps)."""
+    return [M.Step("new", 8, d, 1, t, t, 1.8, "new") for d, t in points]
+
+
 def test_signoff_constants_by_hand_where_the_latch_is_slower():
-    print("fit tau 60 ps, t_cq(1e-15 s) = 800 ps, tau_latch 72.2 ps, t_cq,nom 300 ps:")
+    print("fit tau 60 ps, t_cq(1e-15 s) = 800 ps, tau_latch 72.2 ps, slave 70 ps, t_cq,nom "
+          "300 ps:")
     print("  a_s = 800 + 72.2 ln 1e-15 = -1693.700 ps; T0_s = 2 exp(-1993.700 / 72.2) s "
           "= 2.0352 ps")
-    tau_s, a_s, t0_s = M.signoff_constants(_fit_through(60.0), 72.2, 300.0)
+    print("  the low phase's 400 ps at 1e-13 s gives a_low = 400 + 72.2 ln 1e-13 = -1761.206 ps,"
+          " below")
+    tau_s, a_s, t0_s, a_low = M.signoff_constants(_fit_through(60.0), 72.2, 70.0, 300.0,
+                                                  _low((1e-13, 400.0)))
     assert tau_s == 72.2
     assert a_s == pytest.approx(-1693.6997, abs=1e-3)
+    assert a_low == pytest.approx(-1761.2064, abs=1e-3)
     assert t0_s == pytest.approx(2.0352, rel=1e-4)
 
 
 def test_signoff_constants_by_hand_where_the_fit_is_slower():
-    print("fit tau 80 ps through 800 ps at 1e-15 s, tau_latch 72.2 ps: the fit's own line,")
+    print("fit tau 80 ps through 800 ps at 1e-15 s, tau_latch 72.2 ps, slave 70 ps: the fit's "
+          "own line,")
     print("  a = 800 + 80 ln 1e-15 = -1963.102 ps; T0 = 2 exp(-2263.102 / 80) s = 1.0360 ps")
-    tau_s, a_s, t0_s = M.signoff_constants(_fit_through(80.0), 72.2, 300.0)
+    tau_s, a_s, t0_s, _ = M.signoff_constants(_fit_through(80.0), 72.2, 70.0, 300.0,
+                                              _low((1e-13, 400.0)))
     assert tau_s == 80.0
     assert a_s == pytest.approx(-1963.1021, abs=1e-3)
     assert t0_s == pytest.approx(1.0360, rel=1e-4)
 
 
+@pytest.mark.parametrize("order", [1, -1])
+def test_signoff_constants_by_hand_where_the_slave_is_slower(order):
+    print("fit tau 60 ps through 800 ps at 1e-15 s, tau_latch 72.2 ps, slave 100 ps, t_cq,nom "
+          "300 ps; low-phase steps 1500 ps at 1e-13 s and 1700 ps at 1e-14 s:")
+    print("  held high: 800 + 100 ln 1e-15 = -2653.878 ps; low: 1500 + 100 ln 1e-13 = "
+          "-1493.361 ps and 1700 + 100 ln 1e-14 = -1523.619 ps")
+    print("  a_s = -1493.361 ps; T0_s = 2 exp(-1793.361 / 100) s = 32551 ps")
+    low = _low((1e-13, 1500.0), (1e-14, 1700.0))[::order]
+    tau_s, a_s, t0_s, a_low = M.signoff_constants(_fit_through(60.0), 72.2, 100.0, 300.0, low)
+    assert tau_s == 100.0
+    assert a_s == a_low == pytest.approx(-1493.3606, abs=1e-3)
+    assert t0_s == pytest.approx(32551.0, rel=1e-4)
+
+
+@pytest.mark.parametrize("taus,largest", [((60.0, 72.2, 70.0), 72.2), ((60.0, 70.0, 72.2), 72.2),
+                                          ((72.2, 60.0, 70.0), 72.2)])
+def test_signoff_tau_is_the_largest_of_three_in_any_order(taus, largest):
+    fit, latch, slave = taus
+    tau_s, *_ = M.signoff_constants(_fit_through(fit), latch, slave, 300.0, _low((1e-13, 400.0)))
+    print(f"  fit {fit}, master {latch}, slave {slave}: tau_s {tau_s}")
+    assert tau_s == largest
+
+
 @pytest.mark.parametrize("tau_latch", [0.0, -72.2, math.nan, math.inf])
 def test_signoff_constants_without_a_usable_tau_latch_fail(tau_latch):
     with pytest.raises(M.FitError, match="tau_latch"):
-        M.signoff_constants(_fit_through(60.0), tau_latch, 300.0)
+        M.signoff_constants(_fit_through(60.0), tau_latch, 70.0, 300.0, _low((1e-13, 400.0)))
 
 
-def test_a_fit_without_tau_latch_is_a_missed_row_that_keeps_its_figures():
+@pytest.mark.parametrize("tau_slave", [0.0, -70.0, math.nan, math.inf, None])
+def test_signoff_constants_without_a_usable_slave_tau_fail(tau_slave):
+    with pytest.raises(M.FitError, match="the slave's tau"):
+        M.signoff_constants(_fit_through(60.0), 72.2, tau_slave, 300.0, _low((1e-13, 400.0)))
+
+
+def test_signoff_constants_without_a_low_phase_step_fail():
+    with pytest.raises(M.FitError, match="no low-phase step"):
+        M.signoff_constants(_fit_through(60.0), 72.2, 70.0, 300.0, [])
+
+
+def test_a_fit_without_a_latch_tau_or_low_phase_is_a_missed_row_that_keeps_its_figures():
     fitted = _fit_through(60.0)
     fitted.floor_k = 17
-    row = M.result_row("sky130_fd_sc_hd__dfxtp_1", "rise", fitted, 2.0, 100.0, "", -4e-11,
-                       300.0, 2.3e-9, 66.0, 80, 2, 17, None, "D high not measured")
+    args = ("sky130_fd_sc_hd__dfxtp_1", "rise", fitted, 2.0, 100.0, "", -4e-11, 300.0, 2.3e-9,
+            66.0, 80, 2, 17)
+    low = M.LowPhase(2.0e-10, tuple(_low((1e-13, 400.0))))
+    row = M.result_row(*args, None, "D high not measured", 70.0, "", low)
     assert row.status == "missed" and "D high not measured" in row.reason
     assert row.tau_ps == 60.0 and row.tau_s_ps is None and row.floor_k == 17
-    row = M.result_row("sky130_fd_sc_hd__dfxtp_1", "rise", fitted, 2.0, 100.0, "", -4e-11,
-                       300.0, 2.3e-9, 66.0, 80, 2, 17, 72.2)
+    row = M.result_row(*args, 72.2, "", None, "D low not measured", low)
+    assert row.status == "missed" and "no slave tau: D low not measured" in row.reason
+    row = M.result_row(*args, 72.2, "", 70.0, "", M.LowPhase(2.0e-10, reason="balance failed"))
+    assert row.status == "missed" and "low phase gives no sign-off: balance failed" in row.reason
+    row = M.result_row(*args, 72.2, "", 70.0, "", None)
+    assert row.status == "missed" and "no low-phase run" in row.reason
+    row = M.result_row(*args, 72.2, "", 70.0, "", low)
     assert row.status == "fitted" and row.tau_s_ps == 72.2 and row.tau_latch_ps == 72.2
+    assert row.tau_slave_ps == 70.0 and row.high_s == 2.0e-10
+    print(f"  missed four ways, then fitted with tau_s {row.tau_s_ps} ps")
+
+
+# Low phase
+
+
+def _low_phase_steps(floor=None, slow=(), other=(), tau=100.0, start_ps=600.0):
+    """Low-phase steps on the new side, k 0 ... 28, with both passes, the shifted one off
+    by 5 ps at the floor and beyond, and the old side at every fourth k."""
+    steps = []
+    for k in range(M.STEPS):
+        d = M.step_offset(k)
+        t = start_ps + tau * math.log(M.step_offset(0) / d)
+        off = 5.0 if floor is not None and k >= floor else 0.0
+        steps.append(M.Step("new", k, d, 1, t, t, 1.8, "new", 1 if k >= 4 else None,
+                            t + off if k >= 4 else None, "new" if k >= 4 else None))
+    for k in range(0, M.STEPS, M.OTHER_SIDE_EVERY):
+        d = M.step_offset(k)
+        if k in other:
+            t = start_ps - 50.0 + tau * math.log(M.step_offset(0) / d)
+            steps.append(M.Step("old", k, d, 2, t - 10, t, 0.0, "old"))
+        else:
+            steps.append(M.Step("old", k, d, 0, None, None, 0.0, "old"))
+    return steps
+
+
+def test_low_steps_keep_the_resolved_steps_above_the_floor_past_the_falling_edge():
+    steps = _low_phase_steps(floor=12, other=(8, 12, 16))
+    kept, floor = M.low_steps(steps, "new", 120.0, 500e-12)
+    found = sorted((s.side, int(s.k)) for s in kept)
+    print(f"  floor k {floor}; kept {found}")
+    assert floor == 12
+    assert found == [("new", k) for k in range(4, 12)] + [("old", 8)]
+
+
+def test_low_steps_before_the_falling_edge_are_left_out():
+    steps = _low_phase_steps(floor=14)
+    t8 = next(s.last_ps for s in steps if s.side == "new" and s.k == 8)
+    kept, _ = M.low_steps(steps, "new", 120.0, t8 * 1e-12)
+    assert min(int(s.k) for s in kept) == 8
+    kept, _ = M.low_steps(steps, "new", 120.0, (t8 + 1e-6) * 1e-12)
+    print(f"  the clock falling at k 8's crossing keeps k 8; a femtosecond later it does not")
+    assert min(int(s.k) for s in kept) == 9
+
+
+def test_a_pass_difference_just_past_one_percent_of_tau_s_sets_the_floor():
+    steps = _low_phase_steps(floor=10)
+    print("  the passes differ by 5 ps from k 10: a tau_s of 500 ps (5.0 allowed) keeps "
+          "them, 499.9 ps does not")
+    _, floor = M.low_steps(steps, "new", 500.0, 1e-12)
+    assert floor is None
+    _, floor = M.low_steps(steps, "new", 499.9, 1e-12)
+    assert floor == 10
+
+
+def test_no_low_phase_step_past_the_falling_edge_fails():
+    with pytest.raises(M.FitError, match="no low-phase step at or below 1 ps above the floor"):
+        M.low_steps(_low_phase_steps(floor=4), "new", 120.0, 1e-12)
+    with pytest.raises(M.FitError, match="no low-phase step at or below 1 ps above the floor"):
+        M.low_steps(_low_phase_steps(floor=14), "new", 120.0, 1e-6)
+
+
+@pytest.mark.parametrize("scale", [0.0, -1.0, math.nan, None])
+def test_low_steps_without_a_usable_tau_fail(scale):
+    with pytest.raises(M.FitError, match="tau_s"):
+        M.low_steps(_low_phase_steps(floor=12), "new", scale, 1e-12)
+
+
+def _old_side_growing(quiet_to=10, floor=None):
+    """The old side grows: Q leaves its old value and comes back from k quiet_to + 1 on,
+    and stays at it in both passes above; the new side resolves at 627 ps throughout."""
+    steps = []
+    for k in range(M.STEPS):
+        d = M.step_offset(k)
+        steps.append(M.Step("new", k, d, 1, 627.0, 627.0, 1.8, "new"))
+        shifted = k >= M.FIRST_FIT_STEP
+        if k <= quiet_to:
+            steps.append(M.Step("old", k, d, 0, None, None, 0.0, "old", 0 if shifted else None,
+                                None, "old" if shifted else None))
+            continue
+        t = 850.0 + 112.0 * math.log(M.step_offset(quiet_to + 1) / d)
+        off = 5.0 if floor is not None and k >= floor else 0.0
+        steps.append(M.Step("old", k, d, 2, 700.0, t, 0.0, "old", 2, t + off, "old"))
+    return steps
+
+
+def test_old_side_steps_where_q_never_left_its_value_agree_and_count_nothing():
+    kept, floor = M.low_steps(_old_side_growing(floor=16), "old", 112.0, 2e-10)
+    found = sorted((s.side, int(s.k)) for s in kept)
+    print(f"  floor k {floor}; kept {found}")
+    assert floor == 16
+    assert found == [("new", k) for k in range(4, 16)] + [("old", k) for k in range(11, 16)]
+
+
+def test_a_new_side_step_that_did_not_cross_sets_the_floor():
+    steps = _low_phase_steps()
+    at = next(i for i, s in enumerate(steps) if s.side == "new" and s.k == 9)
+    steps[at] = M.Step("new", 9, steps[at].d_s, 0, None, None, 0.0, "old", 0, None, "old")
+    _, floor = M.low_steps(steps, "new", 120.0, 1e-12)
+    print(f"  a new-side step that stayed at the old value sets the floor at k {floor}")
+    assert floor == 9
+
+
+def _low_row(**changes):
+    from wotau.results import LowPhaseRow
+    row = LowPhaseRow("sky130_fd_sc_hd__dfxtp_1", "rise", "measured", "", 2.5e-10, 4.2e-9,
+                      -3.5e-11, 305.5, "new", 12, 9, 95, 2, 800.0)
+    return dataclasses.replace(row, **changes)
+
+
+def _low_points(floor=12):
+    return M.step_points("sky130_fd_sc_hd__dfxtp_1", "rise", _low_phase_steps(floor=floor), None)
+
+
+def test_a_low_phase_at_another_high_phase_gives_no_signoff():
+    found = M.low_phase_of(_low_row(), _low_points(), 120.0, 2.5e-10)
+    assert not found.reason and len(found.steps) == 8
+    moved = M.low_phase_of(_low_row(), _low_points(), 120.0, 2.5e-10 * (1 + 1e-8))
+    print(f"  {moved.reason}")
+    assert "250.000 ps, where t_cq,nom and setup now give 250.000 ps" in moved.reason
+
+
+def test_a_missed_or_absent_low_phase_gives_no_signoff():
+    missed = M.low_phase_of(_low_row(status="missed", reason="Q between rails"), [], 120.0,
+                            2.5e-10)
+    assert missed.reason == "the low-phase run missed: Q between rails"
+    absent = M.low_phase_of(None, [], 120.0, 2.5e-10)
+    assert "no low-phase run" in absent.reason
+    floored = M.low_phase_of(_low_row(), _low_points(floor=4), 120.0, 2.5e-10)
+    print(f"  {floored.reason}")
+    assert "no low-phase step at or below 1 ps above the floor" in floored.reason
 
 
 # A committed balance

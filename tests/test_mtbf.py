@@ -1,5 +1,6 @@
 """MTBF arithmetic in log space, without ngspice."""
 
+import dataclasses
 import math
 
 import pytest
@@ -166,6 +167,7 @@ SS = "ss_125C_1v62"
 # Made-up constants of dfxtp_1 at SS, written into a scratch Liberty. Both edges sign off on
 # tau_latch, above either fit's tau, with T0 from the line through the deepest step.
 TAU_LATCH = 124.0
+TAU_SLAVE = 120.5
 SIGNED_OFF = {"rise": B.EdgeConstants(124.0, 26.5, 118.5, 40.25),
               "fall": B.EdgeConstants(124.0, 22.75, 121.25, 30.5)}
 
@@ -183,7 +185,8 @@ def _result_row(edge, constants):
         side="new", fit_from_s=1e-12, fit_to_s=1e-16, points=17, rms_ps=2.5, decision_s=4.2e-9,
         pilot_tau_ps=120.0, slew_ps=50.0, load_ff=2.0, t_w_ps=260.5, p0=0.1, window_10pct_ps=80.0,
         transients=90, processes=3, floor_k=22, tau_latch_ps=TAU_LATCH, tau_s_ps=constants.tau_ps,
-        a_s_ps=-2250.75, t0_s_ps=constants.t0_ps)
+        a_s_ps=-2250.75, t0_s_ps=constants.t0_ps, tau_slave_ps=TAU_SLAVE, high_s=3.75e-10,
+        a_low_ps=-2300.5)
 
 
 @pytest.fixture
@@ -226,7 +229,10 @@ def test_constants_carry_the_sign_off_figures_and_the_fits_beside(written_libert
     found = B.constants_from_liberty(written_liberty, SS, CELL)
     for edge in B.EDGES:
         print(f"  D {edge}: {found[edge].describe()}")
-    assert found == SIGNED_OFF
+    condition = ("tau and T0 in ps; CLK and D transition 50 ps; Q load 2 fF; sign-off with "
+                 "CLK held high, or high for 375 ps or longer and then low")
+    assert found == {edge: dataclasses.replace(constants, condition=condition)
+                     for edge, constants in SIGNED_OFF.items()}
 
 
 def test_constants_describe_the_fit_only_where_it_is_known():

@@ -181,8 +181,11 @@ def _metastability(args) -> int:
             print(f"  fitted   {row.cell} D {row.edge}: tau {row.tau_ps:.3f} ps, T0 "
                   f"{row.t0_ps:.4g} ps, {row.points} points from {row.fit_from_s:.3g} to "
                   f"{row.fit_to_s:.3g} s ({floor}) on the {row.side}-value side, RMS "
-                  f"{row.rms_ps:.2f} ps; tau_latch {row.tau_latch_ps:.3f} ps, sign-off tau "
-                  f"{row.tau_s_ps:.3f} ps and T0 {row.t0_s_ps:.4g} ps")
+                  f"{row.rms_ps:.2f} ps; tau_latch {row.tau_latch_ps:.3f} ps, the slave's "
+                  f"{row.tau_slave_ps:.3f} ps; sign-off tau {row.tau_s_ps:.3f} ps and T0 "
+                  f"{row.t0_s_ps:.4g} ps, the line set by the "
+                  f"{'low phase' if row.a_low_ps >= row.a_s_ps else 'clock held high'} "
+                  f"(high phase {row.high_s * 1e12:.1f} ps)")
         else:
             missed += 1
             print(f"  missed   {row.cell} D {row.edge}: {row.reason} ({floor})")
@@ -238,6 +241,8 @@ def _mtbf(args) -> int:
           f"first flip-flop settles for {first:g} ps, each later one for a period of {period:g} ps")
     for c in dict.fromkeys(chain_cells):
         print(f"  {c}: " + ", ".join(f"D {e} {constants[c][e].describe()}" for e in B.EDGES))
+        if constants[c]["rise"].condition:
+            print(f"    {constants[c]['rise'].condition}")
     rows = []
     print("flip-flops  settling (ps)  MTBF (worse edge)")
     for n in range(1, longest + 1):
@@ -339,7 +344,7 @@ def _latch(args) -> int:
             if row.status == "fitted":
                 print(f"  sign-off {row.cell} D {row.edge}: tau_s {row.tau_s_ps:.3f} ps, T0_s "
                       f"{row.t0_s_ps:.4g} ps (fit {row.tau_ps:.3f} ps, tau_latch "
-                      f"{row.tau_latch_ps:.3f} ps)")
+                      f"{row.tau_latch_ps:.3f} ps, the slave's {row.tau_slave_ps:.3f} ps)")
         print(f"wrote {run.library} with the sign-off constants of every fitted edge")
     return MISS if missed else DONE
 

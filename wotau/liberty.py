@@ -47,11 +47,14 @@ META_DEFINES = (("wotau_tau_rise", "float"), ("wotau_t0_rise", "float"),
                 ("wotau_tau_fall", "float"), ("wotau_t0_fall", "float"),
                 ("wotau_tau_fit_rise", "float"), ("wotau_t0_fit_rise", "float"),
                 ("wotau_tau_fit_fall", "float"), ("wotau_t0_fit_fall", "float"),
-                ("wotau_tau_latch", "float"), ("wotau_condition", "string"))
+                ("wotau_tau_latch", "float"), ("wotau_tau_slave", "float"),
+                ("wotau_condition", "string"))
 #: Names of one edge's four figures in EdgeConstants, and the attribute each makes
 _EDGE_FIGURES = (("tau", "tau_ps"), ("t0", "t0_ps"), ("tau_fit", "tau_fit_ps"),
                  ("t0_fit", "t0_fit_ps"))
-_CONDITION = re.compile(r"^tau and T0 in ps; CLK and D transition (\S+) ps; Q load (\S+) fF$")
+_CONDITION = re.compile(r"^tau and T0 in ps; CLK and D transition (\S+) ps; Q load (\S+) fF"
+                        r"(?:; sign-off with CLK held high, or high for (\S+) ps or longer "
+                        r"and then low)?$")
 
 
 class LibertyError(Exception):
@@ -152,12 +155,16 @@ class EdgeConstants:
 
 @dataclass(frozen=True)
 class Metastability:
-    """tau and T0 of a cell's fitted data edges ("rise" is D rising), the latch's own tau
-    at its saddle, and the CLK and D transition (ps) and the Q load (fF) of the fit."""
+    """tau and T0 of a cell's fitted data edges ("rise" is D rising), the master latch's
+    own tau at its saddle, the CLK and D transition (ps) and the Q load (fF) of the fit,
+    and the slave latch's own tau and the shortest CLK high phase (ps) that the sign-off
+    constants hold for. A file written before the slave was measured has neither."""
     edges: dict[str, EdgeConstants]
     tau_latch_ps: float
     slew_ps: float
     load_ff: float
+    tau_slave_ps: float | None = None
+    high_ps: float | None = None
 
     def __post_init__(self) -> None:
         if not isinstance(self.edges, dict) or not self.edges:
@@ -176,18 +183,33 @@ class Metastability:
                                    f"below the fit's {constants.tau_fit_ps} ps")
         _positive((self.tau_latch_ps,), "tau_latch")
         _positive((self.slew_ps, self.load_ff), "transition and load of the fit")
+        if (self.tau_slave_ps is None) != (self.high_ps is None):
+            raise LibertyError(f"the slave's tau {self.tau_slave_ps!r} and the high phase "
+                               f"{self.high_ps!r} come together")
+        if self.tau_slave_ps is not None:
+            _positive((self.tau_slave_ps, self.high_ps), "the slave's tau and the high phase")
+            for edge, constants in self.edges.items():
+                if constants.tau_ps < max(self.tau_latch_ps, self.tau_slave_ps):
+                    raise LibertyError(f"the sign-off tau of {edge}, {constants.tau_ps} ps, is "
+                                       f"below a latch's own tau")
 
     def values(self) -> dict[str, float]:
         """Each attribute's value, in the order the writer puts them."""
         figures = {f"wotau_{name}_{edge}": getattr(constants, field)
                    for edge, constants in self.edges.items() for name, field in _EDGE_FIGURES}
         figures["wotau_tau_latch"] = self.tau_latch_ps
+        if self.tau_slave_ps is not None:
+            figures["wotau_tau_slave"] = self.tau_slave_ps
         return {name: figures[name] for name, _ in META_DEFINES if name in figures}
 
     @property
     def condition(self) -> str:
-        return (f"tau and T0 in ps; CLK and D transition {_number(self.slew_ps)} ps; "
+        text = (f"tau and T0 in ps; CLK and D transition {_number(self.slew_ps)} ps; "
                 f"Q load {_number(self.load_ff)} fF")
+        if self.high_ps is not None:
+            text += (f"; sign-off with CLK held high, or high for {_number(self.high_ps)} ps "
+                     "or longer and then low")
+        return text
 
 
 def _positive(values, what: str) -> None:
@@ -873,8 +895,13 @@ def _read_metastability(group: Group, what: str) -> Metastability | None:
                            f"{tau_latch!r} and {len(edges)} fitted edge(s); a cell carries "
                            "all three or none, and the condition reads 'tau and T0 in ps; "
                            "CLK and D transition <slew> ps; Q load <load> fF'")
+    tau_slave = values.get("wotau_tau_slave")
+    if (tau_slave is None) != (match[3] is None):
+        raise LibertyError(f"{what}: wotau_tau_slave {tau_slave!r} and the condition's high "
+                           f"phase {match[3]!r} are not given together")
     try:
-        return Metastability(edges, tau_latch, float(match[1]), float(match[2]))
+        return Metastability(edges, tau_latch, float(match[1]), float(match[2]), tau_slave,
+                             None if match[3] is None else float(match[3]))
     except (ValueError, LibertyError) as error:
         raise LibertyError(f"{what}: {error}") from None
 

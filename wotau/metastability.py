@@ -47,6 +47,9 @@ MAX_STEP_S = 1e-12
 #: Balance: data offsets from the clock's 50% (negative is earlier) that must fall on
 #: either side, the resolution, and the halving limit
 BRACKET_S = (-500e-12, 300e-12)
+#: Where the early end does not store the new value, it moves twice as early, this many
+#: times at most; a short high phase can push the balance point past 500 ps
+EARLY_MOVES = 2
 RESOLUTION_S = 1e-20
 MAX_HALVINGS = 40
 
@@ -509,9 +512,13 @@ def balance(stimulus: Stimulus, folder: Path, decision_s: float | None = None) -
 
         def ends() -> tuple[float, float]:
             early, late = BRACKET_S
-            if not takes_new(early, piloting):
-                raise SimulationError(f"{latch.session.name}: the data {early * 1e12:g} ps "
-                                      "before the edge does not store the new value")
+            moves = 0
+            while not takes_new(early, piloting):
+                if moves == EARLY_MOVES:
+                    raise SimulationError(f"{latch.session.name}: the data {-early * 1e12:g} ps "
+                                          "before the edge does not store the new value")
+                early *= 2
+                moves += 1
             if takes_new(late, piloting):
                 raise SimulationError(f"{latch.session.name}: the data {late * 1e12:g} ps after "
                                       "the edge stores the new value")
@@ -604,29 +611,38 @@ def sweep(stimulus: Stimulus, tb_s: float, folder: Path, decision_s: float,
 # Low phase
 
 
-def low_steps(steps: list[Step], side: str, pilot_tau_ps: float,
+def low_agrees(step: Step, side: str, scale_ps: float) -> bool:
+    """The two passes of a low-phase step agree: both resolved within RESOLVED_SHARE of the
+    scale, or, on the old side, Q crossed in neither and so never left its old value."""
+    if side == "old" and not step.crossed and step.shifted_crossed is False:
+        return True
+    return resolved(step, side, scale_ps)
+
+
+def low_steps(steps: list[Step], side: str, tau_s_ps: float,
               high_s: float) -> tuple[list[Step], int | None]:
     """The low-phase steps that the sign-off line must lie above, and the growing side's
-    floor: walking down from 1 ps on that side, every resolved step above the first that is
-    not resolved, and on the other side every step between 1 ps and that floor that ended
-    on its own side; of both, the ones whose last crossing comes after the falling edge."""
-    if not (math.isfinite(pilot_tau_ps) and pilot_tau_ps > 0):
-        raise FitError(f"the pilot tau {pilot_tau_ps!r} ps cannot judge the two passes")
+    floor: walking down from 1 ps on that side, every step whose two passes agree within
+    RESOLVED_SHARE of tau_s, above the first that does not, and on the other side every
+    step between 1 ps and that floor that ended on its own side; of both, the ones where Q
+    crossed and its last crossing comes after the falling edge."""
+    if not (isinstance(tau_s_ps, (int, float)) and math.isfinite(tau_s_ps) and tau_s_ps > 0):
+        raise FitError(f"tau_s {tau_s_ps!r} ps cannot judge the two passes")
     by_k = {int(s.k): s for s in steps if s.side == side and s.k == int(s.k)}
     above, floor = [], None
     for k in range(FIRST_FIT_STEP, STEPS):
         step = by_k.get(k)
-        if step is None or not resolved(step, side, pilot_tau_ps):
+        if step is None or not low_agrees(step, side, tau_s_ps):
             floor = k
             break
         above.append(step)
     other = [s for s in steps if s.side != side and FIRST_FIT_STEP <= s.k
              and (floor is None or s.k < floor) and s.valid(s.side)]
-    kept = [s for s in above + other if s.last_ps >= high_s * 1e12]
+    kept = [s for s in above + other if s.crossed and s.last_ps >= high_s * 1e12]
     if not kept:
-        raise FitError(f"no resolved low-phase step at or below 1 ps ends after the clock "
-                       f"falls at {high_s * 1e12:.1f} ps (the {side}-value side's floor at "
-                       f"k {floor})", floor)
+        raise FitError(f"no low-phase step at or below 1 ps above the floor ends after the "
+                       f"clock falls at {high_s * 1e12:.1f} ps (the {side}-value side's floor "
+                       f"at k {floor})", floor)
     return kept, floor
 
 
@@ -659,8 +675,8 @@ class LowPhaseJob:
         """Both bracket ends and the halving limit, the steps of both sides with their
         second pass and the nominal, and a second side's steps."""
         repeats = STEPS - FIRST_FIT_STEP
-        return (2 + MAX_HALVINGS + STEPS + len(range(0, STEPS, OTHER_SIDE_EVERY)) + repeats
-                + 1 + STEPS + repeats)
+        return (2 + EARLY_MOVES + MAX_HALVINGS + STEPS + len(range(0, STEPS, OTHER_SIDE_EVERY))
+                + repeats + 1 + STEPS + repeats)
 
     def run(self, folder: Path) -> LowOutcome:
         from .ngspice import advance
@@ -759,9 +775,9 @@ class EdgeJob:
         second pass and the nominal, a second side's steps, and the same again with the
         decision doubled."""
         repeats = STEPS - FIRST_FIT_STEP
-        once = (2 + MAX_HALVINGS + 1 + STEPS + len(range(0, STEPS, OTHER_SIDE_EVERY)) + repeats
-                + STEPS + repeats + 1)
-        pilots = PILOT_ROUNDS * (2 + 17 + 2 * len(PILOT_OFFSETS_S))
+        once = (2 + EARLY_MOVES + MAX_HALVINGS + 1 + STEPS
+                + len(range(0, STEPS, OTHER_SIDE_EVERY)) + repeats + STEPS + repeats + 1)
+        pilots = PILOT_ROUNDS * (2 + EARLY_MOVES + 17 + 2 * len(PILOT_OFFSETS_S))
         return 2 * once + pilots
 
     def run(self, folder: Path) -> EdgeOutcome:
@@ -987,42 +1003,91 @@ def _written_cells(corner_name: str) -> dict:
     return {m.name: m for m in liberty.read_measured(library, corner_name, CELLS)}
 
 
-def signoff_constants(fitted: Fit, tau_latch_ps: float, tcq_nom_ps: float) -> tuple:
-    """(tau_s, a_s, T0_s) in ps: the fitted line where its tau is at least the latch's,
-    else the line of slope tau_latch through the deepest fitted step."""
-    if not (math.isfinite(tau_latch_ps) and tau_latch_ps > 0):
-        raise FitError(f"tau_latch {tau_latch_ps!r} ps is not a positive finite number")
-    if fitted.tau_ps >= tau_latch_ps:
-        return fitted.tau_ps, fitted.a_ps, t0_ps(fitted.a_ps, fitted.tau_ps, tcq_nom_ps)
-    deepest = min(fitted.points, key=lambda p: p.d_s)
-    a_s = deepest.last_ps + tau_latch_ps * math.log(deepest.d_s)
-    return tau_latch_ps, a_s, t0_ps(a_s, tau_latch_ps, tcq_nom_ps)
+def signoff_constants(fitted: Fit, tau_latch_ps: float, tau_slave_ps: float,
+                      tcq_nom_ps: float, low: list[Step]) -> tuple:
+    """(tau_s, a_s, T0_s, a_low) in ps. tau_s is the largest of the fit's tau and the two
+    latches' own. The held-high line is the fit where its tau is tau_s, else the line of
+    slope tau_s through the deepest fitted step; a_low puts the line of slope tau_s above
+    every low-phase step given, and a_s is the larger of the two."""
+    for name, value in (("tau_latch", tau_latch_ps), ("the slave's tau", tau_slave_ps)):
+        if not (isinstance(value, (int, float)) and math.isfinite(value) and value > 0):
+            raise FitError(f"{name} {value!r} ps is not a positive finite number")
+    if not low:
+        raise FitError("no low-phase step to hold the sign-off line above")
+    tau_s = max(fitted.tau_ps, tau_latch_ps, tau_slave_ps)
+    if fitted.tau_ps >= tau_s:
+        a_high = fitted.a_ps
+    else:
+        deepest = min(fitted.points, key=lambda p: p.d_s)
+        a_high = deepest.last_ps + tau_s * math.log(deepest.d_s)
+    a_low = max(step.last_ps + tau_s * math.log(step.d_s) for step in low)
+    a_s = max(a_high, a_low)
+    return tau_s, a_s, t0_ps(a_s, tau_s, tcq_nom_ps), a_low
+
+
+@dataclass(frozen=True)
+class LowPhase:
+    """What the sign-off takes from an edge's low-phase run: its high phase and the steps
+    the line must lie above, or the reason it gives none."""
+    high_s: float | None
+    steps: tuple = ()
+    reason: str = ""
+
+
+def low_phase_of(row, points, tau_s_ps: float, expected_high_s: float) -> LowPhase:
+    """An edge's low phase from its low_phase.csv row and points, where it ran at the high
+    phase that the rule gives now."""
+    if row is None:
+        return LowPhase(None, reason="no low-phase run (wotau metastability --low-phase)")
+    if row.status != "measured":
+        return LowPhase(row.high_s, reason=f"the low-phase run missed: {row.reason}")
+    if not math.isclose(row.high_s, expected_high_s, rel_tol=1e-9):
+        return LowPhase(row.high_s, reason=(
+            f"the low-phase run had the clock high for {row.high_s * 1e12:.3f} ps, where "
+            f"t_cq,nom and setup now give {expected_high_s * 1e12:.3f} ps; run "
+            "wotau metastability --low-phase again"))
+    try:
+        kept, _ = low_steps(steps_from_points(points), row.side, tau_s_ps, row.high_s)
+    except FitError as error:
+        return LowPhase(row.high_s, reason=str(error))
+    return LowPhase(row.high_s, tuple(kept))
 
 
 def result_row(cell: str, edge: str, fitted: Fit | None, t0: float | None, t_w: float | None,
                reason: str, tb_s, nominal_ps, decision_s, pilot_tau_ps, transients, processes,
                floor_k: int | None = None, tau_latch_ps: float | None = None,
-               latch_reason: str = ""):
-    """One row of metastability.csv. A fit with no tau_latch beside it is a missed row
-    that keeps the fit's figures, since its sign-off constants cannot be made."""
+               latch_reason: str = "", tau_slave_ps: float | None = None,
+               slave_reason: str = "", low: LowPhase | None = None):
+    """One row of metastability.csv. A fit without a latch tau or a low phase beside it is
+    a missed row that keeps the fit's figures, since its sign-off constants cannot be
+    made."""
     from .results import EdgeResult
 
     if fitted is None:
         return EdgeResult(cell, edge, "missed", reason or "no fit", tb_s, None, None, None,
                           nominal_ps, None, None, None, None, None, decision_s, pilot_tau_ps,
                           SLEW_PS, LOAD_FF, None, None, None, transients, processes, floor_k)
-    status, reason, signoff = "fitted", "", (None, None, None)
+    status, reason, signoff = "fitted", "", (None, None, None, None)
+    low = low or LowPhase(None, reason="no low-phase run (wotau metastability --low-phase)")
     if tau_latch_ps is None:
-        status = "missed"
         reason = f"the fit holds but the cell has no tau_latch: {latch_reason or 'not measured'}"
+    elif tau_slave_ps is None:
+        reason = f"the fit holds but the cell has no slave tau: {slave_reason or 'not measured'}"
+    elif low.reason:
+        reason = f"the fit holds but its low phase gives no sign-off: {low.reason}"
     else:
-        signoff = signoff_constants(fitted, tau_latch_ps, nominal_ps)
+        signoff = signoff_constants(fitted, tau_latch_ps, tau_slave_ps, nominal_ps,
+                                    list(low.steps))
+    if reason:
+        status = "missed"
+    tau_s, a_s, t0_s, a_low = signoff
     return EdgeResult(cell, edge, status, reason, tb_s, fitted.tau_ps, t0, fitted.a_ps,
                       nominal_ps, fitted.side, fitted.fit_from_s, fitted.fit_to_s,
                       len(fitted.points), fitted.rms_ps, decision_s, pilot_tau_ps, SLEW_PS,
                       LOAD_FF, t_w,
                       t0 / t_w, t0 * math.exp(-0.1 * nominal_ps / fitted.tau_ps),
-                      transients, processes, fitted.floor_k, tau_latch_ps, *signoff)
+                      transients, processes, fitted.floor_k, tau_latch_ps, tau_s, a_s, t0_s,
+                      tau_slave_ps, low.high_s, a_low)
 
 
 def step_points(cell: str, edge: str, steps: list[Step], fitted: Fit | None):
@@ -1235,6 +1300,8 @@ def measure(corner_name: str, cells, jobs: int | None = None, command: str = "",
     held = dict(zip(held_keys, held_found))
 
     latches = cell_latch_taus(name)
+    slaves = cell_slave_taus(name)
+    low_rows, low_points = committed_low_phases(name)
     rows, points, plots, costs = [], [], [], {}
     for job, outcome in zip(edge_jobs, outcomes):
         cell, edge = job.stimulus.cell, job.stimulus.edge
@@ -1246,11 +1313,15 @@ def measure(corner_name: str, cells, jobs: int | None = None, command: str = "",
             continue
         f = outcome.fitted
         tau_latch, latch_reason = latches.get(cell, (None, "not measured at this corner"))
+        tau_slave, slave_reason = slaves.get(cell, (None, "not measured at this corner"))
+        low = edge_low_phase(cell, edge, written[cell], outcome.nominal_ps,
+                             (f.tau_ps, tau_latch, tau_slave), low_rows, low_points) if f else None
         rows.append(result_row(cell, edge, f, outcome.t0_ps,
                                windows[(cell, edge)] if f else None, outcome.reason,
                                outcome.tb_s, outcome.nominal_ps, outcome.decision_s,
                                outcome.pilot_tau_ps, outcome.transients, outcome.processes,
-                               outcome.floor_k, tau_latch, latch_reason))
+                               outcome.floor_k, tau_latch, latch_reason, tau_slave,
+                               slave_reason, low))
         points += step_points(cell, edge, outcome.steps, f)
         found = held.get((cell, edge))
         plots.append((ROOT / "build" / "metastability" / name / f"{cell}-{edge}.png", cell,
@@ -1278,15 +1349,15 @@ def cell_slave_taus(corner_name: str) -> dict:
     return files.cell_latch_taus(files.read_latch(path), "slave")
 
 
-def low_phase_row(outcome: LowOutcome, pilot_tau_ps: float | None):
+def low_phase_row(outcome: LowOutcome, tau_s_ps: float | None):
     """One row of low_phase.csv and the outcome's steps as points, the steps that the
     sign-off line must lie above marked as fitted."""
     from .results import LowPhaseRow
 
     kept, floor = [], None
-    if not outcome.reason and pilot_tau_ps is not None:
+    if not outcome.reason and tau_s_ps is not None:
         try:
-            kept, floor = low_steps(outcome.steps, outcome.side, pilot_tau_ps, outcome.high_s)
+            kept, floor = low_steps(outcome.steps, outcome.side, tau_s_ps, outcome.high_s)
         except FitError as error:
             floor = error.floor_k
     chosen = Fit(outcome.side, 0.0, 0.0, 0.0, kept, 0.0, floor)
@@ -1321,7 +1392,7 @@ def low_phase(corner_name: str, cells, jobs: int | None = None, command: str = "
     line = files.first_line(command or f"wotau.metastability.low_phase({name})", head_commit())
 
     # Plan each fit's run before the first simulation
-    low_jobs, pilots = [], {}
+    low_jobs, scales = [], {}
     for row in rows:
         if row.cell not in cells:
             continue
@@ -1338,7 +1409,7 @@ def low_phase(corner_name: str, cells, jobs: int | None = None, command: str = "
         decision = pilot_decision_s(fitted.predict_ps(1e-12), max(taus))
         stimulus = replace(stimulus_for(at, row.cell, row.edge), high_s=high)
         low_jobs.append(LowPhaseJob(f"{row.cell}__{row.edge}__low", stimulus, decision))
-        pilots[(row.cell, row.edge)] = row.pilot_tau_ps
+        scales[(row.cell, row.edge)] = max(taus)
     if not low_jobs:
         raise SimulationError(f"no fit of {', '.join(cells)} at {name} to run a low phase for")
 
@@ -1352,7 +1423,7 @@ def low_phase(corner_name: str, cells, jobs: int | None = None, command: str = "
         if isinstance(outcome, SimulationError):
             outcome = LowOutcome(st.cell, st.edge, st.high_s, job.decision_s,
                                  reason=" ".join(str(outcome).split()))
-        row, found = low_phase_row(outcome, pilots[(st.cell, st.edge)])
+        row, found = low_phase_row(outcome, scales[(st.cell, st.edge)])
         fresh_rows.append(row)
         fresh_points += found
         log(f"  {row.status} {row.cell} D {row.edge}: clock high {row.high_s * 1e12:.1f} ps, "
@@ -1368,8 +1439,9 @@ def low_phase(corner_name: str, cells, jobs: int | None = None, command: str = "
 
 
 def refit(corner_name: str, command: str = "") -> CornerRun:
-    """The side rule, fit and T0 of every committed edge again from its points."""
-    from . import characterise
+    """The side rule, fit and T0 of every committed edge again from its points, and the
+    counted steps of each low phase."""
+    from . import characterise, head_commit
     from . import results as files
 
     name = corner_name
@@ -1378,14 +1450,64 @@ def refit(corner_name: str, command: str = "") -> CornerRun:
     points = files.read_points(files.points_path(name, characterise.RESULTS))
     fresh_rows, fresh_points = _refit_rows(name, rows, points, str(results_file))
     _write_files(name, fresh_rows, fresh_points, command)
+    low_rows, low_points = _refit_low(name, fresh_rows)
+    if low_rows:
+        line = files.first_line(command or f"wotau.metastability.refit({name})", head_commit())
+        files.write_low(files.low_path(name, characterise.RESULTS), low_rows, line)
+        files.write_points(files.low_points_path(name, characterise.RESULTS), low_points, line)
     lib_path, _ = characterise.rewrite(name, command=f"{command} (constants written again)")
     return CornerRun(name, fresh_rows, {}, [], lib_path)
 
 
+def _refit_low(name: str, rows) -> tuple[list, list]:
+    """Every low_phase.csv row and its points again, the floor and the counted steps judged
+    on each edge's largest tau in rows; empty where the corner has no low phase."""
+    low_rows, low_points = committed_low_phases(name)
+    scales = {(r.cell, r.edge): max(r.tau_ps, r.tau_latch_ps, r.tau_slave_ps) for r in rows
+              if None not in (r.tau_ps, r.tau_latch_ps, r.tau_slave_ps)}
+    fresh_rows, fresh_points = [], []
+    for (cell, edge), row in low_rows.items():
+        steps = steps_from_points([p for p in low_points if (p.cell, p.edge) == (cell, edge)])
+        outcome = LowOutcome(cell, edge, row.high_s, row.decision_s, row.t_b_s, row.tcq_nom_ps,
+                             row.side, steps, row.reason, row.transients, row.processes,
+                             row.cpu_s)
+        fresh, found = low_phase_row(outcome, scales.get((cell, edge)))
+        fresh_rows.append(fresh)
+        fresh_points += found
+    return fresh_rows, fresh_points
+
+
+def committed_low_phases(corner_name: str) -> tuple[dict, list]:
+    """The corner's low_phase.csv rows by (cell, edge), and its points; empty where the
+    files are missing."""
+    from . import characterise
+    from . import results as files
+
+    path = files.low_path(corner_name, characterise.RESULTS)
+    if not path.exists():
+        return {}, []
+    rows = {(r.cell, r.edge): r for r in files.read_low(path)}
+    return rows, files.read_points(files.low_points_path(corner_name, characterise.RESULTS))
+
+
+def edge_low_phase(cell: str, edge: str, measured, tcq_nom_ps: float, taus: tuple,
+                   low_rows: dict, low_points: list) -> LowPhase | None:
+    """One edge's low phase as the sign-off takes it, judged on the largest of the fit's and
+    the latches' taus; None where one of them is missing."""
+    if None in taus:
+        return None
+    own = [p for p in low_points if (p.cell, p.edge) == (cell, edge)]
+    return low_phase_of(low_rows.get((cell, edge)), own, max(taus),
+                        high_phase_s(measured, edge, tcq_nom_ps))
+
+
 def _refit_rows(name: str, rows, points, where: str) -> tuple[list, list]:
-    """Every row and its points again from the committed points and tau_latch."""
+    """Every row and its points again from the committed points, latch taus and low
+    phases."""
     written = _written_cells(name)
     latches = cell_latch_taus(name)
+    slaves = cell_slave_taus(name)
+    low_rows, low_points = committed_low_phases(name)
     fresh_rows, fresh_points = [], []
     for row in rows:
         own = [p for p in points if (p.cell, p.edge) == (row.cell, row.edge)]
@@ -1397,17 +1519,23 @@ def _refit_rows(name: str, rows, points, where: str) -> tuple[list, list]:
         fitted, t0, reason, floor_k = refit_outcome(row, own)
         t_w = window_ps(written[row.cell], row.edge) if fitted else None
         tau_latch, latch_reason = latches.get(row.cell, (None, "not measured at this corner"))
+        tau_slave, slave_reason = slaves.get(row.cell, (None, "not measured at this corner"))
+        low = edge_low_phase(row.cell, row.edge, written[row.cell], row.tcq_nom_ps,
+                             (fitted.tau_ps, tau_latch, tau_slave), low_rows,
+                             low_points) if fitted else None
         fresh_rows.append(result_row(row.cell, row.edge, fitted, t0, t_w,
                                      reason or row.reason, row.t_b_s, row.tcq_nom_ps,
                                      row.decision_s, row.pilot_tau_ps, row.transients,
-                                     row.processes, floor_k, tau_latch, latch_reason))
+                                     row.processes, floor_k, tau_latch, latch_reason,
+                                     tau_slave, slave_reason, low))
         fresh_points += step_points(row.cell, row.edge, steps_from_points(own), fitted)
     return fresh_rows, fresh_points
 
 
 #: Figures of a row that a refit of its committed points must give again
 REFIT_FIGURES = ("status", "side", "floor_k", "points", "fit_from_s", "fit_to_s", "tau_ps",
-                 "a_ps", "rms_ps", "t0_ps", "tau_latch_ps", "tau_s_ps", "a_s_ps", "t0_s_ps")
+                 "a_ps", "rms_ps", "t0_ps", "tau_latch_ps", "tau_s_ps", "a_s_ps", "t0_s_ps",
+                 "tau_slave_ps", "high_s", "a_low_ps")
 
 
 def _differ(fresh, committed) -> bool:
@@ -1430,6 +1558,8 @@ def refit_check(corner_name: str) -> list[tuple[str, str, list[str]]]:
     rows = files.read(results_file)
     points = files.read_points(files.points_path(name, characterise.RESULTS))
     fresh_rows, _ = _refit_rows(name, rows, points, str(results_file))
+    low_committed, _ = committed_low_phases(name)
+    low_fresh = {(r.cell, r.edge): r for r in _refit_low(name, fresh_rows)[0]}
     found = []
     with tempfile.TemporaryDirectory() as scratch:
         path, _ = characterise.rewrite(name, out_dir=Path(scratch) / "lib",
@@ -1449,12 +1579,20 @@ def refit_check(corner_name: str) -> list[tuple[str, str, list[str]]]:
                 else:
                     for column, value in (("tau_s_ps", edge.tau_ps), ("t0_s_ps", edge.t0_ps),
                                           ("tau_ps", edge.tau_fit_ps), ("t0_ps", edge.t0_fit_ps),
-                                          ("tau_latch_ps", meta.tau_latch_ps)):
+                                          ("tau_latch_ps", meta.tau_latch_ps),
+                                          ("tau_slave_ps", meta.tau_slave_ps)):
                         if _differ(float(value), float(getattr(committed, column))):
                             differences.append(f"the Liberty's {column} {value!r}, committed "
                                                f"{getattr(committed, column)!r}")
             elif edge is not None:
                 differences.append("the Liberty carries constants of a missed edge")
+            low = low_committed.get((committed.cell, committed.edge))
+            again = low_fresh.get((committed.cell, committed.edge))
+            if low is not None:
+                differences += [f"the low phase's {column} {getattr(again, column)!r}, "
+                                f"committed {getattr(low, column)!r}"
+                                for column in ("floor_k", "points")
+                                if getattr(again, column) != getattr(low, column)]
             found.append((committed.cell, committed.edge, differences))
     return found
 

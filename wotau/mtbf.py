@@ -127,6 +127,8 @@ class EdgeConstants:
     t0_ps: float
     tau_fit_ps: float | None = None
     t0_fit_ps: float | None = None
+    #: The cell's wotau_condition, which names the clock the constants hold for
+    condition: str | None = None
 
     def describe(self) -> str:
         text = f"tau {self.tau_ps:g} ps, T0 {self.t0_ps:g} ps"
@@ -155,5 +157,6 @@ def constants_from_liberty(path: Path | str, corner_name: str, cell: str) -> dic
         raise MtbfError(f"{path}: {cell} carries no tau or T0 of D {' or D '.join(missing)}, "
                         "so the worse edge cannot be chosen")
     return {edge: EdgeConstants(meta.edges[edge].tau_ps, meta.edges[edge].t0_ps,
-                                meta.edges[edge].tau_fit_ps, meta.edges[edge].t0_fit_ps)
+                                meta.edges[edge].tau_fit_ps, meta.edges[edge].t0_fit_ps,
+                                meta.condition)
             for edge in EDGES}

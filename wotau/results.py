@@ -63,6 +63,9 @@ class EdgeResult:
     tau_s_ps: float | None = None
     a_s_ps: float | None = None
     t0_s_ps: float | None = None
+    tau_slave_ps: float | None = None
+    high_s: float | None = None
+    a_low_ps: float | None = None
 
 
 @dataclass(frozen=True)
@@ -148,10 +151,13 @@ FIGURES = COLUMNS[COLUMNS.index("t_b_s"):]
 OPTIONAL_FIGURES = ("pilot_tau_ps", "floor_k")
 #: Columns added with the second pass and the sign-off constants; a file written before
 #: them lacks them, and its fitted rows carry no sign-off constants
-LATER_COLUMNS = ("floor_k", "tau_latch_ps", "tau_s_ps", "a_s_ps", "t0_s_ps")
+LATER_GENERATIONS = (("floor_k", "tau_latch_ps", "tau_s_ps", "a_s_ps", "t0_s_ps"),
+                     ("tau_slave_ps", "high_s", "a_low_ps"))
+LATER_COLUMNS = tuple(c for generation in LATER_GENERATIONS for c in generation)
 LATER_POINT_COLUMNS = ("shifted_crossings", "shifted_tcq_ps", "shifted_last_ps",
                        "shifted_crossed")
-SIGNOFF_FIGURES = ("tau_latch_ps", "tau_s_ps", "a_s_ps", "t0_s_ps")
+SIGNOFF_FIGURES = ("tau_latch_ps", "tau_s_ps", "a_s_ps", "t0_s_ps", "tau_slave_ps", "high_s",
+                   "a_low_ps")
 STEP_TIMES = ("tcq_ps", "first_ps", "last_ps")
 SHIFTED_TIMES = ("shifted_tcq_ps", "shifted_last_ps")
 
@@ -288,15 +294,20 @@ def check_result(row: EdgeResult, where: str, legacy: bool = False) -> None:
                  and not (legacy and column in LATER_COLUMNS)]
         if empty:
             raise ResultsError(f"{where}: a fitted row leaves {', '.join(empty)} empty")
-        positive = ("tau_ps", "t0_ps") + (() if legacy else ("tau_latch_ps", "tau_s_ps", "t0_s_ps"))
+        positive = ("tau_ps", "t0_ps") + (() if legacy else ("tau_latch_ps", "tau_s_ps", "t0_s_ps",
+                                                            "tau_slave_ps", "high_s"))
         for column in positive:
             value = getattr(row, column)
             if not (math.isfinite(value) and value > 0):
                 raise ResultsError(f"{where}: {column} is {value}; a fitted row needs a "
                                    "finite value above 0")
-        if not legacy and row.tau_s_ps != max(row.tau_ps, row.tau_latch_ps):
-            raise ResultsError(f"{where}: tau_s_ps {row.tau_s_ps} is not the larger of tau "
-                               f"{row.tau_ps} and tau_latch {row.tau_latch_ps}")
+        if not legacy and row.tau_s_ps != max(row.tau_ps, row.tau_latch_ps, row.tau_slave_ps):
+            raise ResultsError(f"{where}: tau_s_ps {row.tau_s_ps} is not the largest of tau "
+                               f"{row.tau_ps}, tau_latch {row.tau_latch_ps} and the slave's "
+                               f"{row.tau_slave_ps}")
+        if not legacy and row.a_s_ps < row.a_low_ps:
+            raise ResultsError(f"{where}: a_s_ps {row.a_s_ps} lies below the low phase's "
+                               f"a_low_ps {row.a_low_ps}")
     elif row.reason.strip() == "":
         raise ResultsError(f"{where}: a missed row gives no reason")
 
@@ -480,8 +491,9 @@ def _write(path: Path | str, rows, line: str, columns, key, check) -> Path:
 
 
 def _read(path: Path | str, columns, kind, key, check, later=()) -> list:
-    """Rows of a results file. A file that lacks every one of the later columns was
-    written before they were, and its rows are read and checked as legacy rows."""
+    """Rows of a results file. later is a group of columns added at once, or a tuple of
+    such groups; a file that lacks every column of a group was written before it, and its
+    rows are read and checked as legacy rows."""
     path = Path(path)
     try:
         text = path.read_text()
@@ -499,9 +511,11 @@ def _read(path: Path | str, columns, kind, key, check, later=()) -> list:
     if not table:
         raise ResultsError(f"{path}: no column line")
     given = table[0]
-    legacy = bool(later) and not any(c in given for c in later)
+    groups = later if later and isinstance(later[0], tuple) else ((later,) if later else ())
+    absent = {c for group in groups if not any(c in given for c in group) for c in group}
+    legacy = bool(absent)
     if legacy:
-        columns = tuple(c for c in columns if c not in later)
+        columns = tuple(c for c in columns if c not in absent)
     missing = [c for c in columns if c not in given]
     extra = [c for c in given if c not in columns]
     if missing or extra:
@@ -548,7 +562,7 @@ def write(path: Path | str, rows: Iterable[EdgeResult], first_line: str) -> Path
 
 
 def read(path: Path | str) -> list[EdgeResult]:
-    return _read(path, COLUMNS, EdgeResult, _result_key, check_result, LATER_COLUMNS)
+    return _read(path, COLUMNS, EdgeResult, _result_key, check_result, LATER_GENERATIONS)
 
 
 def write_points(path: Path | str, points: Iterable[StepPoint], first_line: str) -> Path:
@@ -586,15 +600,18 @@ def constants(rows: Iterable[EdgeResult], where: str) -> dict[str, liberty.Metas
             raise ResultsError(f"{where}: the fitted row(s) of {cell} D {' and D '.join(bare)} "
                                "carry no sign-off constants, as in a file written before them; "
                                "run wotau metastability again")
-        latches = {row.tau_latch_ps for row in found}
-        if None in latches or len(latches) > 1:
-            raise ResultsError(f"{where}: {cell}'s fitted edges give tau_latch "
-                               f"{sorted(map(str, latches))}, not one figure")
+        latches = {(row.tau_latch_ps, row.tau_slave_ps) for row in found}
+        if any(None in pair for pair in latches) or len(latches) > 1:
+            raise ResultsError(f"{where}: {cell}'s fitted edges give tau_latch and the "
+                               f"slave's tau {sorted(map(str, latches))}, not one pair")
+        tau_latch, tau_slave = latches.pop()
+        # Both edges hold from the longer of their high phases, up to the next 0.1 ps
+        high_ps = math.ceil(round(max(row.high_s for row in found) * 1e13, 6)) / 10
         try:
             out[cell] = liberty.Metastability(
                 {row.edge: liberty.EdgeConstants(row.tau_s_ps, row.t0_s_ps, row.tau_ps,
                                                  row.t0_ps) for row in found},
-                latches.pop(), slew_ps, load_ff)
+                tau_latch, slew_ps, load_ff, tau_slave, high_ps)
         except liberty.LibertyError as error:
             raise ResultsError(f"{where}: {cell}: {error}") from None
     return out
