@@ -68,12 +68,20 @@ def run_extra(args) -> int:
     rows = {(r.cell, r.edge): r for r in files.read(files.results_path(args.corner,
                                                                        characterise.RESULTS))}
     row = rows[(cell, args.edge)]
-    if row.status != "fitted":
-        raise SystemExit(f"low_phase_report: {cell} D {args.edge} is not fitted at {args.corner}")
+    points = files.read_points(files.points_path(args.corner, characterise.RESULTS))
+    fitted, _, reason, _ = M.refit_outcome(row, [p for p in points
+                                                 if (p.cell, p.edge) == (cell, args.edge)])
+    if fitted is None:
+        raise SystemExit(f"low_phase_report: {cell} D {args.edge} has no fit at {args.corner}: "
+                         f"{reason}")
+
+    # Take the decision time as wotau metastability --low-phase does
+    taus = (fitted.tau_ps, M.cell_latch_taus(args.corner)[cell][0],
+            M.cell_slave_taus(args.corner)[cell][0])
+    decision = M.pilot_decision_s(fitted.predict_ps(1e-12), max(taus))
     jobs = []
     for high_ps in args.high_ps:
         stimulus = replace(M.stimulus_for(at, cell, args.edge), high_s=high_ps * 1e-12)
-        decision = M.pilot_decision_s(row.a_ps - row.tau_ps * math.log(1e-12), row.tau_s_ps)
         jobs.append(M.LowPhaseJob(f"{cell}__{args.edge}__high{high_ps:g}", stimulus, decision))
     print(f"running {len(jobs)} low phase(s) of {cell} D {args.edge} at {args.corner}",
           flush=True)
