@@ -570,11 +570,12 @@ def test_the_command_prints_each_edges_cost(monkeypatch, capsys):
 
 
 def _fit_through(tau_ps, deepest_ps=800.0):
-    """A fit of slope tau over k 8 ... 16, whose deepest step (1e-15 s) is at deepest_ps."""
+    """A fit of slope tau over k 8 ... 16, whose deepest step (1e-15 s) is at deepest_ps, and
+    no other resolved step."""
     a = deepest_ps + tau_ps * math.log(1e-15)
     points = [M.Step("new", k, M.step_offset(k), 1, None, a - tau_ps * math.log(M.step_offset(k)),
                      1.8, "new") for k in range(8, 17)]
-    return M.Fit("new", a, tau_ps, 0.1, points)
+    return M.Fit("new", a, tau_ps, 0.1, points, above=list(points))
 
 
 def _low(*points):
@@ -583,18 +584,35 @@ def _low(*points):
 
 
 def test_signoff_constants_by_hand_where_the_latch_is_slower():
-    print("fit tau 60 ps, t_cq(1e-15 s) = 800 ps, tau_latch 72.2 ps, slave 70 ps, t_cq,nom "
-          "300 ps:")
-    print("  a_s = 800 + 72.2 ln 1e-15 = -1693.700 ps; T0_s = 2 exp(-1993.700 / 72.2) s "
-          "= 2.0352 ps")
+    print("fit tau 60 ps through 800 ps at 1e-15 s, so a = 800 + 60 ln 1e-15 = -1272.327 ps; "
+          "tau_latch 72.2 ps, slave 70 ps, t_cq,nom 300 ps:")
+    print("  the shallowest step, 1e-13 s, sets the line: a_s = -1272.327 + 12.2 ln 1e-13 = "
+          "-1637.517 ps; T0_s = 2 exp(-1937.517 / 72.2) s = 4.4316 ps")
     print("  the low phase's 400 ps at 1e-13 s gives a_low = 400 + 72.2 ln 1e-13 = -1761.206 ps,"
           " below")
     tau_s, a_s, t0_s, a_low = M.signoff_constants(_fit_through(60.0), 72.2, 70.0, 300.0,
                                                   _low((1e-13, 400.0)))
     assert tau_s == 72.2
-    assert a_s == pytest.approx(-1693.6997, abs=1e-3)
+    assert a_s == pytest.approx(-1637.5166, abs=1e-3)
     assert a_low == pytest.approx(-1761.2064, abs=1e-3)
-    assert t0_s == pytest.approx(2.0352, rel=1e-4)
+    assert t0_s == pytest.approx(4.4316, rel=1e-4)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_the_held_high_line_lies_above_its_highest_step_in_either_order(order):
+    print("a resolved step 5 ps above the fitted line at 1e-14 s lifts a_s by 5 ps")
+    fitted = _fit_through(80.0)
+    lifted = dataclasses.replace(fitted.above[4], last_ps=fitted.above[4].last_ps + 5.0)
+    fitted.above = ([lifted] + fitted.above[:4] + fitted.above[5:])[::order]
+    _, a_s, _, _ = M.signoff_constants(fitted, 72.2, 70.0, 300.0, _low((1e-13, 400.0)))
+    assert a_s == pytest.approx(-1963.1021 + 5.0, abs=1e-3)
+
+
+def test_signoff_constants_without_a_resolved_held_high_step_fail():
+    fitted = _fit_through(60.0)
+    fitted.above = []
+    with pytest.raises(M.FitError, match="no resolved step of the clock held high"):
+        M.signoff_constants(fitted, 72.2, 70.0, 300.0, _low((1e-13, 400.0)))
 
 
 def test_signoff_constants_by_hand_where_the_fit_is_slower():
@@ -612,7 +630,7 @@ def test_signoff_constants_by_hand_where_the_fit_is_slower():
 def test_signoff_constants_by_hand_where_the_slave_is_slower(order):
     print("fit tau 60 ps through 800 ps at 1e-15 s, tau_latch 72.2 ps, slave 100 ps, t_cq,nom "
           "300 ps; low-phase steps 1500 ps at 1e-13 s and 1700 ps at 1e-14 s:")
-    print("  held high: 800 + 100 ln 1e-15 = -2653.878 ps; low: 1500 + 100 ln 1e-13 = "
+    print("  held high: -1272.327 + 40 ln 1e-13 = -2469.671 ps; low: 1500 + 100 ln 1e-13 = "
           "-1493.361 ps and 1700 + 100 ln 1e-14 = -1523.619 ps")
     print("  a_s = -1493.361 ps; T0_s = 2 exp(-1793.361 / 100) s = 32551 ps")
     low = _low((1e-13, 1500.0), (1e-14, 1700.0))[::order]
@@ -672,9 +690,11 @@ def test_a_fit_without_a_latch_tau_or_low_phase_is_a_missed_row_that_keeps_its_f
 # Low phase
 
 
-def _low_phase_steps(floor=None, slow=(), other=(), tau=100.0, start_ps=600.0):
-    """Low-phase steps on the new side, k 0 ... 28, with both passes, the shifted one off
-    by 5 ps at the floor and beyond, and the old side at every fourth k."""
+def _low_phase_steps(floor=None, other=(), other_floor=None, tau=100.0, start_ps=600.0):
+    """Low-phase steps of both sides, k 0 ... 28, each with a second pass from k 4. On the
+    new side Q grows as tau from 600 ps at 10 ps, the second pass off by 5 ps from floor on.
+    On the old side Q leaves its old value and comes back at the k in other, 50 ps earlier,
+    the second pass off by 5 ps from other_floor on, and never leaves it elsewhere."""
     steps = []
     for k in range(M.STEPS):
         d = M.step_offset(k)
@@ -682,32 +702,34 @@ def _low_phase_steps(floor=None, slow=(), other=(), tau=100.0, start_ps=600.0):
         off = 5.0 if floor is not None and k >= floor else 0.0
         steps.append(M.Step("new", k, d, 1, t, t, 1.8, "new", 1 if k >= 4 else None,
                             t + off if k >= 4 else None, "new" if k >= 4 else None))
-    for k in range(0, M.STEPS, M.OTHER_SIDE_EVERY):
-        d = M.step_offset(k)
+        second = k >= 4
         if k in other:
-            t = start_ps - 50.0 + tau * math.log(M.step_offset(0) / d)
-            steps.append(M.Step("old", k, d, 2, t - 10, t, 0.0, "old"))
+            t -= 50.0
+            off = 5.0 if other_floor is not None and k >= other_floor else 0.0
+            steps.append(M.Step("old", k, d, 2, t - 10, t, 0.0, "old", 2 if second else None,
+                                t + off if second else None, "old" if second else None))
         else:
-            steps.append(M.Step("old", k, d, 0, None, None, 0.0, "old"))
+            steps.append(M.Step("old", k, d, 0, None, None, 0.0, "old", 0 if second else None,
+                                None, "old" if second else None))
     return steps
 
 
-def test_low_steps_keep_the_resolved_steps_above_the_floor_past_the_falling_edge():
-    steps = _low_phase_steps(floor=12, other=(8, 12, 16))
-    kept, floor = M.low_steps(steps, "new", 120.0, 500e-12)
+def test_low_steps_keep_each_sides_agreeing_steps_above_its_floor_past_the_falling_edge():
+    steps = _low_phase_steps(floor=12, other=range(8, 20), other_floor=10)
+    kept, floors = M.low_steps(steps, 120.0, 500e-12)
     found = sorted((s.side, int(s.k)) for s in kept)
-    print(f"  floor k {floor}; kept {found}")
-    assert floor == 12
-    assert found == [("new", k) for k in range(4, 12)] + [("old", 8)]
+    print(f"  floors {floors}; kept {found}")
+    assert floors == {"new": 12, "old": 10}
+    assert found == [("new", k) for k in range(4, 12)] + [("old", 8), ("old", 9)]
 
 
 def test_low_steps_before_the_falling_edge_are_left_out():
     steps = _low_phase_steps(floor=14)
     t8 = next(s.last_ps for s in steps if s.side == "new" and s.k == 8)
-    kept, _ = M.low_steps(steps, "new", 120.0, t8 * 1e-12)
+    kept, _ = M.low_steps(steps, 120.0, t8 * 1e-12)
     assert min(int(s.k) for s in kept) == 8
-    kept, _ = M.low_steps(steps, "new", 120.0, (t8 + 1e-6) * 1e-12)
-    print(f"  the clock falling at k 8's crossing keeps k 8; a femtosecond later it does not")
+    kept, _ = M.low_steps(steps, 120.0, (t8 + 1e-6) * 1e-12)
+    print("  the clock falling at k 8's crossing keeps k 8; a femtosecond later it does not")
     assert min(int(s.k) for s in kept) == 9
 
 
@@ -715,64 +737,55 @@ def test_a_pass_difference_just_past_one_percent_of_tau_s_sets_the_floor():
     steps = _low_phase_steps(floor=10)
     print("  the passes differ by 5 ps from k 10: a tau_s of 500 ps (5.0 allowed) keeps "
           "them, 499.9 ps does not")
-    _, floor = M.low_steps(steps, "new", 500.0, 1e-12)
-    assert floor is None
-    _, floor = M.low_steps(steps, "new", 499.9, 1e-12)
-    assert floor == 10
+    _, floors = M.low_steps(steps, 500.0, 1e-12)
+    assert floors["new"] is None
+    _, floors = M.low_steps(steps, 499.9, 1e-12)
+    assert floors["new"] == 10
 
 
 def test_no_low_phase_step_past_the_falling_edge_fails():
     with pytest.raises(M.FitError, match="no low-phase step at or below 1 ps above the floor"):
-        M.low_steps(_low_phase_steps(floor=4), "new", 120.0, 1e-12)
+        M.low_steps(_low_phase_steps(floor=4), 120.0, 1e-12)
     with pytest.raises(M.FitError, match="no low-phase step at or below 1 ps above the floor"):
-        M.low_steps(_low_phase_steps(floor=14), "new", 120.0, 1e-6)
+        M.low_steps(_low_phase_steps(floor=14), 120.0, 1e-6)
 
 
 @pytest.mark.parametrize("scale", [0.0, -1.0, math.nan, None])
 def test_low_steps_without_a_usable_tau_fail(scale):
     with pytest.raises(M.FitError, match="tau_s"):
-        M.low_steps(_low_phase_steps(floor=12), "new", scale, 1e-12)
-
-
-def _old_side_growing(quiet_to=10, floor=None):
-    """The old side grows: Q leaves its old value and comes back from k quiet_to + 1 on,
-    and stays at it in both passes above; the new side resolves at 627 ps throughout."""
-    steps = []
-    for k in range(M.STEPS):
-        d = M.step_offset(k)
-        steps.append(M.Step("new", k, d, 1, 627.0, 627.0, 1.8, "new"))
-        shifted = k >= M.FIRST_FIT_STEP
-        if k <= quiet_to:
-            steps.append(M.Step("old", k, d, 0, None, None, 0.0, "old", 0 if shifted else None,
-                                None, "old" if shifted else None))
-            continue
-        t = 850.0 + 112.0 * math.log(M.step_offset(quiet_to + 1) / d)
-        off = 5.0 if floor is not None and k >= floor else 0.0
-        steps.append(M.Step("old", k, d, 2, 700.0, t, 0.0, "old", 2, t + off, "old"))
-    return steps
+        M.low_steps(_low_phase_steps(floor=12), scale, 1e-12)
 
 
 def test_old_side_steps_where_q_never_left_its_value_agree_and_count_nothing():
-    kept, floor = M.low_steps(_old_side_growing(floor=16), "old", 112.0, 2e-10)
-    found = sorted((s.side, int(s.k)) for s in kept)
-    print(f"  floor k {floor}; kept {found}")
-    assert floor == 16
-    assert found == [("new", k) for k in range(4, 16)] + [("old", k) for k in range(11, 16)]
+    steps = _low_phase_steps(other=range(11, 29), other_floor=16)
+    kept, floors = M.low_steps(steps, 112.0, 2e-10)
+    old = sorted(int(s.k) for s in kept if s.side == "old")
+    print(f"  floors {floors}; old side kept {old}")
+    assert floors == {"new": None, "old": 16}
+    assert old == list(range(11, 16))
 
 
 def test_a_new_side_step_that_did_not_cross_sets_the_floor():
     steps = _low_phase_steps()
     at = next(i for i, s in enumerate(steps) if s.side == "new" and s.k == 9)
     steps[at] = M.Step("new", 9, steps[at].d_s, 0, None, None, 0.0, "old", 0, None, "old")
-    _, floor = M.low_steps(steps, "new", 120.0, 1e-12)
-    print(f"  a new-side step that stayed at the old value sets the floor at k {floor}")
-    assert floor == 9
+    _, floors = M.low_steps(steps, 120.0, 1e-12)
+    print(f"  a new-side step that stayed at the old value sets the floor at k {floors['new']}")
+    assert floors["new"] == 9
+
+
+def test_an_old_side_step_whose_passes_disagree_on_crossing_sets_its_floor():
+    steps = _low_phase_steps(other=range(8, 29))
+    at = next(i for i, s in enumerate(steps) if s.side == "old" and s.k == 13)
+    steps[at] = dataclasses.replace(steps[at], shifted_crossings=0, shifted_last_ps=None)
+    _, floors = M.low_steps(steps, 120.0, 1e-12)
+    assert floors["old"] == 13
 
 
 def _low_row(**changes):
     from wotau.results import LowPhaseRow
     row = LowPhaseRow("sky130_fd_sc_hd__dfxtp_1", "rise", "measured", "", 2.5e-10, 4.2e-9,
-                      -3.5e-11, 305.5, "new", 12, 9, 95, 2, 800.0)
+                      -3.5e-11, 305.5, 12, None, 8, 95, 2, 800.0)
     return dataclasses.replace(row, **changes)
 
 

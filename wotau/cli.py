@@ -151,11 +151,11 @@ def _metastability(args) -> int:
     from . import metastability
     command = "wotau " + " ".join(shlex.quote(a) for a in args.words)
     if args.low_phase:
-        if args.refit or args.check or args.keep_balance:
-            raise CellNameError("--low-phase runs its own balance and steps and fits the "
-                                "corner again, so it takes no --refit, --check or "
-                                "--keep-balance")
-        run = metastability.low_phase(args.corner, cells(args.cells), args.jobs, command)
+        if args.refit or args.check:
+            raise CellNameError("--low-phase runs its own steps and fits the corner again, so "
+                                "it takes no --refit or --check")
+        run = metastability.low_phase(args.corner, cells(args.cells), args.jobs, command,
+                                      keep_balance=args.keep_balance)
     elif args.refit and args.check:
         if args.cells is not None or args.jobs is not None or args.keep_balance:
             raise CellNameError("--refit --check fits the committed points of every edge "
@@ -568,7 +568,7 @@ def _parser() -> argparse.ArgumentParser:
     p.add_argument("--keep-balance", action="store_true",
                    help="start each edge's steps from its committed balance point and "
                         "decision time; the steps' first pass must give the committed points "
-                        "again, or the edge fails")
+                        "again, or the edge fails; with --low-phase, the low phase's own")
     p.add_argument("--low-phase", action="store_true",
                    help="run each committed fit's balance and steps again with the clock "
                         "falling (t_cq,nom + setup) / 2 after the measured edge, writing "

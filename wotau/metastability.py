@@ -153,6 +153,8 @@ class Fit:
     tau_interval_ps: float | None = None
     #: k of the first unresolved step at or below 1 ps; None where every step resolved
     floor_k: int | None = None
+    #: Every resolved step from 1 ps down to the floor, the fitted ones the deepest of them
+    above: list[Step] = field(default_factory=list)
 
     @property
     def fit_from_s(self) -> float:
@@ -197,9 +199,10 @@ def resolved(step: Step, side: str, pilot_tau_ps: float) -> bool:
             and abs(step.last_ps - step.shifted_last_ps) <= RESOLVED_SHARE * pilot_tau_ps)
 
 
-def window(steps: list[Step], side: str, pilot_tau_ps: float) -> tuple[list[Step], int | None]:
-    """The WINDOW_STEPS resolved steps just above the floor, and the floor's k. Walking down
-    from 1 ps, the floor is the first step that is missing or not resolved."""
+def resolved_above(steps: list[Step], side: str,
+                   pilot_tau_ps: float) -> tuple[list[Step], int | None]:
+    """Every resolved step above the floor, and the floor's k. Walking down from 1 ps, the
+    floor is the first step that is missing or not resolved."""
     if not (math.isfinite(pilot_tau_ps) and pilot_tau_ps > 0):
         raise FitError(f"the pilot tau {pilot_tau_ps!r} ps cannot judge the two passes")
     by_k = {int(s.k): s for s in steps if s.side == side and s.k == int(s.k)}
@@ -210,6 +213,12 @@ def window(steps: list[Step], side: str, pilot_tau_ps: float) -> tuple[list[Step
             floor = k
             break
         above.append(step)
+    return above, floor
+
+
+def window(steps: list[Step], side: str, pilot_tau_ps: float) -> tuple[list[Step], int | None]:
+    """The WINDOW_STEPS resolved steps just above the floor, and the floor's k."""
+    above, floor = resolved_above(steps, side, pilot_tau_ps)
     if len(above) < WINDOW_STEPS:
         at = (f"the floor at {step_offset(floor):.3g} s (k {floor})" if floor is not None
               else "no floor")
@@ -223,6 +232,7 @@ def fit(steps: list[Step], side: str, pilot_tau_ps: float) -> Fit:
     from lmfit.models import LinearModel
 
     points, floor = window(steps, side, pilot_tau_ps)
+    above, _ = resolved_above(steps, side, pilot_tau_ps)
     x = [math.log(p.d_s) for p in points]
     y = [p.last_ps for p in points]
     model = LinearModel()
@@ -237,7 +247,7 @@ def fit(steps: list[Step], side: str, pilot_tau_ps: float) -> Fit:
                        f"{points[0].d_s:.3g} to {points[-1].d_s:.3g} s, above "
                        f"{MAX_RMS_SHARE:.0%} of tau {tau:.2f} ps, {MAX_RMS_SHARE * tau:.2f} ps",
                        floor)
-    return Fit(side, a, tau, rms, points, tau_interval_ps(x, y, a, tau), floor)
+    return Fit(side, a, tau, rms, points, tau_interval_ps(x, y, a, tau), floor, above)
 
 
 def tau_interval_ps(x: list[float], y: list[float], a_ps: float, tau_ps: float) -> float:
@@ -619,31 +629,30 @@ def low_agrees(step: Step, side: str, scale_ps: float) -> bool:
     return resolved(step, side, scale_ps)
 
 
-def low_steps(steps: list[Step], side: str, tau_s_ps: float,
-              high_s: float) -> tuple[list[Step], int | None]:
-    """The low-phase steps that the sign-off line must lie above, and the growing side's
-    floor: walking down from 1 ps on that side, every step whose two passes agree within
-    RESOLVED_SHARE of tau_s, above the first that does not, and on the other side every
-    step between 1 ps and that floor that ended on its own side; of both, the ones where Q
-    crossed and its last crossing comes after the falling edge."""
+def low_steps(steps: list[Step], tau_s_ps: float,
+              high_s: float) -> tuple[list[Step], dict[str, int | None]]:
+    """The low-phase steps that the sign-off line must lie above, and each side's floor.
+    Walking down from 1 ps on each side, the floor is the first step whose two passes do
+    not agree within RESOLVED_SHARE of tau_s; of the steps above it, those where Q crossed
+    and its last crossing comes after the falling edge count."""
     if not (isinstance(tau_s_ps, (int, float)) and math.isfinite(tau_s_ps) and tau_s_ps > 0):
         raise FitError(f"tau_s {tau_s_ps!r} ps cannot judge the two passes")
-    by_k = {int(s.k): s for s in steps if s.side == side and s.k == int(s.k)}
-    above, floor = [], None
-    for k in range(FIRST_FIT_STEP, STEPS):
-        step = by_k.get(k)
-        if step is None or not low_agrees(step, side, tau_s_ps):
-            floor = k
-            break
-        above.append(step)
-    other = [s for s in steps if s.side != side and FIRST_FIT_STEP <= s.k
-             and (floor is None or s.k < floor) and s.valid(s.side)]
-    kept = [s for s in above + other if s.crossed and s.last_ps >= high_s * 1e12]
+    kept, floors = [], {}
+    for side in SIDES:
+        by_k = {int(s.k): s for s in steps if s.side == side and s.k == int(s.k)}
+        floors[side] = None
+        for k in range(FIRST_FIT_STEP, STEPS):
+            step = by_k.get(k)
+            if step is None or not low_agrees(step, side, tau_s_ps):
+                floors[side] = k
+                break
+            if step.crossed and step.last_ps >= high_s * 1e12:
+                kept.append(step)
     if not kept:
         raise FitError(f"no low-phase step at or below 1 ps above the floor ends after the "
-                       f"clock falls at {high_s * 1e12:.1f} ps (the {side}-value side's floor "
-                       f"at k {floor})", floor)
-    return kept, floor
+                       f"clock falls at {high_s * 1e12:.1f} ps (floors at k {floors['new']} "
+                       f"and {floors['old']})")
+    return kept, floors
 
 
 @dataclass
@@ -655,55 +664,67 @@ class LowOutcome:
     decision_s: float
     tb_s: float | None = None
     nominal_ps: float | None = None
-    side: str | None = None
     steps: list[Step] = field(default_factory=list)
     reason: str = ""
     transients: int = 0
     processes: int = 0
     cpu_s: float = 0.0
+    kept_balance: bool = False
 
 
 @dataclass
 class LowPhaseJob:
-    """Balance and steps of one cell and data edge with the clock falling high_s after the
-    measured edge, at a given decision time, as a pool job."""
+    """Balance and steps of both sides of one cell and data edge with the clock falling
+    high_s after the measured edge, at a given decision time, as a pool job. With a
+    committed balance the steps start from it and must give the committed new-value side's
+    first pass again."""
     name: str
     stimulus: Stimulus
     decision_s: float
+    committed: Committed | None = None
 
     def planned(self) -> int:
-        """Both bracket ends and the halving limit, the steps of both sides with their
-        second pass and the nominal, and a second side's steps."""
+        """Both bracket ends, their moves and the halving limit, then the nominal and each
+        side's steps with their second pass."""
         repeats = STEPS - FIRST_FIT_STEP
-        return (2 + EARLY_MOVES + MAX_HALVINGS + STEPS + len(range(0, STEPS, OTHER_SIDE_EVERY))
-                + repeats + 1 + STEPS + repeats)
+        return (2 + EARLY_MOVES + MAX_HALVINGS + 1 + STEPS
+                + len(range(0, STEPS, OTHER_SIDE_EVERY)) + repeats + 1 + STEPS + repeats)
 
     def run(self, folder: Path) -> LowOutcome:
         from .ngspice import advance
         st = self.stimulus
         outcome = LowOutcome(st.cell, st.edge, st.high_s, self.decision_s)
         try:
-            found = balance(st, folder, outcome.decision_s)
-            outcome.tb_s = found.tb_s
-            outcome.transients += found.transients
-            outcome.cpu_s += found.cpu_s
-            outcome.processes += 1
-            first = sweep(st, found.tb_s, folder, outcome.decision_s)
+            if self.committed is not None:
+                tb_s = self.committed.tb_s
+                outcome.kept_balance = True
+            else:
+                found = balance(st, folder, outcome.decision_s)
+                tb_s = found.tb_s
+                outcome.transients += found.transients
+                outcome.cpu_s += found.cpu_s
+                outcome.processes += 1
+            outcome.tb_s = tb_s
+
+            # Run the new side as the steps job does, then the old side in full
+            first = sweep(st, tb_s, folder, outcome.decision_s)
             outcome.transients += first.transients
             outcome.cpu_s += first.cpu_s
             outcome.processes += 1
             outcome.nominal_ps = first.nominal_ps
-            steps = first.steps
-            side = growing_side(steps)
-            if side == "old":
-                second = sweep(st, found.tb_s, folder / "old", outcome.decision_s,
-                               side_all="old")
-                outcome.transients += second.transients
-                outcome.cpu_s += second.cpu_s
-                outcome.processes += 1
-                steps = [s for s in steps if s.side == "new"] + second.steps
-            outcome.side = side
-            outcome.steps = steps
+            if self.committed is not None:
+                moved = first_pass_differences([s for s in first.steps if s.side == "new"],
+                                               tuple(s for s in self.committed.steps
+                                                     if s.side == "new"))
+                if moved:
+                    raise SimulationError(
+                        f"{self.name}: the new side's first pass from the committed balance "
+                        f"differs from the committed points ({len(moved)} steps, {moved[0]})")
+            second = sweep(st, tb_s, folder / "old", outcome.decision_s, side_all="old")
+            outcome.transients += second.transients
+            outcome.cpu_s += second.cpu_s
+            outcome.processes += 1
+            outcome.steps = [s for s in first.steps if s.side == "new"] + second.steps
         except (SimulationError, FitError) as error:
             outcome.reason = " ".join(str(error).split())
             outcome.transients += getattr(error, "transients", 0)
@@ -1006,20 +1027,18 @@ def _written_cells(corner_name: str) -> dict:
 def signoff_constants(fitted: Fit, tau_latch_ps: float, tau_slave_ps: float,
                       tcq_nom_ps: float, low: list[Step]) -> tuple:
     """(tau_s, a_s, T0_s, a_low) in ps. tau_s is the largest of the fit's tau and the two
-    latches' own. The held-high line is the fit where its tau is tau_s, else the line of
-    slope tau_s through the deepest fitted step; a_low puts the line of slope tau_s above
-    every low-phase step given, and a_s is the larger of the two."""
+    latches' own. The line of slope tau_s lies above every resolved step of the clock held
+    high from 1 ps down to the floor, and a_low puts it above every low-phase step given;
+    a_s is the larger of the two intercepts."""
     for name, value in (("tau_latch", tau_latch_ps), ("the slave's tau", tau_slave_ps)):
         if not (isinstance(value, (int, float)) and math.isfinite(value) and value > 0):
             raise FitError(f"{name} {value!r} ps is not a positive finite number")
     if not low:
         raise FitError("no low-phase step to hold the sign-off line above")
+    if not fitted.above:
+        raise FitError("no resolved step of the clock held high to hold the sign-off line above")
     tau_s = max(fitted.tau_ps, tau_latch_ps, tau_slave_ps)
-    if fitted.tau_ps >= tau_s:
-        a_high = fitted.a_ps
-    else:
-        deepest = min(fitted.points, key=lambda p: p.d_s)
-        a_high = deepest.last_ps + tau_s * math.log(deepest.d_s)
+    a_high = max(step.last_ps + tau_s * math.log(step.d_s) for step in fitted.above)
     a_low = max(step.last_ps + tau_s * math.log(step.d_s) for step in low)
     a_s = max(a_high, a_low)
     return tau_s, a_s, t0_ps(a_s, tau_s, tcq_nom_ps), a_low
@@ -1047,7 +1066,7 @@ def low_phase_of(row, points, tau_s_ps: float, expected_high_s: float) -> LowPha
             f"t_cq,nom and setup now give {expected_high_s * 1e12:.3f} ps; run "
             "wotau metastability --low-phase again"))
     try:
-        kept, _ = low_steps(steps_from_points(points), row.side, tau_s_ps, row.high_s)
+        kept, _ = low_steps(steps_from_points(points), tau_s_ps, row.high_s)
     except FitError as error:
         return LowPhase(row.high_s, reason=str(error))
     return LowPhase(row.high_s, tuple(kept))
@@ -1354,26 +1373,40 @@ def low_phase_row(outcome: LowOutcome, tau_s_ps: float | None):
     sign-off line must lie above marked as fitted."""
     from .results import LowPhaseRow
 
-    kept, floor = [], None
+    kept, floors = [], {side: None for side in SIDES}
     if not outcome.reason and tau_s_ps is not None:
         try:
-            kept, floor = low_steps(outcome.steps, outcome.side, tau_s_ps, outcome.high_s)
-        except FitError as error:
-            floor = error.floor_k
-    chosen = Fit(outcome.side, 0.0, 0.0, 0.0, kept, 0.0, floor)
+            kept, floors = low_steps(outcome.steps, tau_s_ps, outcome.high_s)
+        except FitError:
+            floors = _floors(outcome.steps, tau_s_ps)
+    counted = {(s.side, s.k) for s in kept}
     status = "missed" if outcome.reason else "measured"
     row = LowPhaseRow(outcome.cell, outcome.edge, status, outcome.reason, outcome.high_s,
-                      outcome.decision_s, outcome.tb_s, outcome.nominal_ps, outcome.side,
-                      floor, len(kept) if status == "measured" else None, outcome.transients,
-                      outcome.processes, outcome.cpu_s)
-    return row, step_points(outcome.cell, outcome.edge, outcome.steps, chosen)
+                      outcome.decision_s, outcome.tb_s, outcome.nominal_ps, floors["new"],
+                      floors["old"], len(kept) if status == "measured" else None,
+                      outcome.transients, outcome.processes, outcome.cpu_s)
+    points = [replace(point, fitted=(point.side, point.k) in counted)
+              for point in step_points(outcome.cell, outcome.edge, outcome.steps, None)]
+    return row, points
+
+
+def _floors(steps: list[Step], tau_s_ps: float) -> dict:
+    """Each side's floor, where no step counts."""
+    floors = {}
+    for side in SIDES:
+        by_k = {int(s.k): s for s in steps if s.side == side}
+        floors[side] = next((k for k in range(FIRST_FIT_STEP, STEPS)
+                             if by_k.get(k) is None or not low_agrees(by_k[k], side, tau_s_ps)),
+                            None)
+    return floors
 
 
 def low_phase(corner_name: str, cells, jobs: int | None = None, command: str = "",
-              log=print) -> CornerRun:
+              log=print, keep_balance: bool = False) -> CornerRun:
     """The low-phase run of every committed fit of the cells at a corner; writes
     low_phase.csv and low_phase_points.csv, keeping the other cells' rows, and fits the
-    corner again with them."""
+    corner again with them. With keep_balance each edge starts from its committed low-phase
+    balance and decision time."""
     from . import characterise, head_commit
     from . import corner as corners
     from . import results as files
@@ -1408,7 +1441,18 @@ def low_phase(corner_name: str, cells, jobs: int | None = None, command: str = "
         high = high_phase_s(written[row.cell], row.edge, row.tcq_nom_ps)
         decision = pilot_decision_s(fitted.predict_ps(1e-12), max(taus))
         stimulus = replace(stimulus_for(at, row.cell, row.edge), high_s=high)
-        low_jobs.append(LowPhaseJob(f"{row.cell}__{row.edge}__low", stimulus, decision))
+        committed = None
+        if keep_balance:
+            old = next((r for r in old_rows if (r.cell, r.edge) == (row.cell, row.edge)
+                        and r.status == "measured"), None)
+            if old is None or not math.isclose(old.high_s, high, rel_tol=1e-9):
+                raise SimulationError(f"{low_file} holds no balance of {row.cell} D {row.edge} "
+                                      f"at a high phase of {high * 1e12:.3f} ps to keep")
+            decision = old.decision_s
+            committed = Committed(old.t_b_s, old.decision_s, 0.0, tuple(steps_from_points(
+                [p for p in old_points if (p.cell, p.edge) == (row.cell, row.edge)])))
+        low_jobs.append(LowPhaseJob(f"{row.cell}__{row.edge}__low", stimulus, decision,
+                                    committed))
         scales[(row.cell, row.edge)] = max(taus)
     if not low_jobs:
         raise SimulationError(f"no fit of {', '.join(cells)} at {name} to run a low phase for")
@@ -1427,8 +1471,9 @@ def low_phase(corner_name: str, cells, jobs: int | None = None, command: str = "
         fresh_rows.append(row)
         fresh_points += found
         log(f"  {row.status} {row.cell} D {row.edge}: clock high {row.high_s * 1e12:.1f} ps, "
-            f"{row.points} step(s) for the sign-off line, floor k {row.floor_k}, "
-            f"{row.transients} transients, {row.cpu_s:.0f} CPU-s {row.reason}")
+            f"{row.points} step(s) for the sign-off line, floors at k {row.floor_new_k} (new) "
+            f"and {row.floor_old_k} (old), {row.transients} transients, {row.cpu_s:.0f} CPU-s "
+            f"{row.reason}")
 
     done = {(r.cell, r.edge) for r in fresh_rows}
     files.write_low(low_file, [r for r in old_rows if (r.cell, r.edge) not in done]
@@ -1469,8 +1514,7 @@ def _refit_low(name: str, rows) -> tuple[list, list]:
     for (cell, edge), row in low_rows.items():
         steps = steps_from_points([p for p in low_points if (p.cell, p.edge) == (cell, edge)])
         outcome = LowOutcome(cell, edge, row.high_s, row.decision_s, row.t_b_s, row.tcq_nom_ps,
-                             row.side, steps, row.reason, row.transients, row.processes,
-                             row.cpu_s)
+                             steps, row.reason, row.transients, row.processes, row.cpu_s)
         fresh, found = low_phase_row(outcome, scales.get((cell, edge)))
         fresh_rows.append(fresh)
         fresh_points += found
@@ -1591,7 +1635,7 @@ def refit_check(corner_name: str) -> list[tuple[str, str, list[str]]]:
             if low is not None:
                 differences += [f"the low phase's {column} {getattr(again, column)!r}, "
                                 f"committed {getattr(low, column)!r}"
-                                for column in ("floor_k", "points")
+                                for column in ("floor_new_k", "floor_old_k", "points")
                                 if getattr(again, column) != getattr(low, column)]
             found.append((committed.cell, committed.edge, differences))
     return found

@@ -119,8 +119,8 @@ class LowPhaseRow:
     decision_s: float | None
     t_b_s: float | None
     tcq_nom_ps: float | None
-    side: str | None
-    floor_k: int | None
+    floor_new_k: int | None
+    floor_old_k: int | None
     points: int | None
     transients: int | None
     processes: int | None
@@ -142,7 +142,8 @@ _KINDS = {
     "cell": "name", "edge": "edge", "status": "status", "reason": "text", "side": "side",
     "points": "count", "transients": "count", "processes": "count",
     "k": "count", "crossings": "count", "crossed": "flag", "fitted": "flag",
-    "floor_k": "count", "shifted_crossings": "count", "shifted_crossed": "flag",
+    "floor_k": "count", "floor_new_k": "count", "floor_old_k": "count",
+    "shifted_crossings": "count", "shifted_crossed": "flag",
     "level": "edge", "latch": "edge", "storage": "name", "probe": "name", "window_points": "count",
 }
 FIGURES = COLUMNS[COLUMNS.index("t_b_s"):]
@@ -354,14 +355,13 @@ def check_low(row: LowPhaseRow, where: str) -> None:
     if row.status not in LATCH_STATUSES:
         raise ResultsError(f"{where}: status {row.status!r} is not one of "
                            f"{', '.join(LATCH_STATUSES)}")
-    if row.side is not None and row.side not in SIDES:
-        raise ResultsError(f"{where}: side {row.side!r} is not one of {', '.join(SIDES)}")
     if not isinstance(row.reason, str):
         raise ResultsError(f"{where}: the reason is {row.reason!r}, not text")
     if "\n" in row.reason or "\r" in row.reason:
         raise ResultsError(f"{where}: the reason holds a line break")
     _check_finite(row, ("high_s", "decision_s", "t_b_s", "tcq_nom_ps", "cpu_s"), where)
-    _check_counts(row, ("floor_k", "points", "transients", "processes"), where)
+    _check_counts(row, ("floor_new_k", "floor_old_k", "points", "transients", "processes"),
+                  where)
     for column in ("high_s", "decision_s"):
         value = getattr(row, column)
         if value is None or not value > 0:
@@ -369,7 +369,7 @@ def check_low(row: LowPhaseRow, where: str) -> None:
     if row.status == "measured":
         if row.reason != "":
             raise ResultsError(f"{where}: a measured row has the reason {row.reason!r}")
-        empty = [c for c in ("t_b_s", "tcq_nom_ps", "side") if getattr(row, c) is None]
+        empty = [c for c in ("t_b_s", "tcq_nom_ps", "points") if getattr(row, c) is None]
         if empty:
             raise ResultsError(f"{where}: a measured row leaves {', '.join(empty)} empty")
     elif row.reason.strip() == "":
