@@ -7,7 +7,7 @@ the issue that builds it, and ``signoff/pending`` carries a row for it. The find
 from *Design review of the plan*: its first table (R1 to R12), section Cases filed with
 the issues (C1 to C4, the four cases of issue 6), section Review of the changed plan (D1
 to D5), section Third review (E1 to E9), section Fourth review (F1 to F5) and section Fifth review
-(G1 to G7).
+(G1 to G7). H1 is a case filed with a later issue.
 
 Severity: *high* means a wrong figure reaches a signed-off result with no error;
 *medium* means a run fails, stalls or costs far more than its budget; *low* means a
@@ -296,7 +296,7 @@ Faults found while building the flow
    * - slave latch's feedback fault
      - The specification's planted fault doubles the length of a transistor of the slave latch's feedback inverter of ``dfxtp_1``. That inverter is clocked off while CLK is high, when the master resolves, so the change may not move tau enough to be caught on it.
      - medium
-     - Measured before planting: at ``tt_025C_1v80`` the slave's feedback pfet (X17) moved tau by +0.0% and +2.0% (D rising, falling) and its nfet (X13) by -1.5% and +1.5%, each inside the two fits' 95% confidence intervals added; at ``ss_125C_1v62`` the pfet moved it by +0.0% and -0.3%. The slave fault is therefore not planted (``fault:slave-latch-feedback`` in ``signoff/pending``). The master latch's feedback pfet (X9) moved tau by +51.6% and +11.1% at ``tt_025C_1v80`` and +41.8% and +37.2% at ``ss_125C_1v62``, and is planted beside it as ``master_latch_feedback``. Since G7 it is built by ``wotau latch --check`` at ``tt_025C_1v80``, which measures tau_latch of the patched cell again in seconds (108.08 against 72.22 ps) and fails where it moved by more than the cell's committed fit's two intervals; before, ``wotau metastability --check`` at ``ss_125C_1v62`` measured the cell again on the patched netlist and failed where tau differed from the committed fit's by more than the two intervals added. The check balances the cell again, so the catch is on tau and not on a balance point that moved under the held-out offsets. On D rising the patched cell's fit misses the RMS bound (5.24 ps against 5.23 ps), so that edge fails as an edge that no longer fits; D falling fails on tau (161.43 against 117.68 ps). Covered by: ``reports/metastability/latch-feedback-tt_025C_1v80.md`` (``python3 scripts/latch_feedback_study.py --jobs 4`` at commit a9af46a) and ``latch-feedback-ss_125C_1v62.md`` (``--corner ss_125C_1v62 --variants slave-feedback-pfet master-feedback-pfet --jobs 3``, same commit); the fault in ``signoff/wotau.toml``; ``tests/test_metastability.py`` (the interval of tau by hand, a tau measured again just inside and past the two intervals on both sides, an edge without a fit, no committed fit).
+     - Measured before planting: at ``tt_025C_1v80`` the slave's feedback pfet (X17) moved tau by +0.0% and +2.0% (D rising, falling) and its nfet (X13) by -1.5% and +1.5%, each inside the two fits' 95% confidence intervals added; at ``ss_125C_1v62`` the pfet moved it by +0.0% and -0.3%. With CLK held high the slave fault is not caught on tau; it is planted as ``slave_latch_feedback`` and caught on tau_slave (H1). The master latch's feedback pfet (X9) moved tau by +51.6% and +11.1% at ``tt_025C_1v80`` and +41.8% and +37.2% at ``ss_125C_1v62``, and is planted beside it as ``master_latch_feedback``. Since G7 it is built by ``wotau latch --check`` at ``tt_025C_1v80``, which measures tau_latch of the patched cell again in seconds (108.08 against 72.22 ps) and fails where it moved by more than the cell's committed fit's two intervals; before, ``wotau metastability --check`` at ``ss_125C_1v62`` measured the cell again on the patched netlist and failed where tau differed from the committed fit's by more than the two intervals added. The check balances the cell again, so the catch is on tau and not on a balance point that moved under the held-out offsets. On D rising the patched cell's fit misses the RMS bound (5.24 ps against 5.23 ps), so that edge fails as an edge that no longer fits; D falling fails on tau (161.43 against 117.68 ps). Covered by: ``reports/metastability/latch-feedback-tt_025C_1v80.md`` (``python3 scripts/latch_feedback_study.py --jobs 4`` at commit a9af46a) and ``latch-feedback-ss_125C_1v62.md`` (``--corner ss_125C_1v62 --variants slave-feedback-pfet master-feedback-pfet --jobs 3``, same commit); the fault in ``signoff/wotau.toml``; ``tests/test_metastability.py`` (the interval of tau by hand, a tau measured again just inside and past the two intervals on both sides, an edge without a fit, no committed fit).
    * - a bracket closed before the latch resolved
      - The pilot's first balance closed its bracket with Q read 5 ns after the clock edge. Where CK-to-Q at the bracket's offsets exceeds that, Q still shows its old value, which reads as the old side, not as a level between the rails, so the bracket closed on the offset whose CK-to-Q is 5 ns, not on the balance point. At slow 1.62 V and -40, 0 and 25 C and at slow 1.80 V and -40 C, the steps' CK-to-Q then stopped near 5 ns at every offset below about 1e-14 s, and the first sweep reported it as a property of the cell.
      - high
@@ -325,8 +325,8 @@ Faults found while building the flow
    * - G2
      - The fitted tau lies below the latch's own tau, so MTBF from the fit is overstated: ``dfxtp_1`` at ``tt_125C_1v80``, D falling, fits near 41 ps where the latch resolves at 51.6 ps, a factor near 1e20 at a 10 ns budget.
      - high
-     - Fixed: sign-off uses tau_s = max(tau, tau_latch) and, where tau_latch is the larger, the line of slope tau_s through the deepest fitted step (a_s and T0_s), a lower bound on MTBF; the Liberty carries the sign-off constants as ``wotau_tau_*`` and ``wotau_t0_*`` and the fit's as ``wotau_tau_fit_*`` and ``wotau_t0_fit_*``, and ``wotau mtbf`` signs off with the first. Every fit written lies below its tau_latch, so every sign-off tau is tau_latch.
-     - ``tests/test_metastability.py`` (a_s and T0_s against a hand calculation with tau below and above tau_latch, a missing or non-positive tau_latch, a fit without tau_latch kept as a missed row); ``tests/test_results.py`` (a row whose tau_s is not the larger of the two, refused on both sides); ``tests/test_mtbf.py`` (one MTBF by hand on the sign-off constants, whose worse edge differs from the fit's); the fault ``signoff_fit_alone`` (tau_latch ignored), caught by ``wotau metastability --refit --check`` on tau_s.
+     - Fixed: sign-off uses a tau_s of at least tau_latch and a line of slope tau_s that lies above the resolved steps (H1); the Liberty carries the sign-off constants as ``wotau_tau_*`` and ``wotau_t0_*`` and the fit's as ``wotau_tau_fit_*`` and ``wotau_t0_fit_*``, and ``wotau mtbf`` signs off with the first. Every fit written lies below its tau_latch.
+     - ``tests/test_metastability.py`` (a_s and T0_s against a hand calculation with tau below and above tau_latch, a missing or non-positive tau_latch, a fit without tau_latch kept as a missed row); ``tests/test_results.py`` (a row whose tau_s is not the largest of the fit's tau and the two latch taus, refused on both sides); ``tests/test_mtbf.py`` (one MTBF by hand on the sign-off constants, whose worse edge differs from the fit's); the fault ``signoff_fit_alone`` (tau_latch ignored), caught by ``wotau metastability --refit --check`` on tau_s.
    * - G3
      - A CI band of 8% about a growth estimate fails the correct product, because the correct fit of ``dfxtp_1`` D falling at ``tt_025C_1v80`` lies 9.0 to 9.8% below it.
      - medium
@@ -352,3 +352,8 @@ Faults found while building the flow
      - high
      - Fixed: ``wotau latch`` measures tau_latch at the master latch's saddle (``decks/latch_tau.sp``): DC sweep of a forcing source to the middle zero of its current, the node held there through a switch that opens at 10 ps, a 2e-21 C kick at 20 ps, and the slope of t against ln|v - v_saddle| from 10 uV to 1 mV. ``dfxtp_1`` gave 72.22 ps at ``tt_025C_1v80`` and 51.65 ps at ``tt_125C_1v80``, the same for D low and D high within 0.005 ps. The master latch fault (its feedback pfet doubled in length) is now built by tau_latch at ``tt_025C_1v80`` in seconds, where it moves tau_latch from 72.22 to 108.08 ps.
      - ``tests/test_saddle.py`` (tau_latch of a latch of two tanh transconductors within 1% of its hand value, a latch without gain missed, no middle zero, a garbled or missing ``wrdata`` file, 49 and 50 window points, a saddle that moves before the kick); ``results/<corner>/latch_tau.csv``; the fault ``master_latch_feedback``, caught by ``wotau latch --check``.
+   * - H1
+     - CLK-high constants overstate MTBF once CLK falls and the slower slave resolves.
+     - high
+     - tau_s takes tau_slave; T0_s lies above a run with CLK falling (t_cq,nom + setup) / 2 after the edge.
+     - ``reports/metastability/low-phase.md``; faults ``slave_tau_ignored``, ``low_phase_ignored``, ``slave_latch_feedback``.

@@ -312,12 +312,41 @@ With CLK high and D held low, then high, a DC sweep of a source forcing the mast
 storage node finds the saddle as the middle zero of the source's current. The source then
 holds the node there through a switch that opens 10 ps into a transient, a kick of 2e-21 C
 at 20 ps moves it off, and tau_latch is the slope of time against ln|v - v_saddle| between
-10 uV and 1 mV. A cell's tau_latch is the larger of its two D levels. The run takes
-seconds a cell and writes ``results/<corner>/latch_tau.csv``; the command then fits the
-corner's committed points again so that the sign-off constants use it. Sign-off uses tau_s
-= max(tau, tau_latch). Where tau_latch is the larger, the line of slope tau_s through the
-deepest fitted step gives a_s and T0_s = 2 exp((a_s - t_cq,nom) / tau_s), which bounds MTBF
-from below.
+10 uV and 1 mV. A cell's tau_latch is the larger of its two D levels. The same run measures
+the slave latch's own tau, tau_slave, with CLK low at the storage node of the loop farthest
+from D. It takes seconds a cell and writes ``results/<corner>/latch_tau.csv``, and the
+command then fits the corner's committed points again so that the sign-off constants use
+both.
+
+Once CLK falls, the master follows D again and the slave holds the level it was given, so
+a synchroniser whose settling runs past the falling edge resolves at the slave's rate. You
+measure that part with:
+
+.. code-block:: sh
+
+   wotau metastability --corner ss_125C_1v62 --low-phase
+
+For each edge that the corner's results fit, the balance and the log steps run again with
+CLK falling (t_cq,nom + setup) / 2 after the sampling edge and staying low. That is the
+high phase of the shortest 50% duty clock that leaves a stage any settling time, with the
+setup read from the corner's Liberty at 50 ps. The balance point is bisected on its own,
+with Q read t_cq(1 ps) + 1.5 x 18.4 tau_s after the edge, and both sides are stepped in
+full on both time grids, since past the falling edge either side can hold the slow tail.
+On each side the floor is the first step from 1 ps down whose two passes do not agree
+within 1% of tau_s, and the steps above it where Q crossed after the falling edge count.
+The run writes ``results/<corner>/low_phase.csv`` and ``low_phase_points.csv`` and fits
+the corner again. ``--keep-balance`` starts it from the committed low-phase balance.
+
+Sign-off uses tau_s = max(tau, tau_latch, tau_slave). The sign-off line has slope tau_s
+and lies above every resolved step of the clock held high from 1 ps down to its floor and
+every counted step of the low phase, and T0_s = 2 exp((a_s - t_cq,nom) / tau_s) where a_s
+is its intercept. While the local slope below the floors stays under tau_s, the line lies
+above the simulated window at every offset from 1 ps down, with CLK held high and with CLK
+falling at the measured high phase, so MTBF is bounded from below for both clocks.
+``wotau_condition`` names them: CLK held high, or CLK high for the longer of the two
+edges' high phases or more and then low. A shorter high phase is not covered. A longer
+one leaves the master more time to resolve before the slave takes over, which
+``reports/metastability/low-phase.md`` measures on one edge only.
 
 The figures go to ``results/<corner>/metastability.csv`` and both passes of every step to
 ``metastability_points.csv``. The Liberty of the corner is written again with these cell
@@ -338,11 +367,15 @@ attributes in ps, each declared with ``define``:
      - the fit's T0
    * - ``wotau_tau_latch``
      - tau_latch of the cell
+   * - ``wotau_tau_slave``
+     - tau_slave of the cell
    * - ``wotau_condition``
-     - the unit, the clock and data transition and the Q load
+     - the unit, the clock and data transition, the Q load and the clock that the sign-off
+       constants hold for
 
-Its second line names the run that measured its tables. An edge whose fit fails, or whose
-cell has no tau_latch, is left out and named, and the command exits 1. ``--refit`` runs the
+Its second line names the run that measured its tables. An edge whose fit fails, whose
+cell has no tau_latch or tau_slave, or whose low phase gives no counted step, is left out
+and named, and the command exits 1. ``--refit`` runs the
 side rule, the window, the fit and the sign-off constants again from the committed points
 with no ngspice, and ``--refit --check`` does the same and writes the Liberty into a
 scratch folder, writing nothing, and exits 1 where a figure differs from the results file.
@@ -358,8 +391,9 @@ To find out whether the netlists still give the committed constants, run:
 It measures the cells again, writes nothing, and exits 1 where a tau differs from the
 committed fit's by more than the two fits' 95% confidence intervals added, or where an edge
 no longer fits. An edge with no committed fit stops it with exit 2. ``wotau latch --corner
-C --cells CELL --check`` measures tau_latch again in seconds, exits 1 where it moved by more
-than the cell's committed fit's two 95% intervals, and holds each fitted tau of the cell to
+C --cells CELL --check`` measures tau_latch and tau_slave again in seconds, exits 1 where
+either moved by more than the cell's committed fit's two 95% intervals, and holds each
+fitted tau of the cell to
 within 1/1.5 to 1.5 times the tau_latch just measured. An edge with no fit is accepted there
 only where ``signoff/pending`` lists it.
 
@@ -411,7 +445,9 @@ first to last, each stage with its own cell's tau (a cell may be named more than
 in ``--chain dfrtp_2 dfxtp_1 dfxtp_1``), and ``--tau`` and ``--t0`` give the constants
 instead of a Liberty. Every figure is kept as a logarithm, so an MTBF past the range of a
 double is shown as 10^X s, never as infinity. A cell whose Liberty lacks either edge's
-constants is refused: both edges are needed to choose the worse.
+constants is refused: both edges are needed to choose the worse. The command prints each
+cell's ``wotau_condition`` under its constants. Check that your clock's high phase is at
+least the one it names, since the constants are not measured for a shorter one.
 
 Comparing with the kit
 ----------------------

@@ -49,6 +49,14 @@ def ratio(d_s: float, t_ps: float, tau_ps: float, a_ps: float) -> float:
     return math.exp((t_ps + tau_ps * math.log(d_s) - a_ps) / tau_ps)
 
 
+def tail(steps) -> list:
+    """The deepest SLOPE_STEPS steps of the side whose deepest step crosses last."""
+    sides = [sorted((s for s in steps if s.side == side), key=lambda s: s.d_s)
+             for side in M.SIDES]
+    sides = [found for found in sides if found]
+    return max(sides, key=lambda found: found[0].last_ps)[:SLOPE_STEPS]
+
+
 def slope(steps) -> float | None:
     """ps an e-fold of the last crossing against -ln d."""
     if len(steps) < 2:
@@ -146,14 +154,16 @@ def write(args) -> int:
            f"{head_commit()}; do not edit -->",
            "# Sign-off constants with the clock falling after the sampling edge", ""]
     out += ["Each written fit's cell and edge was run again by `wotau metastability --low-phase`: "
-            "the balance point bisected on its own and the log steps on both time grids, with "
-            "CLK falling (t_cq,nom + setup) / 2 after the sampling edge and staying low. The "
+            "the balance point bisected on its own and both sides' log steps on both time "
+            "grids, with CLK falling (t_cq,nom + setup) / 2 after the sampling edge and "
+            "staying low. The "
             "slave latch's own tau comes from `wotau latch` with CLK low. \"Held high\" is the "
             "sign-off line of the fit and tau_latch alone, as the constants were written before "
             "the low phase; \"written\" is the line the Liberty carries now. A ratio is one "
             "side's offset at a step's last crossing against half the line's window at that "
-            "time, so a ratio above 1 is a window wider than the constants state. The slope is "
-            f"over the deepest {SLOPE_STEPS} steps that the line is held above.", ""]
+            "time, so a ratio above 1 is a window wider than the constants state. The slope "
+            f"past the fall is over the deepest {SLOPE_STEPS} counted steps of the side whose "
+            "deepest counted step crosses last.", ""]
 
     # Latch taus
     out += ["## Latch taus", "", "| corner | " + " | ".join(short(c) for c in CELLS) + " |",
@@ -180,14 +190,13 @@ def write(args) -> int:
             if row.tau_s_ps is None:
                 continue
             low = M.edge_low_phase(row.cell, row.edge, written[row.cell], row.tcq_nom_ps,
-                                   row.pilot_tau_ps, low_rows, low_points)
+                                   (row.tau_ps, row.tau_latch_ps, row.tau_slave_ps), low_rows,
+                                   low_points)
             steps = list(low.steps)
             tau_h, a_h = held_high_line(row, name)
             before = max(ratio(s.d_s, s.last_ps, tau_h, a_h) for s in steps)
             after = max(ratio(s.d_s, s.last_ps, row.tau_s_ps, row.a_s_ps) for s in steps)
-            deep = sorted((s for s in steps if s.side == low_rows[(row.cell, row.edge)].side),
-                          key=lambda s: s.d_s)[:SLOPE_STEPS]
-            grow = slope(deep)
+            grow = slope(tail(steps))
             out.append(f"| {name} | {short(row.cell)} | {row.edge} | {row.high_s * 1e12:.1f} | "
                        f"{len(steps)} | {'' if grow is None else f'{grow:.1f}'} | "
                        f"{row.tau_slave_ps:.1f} | {tau_h:.2f}, {before:.3g} | "
@@ -206,11 +215,9 @@ def write(args) -> int:
         for (cell, name, edge, high_s), steps in sorted(extra.items()):
             row = next(r for r in files.read(files.results_path(name, characterise.RESULTS))
                        if (r.cell, r.edge) == (cell, edge))
-            side = M.growing_side(steps)
-            kept, _ = M.low_steps(steps, side, row.pilot_tau_ps, high_s)
+            kept, _ = M.low_steps(steps, row.tau_s_ps, high_s)
             tau_h, a_h = held_high_line(row, name)
-            deep = sorted((s for s in kept if s.side == side), key=lambda s: s.d_s)[:SLOPE_STEPS]
-            grow = slope(deep)
+            grow = slope(tail(kept))
             before = max(ratio(s.d_s, s.last_ps, tau_h, a_h) for s in kept)
             after = max(ratio(s.d_s, s.last_ps, row.tau_s_ps, row.a_s_ps) for s in kept)
             out.append(f"| {name} | {short(cell)} | {edge} | {high_s * 1e12:.1f} | {len(kept)} | "

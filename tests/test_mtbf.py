@@ -220,8 +220,10 @@ def test_constants_read_from_the_written_liberty():
     assert set(found) == {"rise", "fall"}
     assert found["rise"].tau_fit_ps != found["fall"].tau_fit_ps
     (cell,) = [m for m in liberty.read_measured(_committed(), SS, CELLS) if m.name == BOTH_EDGES]
+    meta = cell.metastability
     for edge, constants in found.items():
-        assert constants.tau_ps == max(constants.tau_fit_ps, cell.metastability.tau_latch_ps)
+        assert constants.tau_ps == max(constants.tau_fit_ps, meta.tau_latch_ps, meta.tau_slave_ps)
+        assert f"high for {meta.high_ps:g} ps or longer" in constants.condition
 
 
 def test_constants_carry_the_sign_off_figures_and_the_fits_beside(written_liberty):

@@ -56,8 +56,8 @@ characterise all six cells. With `--jobs 6` on an 8-core machine the whole of
 | `wotau liberty --corner C [--lib FILE] [--out DIR]` | writes the corner's Liberty again from the figures of a written one, with no ngspice |
 | `wotau check-constraints --corner C [--lib FILE] [--jobs N] [--sample]` | runs each written setup and hold table again in ngspice at one grid point, or with `--sample` every table of `dfxtp_1` and the first of each other cell |
 | `wotau compare --corner C [--reference CSV] [--signoff-report JSON] [--out DIR]` | writes the flow-check report (`reports/flow-check/`) from the kit comparison of the last `signoff run` |
-| `wotau metastability --corner C [--cells NAME ...] [--jobs N] [--refit] [--check] [--keep-balance]` | measures tau and T0 of each cell and data edge into `results/C/` and writes them and the sign-off constants into the corner's Liberty; `--refit` fits the committed points again with no ngspice, `--refit --check` does so writing nothing and fails on a figure that differs, `--keep-balance` starts the steps from the committed balance points |
-| `wotau latch --corner C [--cells NAME ...] [--jobs N] [--check]` | measures tau_latch of each cell's master latch at its saddle into `results/C/latch_tau.csv` and fits the corner again with it; `--check` measures it again, writing nothing, and holds each fitted tau to within 1/1.5 to 1.5 of it |
+| `wotau metastability --corner C [--cells NAME ...] [--jobs N] [--refit] [--check] [--keep-balance] [--low-phase]` | measures tau and T0 of each cell and data edge into `results/C/` and writes them and the sign-off constants into the corner's Liberty; `--refit` fits the committed points again with no ngspice, `--refit --check` does so writing nothing and fails on a figure that differs, `--keep-balance` starts the steps from the committed balance points (with `--low-phase`, the low phase's), `--low-phase` runs each fit's cell and edge again with CLK falling after the sampling edge |
+| `wotau latch --corner C [--cells NAME ...] [--jobs N] [--check]` | measures tau_latch of each cell's master latch (CLK high) and tau_slave of its slave latch (CLK low) at their saddles into `results/C/latch_tau.csv` and fits the corner again with them; `--check` measures them again, writing nothing, and holds each fitted tau to within 1/1.5 to 1.5 of tau_latch |
 | `wotau heldout --corner C [--jobs N]` | runs the held-out offsets of every fit that the corner's Liberty carries |
 | `signoff run signoff/wotau.toml` | signs off the written Liberty (`liberty`, `logic`, `arcs`, `reference`, `rebuilt`) |
 
@@ -206,9 +206,10 @@ every run and one histogram a corner.
 ## Metastability constants
 
 `wotau metastability --corner C --cells CELL` measures tau and T0 of each data edge of a cell
-at a written corner, `wotau latch --corner C --cells CELL` measures the master latch's own
-time constant tau_latch, and both write that corner's Liberty again with these cell
-attributes in ps:
+at a written corner, `wotau latch --corner C --cells CELL` measures the master and slave
+latches' own time constants tau_latch and tau_slave, `wotau metastability --corner C
+--low-phase` runs each fit's cell and edge again with CLK falling after the sampling edge,
+and each writes that corner's Liberty again with these cell attributes in ps:
 
 | attribute | value |
 |---|---|
@@ -217,7 +218,8 @@ attributes in ps:
 | `wotau_tau_fit_rise`, `wotau_tau_fit_fall` | the fit's tau |
 | `wotau_t0_fit_rise`, `wotau_t0_fit_fall` | the fit's T0 |
 | `wotau_tau_latch` | tau_latch of the cell |
-| `wotau_condition` | the unit, the clock and data transition (50 ps) and the Q load (2 fF) |
+| `wotau_tau_slave` | tau_slave of the cell |
+| `wotau_condition` | the unit, the clock and data transition (50 ps), the Q load (2 fF) and the clock the sign-off constants hold for |
 
 Each is declared with `define (NAME, cell, float)` (`string` for the condition). In
 signoff's `liberty` check OpenSTA and Yosys read the attributes without a warning, and
@@ -262,84 +264,126 @@ holds the node there through a switch that opens 10 ps into a transient, a 1 nA 
 ln|v - v_saddle| from 10 uV to 1 mV, over a transient of about 12 tau_latch (`decks/latch_tau.sp`).
 A cell's tau_latch is the larger of its two levels. No middle zero, a node that leaves the
 saddle by more than 1 uV before the kick, or fewer than 50 points in the window, and the
-cell is missed and named. Sign-off uses tau_s = max(tau, tau_latch). Where tau_latch is the
-larger, a_s = t_cq(d_min) + tau_s ln d_min through the deepest fitted step and T0_s = 2
-exp((a_s - t_cq,nom) / tau_s); while the local slope stays below tau_latch, that line lies
-above the simulated curve at every deeper offset, so MTBF is bounded from below. Sign-off
-constants are written only where the fit passes. `wotau mtbf` signs off with them and
-prints the fit's beside them.
+cell is missed and named. The same run measures tau_slave with CLK low, at the storage node
+of the loop farthest from D.
+
+Once CLK falls, the master follows D again and the slave holds the level it was given, so a
+synchroniser whose settling runs past the falling edge resolves at the slave's rate.
+`wotau metastability --corner C --low-phase` runs each fitted edge again with CLK falling
+(t_cq,nom + setup) / 2 after the sampling edge and staying low, the high phase of the
+shortest 50% duty clock that leaves a stage any settling time (setup from the corner's
+Liberty at 50 ps). Its balance point is bisected on its own with Q read t_cq(1 ps) + 1.5 x
+18.4 tau_s after the edge, and both sides are stepped in full on both time grids, since
+past the falling edge either side can hold the slow tail. Walking down from 1 ps on each
+side, the floor is the first step whose two passes do not agree within 1% of tau_s (an
+old-side step where Q crossed in neither pass agrees), and the steps above it where Q
+crossed after the falling edge count. `--keep-balance` starts from the committed low-phase
+balance and decision time, and fails an edge whose new side's first pass differs from the
+committed points.
+
+Sign-off uses tau_s = max(tau, tau_latch, tau_slave) and the line t_cq = a_s - tau_s ln d
+that lies above every resolved step of the clock held high from 1 ps down to its floor and
+every counted step of the low phase: a_s is the largest t_cq + tau_s ln d over them, and
+T0_s = 2 exp((a_s - t_cq,nom) / tau_s). While the local slope below the floors stays under
+tau_s, the line therefore lies above the simulated window at every offset from 1 ps down,
+with CLK held high and with CLK falling at the measured high phase, so MTBF is bounded from
+below for both clocks at every settling time from t_cq(1 ps) on. `wotau_condition` states
+the clocks: "sign-off with CLK held high, or high for H ps or longer and then low", where H
+is the longer of the cell's two edges' high phases. A shorter high phase is not covered. A
+longer one leaves the master more time to resolve before the slave takes over; that was
+measured on one edge only (below). Sign-off constants are written only where the fit
+passes. `wotau mtbf` signs off with them and prints the fit's beside them.
 
 The figures go to `results/<corner>/metastability.csv` (t_b, tau, T0, a, t_cq,nom, the
 window and side, points, RMS, the floor's k, the decision time, the pilot's tau, T_w, P0,
-the model's window at the 10% push-out, tau_latch, tau_s, a_s and T0_s), both passes of
-every step to `metastability_points.csv`, and tau_latch of each cell and level to
-`latch_tau.csv`. `wotau metastability --corner C --refit` runs the side rule, the window,
+the model's window at the 10% push-out, tau_latch, tau_s, a_s, T0_s, tau_slave, the low
+phase's high phase and a_low), both passes of every step to `metastability_points.csv`,
+tau_latch and tau_slave of each cell and level to `latch_tau.csv`, and the low phase to
+`low_phase.csv` and `low_phase_points.csv`. `wotau metastability --corner C --refit` runs the side rule, the window,
 the fit and the sign-off constants again from those files with no ngspice, and
 `--refit --check` does the same, writes the Liberty into a scratch folder, writes nothing
 else, and exits 1 where a figure differs from the results file. `--keep-balance` starts
 each edge's steps from its committed balance point and decision time, and fails the edge
 where the first pass does not give the committed points again. One plot a fit goes to
-`build/metastability/<corner>/`. An edge whose balance, steps or fit fails, or whose cell
-has no tau_latch, is left out of the Liberty, named on standard output, and listed in
-`signoff/pending`. `wotau heldout --corner C` runs the held-out offsets of every fit that
+`build/metastability/<corner>/`. An edge whose balance, steps or fit fails, whose cell has
+no tau_latch or tau_slave, or whose low phase gives no counted step, is left out of the
+Liberty, named on standard output, and listed in `signoff/pending`. `wotau heldout --corner C` runs the held-out offsets of every fit that
 the corner's Liberty carries, and `.ci/run` runs it at every written corner; a miss fails
 CI. `wotau metastability --corner C --cells CELL --check` measures the cells again on the
 netlists as they stand, writes nothing, and exits 1 where a tau differs from the committed
 fit's by more than the two fits' 95% confidence intervals added (each Student's t times the
 slope's standard error), or where an edge no longer fits. `wotau latch --corner C --cells
-CELL --check` measures tau_latch again and exits 1 where it moved by more than the cell's
-committed fit's two intervals, or where a fitted tau of the cell lies outside 1/1.5 to 1.5
+CELL --check` measures tau_latch and tau_slave again and exits 1 where either moved by more
+than the cell's committed fit's two intervals, or where a fitted tau of the cell lies outside 1/1.5 to 1.5
 times it (a factor of 2, log10 for ln, ns for ps); an edge with no fit passes that check
 only where `signoff/pending` lists it. `.ci/run` runs it on `dfxtp_1` at `tt_025C_1v80`.
 
 ### The fits of record
 
-`wotau metastability --corner C --keep-balance --jobs 3` for the four written corners,
-beside `wotau latch` (run as `saddle.measure(C, CELLS, jobs=2)`, as each `latch_tau.csv`
-says), measured every (cell, corner, edge) again on the code committed as 5d83ef0; the
-files of `tt_025C_1v80` and `ss_125C_1v62` name 8da8a2d, the commit beneath, and the other
-two 5d83ef0. Every edge started from its committed balance point,
-since the deck body, netlists and header were unchanged since those balances were made,
-and every first pass gave the committed points again. 24 of the 48 fits meet the
-rule and are written; each passed its held-out offsets. Tau of the fit and the sign-off
-tau_s, in ps:
+`wotau metastability --corner C --keep-balance --jobs 3` for the four written corners
+measured every (cell, corner, edge) again on the code committed as 5d83ef0; the files of
+`tt_025C_1v80` and `ss_125C_1v62` name 8da8a2d, the commit beneath, and the other two
+5d83ef0. Every edge started from its committed balance point, since the deck body,
+netlists and header were unchanged since those balances were made, and every first pass
+gave the committed points again. 24 of the 48 fits meet the rule and are written; each
+passed its held-out offsets. `wotau latch --corner C --jobs 2` at commit 6ff7f9c measured
+tau_latch and tau_slave; tau_latch came out as before to the last digit.
 
-| corner | cell | D rising: tau / tau_s (ps) | D falling: tau / tau_s (ps) | tau_latch (ps) |
+The low phase of each of the 24 fits was balanced by `wotau metastability --corner C
+--low-phase --jobs 3` (`--jobs 2` at `tt_n40C_1v80`) at commit 8f79e13, and for `edfxtp_1`
+D falling at `ss_125C_1v62`, whose data 500 ps before the edge was not stored with the
+clock high for 551 ps, by `--cells edfxtp_1 --jobs 1` at commit 27f0975, where the
+bracket's early end moves earlier. Its steps were then run on both sides by `wotau
+metastability --corner C --low-phase --keep-balance --jobs 2` (`--jobs 3` at
+`ss_125C_1v62`) at commit 7d72748, and every new side's first pass gave the committed
+points again, and the command's own refit wrote the results files and the Liberty. Every
+written edge has sign-off constants, in ps:
+
+| corner | cell | D rising: tau / tau_s (ps), T0_s (ps) | D falling: tau / tau_s (ps), T0_s (ps) | tau_latch / tau_slave (ps) |
 |---|---|---|---|---|
-| `tt_025C_1v80` | `dfxtp_1` | 69.45 / 72.22 | left out: 7 resolved steps | 72.22 |
-| `tt_025C_1v80` | `dfxtp_4` | 69.28 / 71.17 | left out: RMS | 71.17 |
-| `tt_025C_1v80` | `dfrtp_2` | left out: RMS | left out: 8 resolved steps | 79.23 |
-| `tt_025C_1v80` | `dfbbp_1` | 77.18 / 79.53 | 70.16 / 79.53 | 79.53 |
-| `tt_025C_1v80` | `sdfxtp_2` | 69.05 / 71.67 | left out: 7 resolved steps | 71.67 |
-| `tt_025C_1v80` | `edfxtp_1` | 60.64 / 63.33 | left out: 8 resolved steps | 63.33 |
-| `ss_125C_1v62` | `dfxtp_1` | 122.14 / 124.09 | left out: 8 resolved steps | 124.09 |
-| `ss_125C_1v62` | `dfxtp_4` | left out: 8 resolved steps | 118.53 / 124.07 | 124.07 |
-| `ss_125C_1v62` | `dfrtp_2` | 134.29 / 141.34 | 137.56 / 141.34 | 141.34 |
-| `ss_125C_1v62` | `dfbbp_1` | left out: 8 resolved steps | 137.38 / 157.28 | 157.28 |
-| `ss_125C_1v62` | `sdfxtp_2` | left out: 8 resolved steps | left out: 6 resolved steps | 124.17 |
-| `ss_125C_1v62` | `edfxtp_1` | left out: 8 resolved steps | 121.00 / 127.16 | 127.16 |
-| `tt_125C_1v80` | `dfxtp_1` | left out: RMS | left out: 8 resolved steps | 51.65 |
-| `tt_125C_1v80` | `dfxtp_4` | left out: RMS | left out: RMS | 51.18 |
-| `tt_125C_1v80` | `dfrtp_2` | 55.24 / 59.73 | 52.67 / 59.73 | 59.73 |
-| `tt_125C_1v80` | `dfbbp_1` | 58.48 / 61.31 | left out: 8 resolved steps | 61.31 |
-| `tt_125C_1v80` | `sdfxtp_2` | left out: RMS | 42.28 / 51.41 | 51.41 |
-| `tt_125C_1v80` | `edfxtp_1` | 43.72 / 46.28 | 40.82 / 46.28 | 46.28 |
-| `tt_n40C_1v80` | `dfxtp_1` | 127.00 / 128.04 | left out: 8 resolved steps | 128.04 |
-| `tt_n40C_1v80` | `dfxtp_4` | 125.15 / 125.28 | left out: 6 resolved steps | 125.28 |
-| `tt_n40C_1v80` | `dfrtp_2` | left out: 8 resolved steps | left out: 7 resolved steps | 136.58 |
-| `tt_n40C_1v80` | `dfbbp_1` | 127.84 / 131.18 | left out: 8 resolved steps | 131.18 |
-| `tt_n40C_1v80` | `sdfxtp_2` | 126.04 / 126.45 | left out: RMS | 126.45 |
-| `tt_n40C_1v80` | `edfxtp_1` | 107.17 / 108.76 | 104.39 / 108.76 | 108.76 |
+| `tt_025C_1v80` | `dfxtp_1` | 69.45 / 72.22, 20.92 | left out: 7 resolved steps | 72.22 / 68.84 |
+| `tt_025C_1v80` | `dfxtp_4` | 69.28 / 111.98, 7.266 | left out: RMS | 71.17 / 111.98 |
+| `tt_025C_1v80` | `dfrtp_2` | left out: RMS | left out: 8 resolved steps | 79.23 / 111.10 |
+| `tt_025C_1v80` | `dfbbp_1` | 77.18 / 95.34, 15.5 | 70.16 / 95.34, 50.48 | 79.53 / 95.34 |
+| `tt_025C_1v80` | `sdfxtp_2` | 69.05 / 82.63, 13.35 | left out: 7 resolved steps | 71.67 / 82.63 |
+| `tt_025C_1v80` | `edfxtp_1` | 60.64 / 92.31, 5.281 | left out: 8 resolved steps | 63.33 / 92.31 |
+| `ss_125C_1v62` | `dfxtp_1` | 122.14 / 138.07, 20.43 | left out: 8 resolved steps | 124.09 / 138.07 |
+| `ss_125C_1v62` | `dfxtp_4` | left out: 8 resolved steps | 118.53 / 220.00, 12.43 | 124.07 / 220.00 |
+| `ss_125C_1v62` | `dfrtp_2` | 134.29 / 252.33, 9.014 | 137.56 / 252.33, 14.67 | 141.34 / 252.33 |
+| `ss_125C_1v62` | `dfbbp_1` | left out: 8 resolved steps | 137.38 / 185.10, 60.59 | 157.28 / 185.10 |
+| `ss_125C_1v62` | `sdfxtp_2` | left out: 8 resolved steps | left out: 6 resolved steps | 124.17 / 164.30 |
+| `ss_125C_1v62` | `edfxtp_1` | left out: 8 resolved steps | 121.00 / 194.94, 240 | 127.16 / 194.94 |
+| `tt_125C_1v80` | `dfxtp_1` | left out: RMS | left out: 8 resolved steps | 51.65 / 49.85 |
+| `tt_125C_1v80` | `dfxtp_4` | left out: RMS | left out: RMS | 51.18 / 76.81 |
+| `tt_125C_1v80` | `dfrtp_2` | 55.24 / 80.75, 12.46 | 52.67 / 80.75, 13.65 | 59.73 / 80.75 |
+| `tt_125C_1v80` | `dfbbp_1` | 58.48 / 72.27, 13.06 | left out: 8 resolved steps | 61.31 / 72.27 |
+| `tt_125C_1v80` | `sdfxtp_2` | left out: RMS | 42.28 / 58.82, 15.46 | 51.41 / 58.82 |
+| `tt_125C_1v80` | `edfxtp_1` | 43.72 / 67.35, 4.859 | 40.82 / 67.35, 200.1 | 46.28 / 67.35 |
+| `tt_n40C_1v80` | `dfxtp_1` | 127.00 / 128.04, 18.91 | left out: 8 resolved steps | 128.04 / 121.01 |
+| `tt_n40C_1v80` | `dfxtp_4` | 125.15 / 199.32, 9.236 | left out: 6 resolved steps | 125.28 / 199.32 |
+| `tt_n40C_1v80` | `dfrtp_2` | left out: 8 resolved steps | left out: 7 resolved steps | 136.58 / 183.83 |
+| `tt_n40C_1v80` | `dfbbp_1` | 127.84 / 156.55, 14.54 | left out: 8 resolved steps | 131.18 / 156.55 |
+| `tt_n40C_1v80` | `sdfxtp_2` | 126.04 / 145.90, 13.84 | left out: RMS | 126.45 / 145.90 |
+| `tt_n40C_1v80` | `edfxtp_1` | 107.17 / 159.42, 4.995 | 104.39 / 159.42, 90.8 | 108.76 / 159.42 |
 
 Of the 24 misses, 17 have fewer than nine resolved steps, the floor lying at 1e-14 to
 3.2e-14 s, and 7 miss the RMS bound over their nine steps. `signoff/pending` lists
 each with its figures and tau_latch. Every fit lies below its cell's tau_latch, by 0.1 to
-17.8%, so every sign-off tau is tau_latch. tau_latch is the same for D low and D high
+17.8%. tau_slave is the larger latch tau in 21 of the 24 cell-corners, by up to 78.5%
+(`dfrtp_2` at `ss_125C_1v62`), and the smaller only for `dfxtp_1` at the three tt corners,
+by 3.5 to 5.5%, so every sign-off tau is the larger latch tau. tau_latch is the same for D low and D high
 within 0.005 ps, and the node stayed within 6 nV of the saddle before the kick.
-`reports/metastability/summary.md` (`python3 scripts/metastability_summary.py --jobs 6`)
+`reports/metastability/summary.md` (`python3 scripts/metastability_summary.py --jobs 5`)
 gives every figure, the window, the floor, tau_s and T0_s, the held-out errors, the worse
 edge at a 10 ns budget, and for `dfxtp_1` at each corner the local slope of each decade from
-1 ps down to the floor beside tau_latch.
+1 ps down to the floor beside tau_latch. `reports/metastability/low-phase.md` (`python3
+scripts/low_phase_report.py write`) sets each edge's low phase beside the sign-off line that
+the fit and tau_latch alone would give: with the clock falling at the measured high phase,
+that line understates the simulated window at a counted step at 20 of the 24 edges, by up
+to 168 times (`edfxtp_1` D falling at `ss_125C_1v62`), while the written line lies above
+every counted step. For `dfrtp_2` D falling at `ss_125C_1v62`, the same job with the clock
+high for 500 ps (a 1 GHz clock) and 1000 ps gives counted steps that reach at most 0.638
+and 0.938 of the written line; no other edge was run at a longer high phase.
 
 The first rule of this command (the fit from 1 ps down to the first step whose rise left a
 quarter of the median) met 21 of the 48 fits, at commits a9af46a and fc334ec; the sweep
@@ -396,20 +440,25 @@ workers each.
 | `tt_n40C_1v80` | `edfxtp_1` | 63, 5.0 | 63, 5.2 |
 | `tt_n40C_1v80` | all twelve edges | 756 transients | 60.6 CPU-min |
 
-`wotau latch` took 2 transients a cell and level (3 for `dfrtp_2` and `dfbbp_1` at
-`ss_125C_1v62`, whose first 1.2 ns run did not reach 1 mV from the saddle), and 17 to 20 s
-of wall time a corner on two workers. Transients and CPU-seconds a cell, both levels:
+`wotau latch --corner C --jobs 2` at commit 6ff7f9c took 2 transients a cell, latch and
+level, 3 where the first run of about 1.2 ns did not reach 1 mV from the saddle.
+Transients and CPU-seconds a cell, both levels, master then slave:
 
 | cell | `tt_025C_1v80` | `ss_125C_1v62` | `tt_125C_1v80` | `tt_n40C_1v80` |
 |---|---|---|---|---|
-| `dfxtp_1` | 4, 3.9 | 4, 3.7 | 4, 4.0 | 4, 3.7 |
-| `dfxtp_4` | 4, 5.2 | 4, 4.7 | 4, 5.0 | 4, 4.9 |
-| `dfrtp_2` | 4, 5.5 | 6, 7.3 | 4, 5.4 | 4, 5.2 |
-| `dfbbp_1` | 4, 7.3 | 6, 10.0 | 4, 7.6 | 4, 6.8 |
-| `sdfxtp_2` | 4, 5.8 | 4, 5.7 | 4, 5.9 | 4, 5.6 |
-| `edfxtp_1` | 4, 6.0 | 4, 5.7 | 4, 6.2 | 4, 5.6 |
+| `dfxtp_1` | 4, 6.2; 4, 5.7 | 4, 5.5; 4, 5.0 | 4, 6.2; 4, 5.1 | 4, 6.0; 4, 4.4 |
+| `dfxtp_4` | 4, 6.5; 4, 5.1 | 4, 6.0; 6, 8.5 | 4, 6.3; 4, 7.1 | 4, 6.3; 6, 7.6 |
+| `dfrtp_2` | 4, 6.6; 4, 6.8 | 6, 9.5; 6, 7.7 | 4, 7.0; 4, 6.6 | 4, 5.5; 6, 9.3 |
+| `dfbbp_1` | 4, 8.7; 4, 8.3 | 6, 12.2; 6, 11.5 | 4, 8.4; 4, 8.5 | 4, 8.1; 6, 11.1 |
+| `sdfxtp_2` | 4, 7.1; 4, 6.5 | 4, 7.3; 6, 8.4 | 4, 7.0; 4, 7.0 | 4, 6.8; 6, 9.6 |
+| `edfxtp_1` | 4, 7.2; 4, 6.4 | 4, 6.5; 6, 10.5 | 4, 7.0; 4, 6.8 | 4, 6.8; 6, 8.5 |
 
 All four corners took 224.0 CPU-minutes for the 48 edges, 3024 transients.
+The first low-phase runs, each a balance and the steps of one side in full, took 2724
+transients and 308.1 CPU-minutes for the 24 edges. The runs from the kept balances, 118
+transients an edge (the nominal and both sides' 29 steps and 25 second passes), took 2832
+transients and 300.4 CPU-minutes, 7.1 to 18.8 an edge: 69.6 at `tt_025C_1v80`, 85.6 at
+`ss_125C_1v62`, 67.9 at `tt_125C_1v80` and 77.4 at `tt_n40C_1v80`.
 
 ### Tau over temperature
 
@@ -475,11 +524,12 @@ states tau, T0 and the 500 MHz clock; its 1 MHz data rate and the 100 ps that th
 flip-flop loses of its period are inferred, since its claims fix only their sum in the
 exponent. On the written sign-off constants, `python3 -m wotau mtbf --corner ss_125C_1v62 --cell
 dfrtp_2 --clock-hz 1e9 --data-hz 1e8 --first-budget-ps 500 --stages 3 --devices 1 1e6` on
-the code of 5d83ef0 gives 0.00673 s for two flip-flops of `dfrtp_2` and 7.96 s for three (D
-falling is the worse edge, both edges signing off at tau_latch 141.3 ps), and 6925 ps of
-settling for ten years over a million devices; it prints the fit's tau and T0 beside the
-sign-off ones. Only the constants that a Liberty carries can be used this way: both edges
-are written for `dfbbp_1` at `tt_025C_1v80`, `dfrtp_2` at `ss_125C_1v62`, `dfrtp_2` and
+the code of 7d72748 gives 0.00026 s for two flip-flops of `dfrtp_2` and 0.0137 s for three
+(D falling is the worse edge, both edges signing off at tau_slave 252.3 ps), and 12007 ps
+of settling for ten years over a million devices. It prints the fit's tau and T0 beside the
+sign-off ones, and the cell's condition: the constants hold with CLK high for 437.6 ps or
+longer, which the 500 ps high phase of this clock meets. Only the constants that a Liberty
+carries can be used this way: both edges are written for `dfbbp_1` at `tt_025C_1v80`, `dfrtp_2` at `ss_125C_1v62`, `dfrtp_2` and
 `edfxtp_1` at `tt_125C_1v80`, and `edfxtp_1` at `tt_n40C_1v80`; `dfxtp_1` carries D rising
 alone at three corners, which the command refuses.
 
@@ -829,10 +879,10 @@ its source. `.ci/run` installs `git` and `patch` with apt-get where they are mis
 the tools and prints the versions of ngspice, Magic, OpenSTA and Yosys, installs the Python
 packages, runs the README's main job (which rebuilds the `dfxtp_1` sample into
 `build/rebuilt/`) and then its test command, runs the held-out gate at every written corner,
-measures tau_latch of `dfxtp_1` at `tt_025C_1v80` again and holds each of its fitted taus to
-within 1/1.5 to 1.5 times it (`wotau latch --check`), runs signoff, and prints `signoff/pending` and signoff's verdict whatever signoff ended with.
+measures tau_latch and tau_slave of `dfxtp_1` at `tt_025C_1v80` again and holds each of its
+fitted taus to within 1/1.5 to 1.5 times tau_latch (`wotau latch --check`), runs signoff, and prints `signoff/pending` and signoff's verdict whatever signoff ended with.
 It fails if the verdict is not `SIGNOFF PASS` or `SIGNOFF OPEN`, if a fit misses the held-out
-gate, if tau_latch moved or a fitted tau of `dfxtp_1` is grossly unlike it, or if `python3 -m wotau.pending` finds a pending row that names an accuracy gate (the kit
+gate, if tau_latch or tau_slave moved or a fitted tau of `dfxtp_1` is grossly unlike tau_latch, or if `python3 -m wotau.pending` finds a pending row that names an accuracy gate (the kit
 median, the held-out offsets, or the replay's comparison with STA). `build/rebuilt/` is what
 CI rebuilds from ngspice, and `lib/rebuilt/` is the committed sample that signoff's `rebuilt`
 check compares it with.
@@ -889,27 +939,25 @@ of its last bracket moves each value by at most 0.1 ps, under any check of the w
 tables, so `tests/test_constraint.py` must catch it. A data ramp that starts at the data
 time instead of crossing 50% there moves every setup and hold by half a ramp while the
 cell still works, and the product's own check runs the same deck, so
-`tests/test_scd_setup.py` must catch it against its second simulation. Five more are in
+`tests/test_scd_setup.py` must catch it against its second simulation. Seven more are in
 the metastability constants and are built by `wotau metastability --corner tt_025C_1v80
 --refit --check`, which fits the committed points again, writes the Liberty into a scratch
 folder and must fail on a figure: the tau fit taking log10 of the offset in place of its
 natural logarithm (the refit's tau), T0 without its factor 2 (the refit's T0), the writer
 putting T0 in ns where the condition says ps (the T0 that the Liberty reads back), the floor
-read from the first pass alone (the floor's k), and the sign-off constants taken from the
-fit alone, tau_latch ignored (the sign-off tau). The tenth is in
+read from the first pass alone (the floor's k), the sign-off tau taken from the fit alone,
+the sign-off tau without tau_slave (the sign-off tau), and the sign-off line through the
+held-high steps alone, the low phase ignored (T0_s). The next is in
 the header of a new corner: it keeps the temperature of the shipped corner that the
 header is read from (100 C for `tt_125C_1v80`), is built by `wotau liberty --corner
 tt_125C_1v80` with no ngspice, and must make signoff's `liberty` item
-`tt_125C_1v80/conditions` fail. The master latch fault is in
-the netlist: the pfet of the master latch's feedback inverter of `dfxtp_1` (X9) at twice its
-drawn length. Its command, `wotau latch --corner tt_025C_1v80 --cells
-sky130_fd_sc_hd__dfxtp_1 --check --jobs 2`, measures tau_latch of the patched cell again in
-seconds and must fail on it: 108.08 ps against the committed 72.22 ps. It used to balance
-and step the cell again at `ss_125C_1v62`, about 5.5 minutes on two cores. The
-specification asked for the slave latch's feedback inverter instead; measured first, that
-change moved tau by at most 2.0%, inside the two fits' 95% intervals, so it could not fail
-on tau and is not planted (`signoff/pending`, `fault:slave-latch-feedback`;
-`reports/metastability/latch-feedback-tt_025C_1v80.md`). Four
+`tt_125C_1v80/conditions` fail. Two latch faults are in
+the netlist of `dfxtp_1`: the pfet of the master latch's feedback inverter (X9) and the
+pfet of the slave latch's (X17), each at twice its drawn length. Their command, `wotau latch
+--corner tt_025C_1v80 --cells sky130_fd_sc_hd__dfxtp_1 --check --jobs 2`, measures both
+latch taus of the patched cell again in seconds and must fail: tau_latch 108.08 ps against
+the committed 72.22 ps, and tau_slave 100.17 ps against 68.84 ps, which makes the sign-off
+tau of D rising 100.17 ps in place of 72.22 ps. Four
 more are in the MTBF arithmetic and must make `tests/test_mtbf.py` fail, each on a value:
 the exponential evaluated directly in a double (ln MTBF comes out infinite at tau 10 ps with
 an exponent of 990), the number of devices multiplying the MTBF instead of dividing it, the
@@ -933,10 +981,13 @@ same commands on a patched copy of the same tree:
 | `new_corner_header_temperature` | `wotau liberty --corner tt_125C_1v80` | `liberty`: `tt_125C_1v80/conditions`, the file states temperature 100 and the corner has 125 |
 | `tau_log10` | none | `wotau metastability --refit --check` printed "tau_ps None, committed 69.447": with a tau ln 10 times too large the refit's decision time falls short, so every fitted edge comes back missed |
 | `t0_factor_2` | none | `wotau metastability --refit --check` printed "t0_ps 6.0593" (`dfxtp_1` D rising, committed 12.1187 ps) |
-| `t0_unit` | none | `wotau metastability --refit --check` printed "the Liberty's t0_s_ps" (0.009389 ps read back from the Liberty against 9.389 ps in the results file) |
+| `t0_unit` | none | `wotau metastability --refit --check` printed "the Liberty's t0_s_ps" (0.02092 ps read back from the Liberty against 20.92 ps in the results file) |
 | `floor_first_pass` | none | `wotau metastability --refit --check` printed "floor_k 24, committed 14" (`dfxtp_1` D rising, its floor moved into the noisy steps and its fit lost) |
 | `signoff_fit_alone` | none | `wotau metastability --refit --check` printed "tau_s_ps 69.447" (`dfxtp_1` D rising, committed 72.220 ps, the cell's tau_latch) |
-| `master_latch_feedback` | none (the check simulates) | `wotau latch --check` printed "FAIL  sky130_fd_sc_hd__dfxtp_1 D low: tau_latch 108" (108.081 ps against the committed 72.219 ps, 0.605 ps allowed) |
+| `slave_tau_ignored` | none | `wotau metastability --refit --check` printed "tau_s_ps 71.173" (`dfxtp_4` D rising, committed 111.978 ps, the cell's tau_slave) |
+| `low_phase_ignored` | none | `wotau metastability --refit --check` printed "t0_s_ps 12.264" (`dfxtp_1` D rising, committed 20.923 ps, set by the low phase) |
+| `master_latch_feedback` | none (the check simulates) | `wotau latch --check` printed "FAIL  sky130_fd_sc_hd__dfxtp_1 master D low: master tau 108" (108.081 ps against the committed 72.219 ps, 0.605 ps allowed) |
+| `slave_latch_feedback` | none (the check simulates) | `wotau latch --check` printed "FAIL  sky130_fd_sc_hd__dfxtp_1 slave D low: slave tau 100" (100.172 ps against the committed 68.841 ps, 0.605 ps allowed) |
 | `mtbf_direct_exponential` | none | `tests/test_mtbf.py` printed "not a finite logarithm" (ln MTBF inf at tau 10 ps) |
 | `mtbf_fleet_multiplied` | none | `tests/test_mtbf.py` printed "a fleet of 10 gave" (ln MTBF 10.98 against 8.68 for one device) |
 | `mtbf_better_edge` | none | `tests/test_mtbf.py` printed "worse edge rise of" (rise at ln MTBF 30.5 against fall at 29.5) |
