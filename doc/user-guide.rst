@@ -114,7 +114,9 @@ New corners
 -----------
 
 The kit's Liberty stops at 100 C and ships no typical corner below 25 C. WOTAU writes
-three corners that no shipped file covers:
+three corners that no shipped file covers. ``ss_125C_1v62`` is not the setup-worst
+corner: slow devices at -40 C need more setup, and ``ss_n40C_1v62`` is not characterised
+yet.
 
 .. list-table::
    :header-rows: 1
@@ -123,7 +125,7 @@ three corners that no shipped file covers:
      - Devices, supply, temperature
      - Header and index values from
    * - ``ss_125C_1v62``
-     - slow, 1.62 V (1.80 V less 10%), 125 C: setup at its worst
+     - slow, 1.62 V (1.80 V less 10%), 125 C
      - ``ss_100C_1v60``
    * - ``tt_125C_1v80``
      - typical, 1.80 V, 125 C: the kit's 100 C typical carried to the 125 C rating

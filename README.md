@@ -127,11 +127,13 @@ liberty` checks `--out` before it reads anything, with the same message as
 ## New corners
 
 The kit's Liberty stops at 100 C and ships no typical corner below 25 C. `ss_125C_1v62`,
-`tt_125C_1v80` and `tt_n40C_1v80` are corners whose VDD and temperature no shipped file has:
+`tt_125C_1v80` and `tt_n40C_1v80` are corners whose VDD and temperature no shipped file has.
+`ss_125C_1v62` is not the setup-worst corner: slow devices at -40 C need more setup, and
+`ss_n40C_1v62` is not characterised yet.
 
 | corner | why | header and index from |
 |---|---|---|
-| `ss_125C_1v62` | slow devices, VDD less 10%, 125 C: setup at its worst | `ss_100C_1v60` |
+| `ss_125C_1v62` | slow devices, VDD less 10%, 125 C | `ss_100C_1v60` |
 | `tt_125C_1v80` | typical devices at the 125 C rating | `tt_100C_1v80` |
 | `tt_n40C_1v80` | typical devices at -40 C: tau at its worst at 1.80 V | `tt_025C_1v80` |
 
