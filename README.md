@@ -301,23 +301,23 @@ window and side, points, RMS, the floor's k, the decision time, the pilot's tau,
 the model's window at the 10% push-out, tau_latch, tau_s, a_s, T0_s, tau_slave, the low
 phase's high phase and a_low), both passes of every step to `metastability_points.csv`,
 tau_latch and tau_slave of each cell and level to `latch_tau.csv`, and the low phase to
-`low_phase.csv` and `low_phase_points.csv`. `wotau metastability --corner C --refit` runs the side rule, the window,
-the fit and the sign-off constants again from those files with no ngspice, and
-`--refit --check` does the same, writes the Liberty into a scratch folder, writes nothing
+`low_phase.csv` and `low_phase_points.csv`. `wotau metastability --corner C --refit` runs
+the side rule, the window, the fit, each low phase's floors and the sign-off constants again
+from those files with no ngspice, and `--refit --check` does the same, writes the Liberty into a scratch folder, writes nothing
 else, and exits 1 where a figure differs from the results file. `--keep-balance` starts
 each edge's steps from its committed balance point and decision time, and fails the edge
 where the first pass does not give the committed points again. One plot a fit goes to
 `build/metastability/<corner>/`. An edge whose balance, steps or fit fails, whose cell has
 no tau_latch or tau_slave, or whose low phase gives no counted step, is left out of the
-Liberty, named on standard output, and listed in `signoff/pending`. `wotau heldout --corner C` runs the held-out offsets of every fit that
-the corner's Liberty carries, and `.ci/run` runs it at every written corner; a miss fails
+Liberty, named on standard output, and listed in `signoff/pending`. `wotau heldout --corner
+C` runs the held-out offsets of every fit that the corner's Liberty carries, and `.ci/run` runs it at every written corner; a miss fails
 CI. `wotau metastability --corner C --cells CELL --check` measures the cells again on the
 netlists as they stand, writes nothing, and exits 1 where a tau differs from the committed
 fit's by more than the two fits' 95% confidence intervals added (each Student's t times the
 slope's standard error), or where an edge no longer fits. `wotau latch --corner C --cells
 CELL --check` measures tau_latch and tau_slave again and exits 1 where either moved by more
-than the cell's committed fit's two intervals, or where a fitted tau of the cell lies outside 1/1.5 to 1.5
-times it (a factor of 2, log10 for ln, ns for ps); an edge with no fit passes that check
+than the cell's committed fit's two intervals, or where a fitted tau of the cell lies
+outside 1/1.5 to 1.5 times tau_latch (a factor of 2, log10 for ln, ns for ps); an edge with no fit passes that check
 only where `signoff/pending` lists it. `.ci/run` runs it on `dfxtp_1` at `tt_025C_1v80`.
 
 ### The fits of record
@@ -337,9 +337,9 @@ D falling at `ss_125C_1v62`, whose data 500 ps before the edge was not stored wi
 clock high for 551 ps, by `--cells edfxtp_1 --jobs 1` at commit 27f0975, where the
 bracket's early end moves earlier. Its steps were then run on both sides by `wotau
 metastability --corner C --low-phase --keep-balance --jobs 2` (`--jobs 3` at
-`ss_125C_1v62`) at commit 7d72748, and every new side's first pass gave the committed
-points again, and the command's own refit wrote the results files and the Liberty. Every
-written edge has sign-off constants, in ps:
+`ss_125C_1v62`) at commit 7d72748. Every new side's first pass gave the committed points
+again, and the command's own refit wrote the results files and the Liberty. Every written
+edge has sign-off constants, in ps:
 
 | corner | cell | D rising: tau / tau_s (ps), T0_s (ps) | D falling: tau / tau_s (ps), T0_s (ps) | tau_latch / tau_slave (ps) |
 |---|---|---|---|---|
@@ -373,8 +373,10 @@ Of the 24 misses, 17 have fewer than nine resolved steps, the floor lying at 1e-
 each with its figures and tau_latch. Every fit lies below its cell's tau_latch, by 0.1 to
 17.8%. tau_slave is the larger latch tau in 21 of the 24 cell-corners, by up to 78.5%
 (`dfrtp_2` at `ss_125C_1v62`), and the smaller only for `dfxtp_1` at the three tt corners,
-by 3.5 to 5.5%, so every sign-off tau is the larger latch tau. tau_latch is the same for D low and D high
-within 0.005 ps, and the node stayed within 6 nV of the saddle before the kick.
+by 3.5 to 5.5%, so every sign-off tau is the larger latch tau. tau_latch is the same for D
+low and D high within 0.005 ps, and the node stayed within 6 nV of the saddle before the
+kick. tau_slave differs between the two levels by up to 3.0 ps (at `ss_125C_1v62`), since
+with CLK low the master follows D beside the slave, and the larger is taken.
 `reports/metastability/summary.md` (`python3 scripts/metastability_summary.py --jobs 5`)
 gives every figure, the window, the floor, tau_s and T0_s, the held-out errors, the worse
 edge at a 10 ns budget, and for `dfxtp_1` at each corner the local slope of each decade from
