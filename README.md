@@ -920,16 +920,15 @@ cell, 9 of 36 tables a corner, which took 100 s for the three corners on two cor
 most of the tests' time before. `signoff/pending` carries the rest as
 `ci:own-check-sample`.
 
-On a clean clone of commit c0d3092 (the metastability window, tau_latch and the sign-off
-constants), with a copy of the shared folder beside it, an empty `HOME`, `taskset -c 0,1`
-and nothing else running, `.ci/run` passed in 2151 s (35.9 minutes). The main job took
-396.5 CPU-s, the tests 531 s (1043 passed), the held-out gate ran the 24 fits at the four
-corners and every offset passed, `wotau latch --check` passed tau_latch of `dfxtp_1` at
-both levels and its D rising fit (0.962 of tau_latch) and listed D falling, which has no
-fit, by its pending row, and signoff's `logic` took 106 s, `arcs` 162 s and the faults 798 s
-(17 of 17). signoff ended `SIGNOFF PASS wotau: 7 passed; not applicable: spec, goals`. The
-master latch fault now measures tau_latch in seconds where it balanced and stepped the cell
-at `ss_125C_1v62`, and the faults took 445 s less than the 1243 s of f4efb6f.
+On a clean clone of commit b01f8c9 (tau_slave, the low phase and the sign-off constants
+that hold past the falling edge), with a copy of the shared folder beside it, an empty
+`HOME`, `taskset -c 0,1` and nothing else running, `.ci/run` passed in 2053 s (34.2
+minutes). The main job took 412.5 CPU-s, the tests 520 s (1113 passed), the held-out gate
+ran the 24 fits at the four corners and every offset passed, `wotau latch --check` passed
+tau_latch and tau_slave of `dfxtp_1` at both levels and its D rising fit (0.962 of
+tau_latch) and listed D falling, which has no fit, by its pending row, and signoff's
+`logic` took 93 s, `arcs` 142 s and the faults 754 s (20 of 20). signoff ended `SIGNOFF
+PASS wotau: 7 passed; not applicable: spec, goals`.
 
 The faults under `tests/faults/` are deliberate test bugs, each planted by signoff in a
 copy of the project, whose build remakes only what the patch touches. Four must make
@@ -968,9 +967,9 @@ an exponent of 990), the number of devices multiplying the MTBF instead of divid
 better data edge signed off instead of the worse, and one tau for every stage of a mixed
 chain.
 
-In the CI run of c0d3092, signoff's lock, rebuilt, liberty (88 items, 22 a corner), reference
+In the CI run of b01f8c9, signoff's lock, rebuilt, liberty (88 items, 22 a corner), reference
 (the three new corners noted as not compared, since the kit ships no cell there), logic (28),
-arcs (440) and faults (17 of 17) passed. Each fault was caught on a value; signoff quotes
+arcs (440) and faults (20 of 20) passed. Each fault was caught on a value; signoff quotes
 the printed text, and the figures in parentheses of the metastability rows come from the
 same commands on a patched copy of the same tree:
 
