@@ -199,40 +199,50 @@ def resolved(step: Step, side: str, pilot_tau_ps: float) -> bool:
             and abs(step.last_ps - step.shifted_last_ps) <= RESOLVED_SHARE * pilot_tau_ps)
 
 
+def _walk(steps: list[Step], side: str, agrees) -> tuple[list[Step], int | None]:
+    """The steps of one side from 1 ps down to the first that is missing or does not agree,
+    and that step's k, None where every step agrees."""
+    by_k = {int(s.k): s for s in steps if s.side == side and s.k == int(s.k)}
+    above = []
+    for k in range(FIRST_FIT_STEP, STEPS):
+        step = by_k.get(k)
+        if step is None or not agrees(step):
+            return above, k
+        above.append(step)
+    return above, None
+
+
 def resolved_above(steps: list[Step], side: str,
                    pilot_tau_ps: float) -> tuple[list[Step], int | None]:
     """Every resolved step above the floor, and the floor's k. Walking down from 1 ps, the
     floor is the first step that is missing or not resolved."""
     if not (math.isfinite(pilot_tau_ps) and pilot_tau_ps > 0):
         raise FitError(f"the pilot tau {pilot_tau_ps!r} ps cannot judge the two passes")
-    by_k = {int(s.k): s for s in steps if s.side == side and s.k == int(s.k)}
-    above, floor = [], None
-    for k in range(FIRST_FIT_STEP, STEPS):
-        step = by_k.get(k)
-        if step is None or not resolved(step, side, pilot_tau_ps):
-            floor = k
-            break
-        above.append(step)
-    return above, floor
+    return _walk(steps, side, lambda step: resolved(step, side, pilot_tau_ps))
 
 
-def window(steps: list[Step], side: str, pilot_tau_ps: float) -> tuple[list[Step], int | None]:
-    """The WINDOW_STEPS resolved steps just above the floor, and the floor's k."""
-    above, floor = resolved_above(steps, side, pilot_tau_ps)
+def _window(above: list[Step], floor: int | None, side: str) -> list[Step]:
+    """The WINDOW_STEPS resolved steps just above the floor."""
     if len(above) < WINDOW_STEPS:
         at = (f"the floor at {step_offset(floor):.3g} s (k {floor})" if floor is not None
               else "no floor")
         raise FitError(f"{len(above)} resolved steps at or below 1 ps above {at} on the "
                        f"{side}-value side, fewer than {WINDOW_STEPS}", floor)
-    return above[-WINDOW_STEPS:], floor
+    return above[-WINDOW_STEPS:]
+
+
+def window(steps: list[Step], side: str, pilot_tau_ps: float) -> tuple[list[Step], int | None]:
+    """The WINDOW_STEPS resolved steps just above the floor, and the floor's k."""
+    above, floor = resolved_above(steps, side, pilot_tau_ps)
+    return _window(above, floor, side), floor
 
 
 def fit(steps: list[Step], side: str, pilot_tau_ps: float) -> Fit:
     """t_cq = a - tau ln d over the window, by least squares, first pass's values."""
     from lmfit.models import LinearModel
 
-    points, floor = window(steps, side, pilot_tau_ps)
-    above, _ = resolved_above(steps, side, pilot_tau_ps)
+    above, floor = resolved_above(steps, side, pilot_tau_ps)
+    points = _window(above, floor, side)
     x = [math.log(p.d_s) for p in points]
     y = [p.last_ps for p in points]
     model = LinearModel()
@@ -629,8 +639,8 @@ def low_agrees(step: Step, side: str, scale_ps: float) -> bool:
     return resolved(step, side, scale_ps)
 
 
-def low_steps(steps: list[Step], tau_s_ps: float,
-              high_s: float) -> tuple[list[Step], dict[str, int | None]]:
+def low_walk(steps: list[Step], tau_s_ps: float,
+             high_s: float) -> tuple[list[Step], dict[str, int | None]]:
     """The low-phase steps that the sign-off line must lie above, and each side's floor.
     Walking down from 1 ps on each side, the floor is the first step whose two passes do
     not agree within RESOLVED_SHARE of tau_s; of the steps above it, those where Q crossed
@@ -639,15 +649,16 @@ def low_steps(steps: list[Step], tau_s_ps: float,
         raise FitError(f"tau_s {tau_s_ps!r} ps cannot judge the two passes")
     kept, floors = [], {}
     for side in SIDES:
-        by_k = {int(s.k): s for s in steps if s.side == side and s.k == int(s.k)}
-        floors[side] = None
-        for k in range(FIRST_FIT_STEP, STEPS):
-            step = by_k.get(k)
-            if step is None or not low_agrees(step, side, tau_s_ps):
-                floors[side] = k
-                break
-            if step.crossed and step.last_ps >= high_s * 1e12:
-                kept.append(step)
+        above, floors[side] = _walk(steps, side,
+                                    lambda step: low_agrees(step, side, tau_s_ps))
+        kept += [s for s in above if s.crossed and s.last_ps >= high_s * 1e12]
+    return kept, floors
+
+
+def low_steps(steps: list[Step], tau_s_ps: float,
+              high_s: float) -> tuple[list[Step], dict[str, int | None]]:
+    """low_walk's steps and floors, failing where no step counts."""
+    kept, floors = low_walk(steps, tau_s_ps, high_s)
     if not kept:
         raise FitError(f"no low-phase step at or below 1 ps above the floor ends after the "
                        f"clock falls at {high_s * 1e12:.1f} ps (floors at k {floors['new']} "
@@ -669,7 +680,6 @@ class LowOutcome:
     transients: int = 0
     processes: int = 0
     cpu_s: float = 0.0
-    kept_balance: bool = False
 
 
 @dataclass
@@ -697,7 +707,6 @@ class LowPhaseJob:
         try:
             if self.committed is not None:
                 tb_s = self.committed.tb_s
-                outcome.kept_balance = True
             else:
                 found = balance(st, folder, outcome.decision_s)
                 tb_s = found.tb_s
@@ -1375,10 +1384,7 @@ def low_phase_row(outcome: LowOutcome, tau_s_ps: float | None):
 
     kept, floors = [], {side: None for side in SIDES}
     if not outcome.reason and tau_s_ps is not None:
-        try:
-            kept, floors = low_steps(outcome.steps, tau_s_ps, outcome.high_s)
-        except FitError:
-            floors = _floors(outcome.steps, tau_s_ps)
+        kept, floors = low_walk(outcome.steps, tau_s_ps, outcome.high_s)
     counted = {(s.side, s.k) for s in kept}
     status = "missed" if outcome.reason else "measured"
     row = LowPhaseRow(outcome.cell, outcome.edge, status, outcome.reason, outcome.high_s,
@@ -1390,15 +1396,18 @@ def low_phase_row(outcome: LowOutcome, tau_s_ps: float | None):
     return row, points
 
 
-def _floors(steps: list[Step], tau_s_ps: float) -> dict:
-    """Each side's floor, where no step counts."""
-    floors = {}
-    for side in SIDES:
-        by_k = {int(s.k): s for s in steps if s.side == side}
-        floors[side] = next((k for k in range(FIRST_FIT_STEP, STEPS)
-                             if by_k.get(k) is None or not low_agrees(by_k[k], side, tau_s_ps)),
-                            None)
-    return floors
+def low_phase_decision(row, points, masters: dict, slaves: dict) -> tuple:
+    """(decision time, tau_s, "") of an edge's low phase from its committed fit and the
+    cell's latch taus, or (None, None, the reason) where it has none. The decision time is
+    the pilot's rule on t_cq(1 ps) of the fit and tau_s."""
+    own = [p for p in points if (p.cell, p.edge) == (row.cell, row.edge)]
+    fitted, _, reason, _ = refit_outcome(row, own) if own else (None, None, "no points", None)
+    if fitted is None:
+        return None, None, f"no fit: {reason or row.reason}"
+    taus = (fitted.tau_ps, masters.get(row.cell, (None,))[0], slaves.get(row.cell, (None,))[0])
+    if None in taus:
+        return None, None, "no latch tau: run wotau latch at this corner first"
+    return pilot_decision_s(fitted.predict_ps(1e-12), max(taus)), max(taus), ""
 
 
 def low_phase(corner_name: str, cells, jobs: int | None = None, command: str = "",
@@ -1429,17 +1438,11 @@ def low_phase(corner_name: str, cells, jobs: int | None = None, command: str = "
     for row in rows:
         if row.cell not in cells:
             continue
-        own = [p for p in points if (p.cell, p.edge) == (row.cell, row.edge)]
-        fitted, _, reason, _ = refit_outcome(row, own) if own else (None, None, "no points", None)
-        if fitted is None:
-            log(f"  no fit  {row.cell} D {row.edge}: {reason or row.reason}")
-            continue
-        taus = [fitted.tau_ps, masters.get(row.cell, (None,))[0], slaves.get(row.cell, (None,))[0]]
-        if None in taus:
-            log(f"  no latch tau  {row.cell}: run wotau latch --corner {name} first")
+        decision, tau_s, reason = low_phase_decision(row, points, masters, slaves)
+        if decision is None:
+            log(f"  no low phase  {row.cell} D {row.edge}: {reason}")
             continue
         high = high_phase_s(written[row.cell], row.edge, row.tcq_nom_ps)
-        decision = pilot_decision_s(fitted.predict_ps(1e-12), max(taus))
         stimulus = replace(stimulus_for(at, row.cell, row.edge), high_s=high)
         committed = None
         if keep_balance:
@@ -1453,7 +1456,7 @@ def low_phase(corner_name: str, cells, jobs: int | None = None, command: str = "
                 [p for p in old_points if (p.cell, p.edge) == (row.cell, row.edge)])))
         low_jobs.append(LowPhaseJob(f"{row.cell}__{row.edge}__low", stimulus, decision,
                                     committed))
-        scales[(row.cell, row.edge)] = max(taus)
+        scales[(row.cell, row.edge)] = tau_s
     if not low_jobs:
         raise SimulationError(f"no fit of {', '.join(cells)} at {name} to run a low phase for")
 
@@ -1493,9 +1496,10 @@ def refit(corner_name: str, command: str = "") -> CornerRun:
     results_file = files.results_path(name, characterise.RESULTS)
     rows = files.read(results_file)
     points = files.read_points(files.points_path(name, characterise.RESULTS))
-    fresh_rows, fresh_points = _refit_rows(name, rows, points, str(results_file))
+    low = committed_low_phases(name)
+    fresh_rows, fresh_points = _refit_rows(name, rows, points, str(results_file), low)
     _write_files(name, fresh_rows, fresh_points, command)
-    low_rows, low_points = _refit_low(name, fresh_rows)
+    low_rows, low_points = _refit_low(fresh_rows, low)
     if low_rows:
         line = files.first_line(command or f"wotau.metastability.refit({name})", head_commit())
         files.write_low(files.low_path(name, characterise.RESULTS), low_rows, line)
@@ -1504,10 +1508,11 @@ def refit(corner_name: str, command: str = "") -> CornerRun:
     return CornerRun(name, fresh_rows, {}, [], lib_path)
 
 
-def _refit_low(name: str, rows) -> tuple[list, list]:
-    """Every low_phase.csv row and its points again, the floor and the counted steps judged
-    on each edge's largest tau in rows; empty where the corner has no low phase."""
-    low_rows, low_points = committed_low_phases(name)
+def _refit_low(rows, low: tuple[dict, list]) -> tuple[list, list]:
+    """Every committed low_phase.csv row and its points again, the floors and the counted
+    steps judged on each edge's largest tau in rows; empty where the corner has no low
+    phase."""
+    low_rows, low_points = low
     scales = {(r.cell, r.edge): max(r.tau_ps, r.tau_latch_ps, r.tau_slave_ps) for r in rows
               if None not in (r.tau_ps, r.tau_latch_ps, r.tau_slave_ps)}
     fresh_rows, fresh_points = [], []
@@ -1545,13 +1550,14 @@ def edge_low_phase(cell: str, edge: str, measured, tcq_nom_ps: float, taus: tupl
                         high_phase_s(measured, edge, tcq_nom_ps))
 
 
-def _refit_rows(name: str, rows, points, where: str) -> tuple[list, list]:
+def _refit_rows(name: str, rows, points, where: str,
+                low: tuple[dict, list]) -> tuple[list, list]:
     """Every row and its points again from the committed points, latch taus and low
-    phases."""
+    phases (committed_low_phases)."""
     written = _written_cells(name)
     latches = cell_latch_taus(name)
     slaves = cell_slave_taus(name)
-    low_rows, low_points = committed_low_phases(name)
+    low_rows, low_points = low
     fresh_rows, fresh_points = [], []
     for row in rows:
         own = [p for p in points if (p.cell, p.edge) == (row.cell, row.edge)]
@@ -1601,9 +1607,10 @@ def refit_check(corner_name: str) -> list[tuple[str, str, list[str]]]:
     results_file = files.results_path(name, characterise.RESULTS)
     rows = files.read(results_file)
     points = files.read_points(files.points_path(name, characterise.RESULTS))
-    fresh_rows, _ = _refit_rows(name, rows, points, str(results_file))
-    low_committed, _ = committed_low_phases(name)
-    low_fresh = {(r.cell, r.edge): r for r in _refit_low(name, fresh_rows)[0]}
+    low = committed_low_phases(name)
+    fresh_rows, _ = _refit_rows(name, rows, points, str(results_file), low)
+    low_committed = low[0]
+    low_fresh = {(r.cell, r.edge): r for r in _refit_low(fresh_rows, low)[0]}
     found = []
     with tempfile.TemporaryDirectory() as scratch:
         path, _ = characterise.rewrite(name, out_dir=Path(scratch) / "lib",
